@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------
+# generator  schematic to double-height layout
+# ----------------------------------------------------------------------
+
+
+class BuildError(Exception):
+    """A build step that could not finish: the message names the cell and the step."""

@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------
+# build.py  generate cells: GDS, LEF and a build report
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from ..kit import ROOT, KitError, design_rules, template_rules
+from ..netlist import NetlistError, read_cell
+from . import BuildError
+from .cellplan import plan_cell
+from .drawing import draw, write_gds
+from .frame import Frame
+from .lef import library, macro
+from .placement import place
+from .wiring import Model
+
+LIBRARY = "oxa_cells"
+
+
+def settings_of(folder, name):
+    path = folder / f"{name}.toml"
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BuildError(f"{name}: settings not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{name}: settings unreadable: {path}: {error}") from None
+
+
+def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, template=None):
+    """One cell from its schematic: placement, wiring, drawing and abstract."""
+    folder = cells / name
+    cell = read_cell(folder / f"{name}.spice", name)
+    settings = settings_of(folder, name)
+    outputs = settings.get("outputs", [])
+    for port in outputs:
+        if port not in cell.ports:
+            raise BuildError(f"{name}: settings name output {port}, which is no port")
+    rules = rules or design_rules()
+    template = template or template_rules()
+
+    placing = settings.get("placement", {})
+    placement = place(cell, placing, seed=placing.get("seed", 1),
+                      conflict_limit=placing.get("conflict_limit", 200_000))
+    widths = {}
+    for device in cell.devices:
+        widths.setdefault(device.kind, set()).add(device.width)
+    if any(len(values) != 1 for values in widths.values()) or set(widths) != {"n", "p"}:
+        raise BuildError(f"{name}: one NMOS and one PMOS width are drawn, the schematic has {widths}")
+    frame = Frame(rules, template, placement.columns, {k: v.pop() for k, v in widths.items()})
+    plan = plan_cell(cell, placement, frame)
+
+    wiring_settings = settings.get("wiring", {})
+    model = Model(cell, frame, plan, wiring_settings)
+    wiring = model.solve(wiring_settings.get("step_limit", 400_000_000))
+    layout, nets = draw(cell, frame, plan, wiring)
+
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    (build / "lef").mkdir(parents=True, exist_ok=True)
+    (build / "generator").mkdir(parents=True, exist_ok=True)
+    write_gds(layout, build / "gds" / f"{name}.gds")
+    site = template["double_height"]["site"]
+    text = macro(cell, frame, nets, outputs, site)
+    (build / "lef" / f"{name}.lef").write_text(library(f"{name}.lef", f"cells/{name}", [text]))
+    report = {
+        "cell": name,
+        "width_um": frame.width / 1000,
+        "height_um": frame.height / 1000,
+        "sites": frame.width // frame.site_width,
+        "area_um2": round(frame.width * frame.height / 1e6, 4),
+        "columns": placement.columns,
+        "placement": {"breaks": placement.breaks, "single_columns": placement.singles,
+                      "nets_on_both_halves": placement.crossing, "conflicts": placement.conflicts,
+                      "branches": placement.branches},
+        "wiring": {"steps": wiring.steps, "cost": wiring.cost, "nets_shortened": wiring.shortened,
+                   "shapes": wiring.counts},
+    }
+    (build / "generator" / f"{name}.json").write_text(json.dumps(report, indent=2, sort_keys=True) + "\n")
+    return report
+
+
+def write_library(names, build=ROOT / "build"):
+    macros = []
+    for name in names:
+        path = build / "lef" / f"{name}.lef"
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise BuildError(f"{name}: LEF not built: {path}") from None
+        start, end = text.find(f"MACRO {name}\n"), text.find(f"END {name}\n")
+        if start < 0 or end < 0:
+            raise BuildError(f"{name}: LEF has no macro {name}: {path}")
+        macros.append(text[start:end + len(f"END {name}\n")])
+    (build / "lef" / f"{LIBRARY}.lef").write_text(library(f"{LIBRARY}.lef", "cells/*", macros))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m oxadderdeck.generator")
+    parser.add_argument("cells", nargs="*", help="cells to generate (default: every folder under cells/)")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+    every = sorted(p.name for p in (ROOT / "cells").iterdir() if p.is_dir())
+    names = args.cells or every
+    try:
+        for name in names:
+            if name not in every:
+                raise BuildError(f"{name}: no folder cells/{name}")
+            report = generate(name, build=build)
+            print(f"{name}: {report['sites']} sites, {report['area_um2']} um2, "
+                  f"placement {report['placement']['conflicts']} conflicts, "
+                  f"wiring {report['wiring']['steps']} steps")
+        write_library(every, build)
+    except (BuildError, NetlistError, KitError) as error:
+        print(f"generator: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------
+# cellplan.py  device shapes and fixed terminals of a placed cell
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from . import BuildError
+from .frame import dbu
+
+@dataclass(frozen=True)
+class Terminal:
+    net: str
+    box: tuple          # Metal1, dbu
+    kind: str           # diffusion, gate or rail
+    half: object        # 0, 1 or None for the middle rail
+
+
+@dataclass(frozen=True)
+class GateSite:
+    net: str
+    half: int
+    index: int
+    x: int
+    rows: tuple         # rows that can hold its contact
+    span: tuple         # poly extent over its devices, endcaps included
+
+
+@dataclass
+class CellPlan:
+    shapes: dict = field(default_factory=dict)       # layer name -> list of boxes
+    terminals: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    labels: list = field(default_factory=list)       # (net, x, y) on rails
+
+    def add(self, layer, box):
+        x0, y0, x1, y1 = box
+        if x0 >= x1 or y0 >= y1:
+            raise BuildError(f"cell plan: empty {layer} shape {box}")
+        self.shapes.setdefault(layer, []).append(box)
+
+
+def slot_nets(placement):
+    """Net of every diffusion slot, by (half, kind, slot)."""
+    slots = {}
+    for (half, kind), row in placement.rows.items():
+        for index in range(placement.columns + 1):
+            left, right = placement.slot_net(half, kind, index)
+            if left and right and left != right:
+                raise BuildError(f"placement: slot {index} of {kind} row {half} joins {left} and {right}")
+            if left or right:
+                slots[half, kind, index] = left or right
+    return slots
+
+
+def plan_cell(cell, placement, frame):
+    r, t = frame.rules, frame.template
+    plan = CellPlan()
+    contact = dbu(r["Cnt_a"])
+    half_contact = contact // 2
+    stripe_half = half_contact
+    endcap_m1 = dbu(r["M1_c1"])
+    if len({d.length for d in cell.devices}) != 1:
+        raise BuildError(f"{cell.name}: cell plan: devices of more than one length")
+    endcap = dbu(r["Gat_c"])
+
+    # occurrences decide which diffusion slots are contacted
+    slots = slot_nets(placement)
+    count = {}
+    for net in slots.values():
+        count[net] = count.get(net, 0) + 1
+    gates = {}
+    for (half, kind), row in placement.rows.items():
+        for index, slot in enumerate(row):
+            if slot:
+                if (half, index) in gates and gates[half, index] != slot.device.gate:
+                    raise BuildError(f"{cell.name}: cell plan: column {index} of half {half} has two gate nets")
+                gates[half, index] = slot.device.gate
+    gate_nets = set(gates.values())
+
+    for (half, kind), row in sorted(placement.rows.items()):
+        y0, y1 = frame.halves[half].diffusion[kind]
+        for slot in row:
+            if slot and dbu(slot.device.width) != y1 - y0:
+                raise BuildError(f"{cell.name}: cell plan: {slot.device.name} is {slot.device.width} um wide, "
+                                 f"the {kind} row {(y1 - y0) / 1000} um")
+
+        # diffusion islands
+        index = 0
+        while index < placement.columns:
+            if not row[index]:
+                index += 1
+                continue
+            end = index
+            while end + 1 < placement.columns and row[end + 1]:
+                end += 1
+            plan.add("Activ", (frame.slot_x(index) - frame.activ_end, y0,
+                               frame.slot_x(end + 1) + frame.activ_end, y1))
+            index = end + 1
+
+        # contacts and stripes
+        centres = frame.halves[half].contacts[kind]
+        for index in range(placement.columns + 1):
+            net = slots.get((half, kind, index))
+            if not net:
+                continue
+            if count[net] == 1 and net not in gate_nets and net not in cell.ports:
+                continue
+            x = frame.slot_x(index)
+            for y in centres:
+                plan.add("Cont", (x - half_contact, y - half_contact, x + half_contact, y + half_contact))
+            box = (x - stripe_half, min(centres) - half_contact - endcap_m1,
+                   x + stripe_half, max(centres) + half_contact + endcap_m1)
+            plan.add("Metal1", box)
+            plan.terminals.append(Terminal(net, box, "diffusion", half))
+
+    # gate columns; the contact row is chosen by the wiring
+    for (half, index), net in sorted(gates.items()):
+        ends = []
+        for kind in "np":
+            if placement.rows[half, kind][index]:
+                d0, d1 = frame.halves[half].diffusion[kind]
+                ends += [d0 - endcap, d1 + endcap]
+        plan.gates.append(GateSite(net, half, index, frame.gate_x(index),
+                                   tuple(frame.halves[half].gates), (min(ends), max(ends))))
+
+    _template(plan, frame)
+    return plan
+
+
+def _template(plan, frame):
+    """Rails, ties, wells and implants of the double-height template."""
+    r, t = frame.rules, frame.template
+    width, height = frame.width, frame.height
+    single = height // 2
+    rail = frame.rail_width // 2
+    contact = dbu(r["Cnt_a"])
+    site = frame.site_width
+    nwell_over = max(dbu(r["NW_c"]) - frame.activ_margin, dbu(r["NW_e"]))
+    psd_over = max(dbu(r["pSD_c"]) - frame.activ_margin, dbu(r["pSD_c1"]))
+
+    for y, net, half in ((0, "VSS", 0), (single, "VDD", None), (height, "VSS", 1)):
+        box = (0, y - rail, width, y + rail)
+        plan.add("Metal1", box)
+        plan.terminals.append(Terminal(net, box, "rail", half))
+        plan.labels.append((net, width // 2, y))
+        for x in range(site // 2, width, site):
+            plan.add("Cont", (x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2))
+
+    sub = [dbu(v) for v in t["tie"]["substrate_activ"]]
+    sub_psd = [dbu(v) for v in t["tie"]["substrate_psd"]]
+    well = [dbu(v) - single for v in t["tie"]["well_activ"]]
+    for base, sign in ((0, 1), (height, -1)):
+        lo, hi = sorted((base + sign * sub[0], base + sign * sub[1]))
+        plan.add("Activ", (0, lo, width, hi))
+        lo, hi = sorted((base + sign * sub_psd[0], base + sign * sub_psd[1]))
+        plan.add("pSD", (-psd_over, lo, width + psd_over, hi))
+    plan.add("Activ", (0, single + well[0], width, single + well[1]))
+
+    nwell = [dbu(v) for v in t["nwell"]["boundary"]]
+    plan.add("NWell", (-nwell_over, nwell[0], width + nwell_over, height - nwell[0]))
+    psd = [dbu(v) for v in t["psd"]["boundary"]]
+    plan.add("pSD", (-psd_over, psd[0], width + psd_over, psd[1]))
+    plan.add("pSD", (-psd_over, height - psd[1], width + psd_over, height - psd[0]))
+    plan.add("prBoundary", (0, 0, width, height))

@@ -1,0 +1,591 @@
+# ----------------------------------------------------------------------
+# wiring.py  Metal1, Via1 and Metal2 as a z3 model
+# ----------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+import z3
+
+from . import BuildError
+from .frame import dbu
+
+SUPPLIES = ("VDD", "VSS")
+LAYER_NAME = {"M1": "Metal1", "M2": "Metal2", "V1": "Via1"}
+
+# objective weights: Metal2 length, then vias, then Metal1 length
+COST = {"bar2": 20, "cut": 10, "bar1": 1}
+
+
+@dataclass
+class Primitive:
+    index: int
+    layer: str                  # M1, M2, V1, or None for a gate vertex
+    kind: str                   # node1 node2 bar1 bar2 cut pad1 pad2 pin gpad gate fixed
+    box: tuple
+    key: tuple
+    nets: tuple = ()
+    fixed: str = None           # net of a fixed shape
+    owner: int = None           # primitive whose variables this one shares
+    half: object = None
+
+
+@dataclass
+class Wiring:
+    shapes: list                # (layer, box, net)
+    pins: dict                  # net -> box of its pin shape
+    gates: dict                 # (half, column) -> contact row
+    steps: int
+    cost: int
+    shortened: int              # nets wired at their least cost with the others held
+    counts: dict = field(default_factory=dict)
+
+
+class Model:
+    """Grid primitives, their geometric relations and the z3 encoding."""
+
+    def __init__(self, cell, frame, plan, settings=None):
+        self.cell, self.frame, self.plan = cell, frame, plan
+        self.settings = settings or {}
+        r = frame.rules
+        self.width = {"M1": dbu(r["M1_a"]), "M2": dbu(r["Mn_a"]), "V1": dbu(r["V1_a"])}
+        self.space = {"M1": dbu(r["M1_b"]), "M2": dbu(r["Mn_b"]), "V1": dbu(r["V1_b"])}
+        self.cut = dbu(r["V1_a"])
+        self.pad1 = (self.cut + 2 * dbu(r["V1_c1"]), self.cut + 2 * dbu(r["V1_c"]))
+        self.pad2 = (self.cut + 2 * dbu(r["Vn_c"]), self.cut + 2 * dbu(r["Vn_c1"]))
+        contact = dbu(r["Cnt_a"])
+        self.gate_pad = (contact, contact + 2 * dbu(r["M1_c1"]))
+        self.primitives = []
+        self.nodes = {}             # (layer, column, y) -> primitive
+        self.bars, self.vias, self.pins, self.links = [], [], [], []
+        self._nets()
+        self._build()
+        self._relations()
+
+    # ------------------------------------------------------------------
+    # nets and their terminals
+    # ------------------------------------------------------------------
+    def _nets(self):
+        counts = {}
+        for terminal in self.plan.terminals:
+            counts[terminal.net] = counts.get(terminal.net, 0) + 1
+        for gate in self.plan.gates:
+            counts[gate.net] = counts.get(gate.net, 0) + 1
+        self.pin_nets = [p for p in self.cell.ports if p not in SUPPLIES]
+        for net in self.pin_nets:
+            if net not in counts:
+                raise BuildError(f"{self.cell.name}: wiring: port {net} reaches no device")
+        self.nets = sorted(n for n, c in counts.items() if c > 1 or n in self.pin_nets)
+        self.halves = {n: set() for n in self.nets}
+        for item in list(self.plan.terminals) + list(self.plan.gates):
+            if item.net in self.halves:
+                self.halves[item.net].add(item.half)
+
+    # ------------------------------------------------------------------
+    # primitives
+    # ------------------------------------------------------------------
+    def _add(self, layer, kind, box, key, nets=(), fixed=None, owner=None, half=None):
+        if layer and kind != "fixed":
+            margin = -(-self.space[layer] // 2)
+            if box[0] < margin or box[2] > self.frame.width - margin:
+                return None
+        primitive = Primitive(len(self.primitives), layer, kind, box, key, tuple(nets), fixed, owner, half)
+        self.primitives.append(primitive)
+        return primitive
+
+    def _build(self):
+        f = self.frame
+        signal = [n for n in self.nets if n not in SUPPLIES]
+        self.fixed = []
+        for terminal in self.plan.terminals:
+            if terminal.net in self.nets:
+                self.fixed.append(self._add("M1", "fixed", terminal.box, ("terminal", terminal.kind),
+                                            fixed=terminal.net, half=terminal.half))
+
+        def m1_nets(y):
+            half = f.half_of(y)
+            return [n for n in self.nets if half in self.halves[n] or n in SUPPLIES]
+
+        w1, w2 = self.width["M1"] // 2, self.width["M2"] // 2
+        m1_rows = [y for y, _, _ in f.rows]
+        for i, x in enumerate(f.xs):
+            for y in m1_rows:
+                node = self._add("M1", "node1", (x - w1, y - w1, x + w1, y + w1), ("node1", i, y), m1_nets(y))
+                if node:
+                    self.nodes["M1", i, y] = node
+
+        # Metal2 on every second column, where two wires fit side by side
+        m2_rows = [y for y, kind, _ in f.rows if kind == "track"]
+        step = 2 if 2 * f.half_pitch >= self.width["M2"] + self.space["M2"] > f.half_pitch else 1
+        for i, x in enumerate(f.xs):
+            if i % step:
+                continue
+            for y in m2_rows:
+                node = self._add("M2", "node2", (x - w2, y - w2, x + w2, y + w2), ("node2", i, y), signal)
+                if node:
+                    self.nodes["M2", i, y] = node
+
+        for (layer, i, y), node in list(self.nodes.items()):
+            half = self.width[layer] // 2
+            x = f.xs[i]
+            kind = "bar1" if layer == "M1" else "bar2"
+            rows = m1_rows if layer == "M1" else m2_rows
+            right = self.nodes.get((layer, i + (1 if layer == "M1" else step), y))
+            if right and y not in (0, f.single, f.height):
+                self._bar(layer, kind, (x - half, y - half, f.xs[right.key[1]] + half, y + half), node, right)
+            above = [row for row in rows if row > y]
+            up = self.nodes.get((layer, i, above[0])) if above else None
+            if up:
+                self._bar(layer, kind, (x - half, y - half, x + half, above[0] + half), node, up)
+
+        for (layer, i, y), lower in list(self.nodes.items()):
+            upper = self.nodes.get(("M2", i, y))
+            if layer == "M1" and upper:
+                self._via(f.xs[i], y, lower, upper, [n for n in signal if n in lower.nets], pad=True)
+        # gate contacts: one row of each column's candidates
+        self.gate_vertices = []
+        gx, gy = self.gate_pad[0] // 2, self.gate_pad[1] // 2
+        for site in self.plan.gates:
+            if site.net not in self.nets:
+                raise BuildError(f"{self.cell.name}: wiring: gate net {site.net} is not routed")
+            vertex = self._add(None, "gate", (site.x, min(site.rows), site.x, max(site.rows)),
+                               ("gate", site.half, site.index), fixed=site.net, half=site.half)
+            self.gate_vertices.append(vertex)
+            i = f.xs.index(site.x)
+            for y in site.rows:
+                pad = self._add("M1", "gpad", (site.x - gx, y - gy, site.x + gx, y + gy),
+                                ("gpad", site.half, site.index, y), [site.net])
+                node = self.nodes.get(("M1", i, y))
+                if pad and node:
+                    self.links.append((vertex, node, pad))
+
+        self.pins = []
+        for x in f.pin_xs:
+            for y, kind, half in f.rows:
+                if kind != "track":
+                    continue
+                box = (x - self.pad1[0] // 2, y - w1, x + self.pad1[0] // 2, y + w1)
+                nets = [n for n in self.pin_nets if half in self.halves[n]]
+                if nets:
+                    pin = self._add("M1", "pin", box, ("pin", x, y), nets)
+                    if pin:
+                        self.pins.append(pin)
+
+    def _bar(self, layer, kind, box, a, b):
+        nets = [n for n in a.nets if n in b.nets]
+        if nets:
+            bar = self._add(layer, kind, box, (kind, a.key, b.key), nets)
+            if bar:
+                self.bars.append((bar, a, b))
+
+    def _via(self, x, y, lower, upper, nets, pad):
+        c = self.cut // 2
+        cut = self._add("V1", "cut", (x - c, y - c, x + c, y + c), ("cut", x, y), nets)
+        if not cut:
+            return
+        p1 = self.pad1
+        if pad and not self._add("M1", "pad1", (x - p1[0] // 2, y - p1[1] // 2, x + p1[0] // 2, y + p1[1] // 2),
+                                 ("pad1", x, y), nets, owner=cut.index):
+            cut.nets = ()
+            return
+        p2 = self.pad2
+        if not self._add("M2", "pad2", (x - p2[0] // 2, y - p2[1] // 2, x + p2[0] // 2, y + p2[1] // 2),
+                         ("pad2", x, y), nets, owner=cut.index):
+            cut.nets = ()
+            return
+        self.vias.append((cut, lower, upper))
+
+    # ------------------------------------------------------------------
+    # geometric relations
+    # ------------------------------------------------------------------
+    def _relations(self):
+        bucket = 1000
+        grid = {}
+        for p in self.primitives:
+            if p.layer is None:
+                continue
+            x0, y0, x1, y1 = p.box
+            for bx in range(x0 // bucket, x1 // bucket + 1):
+                for by in range(y0 // bucket, y1 // bucket + 1):
+                    grid.setdefault((p.layer, bx, by), []).append(p)
+        pairs = set()
+        for (layer, bx, by), items in grid.items():
+            around = []
+            for dx in (-1, 0, 1):
+                for dy in (-1, 0, 1):
+                    around += grid.get((layer, bx + dx, by + dy), [])
+            for a in items:
+                for b in around:
+                    if a.index < b.index:
+                        pairs.add((a.index, b.index))
+        self.touch, self.near = [], []
+        for ia, ib in sorted(pairs):
+            a, b = self.primitives[ia], self.primitives[ib]
+            if self._owner(a) == self._owner(b):
+                continue
+            relation = _relation(a.box, b.box, self.space[a.layer])
+            if relation == "touch":
+                self.touch.append((a, b))
+            elif relation == "near":
+                self.near.append((a, b))
+
+        # a shape that touches a fixed shape carries its net; bars and pads follow their ends
+        changed = True
+        while changed:
+            changed = False
+            for a, b in self.touch:
+                for p, q in ((a, b), (b, a)):
+                    if p.fixed and not q.fixed:
+                        keep = tuple(n for n in q.nets if n == p.fixed)
+                        changed |= keep != q.nets
+                        q.nets = keep
+            for bar, a, b in self.bars:
+                keep = tuple(n for n in bar.nets if n in a.nets and n in b.nets)
+                changed |= keep != bar.nets
+                bar.nets = keep
+            for cut, lower, upper in self.vias:
+                keep = tuple(n for n in cut.nets if n in lower.nets + ((lower.fixed,) if lower.fixed else ())
+                             and n in upper.nets)
+                changed |= keep != cut.nets
+                cut.nets = keep
+            for p in self.primitives:
+                if p.owner is not None:
+                    owner = self.primitives[p.owner]
+                    keep = tuple(n for n in owner.nets if n in p.nets)
+                    changed |= keep != owner.nets or p.nets != keep
+                    owner.nets = p.nets = keep
+
+        self.touching = {}
+        for a, b in self.touch:
+            self.touching.setdefault(a.index, set()).add(b.index)
+            self.touching.setdefault(b.index, set()).add(a.index)
+        # a pin vertex joins each pin net to the pin shapes it may use
+        self.pin_vertices = []
+        for net in self.pin_nets:
+            vertex = self._add(None, "pinv", (0, 0, 0, 0), ("pin", net), fixed=net)
+            self.pin_vertices.append(vertex)
+            for pin in self.pins:
+                if net not in pin.nets:
+                    continue
+                for i in sorted(self.touching.get(pin.index, ())):
+                    node = self.primitives[i]
+                    if node.kind == "node1" and net in node.nets:
+                        self.links.append((vertex, node, pin))
+
+        cache = {}
+        self.bridged = []
+        for a, b in self.near:
+            common = sorted(self.touching.get(a.index, set()) & self.touching.get(b.index, set()))
+            bridges = [self.primitives[c] for c in common
+                       if _clean((a.box, b.box, self.primitives[c].box), self.width[a.layer],
+                                 self.space[a.layer], cache)]
+            self.bridged.append((a, b, bridges))
+
+    def _owner(self, p):
+        return p.owner if p.owner is not None else p.index
+
+    # ------------------------------------------------------------------
+    # z3 encoding
+    # ------------------------------------------------------------------
+    def encode(self):
+        cell = self.cell.name
+        # unused shapes first: the first wiring then carries little that the shortening must remove
+        seed = self.settings.get("seed", 1)
+        z3.set_param("sat.phase", "always_false")
+        z3.set_param("sat.random_seed", seed)
+        z3.set_param("smt.random_seed", seed)
+        constraints = []
+        add = constraints.append
+        var, used = {}, {}
+
+        def u(p, net):
+            p = self.primitives[self._owner(p)]
+            if p.fixed:
+                return z3.BoolVal(p.fixed == net)
+            if net not in p.nets:
+                return z3.BoolVal(False)
+            if (p.index, net) not in var:
+                var[p.index, net] = z3.Bool(f"u{p.index}_{net}")
+            return var[p.index, net]
+
+        def is_used(p):
+            p = self.primitives[self._owner(p)]
+            if p.fixed:
+                return z3.BoolVal(True)
+            if p.index not in used:
+                used[p.index] = z3.Bool(f"used{p.index}")
+                add(used[p.index] == z3.Or([u(p, n) for n in p.nets] or [z3.BoolVal(False)]))
+            return used[p.index]
+
+        self.u, self.is_used, self.variables = u, is_used, var
+        for p in self.primitives:
+            if not p.fixed and p.owner is None and len(p.nets) > 1:
+                add(z3.AtMost(*[u(p, n) for n in p.nets], 1))
+
+        # structure
+        for bar, a, b in self.bars:
+            for n in bar.nets:
+                add(z3.Implies(u(bar, n), z3.And(u(a, n), u(b, n))))
+        for cut, lower, upper in self.vias:
+            for n in cut.nets:
+                add(z3.Implies(u(cut, n), z3.And(u(lower, n), u(upper, n))))
+        for pin in self.pins:
+            base = [self.primitives[i] for i in sorted(self.touching.get(pin.index, ()))
+                    if self.primitives[i].kind in ("node1", "bar1", "fixed", "gpad")]
+            for n in pin.nets:
+                add(z3.Implies(u(pin, n), z3.Or([u(q, n) for q in base] or [z3.BoolVal(False)])))
+        for vertex in self.gate_vertices:
+            pads = sorted({pad.index: pad for v, _, pad in self.links if v is vertex}.values(), key=lambda p: p.index)
+            if not pads:
+                raise BuildError(f"{cell}: wiring: gate {vertex.key[1:]} has no contact row")
+            add(z3.PbEq([(u(pad, vertex.fixed), 1) for pad in pads], 1))
+        for vertex, node, pad in self.links:
+            add(z3.Implies(u(pad, vertex.fixed), u(node, vertex.fixed)))
+
+        # shorts and spacing
+        for a, b in self.touch:
+            if a.fixed and b.fixed:
+                if a.fixed != b.fixed:
+                    raise BuildError(f"{cell}: wiring: fixed shapes of {a.fixed} and {b.fixed} touch")
+                continue
+            for n in sorted(set(a.nets) | set(b.nets) | ({a.fixed, b.fixed} - {None})):
+                add(z3.Or(z3.Not(u(a, n)), z3.Not(is_used(b)), u(b, n)))
+                add(z3.Or(z3.Not(u(b, n)), z3.Not(is_used(a)), u(a, n)))
+        for a, b, bridges in self.bridged:
+            if a.fixed and b.fixed:
+                raise BuildError(f"{cell}: wiring: fixed shapes at {a.box} and {b.box} are too close")
+            add(z3.Or(z3.Not(is_used(a)), z3.Not(is_used(b)), *[is_used(c) for c in bridges]))
+
+        # graph of every net: nodes, terminals and gate vertices, joined by bars, vias and links
+        edges = [(a, b, bar) for bar, a, b in self.bars]
+        edges += [(lower, upper, cut) for cut, lower, upper in self.vias]
+        edges += [(vertex, node, pad) for vertex, node, pad in self.links]
+        for p in self.fixed:
+            for i in sorted(self.touching.get(p.index, ())):
+                q = self.primitives[i]
+                if q.kind == "node1" and p.fixed in q.nets:
+                    edges.append((p, q, None))
+        incident = {}
+        for index, (a, b, _) in enumerate(edges):
+            incident.setdefault(a.index, []).append(index)
+            incident.setdefault(b.index, []).append(index)
+
+        # connectivity: each connection of a net is a path through vertices of degree two
+        self.connections = self._connections()
+        self.guards = [z3.Bool(f"connection{number}") for number in range(len(self.connections))]
+        support = {}
+        for number, (net, source, target) in enumerate(self.connections):
+            chosen = {}
+            for index, (a, b, link) in enumerate(edges):
+                if link is not None and net not in link.nets:
+                    continue
+                if any(v.fixed and v.fixed != net for v in (a, b)):
+                    continue
+                # gate and pin vertices have no shape, so a path may end there but never pass
+                if any(v.layer is None and v not in (source, target) for v in (a, b)):
+                    continue
+                chosen[index] = z3.Bool(f"e{number}_{index}")
+                if link is not None:
+                    add(z3.Implies(chosen[index], u(link, net)))
+                    support.setdefault((self._owner(link), net), []).append(chosen[index])
+                    if link.kind in ("gpad", "pin"):
+                        add(z3.Implies(chosen[index], u(b, net)))
+            vertices = {v for index in chosen for v in (edges[index][0].index, edges[index][1].index)}
+            for v in sorted(vertices | {source.index, target.index}):
+                around = [chosen[i] for i in incident.get(v, ()) if i in chosen]
+                if v in (source.index, target.index):
+                    if not around:
+                        raise BuildError(f"{cell}: wiring: a {net} terminal at {self.primitives[v].box} "
+                                         "has no routing node")
+                    add(z3.AtMost(*around, 1))
+                    add(z3.Implies(self.guards[number], z3.AtLeast(*around, 1)))
+                    continue
+                vertex = self.primitives[v]
+                add(z3.AtMost(*around, 2))
+                on = z3.Bool(f"v{number}_{v}")
+                for e in around:
+                    add(z3.Implies(e, on))
+                add(z3.Implies(on, z3.AtLeast(*around, 2)))
+                if not vertex.fixed:
+                    add(z3.Implies(on, u(vertex, net)))
+                    support.setdefault((v, net), []).append(on)
+
+        # nothing is drawn that no connection carries
+        for p in self.primitives:
+            if p.fixed or p.owner is not None or p.kind in ("pin", "gpad") or p.layer is None:
+                continue
+            for n in p.nets:
+                add(z3.Implies(u(p, n), z3.Or(support.get((p.index, n), []) or [z3.BoolVal(False)])))
+
+        self.terms = [(is_used(p), COST[p.kind]) for p in self.primitives if p.kind in COST and p.nets]
+
+        solver = z3.SolverFor("QF_FD")
+        solver.add(*constraints)
+        self.constraints = constraints
+        return solver
+
+    def solve(self, step_limit):
+        """A first wiring, then each net shortened with the others held; every check counted in steps."""
+        cell = self.cell.name
+        solver = self.encode()
+        steps = 0
+        guards = self.guards
+
+        def check(*assumptions):
+            nonlocal steps
+            remaining = step_limit - steps
+            if remaining <= 0:
+                return z3.unknown
+            solver.set("rlimit", remaining)
+            before = _rlimit(solver)
+            result = solver.check(*guards, *assumptions)
+            steps += _rlimit(solver) - before
+            return result
+
+        def cost_of(model):
+            return sum(w for v, w in self.terms if z3.is_true(model.eval(v, model_completion=True)))
+
+        result = check()
+        if result == z3.unknown:
+            raise BuildError(f"{cell}: wiring: step limit {step_limit} reached before a first wiring")
+        if result == z3.unsat:
+            core = sorted(int(str(g)[len("connection"):]) for g in solver.unsat_core())
+            raise BuildError(f"{cell}: wiring: no wiring exists on this grid ({steps} steps); "
+                             f"these connections conflict: {', '.join(self._describe(n) for n in core)}")
+        model = solver.model()
+
+        # each net in turn at its least cost, the others held as they are
+        passes = self.settings.get("passes", 2)
+        proved = 0
+        for _ in range(passes):
+            for net in self.nets:
+                held = []
+                for (index, other), variable in sorted(self.variables.items(), key=lambda item: str(item[1])):
+                    if other != net:
+                        value = z3.is_true(model.eval(variable, model_completion=True))
+                        held.append(variable if value else z3.Not(variable))
+                terms = [(self.u(p, net), COST[p.kind]) for p in self.primitives
+                         if p.kind in COST and net in p.nets]
+                best = sum(w for v, w in terms if z3.is_true(model.eval(v, model_completion=True)))
+                low = 0
+                while low < best:
+                    middle = (low + best) // 2
+                    bound = z3.Bool(f"bound_{net}_{middle}_{steps}")
+                    solver.add(z3.Implies(bound, z3.PbLe(terms, middle)))
+                    result = check(bound, *held)
+                    if result == z3.unknown:
+                        raise BuildError(f"{cell}: wiring: step limit {step_limit} reached while "
+                                         f"shortening {net} (cost {best}, least {low} not proved)")
+                    if result == z3.sat:
+                        model = solver.model()
+                        best = sum(w for v, w in terms if z3.is_true(model.eval(v, model_completion=True)))
+                    else:
+                        low = middle + 1
+                proved += 1
+        return self._extract(model, steps, cost_of(model), proved)
+
+    def _describe(self, number):
+        net, a, b = self.connections[number]
+
+        def name(p):
+            if p.kind == "gate":
+                return f"gate column {p.key[2]} of half {p.key[1]}"
+            if p.kind == "pinv":
+                return "a pin track"
+            x, y = _middle(p.box)
+            return f"{p.key[1]} at ({x / 1000:.3f}, {y / 1000:.3f})"
+
+        return f"{net} from {name(a)} to {name(b)}"
+
+    def _connections(self):
+        """Two-terminal connections of every net: a least spanning tree over its terminals."""
+        terminals = self.fixed + self.gate_vertices
+        connections = []
+        for net in self.nets:
+            items = [p for p in terminals if p.fixed == net]
+            pins = [p for p in self.pin_vertices if p.fixed == net]
+            if pins:
+                connections.append((net, items[0], pins[0]))
+            if net in SUPPLIES:
+                groups = []
+                for half in (0, 1):
+                    group = [p for p in items if p.half == half or (p.key[1] == "rail" and p.half is None)]
+                    if any(p.key[1] != "rail" for p in group):
+                        groups.append(group)
+            else:
+                groups = [items]
+            for group in groups:
+                connections += [(net, a, b) for a, b in _spanning_tree(group)]
+        return connections
+
+    def _extract(self, model, steps, cost, shortened):
+        shapes, pins, gates, counts = [], {}, {}, {}
+        for p in self.primitives:
+            if p.fixed or p.layer is None:
+                continue
+            for n in p.nets:
+                if z3.is_true(model.eval(self.u(p, n), model_completion=True)):
+                    shapes.append((LAYER_NAME[p.layer], p.box, n))
+                    counts[p.kind] = counts.get(p.kind, 0) + 1
+                    if p.kind == "pin" and n not in pins:
+                        pins[n] = p.box
+                    if p.kind == "gpad":
+                        gates[p.key[1], p.key[2]] = p.key[3]
+        return Wiring(shapes, pins, gates, steps, cost, shortened, counts)
+
+
+def _middle(box):
+    return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+
+
+def _spanning_tree(items):
+    """Edges of the least spanning tree by distance between centres; rails count in y only."""
+    if len(items) < 2:
+        return []
+
+    def distance(a, b):
+        (ax, ay), (bx, by) = _middle(a.box), _middle(b.box)
+        apart = a.half is not None and b.half is not None and a.half != b.half
+        if "rail" in (a.key[1], b.key[1]):
+            return abs(ay - by) + (100_000 if apart else 0)
+        return abs(ax - bx) + abs(ay - by) + (100_000 if apart else 0)
+
+    tree, done, rest = [], [items[0]], list(items[1:])
+    while rest:
+        _, _, _, a, b = min(((distance(a, b), a.index, b.index, a, b) for a in done for b in rest),
+                            key=lambda item: item[:3])
+        tree.append((a, b))
+        done.append(b)
+        rest.remove(b)
+    return tree
+
+
+def _rlimit(solver):
+    statistics = solver.statistics()
+    return statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
+
+
+def _relation(a, b, space):
+    dx = max(b[0] - a[2], a[0] - b[2])
+    dy = max(b[1] - a[3], a[1] - b[3])
+    if (dx < 0 and dy <= 0) or (dy < 0 and dx <= 0):
+        return "touch"
+    if math.hypot(max(dx, 0), max(dy, 0)) < space:
+        return "near"
+    return None
+
+
+def _clean(boxes, width, space, cache):
+    x0 = min(b[0] for b in boxes)
+    y0 = min(b[1] for b in boxes)
+    key = tuple(sorted((b[0] - x0, b[1] - y0, b[2] - x0, b[3] - y0) for b in boxes))
+    if key not in cache:
+        region = kdb.Region()
+        for b in key:
+            region.insert(kdb.Box(*b))
+        region.merge()
+        metrics = kdb.Metrics.Euclidian
+        bad = region.space_check(space, False, metrics).count() + region.width_check(width, False, metrics).count()
+        cache[key] = bad == 0
+    return cache[key]

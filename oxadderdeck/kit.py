@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------
+# kit.py  kit paths, layers and rule values
+# ----------------------------------------------------------------------
+
+import json
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "Metal1":     (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD":        (14, 0),
+    "Via1":       (19, 0),
+    "Metal2":     (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "NWell":      (31, 0),
+    "prBoundary": (189, 4),
+}
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise KitError(f"kit ihp-sg13g2 not found under PDK_ROOT ({root})")
+    return path
+
+
+def rule_table_path():
+    return kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
+def design_rules(path=None):
+    """Rule values of the kit's DRC table, keyed as in the table (Act_a, M1_b, ...)."""
+    path = Path(path) if path else rule_table_path()
+    try:
+        table = json.loads(path.read_text())
+        rules = table["drc_rules"]
+    except FileNotFoundError:
+        raise KitError(f"rule table not found: {path}") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"rule table unreadable: {path}: {error}") from None
+    return rules
+
+
+def template_rules(path=None):
+    path = Path(path) if path else ROOT / "template/rules.toml"
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise KitError(f"template rules not found: {path} (run template/measure.py)") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"template rules unreadable: {path}: {error}") from None
