@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -98,19 +99,34 @@ def write_library(names, build=ROOT / "build"):
     (build / "lef" / f"{LIBRARY}.lef").write_text(library(f"{LIBRARY}.lef", "cells/*", macros))
 
 
+def generate_apart(name, cells=ROOT / "cells", build=ROOT / "build"):
+    """One cell in a fresh process: z3 keeps state between solves, so a cell built after
+    another one could be wired differently than the same cell built alone."""
+    result = subprocess.run([sys.executable, "-m", "oxadderdeck.generator", "--one", name,
+                             "--cells", str(cells), "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise BuildError(result.stderr.strip().removeprefix("generator: ") or f"{name}: generator failed")
+    return json.loads((Path(build) / "generator" / f"{name}.json").read_text())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m oxadderdeck.generator")
     parser.add_argument("cells", nargs="*", help="cells to generate (default: every folder under cells/)")
     parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--cells", dest="folder", default=str(ROOT / "cells"))
+    parser.add_argument("--one", help="generate this one cell in this process")
     args = parser.parse_args(argv)
-    build = Path(args.build)
-    every = sorted(p.name for p in (ROOT / "cells").iterdir() if p.is_dir())
-    names = args.cells or every
+    build, folder = Path(args.build), Path(args.folder)
     try:
-        for name in names:
+        if args.one:
+            generate(args.one, cells=folder, build=build)
+            return 0
+        every = sorted(p.name for p in folder.iterdir() if p.is_dir())
+        for name in args.cells or every:
             if name not in every:
-                raise BuildError(f"{name}: no folder cells/{name}")
-            report = generate(name, build=build)
+                raise BuildError(f"{name}: no folder {folder / name}")
+            report = generate_apart(name, cells=folder, build=build)
             print(f"{name}: {report['sites']} sites, {report['area_um2']} um2, "
                   f"placement {report['placement']['conflicts']} conflicts, "
                   f"wiring {report['wiring']['steps']} steps")

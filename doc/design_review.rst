@@ -1,0 +1,121 @@
+Design review
+=============
+
+1. Findings
+-----------
+
+The following table restates in the project's own words the findings of the design review of
+the architecture (R1 to R11) and of the second review of the plan (S1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - R1
+     - The carry mux was gated by MID, a weak 1 at A = B = 1. Entering 110 from 100 or 010 left CO_N
+       at 1.11 V (typical) in 18A, 9B, 13A and 9A, and 9A's S_N stuck entering 111 from 101 or 011.
+     - high
+     - MID drives a static inverter, and MID_N gates the carry mux with the device types exchanged,
+       as in the oxa_fa18a_1 schematic. 13A takes MID_N from module 2's inner inverter, and 9A also
+       gets a level-restoring PMOS on MID.
+     - The schematic probe, run on 2026-12-19 with ``benches/probes/run.sh
+       benches/probes/fa18a_levels.sp tt`` and ``ss``, gave 0 failing transitions of 56 at both
+       corners. The lowest inner highs were 0.757 V (SUM) and 0.806 V (CARRY) at typ_1p20V_25C, and
+       0.647 V and 0.708 V at slow_1p08V_125C. Logic on the extracted cell is not built yet; pending
+       row oxadderdeck:logic. The other adders are not built yet; pending rows
+       plan:cell:oxa_fa9b_1, plan:cell:oxa_fa13a_1 and
+       plan:cell:oxa_fa9a_1.
+   * - R2
+     - The swing rule counted a gate at a weak level as fully on, so 13B's S_N at 0.58 V and the
+       carry mux of the ten-transistor adder paper both passed.
+     - high
+     - A third strength (doubly weak) is added, and a doubly weak or undetermined level at a gate or
+       a pin fails the cell.
+     - not built yet; pending row plan:deck:swing.
+   * - R3
+     - The float clause failed every series stack (SER XNOR, NAND2, the 28T stacks) and every latch
+       in hold, and kit cells have up to six inputs.
+     - high
+     - Float is judged only on nets that reach a gate or a pin, and a storage loop once per stored
+       value. A diode-connected device is a weak source. The deck takes up to 64 vectors and exits 1
+       on a finding, 2 on an unreadable input.
+     - not built yet; pending row plan:deck:swing.
+   * - R4
+     - Static levels depend on the predecessor, so binary order and the DC point both hide R1.
+     - medium
+     - One 57-vector sequence enters every vector from each of the other seven. The worst level is
+       reported with its predecessor, and a flagged net is entered from the opposite rail.
+     - The R1 probe uses the sequence with 5 ns a vector. The level bench of the study (20 ns a
+       vector) is not built yet; pending row plan:study:levels.
+   * - R5
+     - The faults could not fail as written. A layout-only swap had no file to act on, a logic fault
+       without a rebuild simulated the old GDS, the swing and template decks were not signoff
+       checks, and a patch of rules.toml moved the reference too.
+     - high
+     - The lvs fault runs a swapped netlist from tests/faults/ through the generator, and the logic
+       fault patches the schematic and rebuilds. The deck faults use ``command`` and ``says``, and
+       the rail fault patches the drawing code.
+     - not built yet; pending rows plan:fault:fa9b_no_restorer,
+       plan:fault:fa13a_swap_lvs, plan:fault:fa13a_swap_logic and
+       plan:fault:rail_vdd_outer.
+   * - R6
+     - The diffusion-input capacitance of 9B's CI read 7.4, 11.3 or 17.5 fF over 1, 5 or 20 ns,
+       because a weak MID lets the inner inverter draw 0.3 to 0.7 uA through CI.
+     - medium
+     - The window ends when the pin current settles within 1%, and the static current times the
+       window is subtracted. Static pin current is reported per state, on the rule's own bench.
+     - not built yet; pending row plan:deck:diffusion_input.
+   * - R7
+     - Fixed NWell and pSD edges flagged 12 kit cells whose NWell sits lower inside the cell.
+     - medium
+     - Edges are held only at the abutting left and right boundaries, and containment is checked
+       inside. template/measure.py records the spread.
+     - template/measure.py records the boundary edges and the inner-edge spread (1.595 um in
+       sg13g2_dlhq_1 to 1.75 um, 12 cells off the boundary), and its tests check the spread picker
+       in both orders (32 passed on 2026-12-19). The template deck is not built yet; pending row
+       plan:deck:template.
+   * - R8
+     - Built from the MID-gated mux with P, oxa_cmux_1 gave P ? A : CI, not its module's function.
+     - medium
+     - The carry mux is defined on P. The NMOS gated by P passes CI, the PMOS gated by P passes A.
+     - not built yet; pending row plan:cell:oxa_cmux_1.
+   * - R9
+     - The study inside signoff at both corners needs a 10 ps step and 6.5 hours on two cores.
+     - high
+     - CI runs only the binding benches (static levels, one sweep at 250 MHz and 10 fF). The full
+       sweep is ``make study`` at the typical corner.
+     - not built yet; pending rows plan:study:binding and plan:study:full.
+   * - R10
+     - Characterisation in 12 minutes was not credible, and ngspice ran two OpenMP threads anyway.
+     - medium
+     - Every run folder's .spiceinit gets ``set num_threads=1``. The 50 ps step is checked against
+       2 ps, models load once an arc, and the budget is 15 minutes.
+     - benches/probes/run.sh, the only ngspice runner so far, appends ``set num_threads=1`` to the
+       kit's .spiceinit in its run folder. The characteriser is not built yet; pending rows
+       oxadderdeck:liberty and oxadderdeck:arcs.
+   * - R11
+     - No stage had a time limit, so an overrun would be stopped at 120 minutes with no verdict.
+     - medium
+     - Each stage runs under a guard of 1.5 times its budget, which fails with the stage name. The
+       stage prints its time and its ratio to the budget.
+     - tools/stage runs each stage of ``make check`` (install, generate, extract, pytest, signoff)
+       under its guard and prints its time and ratio; tests/test_stage.py runs a stage just past
+       its guard, which fails with the stage's name.
+   * - S1
+     - Leakage and static pin current read at the DC operating point miss the current of weak nodes,
+       as the probe benches/probes/fa9b_leakage.sp shows on a 9B schematic. A copy on oxa_fa18a_1,
+       not kept, gave 0.715 uA 20 ns after entry from 100 against 0.0062 uA at DC.
+     - medium
+     - Section 2 of Characterisation states the rule. State leakage and static pin current are read
+       20 ns after entry from the worst predecessor, with the DC value beside them.
+     - not built yet; pending row plan:view:liberty_leakage_transient.
+
+2. Open items
+-------------
+
+Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.

@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------
+# test_generator.py  placement, wiring and build of small cases
+# ----------------------------------------------------------------------
+
+import copy
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from oxadderdeck.generator import BuildError, build
+from oxadderdeck.generator.cellplan import plan_cell
+from oxadderdeck.generator.frame import Frame
+from oxadderdeck.generator.placement import place
+from oxadderdeck.generator.wiring import Model
+from oxadderdeck.kit import design_rules, template_rules
+from oxadderdeck.netlist import NetlistError, read_cell
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "generator"
+WIDTHS = {"n": 0.74, "p": 1.12}
+
+
+def case(name):
+    return read_cell(CASES / name / f"{name}.spice", name)
+
+
+def settings(name):
+    return build.settings_of(CASES / name, name)
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return design_rules(), template_rules()
+
+
+# ----------------------------------------------------------------------
+# schematic reader
+# ----------------------------------------------------------------------
+
+def test_reader_takes_the_cell():
+    cell = case("case_nand2")
+    assert cell.ports == ("A", "B", "Y", "VDD", "VSS")
+    assert [(d.name, d.kind, d.width) for d in cell.devices][:2] == [("XPA", "p", 1.12), ("XPB", "p", 1.12)]
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "not found"),
+    (".subckt c A VSS\nXN1 A A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n", "no .ends"),
+    (".subckt c A VSS\nXN1 A A VSS VSS sg13_lv_nmos w=0.7x4u l=0.13u\n.ends\n", "not understood"),
+    (".subckt c A VSS\nXN1 A A VSS VSS nokit_nmos w=0.74u l=0.13u\n.ends\n", "is not a 1.2 V MOS"),
+    (".subckt c A VSS\nXN1 A A VSS VSS sg13_lv_nmos l=0.13u\n.ends\n", "no w="),
+])
+def test_reader_refuses_bad_schematics(tmp_path, text, words):
+    path = tmp_path / "c.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(NetlistError, match=words):
+        read_cell(path, "c")
+
+
+# ----------------------------------------------------------------------
+# placement
+# ----------------------------------------------------------------------
+
+def test_placement_fits_one_half_in_two_columns():
+    placing = dict(settings("case_nand2")["placement"], columns=2)
+    placement = place(case("case_nand2"), placing)
+    assert placement.columns == 2
+    assert placement.breaks == 0
+    assert all(slot is None for slot in placement.rows[1, "n"] + placement.rows[1, "p"])
+
+
+def test_placement_one_column_fewer_is_infeasible():
+    placing = dict(settings("case_nand2")["placement"], columns=1)
+    with pytest.raises(BuildError, match="case_nand2: placement: infeasible with 1 columns"):
+        place(case("case_nand2"), placing)
+
+
+def test_placement_conflict_limit_fails_the_build():
+    cell = read_cell(ROOT / "cells/oxa_fa18a_1/oxa_fa18a_1.spice")
+    with pytest.raises(BuildError, match="oxa_fa18a_1: placement: .* not proved least within 10 conflicts"):
+        place(cell, {}, conflict_limit=10)
+
+
+def test_placement_refuses_an_unknown_device():
+    with pytest.raises(BuildError, match="unknown device XQ9"):
+        place(case("case_nand2"), {"half": {"XQ9": 0}})
+
+
+# ----------------------------------------------------------------------
+# frame
+# ----------------------------------------------------------------------
+
+def test_frame_widest_pmos_fits_and_one_grid_step_more_does_not(rules):
+    Frame(*rules, 1, {"n": 0.74, "p": 1.24})
+    with pytest.raises(BuildError, match="PMOS row is too wide"):
+        Frame(*rules, 1, {"n": 0.74, "p": 1.245})
+
+
+# ----------------------------------------------------------------------
+# wiring
+# ----------------------------------------------------------------------
+
+def latch(rules):
+    cell = case("case_latch")
+    placement = place(cell, settings("case_latch")["placement"])
+    frame = Frame(*rules, placement.columns, WIDTHS)
+    return cell, frame, plan_cell(cell, placement, frame)
+
+
+def test_wiring_latch_on_the_full_grid(rules):
+    cell, frame, plan = latch(rules)
+    wiring = Model(cell, frame, plan).solve(20_000_000)
+    assert {net for _, _, net in wiring.shapes} >= {"Q", "QN"}
+    assert set(wiring.pins) == {"Q", "QN"}
+
+
+def test_wiring_latch_one_track_fewer_has_no_wiring(rules):
+    cell, frame, plan = latch(rules)
+    lower = frame.halves[0].rows
+    narrow = copy.deepcopy(frame)
+    narrow.rows = [row for row in frame.rows if row[0] != min(y for y in lower if y > max(frame.halves[0].contacts["n"]))]
+    assert len(narrow.rows) == len(frame.rows) - 1
+    with pytest.raises(BuildError, match="case_latch: wiring: no wiring exists on this grid"):
+        Model(cell, narrow, plan).solve(20_000_000)
+
+
+def test_wiring_step_limit_fails_the_build(rules):
+    cell, frame, plan = latch(rules)
+    with pytest.raises(BuildError, match="case_latch: wiring: step limit 1000 reached"):
+        Model(cell, frame, plan).solve(1000)
+
+
+# ----------------------------------------------------------------------
+# build
+# ----------------------------------------------------------------------
+
+def shapes(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return {(info.layer, info.datatype): sorted(str(s) for s in top.shapes(index).each())
+            for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+
+
+def test_build_twice_gives_the_same_lef_and_shapes(tmp_path):
+    for run in ("one", "two"):
+        build.generate_apart("case_nand2", cells=CASES, build=tmp_path / run)
+    assert (tmp_path / "one/lef/case_nand2.lef").read_bytes() == (tmp_path / "two/lef/case_nand2.lef").read_bytes()
+    assert shapes(tmp_path / "one/gds/case_nand2.gds") == shapes(tmp_path / "two/gds/case_nand2.gds")
+
+
+def test_build_of_an_unwireable_grid_draws_nothing(tmp_path, monkeypatch):
+    class Narrow(Frame):
+        def __post_init__(self):
+            super().__post_init__()
+            gap = [y for y in self.halves[0].rows if y > max(self.halves[0].contacts["n"])]
+            self.rows = [row for row in self.rows if row[0] != min(gap)]
+
+    monkeypatch.setattr(build, "Frame", Narrow)
+    with pytest.raises(BuildError, match="no wiring exists"):
+        build.generate("case_latch", cells=CASES, build=tmp_path)
+    assert not (tmp_path / "gds").exists()
+
+
+def test_build_refuses_missing_settings(tmp_path):
+    folder = tmp_path / "case_inv"
+    folder.mkdir()
+    (folder / "case_inv.spice").write_text((CASES / "case_inv/case_inv.spice").read_text())
+    with pytest.raises(BuildError, match="settings not found"):
+        build.generate("case_inv", cells=tmp_path, build=tmp_path / "build")
