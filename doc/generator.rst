@@ -95,8 +95,8 @@ directions come from ``outputs`` in the cell's settings.
 5. Results
 ----------
 
-The table gives the figures of oxa_fa18a_1 from the build report of a run of
-``make library`` on 2026-12-19; the area is also signoff's oxa_fa18a_1.area_um2.
+The table gives the figures of oxa_fa18a_1 from the build report of ``bash .ci/run`` on a clean
+clone on 2026-12-19; the area is also signoff's oxa_fa18a_1.area_um2 from the same run.
 
 .. list-table::
    :header-rows: 1

@@ -57,11 +57,15 @@ def design_rules(path=None):
     return rules
 
 
-def template_rules(path=None):
-    path = Path(path) if path else ROOT / "template/rules.toml"
+def read_toml(path, what, error=None):
+    error = error or KitError
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise KitError(f"template rules not found: {path} (run template/measure.py)") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"template rules unreadable: {path}: {error}") from None
+        raise error(f"{what} not found: {path}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{what} unreadable: {path}: {problem}") from None
+
+
+def template_rules(path=None):
+    return read_toml(path or ROOT / "template/rules.toml", "template rules")

@@ -170,3 +170,24 @@ def test_build_refuses_missing_settings(tmp_path):
     (folder / "case_inv.spice").write_text((CASES / "case_inv/case_inv.spice").read_text())
     with pytest.raises(BuildError, match="settings not found"):
         build.generate("case_inv", cells=tmp_path, build=tmp_path / "build")
+
+
+# ----------------------------------------------------------------------
+# kit inputs
+# ----------------------------------------------------------------------
+
+def test_rule_table_and_template_refuse_missing_or_garbled_files(tmp_path, monkeypatch):
+    from oxadderdeck.kit import KitError
+    garbled = tmp_path / "garbled"
+    garbled.write_text("{ not json = [")
+    with pytest.raises(KitError, match="rule table not found"):
+        design_rules(tmp_path / "missing.json")
+    with pytest.raises(KitError, match="rule table unreadable"):
+        design_rules(garbled)
+    with pytest.raises(KitError, match="template rules not found"):
+        template_rules(tmp_path / "missing.toml")
+    with pytest.raises(KitError, match="template rules unreadable"):
+        template_rules(garbled)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        design_rules()

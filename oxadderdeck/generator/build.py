@@ -6,10 +6,9 @@ import argparse
 import json
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from ..kit import ROOT, KitError, design_rules, template_rules
+from ..kit import ROOT, KitError, design_rules, read_toml, template_rules
 from ..netlist import NetlistError, read_cell
 from . import BuildError
 from .cellplan import plan_cell
@@ -23,13 +22,7 @@ LIBRARY = "oxa_cells"
 
 
 def settings_of(folder, name):
-    path = folder / f"{name}.toml"
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BuildError(f"{name}: settings not found: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{name}: settings unreadable: {path}: {error}") from None
+    return read_toml(folder / f"{name}.toml", f"{name}: settings", BuildError)
 
 
 def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, template=None):
