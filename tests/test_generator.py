@@ -191,3 +191,28 @@ def test_rule_table_and_template_refuse_missing_or_garbled_files(tmp_path, monke
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(KitError, match="PDK_ROOT is not set"):
         design_rules()
+
+
+# ----------------------------------------------------------------------
+# small pickers and the library abstract
+# ----------------------------------------------------------------------
+
+def test_spanning_tree_joins_the_nearest_whatever_the_order():
+    from oxadderdeck.generator.wiring import Primitive, _spanning_tree
+
+    def terminal(index, x):
+        return Primitive(index, "M1", "fixed", (x, 0, x + 100, 100), ("terminal", "diffusion"), fixed="N", half=0)
+
+    near, middle, far = terminal(0, 0), terminal(1, 1000), terminal(2, 5000)
+    edges = {frozenset((a.box[0], b.box[0])) for a, b in _spanning_tree([near, middle, far])}
+    reverse = {frozenset((a.box[0], b.box[0])) for a, b in _spanning_tree([far, middle, near])}
+    assert edges == reverse == {frozenset((0, 1000)), frozenset((1000, 5000))}
+
+
+def test_library_abstract_needs_every_cell(tmp_path):
+    (tmp_path / "lef").mkdir()
+    with pytest.raises(BuildError, match="case_inv: LEF not built"):
+        build.write_library(["case_inv"], tmp_path)
+    (tmp_path / "lef" / "case_inv.lef").write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(BuildError, match="case_inv: LEF has no macro case_inv"):
+        build.write_library(["case_inv"], tmp_path)
