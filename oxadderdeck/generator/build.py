@@ -4,8 +4,10 @@
 
 import argparse
 import json
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..kit import ROOT, KitError, design_rules, read_toml, template_rules
@@ -45,7 +47,10 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
         widths.setdefault(device.kind, set()).add(device.width)
     if any(len(values) != 1 for values in widths.values()) or set(widths) != {"n", "p"}:
         raise BuildError(f"{name}: one NMOS and one PMOS width are drawn, the schematic has {widths}")
-    frame = Frame(rules, template, placement.columns, {k: v.pop() for k, v in widths.items()})
+    try:
+        frame = Frame(rules, template, placement.columns, {k: v.pop() for k, v in widths.items()})
+    except BuildError as error:
+        raise BuildError(f"{name}: {error}") from None
     plan = plan_cell(cell, placement, frame)
 
     wiring_settings = settings.get("wiring", {})
@@ -116,14 +121,26 @@ def main(argv=None):
             generate(args.one, cells=folder, build=build)
             return 0
         every = sorted(p.name for p in folder.iterdir() if p.is_dir())
-        for name in args.cells or every:
+        names = args.cells or every
+        for name in names:
             if name not in every:
                 raise BuildError(f"{name}: no folder {folder / name}")
-            report = generate_apart(name, cells=folder, build=build)
+        for name in names:
+            for stale in (build / "lef" / f"{name}.lef", build / "gds" / f"{name}.gds"):
+                stale.unlink(missing_ok=True)
+        workers = min(len(os.sched_getaffinity(0)), len(names)) or 1
+        with ThreadPoolExecutor(workers) as pool:
+            reports = list(pool.map(lambda name: generate_apart(name, cells=folder, build=build), names))
+        for name, report in zip(names, reports):
             print(f"{name}: {report['sites']} sites, {report['area_um2']} um2, "
                   f"placement {report['placement']['conflicts']} conflicts, "
                   f"wiring {report['wiring']['steps']} steps")
-        write_library(every, build)
+
+        # the library abstract is written only from a run that built every cell
+        if names == every:
+            write_library(every, build)
+        else:
+            print(f"generator: {LIBRARY}.lef not written, since not every cell was built")
     except (BuildError, NetlistError, KitError) as error:
         print(f"generator: {error}", file=sys.stderr)
         return 1

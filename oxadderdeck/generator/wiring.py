@@ -160,17 +160,28 @@ class Model:
                 if pad and node:
                     self.links.append((vertex, node, pad))
 
+        # a pin is a via landing on a pin track; the block router's via and Metal2 pad above it
+        # are kept clear of the cell's own Via1 and Metal2, though they are not drawn
         self.pins = []
+        p1, p2, c = self.pad1, self.pad2, self.cut // 2
         for x in f.pin_xs:
             for y, kind, half in f.rows:
                 if kind != "track":
                     continue
-                box = (x - self.pad1[0] // 2, y - w1, x + self.pad1[0] // 2, y + w1)
                 nets = [n for n in self.pin_nets if half in self.halves[n]]
-                if nets:
-                    pin = self._add("M1", "pin", box, ("pin", x, y), nets)
-                    if pin:
-                        self.pins.append(pin)
+                if not nets:
+                    continue
+                pin = self._add("M1", "pin", (x - p1[0] // 2, y - p1[1] // 2, x + p1[0] // 2, y + p1[1] // 2),
+                                ("pin", x, y), nets)
+                if not pin:
+                    continue
+                above = [self._add("V1", "keep", (x - c, y - c, x + c, y + c), ("keep1", x, y), nets, owner=pin.index),
+                         self._add("M2", "keep", (x - p2[0] // 2, y - p2[1] // 2, x + p2[0] // 2, y + p2[1] // 2),
+                                   ("keep2", x, y), nets, owner=pin.index)]
+                if all(above):
+                    self.pins.append(pin)
+                else:
+                    pin.nets = ()
 
     def _bar(self, layer, kind, box, a, b):
         nets = [n for n in a.nets if n in b.nets]
@@ -522,7 +533,7 @@ class Model:
     def _extract(self, model, steps, cost, shortened):
         shapes, pins, gates, counts = [], {}, {}, {}
         for p in self.primitives:
-            if p.fixed or p.layer is None:
+            if p.fixed or p.layer is None or p.kind == "keep":
                 continue
             for n in p.nets:
                 if z3.is_true(model.eval(self.u(p, n), model_completion=True)):

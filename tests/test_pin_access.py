@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------
+# test_pin_access.py  every signal pin of the library has a router access point
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "pin_access"
+
+
+def macros(lef):
+    text = Path(lef).read_text()
+    found = {}
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1$", text, re.S | re.M):
+        found[name] = [pin for pin, use in re.findall(r"PIN (\S+)\n\s+DIRECTION \S+ ;\n\s+USE (\S+) ;", body)
+                       if use == "SIGNAL"]
+    if not found:
+        raise ValueError(f"{lef}: no MACRO")
+    return found
+
+
+def access(lef, folder):
+    """Pins that OpenROAD's pin access finds no access point for, in four orientations each."""
+    cells = macros(lef)
+    lines, ports = [], []
+    for name, pins in sorted(cells.items()):
+        for copy in range(4):
+            connections = []
+            for pin in pins:
+                port = f"{name}_{copy}_{pin}".lower()
+                ports.append(port)
+                connections.append(f".{pin}({port})")
+            lines.append(f"  {name} u_{name}_{copy} ({', '.join(connections)});")
+    netlist = folder / "top.v"
+    netlist.write_text(f"module top ({', '.join(ports)});\n"
+                       + "".join(f"  inout {p};\n" for p in ports) + "\n".join(lines) + "\nendmodule\n")
+    environment = dict(os.environ, ACCESS_LEF=str(lef), ACCESS_SITE=str(ROOT / "template/site.lef"),
+                       ACCESS_NETLIST=str(netlist))
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "access.tcl")], cwd=folder,
+                            env=environment, capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / "access.log").write_text(log)
+    blocked = re.findall(r"DRT-0073\] No access point for (\S+)", log)
+    if not blocked and ("Complete pin access" not in log or result.returncode):
+        raise RuntimeError(f"pin access did not finish (exit {result.returncode}); see {folder / 'access.log'}")
+    return sorted(set(blocked))
+
+
+def test_library_pins_all_have_access(tmp_path):
+    assert access(ROOT / "lef" / "oxa_cells.lef", tmp_path) == []
+
+
+def test_pin_under_metal2_has_no_access(tmp_path):
+    assert access(CASES / "blocked.lef", tmp_path) == [f"u_case_blocked_{copy}/A" for copy in range(4)]
+
+
+def test_lef_without_macro_fails(tmp_path):
+    empty = tmp_path / "empty.lef"
+    empty.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(ValueError, match="no MACRO"):
+        access(empty, tmp_path)
