@@ -115,7 +115,96 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
        20 ns after entry from the worst predecessor, with the DC value beside them.
      - not built yet; pending row plan:view:liberty_leakage_transient.
 
-2. Open items
+2. Review of the generator
+--------------------------
+
+The generator departs from the plan in its placement order, its 0.34 um column pitch, its
+diffusion rows against the ties, its wiring by paths with each net shortened in turn, and its
+build of each cell in a process of its own. One fresh reviewer read these departures against
+the plan and probed them on 2026-12-19; the table gives the findings. G1 to G8 were shown by a
+probe, G9 by measuring extracted areas, and G10 by reading only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - G1
+     - OpenROAD's pin access found no access point for CO_N of six oxa_fa18a_1 instances, because
+       Metal2 of another net ran over the pin's landing.
+     - high
+     - A pin landing is a 0.29 by 0.21 um via pad whose Via1 and Metal2 above are kept clear of
+       the cell's own shapes.
+     - tests/test_pin_access.py: every signal pin of lef/oxa_cells.lef in four orientations has an
+       access point, and a case whose pin lies under Metal2 has none.
+   * - G2
+     - Metal2 that crosses the middle VDD rail overlaps the via stacks that the kit's power grid
+       drops onto the rails under each TopMetal1 strap (18 placed cells: one overlap, which
+       check_placement did not report).
+     - high
+     - None yet. The block flow must keep its straps' via stacks off the cells' crossings, or
+       the generator must cross the rail another way; the choice waits for the block.
+     - not built yet; pending row plan:block:middle_rail_metal2.
+   * - G3
+     - The 28-device mirror adder does not build with the default limits: placement needs 537,852
+       conflicts to prove the span term, and wiring then reaches 400,000,000 steps before a
+       first wiring.
+     - high
+     - None yet; the cell is not drawn. Connection windows or one connectivity encoding a net
+       are the candidates.
+     - not built yet; pending row plan:cell:oxa_fa28_1.
+   * - G4
+     - Ten cells will not fit the generate stage's 3 minutes if each takes as long as
+       oxa_fa18a_1 (about 45 s), and the shortening's wall time is not counted in steps.
+     - high
+     - Cells are now built in as many processes as there are cores. The budget holds for one
+       cell; it is watched by the stage ratio that CI prints.
+     - .ci/run (stage generate).
+   * - G5
+     - Single-height cells cannot be drawn: the frame is double height only, so an XOR2 would
+       take 25.40 um2 against the kit's 14.52.
+     - high
+     - None yet; no single-height cell is drawn.
+     - not built yet; pending rows plan:cell:oxa_xor2_1, plan:cell:oxa_xnor2p_1,
+       plan:cell:oxa_xor2g_1, plan:cell:oxa_cmux_1, plan:cell:oxa_ha_1.
+   * - G6
+     - A cell built in the same process after another one is wired differently (cost 762 against
+       965), and a second wiring seed gives another layout again.
+     - medium
+     - Every cell of the library is built in a process of its own. Tests that call the generator
+       in their own process check properties, not the shipped layout.
+     - tests/test_generator.py builds a case twice in separate processes and compares the LEF
+       bytes and the GDS shapes. A z3 context for each model is not built; a listed miss.
+   * - G7
+     - The library LEF was assembled from whatever per-cell LEFs lay in build/lef, stale ones
+       included.
+     - medium
+     - Views of the cells being built are removed first, and oxa_cells.lef is written only by a
+       run that built every cell.
+     - tests/test_generator.py (library abstract needs every cell); signoff's rebuilt check.
+   * - G8
+     - Multi-finger devices are refused and a 2.24 um PMOS fails on NW.c; Frame errors did not
+       name the cell.
+     - medium
+     - Frame errors now carry the cell's name. Drives are not built yet.
+     - tests/test_generator.py (PMOS width just past the limit).
+   * - G9
+     - The 0.34 um pitch gives drain areas about 25% above the kit's (extracted inverter case),
+       so comparisons with the kit's tables will read slower.
+     - low
+     - To be stated beside every comparison with the kit once the characteriser exists.
+     - not built yet; pending row plan:view:liberty.
+   * - G10
+     - The generated LEF has no antenna gate or diffusion areas.
+     - low
+     - None yet; signoff runs no antenna rules on the cells, and the block will need them.
+     - not built yet; pending row plan:block:middle_rail_metal2 names the block's open items.
+
+3. Open items
 -------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.

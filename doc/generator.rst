@@ -4,8 +4,10 @@ Cell generator
 The generator turns a hand-written schematic into a double-height layout, its LEF abstract and
 a build report. It is run as ``python -m oxadderdeck.generator [CELL ...]`` and writes
 build/gds/CELL.gds, build/lef/CELL.lef, build/generator/CELL.json and the library abstract
-build/lef/oxa_cells.lef. Each cell is built in a process of its own, because z3 keeps state
-between solves and a cell built after another one could otherwise be wired differently.
+build/lef/oxa_cells.lef. Each cell is built in a process of its own, as many at once as there
+are cores, because z3 keeps state between solves and a cell built after another one could
+otherwise be wired differently. The library abstract is written only by a run that built every
+cell.
 
 1. Template
 -----------
@@ -79,7 +81,8 @@ spacing may both be used only when a third shape joins them into one clean polyg
 Each net is split into two-terminal connections along a least spanning tree of its diffusion
 stripes, gate columns, rails and a virtual pin vertex; each connection is a path of vertices of
 degree two. Every gate column chooses one gate-contact row, and every signal pin gets a Metal1
-landing 0.29 um wide centred on a 0.48 um pin track. After a first wiring, each net in turn is
+via landing, 0.29 by 0.21 um, centred on a 0.48 um pin track; the Via1 and the Metal2 pad that
+the block router will put above it are kept clear of the cell's own Via1 and Metal2. After a first wiring, each net in turn is
 rewired at its least cost (Metal2 bars 20, vias 10, Metal1 bars 1) with the other nets held,
 in two passes. Every check counts z3 resource steps against ``wiring.step_limit``; the first
 wiring, and every step of the shortening, must finish within it or the build fails. The least
@@ -110,9 +113,9 @@ clone on 2026-12-19; the area is also signoff's oxa_fa18a_1.area_um2 from the sa
    * - Placement conflicts
      - 36,073
    * - Wiring steps
-     - 95,710,452
+     - 55,624,299
    * - Metal2 bars, vias
-     - 37, 15
+     - 39, 17
 
 The cell is larger than its devices need: the 0.34 um column pitch and eight single-device
 columns come from the order of the placement terms, and three nets cross the middle rail.
