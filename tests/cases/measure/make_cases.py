@@ -108,18 +108,6 @@ END case_fill
 END LIBRARY
 """
 
-SHORT_SITE = """\
-VERSION 5.7 ;
-
-SITE ShortSite
-  CLASS CORE ;
-  SYMMETRY X Y ;
-  SIZE 0.48 BY 7.5 ;
-END ShortSite
-
-END LIBRARY
-"""
-
 GARBLED_LEF = {
     "no_size.lef":      ("  SIZE 1.44 BY 3.78 ;\n", ""),
     "bad_rect.lef":     ("RECT 0.965 0.6 1.12 3.2", "RECT 0.965 0.6 1.l2 3.2"),
@@ -162,7 +150,6 @@ def write_gds_cases(folder):
 
 def main():
     (HERE / "case_lib.lef").write_text(LEF, encoding="ascii")
-    (HERE / "short_site.lef").write_text(SHORT_SITE, encoding="ascii")
     (HERE / "truncated.lef").write_text(LEF[:LEF.index("  END B\n")], encoding="ascii")
     for name, (old, new) in GARBLED_LEF.items():
         assert LEF.count(old) == 1, name
