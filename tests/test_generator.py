@@ -120,7 +120,8 @@ def test_wiring_latch_one_track_fewer_has_no_wiring(rules):
     cell, frame, plan = latch(rules)
     lower = frame.halves[0].rows
     narrow = copy.deepcopy(frame)
-    narrow.rows = [row for row in frame.rows if row[0] != min(y for y in lower if y > max(frame.halves[0].contacts["n"]))]
+    top_gap_row = max(y for y in lower if y < min(frame.halves[0].contacts["p"]))
+    narrow.rows = [row for row in frame.rows if row[0] != top_gap_row]
     assert len(narrow.rows) == len(frame.rows) - 1
     with pytest.raises(BuildError, match="case_latch: wiring: no wiring exists on this grid"):
         Model(cell, narrow, plan).solve(20_000_000)
@@ -155,8 +156,8 @@ def test_build_of_an_unwireable_grid_draws_nothing(tmp_path, monkeypatch):
     class Narrow(Frame):
         def __post_init__(self):
             super().__post_init__()
-            gap = [y for y in self.halves[0].rows if y > max(self.halves[0].contacts["n"])]
-            self.rows = [row for row in self.rows if row[0] != min(gap)]
+            gap = [y for y in self.halves[0].rows if y < min(self.halves[0].contacts["p"])]
+            self.rows = [row for row in self.rows if row[0] != max(gap)]
 
     monkeypatch.setattr(build, "Frame", Narrow)
     with pytest.raises(BuildError, match="no wiring exists"):
