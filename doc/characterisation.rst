@@ -43,9 +43,10 @@ be compared with the kit's tables. The indices are listed in the following table
 One ngspice run covers one arc at all 25 grid points through a ``.control`` loop, so the models
 are loaded once an arc. Each run has its own folder under build/char/, and the kit's .spiceinit
 is copied into it with ``set num_threads=1`` appended. Without that line the ngspice on this
-machine runs two OpenMP threads even with OMP_NUM_THREADS=1. A run of the oxa_fa18a_1 level
-probe on 2026-12-19 used 1.9 times its real time as user time without the line, and 1.0 times
-with it. The maximum time step is 50 ps, and it is checked once against a 2 ps run at the four
+machine runs two OpenMP threads even with OMP_NUM_THREADS=1. Two runs of
+benches/probes/fa18a_levels.sp made by hand on 2026-12-19, with OMP_NUM_THREADS=1, used 1.9
+times their real time as user time without the line and 1.0 times with it; that comparison is
+not repeated by any test. The maximum time step is 50 ps, and it is checked once against a 2 ps run at the four
 corners of the grid.
 
 A non-unate arc (an XOR input) carries one table per side state under ``when``. Pin capacitance

@@ -122,7 +122,8 @@ The generator departs from the plan in its placement order, its 0.34 um column p
 diffusion rows against the ties, its wiring by paths with each net shortened in turn, and its
 build of each cell in a process of its own. One fresh reviewer read these departures against
 the plan and probed them on 2026-12-19; the table gives the findings. G1 to G8 were shown by a
-probe, G9 by measuring extracted areas, and G10 by reading only.
+probe, G9 by measuring extracted areas, and G10 by reading only. The probes ran in scratch
+folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
 
 .. list-table::
    :header-rows: 1
