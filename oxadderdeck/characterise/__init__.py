@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------
+# characterise  ngspice characterisation, Liberty and Verilog views
+# ----------------------------------------------------------------------
+
+
+class CharacteriseError(Exception):
+    pass
