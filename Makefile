@@ -9,25 +9,45 @@ STAGE       := tools/stage
 CONFIG      := signoff/oxadderdeck.toml
 export PDK  := ihp-sg13g2
 
-# stage budgets in minutes, from the plan's CI table
-BUDGET_INSTALL  := 3
-BUDGET_GENERATE := 3
-BUDGET_EXTRACT  := 1
-BUDGET_PYTEST   := 2
-BUDGET_SIGNOFF  := 20
+# stage budgets in minutes on 2 cores, each guard 1.5 times its budget
+BUDGET_INSTALL      := 2
+BUDGET_GENERATE     := 3
+BUDGET_EXTRACT      := 1
+BUDGET_CHARACTERISE := 12
+BUDGET_PYTEST       := 2
+BUDGET_SIGNOFF      := 12
 
-.PHONY: library check install cells views extract test signoff template pending clean
+# reserved for stages not built yet
+BUDGET_BLOCK        := 6
+BUDGET_DECKS        := 2
+
+# whole run
+# Its budget is the sum of the stage budgets, and its guard ends inside the hour of the CI job.
+BUDGET_WHOLE_RUN    := $(shell echo $$(( $(BUDGET_INSTALL) + $(BUDGET_GENERATE) + $(BUDGET_EXTRACT) \
+                         + $(BUDGET_CHARACTERISE) + $(BUDGET_BLOCK) + $(BUDGET_DECKS) + $(BUDGET_PYTEST) \
+                         + $(BUDGET_SIGNOFF) )))
+GUARD_WHOLE_RUN     := 58
+
+.PHONY: library check stages install cells extract characterise char-step views test signoff \
+        template pending clean
+
+# Targets are built one at a time in the order listed, because every stage uses both cores.
+.NOTPARALLEL:
 
 # main job: the library views from source
-library: install cells views extract
+library: install cells extract characterise views
 
 # every test and the whole sign-off run, each stage under its time guard
 check: pending
-	$(STAGE) install  $(BUDGET_INSTALL)  $(MAKE) --no-print-directory install
-	$(STAGE) generate $(BUDGET_GENERATE) $(MAKE) --no-print-directory cells
-	$(STAGE) extract  $(BUDGET_EXTRACT)  $(MAKE) --no-print-directory extract
-	$(STAGE) pytest   $(BUDGET_PYTEST)   $(MAKE) --no-print-directory test
-	$(STAGE) signoff  $(BUDGET_SIGNOFF)  $(MAKE) --no-print-directory signoff
+	$(STAGE) --guard $(GUARD_WHOLE_RUN) whole-run $(BUDGET_WHOLE_RUN) $(MAKE) --no-print-directory stages
+
+stages:
+	$(STAGE) install      $(BUDGET_INSTALL)      $(MAKE) --no-print-directory install
+	$(STAGE) generate     $(BUDGET_GENERATE)     $(MAKE) --no-print-directory cells
+	$(STAGE) extract      $(BUDGET_EXTRACT)      $(MAKE) --no-print-directory extract
+	$(STAGE) characterise $(BUDGET_CHARACTERISE) $(MAKE) --no-print-directory characterise
+	$(STAGE) pytest       $(BUDGET_PYTEST)       $(MAKE) --no-print-directory test
+	$(STAGE) signoff      $(BUDGET_SIGNOFF)      $(MAKE) --no-print-directory signoff
 
 install: $(VENV)/installed
 
@@ -40,12 +60,25 @@ $(VENV)/installed: requirements.txt
 cells: install
 	$(PY) -m oxadderdeck.generator
 
-# the committed abstract follows the generated one
-views: cells
-	cp build/lef/oxa_cells.lef lef/oxa_cells.lef
-
 extract:
 	signoff extract $(CONFIG)
+
+# needs the netlists of make extract
+characterise: install
+	$(PY) -m oxadderdeck.characterise
+
+# time-step comparison, run by hand because it takes minutes
+char-step: install
+	$(PY) -m oxadderdeck.characterise --step-check
+
+# The committed views follow the built ones. Nothing is rebuilt here, and every file is named,
+# so a missing one stops the copy.
+views:
+	mkdir -p lib verilog
+	cp build/lef/oxa_cells.lef             lef/oxa_cells.lef
+	cp build/lib/oxa_typ_1p20V_25C.lib     lib/oxa_typ_1p20V_25C.lib
+	cp build/lib/oxa_slow_1p08V_125C.lib   lib/oxa_slow_1p08V_125C.lib
+	cp build/verilog/oxa_cells.v           verilog/oxa_cells.v
 
 test: install
 	$(PY) -m pytest -q -p no:cacheprovider tests

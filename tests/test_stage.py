@@ -2,7 +2,11 @@
 # test_stage.py  the time guard of a build stage
 # ----------------------------------------------------------------------
 
+import os
+import signal
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -10,7 +14,38 @@ STAGE = ROOT / "tools" / "stage"
 
 
 def stage(*arguments):
-    return subprocess.run([str(STAGE), *arguments], capture_output=True, text=True)
+    # Output goes to files rather than pipes, so that a process left running cannot hold the
+    # test open until it ends.
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        status = subprocess.run([str(STAGE), *arguments], stdout=out, stderr=err).returncode
+        out.seek(0)
+        err.seek(0)
+        return subprocess.CompletedProcess(arguments, status, out.read(), err.read())
+
+
+def running(pid):
+    try:
+        os.kill(pid, 0)
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (ProcessLookupError, FileNotFoundError):
+        return False
+    # a zombie has ended and only waits for its new parent to reap it
+    return state != "Z"
+
+
+def gone_soon(pid_file):
+    pid = int(pid_file.read_text())
+    deadline = time.monotonic() + 1
+    while running(pid) and time.monotonic() < deadline:
+        time.sleep(0.05)
+    if running(pid):
+        os.kill(pid, signal.SIGKILL)
+        return False
+    return True
+
+
+def leave_a_grandchild(pid_file):
+    return ["bash", "-c", f"sleep 30 & echo $! > {pid_file}; wait"]
 
 
 def test_stage_within_its_guard_prints_time_and_ratio():
@@ -36,4 +71,44 @@ def test_stage_passes_on_the_exit_status():
 def test_stage_refuses_a_garbled_budget_or_no_command():
     assert stage("odd", "x", "true").returncode == 2
     assert stage("odd", "0", "true").returncode == 2
+    assert stage("odd", "1x", "true").returncode == 2
     assert stage("empty", "1").returncode == 2
+
+
+def test_guard_within_it_passes():
+    result = stage("--guard", "0.03", "whole-run", "40", "sleep", "1")
+    assert result.returncode == 0
+    assert result.stdout.startswith("stage whole-run: 1.")
+    assert "of its 40 min budget, exit 0" in result.stdout
+
+
+def test_guard_just_past_it_fails_with_its_name():
+    # a guard of 0.03 min is 1.8 s, whatever the budget
+    result = stage("--guard", "0.03", "whole-run", "40", "sleep", "2.2")
+    assert result.returncode == 124
+    assert "stage whole-run: time guard of 1.8 s expired (budget 40 min)" in result.stderr
+
+
+def test_stage_refuses_a_garbled_or_missing_guard():
+    assert stage("--guard", "x", "odd", "1", "true").returncode == 2
+    assert stage("--guard", "0", "odd", "1", "true").returncode == 2
+    assert stage("--guard", "odd", "1", "true").returncode == 2
+    assert stage("--guard").returncode == 2
+
+
+def test_guard_stops_a_grandchild(tmp_path):
+    pid_file = tmp_path / "grandchild.pid"
+    result = stage("--guard", "0.01", "tree", "1", *leave_a_grandchild(pid_file))
+    assert result.returncode == 124
+    assert gone_soon(pid_file)
+
+
+def test_outer_guard_stops_the_tree_of_an_inner_stage(tmp_path):
+    # the inner guard is 90 s and lives in a process group of its own
+    pid_file = tmp_path / "grandchild.pid"
+    result = stage("--guard", "0.01", "whole-run", "40",
+                   str(STAGE), "inner", "1", *leave_a_grandchild(pid_file))
+    assert result.returncode == 124
+    assert "stage inner: stopped by SIGTERM" in result.stderr
+    assert "stage whole-run: time guard of 0.6 s expired (budget 40 min)" in result.stderr
+    assert gone_soon(pid_file)

@@ -8,14 +8,20 @@ wrong net.
 
 ## 1. Getting started
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in
-`$PYTHON_EXE` (or `python3`), GNU make, and the sign-off command `signoff`. Two commands do all
-the set-up on a fresh machine:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
+KLayout's Python module in `$PYTHON_EXE` (or `python3`), GNU make, and the sign-off command
+`signoff`. The commands are given in the following table. The first two do all the set-up on a
+fresh machine.
 
 | command | what it does |
 |---|---|
-| `make library` | the main job: a Python environment in build/venv, every cell under cells/ generated into build/gds and build/lef, lef/oxa_cells.lef renewed, and the extracted netlists in build/extracted |
-| `make check` | the tests: each stage (install, generate, extract, pytest, signoff) under a time guard of 1.5 times its budget, ending with `signoff run signoff/oxadderdeck.toml` |
+| `make library` | the main job: a Python environment in build/venv, every cell under cells/ generated into build/gds and build/lef, the extracted netlists in build/extracted, the characterisation runs in build/char with their Liberty in build/lib and Verilog in build/verilog, and then the views copied as `make views` does |
+| `make check` | the tests: each stage (install, generate, extract, characterise, pytest, signoff) under a time guard of 1.5 times its budget and the whole run under a guard of 58 minutes, ending with `signoff run signoff/oxadderdeck.toml` |
+| `make views` | the copy step alone: build/lef/oxa_cells.lef into lef/, both Liberty files of build/lib into lib/ and build/verilog/oxa_cells.v into verilog/, with nothing rebuilt, so a missing file stops it |
+| `make char-step` | the time-step comparison of the characteriser (Characterisation, section 1), run by hand because it takes minutes and is not part of `make check` |
+
+The stage budgets are set in the Makefile. A stage that runs past its guard is stopped with its
+whole process tree, nested makes and ngspice included, and fails with its name.
 
 `.ci/run` runs `make check`. The last line of `signoff` is the verdict: only **SIGNOFF PASS**
 is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
@@ -25,13 +31,18 @@ signoff/pending, which `make check` prints first.
 
 | folder | contents |
 |---|---|
-| cells/CELL/ | the hand-written schematic CELL.spice and the generator settings CELL.toml |
+| cells/CELL/ | the hand-written schematic CELL.spice and the settings CELL.toml (generator, outputs and their functions) |
+| cells/characterise.toml | the characterisation settings of the library (indices, thresholds, simulator options, windows) |
 | oxadderdeck/ | the generator (placement, wiring, drawing, LEF) |
+| oxadderdeck/characterise/ | the characteriser (ngspice runs, Liberty and Verilog) |
 | template/ | measure.py, rules.toml (generated from sg13g2_stdcell) and site.lef |
-| lef/ | oxa_cells.lef, generated and committed |
+| lef/ | oxa_cells.lef, committed and copied from build/lef by `make views` |
+| lib/ | oxa_typ_1p20V_25C.lib and oxa_slow_1p08V_125C.lib, committed and copied from build/lib by `make views` |
+| verilog/ | oxa_cells.v, committed and copied from build/verilog by `make views` |
 | signoff/ | the sign-off configuration and signoff/pending |
-| benches/probes/ | schematic probes run with `benches/probes/run.sh DECK [tt\|ss]` |
+| benches/probes/ | probes of the schematic and of the extracted netlist, run with `benches/probes/run.sh DECK [tt\|ss]` |
 | doc/ | the generator, characterisation and the design review |
 | tests/ | pytest tests; cases/ holds the inputs the project writes |
 
-Generated files (GDS, extraction, reports) stay in build/ and are never committed.
+Generated files (GDS, extraction, characterisation runs, reports) stay in build/ and are never
+committed. Only the views that `make views` copies are committed.
