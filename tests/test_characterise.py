@@ -16,7 +16,7 @@ from oxadderdeck.characterise.config import (CellSpec, Corner, cell_spec, read_c
                                              read_settings)
 from oxadderdeck.characterise.liberty import library_text, number
 from oxadderdeck.characterise.logic import arcs_of, parse_function, when_text
-from oxadderdeck.characterise.measure import (ArcTables, CellResult, capacitance_figure,
+from oxadderdeck.characterise.measure import (ArcTables, CellResult, arc_runs, capacitance_figure,
                                               capacitance_points, edge_figures, entry_sequence,
                                               measure_leakage, pin_capacitance)
 from oxadderdeck.characterise.run import middle_figures
@@ -102,6 +102,24 @@ def test_missing_extracted_netlist_names_the_cell(tmp_path):
     cell = spec(["A"], {"Y": "!A"}, netlist=tmp_path / "gone.spice")
     with pytest.raises(CharacteriseError, match="case_cell typ_1p20V_25C A: ngspice"):
         execute(case_run(tmp_path, cell))
+
+
+def test_arc_runs_cover_every_side_state_edge_and_grid_point(tmp_path):
+    cell = spec(["A", "B"], {"Y": "A^B", "Z": "A&B"})
+    runs = arc_runs(cell, TYPICAL, SETTINGS, tmp_path)
+    assert [run.name for run in runs] == ["A_B0", "A_B1", "B_A0", "B_A1"]
+    labels = [point.label for point in runs[0].points]
+    assert len(labels) == 25 * 2 + 2 and labels[:2] == ["s0l0r", "s0l0f"] and labels[-2:] == ["capr", "capf"]
+    slowest = runs[1].points[-3]
+    assert slowest.meta["slew"] == 4 and slowest.meta["load"] == 4
+    assert slowest.loads == {"Y": pytest.approx(0.3e-12), "Z": pytest.approx(0.3e-12)}
+    assert ("v(z)", "gt", pytest.approx(1.2 * 0.98)) in runs[1].points[0].until
+    assert not any(vector == "v(z)" for vector, _, _ in runs[0].points[0].until)
+
+
+def test_input_that_switches_no_output_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="A with B0 switches no output"):
+        arc_runs(spec(["A", "B"], {"Y": "A&B"}), TYPICAL, SETTINGS, tmp_path)
 
 
 # ----------------------------------------------------------------------

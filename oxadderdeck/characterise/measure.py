@@ -95,7 +95,7 @@ def arc_runs(spec, corner, settings, folder):
                             marker=lead + hold,
                             meta={"slew": i, "load": j, "rising": rising, "lead": lead}))
             points += capacitance_points(spec, corner, settings, pin, levels,
-                                         capacitance["window_ns"] * NS)
+                                         settings["capacitance"]["window_ns"] * NS)
             name = f"{pin}_{side_label(side)}" if side else pin
             title = (f"{spec.name} {pin} rise and fall, {' '.join(f'{n}={v}' for n, v in side)}, "
                      f"{corner.name}")
