@@ -2,7 +2,6 @@
 # test_characterise.py  measurements, runs and writer of the characteriser
 # ----------------------------------------------------------------------
 
-import copy
 import itertools
 import math
 import shutil
@@ -11,15 +10,16 @@ from pathlib import Path
 import pytest
 
 from oxadderdeck.characterise import CharacteriseError
-from oxadderdeck.characterise.bench import Point, Run, check_log, execute
+from oxadderdeck.characterise.bench import Point, Run, check_log, deck, execute
 from oxadderdeck.characterise.config import (CellSpec, Corner, cell_spec, read_corners,
                                              read_settings)
 from oxadderdeck.characterise.liberty import library_text, number
 from oxadderdeck.characterise.logic import arcs_of, parse_function, when_text
-from oxadderdeck.characterise.measure import (ArcTables, CellResult, arc_runs, capacitance_figure,
+from oxadderdeck.characterise.measure import (ArcTables, CellResult, arc_runs, arc_tables,
+                                              capacitance_figure, saved_vectors,
                                               capacitance_points, edge_figures, entry_sequence,
                                               measure_leakage, pin_capacitance)
-from oxadderdeck.characterise.run import middle_figures
+from oxadderdeck.characterise.run import main, middle_figures
 from oxadderdeck.characterise.stepcheck import compare
 from oxadderdeck.characterise.waveform import read_wrdata
 
@@ -42,8 +42,9 @@ INVERTER = spec(["A"], {"Y": "!A"})
 # crossings, delay and slew on saved waveforms
 # ----------------------------------------------------------------------
 
-def edge_point():
-    return Point("s0l0r", {}, {"Y": 1e-15}, meta={"rising": True, "lead": 0.1e-9}, marker=1.5e-9)
+def edge_point(marker=1.5e-9):
+    return Point("s0l0r", {}, {"Y": 1e-15, "Z": 1e-15}, meta={"rising": True, "lead": 0.1e-9},
+                 marker=marker)
 
 
 def test_delay_and_slew_against_the_hand_calculation():
@@ -61,6 +62,43 @@ def test_output_one_millivolt_short_of_the_threshold_gives_no_delay():
         waves.last_crossing("v(y)", 0.6, True, 0.0, waves.end, "case")
     with pytest.raises(CharacteriseError):
         edge_figures(waves, INVERTER, TYPICAL, SETTINGS, "A", edge_point(), {"Y": True}, "case")
+
+
+def test_delay_is_taken_from_the_last_crossing_of_a_glitching_output():
+    waves = read_wrdata(CASES / "edge_glitch.txt", "case")
+    figures = edge_figures(waves, INVERTER, TYPICAL, SETTINGS, "A", edge_point(), {"Y": True}, "case")
+    # the final rise passes 50% at 0.4 ns + 0.3 / 0.8 * 0.4 ns = 0.55 ns
+    assert figures["Y"]["delay"] == pytest.approx(0.55 - 0.1155, rel=1e-3)
+
+
+def test_internal_energy_against_the_hand_calculation():
+    waves = read_wrdata(CASES / "edge_energy.txt", "case")
+    cell = spec(["A"], {"Y": "A", "Z": "!A"})
+    figures = edge_figures(waves, cell, TYPICAL, SETTINGS, "A", edge_point(20.1e-9),
+                           {"Y": True, "Z": False}, "case")
+    # 1.2 V * (10 uA * 1 ns + 1 uA * 19.9 ns) from VDD, less 1.2 uW * 20.9 ns of static power,
+    # less 1 fF * 1.2 V * 1.2 V into Y, shared between Y and Z
+    expected = (1.2 * (10e-6 * 1e-9 + 1e-6 * 19.9e-9) - 1.2e-6 * 20.9e-9 - 1e-15 * 1.44) / 2 / 1e-12
+    assert figures["Y"]["energy"] == pytest.approx(expected, rel=1e-3)
+    assert figures["Z"]["energy"] == figures["Y"]["energy"]
+    assert expected == pytest.approx(0.00468, rel=1e-3)
+
+
+def test_output_still_charging_at_the_end_adds_no_static_power():
+    waves = read_wrdata(CASES / "edge_charging.txt", "case")
+    point = Point("s0l4r", {}, {"Y": 0.3e-12}, meta={"rising": True, "lead": 0.1e-9}, marker=20.1e-9)
+    figures = edge_figures(waves, INVERTER, TYPICAL, SETTINGS, "A", point, {"Y": True}, "case")
+    # VDD gives the load's charge and 0.1 uA, so nothing is left; the current at the end would
+    # have taken 1.12 uA * 20.9 ns * 1.2 V, 28 fJ, as static
+    assert abs(figures["Y"]["energy"]) < 0.0005
+
+
+def test_run_that_ends_inside_the_energy_window_fails():
+    waves = read_wrdata(CASES / "edge_energy.txt", "case")
+    cell = spec(["A"], {"Y": "A", "Z": "!A"})
+    with pytest.raises(CharacteriseError, match="inside the energy window"):
+        edge_figures(waves, cell, TYPICAL, SETTINGS, "A", edge_point(21.5e-9),
+                     {"Y": True, "Z": False}, "case")
 
 
 def test_truncated_or_short_output_names_the_cell_and_arc():
@@ -130,7 +168,7 @@ def capacitance_of(tmp_path, netlist, window):
     cell = spec(["A"], {"Y": "A"}, netlist=CASES / netlist, name=Path(netlist).stem)
     points = capacitance_points(cell, TYPICAL, SETTINGS, "A", {}, window)
     run = Run(f"A_{window:.0e}", "capacitance case", cell, TYPICAL, tmp_path / f"{window:.0e}",
-              points, SETTINGS["timing"]["options"], ("v(a)", "i(vvdd)", "i(va)"))
+              points, SETTINGS["timing"]["options"], saved_vectors(cell, "A"))
     execute(run)
     values = []
     for point in points:
@@ -196,8 +234,13 @@ def test_worst_predecessor_of_a_leakage_state_in_both_orders(tmp_path, case, wor
     assert walk == entry_sequence(4)
     assert leakage["11"]["from"] == worst
     assert sorted(leakage["11"]["all_from"]) == ["00", "01", "10"]
-    expected = max(leakage["11"]["all_from"].values())
-    assert leakage["11"]["power_pw"] == pytest.approx(expected)
+    # read 20 ns after entry: vector 11 (rising) or 5 (falling) draws 1.2 or 0.8 uA then
+    supply = {"10": 1.2, "00": 0.8}[worst] * 1.2e6
+    assert leakage["11"]["supply_pw"] == pytest.approx(supply)
+    # a high A draws 0.2 uA from its driver at 1.2 V
+    assert leakage["11"]["inputs_pw"] == pytest.approx(0.24e6)
+    assert leakage["11"]["power_pw"] == pytest.approx(supply + 0.24e6)
+    assert leakage["01"]["inputs_pw"] == 0
     assert leakage["11"]["dc_power_pw"] == pytest.approx(1.2e-9 * 1e12)
 
 
@@ -231,6 +274,34 @@ def test_step_comparison_flags_just_past_the_tolerance():
         assert rows[0][0] == ("r", "p", "Y") and [row[0] for row in failed] == [("r", "p", "Y")]
     with pytest.raises(CharacteriseError, match="different edges"):
         compare(coarse, {("r", "p", "Y"): {"delay": 1.0}}, 1.0)
+
+
+def test_negative_unate_tables_take_the_opposite_input_edge():
+    cell = spec(["A"], {"Y": "!A"})
+    grid = {(i, j): {"rise": {"Y": {"delay": 1 + i + j / 10, "slew": 2.0, "energy": 3.0}},
+                     "fall": {"Y": {"delay": 5 + i + j / 10, "slew": 6.0, "energy": 7.0}}}
+            for i in range(5) for j in range(5)}
+    measured = [("A", (), {"Y": False}, grid, {})]
+    (entry,) = arc_tables(cell, TYPICAL, SETTINGS, measured)
+    assert entry.arc.sense == "negative_unate"
+    assert entry.tables["cell_rise"][1][2] == pytest.approx(5 + 1 + 0.2)
+    assert entry.tables["cell_fall"][1][2] == pytest.approx(1 + 1 + 0.2)
+    assert entry.tables["rise_transition"][0][0] == 6.0 and entry.tables["fall_power"][4][4] == 3.0
+
+
+def test_deck_stops_when_every_condition_holds(tmp_path):
+    run = arc_runs(spec(["A"], {"Y": "!A"}), TYPICAL, SETTINGS, tmp_path)[0]
+    text = deck(run)
+    stops = [line for line in text.splitlines() if line.startswith("stop ")]
+    assert len(stops) == 50
+    assert stops[0] == ("stop when v(a) gt 1.176 when v(a) lt 1.224 when v(y) gt -0.024 "
+                        "when v(y) lt 0.024 when v(marker) gt 0.5")
+    assert ".option chgtol=1e-16 method=gear trtol=0.15" in text
+    assert "alter @vmarker[pwl] = [ 0 0 2.01e-08 0 2.02e-08 1 ]" in text
+    lines = text.splitlines()
+    first = lines.index("wrdata s0l0r.txt v(a) v(y) i(vvdd) i(va) v(qc_vvdd) v(qc_va) @cl_y[i]")
+    assert "hq_vvdd q_vvdd 0 vvdd 1" in lines and "aq_va q_va qc_va charge" in lines
+    assert lines[first - 2].startswith("stop ") and lines[first + 1] == "delete all"
 
 
 # ----------------------------------------------------------------------
@@ -279,9 +350,9 @@ def test_entry_sequence_takes_every_ordered_pair_once(count):
 
 def liberty_cell(value=0.25):
     arcs = arcs_of(("A",), {"Y": parse_function("!A")})
-    grid = [[value + i + j / 10 for j in range(5)] for i in range(5)]
-    tables = {name: copy.deepcopy(grid) for name in ("cell_rise", "rise_transition", "cell_fall",
-                                                      "fall_transition", "rise_power", "fall_power")}
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+    tables = {name: [[value + 10 * k + i + j / 10 for j in range(5)] for i in range(5)]
+              for k, name in enumerate(names)}
     return CellResult(INVERTER, TYPICAL, [ArcTables(arcs[0], tables)],
                       {"A": {"both": 0.002, "rise": 0.002, "fall": 0.0015}}, {},
                       {"0": {"power_pw": 12.5}, "1": {"power_pw": 7.25}})
@@ -294,6 +365,10 @@ def test_liberty_text_is_identical_for_identical_input():
     assert "cell_leakage_power : 9.875;" in first
     assert '      when : "!A";\n      value : 12.5;' in first
     assert '"0.25, 0.35, 0.45, 0.55, 0.65", \\' in first
+    # each table under its own name: the rise_power rows start at 40.25, fall_power at 50.25
+    rise = first.index("rise_power (energy_template_5x5)")
+    fall = first.index("fall_power (energy_template_5x5)")
+    assert first.index('"40.25, ', rise) < fall < first.index('"50.25, ', fall)
 
 
 @pytest.mark.parametrize("value, text", [(0.1234567, "0.123457"), (-0.0, "0"), (1e-05, "1e-05"),
@@ -324,6 +399,10 @@ def test_garbled_table_fails_with_the_cell_and_arc(damage, words):
     ("slew_ns = [0.0186, 0.174,", "slew_ns = [0.174, 0.0186,", "must rise strictly"),
     ('options     = { method = "gear",', 'options     = { method = "gear; quit",', "table of ngspice"),
     ("[capacitance]", "[capacity]", "no \\[capacitance\\]"),
+    ("slew_low_pct  = 20", "slew_low_pct  = 50", "thresholds must satisfy"),
+    ("settled_pct = 2", "settled_pct = 20", "thresholds must satisfy"),
+    ("divisor          = 25", "divisor          = 1", "divisor must be more than 1"),
+    ("limit_ns    = 100", "limit_ns    = 20", "limit_ns must be more than"),
 ])
 def test_garbled_settings_fail(tmp_path, old, new, words):
     text = (ROOT / "cells" / "characterise.toml").read_text()
@@ -336,3 +415,8 @@ def test_garbled_settings_fail(tmp_path, old, new, words):
 def test_corners_come_from_the_sign_off_configuration():
     names = [corner.name for corner in read_corners()]
     assert names == ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+
+def test_cell_outside_the_library_is_refused(capsys):
+    assert main(["oxa_nocell_1", "--build", "unused"]) == 1
+    assert "['oxa_nocell_1'] are not cells of the library" in capsys.readouterr().err

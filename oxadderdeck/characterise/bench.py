@@ -27,7 +27,7 @@ class Point:
     stop: float = 0.0       # s; 0 makes an operating point
     step: float = 0.0       # maximum step, s
     until: tuple = ()       # (vector, "gt" or "lt", V): all met ends the transient early
-    marker: float = 0.0     # s at which v(marker) steps to 1 V, for a stop condition
+    marker: float = 0.0     # s at which v(marker) starts its 100 ps ramp to 1 V, for a stop condition
     meta: dict = field(default_factory=dict)
 
 
@@ -59,8 +59,16 @@ def source_name(pin):
     return f"v{pin.lower()}"
 
 
+def charge_name(source):
+    return f"v(qc_{source})"
+
+
 def load_name(output):
     return f"cl_{output.lower()}"
+
+
+def load_current(output):
+    return f"@{load_name(output)}[i]"
 
 
 def deck(run):
@@ -79,7 +87,16 @@ def deck(run):
     lines += [f"vvdd vdd 0 {_number(corner.vdd)}", "vvss vss 0 0"]
     lines += [f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += ["vmarker marker 0 pwl(0 0 1 0)"]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # The simulator integrates each source's current, because a sum over the written time
+    # points missed 0.2% of a supply's charge at a 1 ns step, several percent of an internal
+    # energy. v(qc_SOURCE) is the charge in pC that has flowed into the source's + terminal.
+    lines += ["", ".model charge int(in_offset=0 gain=1e12 out_lower_limit=-1e6 "
+                  "out_upper_limit=1e6 limit_range=1e-9 out_ic=0)"]
+    for source in ("vvdd", *(source_name(pin) for pin in cell.inputs)):
+        lines += [f"hq_{source} q_{source} 0 {source} 1", f"aq_{source} q_{source} qc_{source} charge"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save all " + " ".join(load_current(output) for output in cell.outputs)]
     for point in run.points:
         lines.append(f"* {point.label}")
         for pin in cell.inputs:
@@ -87,9 +104,10 @@ def deck(run):
             lines.append(f"alter @{source_name(pin)}[pwl] = [ {pairs} ]")
         for output in cell.outputs:
             lines.append(f"alter {load_name(output)} = {_number(point.loads[output])}")
+        # a 1 ps marker edge stopped runs with a 2 ps step as timestep too small
         if point.marker:
             lines.append(f"alter @vmarker[pwl] = [ 0 0 {_number(point.marker)} 0 "
-                         f"{_number(point.marker + 1e-12)} 1 ]")
+                         f"{_number(point.marker + 1e-10)} 1 ]")
         if point.stop:
             if point.until:
                 lines.append("stop " + " ".join(f"when {vector} {relation} {_number(value)}"

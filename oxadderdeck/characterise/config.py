@@ -51,12 +51,22 @@ def read_settings(path=None):
                         ("timing", ("max_step_ps", "lead_ns", "settled_pct", "limit_ns")),
                         ("capacitance", ("slew_ns", "load_pf", "window_ns")),
                         ("leakage", ("hold_ns", "slew_ns", "load_pf", "max_step_ps")),
-                        ("step_check", ("divisor", "tolerance_pct"))):
+                        ("step_check", ("divisor", "tolerance_pct", "energy_pct", "energy_floor_pj"))):
         table = settings.get(group)
         if not isinstance(table, dict):
             raise CharacteriseError(f"{path}: no [{group}]")
         for key in keys:
             _number(table, key, f"{path} [{group}]")
+    thresholds, timing = settings["thresholds"], settings["timing"]
+    if not 0 < timing["settled_pct"] < thresholds["slew_low_pct"] < thresholds["delay_pct"] < \
+            thresholds["slew_high_pct"] < 100:
+        raise CharacteriseError(f"{path}: thresholds must satisfy 0 < settled_pct < slew_low_pct < "
+                                f"delay_pct < slew_high_pct < 100")
+    if settings["step_check"]["divisor"] <= 1:
+        raise CharacteriseError(f"{path}: [step_check] divisor must be more than 1")
+    if timing["limit_ns"] <= settings["leakage"]["hold_ns"]:
+        raise CharacteriseError(f"{path}: [timing] limit_ns must be more than [leakage] hold_ns, "
+                                f"which is the least length of every edge")
     options = settings["timing"].get("options")
     if not isinstance(options, dict) or not options or \
             any(not isinstance(value, (str, int, float)) or isinstance(value, bool)

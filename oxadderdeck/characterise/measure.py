@@ -5,11 +5,12 @@
 from dataclasses import dataclass, field
 
 from . import CharacteriseError
-from .bench import Point, Run, operating_points, source_name
+from .bench import Point, Run, charge_name, load_current, operating_points, source_name
 from .logic import arcs_of, bits, side_states
 from .waveform import read_wrdata
 
 NS, PF = 1e-9, 1e-12
+
 
 
 @dataclass
@@ -47,7 +48,8 @@ def side_label(side):
 
 def saved_vectors(spec, pin):
     return (f"v({pin.lower()})", *(f"v({output.lower()})" for output in spec.outputs),
-            "i(vvdd)", f"i({source_name(pin)})")
+            "i(vvdd)", f"i({source_name(pin)})", charge_name("vvdd"), charge_name(source_name(pin)),
+            *(load_current(output) for output in spec.outputs))
 
 
 def switched(spec, pin, side):
@@ -140,7 +142,7 @@ def edge_figures(waves, spec, corner, settings, pin, point, outputs, what):
                                 f"reached its rail")
     t_in = waves.last_crossing(f"v({pin.lower()})", middle, rising_input, start, stop, where)
     figures = {}
-    charged = 0.0
+    charged, charging = 0.0, 0.0
     for output, rising in outputs.items():
         vector = f"v({output.lower()})"
         target = vdd if rising else 0.0
@@ -153,7 +155,9 @@ def edge_figures(waves, spec, corner, settings, pin, point, outputs, what):
             t_high = waves.last_crossing(vector, high, True, start, stop, where)
             t_low = waves.last_crossing(vector, low, True, start, t_high, where)
             slew = t_high - t_low
-            charged += point.loads[output] * vdd * vdd
+            swing = waves.value_at(vector, stop) - waves.value_at(vector, start)
+            charged += point.loads[output] * vdd * swing
+            charging += waves.value_at(load_current(output), stop)
         else:
             t_low = waves.last_crossing(vector, low, False, start, stop, where)
             t_high = waves.last_crossing(vector, high, False, start, t_low, where)
@@ -164,9 +168,10 @@ def edge_figures(waves, spec, corner, settings, pin, point, outputs, what):
     if stop < point.marker * (1 - 1e-9):
         raise CharacteriseError(f"{where}: the run ended at {stop / NS:.3f} ns, inside the energy "
                                 f"window that ends at {point.marker / NS:.3f} ns")
-    supplied = -vdd * waves.integral("i(vvdd)", start, stop)
-    static = -vdd * waves.value_at("i(vvdd)", stop) * (stop - start)
-    internal = (supplied - static - charged) / PF / len(outputs)
+    # A load still charging when the run ends draws supply current that is no static current.
+    supplied = -vdd * waves.charge(charge_name("vvdd"), start, stop)
+    static = vdd * (-waves.value_at("i(vvdd)", stop) - charging)
+    internal = (supplied - static * (stop - start) - charged) / PF / len(outputs)
     for output in figures:
         figures[output]["energy"] = internal
     return figures
@@ -176,9 +181,9 @@ def capacitance_figure(waves, corner, pin, point, what):
     """Charge over swing after the edge, less the static pin current times the window."""
     start, window = point.meta["lead"], point.meta["window"]
     stop = start + window
-    vector = f"i({source_name(pin)})"
-    charge = -waves.integral(vector, start, stop)
-    static = -waves.value_at(vector, stop)
+    source = source_name(pin)
+    charge = -waves.charge(charge_name(source), start, stop)
+    static = -waves.value_at(f"i({source})", stop)
     swing = corner.vdd if point.meta["rising"] else -corner.vdd
     value = (charge - static * window) / swing / PF
     if value <= 0:

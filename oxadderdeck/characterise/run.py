@@ -84,8 +84,9 @@ def report_text(report):
     return "\n".join(lines)
 
 
-def characterise(corners, names, settings, build, worker_count, log=print):
-    """Every cell at every corner: Liberty files under build/lib and reports under build/char."""
+def characterise(corners, names, settings, build, worker_count, views=True, log=print):
+    """Cells at corners: reports under build/char, and Liberty files under build/lib when the
+    run holds every cell of the library."""
     build = Path(build)
     specs = [cell_spec(name, build=build) for name in names]
     plans, runs = [], []
@@ -115,16 +116,19 @@ def characterise(corners, names, settings, build, worker_count, log=print):
             results.append(CellResult(spec, corner, arc_tables(spec, corner, settings, measured),
                                       capacitance, static, measure_leakage(leakage, by_run[id(leakage)])))
         name = f"{settings['library']}_{corner.name}"
-        (build / "lib").mkdir(parents=True, exist_ok=True)
         path = build / "lib" / f"{name}.lib"
-        path.write_text(library_text(name, corner, settings, results, GENERATOR))
+        text = library_text(name, corner, settings, results, GENERATOR)
+        if views:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
         report = report_of(corner, results, runs, settings)
         folder = build / "char" / corner.name
         (folder / "report.json").write_text(json.dumps(report, indent=2, sort_keys=True) + "\n")
         (folder / "report.txt").write_text(report_text(report))
         cpu = sum(cell["cpu_s"] for cell in report["cells"].values())
         log(f"characterise: {corner.name}: {sum(c['ngspice_runs'] for c in report['cells'].values())} "
-            f"ngspice runs, {cpu:.1f} s of one core, wrote {path}")
+            f"ngspice runs, {cpu:.1f} s of one core, " +
+            (f"wrote {path}" if views else "no Liberty written, since not every cell was run"))
         written.append((corner, path))
     return written
 
@@ -149,19 +153,26 @@ def main(argv=None):
             corners = [corner for corner in corners if corner.name in args.corner]
         every = library_cells()
         names = args.cells or every
+        unknown = [name for name in names if name not in every]
+        if unknown:
+            raise CharacteriseError(f"{unknown} are not cells of the library")
         if args.step_check:
             from .stepcheck import step_check
             return step_check(corners, names, settings, build, args.workers)
 
         # stale views go first, so that a failed run leaves none behind
-        for corner in corners:
-            (build / "lib" / f"{settings['library']}_{corner.name}.lib").unlink(missing_ok=True)
+        views = sorted(names) == sorted(every)
+        typical = [corner for corner in corners if corner.process == "tt"]
         verilog = build / "verilog" / "oxa_cells.v"
-        verilog.unlink(missing_ok=True)
+        if views:
+            for corner in corners:
+                (build / "lib" / f"{settings['library']}_{corner.name}.lib").unlink(missing_ok=True)
+            if typical:
+                verilog.unlink(missing_ok=True)
 
-        written = characterise(corners, names, settings, build, args.workers)
+        written = characterise(corners, names, settings, build, args.workers, views)
         typical = [path for corner, path in written if corner.process == "tt"]
-        if names != every or len(typical) != 1:
+        if not views or len(typical) != 1:
             print("characterise: Verilog not written: it needs every cell at the one typical corner")
             return 0
         from .verilog import write_verilog

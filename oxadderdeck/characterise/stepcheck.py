@@ -33,17 +33,19 @@ def figures_of(run, settings):
     return found
 
 
-def compare(coarse, fine, tolerance_pct):
-    """Rows of (key, coarse delay, fine delay, deviation in %), worst first; unmatched keys fail."""
+def compare(coarse, fine, tolerance_pct, quantity="delay", floor=0.0):
+    """Rows of (key, coarse, fine, deviation in % of the fine value or of the floor, whichever
+    is larger), worst first; unmatched keys fail."""
     if set(coarse) != set(fine):
         raise CharacteriseError(f"step check: the two runs measured different edges: "
                                 f"{sorted(set(coarse) ^ set(fine))[:4]}")
     rows = []
     for key in sorted(coarse):
-        a, b = coarse[key]["delay"], fine[key]["delay"]
-        if b == 0:
-            raise CharacteriseError(f"step check: {key}: zero delay in the fine run")
-        rows.append((key, a, b, 100 * abs(a - b) / abs(b)))
+        a, b = coarse[key][quantity], fine[key][quantity]
+        scale = max(abs(b), floor)
+        if scale == 0:
+            raise CharacteriseError(f"step check: {key}: zero {quantity} in the fine run")
+        rows.append((key, a, b, 100 * abs(a - b) / scale))
     rows.sort(key=lambda row: -row[3])
     failed = [row for row in rows if row[3] > tolerance_pct]
     return rows, failed
@@ -81,17 +83,21 @@ def step_check(corners, names, settings, build, workers, log=print):
             for run_corner, run_label, run in pairs:
                 if run_corner is corner and run_label == label:
                     measured[label].update(figures_of(run, settings))
-        rows, failed = compare(measured["coarse"], measured["fine"], tolerance)
         cpu = {label: sum(run.cpu for c, l, run in pairs if c is corner and l == label)
                for label in ("coarse", "fine")}
-        worst = rows[0]
-        lines.append(f"{corner.name}: {len(rows)} delays at the grid's four corners, worst deviation "
-                     f"{worst[3]:.3f}% ({' '.join(worst[0])}: {worst[1]:.5f} ns against "
-                     f"{worst[2]:.5f} ns), {len(failed)} over {tolerance}%; "
-                     f"{cpu['coarse']:.1f} s and {cpu['fine']:.1f} s of one core")
-        for key, a, b, deviation in rows:
-            lines.append(f"  {' '.join(key):<28} {a:10.5f} {b:10.5f} {deviation:8.3f}%")
-        status |= bool(failed)
+        lines.append(f"{corner.name}: {cpu['coarse']:.1f} s and {cpu['fine']:.1f} s of one core")
+        for quantity, limit, floor, unit in (("delay", tolerance, 0.0, "ns"),
+                                             ("slew", tolerance, 0.0, "ns"),
+                                             ("energy", check["energy_pct"], check["energy_floor_pj"],
+                                              "pJ")):
+            rows, failed = compare(measured["coarse"], measured["fine"], limit, quantity, floor)
+            worst = rows[0]
+            lines.append(f"{corner.name}: {len(rows)} {quantity} figures at the grid's four corners, "
+                         f"worst deviation {worst[3]:.3f}% ({' '.join(worst[0])}: {worst[1]:.6g} "
+                         f"{unit} against {worst[2]:.6g} {unit}), {len(failed)} over {limit}%")
+            for key, a, b, deviation in rows:
+                lines.append(f"  {quantity:<7}{' '.join(key):<28} {a:12.6g} {b:12.6g} {deviation:8.3f}%")
+            status |= bool(failed)
     report = folder / "report.txt"
     report.write_text("\n".join(lines) + "\n")
     for line in lines:

@@ -38,17 +38,11 @@ class Waveforms:
         t0, t1 = self.time[i - 1], self.time[i]
         return values[i - 1] + (values[i] - values[i - 1]) * (t - t0) / (t1 - t0)
 
-    def integral(self, name, start, stop):
-        """Trapezoidal integral of a vector over [start, stop], with interpolated ends."""
+    def charge(self, name, start, stop):
+        """Charge in C between two times, from an integrator vector in pC."""
         if stop <= start:
             raise CharacteriseError(f"{self.where}: empty window {start:.4e} to {stop:.4e} s")
-        values = self[name]
-        first = bisect.bisect_right(self.time, start)
-        last = bisect.bisect_left(self.time, stop)
-        points = [(start, self.value_at(name, start))]
-        points += [(self.time[i], values[i]) for i in range(first, last)]
-        points.append((stop, self.value_at(name, stop)))
-        return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+        return (self.value_at(name, stop) - self.value_at(name, start)) * 1e-12
 
     def crossings(self, name, level, rising, start, stop):
         """Times at which a vector passes a level in one direction within [start, stop]."""
