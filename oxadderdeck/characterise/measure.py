@@ -142,7 +142,6 @@ def edge_figures(waves, spec, corner, settings, pin, point, outputs, what):
                                 f"reached its rail")
     t_in = waves.last_crossing(f"v({pin.lower()})", middle, rising_input, start, stop, where)
     figures = {}
-    charged, charging = 0.0, 0.0
     for output, rising in outputs.items():
         vector = f"v({output.lower()})"
         target = vdd if rising else 0.0
@@ -155,9 +154,6 @@ def edge_figures(waves, spec, corner, settings, pin, point, outputs, what):
             t_high = waves.last_crossing(vector, high, True, start, stop, where)
             t_low = waves.last_crossing(vector, low, True, start, t_high, where)
             slew = t_high - t_low
-            swing = waves.value_at(vector, stop) - waves.value_at(vector, start)
-            charged += point.loads[output] * vdd * swing
-            charging += waves.value_at(load_current(output), stop)
         else:
             t_low = waves.last_crossing(vector, low, False, start, stop, where)
             t_high = waves.last_crossing(vector, high, False, start, t_low, where)
@@ -168,10 +164,25 @@ def edge_figures(waves, spec, corner, settings, pin, point, outputs, what):
     if stop < point.marker * (1 - 1e-9):
         raise CharacteriseError(f"{where}: the run ended at {stop / NS:.3f} ns, inside the energy "
                                 f"window that ends at {point.marker / NS:.3f} ns")
-    # A load still charging when the run ends draws supply current that is no static current.
-    supplied = -vdd * waves.charge(charge_name("vvdd"), start, stop)
-    static = vdd * (-waves.value_at("i(vvdd)", stop) - charging)
-    internal = (supplied - static * (stop - start) - charged) / PF / len(outputs)
+    # The window ends exactly at the marker where everything has settled by then, so that
+    # runs with other steps integrate over the same time; else it ends with the run, because
+    # currents interpolated between time points of a moving node are not accurate.
+    end = point.marker
+    levels = {f"v({pin.lower()})": final,
+              **{f"v({output.lower()})": vdd if rising else 0.0 for output, rising in outputs.items()}}
+    if any(abs(waves.value_at(vector, end) - level) > near for vector, level in levels.items()):
+        end = stop
+
+    # A load still charging at the end draws supply current that is no static current.
+    charged, charging = 0.0, 0.0
+    for output, rising in outputs.items():
+        if rising:
+            swing = waves.value_at(f"v({output.lower()})", end) - waves.value_at(f"v({output.lower()})", start)
+            charged += point.loads[output] * vdd * swing
+            charging += waves.value_at(load_current(output), end)
+    supplied = -vdd * waves.charge(charge_name("vvdd"), start, end)
+    static = vdd * (-waves.value_at("i(vvdd)", end) - charging)
+    internal = (supplied - static * (end - start) - charged) / PF / len(outputs)
     for output in figures:
         figures[output]["energy"] = internal
     return figures
