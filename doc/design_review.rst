@@ -95,17 +95,21 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
      - medium
      - Every run folder's .spiceinit gets ``set num_threads=1``. The 50 ps step is checked against
        2 ps, models load once an arc, and the budget is 15 minutes.
-     - benches/probes/run.sh, the only ngspice runner so far, appends ``set num_threads=1`` to the
-       kit's .spiceinit in its run folder. The characteriser is not built yet; pending rows
-       oxadderdeck:liberty and oxadderdeck:arcs.
+     - Every run folder of the characteriser and of benches/probes/run.sh gets the kit's
+       .spiceinit with ``set num_threads=1``. The characteriser measures the CPU time of each
+       ngspice process and prints it for each corner, and the characterise stage of
+       ``make check`` prints its time against its budget of 12 minutes (T3). One cell at one corner
+       takes longer than the 70 s of one core that the budget allows for ten cells; pending row
+       plan:speed:characterise.
    * - R11
      - No stage had a time limit, so an overrun would be stopped at 120 minutes with no verdict.
      - medium
      - Each stage runs under a guard of 1.5 times its budget, which fails with the stage name. The
        stage prints its time and its ratio to the budget.
-     - tools/stage runs each stage of ``make check`` (install, generate, extract, pytest, signoff)
-       under its guard and prints its time and ratio; tests/test_stage.py runs a stage just past
-       its guard, which fails with the stage's name.
+     - tools/stage runs each stage of ``make check`` (install, generate, extract, characterise,
+       pytest, signoff) under its guard, and the whole run under its own (T3), and prints each
+       time and ratio. tests/test_stage.py runs a stage just past its guard, which fails with the
+       stage's name.
    * - S1
      - Leakage and static pin current read at the DC operating point miss the current of weak nodes,
        as the probe benches/probes/fa9b_leakage.sp shows on a 9B schematic. A copy on oxa_fa18a_1,
@@ -113,7 +117,10 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
      - medium
      - Section 2 of Characterisation states the rule. State leakage and static pin current are read
        20 ns after entry from the worst predecessor, with the DC value beside them.
-     - not built yet; pending row plan:view:liberty_leakage_transient.
+     - The characteriser reads leakage and static pin current this way (Characterisation,
+       section 2). tests/test_leakage_probe.py compares state 110 of oxa_fa18a_1 with the
+       hand-written bench benches/probes/fa18a_leakage.sp within 10%. signoff's arcs check reads
+       the DC point, so its leakage items are pending rows with both values.
 
 2. Review of the generator
 --------------------------
@@ -197,15 +204,193 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
      - The 0.34 um pitch gives drain areas about 25% above the kit's (extracted inverter case),
        so comparisons with the kit's tables will read slower.
      - low
-     - To be stated beside every comparison with the kit once the characteriser exists.
-     - not built yet; pending row plan:view:liberty.
+     - To be stated beside every comparison with the kit's tables.
+     - The characteriser exists, but no comparison with the kit's tables is made yet; pending
+       row plan:view:kit_comparison.
    * - G10
      - The generated LEF has no antenna gate or diffusion areas.
      - low
      - None yet; signoff runs no antenna rules on the cells, and the block will need them.
      - not built yet; pending row plan:block:middle_rail_metal2 names the block's open items.
 
-3. Open items
+3. Review of the characteriser, block and central-cell plan
+------------------------------------------------------------
+
+One reviewer who had no part in the plan read it with the sign-off manual, the documents and the
+next three work items, and showed each finding below by a worked case. The plan was changed for
+each. The following table gives the findings in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - T1
+     - The power grid drops via stacks from its straps onto the rails, and on a double-height cell
+       a stack can land on the middle VDD rail where the cell's Metal2 crosses it. Whether it
+       does depends on where the placer puts the cell, so one placement proves nothing (a
+       4-instance block passed and a 16-instance block failed by chance in a probe).
+     - high
+     - The grid leaves out every stack whose pads would touch an instance's metal, and the
+       continuous rail carries the current past it. The block holds one row of each
+       double-height cell at every site offset across one strap pitch.
+     - not built yet; pending rows oxadderdeck:routed and plan:block:middle_rail_metal2.
+   * - T2
+     - The capacitance of an input that carries static current had no definition. 9B's CI read
+       7.4, 11.3 and 17.5 fF over 1, 5 and 20 ns, and subtracting the static current without a
+       stated window gave about half the Liberty value.
+     - medium
+     - One definition for the characteriser and the diffusion-input rule: charge over a stated
+       window after the edge, less the pin current at the window's end times the window, with
+       the static pin current reported on its own (Characterisation, section 1.4).
+     - tests/test_characterise.py: a 10 fF capacitor gives 10 fF, and 10 fF beside 1 MOhm gives
+       10 fF at windows of 2 and 10 ns, each within 2%. signoff's arcs check compares the
+       capacitance of each pin. The diffusion-input rule is not built yet; pending row
+       plan:deck:diffusion_input.
+   * - T3
+     - With stages side by side on 2 cores, each got about half its share and tripped its guard,
+       and the guards summed to 82.5 minutes, so a run with every stage at 1.1 times its budget
+       ended past the hour with no guard firing.
+     - medium
+     - Stages run one after the other. The budgets are those of the plan (install 2, generate 3,
+       extract 1, characterise 12, block 6, decks 2, pytest 2, signoff 12 minutes), so the guards
+       sum to 60 minutes, and the whole run has a guard of 58 minutes. The block and decks
+       budgets are held for stages not built yet.
+     - tests/test_stage.py runs a stage and the whole-run guard just past their limits, each of
+       which fails with its name, and checks that a nested stage's processes are stopped too.
+       ``make check`` prints each stage's time and its share of the budget.
+   * - T4
+     - A characteriser that wrote lib/ and verilog/ in place would make the rebuilt check compare
+       a file with itself, so stale views with a changed device width would pass.
+     - medium
+     - Views are written under build/ and compared with the committed copies, and
+       ``make views`` copies them for committing.
+     - signoff's rebuilt check, whose pairs in signoff/oxadderdeck.toml name lib/ and verilog/
+       against build/lib/ and build/verilog/.
+   * - T5
+     - A test that OpenSTA reads the Liberty would repeat signoff's liberty check.
+     - low
+     - No such test. The writer is tested on what signoff does not judge.
+     - tests/test_characterise.py: identical text for identical input, the number format, the
+       ``when`` text of a state, and a garbled table (a missing row, a long row, a number that is
+       not finite, a missing table), which fails with the cell and arc named.
+
+4. Review of the characteriser
+------------------------------
+
+The characteriser departs from section 6 of the plan in its time step and simulator settings,
+in starting every edge from the operating point and ending it once its outputs have settled,
+in its energy window and sharing, and in counting the power of the input drivers in leakage.
+One fresh reviewer read the code, its settings and tests against the plan on 2026-12-19 and
+showed each finding below with a probe. The probes ran in scratch folders and were not kept.
+The following table gives the findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - C1
+     - Where an output was still charging when its run ended (slow corner, 0.3 pF), the supply
+       current at the end was taken as static current over the whole window, and 18 energies of
+       the slow Liberty were negative, down to -27 fJ.
+     - high
+     - The static current is the supply current at the end less the current into the loads of
+       rising outputs, which ngspice saves for each load capacitor, and the load's charge is
+       the charge actually delivered (C times VDD times its swing).
+     - tests/test_characterise.py: an output still charging at the end adds no static power,
+       and the energy of a hand-worked edge. Six energies of the slow Liberty remain slightly
+       negative (-0.42 fJ at the least), where the supply's energy nearly equals the load's
+       charge.
+   * - C2
+     - Weak nodes settle over microseconds, so energy, pin capacitance and static pin current
+       depend on their windows. The diffusion-input rule of the plan integrates until the pin
+       current settles within 1%, which would read 16.8 fF for CI (A = B = 1, falling) where the
+       Liberty gives 10.45 fF.
+     - medium
+     - None in the characteriser. Its windows are stated (5 ns for capacitance, 20 ns for
+       energy, equal to the leakage reading). The two definitions must be made one when the
+       diffusion-input rule is built.
+     - not built yet; pending row plan:deck:diffusion_input.
+   * - C3
+     - The Liberty leakage is a reading in the middle of a transient: 605 nW for the cell at
+       the typical corner against 0.37 to 7.3 nW at DC (sg13g2_xor2_1: 185 pW), still falling
+       about 20% in 5 ns, and some predecessors give negative power.
+     - medium
+     - None. This is the project's definition (S1). A negative reading is never the greatest
+       of a state's predecessors, and the report lists them all.
+     - pending rows oxadderdeck:arcs:oxa_fa18a_1/*/leakage/*, with signoff's DC value beside.
+   * - C4
+     - The planned cell oxa_cmux_1 cannot be characterised, because an input that switches no
+       output in some side state is refused.
+     - medium
+     - None yet. Input-pin internal power is written when the cell is drawn.
+     - tests/test_characterise.py (an input that switches no output is refused); pending row
+       plan:cell:oxa_cmux_1.
+   * - C5
+     - A run of one cell or one corner overwrote the whole Liberty and deleted the Verilog, and
+       cell names outside the library were accepted.
+     - medium
+     - Cells must be cells of the library. A run of some cells writes its reports and no
+       views, and the Verilog is removed only when the typical Liberty is written again.
+     - tests/test_characterise.py (a cell outside the library is refused). The run of some
+       cells has no test of its own.
+   * - C6
+     - The characterisation of one cell at one corner took 80 to 114 s of one core against the
+       70 s that the stage budget allows, and the planned shortening of the energy window
+       saves only 1 to 14%; the tight tolerances are the cost.
+     - medium
+     - The maximum step was raised to 1 ns, which the step check allows. The figure is still
+       over.
+     - pending row plan:speed:characterise.
+   * - C7
+     - The step check compared delays only. Between 1 ns and 40 ps, energies differed by up to
+       6.5% (typical) and 73% (slow, near zero).
+     - medium
+     - Energy is taken from charge integrators that the simulator runs, because a sum over the
+       written time points missed 0.2% of the supply's charge, and the energy window ends at
+       the same time in both runs where the outputs have settled. The step check compares slews
+       within 1% and energies within 2% (against at least 1 fJ) as well.
+     - ``make char-step`` (Characterisation, section 1.3). Five slow-corner energies still
+       deviate by up to 2.55%; pending row plan:figure:char_step_energy.
+   * - C8
+     - With a 2 ps step, ngspice stopped with "timestep too small" at the 1 ps edge of the
+       window marker.
+     - low
+     - The marker ramps over 100 ps, which did not cure it. A marker without a breakpoint (a
+       B source on time) did, and 50 ps against 2 ps then agreed within 0.31% for delays,
+       0.70% for slews and 1.20% for energies, but at the 1 ns step it let runs end up to 1 ns
+       later and raised the worst slow-corner energy deviation from 2.55% to 8.55%. The
+       breakpoint is kept, and no comparison with a 2 ps step is available.
+     - A listed miss; ``make char-step`` compares the 1 ns step with 40 ps.
+   * - C9
+     - Eight of eleven deliberate breaks of the code passed every test: swapped edges of a
+       negative-unate arc, the load's energy not subtracted, energy not shared, the static term
+       added, the first crossing taken, leakage read 1 ns after entry, input power left out,
+       and the stop conditions joined by or.
+     - medium
+     - Tests were added for each: a hand-worked energy, a glitching output, a negative-unate
+       arc, the deck's stop line, and leakage sequences whose current changes after entry and
+       whose inputs draw current.
+     - tests/test_characterise.py. The breaks were applied to a copy again on 2026-12-19, and
+       each of eleven, with a twelfth that exchanges the two energy tables, failed a test.
+   * - C10
+     - Nonsense settings (a 90% lower slew threshold, a divisor of 0.5, a limit below the
+       window) were accepted and failed only in simulation, with a message about a waveform.
+     - low
+     - The thresholds, the divisor and the limit are checked against each other when the
+       settings are read.
+     - tests/test_characterise.py (garbled settings).
+
+5. Open items
 -------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.

@@ -18,7 +18,7 @@ fresh machine.
 | `make library` | the main job: a Python environment in build/venv, every cell under cells/ generated into build/gds and build/lef, the extracted netlists in build/extracted, the characterisation runs in build/char with their Liberty in build/lib and Verilog in build/verilog, and then the views copied as `make views` does |
 | `make check` | the tests: each stage (install, generate, extract, characterise, pytest, signoff) under a time guard of 1.5 times its budget and the whole run under a guard of 58 minutes, ending with `signoff run signoff/oxadderdeck.toml` |
 | `make views` | the copy step alone: build/lef/oxa_cells.lef into lef/, both Liberty files of build/lib into lib/ and build/verilog/oxa_cells.v into verilog/, with nothing rebuilt, so a missing file stops it |
-| `make char-step` | the time-step comparison of the characteriser (Characterisation, section 1), run by hand because it takes minutes and is not part of `make check` |
+| `make char-step` | the time-step comparison of the characteriser (Characterisation, section 1.3), run by hand because it takes minutes and is not part of `make check` |
 
 The stage budgets are set in the Makefile. A stage that runs past its guard is stopped with its
 whole process tree, nested makes and ngspice included, and fails with its name.
