@@ -26,8 +26,8 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
      - The schematic probe, run on 2026-12-19 with ``benches/probes/run.sh
        benches/probes/fa18a_levels.sp tt`` and ``ss``, gave 0 failing transitions of 56 at both
        corners. The lowest inner highs were 0.757 V (SUM) and 0.806 V (CARRY) at typ_1p20V_25C, and
-       0.647 V and 0.708 V at slow_1p08V_125C. Logic on the extracted cell is not built yet; pending
-       row oxadderdeck:logic. The other adders are not built yet; pending rows
+       0.647 V and 0.708 V at slow_1p08V_125C. signoff's logic check passes for the extracted cell at
+       both corners (CI run of commit 2bd256e). The other adders are not built yet; pending rows
        plan:cell:oxa_fa9b_1, plan:cell:oxa_fa13a_1 and
        plan:cell:oxa_fa9a_1.
    * - R2

@@ -12,7 +12,6 @@ from .waveform import read_wrdata
 NS, PF = 1e-9, 1e-12
 
 
-
 @dataclass
 class ArcTables:
     arc: object

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# waveform.py  ngspice wrdata tables: crossings, integrals, values
+# waveform.py  ngspice wrdata tables: crossings, charges, values
 # ----------------------------------------------------------------------
 
 import bisect
