@@ -79,9 +79,10 @@ The transient runs use Gear integration with trtol 0.15 and chgtol 1e-16, and a 
 1 ns. The trapezoidal rule makes the currents through the sources alternate from one time point
 to the next, by more than the leakage of the cell, and energy, capacitance and leakage are read
 from those currents. The default chgtol of 10 fC leaves nodes of a few femtofarads without
-truncation-error control. With Gear integration, trtol 1 and the default chgtol, a 300 fF carry
-edge (A rising with B = 0 and CI = 1, slew 0.174 ns) read 897.6 ps against 735.6 ps in a run
-with a 2 ps step. With these tolerances the edges set the time points, so a larger maximum step
+truncation-error control. In a probe on the extracted cell (run on 2026-12-19 in a scratch
+folder and not kept), with Gear integration, trtol 1 and the default chgtol, a 300 fF carry edge
+(A rising with B = 0 and CI = 1, slew 0.174 ns) read 897.6 ps against 735.6 ps in a run with a
+2 ps step. With these tolerances the edges set the time points, so a larger maximum step
 costs little accuracy and saves the time points of the flat part of each run.
 
 ``make char-step`` repeats every arc at the four corners of the grid with the maximum step and
@@ -144,14 +145,16 @@ settled within 20 ns, the window lasts to the end of the run. The static power i
 current at the end of the window less the current that still flows into the loads of rising
 outputs, which ngspice gives for each load capacitor. The charge that VDD delivers is
 integrated by the simulator itself, with an XSPICE integrator on the supply current, because a
-sum over the written time points missed 0.2% of the supply's charge at a 1 ns step, which is
-several percent of an internal energy.
+sum over the written time points missed 0.2% of the supply's charge at a 1 ns step (442.2 fJ
+against 443.0 fJ for one slow edge into 300 fF, in a probe run on 2026-12-19 and not kept),
+which is several percent of an internal energy.
 
 The window is as long as the one of the leakage reading in section 2, so that the leakage of a
 state and the energy of one edge into it add up to what the simulation draws. In this adder
 most of the energy of an edge into a state with a weak node comes after the outputs have
-settled: for A rising with B = 1 and CI = 0, 30 fJ of 38 fJ are drawn while MID creeps towards
-VDD and the MID inverter conducts.
+settled: for A rising with B = 1 and CI = 0 (slew 0.0186 ns, load 1 fF), a probe run on
+2026-12-19 and not kept drew 30 fJ of 38 fJ while MID crept towards VDD and the MID inverter
+conducted.
 
 The energy is shared equally among the outputs that the edge switches. An STA adds the internal
 power of every output that toggles, so a table that held the whole energy of an edge that
@@ -201,7 +204,8 @@ a second, hand-written bench on the extracted netlist, benches/probes/fa18a_leak
 holds each predecessor for 20 ns from its operating point with a 10 ps maximum step. The two must
 agree within 10%. That bench starts each predecessor from its operating point, where the sequence
 entered it 20 ns earlier. When the predecessor itself holds a weak node (111 before 110), the two
-histories differ, and the bench gave 0.58 uA where the sequence gave 0.77 uA, so the comparison
+histories differ, and when the bench was written (2026-12-19, typical corner) it gave 0.58 uA
+from 111 where the sequence gave 0.77 uA, so the comparison
 holds only while the worst predecessor of state 110 is a state without a weak node.
 
 signoff's arcs check reads leakage at the DC operating point, so its comparison of three states a

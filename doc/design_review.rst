@@ -286,8 +286,9 @@ The characteriser departs from section 6 of the plan in its time step and simula
 in starting every edge from the operating point and ending it once its outputs have settled,
 in its energy window and sharing, and in counting the power of the input drivers in leakage.
 One fresh reviewer read the code, its settings and tests against the plan on 2026-12-19 and
-showed each finding below with a probe. The probes ran in scratch folders and were not kept.
-The following table gives the findings and what was done.
+showed each finding below with a probe. The figures under the fixes come from probes and step
+checks run on 2026-12-19 in scratch copies, except where a run is named. None of these probes
+was kept. The following table gives the findings and what was done.
 
 .. list-table::
    :header-rows: 1
