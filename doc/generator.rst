@@ -95,6 +95,11 @@ The LEF lists the pins in the schematic's port order with all the metal of their
 and Metal2, and everything else as obstruction. The rails carry SHAPE ABUTMENT. Output
 directions come from ``outputs`` in the cell's settings.
 
+Each signal pin also carries the gate and diffusion areas of its net in the kit's antenna
+statements, rounded down to 0.0001 um2. They are measured on the GDS as written, with KLayout
+connectivity from the pin label over Metal2, Via1, Metal1, Cont, GatPoly and Activ, as the GatPoly
+over Activ on the net and as the Activ outside GatPoly that a contact of the net reaches.
+
 5. Results
 ----------
 

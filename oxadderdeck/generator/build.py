@@ -16,7 +16,7 @@ from . import BuildError
 from .cellplan import plan_cell
 from .drawing import draw, write_gds
 from .frame import Frame
-from .lef import library, macro
+from .lef import antenna_areas, library, macro, read_layout
 from .placement import place
 from .wiring import Model
 
@@ -62,8 +62,13 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
     (build / "lef").mkdir(parents=True, exist_ok=True)
     (build / "generator").mkdir(parents=True, exist_ok=True)
     write_gds(layout, build / "gds" / f"{name}.gds")
+
+    # antenna areas from the GDS as written, on the Metal1 that the LEF pins list
+    signals = [port for port in cell.ports if port not in ("VDD", "VSS")]
+    antenna = antenna_areas(read_layout(build / "gds" / f"{name}.gds"), signals,
+                            {port: nets[("Metal1", port)] for port in signals})
     site = template["double_height"]["site"]
-    text = macro(cell, frame, nets, outputs, site)
+    text = macro(cell, frame, nets, outputs, site, antenna)
     (build / "lef" / f"{name}.lef").write_text(library(f"{name}.lef", f"cells/{name}", [text]))
     report = {
         "cell": name,

@@ -2,8 +2,13 @@
 # lef.py  LEF abstract of a generated cell
 # ----------------------------------------------------------------------
 
+from dataclasses import dataclass
+from pathlib import Path
+
 import klayout.db as kdb
 
+from ..kit import LAYERS
+from . import BuildError
 from .frame import DBU
 
 HEADER = """\
@@ -35,8 +40,9 @@ def _rects(region):
     return sorted(boxes, key=lambda b: (b[1], b[0], b[3], b[2]))
 
 
-def macro(cell, frame, nets, outputs, site):
-    """MACRO text: pins in port order with all their metal, everything else as obstruction."""
+def macro(cell, frame, nets, outputs, site, antenna):
+    """MACRO text: pins in port order with all their metal and antenna areas, everything else
+    as obstruction."""
     lines = [f"MACRO {cell.name}",
              "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
@@ -54,6 +60,10 @@ def macro(cell, frame, nets, outputs, site):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        elif port not in antenna:
+            raise BuildError(f"{cell.name}: LEF: pin {port} has no antenna areas")
+        else:
+            lines += antenna_lines(antenna[port])
         lines.append("    PORT")
         for layer in ("Metal1", "Metal2"):
             region = nets.get((layer, port))
@@ -79,3 +89,119 @@ def macro(cell, frame, nets, outputs, site):
 
 def library(name, source, macros):
     return HEADER.format(name=name, source=source) + "\n" + "\n".join(macros) + "\nEND LIBRARY\n"
+
+
+# ----------------------------------------------------------------------
+# antenna areas from the drawn layout
+# ----------------------------------------------------------------------
+
+NEEDED   = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.text")
+UPPER    = ("Via1", "Metal2")
+STEP     = DBU * DBU // 10_000      # dbu^2 in 0.0001 um^2, the last digit written
+
+
+@dataclass(frozen=True)
+class Antenna:
+    gate: int           # GatPoly over Activ on the net, dbu^2
+    diffusion: int      # Activ outside GatPoly on the net, dbu^2
+
+
+def _area(value):
+    """um^2 to four decimals, rounded down so that no figure overstates the drawn area."""
+    steps = value // STEP
+    return f"{steps // 10_000}.{steps % 10_000:04d}".rstrip("0").rstrip(".")
+
+
+def antenna_lines(antenna):
+    """Pin statements in the order and indentation of the kit's standard cell LEF."""
+    lines = []
+    if antenna.diffusion:
+        lines.append(f"    ANTENNADIFFAREA {_area(antenna.diffusion)} LAYER Metal1 ;")
+    if antenna.gate:
+        lines += ["    ANTENNAMODEL OXIDE1 ;",
+                  f"      ANTENNAGATEAREA {_area(antenna.gate)} LAYER Metal1 ;"]
+    return lines
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"antenna: layout not found: {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BuildError(f"antenna: layout unreadable: {path}: {error}") from None
+    return layout
+
+
+def antenna_areas(layout, pins, metal=None):
+    """Gate and diffusion area of every pin net, from the drawn shapes and the Metal1 labels.
+
+    metal, if given, holds the Metal1 the LEF lists for each pin; the extracted net must have
+    exactly that Metal1."""
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise BuildError(f"antenna: layout has {len(tops)} top cells, not one")
+    top = tops[0]
+    name = top.name
+    if abs(layout.dbu * DBU - 1) > 1e-9:
+        raise BuildError(f"{name}: antenna: database unit {layout.dbu} um, not {1 / DBU} um")
+
+    # layers
+    index = {}
+    for layer in NEEDED + UPPER:
+        found = layout.find_layer(*LAYERS[layer])
+        if found is not None and not top.bbox(found).empty():
+            index[layer] = found
+    missing = [f"{layer} ({'/'.join(map(str, LAYERS[layer]))})" for layer in NEEDED if layer not in index]
+    if missing:
+        raise BuildError(f"{name}: antenna: no {', '.join(missing)} in the layout")
+    if ("Via1" in index) != ("Metal2" in index):
+        present, absent = ("Via1", "Metal2") if "Via1" in index else ("Metal2", "Via1")
+        raise BuildError(f"{name}: antenna: {present} is drawn but no {absent}")
+
+    # connectivity
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    region = {layer: extractor.make_layer(index[layer], layer)
+              for layer in NEEDED + UPPER if layer in index and layer != "Metal1.text"}
+    labels = extractor.make_text_layer(index["Metal1.text"], "Metal1.text")
+    diffusion = region["Activ"] - region["GatPoly"]
+    channel = region["Activ"] & region["GatPoly"]
+    extractor.register(diffusion, "diffusion")
+    stack = [diffusion, region["Cont"], region["Metal1"]] + [region[layer] for layer in UPPER if layer in region]
+    for shapes in stack + [region["GatPoly"]]:
+        extractor.connect(shapes)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    extractor.connect(region["GatPoly"], region["Cont"])
+    extractor.connect(region["Metal1"], labels)
+    extractor.extract_netlist()
+
+    # pin nets by label
+    found = {}
+    for net in extractor.netlist().circuit_by_name(name).each_net():
+        names = set(filter(None, net.name.split(","))) if net.name else set()
+        if len(names) > 1 and names & set(pins):
+            raise BuildError(f"{name}: antenna: labels {', '.join(sorted(names))} are on one net")
+        for label in names & set(pins):
+            found.setdefault(label, []).append(net)
+
+    areas = {}
+    for pin in pins:
+        nets = found.get(pin, [])
+        if not nets:
+            raise BuildError(f"{name}: antenna: pin {pin} has no label on Metal1")
+        if len(nets) > 1:
+            raise BuildError(f"{name}: antenna: pin {pin} is drawn in {len(nets)} unconnected pieces")
+        net = nets[0]
+        if metal is not None:
+            drawn = extractor.shapes_of_net(net, region["Metal1"], True)
+            if not (drawn ^ metal[pin]).is_empty():
+                raise BuildError(f"{name}: antenna: the Metal1 of net {pin} differs from the LEF pin")
+        gate = (channel & extractor.shapes_of_net(net, region["GatPoly"], True)).area()
+        contacted = extractor.shapes_of_net(net, diffusion, True).area()
+        if not gate and not contacted:
+            raise BuildError(f"{name}: antenna: pin {pin} reaches no gate and no diffusion")
+        areas[pin] = Antenna(gate, contacted)
+    return areas
