@@ -1,0 +1,247 @@
+# ----------------------------------------------------------------------
+# test_block_checks.py  placement and kept-instance checks of the block
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases" / "block"
+CHECKS  = ROOT / "oxadderdeck" / "block"
+TIMEOUT = 300
+
+
+def platform_lefs():
+    flow = os.environ.get("FLOW_HOME")
+    assert flow, "FLOW_HOME is not set"
+    folder = Path(flow) / "platforms" / "ihp-sg13g2" / "lef"
+    return [folder / "sg13g2_tech.lef", folder / "sg13g2_stdcell.lef"]
+
+
+def case_lefs():
+    return platform_lefs() + [ROOT / "template" / "site.lef", ROOT / "lef" / "oxa_cells.lef",
+                              CASES / "case_cells.lef"]
+
+
+def openroad(script, *arguments):
+    command = ["openroad", "-python", "-exit", "-no_splash", str(script), *map(str, arguments)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+
+
+def check(name, design, *extra, netlist=None, lefs=True):
+    """Exit status and the check's own lines of output. A DEF is read over the case LEF files."""
+    arguments = ["--netlist", netlist] if netlist else []
+    if Path(design).suffix == ".odb":
+        arguments += ["--odb", design]
+    else:
+        arguments += ["--def", design]
+        if lefs:
+            arguments += [item for lef in case_lefs() for item in ("--lef", lef)]
+    result = openroad(CHECKS / f"{name}.py", *arguments, *extra)
+    lines  = [line for line in result.stdout.splitlines() if line.startswith(f"{name}: ")]
+    assert lines, result.stdout + result.stderr
+    return result.returncode, lines
+
+
+@pytest.fixture(scope="module")
+def correct_odb(tmp_path_factory):
+    path   = tmp_path_factory.mktemp("odb") / "rails_correct.odb"
+    result = openroad(CASES / "write_odb.py", CASES / "rails_correct.def", path, *case_lefs())
+    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    return path
+
+
+# ----------------------------------------------------------------------
+# placement
+# ----------------------------------------------------------------------
+
+def test_cases_fit_the_library_cell():
+    # The cases place oxa_fa18a_1 at 4.8 um steps, and their expected lines hold its coordinates.
+    text = (ROOT / "lef" / "oxa_cells.lef").read_text()
+    size = re.search(r"^MACRO oxa_fa18a_1\n.*?^  SIZE (\S+) BY (\S+) ;", text, re.S | re.M)
+    assert size and size.groups() == ("4.8", "7.56"), \
+        "the block cases are laid out for a 4.8 by 7.56 um oxa_fa18a_1 (ADDER in make_cases.py)"
+
+
+def test_correct_placement_passes():
+    # R0, MX, MY and R180, a rail drawn in two pieces, a rail ending exactly at the right edge
+    # of u_bit3, and a kit cell that is not counted
+    assert check("placement", CASES / "rails_correct.def") == (
+        0, ["placement: PASS 4 double-height instances on VSS, VDD and VSS rails"])
+
+
+def test_correct_placement_passes_from_odb(correct_odb):
+    assert check("placement", correct_odb) == (
+        0, ["placement: PASS 4 double-height instances on VSS, VDD and VSS rails"])
+
+
+def test_instance_one_row_off_fails():
+    assert check("placement", CASES / "rails_shifted.def") == (1, [
+        "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 11.340) R180: "
+        "bottom y=11.340 VDD, middle y=15.120 VSS, top y=18.900 VDD",
+        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+
+
+def test_swapped_rails_fail_every_instance():
+    status, lines = check("placement", CASES / "rails_swapped.def")
+    assert status == 1
+    assert [line.split()[2] for line in lines[:-1]] == ["u_bit0", "u_bit1", "u_bit2", "u_bit3"]
+    assert lines[0] == ("placement: FAIL u_bit0 oxa_fa18a_1 at (0.000, 0.000) R0: "
+                        "bottom y=0.000 VDD, middle y=3.780 VSS, top y=7.560 VDD")
+    assert lines[-1] == "placement: FAIL 4 of 4 double-height instances off their supply rails"
+
+
+def test_vss_rail_one_site_short_fails():
+    assert check("placement", CASES / "rails_short_vss.def") == (1, [
+        "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 15.120) R180: "
+        "bottom y=15.120 VSS, middle y=18.900 VDD, top y=22.680 VSS (partial)",
+        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+
+
+def test_vdd_rail_one_site_short_fails():
+    assert check("placement", CASES / "rails_short_vdd.def") == (1, [
+        "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 15.120) R180: "
+        "bottom y=15.120 VSS, middle y=18.900 VDD (partial), top y=22.680 VSS",
+        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+
+
+def test_rail_edge_on_the_middle_line_fails():
+    # the VDD rail raised by half its width, so its lower edge lies exactly on the middle line
+    assert check("placement", CASES / "rails_edge_vdd.def") == (1, [
+        "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 15.120) R180: "
+        "bottom y=15.120 VSS, middle y=18.900 none, top y=22.680 VSS",
+        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+
+
+def test_rail_edge_one_grid_past_the_middle_line_passes():
+    assert check("placement", CASES / "rails_near_vdd.def") == (
+        0, ["placement: PASS 4 double-height instances on VSS, VDD and VSS rails"])
+
+
+def test_vdd_on_a_vss_line_fails():
+    # a piece of VDD rail on the full VSS rail at y=0, under u_bit0 only
+    assert check("placement", CASES / "rails_both.def") == (1, [
+        "placement: FAIL u_bit0 oxa_fa18a_1 at (0.000, 0.000) R0: "
+        "bottom y=0.000 VDD (partial) and VSS, middle y=3.780 VDD, top y=7.560 VSS",
+        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+
+
+def test_rotated_instance_fails():
+    status, lines = check("placement", CASES / "rails_rotated.def")
+    assert status == 1
+    assert lines[0] == "placement: FAIL u_bit0 oxa_fa18a_1 at (0.000, 0.000) R90: rows take only R0, MX, MY, R180"
+
+
+def test_unplaced_instance_fails():
+    status, lines = check("placement", CASES / "rails_unplaced.def")
+    assert status == 1
+    assert lines[0] == "placement: FAIL u_bit1 oxa_fa18a_1 not placed (UNPLACED)"
+
+
+def test_site_not_name_selects_the_instances():
+    status, lines = check("placement", CASES / "rails_by_site.def")
+    assert status == 1
+    assert lines == [
+        "placement: FAIL u_other case_dh at (0.000, 11.340) R0: "
+        "bottom y=11.340 VDD, middle y=15.120 VSS, top y=18.900 VDD",
+        "placement: FAIL 1 of 5 double-height instances off their supply rails"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rails_none.def",      "no Metal1 wiring of a POWER or GROUND net"),
+    ("rails_no_double.def", "no instance of a DoubleHeightSite master"),
+    ("garbled.def",         "garbled.def unreadable: ODB-0421"),
+    ("absent.def",          "design not found"),
+])
+def test_placement_cannot_check(case, message):
+    status, lines = check("placement", CASES / case)
+    assert status == 2
+    assert len(lines) == 1 and lines[0].startswith("placement: ERROR") and message in lines[0]
+
+
+def test_placement_missing_lef_fails():
+    status, lines = check("placement", CASES / "rails_correct.def", "--lef", CASES / "absent.lef")
+    assert status == 2 and "LEF not found" in lines[0]
+
+
+def test_placement_def_without_lef_fails():
+    status, lines = check("placement", CASES / "rails_correct.def", lefs=False)
+    assert status == 2 and "a DEF needs its LEF files" in lines[0]
+
+
+@pytest.mark.parametrize("name", ["placement", "kept"])
+def test_design_named_twice_or_not_at_all_fails(name):
+    netlist = ["--netlist", CASES / "top.v"] if name == "kept" else []
+    both    = openroad(CHECKS / f"{name}.py", *netlist, "--odb", CASES / "absent.odb",
+                       "--def", CASES / "rails_correct.def")
+    none    = openroad(CHECKS / f"{name}.py", *netlist)
+    assert both.returncode == 2 and "not allowed with argument" in both.stderr, both.stdout + both.stderr
+    assert none.returncode == 2 and "one of the arguments --odb --def is required" in none.stderr, \
+        none.stdout + none.stderr
+
+
+def test_placement_truncated_odb_fails(correct_odb, tmp_path):
+    truncated = tmp_path / "truncated.odb"
+    truncated.write_bytes(correct_odb.read_bytes()[:20000])
+    status, lines = check("placement", truncated)
+    assert status == 2 and "truncated.odb unreadable" in lines[0]
+
+
+# ----------------------------------------------------------------------
+# kept instances
+# ----------------------------------------------------------------------
+
+def test_matching_netlist_and_block_pass():
+    assert check("kept", CASES / "rails_correct.def", netlist=CASES / "top.v") == (
+        0, ["kept: PASS 4 oxa instances of the netlist in the block with their masters"])
+
+
+def test_matching_netlist_and_odb_pass(correct_odb):
+    assert check("kept", correct_odb, netlist=CASES / "top.v") == (
+        0, ["kept: PASS 4 oxa instances of the netlist in the block with their masters"])
+
+
+def test_missing_kit_instance_is_not_counted():
+    assert check("kept", CASES / "kept_kit_missing.def", netlist=CASES / "top.v") == (
+        0, ["kept: PASS 4 oxa instances of the netlist in the block with their masters"])
+
+
+def test_escaped_name_is_found_in_its_block_form():
+    # \u_bit[1] of the netlist is u_bit\[1\] in a block read from Verilog, and in this DEF
+    assert check("kept", CASES / "kept_escaped.def", netlist=CASES / "top_escaped.v") == (
+        0, ["kept: PASS 4 oxa instances of the netlist in the block with their masters"])
+
+
+def test_escaped_name_missing_fails():
+    assert check("kept", CASES / "rails_correct.def", netlist=CASES / "top_escaped.v") == (1, [
+        "kept: FAIL u_bit[1] oxa_fa18a_1 (line 10) missing from the block",
+        "kept: FAIL 1 of 4 oxa instances of the netlist lost or changed"])
+
+
+def test_missing_oxa_instance_fails():
+    assert check("kept", CASES / "kept_missing.def", netlist=CASES / "top.v") == (1, [
+        "kept: FAIL u_bit1 oxa_fa18a_1 (line 10) missing from the block",
+        "kept: FAIL 1 of 4 oxa instances of the netlist lost or changed"])
+
+
+def test_other_master_fails():
+    assert check("kept", CASES / "kept_master.def", netlist=CASES / "top.v") == (1, [
+        "kept: FAIL u_bit2 is sg13g2_xor2_1 in the block, oxa_fa18a_1 in the netlist (line 11)",
+        "kept: FAIL 1 of 4 oxa instances of the netlist lost or changed"])
+
+
+@pytest.mark.parametrize("netlist, design, message", [
+    ("top_no_oxa.v",  "rails_correct.def", "top_no_oxa.v: no instance of an oxa_ cell"),
+    ("top_garbled.v", "rails_correct.def", "top_garbled.v:12: expected ';', found 'oxa_fa18a_1'"),
+    ("absent.v",      "rails_correct.def", "netlist not found"),
+    ("top.v",         "garbled.def",       "garbled.def unreadable: ODB-0421"),
+    ("top.v",         "absent.def",        "design not found"),
+])
+def test_kept_cannot_check(netlist, design, message):
+    status, lines = check("kept", CASES / design, netlist=CASES / netlist)
+    assert status == 2
+    assert len(lines) == 1 and lines[0].startswith("kept: ERROR") and message in lines[0]
