@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------------
+# test_stacks.py  supply via stacks kept clear of cell metal
+# ----------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from oxadderdeck.block.stacks import conflicts, distance, place
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "stacks"
+PAD   = ("Metal2", (0, 0, 2200, 290))
+
+
+def narrow_or_wide(width):
+    return 210 if width < 390 else 240
+
+
+# ----------------------------------------------------------------------
+# geometry
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("orient, expected", [
+    ("R0",   (110, 220, 210, 420)),
+    ("MY",   (810, 220, 910, 420)),
+    ("MX",   (110, 1620, 210, 1820)),
+    ("R180", (810, 1620, 910, 1820)),
+])
+def test_place_in_each_orientation(orient, expected):
+    assert place((100, 200, 200, 400), orient, (10, 20), (1000, 2000)) == expected
+
+
+def test_place_refuses_a_turned_cell():
+    with pytest.raises(ValueError, match="R90"):
+        place((0, 0, 1, 1), "R90", (0, 0), (10, 10))
+
+
+def test_distance():
+    assert distance((0, 0, 10, 10), (15, 0, 20, 10)) == 5
+    assert distance((0, 0, 10, 10), (13, 14, 20, 20)) == 5
+    assert distance((0, 0, 10, 10), (5, 5, 20, 20)) <= 0
+
+
+# ----------------------------------------------------------------------
+# conflicts
+# ----------------------------------------------------------------------
+
+def test_pad_just_inside_spacing_is_a_conflict():
+    shapes = [("Metal2", (2200 + 209, 0, 2600, 290), "n1", "u1")]
+    found = conflicts({("VDD", 0, 0): [PAD]}, shapes, {"Metal2": narrow_or_wide})
+    assert found == {("VDD", 0, 0): ("Metal2", "u1", (2409, 0, 2600, 290))}
+
+
+def test_pad_at_spacing_is_clear():
+    shapes = [("Metal2", (2200 + 210, 0, 2600, 290), "n1", "u1")]
+    assert conflicts({("VDD", 0, 0): [PAD]}, shapes, {"Metal2": narrow_or_wide}) == {}
+
+
+def test_wide_shape_needs_the_wide_spacing():
+    wide = [("Metal2", (2200 + 230, 0, 2200 + 230 + 400, 400), "n1", "u1")]
+    narrow = [("Metal2", (2200 + 230, 0, 2200 + 230 + 200, 400), "n1", "u1")]
+    assert conflicts({("VDD", 0, 0): [PAD]}, wide, {"Metal2": narrow_or_wide})
+    assert conflicts({("VDD", 0, 0): [PAD]}, narrow, {"Metal2": narrow_or_wide}) == {}
+
+
+def test_same_net_metal_is_no_conflict_and_an_obstruction_is():
+    same = [("Metal2", (100, 0, 300, 290), "VDD", "u1")]
+    obstruction = [("Metal2", (100, 0, 300, 290), None, "u1")]
+    assert conflicts({("VDD", 0, 0): [PAD]}, same, {"Metal2": narrow_or_wide}) == {}
+    assert conflicts({("VDD", 0, 0): [PAD]}, obstruction, {"Metal2": narrow_or_wide})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_only_the_touching_stack_is_found_in_either_order(order):
+    stacks = dict(list({("VDD", 0, 0): [PAD],
+                        ("VDD", 50000, 0): [("Metal2", (50000, 0, 52200, 290))]}.items())[::order])
+    shapes = [("Metal2", (51000, 100, 51200, 500), "n1", "u2")][::order]
+    found = conflicts(stacks, shapes, {"Metal2": narrow_or_wide})
+    assert list(found) == [("VDD", 50000, 0)]
+
+
+def test_layer_without_rule_fails():
+    with pytest.raises(KeyError, match="Metal2"):
+        conflicts({("VDD", 0, 0): [PAD]}, [], {})
+
+
+# ----------------------------------------------------------------------
+# database and flow hook
+# ----------------------------------------------------------------------
+
+def openroad(args, folder, **extra):
+    environment = dict(os.environ, PROJECT_DIR=str(ROOT), BLOCK_DIR=str(ROOT / "block"), CASE_DIR=str(CASES),
+                       RESULTS_DIR=str(folder),
+                       PYTHONPATH=str(ROOT), **extra)
+    result = subprocess.run(["openroad", "-exit", "-no_splash", *args], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    return result.returncode, result.stdout + result.stderr
+
+
+def check(odb, folder):
+    return openroad(["-python", str(ROOT / "oxadderdeck/block/stacks.py"), "check", "--odb", str(odb)], folder)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stacks")
+    code, log = openroad(["-no_init", str(CASES / "case.tcl")], folder, CASE_REMOVE="1")
+    assert code == 0, log
+    return folder, log
+
+
+def test_strap_over_a_crossing_is_found(built):
+    folder, _ = built
+    code, log = check(folder / "before.odb", folder)
+    assert code == 1, log
+    assert "touches u_under on Metal2" in log
+    assert "u_clear" not in log
+
+
+def test_hook_removes_it_and_the_check_passes(built):
+    folder, log = built
+    assert "stacks: removed 6 shapes" in log
+    code, log = check(folder / "after.odb", folder)
+    assert code == 0, log
+    assert "stacks: pass" in log
+
+
+def test_missing_database_fails(tmp_path):
+    code, log = check(tmp_path / "missing.odb", tmp_path)
+    assert code != 0
+    assert "stacks: pass" not in log
+
+
+@pytest.mark.parametrize("line, message", [
+    ("VDD via_nokit 1 2", "unreadable line"),
+    ("VDD via_nokit 1 2 1 2", "listed shapes not found"),
+])
+def test_garbled_or_unmatched_listing_fails(built, tmp_path, line, message):
+    folder, _ = built
+    listing = tmp_path / "stacks.txt"
+    listing.write_text(line + "\n")
+    script = tmp_path / "remove.tcl"
+    script.write_text(f"read_db {folder / 'before.odb'}\n"
+                      f"source {ROOT / 'block' / 'vias.tcl'}\n"
+                      f"remove_listed_shapes {listing}\n")
+    code, log = openroad(["-no_init", str(script)], tmp_path)
+    assert code != 0
+    assert message in log
