@@ -14,11 +14,11 @@ BUDGET_INSTALL      := 2
 BUDGET_GENERATE     := 3
 BUDGET_EXTRACT      := 1
 BUDGET_CHARACTERISE := 12
+BUDGET_BLOCK        := 6
 BUDGET_PYTEST       := 2
 BUDGET_SIGNOFF      := 12
 
 # reserved for stages not built yet
-BUDGET_BLOCK        := 6
 BUDGET_DECKS        := 2
 
 # whole run
@@ -28,7 +28,7 @@ BUDGET_WHOLE_RUN    := $(shell echo $$(( $(BUDGET_INSTALL) + $(BUDGET_GENERATE) 
                          + $(BUDGET_SIGNOFF) )))
 GUARD_WHOLE_RUN     := 58
 
-.PHONY: library check stages install cells extract characterise char-step views test signoff \
+.PHONY: library check stages install cells extract characterise char-step views block test signoff \
         template pending clean
 
 # Targets are built one at a time in the order listed, because every stage uses both cores.
@@ -46,6 +46,7 @@ stages:
 	$(STAGE) generate     $(BUDGET_GENERATE)     $(MAKE) --no-print-directory cells
 	$(STAGE) extract      $(BUDGET_EXTRACT)      $(MAKE) --no-print-directory extract
 	$(STAGE) characterise $(BUDGET_CHARACTERISE) $(MAKE) --no-print-directory characterise
+	$(STAGE) block        $(BUDGET_BLOCK)        $(MAKE) --no-print-directory block
 	$(STAGE) pytest       $(BUDGET_PYTEST)       $(MAKE) --no-print-directory test
 	$(STAGE) signoff      $(BUDGET_SIGNOFF)      $(MAKE) --no-print-directory signoff
 
@@ -79,6 +80,31 @@ views:
 	cp build/lib/oxa_typ_1p20V_25C.lib     lib/oxa_typ_1p20V_25C.lib
 	cp build/lib/oxa_slow_1p08V_125C.lib   lib/oxa_slow_1p08V_125C.lib
 	cp build/verilog/oxa_cells.v           verilog/oxa_cells.v
+
+# ----------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------
+
+BLOCK_WORK    := build/block/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/oxa_block/base
+ORFS          = $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
+                DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$$(nproc)
+OPENROAD_PY   = PYTHONPATH=$(CURDIR) openroad -python -exit
+
+block:
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" -a -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || \
+	  { echo "block: OpenROAD-flow-scripts not found; set FLOW_HOME to its flow folder" >&2; exit 1; }
+	@command -v openroad >/dev/null || { echo "block: openroad is not installed" >&2; exit 1; }
+	rm -rf build/block
+	mkdir -p $(BLOCK_WORK)
+	$(ORFS) finish
+	$(OPENROAD_PY) oxadderdeck/block/stacks.py check --odb $(BLOCK_RESULTS)/6_final.odb
+	$(OPENROAD_PY) oxadderdeck/block/placement.py --odb $(BLOCK_RESULTS)/6_final.odb
+	$(OPENROAD_PY) oxadderdeck/block/kept.py --netlist block/top.v --odb $(BLOCK_RESULTS)/6_final.odb
+	BLOCK_RESULTS=$(BLOCK_RESULTS) PROJECT_DIR=$(CURDIR) openroad -exit -no_init -no_splash block/report.tcl \
+	  > build/block/report.txt
+	grep -E "^(cells|core_|cell_area|utilisation|clock_period|worst slack|tns)" build/block/report.txt
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 test: install
 	$(PY) -m pytest -q -p no:cacheprovider tests

@@ -42,7 +42,7 @@ def _rects(region):
 
 def macro(cell, frame, nets, outputs, site, antenna):
     """MACRO text: pins in port order with all their metal and antenna areas, everything else
-    as obstruction."""
+    and every Via1 cut as obstruction."""
     lines = [f"MACRO {cell.name}",
              "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
@@ -72,13 +72,15 @@ def macro(cell, frame, nets, outputs, site, antenna):
             lines.append(f"      LAYER {layer} ;")
             lines += [f"        RECT {' '.join(_number(v) for v in box)} ;" for box in _rects(region)]
         lines += ["    END", f"  END {port}"]
+    # Every Via1 cut is an obstruction, those of the pins too, so that the router keeps its own
+    # cuts at Via1 spacing from them.
     obstruction = {}
     for (layer, net), region in nets.items():
-        if net not in cell.ports:
+        if net not in cell.ports or layer == "Via1":
             obstruction.setdefault(layer, kdb.Region()).insert(region)
     if obstruction:
         lines.append("  OBS")
-        for layer in ("Metal1", "Metal2"):
+        for layer in ("Metal1", "Via1", "Metal2"):
             if layer in obstruction:
                 lines.append(f"    LAYER {layer} ;")
                 lines += [f"      RECT {' '.join(_number(v) for v in box)} ;" for box in _rects(obstruction[layer])]

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------
+# config.mk  ORFS configuration of the oxadderdeck block
+# ----------------------------------------------------------------------
+
+export BLOCK_DIR          := $(realpath $(dir $(DESIGN_CONFIG)))
+export PROJECT_DIR        := $(realpath $(BLOCK_DIR)/..)
+
+export DESIGN_NAME         = oxa_block
+export DESIGN_NICKNAME     = oxa_block
+export PLATFORM            = ihp-sg13g2
+
+# structural netlist, used as synthesis output
+export VERILOG_FILES       = $(BLOCK_DIR)/top.v
+export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/top.v
+export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
+
+# own cells
+export ADDITIONAL_LEFS     = $(PROJECT_DIR)/template/site.lef $(PROJECT_DIR)/lef/oxa_cells.lef
+export ADDITIONAL_LIBS     = $(PROJECT_DIR)/lib/oxa_typ_1p20V_25C.lib
+export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+export ADDITIONAL_GDS      = $(wildcard $(PROJECT_DIR)/build/gds/oxa_*.gds)
+export ADDITIONAL_SITES    = DoubleHeightSite
+
+# floorplan
+export DIE_AREA            = 0 0 160 160
+export CORE_AREA           = 20 20 140 140
+export MAKE_TRACKS         = $(BLOCK_DIR)/tracks.tcl
+export PDN_TCL             = $(BLOCK_DIR)/pdn.tcl
+export PRE_FLOORPLAN_TCL   = $(BLOCK_DIR)/keep.tcl
+export POST_FLOORPLAN_TCL  = $(BLOCK_DIR)/offsets.tcl
+
+# power straps every STRAP_SITES sites, and the offset rows
+export STRAP_SITES         = 79
+export OFFSET_ROW_CELLS    = 16
+
+# place and route
+export PLACE_DENSITY       = 0.60
+export FILL_CELLS          = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# supply stacks that touch a cell are left out once no cell moves any more
+export PRE_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/stacks.tcl

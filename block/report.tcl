@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------
+# report.tcl  area and typical-corner timing of the routed block
+# ----------------------------------------------------------------------
+
+set results  $::env(BLOCK_RESULTS)
+set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+
+read_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty $::env(PROJECT_DIR)/lib/oxa_typ_1p20V_25C.lib
+read_db      $results/6_final.odb
+read_sdc     $results/6_final.sdc
+read_spef    $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+# area
+set block [ord::get_db_block]
+set dbu   [[ord::get_db_tech] getDbUnitsPerMicron]
+set core  [$block getCoreArea]
+set core_area [expr {[$core dx] * [$core dy] / double($dbu * $dbu)}]
+set cells 0
+set cell_area 0.0
+set oxa 0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[string match "sg13g2_fill_*" [$master getName]]} {
+        continue
+    }
+    incr cells
+    set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / double($dbu * $dbu)}]
+    if {[string match "oxa_*" [$master getName]]} {
+        incr oxa
+    }
+}
+puts [format "cells            %d (oxa cells %d, fill cells left out)" $cells $oxa]
+puts [format "core_area_um2    %.1f (%.2f by %.2f um)" $core_area \
+    [expr {[$core dx] / double($dbu)}] [expr {[$core dy] / double($dbu)}]]
+puts [format "cell_area_um2    %.1f" $cell_area]
+puts [format "utilisation_pct  %.1f" [expr {100.0 * $cell_area / $core_area}]]
+
+# timing, typical corner
+set period [get_property [get_clocks clk] period]
+puts [format "clock_period_ns  %.3f" $period]
+report_worst_slack -max -digits 3
+report_worst_slack -min -digits 3
+report_tns -digits 3
+
+# the carry chain from the bit-0 operand register to the carry-out register
+report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 \
+    -from [get_pins u_a_reg0/CLK] \
+    -through [get_pins u_bit0/CO_N] -through [get_pins u_bit1/CO_N] -through [get_pins u_bit2/CO_N] \
+    -to [get_pins u_co_reg/D]
+report_checks -path_delay max -format full_clock_expanded -digits 3

@@ -9,14 +9,17 @@ wrong net.
 ## 1. Getting started
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
-KLayout's Python module in `$PYTHON_EXE` (or `python3`), GNU make, and the sign-off command
-`signoff`. The commands are given in the following table. The first two do all the set-up on a
-fresh machine.
+KLayout's Python module in `$PYTHON_EXE` (or `python3`), GNU make, the sign-off command
+`signoff`, and OpenROAD with OpenROAD-flow-scripts, whose flow folder (with the ihp-sg13g2
+platform) `$FLOW_HOME` must name. The block and the pin-access test need the flow, and both
+fail with a message where `$FLOW_HOME` or `openroad` is missing. The commands are given in the
+following table. The first two do all the set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
 | `make library` | the main job: a Python environment in build/venv, every cell under cells/ generated into build/gds and build/lef, the extracted netlists in build/extracted, the characterisation runs in build/char with their Liberty in build/lib and Verilog in build/verilog, and then the views copied as `make views` does |
-| `make check` | the tests: each stage (install, generate, extract, characterise, pytest, signoff) under a time guard of 1.5 times its budget and the whole run under a guard of 58 minutes, ending with `signoff run signoff/oxadderdeck.toml` |
+| `make check` | the tests: each stage (install, generate, extract, characterise, block, pytest, signoff) under a time guard of 1.5 times its budget and the whole run under a guard of 58 minutes, ending with `signoff run signoff/oxadderdeck.toml` |
+| `make block` | the routed block of block/ through OpenROAD-flow-scripts into build/block/orfs, with 6_final.odb and 6_final.gds copied to build/block for signoff's routed check (needs `make cells`) |
 | `make views` | the copy step alone: build/lef/oxa_cells.lef into lef/, both Liberty files of build/lib into lib/ and build/verilog/oxa_cells.v into verilog/, with nothing rebuilt, so a missing file stops it |
 | `make char-step` | the time-step comparison of the characteriser (Characterisation, section 1.3), run by hand because it takes minutes and is not part of `make check` |
 
@@ -40,6 +43,8 @@ signoff/pending, which `make check` prints first.
 | lib/ | oxa_typ_1p20V_25C.lib and oxa_slow_1p08V_125C.lib, committed and copied from build/lib by `make views` |
 | verilog/ | oxa_cells.v, committed and copied from build/verilog by `make views` |
 | signoff/ | the sign-off configuration and signoff/pending |
+| block/ | the block: its netlist top.v and generator make_top.py, the flow configuration config.mk, constraints and the floorplan, grid and stack scripts |
+| oxadderdeck/block/ | the block's checks: supply stacks clear of cell metal, double-height placement, kept cells |
 | benches/probes/ | probes of the schematic and of the extracted netlist, run with `benches/probes/run.sh DECK [tt\|ss]` |
 | doc/ | the generator, characterisation and the design review |
 | tests/ | pytest tests; cases/ holds the inputs the project writes |
