@@ -101,6 +101,7 @@ block:
 	$(OPENROAD_PY) oxadderdeck/block/stacks.py check --odb $(BLOCK_RESULTS)/6_final.odb
 	$(OPENROAD_PY) oxadderdeck/block/placement.py --odb $(BLOCK_RESULTS)/6_final.odb
 	$(OPENROAD_PY) oxadderdeck/block/kept.py --netlist block/top.v --odb $(BLOCK_RESULTS)/6_final.odb
+	$(OPENROAD_PY) oxadderdeck/block/offsets.py --odb $(BLOCK_RESULTS)/6_final.odb
 	BLOCK_RESULTS=$(BLOCK_RESULTS) PROJECT_DIR=$(CURDIR) openroad -exit -no_init -no_splash block/report.tcl \
 	  > build/block/report.txt
 	grep -E "^(cells|core_|cell_area|utilisation|clock_period|worst slack|tns)" build/block/report.txt

@@ -2,12 +2,13 @@
 # make_top.py  writes the block's structural netlist top.v
 # ----------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
 BITS          = 4
-OFFSET_SITES  = 79
 ORIENTATIONS  = 2
+CONFIG        = Path(__file__).with_name("config.mk")
 
 HEADER = """\
 // ----------------------------------------------------------------------
@@ -15,6 +16,14 @@ HEADER = """\
 // ----------------------------------------------------------------------
 
 """
+
+
+def strap_sites():
+    """Straps' pitch in sites, from the flow configuration."""
+    found = re.findall(r"^export STRAP_SITES\s*=\s*(\d+)\s*$", CONFIG.read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"make_top: {CONFIG} sets STRAP_SITES {len(found)} times")
+    return int(found[0])
 
 
 def instance(master, name, pins):
@@ -74,7 +83,7 @@ def netlist():
     # Every cell sits at its own site offset from the power straps, in both mirror images, so that
     # every run meets each relative position of a via stack and the cell. Their outputs are unused.
     lines.append("\n  // offset rows, one cell per site offset and orientation\n")
-    for k in range(OFFSET_SITES * ORIENTATIONS):
+    for k in range(strap_sites() * ORIENTATIONS):
         lines.append(instance("oxa_fa18a_1", f"u_offset{k:03d}",
                               [("A", f"a_q{k % BITS}"), ("B", f"b_q{(k // BITS) % BITS}"), ("CI", "ci_q"),
                                ("S_N", ""), ("CO_N", "")]))

@@ -1,0 +1,168 @@
+Block
+=====
+
+The block places and routes every row cell of the library with OpenROAD-flow-scripts (ORFS,
+platform ihp-sg13g2) beside the kit's own cells, and its GDS and database are the input of
+signoff's routed check. ``make block`` runs it from block/config.mk into build/block/orfs and
+copies 6_final.odb and 6_final.gds to build/block. It needs ``make cells`` first, because the
+flow reads the cells' GDS from build/gds, and it reads the committed LEF of lef/ and the
+typical Liberty of lib/.
+
+1. Design
+---------
+
+The netlist block/top.v is structural and is written by block/make_top.py. The flow takes it as
+the synthesis result (``SYNTH_NETLIST_FILES``), so Yosys never runs and no cell can be replaced.
+Its ports are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - clock of every register
+   * - rst_n
+     - input
+     - asynchronous reset of every register, active low
+   * - a[3:0], b[3:0], ci
+     - input
+     - operands and carry-in, registered
+   * - s[3:0], co
+     - output
+     - registered sum and carry-out
+
+The logic is a 4-bit ripple adder of oxa_fa18a_1 with alternating polarity. Bits 0 and 2 take
+true operands and a true carry and give S_N and CO_N. Bits 1 and 3 take the operands through
+sg13g2_inv_1 and the inverted carry, so that, the full adder being self-dual, they give true S
+and CO. Two more inverters restore the sums of bits 0 and 2. Every port is registered by an
+sg13g2_dfrbpq_1 on clk.
+
+Besides the logic, the block holds 158 oxa_fa18a_1 (u_offset000 to u_offset157) that fix the
+relative position of the power grid and the cells. Their inputs come from the operand registers
+and their outputs are left open. A floorplan script (block/offsets.tcl) fixes them in the ten
+highest double-height rows, 16 cells abutted to a row. Cell k lies (10 k mod 79) sites from the
+strap grid, so the first 79 cells take each of the 79 site offsets of one strap pitch once and
+the other 79 take them again mirrored in x. A cell mirrored in y meets a stack on its middle
+rail as the unmirrored one does, because the stack's pads are symmetric about the rail, so the
+two x orientations cover all four. The floorplan's dead-logic removal would delete the offset
+cells, whose outputs drive nothing, so they carry dont_touch until the floorplan ends.
+
+2. Floorplan and power grid
+---------------------------
+
+The die is 160 by 160 um and the core is snapped to 20.16, 22.68 to 139.68, 139.86 um. The rows
+are the kit's CoreSite rows, with DoubleHeightSite rows added at every second boundary by
+``initialize_floorplan -additional_sites``. The tracks lie on the cells' pin grid, 0.48 um in x
+and 0.42 um in y on every layer up to Metal5.
+
+The grid (block/pdn.tcl) is the platform's with one change. The TopMetal1 straps repeat every 79
+sites (37.92 um) instead of every 75.6 um, a whole number of sites, so that a cell can take only
+79 positions relative to the strap above it. Their values are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Shape
+     - Width
+     - Pitch
+   * - Metal1
+     - followpin rails, VSS and VDD alternating
+     - 0.44 um
+     - 3.78 um
+   * - TopMetal1
+     - vertical straps
+     - 2.2 um
+     - 37.92 um
+   * - TopMetal2
+     - horizontal straps
+     - 2.2 um
+     - 75.6 um
+   * - TopMetal1, TopMetal2
+     - core ring
+     - 5.0 um
+     - -
+
+The platform's grid joins each Metal1 rail to each TopMetal1 strap with a stack of Via1 to
+TopVia1, whose Metal2 pad is 2.11 by 0.29 um. A double-height cell's middle rail is a followpin,
+and oxa_fa18a_1 crosses it on Metal2 three times (x 0.155 to 2.395 um in the cell), so a stack
+lands on the cell's own Metal2 wherever the placer puts the cell under a VDD strap. The detailed
+router treats both as fixed and does not report the overlap.
+
+The grid therefore leaves out every stack whose pads come nearer to an instance's metal of
+another net than the layer's spacing. The spacing is the tech LEF's, for the wider of the two
+shapes at the longest parallel run. The pad on the stack's lowest layer lies inside the rail it
+lands on and is not compared. Before detailed routing, when no cell moves any more, the hook
+block/stacks.tcl writes a copy of the database, oxadderdeck/block/stacks.py lists the vias and
+the Metal5 patches of every such stack, and the hook removes them. The continuous Metal1 rail
+carries the current to the next stack and to the ring.
+
+3. Checks
+---------
+
+``make block`` fails unless the following checks pass on 6_final.odb. Each check has its cases
+under tests/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Condition
+   * - stacks.py check
+     - no supply via stack comes within spacing of an instance's metal
+   * - placement.py
+     - every instance on DoubleHeightSite has VSS rails under its bottom and top edges and a VDD
+       rail under its middle, over its whole width, read from the Metal1 supply wiring
+   * - kept.py
+     - every oxa instance of block/top.v is in the block with its master
+   * - offsets.py
+     - the double-height cells take each site offset from the VDD straps, unmirrored and
+       mirrored in x, and the straps repeat at a whole number of sites
+   * - ORFS final report
+     - every supply shape is connected (PSM connectivity check)
+
+signoff's routed check then runs the kit's DRC and LVS on 6_final.gds. Timing, antennas and
+density of the block are not part of it. block/report.tcl reads the routed block at the typical
+corner with the kit's and the library's typical Liberty and the extracted parasitics, and
+writes build/block/report.txt.
+
+4. Results
+----------
+
+The figures below come from ``make block`` of commit c4f0be5, run on two cores of this machine
+while other jobs ran, and from ``signoff run --only routed`` on its output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells, fill left out
+     - 271 (162 oxa_fa18a_1)
+   * - core area
+     - 14,005 um2 (119.52 by 117.18 um)
+   * - utilisation
+     - 51.9%
+   * - clock period
+     - 5.0 ns
+   * - worst setup slack, typical corner
+     - 2.566 ns
+   * - worst hold slack, typical corner
+     - 0.277 ns
+   * - supply stacks left out
+     - 19 of 160, all VDD stacks over an offset cell's middle-rail crossing
+   * - stage time
+     - 3 min 43 s
+   * - signoff routed
+     - pass (DRC clean, LVS 3,408 devices match)
+
+The carry chain from u_a_reg0 through the four CO_N outputs to u_co_reg arrives at 2.17 ns, of
+which the four adders take 1.66 ns.
+
+A run of the same flow without the hook (a probe, 2026-12-20, not kept) routed with no violation
+reported by the detailed router, while stacks.py found the same 19 stacks on the cells' Metal2.
+signoff's routed check failed it on LVS, with VDD joined to 34 NMOS gates and 39 NMOS sources or
+drains among others, and on DRC with four M2.b spacing errors.
