@@ -154,9 +154,11 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
        drops onto the rails under each TopMetal1 strap (18 placed cells: one overlap, which
        check_placement did not report).
      - high
-     - None yet. The block flow must keep its straps' via stacks off the cells' crossings, or
-       the generator must cross the rail another way; the choice waits for the block.
-     - not built yet; pending row plan:block:middle_rail_metal2.
+     - The block's grid leaves out every stack whose pads come within spacing of an instance's
+       metal, just before detailed routing (Block, section 2). A run without it routed with no
+       violation reported and failed signoff's LVS and DRC (Block, section 4).
+     - make block (stacks.py check on the routed block, offsets.py) and signoff's routed check;
+       tests/test_stacks.py.
    * - G3
      - The 28-device mirror adder does not build with the default limits: placement needs 537,852
        conflicts to prove the span term, and wiring then reaches 400,000,000 steps before a
@@ -210,8 +212,11 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
    * - G10
      - The generated LEF has no antenna gate or diffusion areas.
      - low
-     - None yet; signoff runs no antenna rules on the cells, and the block will need them.
-     - not built yet; pending row plan:block:middle_rail_metal2 names the block's open items.
+     - Each signal pin carries ANTENNAGATEAREA and ANTENNADIFFAREA measured on the written GDS.
+       No partial metal or cut areas are given.
+     - tests/test_antenna.py: pin A of oxa_fa18a_1 against a hand calculation from the
+       schematic's W and L and the drawn diffusion, and a drawn two-transistor case. The
+       routed block's check_antennas (ORFS) reported no violation.
 
 3. Review of the characteriser, block and central-cell plan
 ------------------------------------------------------------
@@ -238,7 +243,9 @@ each. The following table gives the findings in the project's words.
      - The grid leaves out every stack whose pads would touch an instance's metal, and the
        continuous rail carries the current past it. The block holds one row of each
        double-height cell at every site offset across one strap pitch.
-     - not built yet; pending rows oxadderdeck:routed and plan:block:middle_rail_metal2.
+     - make block: stacks.py check, and offsets.py, which fails unless the double-height cells
+       take all 79 site offsets from the VDD straps in both mirror images (158 offset cells);
+       signoff's routed check.
    * - T2
      - The capacitance of an input that carries static current had no definition. 9B's CI read
        7.4, 11.3 and 17.5 fF over 1, 5 and 20 ns, and subtracting the static current without a
