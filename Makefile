@@ -107,8 +107,9 @@ block:
 	grep -E "^(cells|core_|cell_area|utilisation|clock_period|worst slack|tns)" build/block/report.txt
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
+# two workers, one a core, because most tests wait on an OpenROAD or ngspice process
 test: install
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -p no:cacheprovider -n 2 tests
 
 signoff:
 	signoff run $(CONFIG)
