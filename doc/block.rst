@@ -132,8 +132,8 @@ writes build/block/report.txt.
 4. Results
 ----------
 
-The figures below come from ``make block`` of commit c4f0be5, run on two cores of this machine
-while other jobs ran, and from ``signoff run --only routed`` on its output.
+The figures below come from the CI run of commit 5e1e263 (``.ci/run`` on a fresh clone, held to
+two cores, empty HOME), from build/block/report.txt and signoff's report of that run.
 
 .. list-table::
    :header-rows: 1
@@ -141,28 +141,35 @@ while other jobs ran, and from ``signoff run --only routed`` on its output.
    * - Figure
      - Value
    * - cells, fill left out
-     - 271 (162 oxa_fa18a_1)
+     - 271 (162 oxa_fa18a_1), 841 with fill
    * - core area
      - 14,005 um2 (119.52 by 117.18 um)
-   * - utilisation
-     - 51.9%
+   * - cell area and utilisation
+     - 7,267 um2, 51.9%
    * - clock period
      - 5.0 ns
    * - worst setup slack, typical corner
-     - 2.566 ns
+     - 2.566 ns (u_a_reg0 to u_s_reg3)
    * - worst hold slack, typical corner
      - 0.277 ns
    * - supply stacks left out
      - 19 of 160, all VDD stacks over an offset cell's middle-rail crossing
-   * - stage time
-     - 3 min 43 s
+   * - block stage
+     - 210.1 s, 0.58 of its 6-minute budget
    * - signoff routed
-     - pass (DRC clean, LVS 3,408 devices match)
+     - pass, DRC with no violation and LVS with 3,408 devices matched
 
-The carry chain from u_a_reg0 through the four CO_N outputs to u_co_reg arrives at 2.17 ns, of
-which the four adders take 1.66 ns.
+The carry chain from u_a_reg0 through the four CO_N outputs to u_co_reg arrives at 2.159 ns, of
+which the four adders take 1.652 ns (0.636, 0.483, 0.236 and 0.297 ns). The first of these was
+also read by hand from the typical Liberty: A falling to CO_N rising with B low and CI high, at
+the path's 0.239 ns input slew and 10 fF load, interpolates to 0.625 ns between the table points
+at 0.174 and 0.6408 ns and 1 and 23.4 fF, 1.7% below OpenSTA's value with the wire. The area
+figures agree with the cell sizes, 162 cells of 4.8 by 7.56 um taking 5,879 um2 of the 7,267.
 
 A run of the same flow without the hook (a probe, 2026-12-20, not kept) routed with no violation
 reported by the detailed router, while stacks.py found the same 19 stacks on the cells' Metal2.
 signoff's routed check failed it on LVS, with VDD joined to 34 NMOS gates and 39 NMOS sources or
-drains among others, and on DRC with four M2.b spacing errors.
+drains among others, and on DRC with four M2.b spacing errors. That run and the first one with
+the hook also showed 42 V1.a and 122 V1.b errors, where the router's Via1 met the cells' own
+Via1, which the LEF did not list then. The LEF now lists every Via1 cut as obstruction, and the
+CI run above has no DRC error.
