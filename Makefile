@@ -87,6 +87,8 @@ views:
 
 BLOCK_WORK    := build/block/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/oxa_block/base
+BLOCK_LOGS    := $(BLOCK_WORK)/logs/ihp-sg13g2/oxa_block/base
+BLOCK_REPORT  = BLOCK_RESULTS=$(BLOCK_RESULTS) PROJECT_DIR=$(CURDIR)
 ORFS          = $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
                 DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$$(nproc)
 OPENROAD_PY   = PYTHONPATH=$(CURDIR) openroad -python -exit
@@ -102,9 +104,13 @@ block:
 	$(OPENROAD_PY) oxadderdeck/block/placement.py --odb $(BLOCK_RESULTS)/6_final.odb
 	$(OPENROAD_PY) oxadderdeck/block/kept.py --netlist block/top.v --odb $(BLOCK_RESULTS)/6_final.odb
 	$(OPENROAD_PY) oxadderdeck/block/offsets.py --odb $(BLOCK_RESULTS)/6_final.odb
-	BLOCK_RESULTS=$(BLOCK_RESULTS) PROJECT_DIR=$(CURDIR) openroad -exit -no_init -no_splash block/report.tcl \
+	$(BLOCK_REPORT) BLOCK_CORNER=typ_1p20V_25C   openroad -exit -no_init -no_splash block/report.tcl \
 	  > build/block/report.txt
-	grep -E "^(cells|core_|cell_area|utilisation|clock_period|worst slack|tns)" build/block/report.txt
+	$(BLOCK_REPORT) BLOCK_CORNER=slow_1p08V_125C openroad -exit -no_init -no_splash block/report.tcl \
+	  >> build/block/report.txt
+	grep -E "^(cells|core_|cell_area|utilisation|corner|clock_period|worst slack|tns)" build/block/report.txt
+	$(PY) -m oxadderdeck.block.gate --report build/block/report.txt \
+	  --route-log $(BLOCK_LOGS)/5_2_route.log --final-log $(BLOCK_LOGS)/6_report.log
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 # two workers, one a core, because most tests wait on an OpenROAD or ngspice process

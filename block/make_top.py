@@ -41,7 +41,7 @@ def netlist():
     wires = [f"a_q{i}" for i in range(BITS)] + [f"b_q{i}" for i in range(BITS)] + ["ci_q"]
     wires += [f"a_n{i}" for i in range(1, BITS, 2)] + [f"b_n{i}" for i in range(1, BITS, 2)]
     wires += [f"s_d{i}" for i in range(BITS)] + [f"s_n{i}" for i in range(0, BITS, 2)]
-    wires += [f"carry{i}" for i in range(1, BITS)] + ["co_d"]
+    wires += [f"carry{i}" for i in range(1, BITS)] + ["co_d", "feed_a", "feed_b", "feed_ci"]
     lines.append("".join(f"  wire {w};\n" for w in wires) + "\n")
 
     # input registers
@@ -81,11 +81,15 @@ def netlist():
 
     # offset rows
     # Every cell sits at its own site offset from the power straps, in both mirror images, so that
-    # every run meets each relative position of a via stack and the cell. Their outputs are unused.
+    # every run meets each relative position of a via stack and the cell. Registers of their own
+    # drive them, so that the adder's paths carry none of their load, and their outputs are unused.
     lines.append("\n  // offset rows, one cell per site offset and orientation\n")
+    for name, port in (("a", "a[0]"), ("b", "b[0]"), ("ci", "ci")):
+        lines.append(instance("sg13g2_dfrbpq_1", f"u_feed_{name}_reg",
+                              [("D", port), ("CLK", "clk"), ("RESET_B", "rst_n"), ("Q", f"feed_{name}")]))
     for k in range(strap_sites() * ORIENTATIONS):
         lines.append(instance("oxa_fa18a_1", f"u_offset{k:03d}",
-                              [("A", f"a_q{k % BITS}"), ("B", f"b_q{(k // BITS) % BITS}"), ("CI", "ci_q"),
+                              [("A", "feed_a"), ("B", "feed_b"), ("CI", "feed_ci"),
                                ("S_N", ""), ("CO_N", "")]))
     lines.append("endmodule\n")
     return "".join(lines)

@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------
-# report.tcl  area and typical-corner timing of the routed block
+# report.tcl  area and timing of the routed block at one corner
 # ----------------------------------------------------------------------
 
 set results  $::env(BLOCK_RESULTS)
+set corner   $::env(BLOCK_CORNER)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 
-read_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-read_liberty $::env(PROJECT_DIR)/lib/oxa_typ_1p20V_25C.lib
+# The parasitics are the flow's one extraction, used at both corners.
+read_liberty $platform/lib/sg13g2_stdcell_$corner.lib
+read_liberty $::env(PROJECT_DIR)/lib/oxa_$corner.lib
 read_db      $results/6_final.odb
 read_sdc     $results/6_final.sdc
 read_spef    $results/6_final.spef
@@ -37,7 +39,8 @@ puts [format "core_area_um2    %.1f (%.2f by %.2f um)" $core_area \
 puts [format "cell_area_um2    %.1f" $cell_area]
 puts [format "utilisation_pct  %.1f" [expr {100.0 * $cell_area / $core_area}]]
 
-# timing, typical corner
+# timing
+puts "corner           $corner"
 set period [get_property [get_clocks clk] period]
 puts [format "clock_period_ns  %.3f" $period]
 report_worst_slack -max -digits 3

@@ -12,8 +12,9 @@ typical Liberty of lib/.
 ---------
 
 The netlist block/top.v is structural and is written by block/make_top.py. The flow takes it as
-the synthesis result (``SYNTH_NETLIST_FILES``), so Yosys never runs and no cell can be replaced.
-Its ports are given in the following table.
+the synthesis result (``SYNTH_NETLIST_FILES``), so Yosys never runs. The flow's repair steps may
+still resize kit cells, and an oxa cell that they swapped or removed would fail kept.py (section
+3). Its ports are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -41,11 +42,13 @@ and CO. Two more inverters restore the sums of bits 0 and 2. Every port is regis
 sg13g2_dfrbpq_1 on clk.
 
 Besides the logic, the block holds 158 oxa_fa18a_1 (u_offset000 to u_offset157) that fix the
-relative position of the power grid and the cells. Their inputs come from the operand registers
-and their outputs are left open. A floorplan script (block/offsets.tcl) fixes them in the ten
-highest double-height rows, 16 cells abutted to a row. Cell k lies (10 k mod 79) sites from the
-strap grid, so the first 79 cells take each of the 79 site offsets of one strap pitch once and
-the other 79 take them again mirrored in x. A cell mirrored in y meets a stack on its middle
+relative position of the power grid and the cells. Three registers of their own (u_feed_a_reg,
+u_feed_b_reg and u_feed_ci_reg) drive their inputs, so that the adder's paths carry none of
+their load, and their outputs are left open. A floorplan script (block/offsets.tcl) fixes them in
+the ten highest double-height rows, 16 cells abutted to a row. Cell k lies 10 k mod 79 sites from
+the row's first site, so its offset from the strap grid is that number plus a shift common to
+every cell. The first 79 cells therefore take each of the 79 site offsets of one strap pitch once,
+and the other 79 take them again mirrored in x. A cell mirrored in y meets a stack on its middle
 rail as the unmirrored one does, because the stack's pads are symmetric about the rail, so the
 two x orientations cover all four. The floorplan's dead-logic removal would delete the offset
 cells, whose outputs drive nothing, so they carry dont_touch until the floorplan ends.
@@ -87,7 +90,7 @@ sites (37.92 um) instead of every 75.6 um, a whole number of sites, so that a ce
      - -
 
 The platform's grid joins each Metal1 rail to each TopMetal1 strap with a stack of Via1 to
-TopVia1, whose Metal2 pad is 2.11 by 0.29 um. A double-height cell's middle rail is a followpin,
+TopVia1, whose Metal2 pad is 1.84 by 0.29 um. A double-height cell's middle rail is a followpin,
 and oxa_fa18a_1 crosses it on Metal2 three times (x 0.155 to 2.395 um in the cell), so a stack
 lands on the cell's own Metal2 wherever the placer puts the cell under a VDD strap. The detailed
 router treats both as fixed and does not report the overlap.
@@ -98,7 +101,9 @@ shapes at the longest parallel run. The pad on the stack's lowest layer lies ins
 lands on and is not compared. Before detailed routing, when no cell moves any more, the hook
 block/stacks.tcl writes a copy of the database, oxadderdeck/block/stacks.py lists the vias and
 the Metal5 patches of every such stack, and the hook removes them. The continuous Metal1 rail
-carries the current to the next stack and to the ring.
+carries the current to the next stack and to the ring. In a row packed with double-height cells
+every stack of the middle rail can be left out, and the rail is then fed from the ring alone
+(review B1). No limit of the static drop is set yet.
 
 3. Checks
 ---------
@@ -123,11 +128,15 @@ under tests/.
        mirrored in x, and the straps repeat at a whole number of sites
    * - ORFS final report
      - every supply shape is connected (PSM connectivity check)
+   * - gate.py
+     - the worst setup and hold slack at both corners are not negative, and the last antenna
+       check after routing finds no net violation; the worst static drop of each supply is
+       printed
 
 signoff's routed check then runs the kit's DRC and LVS on 6_final.gds. Timing, antennas and
-density of the block are not part of it. block/report.tcl reads the routed block at the typical
-corner with the kit's and the library's typical Liberty and the extracted parasitics, and
-writes build/block/report.txt.
+density of the block are not part of it. block/report.tcl reads the routed block at each corner
+of the library (typ_1p20V_25C and slow_1p08V_125C) with the kit's and the library's Liberty of
+that corner and the flow's one extraction, and writes build/block/report.txt.
 
 4. Results
 ----------

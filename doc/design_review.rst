@@ -215,8 +215,8 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
      - Each signal pin carries ANTENNAGATEAREA and ANTENNADIFFAREA measured on the written GDS.
        No partial metal or cut areas are given.
      - tests/test_antenna.py: pin A of oxa_fa18a_1 against a hand calculation from the
-       schematic's W and L and the drawn diffusion, and a drawn two-transistor case. The
-       routed block's check_antennas (ORFS) reported no violation.
+       schematic's W and L and the drawn diffusion, and a drawn two-transistor case. make block
+       fails on any antenna net violation after routing (B4).
 
 3. Review of the characteriser, block and central-cell plan
 ------------------------------------------------------------
@@ -398,7 +398,86 @@ was kept. The following table gives the findings and what was done.
        settings are read.
      - tests/test_characterise.py (garbled settings).
 
-5. Open items
+5. Review of the block
+----------------------
+
+The block (Block) departs from the plan in its strap pitch of 79 sites, its 158 offset cells in
+two mirror images, its removal of stacks by a hook before detailed routing, and its LEF, which
+now lists every Via1 cut as obstruction after the first routed run showed V1.a and V1.b errors
+where the router's Via1 met the cells' own. One reviewer who had no part in the block read it
+against the plan at commit 994e624 and probed it on 2026-12-20 in scratch folders (one ORFS run,
+one signoff run and several OpenROAD scripts, not kept). The following table gives the findings.
+The reviewer found no stack left touching a cell, every relative position of a stack and a cell
+met (42 of 42 on the middle rail within 2.5 um of a cell, 40 of 40 on the outer rails), no cell
+moved after the hook, and signoff's routed check passing on a block with four times the offset
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - B1
+     - In 15 double-height rows of 24 abutted oxa_fa18a_1 with the block's grid, the hook left
+       out 45 of 45 stacks of the middle VDD rails, because a cell under a strap clashes at 9 of
+       its 10 site positions (10 of 10 mirrored). Those rails are fed from the ring alone. PSM at
+       3 uW a cell gave a worst static drop of 0.67 mV with every stack and 7.99 mV without them,
+       and still reported every shape connected.
+     - medium
+     - The worst static drop of each supply is now printed by the block's gate. No limit is set,
+       because the specification gives none, and a middle rail that keeps a stack needs a
+       Metal2-free window or a narrower pad in the cells.
+     - make block prints the drops (1.58 mV on VDD in the CI run of 5e1e263, with the flow's own
+       power estimate). Pending row plan:block:rail_feed.
+   * - B2
+     - The offset cells shared the operand registers of the adder, so net a_q0 carried 66 to 77
+       fF of which 17 to 21 fF was u_bit0/A, and 75 of 86 data buffers fed offset cells only.
+       The reported carry-chain delay was measured on a loaded path.
+     - medium
+     - The offset cells have registers of their own (u_feed_a_reg, u_feed_b_reg, u_feed_ci_reg).
+     - block/top.v, compared with block/make_top.py by tests/test_offsets.py.
+   * - B3
+     - With four times the offset cells the flow took 619 s on two cores and stacks.py 84 s. Pin
+       access takes 2.4 times as long with the Via1 cuts listed (60 against 25 s), and stacks.py
+       compared every pad with every shape.
+     - medium
+     - stacks.py compares a pad only with the shapes near it (1.6 s on the block). The Via1 cuts
+       stay listed, because the router met them in the first run. The block stage takes 0.58 of
+       its budget today, and its ratio is printed in every CI run.
+     - tests/test_stacks.py (a long shape from far left is still compared, in both orders);
+       .ci/run stage block.
+   * - B4
+     - make block passed with 64 antenna net violations planted by lowering the ratios, and would
+       have passed with negative slack, while G10 cited the antenna check as coverage.
+     - medium
+     - oxadderdeck/block/gate.py fails make block on negative setup or hold slack at either
+       corner and on any net violation of the last antenna check after routing.
+     - tests/test_gate.py (slack of 0 and of -0.001 ns, one antenna violation, a missing corner,
+       check or report).
+   * - B5
+     - Only the typical corner was timed. At slow_1p08V_125C with the same parasitics the setup
+       slack was 0.416 ns against 2.566 ns.
+     - low
+     - block/report.tcl times both corners of the library, and the gate judges both.
+     - make block; tests/test_gate.py.
+   * - B6
+     - The document said that no cell can be replaced, but the flow's repair resized one
+       sg13g2_dfrbpq_1 to _2, and the oxa Liberty gives no footprint.
+     - low
+     - The document now says that only Yosys is left out. A swapped oxa cell fails kept.py.
+     - kept.py in make block; tests/test_block_checks.py.
+   * - B7
+     - The stack's Metal2 pad is 1.84 by 0.29 um, not 2.11 by 0.29, and a cell's offset from the
+       strap grid is 10 k mod 79 sites only up to a fixed shift.
+     - low
+     - Both corrected in the document.
+     - Block, sections 1 and 2.
+
+6. Open items
 -------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.

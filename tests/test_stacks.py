@@ -82,6 +82,15 @@ def test_only_the_touching_stack_is_found_in_either_order(order):
     assert list(found) == [("VDD", 50000, 0)]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_long_shape_from_far_left_is_still_compared(order):
+    pad = ("Metal2", (50000, 0, 52200, 290))
+    shapes = [("Metal2", (0, 100, 51000, 300), None, "u1"),
+              ("Metal2", (90000, 0, 90200, 290), None, "u2")][::order]
+    found = conflicts({("VDD", 51100, 145): [pad]}, shapes, {"Metal2": narrow_or_wide})
+    assert found == {("VDD", 51100, 145): ("Metal2", "u1", (0, 100, 51000, 300))}
+
+
 def test_layer_without_rule_fails():
     with pytest.raises(KeyError, match="Metal2"):
         conflicts({("VDD", 0, 0): [PAD]}, [], {})

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from bisect import bisect_left, bisect_right
 from collections import defaultdict
 
 # ----------------------------------------------------------------------
@@ -47,15 +48,28 @@ def conflicts(stacks, shapes, spacing):
     shapes:  [(layer, box, net, owner)], net None for an obstruction
     spacing: {layer: function of the wider shape's width}
     """
-    found = {}
+    # shapes of each layer sorted by left edge, so that a pad is compared with its neighbours only
     by_layer = defaultdict(list)
     for layer, box, net, owner in shapes:
-        by_layer[layer].append((box, net, owner))
+        by_layer[layer].append((box[0], box, net, owner))
+    widest, lefts = {}, {}
+    for layer, entries in by_layer.items():
+        entries.sort(key=lambda entry: entry[0])
+        lefts[layer] = [entry[0] for entry in entries]
+        widest[layer] = max(box[2] - box[0] for _, box, _, _ in entries)
+
+    found = {}
     for key, pads in stacks.items():
         for layer, pad in pads:
             if layer not in spacing:
                 raise KeyError(f"no spacing rule for layer {layer}")
-            for box, net, owner in by_layer.get(layer, ()):
+            entries = by_layer.get(layer, ())
+            if not entries:
+                continue
+            reach = spacing[layer](max(width_of(pad), widest[layer]))
+            first = bisect_left(lefts[layer], pad[0] - reach - widest[layer])
+            last = bisect_right(lefts[layer], pad[2] + reach)
+            for _, box, net, owner in entries[first:last]:
                 if net == key[0]:
                     continue
                 limit = spacing[layer](max(width_of(pad), width_of(box)))
