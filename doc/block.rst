@@ -141,8 +141,27 @@ that corner and the flow's one extraction, and writes build/block/report.txt.
 4. Results
 ----------
 
-The figures below come from the CI run of commit 5e1e263 (``.ci/run`` on a fresh clone, held to
-two cores, empty HOME), from build/block/report.txt and signoff's report of that run.
+The figures below come from the CI run of commit 69d9832 (``.ci/run`` on a fresh clone, held to
+two cores, empty HOME), from build/block/report.txt, the flow's final report and signoff's report
+of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - worst setup slack (u_a_reg0 to u_s_reg3)
+     - 2.754 ns
+     - 0.748 ns
+   * - worst hold slack
+     - 0.212 ns
+     - 0.406 ns
+   * - carry chain, u_a_reg0 to u_co_reg, slack
+     - 2.853 ns
+     - 0.974 ns
+
+The clock period is 5.0 ns. The other figures of the run are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -150,30 +169,30 @@ two cores, empty HOME), from build/block/report.txt and signoff's report of that
    * - Figure
      - Value
    * - cells, fill left out
-     - 271 (162 oxa_fa18a_1), 841 with fill
+     - 278 (162 oxa_fa18a_1), 827 with fill
    * - core area
      - 14,005 um2 (119.52 by 117.18 um)
    * - cell area and utilisation
-     - 7,267 um2, 51.9%
-   * - clock period
-     - 5.0 ns
-   * - worst setup slack, typical corner
-     - 2.566 ns (u_a_reg0 to u_s_reg3)
-   * - worst hold slack, typical corner
-     - 0.277 ns
+     - 7,450 um2, 53.2%
    * - supply stacks left out
      - 19 of 160, all VDD stacks over an offset cell's middle-rail crossing
+   * - worst static drop, flow's power estimate
+     - 1.65 mV on VDD, 0.28 mV on VSS
+   * - antenna net violations after routing
+     - 0
    * - block stage
-     - 210.1 s, 0.58 of its 6-minute budget
+     - 283.0 s, 0.79 of its 6-minute budget
    * - signoff routed
-     - pass, DRC with no violation and LVS with 3,408 devices matched
+     - pass, DRC with no violation and LVS with 3,514 devices matched
 
-The carry chain from u_a_reg0 through the four CO_N outputs to u_co_reg arrives at 2.159 ns, of
-which the four adders take 1.652 ns (0.636, 0.483, 0.236 and 0.297 ns). The first of these was
-also read by hand from the typical Liberty: A falling to CO_N rising with B low and CI high, at
-the path's 0.239 ns input slew and 10 fF load, interpolates to 0.625 ns between the table points
-at 0.174 and 0.6408 ns and 1 and 23.4 fF, 1.7% below OpenSTA's value with the wire. The area
-figures agree with the cell sizes, 162 cells of 4.8 by 7.56 um taking 5,879 um2 of the 7,267.
+At the typical corner the carry chain from u_a_reg0 through the four CO_N outputs to u_co_reg
+arrives at 2.003 ns, of which the four adders take 1.615 ns (0.590, 0.485, 0.237 and 0.302 ns).
+The first of these was also read by hand from the typical Liberty: A falling to CO_N rising with
+B low and CI high, at the path's 0.073 ns input slew and 11 fF load, interpolates to 0.597 ns
+between the table points at 0.0186 and 0.174 ns and 1 and 23.4 fF, 1.1% above OpenSTA's value.
+The area figures agree with the cell sizes, 162 cells of 4.8 by 7.56 um taking 5,879 um2 of the
+7,450. The earlier CI run of commit 5e1e263, whose offset cells still shared the operand
+registers, gave 2.159 ns for the same arrival (review B2).
 
 A run of the same flow without the hook (a probe, 2026-12-20, not kept) routed with no violation
 reported by the detailed router, while stacks.py found the same 19 stacks on the cells' Metal2.

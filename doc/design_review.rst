@@ -431,7 +431,7 @@ cells.
      - The worst static drop of each supply is now printed by the block's gate. No limit is set,
        because the specification gives none, and a middle rail that keeps a stack needs a
        Metal2-free window or a narrower pad in the cells.
-     - make block prints the drops (1.58 mV on VDD in the CI run of 5e1e263, with the flow's own
+     - make block prints the drops (1.65 mV on VDD in the CI run of 69d9832, with the flow's own
        power estimate). Pending row plan:block:rail_feed.
    * - B2
      - The offset cells shared the operand registers of the adder, so net a_q0 carried 66 to 77
