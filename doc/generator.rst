@@ -7,7 +7,9 @@ build/gds/CELL.gds, build/lef/CELL.lef, build/generator/CELL.json and the librar
 build/lef/oxa_cells.lef. Each cell is built in a process of its own, as many at once as there
 are cores, because z3 keeps state between solves and a cell built after another one could
 otherwise be wired differently. The library abstract is written only by a run that built every
-cell.
+cell. Under ``time`` the build report gives the wall and CPU time of the build in the cell's
+process, in total and for placement, wiring and drawing, and the CPU time of the whole process
+with its start-up.
 
 1. Template
 -----------
@@ -17,29 +19,89 @@ VDD on the middle one, each 0.44 um wide, with the substrate and well ties of te
 under them. One NWell band runs from 1.75 to 5.81 um, and pSD covers the PMOS rows from its
 boundary values. Every rule value comes from the kit's rule table at build time.
 
-Each half holds an NMOS row next to its outer rail and a PMOS row next to the middle rail. The
-rows sit as close to the ties as the rules allow (Act.b, Gat.c with Gat.d, Cnt.f, pSD.i and
-pSD.j), which leaves the widest gap between them for routing. The table gives the rows that
-result for the lower half; the upper half is its mirror image.
+1.1 Rows
+~~~~~~~~
+
+Each half holds an NMOS row next to its outer rail and a PMOS row next to the middle rail. Each
+row is anchored at its tie, as close as the rules allow (Act.b, Gat.c with Gat.d, Cnt.f, pSD.i
+and pSD.j), and its devices grow from there towards the gap, which leaves the widest gap between
+the rows for routing. The table gives the rows that result for the lower half; the upper half is
+its mirror image. W is the width of a device, and the gate-contact row is the one for the widest
+NMOS and PMOS of oxa_fa18a_1 (0.74 and 1.12 um).
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Lower half, y (um)
-   * - NMOS diffusion (W 0.74)
-     - 0.48 to 1.22
-   * - PMOS diffusion (W 1.12)
-     - 2.18 to 3.30
-   * - Diffusion contacts, two a slot
+   * - NMOS diffusion
+     - 0.48 to 0.48 + W
+   * - PMOS diffusion
+     - 3.30 - W to 3.30
+   * - Diffusion contact rows, two a slot
      - 0.63 and 0.97; 2.81 and 3.15
+   * - Metal1 stripe on a contacted slot
+     - 0.50 to 1.10; 2.68 to 3.28
    * - Routing rows between the diffusion rows
      - 1.36, 1.75 (gate contacts), 2.14
+
+The contact rows, the stripes and the three routing rows of the gap are the same for every width.
+A gate contact can only use a gap row that keeps its contact 0.14 um (Cnt.e) and its GatPoly pad
+0.07 um (Gat.d) from the widest diffusion of each kind, so the widest NMOS and the widest PMOS of
+the cell decide which gap rows hold gate contacts. A cell in which no gap row is left fails the
+build with an error that names the cell and the widest device of each kind that takes the rows
+away.
 
 Gate columns and diffusion slots alternate at 0.34 um, the Metal1 pitch, so that a Metal1
 wire fits between any two gate contacts and the output of a gate can run straight from its
 NMOS to its PMOS diffusion. The kit's own contacted gate pitch would allow 0.51 um between
 gates; the wider pitch costs area (section 5).
+
+1.2 Device widths
+~~~~~~~~~~~~~~~~~
+
+Each device is drawn at its schematic W and L as one Activ box from 0.15 um before the centre of
+its left slot to 0.15 um past the centre of its right slot. Where two neighbours of unequal width
+share a slot, their boxes overlap there and the merged Activ steps 0.15 um from the slot centre
+towards the narrower gate. The step keeps the Activ enclosure of the slot's contacts (Cnt.c) and
+lies 0.125 um from the narrower gate's GatPoly (Gat.d 0.07 um), so every channel is exactly its
+own W. Multi-finger devices are refused.
+
+A slot gets the contacts that fit in its wider neighbour, two from a width of 0.64 um and one
+below. A contacted slot whose wider neighbour is narrower than 0.30 um is widened to 0.30 um
+within the slot, so that it holds one contact. Every contacted slot carries the full stripe of the
+table above, at least M1.d long, whatever its number of contacts.
+
+The schematic reader refuses an sg13_lv_nmos whose bulk is not VSS, an sg13_lv_pmos whose bulk is
+not VDD, and a width below the kit's least device width (nmos_minW and pmos_minW of the kit's
+PCell parameters). The build refuses a width off the 5 nm grid. The table gives the width limits
+of the template and the rule that refuses the next 5 nm step; each failure is raised before
+placement, names the cell and the device, and draws nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Least W (um)
+     - Widest W (um)
+     - Rule past the widest
+     - Widest W for the gate-contact row alone (um)
+   * - NMOS
+     - 0.15
+     - 0.96
+     - NW.d (pSD.j allows 0.98)
+     - 1.05
+   * - PMOS
+     - 0.15
+     - 1.24
+     - NW.c and pSD.i
+     - 1.33
+
+On this template the well edges, not the gate-contact row, limit the width, so the gate-contact
+row error is reached only with a template whose well lies higher. tests/test_widths.py covers both
+limits, the steps in both orders and the reader. It runs the kit's main KLayout deck, without its
+off-grid, angle, forbidden-layer and pin groups, and the maximal deck on three cases of unequal
+widths (case_step_a, case_step_b and case_step_c).
 
 2. Placement
 ------------
@@ -121,6 +183,10 @@ clone on 2026-12-19; the area is also signoff's oxa_fa18a_1.area_um2 from the sa
      - 55,624,299
    * - Metal2 bars, vias
      - 39, 17
+
+A build of oxa_fa18a_1 alone on one core (``taskset -c 2 python -m oxadderdeck.generator --one
+oxa_fa18a_1`` on the working tree, 2026-12-20) took 92.4 s wall and 92.3 s CPU, of which 86.3 s
+went to wiring and 5.9 s to placement.
 
 The cell is larger than its devices need: the 0.34 um column pitch and eight single-device
 columns come from the order of the placement terms, and three nets cross the middle rail.

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -55,6 +56,29 @@ def design_rules(path=None):
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise KitError(f"rule table unreadable: {path}: {error}") from None
     return rules
+
+
+def device_table_path():
+    return kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+
+
+def minimum_widths(path=None):
+    """Least device width of each MOS kind, um, from the kit's PCell parameters."""
+    path = Path(path) if path else device_table_path()
+    try:
+        table = json.loads(path.read_text())["techParams"]
+        values = {kind: table[f"{name}_minW"] for kind, name in (("n", "nmos"), ("p", "pmos"))}
+    except FileNotFoundError:
+        raise KitError(f"device table not found: {path}") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"device table unreadable: {path}: {error}") from None
+    widths = {}
+    for kind, text in values.items():
+        match = re.fullmatch(r"([0-9]*\.?[0-9]+)u", str(text).strip())
+        if not match:
+            raise KitError(f"device table unreadable: {path}: minimum width {text!r} not understood")
+        widths[kind] = float(match.group(1))
+    return widths
 
 
 def read_toml(path, what, error=None):

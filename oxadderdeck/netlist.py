@@ -6,8 +6,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import minimum_widths
+
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+BULK   = {"n": "VSS", "p": "VDD"}
+SCALE  = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -71,7 +74,8 @@ def _lines(text):
     return joined
 
 
-def read_cell(path, name=None):
+def read_cell(path, name=None, minimum=None):
+    """One subcircuit; minimum gives the least width of each kind, um (default: the kit's)."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -107,6 +111,17 @@ def read_cell(path, name=None):
     cell = cells[name]
     if not cell.devices:
         raise NetlistError(f"{path}: subcircuit {name} has no devices")
+
+    # bulk and width of every device
+    minimum = minimum or minimum_widths()
+    for device in cell.devices:
+        model = next(m for m, kind in MODELS.items() if kind == device.kind)
+        if device.bulk != BULK[device.kind]:
+            raise NetlistError(f"{path}: {device.name}: bulk {device.bulk}, an {model} is drawn "
+                               f"with its bulk on {BULK[device.kind]}")
+        if round(device.width, 4) < round(minimum[device.kind], 4):
+            raise NetlistError(f"{path}: {device.name}: w={device.width}u is below the kit's "
+                               f"least {model} width, {minimum[device.kind]} um")
     return cell
 
 

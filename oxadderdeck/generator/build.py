@@ -7,6 +7,7 @@ import json
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,12 +16,31 @@ from ..netlist import NetlistError, read_cell
 from . import BuildError
 from .cellplan import plan_cell
 from .drawing import draw, write_gds
-from .frame import Frame
+from .frame import DBU, GRID, Frame, dbu
 from .lef import antenna_areas, library, macro, read_layout
 from .placement import place
 from .wiring import Model
 
 LIBRARY = "oxa_cells"
+
+
+class Clock:
+    """Wall and CPU time of this process, in total and by step."""
+
+    def __init__(self):
+        self.wall, self.cpu = time.perf_counter(), time.process_time()
+        self.marks = [("start", self.wall, self.cpu)]
+
+    def lap(self, step):
+        self.marks.append((step, time.perf_counter(), time.process_time()))
+
+    def report(self):
+        _, wall, cpu = self.marks[-1]
+        result = {"wall_s": round(wall - self.wall, 2), "cpu_s": round(cpu - self.cpu, 2),
+                  "process_cpu_s": round(cpu, 2)}
+        for (_, _, before), (step, _, after) in zip(self.marks, self.marks[1:]):
+            result[f"{step}_cpu_s"] = round(after - before, 2)
+        return result
 
 
 def settings_of(folder, name):
@@ -29,6 +49,7 @@ def settings_of(folder, name):
 
 def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, template=None):
     """One cell from its schematic: placement, wiring, drawing and abstract."""
+    clock = Clock()
     folder = cells / name
     cell = read_cell(folder / f"{name}.spice", name)
     settings = settings_of(folder, name)
@@ -39,23 +60,38 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
     rules = rules or design_rules()
     template = template or template_rules()
 
+    # the widest device of each kind sets the rows of the frame
+    widest = {}
+    for device in cell.devices:
+        if dbu(device.width) % GRID or abs(device.width * DBU - dbu(device.width)) > 1e-6:
+            raise BuildError(f"{name}: {device.name} has W {device.width} um, off the {GRID} nm grid")
+        if device.kind not in widest or device.width > widest[device.kind].width:
+            widest[device.kind] = device
+    if set(widest) != {"n", "p"}:
+        raise BuildError(f"{name}: the frame needs an NMOS and a PMOS, the schematic has "
+                         f"{', '.join(sorted(widest)) or 'none'}")
+    widths = {kind: device.width for kind, device in widest.items()}
+    names = {kind: device.name for kind, device in widest.items()}
+
+    def frame_of(columns):
+        try:
+            return Frame(rules, template, columns, widths, names)
+        except BuildError as error:
+            raise BuildError(f"{name}: {error}") from None
+
+    # the rows do not depend on the placement, so a device too wide fails before it
+    frame_of(1)
     placing = settings.get("placement", {})
     placement = place(cell, placing, seed=placing.get("seed", 1),
                       conflict_limit=placing.get("conflict_limit", 200_000))
-    widths = {}
-    for device in cell.devices:
-        widths.setdefault(device.kind, set()).add(device.width)
-    if any(len(values) != 1 for values in widths.values()) or set(widths) != {"n", "p"}:
-        raise BuildError(f"{name}: one NMOS and one PMOS width are drawn, the schematic has {widths}")
-    try:
-        frame = Frame(rules, template, placement.columns, {k: v.pop() for k, v in widths.items()})
-    except BuildError as error:
-        raise BuildError(f"{name}: {error}") from None
+    clock.lap("placement")
+    frame = frame_of(placement.columns)
     plan = plan_cell(cell, placement, frame)
 
     wiring_settings = settings.get("wiring", {})
     model = Model(cell, frame, plan, wiring_settings)
     wiring = model.solve(wiring_settings.get("step_limit", 400_000_000))
+    clock.lap("wiring")
     layout, nets = draw(cell, frame, plan, wiring)
 
     (build / "gds").mkdir(parents=True, exist_ok=True)
@@ -83,6 +119,8 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
         "wiring": {"steps": wiring.steps, "cost": wiring.cost, "nets_shortened": wiring.shortened,
                    "shapes": wiring.counts},
     }
+    clock.lap("drawing")
+    report["time"] = clock.report()
     (build / "generator" / f"{name}.json").write_text(json.dumps(report, indent=2, sort_keys=True) + "\n")
     return report
 
@@ -139,7 +177,8 @@ def main(argv=None):
         for name, report in zip(names, reports):
             print(f"{name}: {report['sites']} sites, {report['area_um2']} um2, "
                   f"placement {report['placement']['conflicts']} conflicts, "
-                  f"wiring {report['wiring']['steps']} steps")
+                  f"wiring {report['wiring']['steps']} steps, "
+                  f"{report['time']['wall_s']} s wall, {report['time']['cpu_s']} s CPU")
 
         # the library abstract is written only from a run that built every cell
         if names == every:

@@ -58,7 +58,6 @@ def plan_cell(cell, placement, frame):
     contact = dbu(r["Cnt_a"])
     half_contact = contact // 2
     stripe_half = half_contact
-    endcap_m1 = dbu(r["M1_c1"])
     if len({d.length for d in cell.devices}) != 1:
         raise BuildError(f"{cell.name}: cell plan: devices of more than one length")
     endcap = dbu(r["Gat_c"])
@@ -78,27 +77,19 @@ def plan_cell(cell, placement, frame):
     gate_nets = set(gates.values())
 
     for (half, kind), row in sorted(placement.rows.items()):
-        y0, y1 = frame.halves[half].diffusion[kind]
-        for slot in row:
-            if slot and dbu(slot.device.width) != y1 - y0:
-                raise BuildError(f"{cell.name}: cell plan: {slot.device.name} is {slot.device.width} um wide, "
-                                 f"the {kind} row {(y1 - y0) / 1000} um")
+        widths = [dbu(slot.device.width) if slot else 0 for slot in row]
 
-        # diffusion islands
-        index = 0
-        while index < placement.columns:
-            if not row[index]:
-                index += 1
-                continue
-            end = index
-            while end + 1 < placement.columns and row[end + 1]:
-                end += 1
-            plan.add("Activ", (frame.slot_x(index) - frame.activ_end, y0,
-                               frame.slot_x(end + 1) + frame.activ_end, y1))
-            index = end + 1
+        # one Activ box a device
+        # Unequal neighbours overlap in their shared slot, so the merged Activ steps there, at
+        # activ_end from the slot centre, which keeps Cnt.c to its contacts and Gat.d to the
+        # narrower gate.
+        for index, slot in enumerate(row):
+            if slot:
+                y0, y1 = frame.activ(half, kind, widths[index])
+                plan.add("Activ", (frame.slot_x(index) - frame.activ_end, y0,
+                                   frame.slot_x(index + 1) + frame.activ_end, y1))
 
         # contacts and stripes
-        centres = frame.halves[half].contacts[kind]
         for index in range(placement.columns + 1):
             net = slots.get((half, kind, index))
             if not net:
@@ -106,10 +97,15 @@ def plan_cell(cell, placement, frame):
             if count[net] == 1 and net not in gate_nets and net not in cell.ports:
                 continue
             x = frame.slot_x(index)
+            widest = max(widths[i] for i in (index - 1, index) if 0 <= i < placement.columns)
+            centres, held = frame.slot_contacts(half, kind, widest)
+            if held > widest:
+                y0, y1 = frame.activ(half, kind, held)
+                plan.add("Activ", (x - frame.activ_end, y0, x + frame.activ_end, y1))
             for y in centres:
                 plan.add("Cont", (x - half_contact, y - half_contact, x + half_contact, y + half_contact))
-            box = (x - stripe_half, min(centres) - half_contact - endcap_m1,
-                   x + stripe_half, max(centres) + half_contact + endcap_m1)
+            y0, y1 = frame.halves[half].stripes[kind]
+            box = (x - stripe_half, y0, x + stripe_half, y1)
             plan.add("Metal1", box)
             plan.terminals.append(Terminal(net, box, "diffusion", half))
 
@@ -117,8 +113,9 @@ def plan_cell(cell, placement, frame):
     for (half, index), net in sorted(gates.items()):
         ends = []
         for kind in "np":
-            if placement.rows[half, kind][index]:
-                d0, d1 = frame.halves[half].diffusion[kind]
+            slot = placement.rows[half, kind][index]
+            if slot:
+                d0, d1 = frame.activ(half, kind, dbu(slot.device.width))
                 ends += [d0 - endcap, d1 + endcap]
         plan.gates.append(GateSite(net, half, index, frame.gate_x(index),
                                    tuple(frame.halves[half].gates), (min(ends), max(ends))))

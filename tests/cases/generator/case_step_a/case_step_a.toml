@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------
+# case_step_a.toml  generator settings of the first step case
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]
+
+[placement]
+half = {XPA = 0, XPB = 0, XNA = 0, XNB = 0}
+
+[wiring]
+step_limit = 20000000
