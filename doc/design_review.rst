@@ -164,8 +164,14 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
        conflicts to prove the span term, and wiring then reaches 400,000,000 steps before a
        first wiring.
      - high
-     - None yet; the cell is not drawn. Connection windows or one connectivity encoding a net
-       are the candidates.
+     - None yet; the cell is not drawn. Probes on 2026-12-20 (scratch copies, not kept) with the
+       halves of the devices fixed in the settings proved a 7-column placement in 2,966
+       conflicts (2.4 s). Wiring then found no first wiring within 400,000,000 steps, with each
+       connection held to a window of its terminals and 5 or 8 columns either side, or in 9 and
+       10 columns. A window of 3 columns was proved unwireable in 31,831,161 steps. Wiring one
+       net at a time, each held once wired, failed on A, B, CI or CON in every one of 8 orders.
+       The crossing nets A, B, CI and CON compete for the Metal2 that crosses the middle rail;
+       a placement that aligns their gates across the halves is the next candidate.
      - not built yet; pending row plan:cell:oxa_fa28_1.
    * - G4
      - Ten cells will not fit the generate stage's 3 minutes if each takes as long as
@@ -200,8 +206,12 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
      - Multi-finger devices are refused and a 2.24 um PMOS fails on NW.c; Frame errors did not
        name the cell.
      - medium
-     - Frame errors now carry the cell's name. Drives are not built yet.
-     - tests/test_generator.py (PMOS width just past the limit).
+     - Frame errors now carry the cell's name. Each device is drawn at its own W, with the
+       diffusion stepped between unequal neighbours, from 0.15 um up to 0.96 um (NMOS, NW.d) and
+       1.24 um (PMOS, NW.c and pSD.i) on this template. Multi-finger devices and drives are not
+       built yet.
+     - tests/test_widths.py: widths at and one grid step past each limit, unequal neighbours in
+       both orders measured in the GDS and run through the kit's deck, and the reader's refusals.
    * - G9
      - The 0.34 um pitch gives drain areas about 25% above the kit's (extracted inverter case),
        so comparisons with the kit's tables will read slower.
