@@ -170,8 +170,10 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
        connection held to a window of its terminals and 5 or 8 columns either side, or in 9 and
        10 columns. A window of 3 columns was proved unwireable in 31,831,161 steps. Wiring one
        net at a time, each held once wired, failed on A, B, CI or CON in every one of 8 orders.
-       The crossing nets A, B, CI and CON compete for the Metal2 that crosses the middle rail;
-       a placement that aligns their gates across the halves is the next candidate.
+       A placement that put a gate of A, B and CI in one column of both halves, in 7 and in 8
+       columns, found no first wiring within 400,000,000 steps either. The crossing nets A, B,
+       CI and CON compete for the Metal2 that crosses the middle rail; a wiring model that scales
+       past this grid is still to be found.
      - not built yet; pending row plan:cell:oxa_fa28_1.
    * - G4
      - Ten cells will not fit the generate stage's 3 minutes if each takes as long as
