@@ -28,8 +28,8 @@ BUDGET_WHOLE_RUN    := $(shell echo $$(( $(BUDGET_INSTALL) + $(BUDGET_GENERATE) 
                          + $(BUDGET_SIGNOFF) )))
 GUARD_WHOLE_RUN     := 58
 
-.PHONY: library check stages install cells extract characterise char-step views block test signoff \
-        template pending clean
+.PHONY: library check stages install cells extract characterise char-step views block results test \
+        signoff template pending clean
 
 # Targets are built one at a time in the order listed, because every stage uses both cores.
 .NOTPARALLEL:
@@ -112,6 +112,11 @@ block:
 	$(PY) -m oxadderdeck.block.gate --report build/block/report.txt \
 	  --route-log $(BLOCK_LOGS)/5_2_route.log --final-log $(BLOCK_LOGS)/6_report.log
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+# doc/results.rst from the views and reports in build/, naming the run that made them
+results: install
+	@test -n "$(RUN)" || { echo "results: name the run that made build/, as RUN=\"...\"" >&2; exit 1; }
+	$(PY) -m oxadderdeck.study.results --run "$(RUN)"
 
 # two workers, one a core, because most tests wait on an OpenROAD or ngspice process
 test: install
