@@ -27,32 +27,54 @@ Results
 """
 
 
-def read_reports(build):
-    """Characterisation report of each corner, by cell."""
+def read_json(path, what):
+    if not path.is_file():
+        raise StudyError(f"no {what} {path}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise StudyError(f"{path}: unreadable {what} ({error})") from None
+
+
+def field(data, keys, where):
+    for key in keys:
+        if not isinstance(data, dict) or key not in data:
+            raise StudyError(f"{where}: no {'.'.join(keys)}")
+        data = data[key]
+    return data
+
+
+def read_reports(build, slew, load):
+    """Characterisation report of each corner, by cell, each read at the grid point given."""
     found = {}
     for corner in CORNERS:
         path = build / "char" / corner / "report.json"
-        if not path.is_file():
-            raise StudyError(f"no characterisation report {path}")
-        try:
-            found[corner] = json.loads(path.read_text())["cells"]
-        except (ValueError, KeyError) as error:
-            raise StudyError(f"{path}: unreadable report ({error})") from None
+        report = read_json(path, "characterisation report")
+        if field(report, ["corner"], path) != corner:
+            raise StudyError(f"{path}: report of corner {report['corner']} in the folder of {corner}")
+        found[corner] = field(report, ["cells"], path)
+        for cell, figures_of in found[corner].items():
+            where = f"{path}, {cell}"
+            middle = (field(figures_of, ["middle", "slew_ns"], where), field(figures_of, ["middle", "load_pf"], where))
+            if middle != (slew, load):
+                raise StudyError(f"{where}: middle point {middle}, not the grid point {(slew, load)}")
+            for key in ("worst_delay_ns", "worst_slew_ns"):
+                if not field(figures_of, ["middle", key], where) > 0:
+                    raise StudyError(f"{where}: middle.{key} is not positive")
+    cells = [set(found[corner]) for corner in CORNERS]
+    if cells[0] != cells[1]:
+        raise StudyError(f"cells characterised at one corner only: {sorted(cells[0] ^ cells[1])}")
     return found
 
 
 def read_sites(build, cell):
     path = build / "generator" / f"{cell}.json"
-    if not path.is_file():
-        raise StudyError(f"no build report {path}")
-    return json.loads(path.read_text())["sites"]
+    return field(read_json(path, "build report"), ["sites"], path)
 
 
-def leakage(report, state):
-    entry = report["leakage"].get(state)
-    if entry is None:
-        raise StudyError(f"no leakage for state {state}")
-    return entry["power_pw"] / 1000, entry["dc_power_pw"] / 1000
+def leakage(report, state, where):
+    entry = field(report, ["leakage", state], where)
+    return field(entry, ["power_pw"], where) / 1000, field(entry, ["dc_power_pw"], where) / 1000
 
 
 def ratio(a, b):
@@ -68,8 +90,8 @@ def table(title, header, rows):
 
 
 def render(run, build):
-    reports = read_reports(build)
     slew, load = grid_point()
+    reports = read_reports(build, slew, load)
     composition = figures(list(CORNERS), slew, load)
     built = [cell for cell in CELLS if all(cell in reports[corner] for corner in CORNERS)]
     if SERF not in built:
@@ -115,12 +137,21 @@ def render(run, build):
             for a, b, x, y in pairs]
     lines += table("The ratios of area and worst delay are given in the following table.",
                    ["Ratio", "Area"] + [f"Worst delay, {c}" for c in CORNERS], rows)
+    lines += textwrap.wrap(
+        "The ratios hold at this one grid point and for the worst arc of any input, which is not "
+        "the carry path of a ripple adder. They leave out that the library's pass-transistor "
+        "inputs load their drivers more than the composition's, that its drain areas are about 25% "
+        "above the kit's (review G9), that the composition's inner net P carries pin loads and no "
+        "wire, and that the composition's worst path is taken without a check that its side "
+        "inputs can hold, so it can name a path that never occurs (review W2). The kit's Liberty "
+        "gives leakage at DC, which compares with the DC values below, not with the transient "
+        "ones.", 96) + [""]
 
     rows = []
     for cell in built:
         for state in STATES:
-            rows.append([cell, state] + [f"{leakage(reports[c][cell], state)[0]:.3f} / "
-                                         f"{leakage(reports[c][cell], state)[1]:.3f}" for c in CORNERS])
+            values = [leakage(reports[c][cell], state, f"{c}, {cell}") for c in CORNERS]
+            rows.append([cell, state] + [f"{transient:.3f} / {dc:.3f}" for transient, dc in values])
     lines += table("Leakage of each state (A B CI) is given in the following table, in nW, as the "
                    "transient value and then the DC value.",
                    ["Cell", "State"] + [f"Leakage, {c}" for c in CORNERS], rows)
