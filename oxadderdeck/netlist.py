@@ -48,6 +48,10 @@ class Cell:
         return found
 
 
+# no row cell has a device this wide or long
+LARGEST = 100
+
+
 def _value(text, where):
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
     if not match or match.group(2).lower() not in SCALE:
@@ -119,6 +123,10 @@ def read_cell(path, name=None, minimum=None):
         if device.bulk != BULK[device.kind]:
             raise NetlistError(f"{path}: {device.name}: bulk {device.bulk}, an {model} is drawn "
                                f"with its bulk on {BULK[device.kind]}")
+        for key, value in (("w", device.width), ("l", device.length)):
+            if value > LARGEST:
+                raise NetlistError(f"{path}: {device.name}: {key}={value:g}u is over {LARGEST} um; "
+                                   f"a value without a unit is read in metres")
         if round(device.width, 4) < round(minimum[device.kind], 4):
             raise NetlistError(f"{path}: {device.name}: w={device.width}u is below the kit's "
                                f"least {model} width, {minimum[device.kind]} um")

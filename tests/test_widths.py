@@ -82,6 +82,15 @@ def test_reader_accepts_exactly_the_kit_minimum(tmp_path, kind):
     assert cell.devices[0].width == least
 
 
+def test_reader_refuses_a_width_without_its_unit(tmp_path):
+    path = tmp_path / "c.spice"
+    path.write_text(".subckt c A Y VDD VSS\nX1 Y A VSS VSS sg13_lv_nmos w=0.74 l=0.13u\n.ends\n")
+    with pytest.raises(NetlistError, match="without a unit is read in metres"):
+        read_cell(path, "c")
+    path.write_text(".subckt c A Y VDD VSS\nX1 Y A VSS VSS sg13_lv_nmos w=100u l=0.13u\n.ends\n")
+    assert read_cell(path, "c").devices[0].width == 100
+
+
 def test_reader_refuses_multi_finger_devices(tmp_path):
     path = tmp_path / "c.spice"
     path.write_text(".subckt c A Y VDD VSS\nX1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2\n.ends\n")
