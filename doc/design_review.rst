@@ -489,7 +489,76 @@ cells.
      - Both corrected in the document.
      - Block, sections 1 and 2.
 
-6. Open items
+6. Review of the device widths and the comparison scripts
+----------------------------------------------------------
+
+The generator now draws each device at its own W (Cell generator, section 1.2), and two scripts
+compare the library with the kit's own cells (oxadderdeck/study/composition.py and results.py).
+One reviewer who had no part in them probed them on 2026-12-20 in scratch folders. Three
+mixed-width cells (a NAND3 with widths from 0.15 to 1.24 um in each row, a NOR3 in the upper half
+with every slot contacted, and 0.15 um pass devices beside 0.96 and 1.24 um inverters) passed
+signoff's drc, lvs, abutment and lef, Magic extracted all 20 devices at their schematic W, and
+the LEF's antenna areas matched the extraction. The following table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - W1
+     - The results test's fixture lay under a folder named build, which .gitignore hides, so a
+       fresh clone failed all three tests.
+     - high
+     - The fixture is tests/cases/results/run.
+     - tests/test_results.py in CI.
+   * - W2
+     - composition.py named as the composition's worst path B rising through sg13g2_xor2_1 and
+       the a22oi arc gated by A2 low, where A2 is B itself, so the path never occurs. Without
+       such paths the typical worst delay is 0.7017 ns, not 0.7146, and the slow CO_N delay is
+       11% lower.
+     - medium
+     - None yet. The fix settles the composition for each input vector and keeps only stages
+       whose side inputs hold their when condition. The results document states the limit.
+     - Listed miss; the composition's figures are pessimistic by up to 11% (slow CO_N).
+   * - W3
+     - results.py accepted a report read at another grid point and a report of the other corner
+       in a corner's folder.
+     - medium
+     - Both are refused.
+     - tests/test_results.py (load of 0.3 pF, corner exchanged).
+   * - W4
+     - results.py dropped a cell characterised at one corner only, named no file in its errors,
+       accepted a zero delay, and stopped with a traceback on a garbled build report.
+     - medium
+     - Each is refused with the file, cell and key named.
+     - tests/test_results.py.
+   * - W5
+     - The table compares one grid point and the worst arc of any input, not the carry path,
+       and leaves out input load, the drain areas of G9 and the wire on P. The kit's leakage is
+       a DC value, about 1,170 times below the library's transient value at typ.
+     - medium
+     - The limits are stated beside the table. A comparison at more grid points, of the carry
+       path and of input capacitance is not built.
+     - doc/results.rst; pending row plan:view:kit_comparison.
+   * - W6
+     - The tests measure the mixed-width cases with their own extraction and a reduced run of the
+       kit's deck, not with signoff's lvs and abutment.
+     - low
+     - None; the reviewer's probes with signoff passed.
+     - tests/test_widths.py; a listed miss.
+   * - W7
+     - A width without its unit (w=0.74, read in metres) failed in the frame with a width of
+       740,000 um.
+     - low
+     - The reader refuses a W or L over 100 um and says that a value without a unit is read in
+       metres.
+     - tests/test_widths.py.
+
+7. Open items
 -------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.
