@@ -11,8 +11,8 @@ XN1  MID   A     B    VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN2  MID   B     A    VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
 
 * MID inverter
-XP3  MID_N MID   VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN3  MID_N MID   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP3  MID_N MID   VDD  VDD  sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN3  MID_N MID   VSS  VSS  sg13_lv_nmos w=0.55u l=0.13u ng=1
 
 * second SER XNOR, SUM = MID xnor CI
 XP4  N2    CI    VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1
@@ -24,10 +24,10 @@ XN5  SUM   MID   CI   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN6  CARRY MID_N CI   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
 XP6  CARRY MID_N A    VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1
 
-* restoring inverters
-XP7  S_N   SUM   VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN7  S_N   SUM   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
-XP8  CO_N  CARRY VDD  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN8  CO_N  CARRY VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1
+* restoring inverters; sizes from the sizing probe (Sizing, section 2)
+XP7  S_N   SUM   VDD  VDD  sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN7  S_N   SUM   VSS  VSS  sg13_lv_nmos w=0.96u l=0.13u ng=1
+XP8  CO_N  CARRY VDD  VDD  sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN8  CO_N  CARRY VSS  VSS  sg13_lv_nmos w=0.55u l=0.13u ng=1
 
 .ends oxa_fa18a_1
