@@ -232,11 +232,11 @@ middle point of each table (input slew 0.6408 ns, load 0.0648 pF), printed to 1 
 4. Results
 ----------
 
-The figures of this section are from the CI run of commit 2bd256e on 2026-12-19
-(``bash .ci/run`` in a fresh clone with an empty HOME, held to 2 cores). There the characterise
-stage ran 26 ngspice runs of 1266 analyses on 2 workers in 105 s. The figures of oxa_fa18a_1
-are given in the following table, the delays and slews at the middle point of the grid (input
-slew 0.6408 ns, load 0.0648 pF).
+The figures of this section are from the CI run of commit 2696a07 on 2026-12-20
+(``bash .ci/run`` in a fresh clone with an empty HOME, held to 2 cores), with oxa_fa18a_1 at
+the inverter widths of Sizing, section 2. The worst delays, slews and leakage of that run are in
+Results, which ``make results`` writes from the same reports. The other figures of oxa_fa18a_1
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -244,77 +244,18 @@ slew 0.6408 ns, load 0.0648 pF).
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - Worst delay (arc)
-     - 2.128 ns (A to S_N, B = CI = 1, falling)
-     - 4.158 ns (A to S_N, B = CI = 1, falling)
-   * - Worst slew (arc)
-     - 2.353 ns (B to S_N, A = CI = 1, falling)
-     - 4.721 ns (B to S_N, A = CI = 1, falling)
    * - Capacitance of A, B, CI
-     - 20.64, 16.66, 10.46 fF
-     - 21.50, 17.68, 10.59 fF
+     - 19.66, 15.82, 9.83 fF
+     - 20.56, 16.87, 9.86 fF
    * - Largest static pin current (pin, side state, edge)
-     - -0.500 uA (CI, A = B = 1, falling)
-     - 0.078 uA (A, B = CI = 1, rising)
+     - -0.471 uA (CI, A = B = 1, falling)
+     - -0.082 uA (CI, A = B = 1, falling)
    * - Characterisation time
-     - 108.3 s of one core
-     - 89.8 s of one core
+     - 85.5 s of one core
+     - 71.5 s of one core
 
 The time per corner is over the 70 s of one core that the 12-minute stage allows for each cell
 at each corner, and is a row of signoff/pending.
 
-Leakage per input state (A B CI), 20 ns after entry from the worst predecessor, is given in the
-following table with the DC value beside it. The transient values are what the Liberty holds.
-
-.. list-table::
-   :header-rows: 1
-
-   * - State
-     - typ, transient (from)
-     - typ, DC
-     - slow, transient (from)
-     - slow, DC
-   * - 000
-     - 318.2 nW (111)
-     - 1.014 nW
-     - 166.6 nW (110)
-     - 3.884 nW
-   * - 001
-     - 638.3 nW (101)
-     - 2.146 nW
-     - 362.2 nW (101)
-     - 4.724 nW
-   * - 010
-     - 0.370 nW (100)
-     - 0.370 nW
-     - 1.857 nW (100)
-     - 1.857 nW
-   * - 011
-     - 499.7 nW (000)
-     - 3.232 nW
-     - 301.7 nW (000)
-     - 4.716 nW
-   * - 100
-     - 1.957 nW (000)
-     - 0.396 nW
-     - 3.902 nW (000)
-     - 2.231 nW
-   * - 101
-     - 498.7 nW (010)
-     - 0.572 nW
-     - 299.6 nW (010)
-     - 2.254 nW
-   * - 110
-     - 952.4 nW (100)
-     - 7.280 nW
-     - 574.8 nW (100)
-     - 6.906 nW
-   * - 111
-     - 1929 nW (101)
-     - 1.386 nW
-     - 1146 nW (101)
-     - 1.469 nW
-
-Where two predecessors give the same value, the one named can differ from run to run. In state
-110, which the second bench checks, 20 ns after entry from 100 the cell draws 0.78 uA from VDD,
-and the bench agreed within 10% in the same run.
+In state 110, which the second bench checks (tests/test_leakage_probe.py), the leakage
+probe and the characteriser agreed within 10% in the same run.
