@@ -154,7 +154,9 @@ cost of the whole cell is not proved: a net is only least given the others.
 -----------
 
 The LEF lists the pins in the schematic's port order with all the metal of their nets, Metal1
-and Metal2, and everything else as obstruction. The rails carry SHAPE ABUTMENT. Output
+and Metal2, and everything else as obstruction. Every Via1 cut, those of the pins too, is also
+an obstruction, so that the block router keeps its own cuts at Via1 spacing from them; without
+it the first routed block had V1.a and V1.b errors (Block, section 4). The rails carry SHAPE ABUTMENT. Output
 directions come from ``outputs`` in the cell's settings.
 
 Each signal pin also carries the gate and diffusion areas of its net in the kit's antenna
@@ -184,9 +186,9 @@ clone on 2026-12-19; the area is also signoff's oxa_fa18a_1.area_um2 from the sa
    * - Metal2 bars, vias
      - 39, 17
 
-A build of oxa_fa18a_1 alone on one core (``taskset -c 2 python -m oxadderdeck.generator --one
-oxa_fa18a_1`` on the working tree, 2026-12-20) took 92.4 s wall and 92.3 s CPU, of which 86.3 s
-went to wiring and 5.9 s to placement.
+In the CI run of commit 0a6467e (two cores), the build of oxa_fa18a_1 took 65.6 s of one core,
+of which 61.4 s went to wiring and 4.2 s to placement, 2.2 times the 30 s a cell that the generate
+stage allows for ten cells (pending row plan:speed:generate).
 
 The cell is larger than its devices need: the 0.34 um column pitch and eight single-device
 columns come from the order of the placement terms, and three nets cross the middle rail.
