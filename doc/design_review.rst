@@ -521,9 +521,16 @@ the LEF's antenna areas matched the extraction. The following table gives the fi
        such paths the typical worst delay is 0.7017 ns, not 0.7146, and the slow CO_N delay is
        11% lower.
      - medium
-     - None yet. The fix settles the composition for each input vector and keeps only stages
-       whose side inputs hold their when condition. The results document states the limit.
-     - Listed miss; the composition's figures are pessimistic by up to 11% (slow CO_N).
+     - composition.py settles the composition's nets before and after every single-input
+       transition and keeps only stages whose input and output change in the sense of their
+       timing group and whose when condition holds. Where the kit gives no when condition that
+       holds (sg13g2_a22oi_1 B1 with A1 and A2 both low, in four vectors), the pin pair's group
+       without when is taken, which in the kit copies its slowest conditional group. Computed
+       at the middle grid point, the typical worst delay is 0.7017 ns and the slow CO_N delay
+       2.5% below the old figure. Dropping those four stages would give the reviewer's 11%, but
+       would leave real CO_N transitions untimed.
+     - tests/test_composition.py (an impossible path that the old method takes, a case where
+       both agree, side inputs by arrival in both orders, a garbled or missing when).
    * - W3
      - results.py accepted a report read at another grid point and a report of the other corner
        in a corner's folder.

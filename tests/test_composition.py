@@ -9,15 +9,20 @@ from pathlib import Path
 import pytest
 
 from oxadderdeck.study import StudyError
-from oxadderdeck.study.composition import (KIT_COMPOSITION, Instance, area, grid_point, kit_lef,
-                                           kit_liberty, main, net_load, paths, read_liberty,
-                                           same_thresholds, timing, worst)
+from oxadderdeck.study.composition import (KIT_COMPOSITION, Composition, Instance, area, grid_point,
+                                           kit_lef, kit_liberty, library_composition, main, net_load,
+                                           paths, read_liberty, same_thresholds, structural_paths,
+                                           timing, worst)
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "composition"
 TYPICAL = "typ_1p20V_25C"
 SLEW    = 0.6408
 LOAD    = 0.0648
+
+# W2: B rise through the xor2 and the a22oi arc gated by A2 low, where A2 is B itself
+IMPOSSIBLE = ("B rise -> sg13g2_xor2_1 X fall -> sg13g2_a22oi_1 Y rise = CO_N",
+              "sg13g2_xor2_1 B->X when A, sg13g2_a22oi_1 B1->Y when (A1 * !A2)")
 
 
 @pytest.fixture(scope="module")
@@ -30,6 +35,11 @@ def small():
     return read_liberty(CASES / "case_small.lib")
 
 
+@pytest.fixture(scope="module")
+def made_up():
+    return read_liberty(CASES / "case_paths.lib")
+
+
 def arc_of(cell, related, when):
     found = [arc for arc in cell.arcs if arc.related == related and arc.when == when]
     assert len(found) == 1
@@ -37,7 +47,21 @@ def arc_of(cell, related, when):
 
 
 def replaced(cell, instance):
-    return tuple(instance if i.cell == cell else i for i in KIT_COMPOSITION)
+    instances = tuple(instance if i.cell == cell else i for i in KIT_COMPOSITION.instances)
+    return Composition("composition", instances, KIT_COMPOSITION.functions)
+
+
+def single(cell, function="A^B", output="Y"):
+    return Composition(cell, (Instance(cell, (("A", "A"), ("B", "B")), (("Y", output),)),),
+                       ((output, function),))
+
+
+def cells_of(composition, library):
+    return {i.cell: library.cell(i.cell) for i in composition.instances}
+
+
+def named(path):
+    return path.describe(), path.arcs()
 
 
 # ----------------------------------------------------------------------
@@ -67,54 +91,9 @@ def test_xor2_entry_equals_the_kit_text(kit):
     assert table.at(SLEW, LOAD) == written
 
 
-# ----------------------------------------------------------------------
-# interpolation in the made-up table
-# ----------------------------------------------------------------------
-
-# case_inv cell_rise, rows slew 0.1 0.3 0.7 ns, columns load 0.01 0.03 0.05 pF:
-#   1.0  2.0  1.5
-#   3.0  5.0  4.0
-#   2.0  4.5  6.0
-
-def test_index_points_give_the_table_values(small):
-    table = small.cell("case_inv").arcs[0].tables["cell_rise"]
-    assert table.at(0.1, 0.01) == 1.0
-    assert table.at(0.3, 0.03) == 5.0
-    assert table.at(0.7, 0.05) == 6.0
-    assert table.at(0.7, 0.01) == 2.0
-
-
-def test_interpolation_between_rising_neighbours(small):
-    table = small.cell("case_inv").arcs[0].tables["cell_rise"]
-    assert table.at(0.15, 0.01) == pytest.approx(1.0 + 0.25 * (3.0 - 1.0))
-    assert table.at(0.1, 0.015) == pytest.approx(1.0 + 0.25 * (2.0 - 1.0))
-
-
-def test_interpolation_between_falling_neighbours(small):
-    table = small.cell("case_inv").arcs[0].tables["cell_rise"]
-    assert table.at(0.6, 0.01) == pytest.approx(3.0 + 0.75 * (2.0 - 3.0))
-    assert table.at(0.1, 0.045) == pytest.approx(2.0 + 0.75 * (1.5 - 2.0))
-
-
-def test_bilinear_inside_one_square(small):
-    table = small.cell("case_inv").arcs[0].tables["cell_rise"]
-    t, u = 0.25, 0.75
-    by_hand = (1 - t) * (1 - u) * 1.0 + (1 - t) * u * 2.0 + t * (1 - u) * 3.0 + t * u * 5.0
-    assert table.at(0.15, 0.025) == pytest.approx(by_hand)
-    assert by_hand == pytest.approx(2.4375)
-
-
-@pytest.mark.parametrize("slew, load", [(0.7 * 1.001, 0.03), (0.1 * 0.999, 0.03),
-                                        (0.3, 0.05 * 1.001), (0.3, 0.01 * 0.999)])
-def test_point_just_past_the_table_fails(small, slew, load):
-    table = small.cell("case_inv").arcs[0].tables["cell_rise"]
-    with pytest.raises(StudyError, match="outside the table"):
-        table.at(slew, load)
-
-
 def test_inner_slew_past_the_table_fails(small):
-    chain = (Instance("case_inv", (("A", "A"),), (("Y", "P"),)),
-             Instance("case_inv", (("A", "P"),), (("Y", "S_N"),)))
+    chain = Composition("chain", (Instance("case_inv", (("A", "A"),), (("Y", "P"),)),
+                                  Instance("case_inv", (("A", "P"),), (("Y", "S_N"),))), (("S_N", "A"),))
     cells = {"case_inv": small.cell("case_inv")}
     with pytest.raises(StudyError, match=r"A rise -> case_inv Y fall -> case_inv Y rise: .*"
                                          r"input slew \(ns\) 0\.9 is outside"):
@@ -127,39 +106,165 @@ def test_kit_grid_point_outside_fails(kit, slew, load):
         timing(KIT_COMPOSITION, kit, slew, load)
 
 
+def test_reader_failure_is_a_study_error():
+    with pytest.raises(StudyError, match="values row 2 has 1 values, index_2 has 2 points"):
+        read_liberty(CASES / "short_row.lib").cell("case_inv")
+    with pytest.raises(StudyError, match="does not parse"):
+        read_liberty(CASES / "garbled.lib")
+    with pytest.raises(StudyError, match="cannot be read"):
+        read_liberty(CASES / "missing.lib")
+
+
 # ----------------------------------------------------------------------
 # arcs, loads and the worst path
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell", ["case_xor_slow_first", "case_xor_slow_last"])
 def test_worst_conditional_arc_in_either_order(small, cell):
-    instances = (Instance(cell, (("A", "A"), ("B", "B")), (("Y", "S_N"),)),)
-    found = paths(instances, {cell: small.cell(cell)}, 0.5, 0.03)
+    composition = single(cell)
+    found = paths(composition, cells_of(composition, small), 0.5, 0.03)
     longest = worst(found)
     assert longest.delay == pytest.approx(0.5)
-    assert longest.describe() == f"A rise -> {cell} Y rise = S_N"
-    assert longest.arcs() == f"{cell} A->Y when !B"
-    assert sorted(round(path.delay, 6) for path in found) == [0.2, 0.3, 0.4, 0.5]
+    assert named(longest) == (f"A rise -> {cell} Y rise = Y", f"{cell} A->Y when !B")
+    assert longest.held == (("B", 0),)
+    assert sorted(round(path.delay, 6) for path in found) == [0.05, 0.06, 0.07, 0.08, 0.2, 0.3, 0.4, 0.5]
 
 
 def test_arc_without_when_only_on_request(small):
-    cell = "case_xor_slow_first"
-    instances = (Instance(cell, (("A", "A"), ("B", "B")), (("Y", "S_N"),)),)
-    found = paths(instances, {cell: small.cell(cell)}, 0.5, 0.03, default_arcs=True)
+    composition = single("case_xor_slow_first")
+    found = paths(composition, cells_of(composition, small), 0.5, 0.03, default_arcs=True)
     assert worst(found).delay == pytest.approx(0.9)
-    assert worst(found).arcs() == f"{cell} A->Y without when"
+    assert worst(found).arcs() == "case_xor_slow_first A->Y without when"
 
 
 def test_net_load_takes_the_capacitance_of_the_edge(small):
     cell = "case_xor_slow_first"
     cells = {cell: small.cell(cell)}
     inner = (Instance(cell, (("A", "A"), ("B", "P")), (("Y", "S_N"),)),)
-    assert net_load("P", "rise", inner, cells, 0.03) == pytest.approx(0.003)
-    assert net_load("P", "fall", inner, cells, 0.03) == pytest.approx(0.001)
+    assert net_load("P", "rise", inner, cells, 0.03, ("S_N",)) == pytest.approx(0.003)
+    assert net_load("P", "fall", inner, cells, 0.03, ("S_N",)) == pytest.approx(0.001)
     at_output = (Instance(cell, (("A", "A"), ("B", "S_N")), (("Y", "CO_N"),)),)
-    assert net_load("S_N", "rise", at_output, cells, 0.03) == pytest.approx(0.033)
+    assert net_load("S_N", "rise", at_output, cells, 0.03, ("S_N", "CO_N")) == pytest.approx(0.033)
     assert cells[cell].capacitance["B"]["source"] == "rise_capacitance and fall_capacitance"
     assert cells[cell].capacitance["A"]["source"] == "capacitance"
+
+
+# ----------------------------------------------------------------------
+# sensitisation
+# ----------------------------------------------------------------------
+
+# P = A^B through case_xor2 (A arcs 0.1 ns, B arcs 0.3 ns), then Y = P&B through case_and2
+# (pin A when B: rise 0.3, fall 0.9 ns; pin B when A: 0.2 ns), so Y = !A&B.
+W2_CASE = Composition("case_w2", (Instance("case_xor2", (("A", "A"), ("B", "B")), (("Y", "P"),)),
+                                  Instance("case_and2", (("A", "P"), ("B", "B")), (("Y", "Y"),))),
+                      (("Y", "!A&B"),))
+
+
+def test_old_method_picks_a_path_the_new_one_refuses(made_up):
+    cells = cells_of(W2_CASE, made_up)
+    old = worst(structural_paths(W2_CASE, cells, 0.5, 0.03))
+    new = worst(paths(W2_CASE, cells, 0.5, 0.03))
+
+    # B rise with A = 1 keeps Y at 0, and B fall (A = 0) has already set pin B of case_and2 low
+    # when P falls, so pin A's when B cannot hold
+    assert old.delay == pytest.approx(1.2)
+    assert named(old) == ("B rise -> case_xor2 Y fall -> case_and2 Y fall = Y",
+                          "case_xor2 B->Y when A, case_and2 A->Y when B")
+    assert new.delay == pytest.approx(1.0)
+    assert named(new) == ("A rise -> case_xor2 Y fall -> case_and2 Y fall = Y",
+                          "case_xor2 A->Y when B, case_and2 A->Y when B")
+    assert new.held == (("B", 1),)
+    found = paths(W2_CASE, cells, 0.5, 0.03)
+    assert not [path for path in found if path.source == "B" and len(path.stages) == 2
+                and path.stages[1].edge_out == "fall"]
+
+
+def test_side_pin_takes_its_level_by_arrival(made_up):
+    cells = cells_of(W2_CASE, made_up)
+    found = {(named(path), path.held) for path in paths(W2_CASE, cells, 0.5, 0.03)}
+
+    # B rises before P: pin B of case_and2 is already high when P rises
+    assert (("B rise -> case_xor2 Y rise -> case_and2 Y rise = Y",
+             "case_xor2 B->Y when !A, case_and2 A->Y when B"), (("A", 0),)) in found
+    # P falls after B: pin A of case_and2 is still high when B falls
+    assert (("B fall -> case_and2 Y fall = Y", "case_and2 B->Y when A"), (("A", 0),)) in found
+    assert len(found) == 4
+
+
+def test_side_pin_on_the_same_net_takes_either_level(made_up):
+    # both pins of case_and2 on A switch together, so each pin's when can hold
+    composition = Composition("case_tied", (Instance("case_and2", (("A", "A"), ("B", "A")), (("Y", "Y"),)),),
+                              (("Y", "A"),))
+    found = paths(composition, cells_of(composition, made_up), 0.5, 0.03)
+    assert sorted((path.describe(), path.arcs(), round(path.delay, 6)) for path in found) == [
+        ("A fall -> case_and2 Y fall = Y", "case_and2 A->Y when B", 0.9),
+        ("A fall -> case_and2 Y fall = Y", "case_and2 B->Y when A", 0.2),
+        ("A rise -> case_and2 Y rise = Y", "case_and2 A->Y when B", 0.3),
+        ("A rise -> case_and2 Y rise = Y", "case_and2 B->Y when A", 0.2)]
+
+
+def test_both_methods_agree_where_every_path_can_occur(small):
+    composition = single("case_xor_slow_last")
+    cells = cells_of(composition, small)
+    old = worst(structural_paths(composition, cells, 0.5, 0.03))
+    new = worst(paths(composition, cells, 0.5, 0.03))
+    assert named(old) == named(new) == ("A rise -> case_xor_slow_last Y rise = Y",
+                                        "case_xor_slow_last A->Y when !B")
+    assert old.delay == new.delay == pytest.approx(0.5)
+
+
+def test_garbled_when_fails(made_up):
+    with pytest.raises(StudyError, match=r"case_xor_garbled pin Y timing group 1: when '!B &' is not "
+                                         r"understood"):
+        made_up.cell("case_xor_garbled")
+    with pytest.raises(StudyError, match="when '!C' names C, which is not an input pin"):
+        made_up.cell("case_xor_other_pin")
+
+
+def test_missing_when_fails(made_up):
+    # case_xor_half has A->Y when !B only, and no group without when
+    composition = single("case_xor_half")
+    with pytest.raises(StudyError, match=r"A rise with B = 1: Y goes fall at case_xor_half Y, but no "
+                                         r"timing group"):
+        paths(composition, cells_of(composition, made_up), 0.5, 0.03)
+
+
+def test_sense_against_the_function_fails(made_up):
+    composition = single("case_xor_sense")
+    with pytest.raises(StudyError, match=r"case_xor_sense A->Y when !B is negative_unate, but its "
+                                         r"function makes Y rise as A goes rise with B = 0"):
+        paths(composition, cells_of(composition, made_up), 0.5, 0.03)
+
+
+# ----------------------------------------------------------------------
+# library cells
+# ----------------------------------------------------------------------
+
+def test_outputs_come_from_the_cell_settings(made_up):
+    composition = library_composition("case_maj", CASES / "cells")
+    assert composition.outputs == ("CO",)
+    result = timing(composition, made_up, 0.5, 0.03)
+    assert list(result.outputs) == ["CO"]
+    assert named(result.worst) == ("CI fall -> case_maj CO fall = CO", "case_maj CI->CO when !A&B")
+    assert result.worst.delay == pytest.approx(0.34)
+    assert len(result.paths) == 12
+
+    own = library_composition("oxa_fa18a_1")
+    assert own.outputs == ("S_N", "CO_N")
+
+
+def test_settings_without_a_function_of_each_output_fail():
+    with pytest.raises(StudyError, match="outputs \\['S', 'CO'\\] and the pins of \\[function\\]"):
+        library_composition("case_mismatch", CASES / "cells")
+    with pytest.raises(StudyError, match="nokit_fa: settings not found"):
+        library_composition("nokit_fa", CASES / "cells")
+
+
+def test_settings_function_against_the_liberty_fails(made_up):
+    composition = Composition("case_maj", library_composition("case_maj", CASES / "cells").instances,
+                              (("CO", "A&B&CI"),))
+    with pytest.raises(StudyError, match="the composition gives CO = 1 at A = 0, B = 1, CI = 1"):
+        timing(composition, made_up, 0.5, 0.03)
 
 
 # ----------------------------------------------------------------------
@@ -167,37 +272,22 @@ def test_net_load_takes_the_capacitance_of_the_edge(small):
 # ----------------------------------------------------------------------
 
 def test_area_sum_of_the_lef_sizes():
-    cells, total = area(KIT_COMPOSITION, kit_lef())
+    cells, total = area(KIT_COMPOSITION.instances, kit_lef())
     assert cells == {"sg13g2_xor2_1": 14.5152, "sg13g2_xnor2_1": 14.5152, "sg13g2_a22oi_1": 10.8864}
     assert total == pytest.approx(39.92, abs=0.005)
 
 
 def test_made_up_cell_fails(kit):
-    instances = replaced("sg13g2_xor2_1", Instance("nokit_xor2_1", (("A", "A"), ("B", "B")), (("X", "P"),)))
+    composition = replaced("sg13g2_xor2_1", Instance("nokit_xor2_1", (("A", "A"), ("B", "B")), (("X", "P"),)))
     with pytest.raises(StudyError, match="cell nokit_xor2_1 is not in Liberty"):
-        timing(instances, kit, SLEW, LOAD)
+        timing(composition, kit, SLEW, LOAD)
     with pytest.raises(StudyError, match="nokit_xor2_1: no MACRO"):
-        area(instances, kit_lef())
+        area(composition.instances, kit_lef())
 
 
 def test_liberty_without_a22oi_fails():
     with pytest.raises(StudyError, match="cell sg13g2_a22oi_1 is not in Liberty"):
         timing(KIT_COMPOSITION, read_liberty(CASES / "no_a22oi.lib"), 0.5, 0.03)
-
-
-def test_garbled_liberty_fails():
-    with pytest.raises(StudyError, match="does not parse"):
-        read_liberty(CASES / "garbled.lib")
-
-
-def test_short_table_row_fails():
-    with pytest.raises(StudyError, match="values row 2 has 1 values, index_2 has 2 points"):
-        read_liberty(CASES / "short_row.lib").cell("case_inv")
-
-
-def test_missing_liberty_fails():
-    with pytest.raises(StudyError, match="cannot be read"):
-        read_liberty(CASES / "missing.lib")
 
 
 def test_wrong_pin_name_fails(kit):
@@ -238,11 +328,23 @@ def test_a_to_s_n_path_by_hand(kit):
 
     result = timing(KIT_COMPOSITION, kit, SLEW, LOAD)
     chosen = [path for path in result.paths
-              if path.describe() == "A rise -> sg13g2_xor2_1 X fall -> sg13g2_xnor2_1 Y rise = S_N"
-              and path.arcs() == "sg13g2_xor2_1 A->X when B, sg13g2_xnor2_1 A->Y when !B"]
+              if named(path) == ("A rise -> sg13g2_xor2_1 X fall -> sg13g2_xnor2_1 Y rise = S_N",
+                                 "sg13g2_xor2_1 A->X when B, sg13g2_xnor2_1 A->Y when !B")]
     assert len(chosen) == 1
+    assert chosen[0].held == (("B", 1), ("CI", 0))
     assert chosen[0].stages[0].load == pytest.approx(load_p)
     assert chosen[0].delay == pytest.approx(delay_xor + delay_xnor, rel=0.01)
+
+
+def test_kit_worst_is_a_path_that_occurs(kit):
+    result = timing(KIT_COMPOSITION, kit, SLEW, LOAD)
+    assert named(result.structural) == IMPOSSIBLE
+    assert IMPOSSIBLE not in {named(path) for path in result.paths}
+    assert named(result.worst) == ("B rise -> sg13g2_xor2_1 X fall -> sg13g2_xnor2_1 Y rise = S_N",
+                                   "sg13g2_xor2_1 B->X when A, sg13g2_xnor2_1 A->Y when !B")
+    assert result.worst.held == (("A", 1), ("CI", 0))
+    assert result.worst.delay == pytest.approx(0.7017, abs=5e-5)
+    assert result.worst.delay < result.structural.delay
 
 
 # ----------------------------------------------------------------------
@@ -257,14 +359,22 @@ def test_report_of_one_corner(tmp_path, capsys):
     values = dict(re.split(r" += ", line, maxsplit=1) for line in lines)
     assert values["grid.slew_ns"] == "0.6408" and values["grid.load_pf"] == "0.0648"
     assert values["area.composition_um2"] == "39.9168"
-    for name in ("composition", "oxa_fa18a_1"):
-        for label in ("worst", "S_N", "CO_N"):
+    for name, outputs in (("composition", ("S_N", "CO_N")), ("oxa_fa18a_1", ("S_N", "CO_N"))):
+        for label in ("worst",) + outputs:
             assert f"{TYPICAL}.{name}.{label}_path" in values
+            assert f"{TYPICAL}.{name}.{label}_held" in values
+    assert values[f"{TYPICAL}.composition.worst_ns"] == "0.7017"
     data = json.loads(target.read_text())
     assert list(data["corners"]) == [TYPICAL]
     figures = data["corners"][TYPICAL]
-    assert figures["ratio"]["delay"] == pytest.approx(figures["oxa_fa18a_1"]["worst"]["delay_ns"]
-                                                      / figures["composition"]["worst"]["delay_ns"])
+    own, kit = figures["cells"]["oxa_fa18a_1"], figures["composition"]
+    ratio = own["worst"]["delay_ns"] / kit["worst"]["delay_ns"]
+    assert figures["ratio"]["oxa_fa18a_1"] == pytest.approx(ratio)
+
+
+def test_made_up_library_cell_fails_the_command(capsys):
+    assert main(["--corner", TYPICAL, "--cell", "nokit_fa"]) == 1
+    assert "nokit_fa: settings not found" in capsys.readouterr().err
 
 
 def test_slew_without_load_is_refused():

@@ -2,19 +2,14 @@
 # verilog.py  Verilog cell models written from the typical Liberty
 # ----------------------------------------------------------------------
 
-import re
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
-
+from ..liberty_reader import LibertyError, name_of, read_library, table_of, templates_of, text_of
 from . import CharacteriseError
 from .logic import NAME, parse_function
 from .logic import tokens as logic_tokens
 
-RULE = "// " + "-" * 70
-NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
-VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+RULE       = "// " + "-" * 70
 TABLE_SIZE = (5, 5)
 
 
@@ -62,106 +57,17 @@ def verilog_condition(when):
 
 
 # ----------------------------------------------------------------------
-# Liberty groups
+# Liberty tables
 # ----------------------------------------------------------------------
-
-def _value(group, key, where, required=True):
-    values = group.get_attributes(key)
-    if len(values) > 1:
-        raise CharacteriseError(f"{where}: {key} is given {len(values)} times")
-    if not values:
-        if required:
-            raise CharacteriseError(f"{where}: no {key}")
-        return None
-    return values[0]
-
-
-def _text(group, key, where, required=True):
-    value = _value(group, key, where, required)
-    if isinstance(value, EscapedString):
-        value = value.value
-    if value is not None and not isinstance(value, str):
-        raise CharacteriseError(f"{where}: {key} {value!r} is not a string")
-    return value
-
-
-def _group_name(group, where):
-    args = group.args
-    value = args[0] if len(args) == 1 else None
-    if isinstance(value, EscapedString):
-        value = value.value
-    if not isinstance(value, str) or not NAME.fullmatch(value):
-        raise CharacteriseError(f"{where}: {group.group_name} ({', '.join(map(str, args))}) "
-                                "needs one plain name")
-    return value
-
-
-def _numbers(text, where):
-    items = [item.strip() for item in text.replace("\\\r\n", "").replace("\\\n", "").split(",")]
-    for item in items:
-        if not NUMBER.fullmatch(item):
-            raise CharacteriseError(f"{where}: {item!r} is not a number")
-    return [float(item) for item in items]
-
-
-def _strings(group, key, where):
-    value = _value(group, key, where)
-    if not isinstance(value, list) or not value or \
-            not all(isinstance(item, EscapedString) for item in value):
-        raise CharacteriseError(f"{where}: {key} is not a list of quoted strings")
-    return [item.value for item in value]
-
-
-def _index(table, template, key, where):
-    source = table if key in table else template
-    strings = _strings(source, key, where)
-    if len(strings) != 1:
-        raise CharacteriseError(f"{where}: {key} holds {len(strings)} strings, not one")
-    return _numbers(strings[0], f"{where}, {key}")
-
-
-def _templates(library):
-    templates = {}
-    for group in library.get_groups("lu_table_template"):
-        name = _group_name(group, "library")
-        if name in templates:
-            raise CharacteriseError(f"library: lu_table_template {name} is given twice")
-        templates[name] = group
-    return templates
-
 
 def _middle(timing, key, templates, where):
     """Value at the middle point of table `key` and the table's size."""
-    tables = timing.get_groups(key)
-    if len(tables) != 1:
-        raise CharacteriseError(f"{where}: {'no' if not tables else len(tables)} {key}")
-    table = tables[0]
-    where = f"{where}, {key}"
-    name = _group_name(table, where)
-    if name not in templates:
-        raise CharacteriseError(f"{where}: lu_table_template {name} is not in the library")
-    template = templates[name]
-    variables = tuple(_text(template, f"variable_{n}", f"lu_table_template {name}") for n in (1, 2))
-    if variables != VARIABLES:
-        raise CharacteriseError(f"{where}: lu_table_template {name} has the variables {variables}, "
-                                f"expected {VARIABLES}")
-    index_1 = _index(table, template, "index_1", where)
-    index_2 = _index(table, template, "index_2", where)
-    rows = _strings(table, "values", where)
-    if len(rows) != len(index_1):
-        raise CharacteriseError(f"{where}: values has {len(rows)} rows, index_1 has {len(index_1)} points")
-    grid = []
-    for number, row in enumerate(rows, 1):
-        values = _numbers(row, f"{where}, values row {number}")
-        if len(values) != len(index_2):
-            raise CharacteriseError(f"{where}: values row {number} has {len(values)} values, "
-                                    f"index_2 has {len(index_2)} points")
-        grid.append(values)
-    value = grid[len(index_1) // 2][len(index_2) // 2]
+    table = table_of(timing, key, templates, where)
+    value = table.middle()
     text = format(value, ".3f")
     if not float(text) > 0:
-        raise CharacteriseError(f"{where}: middle value {value!r} ns gives the path delay {text}")
-    return text, (len(index_1), len(index_2))
+        raise CharacteriseError(f"{table.where}: middle value {value!r} ns gives the path delay {text}")
+    return text, table.size
 
 
 # ----------------------------------------------------------------------
@@ -170,12 +76,12 @@ def _middle(timing, key, templates, where):
 
 def _arc(timing, number, cell, output, inputs, templates, sizes):
     where = f"cell {cell}, pin {output}, timing group {number}"
-    related = _text(timing, "related_pin", where).strip()
-    when = _text(timing, "when", where, required=False)
+    related = text_of(timing, "related_pin", where)
+    when = text_of(timing, "when", where, required=False)
     where += f" (related_pin {related}" + (f", when {when}" if when is not None else "") + ")"
     if related not in inputs:
         raise CharacteriseError(f"{where}: related_pin {related!r} is not an input pin")
-    kind = _text(timing, "timing_type", where, required=False)
+    kind = text_of(timing, "timing_type", where, required=False)
     if kind not in (None, "combinational"):
         raise CharacteriseError(f"{where}: timing_type {kind} is not combinational")
     condition = ""
@@ -187,7 +93,7 @@ def _arc(timing, number, cell, output, inputs, templates, sizes):
         for name in names:
             if name not in inputs:
                 raise CharacteriseError(f"{where}: when names {name}, which is not an input pin")
-        sdf = _text(timing, "sdf_cond", where, required=False)
+        sdf = text_of(timing, "sdf_cond", where, required=False)
         if sdf is not None and "".join(sdf.split()) != "".join(condition.split()):
             raise CharacteriseError(f"{where}: sdf_cond {sdf!r} is not the when condition {condition!r}")
     rise, size_rise = _middle(timing, "cell_rise", templates, where)
@@ -198,7 +104,7 @@ def _arc(timing, number, cell, output, inputs, templates, sizes):
 
 
 def _cell(cell, templates, sizes):
-    name = _group_name(cell, "library")
+    name = name_of(cell, "library")
     where = f"cell {name}"
     pins = []
     for group in cell.groups:
@@ -206,10 +112,10 @@ def _cell(cell, templates, sizes):
             raise CharacteriseError(f"{where}: {group.group_name} groups are not supported")
         if group.group_name != "pin":
             continue
-        pin = _group_name(group, where)
+        pin = name_of(group, where)
         if pin in (p for p, _, _ in pins):
             raise CharacteriseError(f"{where}: pin {pin} is given twice")
-        direction = _text(group, "direction", f"{where}, pin {pin}")
+        direction = text_of(group, "direction", f"{where}, pin {pin}")
         if direction not in ("input", "output"):
             raise CharacteriseError(f"{where}, pin {pin}: direction {direction} is not supported")
         pins.append((pin, direction, group))
@@ -222,7 +128,7 @@ def _cell(cell, templates, sizes):
             raise CharacteriseError(f"{where}, pin {pin}: timing groups on an input are not supported")
     assigns, paths = [], []
     for pin, group in outputs:
-        function = _text(group, "function", f"{where}, pin {pin}")
+        function = text_of(group, "function", f"{where}, pin {pin}")
         try:
             expression, names = _function(function)
         except CharacteriseError as error:
@@ -264,40 +170,24 @@ def _cell(cell, templates, sizes):
 # file
 # ----------------------------------------------------------------------
 
-def _library(path):
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"Liberty {path} cannot be read: {error}") from None
-    try:
-        library = parse_liberty(text)
-    except LibertyParserError as error:
-        line = getattr(error, "line_num", None)
-        place = f" at line {line + 1}" if line is not None else ""
-        raise CharacteriseError(f"Liberty {path} does not parse{place}: {getattr(error, 'e', error)!r}") from None
-    if library.group_name != "library":
-        raise CharacteriseError(f"Liberty {path}: top group is {library.group_name}, not library")
-    unit = _text(library, "time_unit", f"Liberty {path}, library")
-    if unit.strip() != "1ns":
-        raise CharacteriseError(f"Liberty {path}: time_unit {unit!r}, expected 1ns")
-    return library
-
-
 def write_verilog(liberty_path, verilog_path):
     """Write one Verilog module for each cell of the Liberty, in the Liberty's order."""
     liberty_path, verilog_path = Path(liberty_path), Path(verilog_path)
-    library = _library(liberty_path)
-    templates = _templates(library)
-    cells = library.get_groups("cell")
-    if not cells:
-        raise CharacteriseError(f"Liberty {liberty_path}: no cell")
     modules, names, sizes = [], set(), set()
-    for cell in cells:
-        name, lines = _cell(cell, templates, sizes)
-        if name in names:
-            raise CharacteriseError(f"cell {name} is given twice")
-        names.add(name)
-        modules.append("\n".join(lines))
+    try:
+        library = read_library(liberty_path)
+        templates = templates_of(library, f"Liberty {liberty_path}")
+        cells = library.get_groups("cell")
+        if not cells:
+            raise CharacteriseError(f"Liberty {liberty_path}: no cell")
+        for cell in cells:
+            name, lines = _cell(cell, templates, sizes)
+            if name in names:
+                raise CharacteriseError(f"cell {name} is given twice")
+            names.add(name)
+            modules.append("\n".join(lines))
+    except LibertyError as error:
+        raise CharacteriseError(str(error)) from None
     if sizes == {TABLE_SIZE}:
         points = "(input slew index_1[2], load index_2[2]), in ns."
     else:

@@ -3,29 +3,23 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import functools
 import itertools
 import json
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
-
 from ..characterise import CharacteriseError
-from ..characterise.config import lef_area, read_settings
+from ..characterise.config import lef_area, library_cells, read_settings
 from ..characterise.logic import parse_function
-from ..kit import ROOT, KitError, kit_root
+from ..kit import ROOT, KitError, kit_root, read_toml
+from ..liberty_reader import (LibertyError, name_of, number_of, read_library, table_of, templates_of,
+                              text_of)
 from . import StudyError
 
 CORNERS      = ("typ_1p20V_25C", "slow_1p08V_125C")
 INPUTS       = ("A", "B", "CI")
-OUTPUTS      = ("S_N", "CO_N")
-FUNCTIONS    = {"S_N": "!(A^B^CI)", "CO_N": "!((A&B)|(A&CI)|(B&CI))"}
 EDGES        = ("rise", "fall")
-VARIABLES    = ("input_net_transition", "total_output_net_capacitance")
 TABLES       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SENSES       = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
                 "negative_unate": {"rise": ("fall",), "fall": ("rise",)},
@@ -34,8 +28,8 @@ THRESHOLDS   = ("input_threshold_pct_rise", "input_threshold_pct_fall",
                 "output_threshold_pct_rise", "output_threshold_pct_fall",
                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
-LIBRARY_CELL = "oxa_fa18a_1"
 LIBRARY_LEF  = ROOT / "lef/oxa_cells.lef"
+CELL_FOLDER  = ROOT / "cells"
 
 
 # ----------------------------------------------------------------------
@@ -49,15 +43,35 @@ class Instance:
     outputs: tuple          # (pin, net) pairs
 
 
-KIT_COMPOSITION = (
+@dataclass(frozen=True)
+class Composition:
+    name: str
+    instances: tuple
+    functions: tuple        # (output net, function of A, B and CI) pairs
+
+    @property
+    def outputs(self):
+        return tuple(net for net, _ in self.functions)
+
+
+KIT_COMPOSITION = Composition("composition", (
     Instance("sg13g2_xor2_1",  (("A", "A"), ("B", "B")),                               (("X", "P"),)),
     Instance("sg13g2_xnor2_1", (("A", "P"), ("B", "CI")),                              (("Y", "S_N"),)),
     Instance("sg13g2_a22oi_1", (("A1", "A"), ("A2", "B"), ("B1", "P"), ("B2", "CI")),  (("Y", "CO_N"),)),
-)
+), (("S_N", "!(A^B^CI)"), ("CO_N", "!((A&B)|(A&CI)|(B&CI))")))
 
-LIBRARY_COMPOSITION = (
-    Instance(LIBRARY_CELL, (("A", "A"), ("B", "B"), ("CI", "CI")), (("S_N", "S_N"), ("CO_N", "CO_N"))),
-)
+
+def library_composition(cell, folder=None):
+    """One library cell on the nets A, B and CI, its outputs and functions from its settings."""
+    path = Path(folder or CELL_FOLDER) / cell / f"{cell}.toml"
+    settings = read_toml(path, f"{cell}: settings", StudyError)
+    outputs, functions = settings.get("outputs"), settings.get("function")
+    if not isinstance(outputs, list) or not outputs or not isinstance(functions, dict) \
+            or sorted(functions) != sorted(outputs):
+        raise StudyError(f"{path}: outputs {outputs!r} and the pins of [function] must be the same, "
+                         f"one function for each output")
+    instance = Instance(cell, tuple((pin, pin) for pin in INPUTS), tuple((pin, pin) for pin in outputs))
+    return Composition(cell, (instance,), tuple((pin, functions[pin]) for pin in outputs))
 
 
 def kit_lef():
@@ -80,141 +94,6 @@ def _kit():
 
 
 # ----------------------------------------------------------------------
-# tables
-# ----------------------------------------------------------------------
-
-def _bracket(index, value, what, where):
-    if not index[0] <= value <= index[-1]:
-        raise StudyError(f"{where}: {what} {value:.6g} is outside the table ({index[0]:.6g} to "
-                         f"{index[-1]:.6g}), and the tables are not extrapolated")
-    i = 0
-    while i < len(index) - 2 and index[i + 1] <= value:
-        i += 1
-    return i, (value - index[i]) / (index[i + 1] - index[i])
-
-
-@dataclass(frozen=True)
-class Table:
-    where: str
-    index_1: tuple          # input slew, ns
-    index_2: tuple          # output load, pF
-    values: tuple           # one row for each index_1 point
-
-    def at(self, slew, load):
-        """Bilinear value inside the table; a point outside it fails."""
-        i, t = _bracket(self.index_1, slew, "input slew (ns)", self.where)
-        j, u = _bracket(self.index_2, load, "load (pF)", self.where)
-        v = self.values
-        return ((1 - t) * (1 - u) * v[i][j] + (1 - t) * u * v[i][j + 1]
-                + t * (1 - u) * v[i + 1][j] + t * u * v[i + 1][j + 1])
-
-
-# ----------------------------------------------------------------------
-# Liberty groups
-# ----------------------------------------------------------------------
-
-def _plain(value):
-    return value.value if isinstance(value, EscapedString) else value
-
-
-def _attribute(group, key, where, required=True):
-    values = group.get_attributes(key)
-    if len(values) > 1:
-        raise StudyError(f"{where}: {key} is given {len(values)} times")
-    if not values:
-        if required:
-            raise StudyError(f"{where}: no {key}")
-        return None
-    return _plain(values[0])
-
-
-def _text(group, key, where, required=True):
-    value = _attribute(group, key, where, required)
-    if value is not None and not isinstance(value, str):
-        raise StudyError(f"{where}: {key} {value!r} is not a string")
-    return value.strip() if value is not None else None
-
-
-def _number(group, key, where, required=True):
-    value = _attribute(group, key, where, required)
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise StudyError(f"{where}: {key} {value!r} is not a number")
-    return float(value)
-
-
-def _name(group, where):
-    args = [_plain(arg) for arg in group.args]
-    if len(args) != 1 or not isinstance(args[0], str) or not args[0].strip():
-        raise StudyError(f"{where}: {group.group_name} ({', '.join(map(str, args))}) needs one name")
-    return args[0].strip()
-
-
-def _numbers(text, where):
-    values = []
-    for item in text.split(","):
-        try:
-            value = float(item.strip())
-        except ValueError:
-            raise StudyError(f"{where}: {item.strip()!r} is not a number") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{where}: {item.strip()!r} is not a finite number")
-        values.append(value)
-    return values
-
-
-def _strings(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) != 1:
-        raise StudyError(f"{where}: {'no' if not values else len(values)} {key}")
-    value = values[0]
-    if not isinstance(value, list) or not value or not all(isinstance(item, EscapedString) for item in value):
-        raise StudyError(f"{where}: {key} is not a list of quoted strings")
-    return [item.value for item in value]
-
-
-def _index(table, template, key, where):
-    source = table if table.get_attributes(key) else template
-    strings = _strings(source, key, where)
-    if len(strings) != 1:
-        raise StudyError(f"{where}: {key} holds {len(strings)} strings, not one")
-    index = _numbers(strings[0], f"{where}, {key}")
-    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-        raise StudyError(f"{where}: {key} must hold two or more points that rise strictly, not {index}")
-    return tuple(index)
-
-
-def _table(timing, key, templates, where):
-    tables = timing.get_groups(key)
-    if len(tables) != 1:
-        raise StudyError(f"{where}: {'no' if not tables else len(tables)} {key}")
-    table = tables[0]
-    where = f"{where} {key}"
-    name = _name(table, where)
-    if name not in templates:
-        raise StudyError(f"{where}: lu_table_template {name} is not in the library")
-    template = templates[name]
-    variables = tuple(_text(template, f"variable_{n}", f"lu_table_template {name}") for n in (1, 2))
-    if variables != VARIABLES:
-        raise StudyError(f"{where}: lu_table_template {name} has the variables {variables}, "
-                         f"expected {VARIABLES}")
-    index_1 = _index(table, template, "index_1", where)
-    index_2 = _index(table, template, "index_2", where)
-    rows = _strings(table, "values", where)
-    if len(rows) != len(index_1):
-        raise StudyError(f"{where}: values has {len(rows)} rows, index_1 has {len(index_1)} points")
-    values = []
-    for number, row in enumerate(rows, 1):
-        numbers = _numbers(row, f"{where} values row {number}")
-        if len(numbers) != len(index_2):
-            raise StudyError(f"{where}: values row {number} has {len(numbers)} values, "
-                             f"index_2 has {len(index_2)} points")
-        values.append(tuple(numbers))
-    return Table(where, index_1, index_2, tuple(values))
-
-
-# ----------------------------------------------------------------------
 # cells
 # ----------------------------------------------------------------------
 
@@ -224,6 +103,7 @@ class Arc:
     output: str
     sense: str
     when: str               # "" for a timing group without when
+    condition: object       # Expression of when, None without when
     tables: dict            # cell_rise, rise_transition, cell_fall, fall_transition
 
     def label(self):
@@ -235,14 +115,15 @@ class Cell:
     name: str
     capacitance: dict       # input pin: {"rise": pF, "fall": pF, "source": attributes read}
     functions: dict         # output pin: function as written
+    expressions: dict       # output pin: Expression
     arcs: tuple
 
 
 def _capacitance(pin, where):
-    plain = _number(pin, "capacitance", where, required=False)
+    plain = number_of(pin, "capacitance", where, required=False)
     found, sources = {}, []
     for edge in EDGES:
-        value = _number(pin, f"{edge}_capacitance", where, required=False)
+        value = number_of(pin, f"{edge}_capacitance", where, required=False)
         if value is not None:
             sources.append(f"{edge}_capacitance")
         elif plain is not None:
@@ -257,21 +138,35 @@ def _capacitance(pin, where):
     return found
 
 
+def _condition(when, related, inputs, where):
+    try:
+        condition = parse_function(when)
+    except CharacteriseError as error:
+        raise StudyError(f"{where}: when {when!r} is not understood ({error})") from None
+    for name in sorted(condition.pins()):
+        if name == related:
+            raise StudyError(f"{where}: when {when!r} names the related pin {name}")
+        if name not in inputs:
+            raise StudyError(f"{where}: when {when!r} names {name}, which is not an input pin")
+    return condition
+
+
 def _arc(timing, number, cell, output, inputs, templates):
     where = f"cell {cell} pin {output} timing group {number}"
-    related = _text(timing, "related_pin", where)
+    related = text_of(timing, "related_pin", where)
     if related not in inputs:
         raise StudyError(f"{where}: related_pin {related!r} is not one input pin of the cell")
-    kind = _text(timing, "timing_type", where, required=False)
+    kind = text_of(timing, "timing_type", where, required=False)
     if kind not in (None, "combinational"):
         raise StudyError(f"{where}: timing_type {kind} is not combinational")
-    sense = _text(timing, "timing_sense", where)
+    sense = text_of(timing, "timing_sense", where)
     if sense not in SENSES:
         raise StudyError(f"{where}: timing_sense {sense!r} not understood")
-    when = _text(timing, "when", where, required=False) or ""
+    when = text_of(timing, "when", where, required=False)
+    condition = None if when is None else _condition(when, related, inputs, where)
     arc = f"{cell} {related}->{output} (timing group {number}" + (f", when {when})" if when else ")")
-    tables = {key: _table(timing, key, templates, arc) for key in TABLES}
-    return Arc(related, output, sense, when, tables)
+    tables = {key: table_of(timing, key, templates, arc) for key in TABLES}
+    return Arc(related, output, sense, when or "", condition, tables)
 
 
 def _cell(library, name):
@@ -281,19 +176,31 @@ def _cell(library, name):
     where = f"cell {name}"
     capacitance, functions, outputs = {}, {}, []
     for pin in group.get_groups("pin"):
-        pin_name = _name(pin, where)
+        pin_name = name_of(pin, where)
         if pin_name in capacitance or pin_name in functions:
             raise StudyError(f"{where}: pin {pin_name} is given twice")
-        direction = _text(pin, "direction", f"{where} pin {pin_name}")
+        direction = text_of(pin, "direction", f"{where} pin {pin_name}")
         if direction == "input":
             capacitance[pin_name] = _capacitance(pin, f"{where} pin {pin_name}")
         elif direction == "output":
-            functions[pin_name] = _text(pin, "function", f"{where} pin {pin_name}")
+            functions[pin_name] = text_of(pin, "function", f"{where} pin {pin_name}")
             outputs.append((pin_name, pin))
         else:
             raise StudyError(f"{where} pin {pin_name}: direction {direction!r} is not supported")
     if not outputs:
         raise StudyError(f"{where}: no output pin")
+
+    expressions = {}
+    for pin_name, text in functions.items():
+        try:
+            expressions[pin_name] = parse_function(text)
+        except CharacteriseError as error:
+            raise StudyError(f"{where} pin {pin_name}: {error}") from None
+        unknown = expressions[pin_name].pins() - set(capacitance)
+        if unknown:
+            raise StudyError(f"{where} pin {pin_name}: function {text} names {sorted(unknown)}, "
+                             f"which are not input pins")
+
     arcs = []
     for pin_name, pin in outputs:
         timings = pin.get_groups("timing")
@@ -301,7 +208,7 @@ def _cell(library, name):
             raise StudyError(f"{where} pin {pin_name}: no timing group")
         for number, timing in enumerate(timings, 1):
             arcs.append(_arc(timing, number, name, pin_name, capacitance, library.templates))
-    return Cell(name, capacitance, functions, tuple(arcs))
+    return Cell(name, capacitance, functions, expressions, tuple(arcs))
 
 
 # ----------------------------------------------------------------------
@@ -316,60 +223,29 @@ class Library:
     thresholds: dict
 
     def cell(self, name):
-        return _cell(self, name)
+        try:
+            return _cell(self, name)
+        except LibertyError as error:
+            raise StudyError(str(error)) from None
 
 
 def read_liberty(path):
-    """Parsed Liberty, kept for the run while the file is unchanged."""
-    path = Path(path)
     try:
-        stat = path.stat()
-    except OSError as error:
-        raise StudyError(f"Liberty {path} cannot be read: {error.strerror}") from None
-    return _read_liberty(path.resolve(), stat.st_mtime_ns, stat.st_size)
-
-
-@functools.lru_cache(maxsize=8)
-def _read_liberty(path, mtime_ns, size):
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise StudyError(f"Liberty {path} cannot be read: {error}") from None
-    try:
-        top = parse_liberty(text)
-    except LibertyParserError as error:
-        line = getattr(error, "line_num", None)
-        place = f" at line {line + 1}" if line is not None else ""
-        raise StudyError(f"Liberty {path} does not parse{place}") from None
-    where = f"Liberty {path}"
-    if top.group_name != "library":
-        raise StudyError(f"{where}: top group is {top.group_name}, not library")
-
-    # units
-    unit = _text(top, "time_unit", where)
-    if unit != "1ns":
-        raise StudyError(f"{where}: time_unit {unit!r}, expected 1ns")
-    load_unit = top.get_attributes("capacitive_load_unit")
-    words = [str(_plain(item)).lower() for item in load_unit[0]] if len(load_unit) == 1 else []
-    if words not in (["1", "pf"], ["1.0", "pf"]):
-        raise StudyError(f"{where}: capacitive_load_unit {load_unit!r}, expected (1,pf)")
-
-    # thresholds
-    thresholds = {key: _number(top, key, where) for key in THRESHOLDS}
-    derate = _number(top, "slew_derate_from_library", where, required=False)
-    thresholds["slew_derate_from_library"] = 1.0 if derate is None else derate
-
-    templates, cells = {}, {}
-    for group in top.get_groups("lu_table_template"):
-        name = _name(group, where)
-        if name in templates:
-            raise StudyError(f"{where}: lu_table_template {name} is given twice")
-        templates[name] = group
-    for group in top.get_groups("cell"):
-        name = _name(group, where)
-        if name in cells:
-            raise StudyError(f"{where}: cell {name} is given twice")
-        cells[name] = group
+        top = read_library(path)
+        path = Path(path).resolve()
+        where = f"Liberty {path}"
+        thresholds = {key: number_of(top, key, where) for key in THRESHOLDS}
+        derate = number_of(top, "slew_derate_from_library", where, required=False)
+        thresholds["slew_derate_from_library"] = 1.0 if derate is None else derate
+        templates = templates_of(top, where)
+        cells = {}
+        for group in top.get_groups("cell"):
+            name = name_of(group, where)
+            if name in cells:
+                raise StudyError(f"{where}: cell {name} is given twice")
+            cells[name] = group
+    except LibertyError as error:
+        raise StudyError(str(error)) from None
     return Library(path, cells, templates, thresholds)
 
 
@@ -384,11 +260,36 @@ def same_thresholds(libraries):
 
 
 # ----------------------------------------------------------------------
-# composition checks
+# logic
 # ----------------------------------------------------------------------
 
-def check_composition(instances, cells):
-    """Every pin connected, each net driven once, and the full adder's functions."""
+def _order(instances):
+    """Instances in an order where every input net is settled before the instance."""
+    known, pending, order = set(INPUTS), list(instances), []
+    while pending:
+        ready = [i for i in pending if all(net in known for _, net in i.inputs)]
+        if not ready:
+            raise StudyError(f"the composition has a loop through {', '.join(i.cell for i in pending)}")
+        for instance in ready:
+            order.append(instance)
+            known.update(net for _, net in instance.outputs)
+            pending.remove(instance)
+    return order
+
+
+def settle(instances, cells, levels):
+    """Level of every net for the input levels given."""
+    state = dict(levels)
+    for instance in _order(instances):
+        pins = {pin: state[net] for pin, net in instance.inputs}
+        for pin, net in instance.outputs:
+            state[net] = cells[instance.cell].expressions[pin].value(pins)
+    return state
+
+
+def check_composition(composition, cells):
+    """Every pin connected, each net driven once, and the composition's functions."""
+    instances = composition.instances
     drivers = {net: "input" for net in INPUTS}
     for instance in instances:
         cell = cells[instance.cell]
@@ -407,41 +308,64 @@ def check_composition(instances, cells):
         for pin, net in instance.inputs:
             if net not in drivers:
                 raise StudyError(f"net {net} at {instance.cell} {pin} has no driver")
-    for net in OUTPUTS:
+    for net in composition.outputs:
         if net not in drivers:
             raise StudyError(f"output {net} has no driver")
 
-    expressions = {}
-    for instance in instances:
-        for pin, _ in instance.outputs:
-            text = cells[instance.cell].functions[pin]
-            try:
-                expression = parse_function(text)
-            except CharacteriseError as error:
-                raise StudyError(f"cell {instance.cell} pin {pin}: {error}") from None
-            unknown = expression.pins() - set(cells[instance.cell].capacitance)
-            if unknown:
-                raise StudyError(f"cell {instance.cell} pin {pin}: function {text} names {sorted(unknown)}, "
-                                 f"which are not input pins")
-            expressions[(instance.cell, pin)] = expression
-    expected = {net: parse_function(text) for net, text in FUNCTIONS.items()}
+    expected = {}
+    for net, text in composition.functions:
+        try:
+            expected[net] = parse_function(text)
+        except CharacteriseError as error:
+            raise StudyError(f"{composition.name} {net}: {error}") from None
+        unknown = expected[net].pins() - set(INPUTS)
+        if unknown:
+            raise StudyError(f"{composition.name} {net}: function {text} names {sorted(unknown)}, "
+                             f"which are not the inputs {', '.join(INPUTS)}")
     for levels in itertools.product((0, 1), repeat=len(INPUTS)):
-        state = dict(zip(INPUTS, levels))
-        pending = list(instances)
-        while pending:
-            ready = [i for i in pending if all(net in state for _, net in i.inputs)]
-            if not ready:
-                raise StudyError(f"the composition has a loop through {', '.join(i.cell for i in pending)}")
-            for instance in ready:
-                pins = {pin: state[net] for pin, net in instance.inputs}
-                for pin, net in instance.outputs:
-                    state[net] = expressions[(instance.cell, pin)].value(pins)
-                pending.remove(instance)
-        for net, text in FUNCTIONS.items():
+        state = settle(instances, cells, dict(zip(INPUTS, levels)))
+        for net, text in composition.functions:
             if state[net] != expected[net].value(state):
                 inputs = ", ".join(f"{name} = {state[name]}" for name in INPUTS)
                 raise StudyError(f"the composition gives {net} = {state[net]} at {inputs}, "
                                  f"where {text} is {1 - state[net]}")
+
+
+@dataclass(frozen=True)
+class Vector:
+    source: str
+    edge: str
+    held: tuple             # (input, level) pairs of the inputs that stay
+    before: dict            # net: level
+    after: dict             # net: level
+
+    def changes(self, net):
+        return self.before[net] != self.after[net]
+
+    def edge_of(self, net):
+        return "rise" if self.after[net] else "fall"
+
+    def describe(self):
+        return f"{self.source} {self.edge}" + (f" with {held_text(self.held)}" if self.held else "")
+
+
+def held_text(held):
+    words = [f"{name} = {level}" for name, level in held]
+    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def vectors(instances, cells):
+    """Each edge of each input with every level of the other inputs."""
+    used = [net for net in INPUTS if any(net == n for i in instances for _, n in i.inputs)]
+    for source in used:
+        others = [net for net in used if net != source]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            held = tuple(zip(others, levels))
+            for edge in EDGES:
+                start = 1 if edge == "fall" else 0
+                before = settle(instances, cells, {**dict(held), source: start})
+                after = settle(instances, cells, {**dict(held), source: 1 - start})
+                yield Vector(source, edge, held, before, after)
 
 
 # ----------------------------------------------------------------------
@@ -466,6 +390,7 @@ class TimingPath:
     edge: str
     stages: tuple
     sink: str
+    held: tuple = ()        # (input, level) pairs of the other inputs; () for a path not sensitised
 
     @property
     def delay(self):
@@ -487,14 +412,32 @@ class TimingPath:
         return ", ".join(f"{stage.cell} {stage.arc.label()}" for stage in self.stages)
 
 
-def net_load(net, edge, instances, cells, load):
+@dataclass(frozen=True)
+class Arrival:
+    stages: tuple
+    time: float             # ns after the input edge
+    slew: float             # ns
+
+
+def net_load(net, edge, instances, cells, load, outputs):
     """Load on a net for one edge: the grid load at an output, plus the pins it drives."""
-    total = load if net in OUTPUTS else 0.0
+    total = load if net in outputs else 0.0
     for instance in instances:
         for pin, pin_net in instance.inputs:
             if pin_net == net:
                 total += cells[instance.cell].capacitance[pin][edge]
     return total
+
+
+def _stage(cell, arc, edge_in, edge_out, slew, load, source, edge, stages):
+    try:
+        delay = arc.tables[f"cell_{edge_out}"].at(slew, load)
+        transition = arc.tables[f"{edge_out}_transition"].at(slew, load)
+    except LibertyError as error:
+        steps = [f"{source} {edge}"] + [f"{s.cell} {s.arc.output} {s.edge_out}" for s in stages]
+        steps.append(f"{cell.name} {arc.output} {edge_out}")
+        raise StudyError(f"{' -> '.join(steps)}: {error}") from None
+    return Stage(cell.name, arc, edge_in, edge_out, slew, load, delay, transition)
 
 
 def usable_arcs(cell, default_arcs=False):
@@ -508,11 +451,10 @@ def usable_arcs(cell, default_arcs=False):
                  if default_arcs or arc.when or (arc.related, arc.output) not in conditional)
 
 
-def paths(instances, cells, slew, load, default_arcs=False):
-    """Every path, edge and timing group from an input to an output, stage by stage.
-
-    Each path carries its own slews from stage to stage. Graph-based STA keeps only the
-    largest slew at each net, so it can read a little longer on the same composition."""
+def structural_paths(composition, cells, slew, load, default_arcs=False):
+    """Every chain of timing groups from an input to an output, whether or not its side
+    pins can hold its when conditions together; kept to show what sensitisation removes."""
+    instances, outputs = composition.instances, composition.outputs
     found = []
     arcs = {name: usable_arcs(cell, default_arcs) for name, cell in cells.items()}
 
@@ -521,34 +463,116 @@ def paths(instances, cells, slew, load, default_arcs=False):
             raise StudyError(f"the path from {source} passes more stages than there are cells")
         for instance in instances:
             cell = cells[instance.cell]
-            outputs = dict(instance.outputs)
+            pins = dict(instance.outputs)
             for pin, pin_net in instance.inputs:
                 if pin_net != net:
                     continue
                 for arc in arcs[cell.name]:
                     if arc.related != pin:
                         continue
-                    out_net = outputs[arc.output]
+                    out_net = pins[arc.output]
                     for out_edge in SENSES[arc.sense][net_edge]:
-                        out_load = net_load(out_net, out_edge, instances, cells, load)
-                        try:
-                            delay = arc.tables[f"cell_{out_edge}"].at(net_slew, out_load)
-                            transition = arc.tables[f"{out_edge}_transition"].at(net_slew, out_load)
-                        except StudyError as error:
-                            steps = [f"{source} {edge}"]
-                            steps += [f"{s.cell} {s.arc.output} {s.edge_out}" for s in stages]
-                            steps.append(f"{cell.name} {arc.output} {out_edge}")
-                            raise StudyError(f"{' -> '.join(steps)}: {error}") from None
-                        stage = Stage(cell.name, arc, net_edge, out_edge, net_slew, out_load,
-                                      delay, transition)
+                        out_load = net_load(out_net, out_edge, instances, cells, load, outputs)
+                        stage = _stage(cell, arc, net_edge, out_edge, net_slew, out_load, source, edge,
+                                       stages)
                         chain = stages + [stage]
-                        if out_net in OUTPUTS:
+                        if out_net in outputs:
                             found.append(TimingPath(source, edge, tuple(chain), out_net))
-                        walk(source, edge, out_net, out_edge, transition, chain)
+                        walk(source, edge, out_net, out_edge, stage.transition, chain)
 
     for source in INPUTS:
         for edge in EDGES:
             walk(source, edge, source, edge, slew, [])
+    return found
+
+
+def _side_levels(instance, pin, time, vector, arrivals):
+    """Levels the other pins can hold when `pin` switches at `time`. A side net that switches
+    in the same vector holds its new level if every arrival at it is earlier, its old level if
+    every arrival is later, and either where they overlap."""
+    choices = []
+    for side, net in instance.inputs:
+        if side == pin:
+            continue
+        if not vector.changes(net):
+            levels = [vector.before[net]]
+        elif all(arrival.time < time for arrival in arrivals[net]):
+            levels = [vector.after[net]]
+        elif all(arrival.time > time for arrival in arrivals[net]):
+            levels = [vector.before[net]]
+        else:
+            levels = [vector.before[net], vector.after[net]]
+        choices.append([(side, level) for level in levels])
+    for combination in itertools.product(*choices):
+        yield dict(combination)
+
+
+def _sensitised_arcs(cell, pin, output, side, vector, net_in, net_out, default_arcs):
+    """Timing groups of pin to output that time this edge with the side levels given.
+
+    The edge must switch the cell's own function towards the output's new level. Among the
+    conditional groups of the pin pair those whose when holds are taken, and the group
+    without when only where none holds (or always, with default_arcs)."""
+    function = cell.expressions[output]
+    old = function.value({**side, pin: vector.before[net_in]})
+    new = function.value({**side, pin: vector.after[net_in]})
+    if old == new or new != vector.after[net_out]:
+        return []
+    pair = [arc for arc in cell.arcs if arc.related == pin and arc.output == output]
+    holding = [arc for arc in pair if arc.condition is not None and arc.condition.value(side)]
+    default = [arc for arc in pair if arc.condition is None]
+    chosen = holding + default if default_arcs else holding or default
+    edge_in, edge_out = vector.edge_of(net_in), vector.edge_of(net_out)
+    for arc in chosen:
+        if edge_out not in SENSES[arc.sense][edge_in]:
+            levels = ", ".join(f"{name} = {level}" for name, level in sorted(side.items()))
+            raise StudyError(f"cell {cell.name} {arc.label()} is {arc.sense}, but its function makes "
+                             f"{output} {edge_out} as {pin} goes {edge_in} with {levels}")
+    return chosen
+
+
+def paths(composition, cells, slew, load, default_arcs=False):
+    """Every path an input edge takes to an output with the other inputs held, each stage
+    sensitised by the levels of the vector's nets before and after the edge.
+
+    Each path carries its own slews from stage to stage. Graph-based STA keeps only the
+    largest slew at each net, so it can read a little longer on the same composition."""
+    instances, outputs = composition.instances, composition.outputs
+    order = _order(instances)
+    found = []
+    for vector in vectors(instances, cells):
+        arrivals = {vector.source: [Arrival((), 0.0, slew)]}
+        for instance in order:
+            cell = cells[instance.cell]
+            for output, out_net in instance.outputs:
+                if not vector.changes(out_net):
+                    continue
+                edge_out = vector.edge_of(out_net)
+                load_out = net_load(out_net, edge_out, instances, cells, load, outputs)
+                reached = []
+                for pin, net in instance.inputs:
+                    if not vector.changes(net):
+                        continue
+                    for arrival in arrivals[net]:
+                        arcs = []
+                        for side in _side_levels(instance, pin, arrival.time, vector, arrivals):
+                            for arc in _sensitised_arcs(cell, pin, output, side, vector, net, out_net,
+                                                        default_arcs):
+                                if all(arc is not other for other in arcs):
+                                    arcs.append(arc)
+                        for arc in arcs:
+                            stage = _stage(cell, arc, vector.edge_of(net), edge_out, arrival.slew, load_out,
+                                           vector.source, vector.edge, arrival.stages)
+                            reached.append(Arrival(arrival.stages + (stage,), arrival.time + stage.delay,
+                                                   stage.transition))
+                if not reached:
+                    raise StudyError(f"{vector.describe()}: {out_net} goes {edge_out} at {cell.name} "
+                                     f"{output}, but no timing group of the cell times that edge with "
+                                     f"the levels its other pins hold")
+                arrivals[out_net] = reached
+        for net in outputs:
+            for arrival in arrivals.get(net, []):
+                found.append(TimingPath(vector.source, vector.edge, arrival.stages, net, vector.held))
     return found
 
 
@@ -570,20 +594,23 @@ class Timing:
     worst: TimingPath
     outputs: dict           # output net: worst path
     loads: dict             # inner net: {"rise_pf": load, "fall_pf": load, "from": pins and attributes}
+    structural: TimingPath  # worst path without sensitisation
 
 
-def timing(instances, library, slew, load, default_arcs=False):
+def timing(composition, library, slew, load, default_arcs=False):
+    instances, outputs = composition.instances, composition.outputs
     cells = {instance.cell: library.cell(instance.cell) for instance in instances}
-    check_composition(instances, cells)
-    found = tuple(paths(instances, cells, slew, load, default_arcs))
-    inner = sorted({net for instance in instances for _, net in instance.outputs} - set(OUTPUTS))
+    check_composition(composition, cells)
+    found = tuple(paths(composition, cells, slew, load, default_arcs))
+    structural = structural_paths(composition, cells, slew, load, default_arcs)
+    inner = sorted({net for instance in instances for _, net in instance.outputs} - set(outputs))
     loads = {}
     for net in inner:
         sources = sorted({f"{cells[i.cell].capacitance[pin]['source']} of {i.cell} {pin}"
                           for i in instances for pin, pin_net in i.inputs if pin_net == net})
-        loads[net] = {f"{edge}_pf": net_load(net, edge, instances, cells, load) for edge in EDGES}
+        loads[net] = {f"{edge}_pf": net_load(net, edge, instances, cells, load, outputs) for edge in EDGES}
         loads[net]["from"] = ", ".join(sources)
-    return Timing(found, worst(found), {net: worst(found, net) for net in OUTPUTS}, loads)
+    return Timing(found, worst(found), {net: worst(found, net) for net in outputs}, loads, worst(structural))
 
 
 def area(instances, lef):
@@ -606,42 +633,68 @@ def grid_point(settings=None):
     return index["slew_ns"][len(index["slew_ns"]) // 2], index["load_pf"][len(index["load_pf"]) // 2]
 
 
+def signoff_cells():
+    try:
+        return library_cells()
+    except CharacteriseError as error:
+        raise StudyError(str(error)) from None
+
+
 def _path_figures(path):
-    return {"delay_ns": path.delay, "slew_ns": path.transition, "path": path.describe(), "arcs": path.arcs()}
+    return {"delay_ns": path.delay, "slew_ns": path.transition, "path": path.describe(),
+            "held": held_text(path.held), "arcs": path.arcs()}
 
 
 def _timing_figures(result):
     return {"worst": _path_figures(result.worst),
             "outputs": {net: _path_figures(path) for net, path in result.outputs.items()},
-            "paths": len(result.paths)}
+            "paths": len(result.paths),
+            "structural": {key: value for key, value in _path_figures(result.structural).items()
+                           if key != "held"}}
 
 
-def figures(corners, slew, load, default_arcs=False):
-    kit_areas, kit_total = area(KIT_COMPOSITION, kit_lef())
-    _, own_total = area(LIBRARY_COMPOSITION, LIBRARY_LEF)
+def figures(corners, slew, load, cells=None, default_arcs=False):
+    """Figures of the kit composition and of each library cell named (the sign-off
+    configuration's cells when none are given; an empty list times the composition alone)."""
+    cells = signoff_cells() if cells is None else list(cells)
+    compositions = [library_composition(cell) for cell in cells]
+    kit_areas, kit_total = area(KIT_COMPOSITION.instances, kit_lef())
+    own_areas = {c.name: area(c.instances, LIBRARY_LEF)[1] for c in compositions}
     data = {"grid": {"slew_ns": slew, "load_pf": load},
             "arcs": "every timing group" if default_arcs else "conditional groups where a pin pair has them",
-            "area_um2": {"cells": kit_areas, "composition": kit_total, LIBRARY_CELL: own_total,
-                         "ratio": own_total / kit_total},
+            "area_um2": {"cells": kit_areas, "composition": kit_total, "library": own_areas,
+                         "ratio": {cell: value / kit_total for cell, value in own_areas.items()}},
             "sources": {"kit_lef": str(kit_lef()), "library_lef": str(LIBRARY_LEF)},
             "corners": {}}
     for corner in corners:
         kit_library = read_liberty(kit_liberty(corner))
-        own_library = read_liberty(library_liberty(corner))
-        same_thresholds([kit_library, own_library])
+        own_library = read_liberty(library_liberty(corner)) if compositions else None
+        same_thresholds([kit_library] + ([own_library] if own_library else []))
         kit = timing(KIT_COMPOSITION, kit_library, slew, load, default_arcs)
-        own = timing(LIBRARY_COMPOSITION, own_library, slew, load, default_arcs)
-        data["corners"][corner] = {
-            "kit_liberty": str(kit_library.path), "library_liberty": str(own_library.path),
-            "inner_loads": kit.loads,
-            "composition": _timing_figures(kit), LIBRARY_CELL: _timing_figures(own),
-            "ratio": {"delay": own.worst.delay / kit.worst.delay}}
+        found = {"kit_liberty": str(kit_library.path), "thresholds": dict(kit_library.thresholds),
+                 "inner_loads": kit.loads, "composition": _timing_figures(kit), "cells": {}, "ratio": {}}
+        if own_library:
+            found["library_liberty"] = str(own_library.path)
+        for composition in compositions:
+            own = timing(composition, own_library, slew, load, default_arcs)
+            found["cells"][composition.name] = _timing_figures(own)
+            found["ratio"][composition.name] = own.worst.delay / kit.worst.delay
+        data["corners"][corner] = found
     return data
 
 
 # ----------------------------------------------------------------------
 # report
 # ----------------------------------------------------------------------
+
+def _path_rows(prefix, path):
+    rows = [(f"{prefix}_ns", f"{path['delay_ns']:.4f}"),
+            (f"{prefix}_slew_ns", f"{path['slew_ns']:.4f}"),
+            (f"{prefix}_path", path["path"])]
+    if "held" in path:
+        rows.append((f"{prefix}_held", path["held"]))
+    return rows + [(f"{prefix}_arcs", path["arcs"])]
+
 
 def report_lines(data):
     rows = [("grid.slew_ns", f"{data['grid']['slew_ns']:g}"),
@@ -651,26 +704,25 @@ def report_lines(data):
             ("library_lef", data["sources"]["library_lef"])]
     areas = data["area_um2"]
     rows += [(f"area.{cell}_um2", f"{value:.4f}") for cell, value in areas["cells"].items()]
-    rows += [("area.composition_um2", f"{areas['composition']:.4f}"),
-             (f"area.{LIBRARY_CELL}_um2", f"{areas[LIBRARY_CELL]:.4f}"),
-             (f"area.ratio.{LIBRARY_CELL}_to_composition", f"{areas['ratio']:.3f}")]
+    rows.append(("area.composition_um2", f"{areas['composition']:.4f}"))
+    for cell, value in areas["library"].items():
+        rows += [(f"area.{cell}_um2", f"{value:.4f}"),
+                 (f"area.ratio.{cell}_to_composition", f"{areas['ratio'][cell]:.3f}")]
     for corner, found in data["corners"].items():
-        rows += [(f"{corner}.kit_liberty", found["kit_liberty"]),
-                 (f"{corner}.library_liberty", found["library_liberty"])]
+        rows.append((f"{corner}.kit_liberty", found["kit_liberty"]))
+        if "library_liberty" in found:
+            rows.append((f"{corner}.library_liberty", found["library_liberty"]))
         for net, loads in found["inner_loads"].items():
             rows += [(f"{corner}.composition.{net}.load_{edge}_pf", f"{loads[f'{edge}_pf']:.6f}")
                      for edge in EDGES]
             rows.append((f"{corner}.composition.{net}.load_from", loads["from"]))
-        for name in ("composition", LIBRARY_CELL):
-            result = found[name]
+        for name, result in [("composition", found["composition"])] + list(found["cells"].items()):
             rows.append((f"{corner}.{name}.paths", str(result["paths"])))
             for label, path in [("worst", result["worst"])] + list(result["outputs"].items()):
-                prefix = f"{corner}.{name}.{label}"
-                rows += [(f"{prefix}_ns", f"{path['delay_ns']:.4f}"),
-                         (f"{prefix}_slew_ns", f"{path['slew_ns']:.4f}"),
-                         (f"{prefix}_path", path["path"]),
-                         (f"{prefix}_arcs", path["arcs"])]
-        rows.append((f"{corner}.delay.ratio.{LIBRARY_CELL}_to_composition", f"{found['ratio']['delay']:.3f}"))
+                rows += _path_rows(f"{corner}.{name}.{label}", path)
+            rows += _path_rows(f"{corner}.{name}.structural_worst", result["structural"])
+        rows += [(f"{corner}.delay.ratio.{cell}_to_composition", f"{value:.3f}")
+                 for cell, value in found["ratio"].items()]
     width = max(len(name) for name, _ in rows)
     return [f"{name:<{width}} = {value}" for name, value in rows]
 
@@ -678,9 +730,12 @@ def report_lines(data):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m oxadderdeck.study.composition",
                                      description="Area and worst delay of the kit's full-adder "
-                                                 f"composition against {LIBRARY_CELL}.")
+                                                 "composition against the library's cells.")
     parser.add_argument("--corner", choices=CORNERS, action="append",
                         help="corner to time (repeatable; both when not given)")
+    parser.add_argument("--cell", action="append", metavar="NAME",
+                        help="library cell to time (repeatable; the sign-off configuration's cells "
+                             "when not given)")
     parser.add_argument("--slew", type=float, metavar="NS", help="input slew of the grid point, ns")
     parser.add_argument("--load", type=float, metavar="PF", help="output load of the grid point, pF")
     parser.add_argument("--default-arcs", action="store_true",
@@ -697,7 +752,7 @@ def main(argv=None):
             slew, load = args.slew, args.load
         if not (slew > 0 and load > 0):
             raise StudyError(f"the grid point needs a positive slew and load, not {slew} ns and {load} pF")
-        data = figures(args.corner or list(CORNERS), slew, load, args.default_arcs)
+        data = figures(args.corner or list(CORNERS), slew, load, args.cell, args.default_arcs)
         for line in report_lines(data):
             print(line)
         if args.json:

@@ -8,8 +8,10 @@ import sys
 import textwrap
 from pathlib import Path
 
+from ..characterise import CharacteriseError
+from ..characterise.config import read_settings
 from ..kit import ROOT
-from .composition import CORNERS, StudyError, figures, grid_point
+from .composition import CORNERS, EDGES, StudyError, figures, grid_point
 
 REFERENCE = "oxa_fa28_1"
 SERF      = "oxa_fa18a_1"
@@ -67,6 +69,29 @@ def read_reports(build, slew, load):
     return found
 
 
+def check_thresholds(composition, settings=None):
+    """The kit's Liberty must measure delay and slew where the characterisation does."""
+    try:
+        thresholds = read_settings(settings)["thresholds"]
+    except CharacteriseError as error:
+        raise StudyError(str(error)) from None
+    wanted = {"input_threshold_pct":      thresholds["delay_pct"],
+              "output_threshold_pct":     thresholds["delay_pct"],
+              "slew_lower_threshold_pct": thresholds["slew_low_pct"],
+              "slew_upper_threshold_pct": thresholds["slew_high_pct"]}
+    for corner in CORNERS:
+        found = composition["corners"][corner]["thresholds"]
+        where = composition["corners"][corner]["kit_liberty"]
+        for stem, value in wanted.items():
+            for edge in EDGES:
+                if found[f"{stem}_{edge}"] != value:
+                    raise StudyError(f"{where}: {stem}_{edge} is {found[f'{stem}_{edge}']:g}, but the "
+                                     f"characterisation measures at {value:g}%")
+        if found["slew_derate_from_library"] != 1.0:
+            raise StudyError(f"{where}: slew_derate_from_library is {found['slew_derate_from_library']:g}, "
+                             f"but the characterisation gives slews without derating")
+
+
 def read_sites(build, cell):
     path = build / "generator" / f"{cell}.json"
     return field(read_json(path, "build report"), ["sites"], path)
@@ -92,7 +117,8 @@ def table(title, header, rows):
 def render(run, build):
     slew, load = grid_point()
     reports = read_reports(build, slew, load)
-    composition = figures(list(CORNERS), slew, load)
+    composition = figures(list(CORNERS), slew, load, cells=())
+    check_thresholds(composition)
     built = [cell for cell in CELLS if all(cell in reports[corner] for corner in CORNERS)]
     if SERF not in built:
         raise StudyError(f"{SERF} is not characterised at every corner")
@@ -105,7 +131,10 @@ def render(run, build):
              "transient value 20 ns after entry from the worst predecessor, with the DC value after it "
              "(Characterisation, section 2). The kit composition is sg13g2_xor2_1, sg13g2_xnor2_1 "
              "and sg13g2_a22oi_1 giving S_N and CO_N, its area from the kit's LEF and its delay from "
-             "the kit's Liberty through its worst path (oxadderdeck/study/composition.py).", 96) + [""]
+             "the kit's Liberty through its worst sensitised path (oxadderdeck/study/composition.py). "
+             "Each input edge is taken with every level of the other two inputs, and a path follows "
+             "only the timing groups whose when condition holds at the levels of that vector and "
+             "whose edges are those of its nets.", 96) + [""]
     if missing:
         lines += [f"{', '.join(missing)} is not built yet, so its rows and ratios are left out.", ""]
 
@@ -121,7 +150,8 @@ def render(run, build):
     area_kit = composition["area_um2"]["composition"]
     rows.append(["kit composition", f"{area_kit:.2f}", "-"]
                 + [f"{composition['corners'][c]['composition']['worst']['delay_ns']:.3f} "
-                   f"({composition['corners'][c]['composition']['worst']['path']})" for c in CORNERS]
+                   f"({composition['corners'][c]['composition']['worst']['path']} with "
+                   f"{composition['corners'][c]['composition']['worst']['held']})" for c in CORNERS]
                 + [f"{composition['corners'][c]['composition']['worst']['slew_ns']:.3f}" for c in CORNERS])
     lines += table("Area and worst delay and slew of each cell are given in the following table.",
                    ["Cell", "Area (um2)", "Sites"] + [f"Worst delay, ns, {c}" for c in CORNERS]
@@ -141,11 +171,12 @@ def render(run, build):
         "The ratios hold at this one grid point and for the worst arc of any input, which is not "
         "the carry path of a ripple adder. They leave out that the library's pass-transistor "
         "inputs load their drivers more than the composition's, that its drain areas are about 25% "
-        "above the kit's (review G9), that the composition's inner net P carries pin loads and no "
-        "wire, and that the composition's worst path is taken without a check that its side "
-        "inputs can hold, so it can name a path that never occurs (review W2). The kit's Liberty "
-        "gives leakage at DC, which compares with the DC values below, not with the transient "
-        "ones.", 96) + [""]
+        "above the kit's (review G9), and that the composition's inner net P carries pin loads and "
+        "no wire. Where the kit gives no when condition for the levels of a vector "
+        "(sg13g2_a22oi_1 B1 with A1 and A2 low, and A1 or A2 with B1 low), the composition is "
+        "timed through the pin pair's group without when, which repeats its slowest conditional "
+        "group. The kit's Liberty gives leakage at DC, which compares with the DC values below, "
+        "not with the transient ones.", 96) + [""]
 
     rows = []
     for cell in built:

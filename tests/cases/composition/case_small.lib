@@ -137,6 +137,40 @@ library (case_small) {
           values ("0.2, 0.2", "0.2, 0.2");
         }
       }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        when : "!A";
+        cell_rise (delay_2x2) {
+          values ("0.06, 0.06", "0.06, 0.06");
+        }
+        rise_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.05, 0.05", "0.05, 0.05");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        when : "A";
+        cell_rise (delay_2x2) {
+          values ("0.08, 0.08", "0.08, 0.08");
+        }
+        rise_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.07, 0.07", "0.07, 0.07");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+      }
     }
   }
   cell (case_xor_slow_last) {
@@ -181,6 +215,40 @@ library (case_small) {
         }
         cell_fall (delay_2x2) {
           values ("0.4, 0.4", "0.4, 0.4");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        when : "!A";
+        cell_rise (delay_2x2) {
+          values ("0.06, 0.06", "0.06, 0.06");
+        }
+        rise_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.05, 0.05", "0.05, 0.05");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        when : "A";
+        cell_rise (delay_2x2) {
+          values ("0.08, 0.08", "0.08, 0.08");
+        }
+        rise_transition (delay_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.07, 0.07", "0.07, 0.07");
         }
         fall_transition (delay_2x2) {
           values ("0.2, 0.2", "0.2, 0.2");
