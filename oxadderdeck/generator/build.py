@@ -117,7 +117,7 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
                       "nets_on_both_halves": placement.crossing, "conflicts": placement.conflicts,
                       "branches": placement.branches},
         "wiring": {"steps": wiring.steps, "cost": wiring.cost, "nets_shortened": wiring.shortened,
-                   "shapes": wiring.counts},
+                   "shapes": wiring.counts, "router": wiring.router},
     }
     clock.lap("drawing")
     report["time"] = clock.report()

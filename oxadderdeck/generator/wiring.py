@@ -10,8 +10,15 @@ import z3
 
 from . import BuildError
 from .frame import dbu
+from .routing import Router
 
 SUPPLIES = ("VDD", "VSS")
+
+# router limits, each a count: rounds an attempt, rounds without progress, attempts
+ROUNDS    = 300
+PATIENCE  = 100
+ATTEMPTS  = 8
+
 LAYER_NAME = {"M1": "Metal1", "M2": "Metal2", "V1": "Via1"}
 
 # objective weights: Metal2 length, then vias, then Metal1 length
@@ -40,6 +47,7 @@ class Wiring:
     cost: int
     shortened: int              # nets wired at their least cost with the others held
     counts: dict = field(default_factory=dict)
+    router: dict = field(default_factory=dict)
 
 
 class Model:
@@ -62,6 +70,7 @@ class Model:
         self._nets()
         self._build()
         self._relations()
+        self._graph()
 
     # ------------------------------------------------------------------
     # nets and their terminals
@@ -296,6 +305,20 @@ class Model:
     def _owner(self, p):
         return p.owner if p.owner is not None else p.index
 
+    def _graph(self):
+        """Graph of every net: nodes, terminals and gate vertices, joined by bars, vias and links;
+        and the two-terminal connections that the wiring must make."""
+        edges = [(a, b, bar) for bar, a, b in self.bars]
+        edges += [(lower, upper, cut) for cut, lower, upper in self.vias]
+        edges += [(vertex, node, pad) for vertex, node, pad in self.links]
+        for p in self.fixed:
+            for i in sorted(self.touching.get(p.index, ())):
+                q = self.primitives[i]
+                if q.kind == "node1" and p.fixed in q.nets:
+                    edges.append((p, q, None))
+        self.edges = edges
+        self.connections = self._connections()
+
     # ------------------------------------------------------------------
     # z3 encoding
     # ------------------------------------------------------------------
@@ -368,26 +391,20 @@ class Model:
                 raise BuildError(f"{cell}: wiring: fixed shapes at {a.box} and {b.box} are too close")
             add(z3.Or(z3.Not(is_used(a)), z3.Not(is_used(b)), *[is_used(c) for c in bridges]))
 
-        # graph of every net: nodes, terminals and gate vertices, joined by bars, vias and links
-        edges = [(a, b, bar) for bar, a, b in self.bars]
-        edges += [(lower, upper, cut) for cut, lower, upper in self.vias]
-        edges += [(vertex, node, pad) for vertex, node, pad in self.links]
-        for p in self.fixed:
-            for i in sorted(self.touching.get(p.index, ())):
-                q = self.primitives[i]
-                if q.kind == "node1" and p.fixed in q.nets:
-                    edges.append((p, q, None))
+        edges = self.edges
         incident = {}
         for index, (a, b, _) in enumerate(edges):
             incident.setdefault(a.index, []).append(index)
             incident.setdefault(b.index, []).append(index)
 
         # connectivity: each connection of a net is a path through vertices of degree two
-        self.connections = self._connections()
         self.guards = [z3.Bool(f"connection{number}") for number in range(len(self.connections))]
+        self.path_edges, self.path_vertices = [], []
         support = {}
         for number, (net, source, target) in enumerate(self.connections):
             chosen = {}
+            self.path_edges.append(chosen)
+            self.path_vertices.append({})
             for index, (a, b, link) in enumerate(edges):
                 if link is not None and net not in link.nets:
                     continue
@@ -415,6 +432,7 @@ class Model:
                 vertex = self.primitives[v]
                 add(z3.AtMost(*around, 2))
                 on = z3.Bool(f"v{number}_{v}")
+                self.path_vertices[number][v] = on
                 for e in around:
                     add(z3.Implies(e, on))
                 add(z3.Implies(on, z3.AtLeast(*around, 2)))
@@ -457,7 +475,19 @@ class Model:
         def cost_of(model):
             return sum(w for v, w in self.terms if z3.is_true(model.eval(v, model_completion=True)))
 
-        result = check()
+        # a first wiring from the router, held in full, else in part
+        rounds = self.settings.get("rounds", ROUNDS)
+        self.first, self.repairs, result = None, 0, None
+        if rounds:
+            self.first = Router(self).search(rounds, self.settings.get("patience", PATIENCE),
+                                             self.settings.get("attempts", ATTEMPTS),
+                                             self.settings.get("seed", 1))
+            if self.first.conflicts == 0:
+                result = check(*self._held(self.first, everything=True))
+            if result != z3.sat:
+                result = self._repair(self.first, check, solver)
+        if result is None:
+            result = check()
         if result == z3.unknown:
             raise BuildError(f"{cell}: wiring: step limit {step_limit} reached before a first wiring")
         if result == z3.unsat:
@@ -465,6 +495,8 @@ class Model:
             raise BuildError(f"{cell}: wiring: no wiring exists on this grid ({steps} steps); "
                              f"these connections conflict: {', '.join(self._describe(n) for n in core)}")
         model = solver.model()
+        self.first_steps = steps
+        self.first_cost = cost_of(model)
 
         # each net in turn at its least cost, the others held as they are
         passes = self.settings.get("passes", 2)
@@ -494,7 +526,47 @@ class Model:
                     else:
                         low = middle + 1
                 proved += 1
-        return self._extract(model, steps, cost_of(model), proved)
+        wiring = self._extract(model, steps, cost_of(model), proved)
+        if self.first is not None:
+            wiring.router = {"attempts": self.first.attempts, "rounds": self.first.total_rounds,
+                             "conflicts": self.first.conflicts, "repairs": self.repairs,
+                             "first_steps": self.first_steps, "first_cost": self.first_cost}
+        return wiring
+
+    def _repair(self, first, check, solver):
+        """The router's shapes held, except on the routes that meet a conflict; a held shape
+        named in a proof of no wiring is let go, and the check repeated."""
+        if first.conflicts < 0:
+            return None
+        held = {str(literal): literal for literal in self._held(first)}
+        while True:
+            result = check(*held.values())
+            if result != z3.unsat:
+                return result
+            core = {str(literal) for literal in solver.unsat_core()} & set(held)
+            if not core:
+                return result
+            for name in core:
+                del held[name]
+            self.repairs += 1
+
+    def _held(self, first, everything=False):
+        """Literals that hold the router's shapes, except on routes that meet a conflict; with
+        everything, also every shape that the router left unused."""
+        free = set()
+        for route in first.routes:
+            if route.groups & first.conflicted:
+                free |= {(group, route.net) for group in route.groups}
+        used = first.used()
+        literals = []
+        for (index, net), variable in sorted(self.variables.items(), key=lambda item: str(item[1])):
+            if (index, net) in free:
+                continue
+            if (index, net) in used:
+                literals.append(variable)
+            elif everything:
+                literals.append(z3.Not(variable))
+        return literals
 
     def _describe(self, number):
         net, a, b = self.connections[number]
