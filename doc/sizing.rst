@@ -14,8 +14,9 @@ library.
 The chosen SERF widths are NMOS 0.55 um and PMOS 0.74 um in the MID inverter, 1.12 and 0.74 um
 in the Sum inverter and 0.74 and 0.74 um in the Cout inverter (section 2.3). They nearly halve
 the energy-delay product of the uniform widths (all NMOS 0.74 um, all PMOS 1.12 um). The mirror
-adder is more than twice as fast as the chosen SERF adder at both corners for 20% more
-energy (section 3.2).
+adder, at the widths that the template draws, is 2.2 times faster than the SERF adder at the
+widths of its cell at the typical corner and 2.8 times at the slow corner, and it draws 12% more
+energy at the typical corner (section 3.2).
 
 1. Probe
 --------
@@ -592,12 +593,12 @@ bit of a ripple chain.
 3.1 Schematic
 ~~~~~~~~~~~~~
 
-benches/probes/oxa_fa28_1/oxa_fa28_1.spice is the usual mirror adder with two output inverters, 28
-devices with one finger each and L 0.13 um. The carry stage gives CO_N, the sum stage gives S_N
-from A, B, CI and CO_N, and the inverters give true S and CO. The carry stage and the
-three-device stacks of the sum stage are the widest devices, and the two-device branch of the
-sum stage and the inverters have the widths of the kit's sg13g2_inv_1. The widths are given in
-the following table.
+cells/oxa_fa28_1/oxa_fa28_1.spice is the usual mirror adder with two output inverters, 28 devices
+with one finger each and L 0.13 um. The carry stage gives CO_N, the sum stage gives S_N from A,
+B, CI and CO_N, and the inverters give true S and CO. The carry stage and the three-device stacks
+of the sum stage are the widest devices, at the widest NMOS (0.96 um) and PMOS (1.24 um) that the
+template draws (Cell generator, section 1.2). The two-device branch of the sum stage and the
+inverters are NMOS 0.74 um and PMOS 0.96 um. The widths are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -608,31 +609,40 @@ the following table.
      - PMOS W (um)
    * - Carry stage, CO_N
      - XN1 to XN5, XP1 to XP5
-     - 1.12
-     - 1.50
+     - 0.96
+     - 1.24
    * - Sum stage, A, B, CI in parallel and CO_N
      - XN6 to XN9, XP6 to XP9
      - 0.74
-     - 1.12
+     - 0.96
    * - Sum stage, A, B and CI in series
      - XN10 to XN12, XP10 to XP12
-     - 1.12
-     - 1.50
+     - 0.96
+     - 1.24
    * - Output inverters, S and CO
      - XN13, XP13, XN14, XP14
      - 0.74
-     - 1.12
+     - 0.96
 
-A scratch probe on 2026-12-20 (not kept) widened the two-device branch of the sum stage to
-1.12/1.50 um. The worst delay fell to 237 ps (typical) and 376 ps (slow), and the cycle energy
-rose to 2640 fJ, an EDP of 992 fJ ns against 983 fJ ns, so the narrower branch was kept.
+The widths were narrowed to the template's limits so that the generator can draw the cell. The
+wider schematic probed in section 2.2, with NMOS 1.12 um and PMOS 1.50 um in the carry stage and
+the stacks and 0.74 and 1.12 um in the branch and the inverters, gave worst delays of 250.7 ps
+(typical) and 400.1 ps (slow). A scratch probe of that schematic on 2026-12-20 (not kept) widened
+the two-device branch to 1.12/1.50 um. The worst delay fell to 237 ps (typical) and 376 ps
+(slow), but the EDP rose from 983 to 992 fJ ns, so the branch was kept narrower than the stacks.
 
 3.2 Results
 ~~~~~~~~~~~
 
-The mirror adder ran in the same command as the sweep of section 2.2. It has no miss and no
-level failure at either corner, and no output glitches. Its figures are given in the following
-table beside those of the SERF adder with the chosen widths.
+The mirror adder was run together with the SERF adder at the widths of its cell (MID 0.55/0.74,
+Sum 0.96/0.74 and Cout 0.55/0.74, section 2.3). The figures below are from
+``benches/probes/sizing.py fa28 fa18a:0.55/0.74,0.96/0.74,0.55/0.74 --corners tt,ss --jobs 2``,
+run on 2026-12-20 from 08:00 UTC on the development machine in the working tree over commit
+027434b (2 minutes, two ngspice runs at a time). The SERF adder's figures repeat the last row of
+the table in section 2.2 to the precision given there.
+
+The mirror adder has no miss and no level failure at either corner, and no output glitches. Its
+figures are given in the following table beside those of the SERF adder.
 
 .. list-table::
    :header-rows: 1
@@ -640,28 +650,28 @@ table beside those of the SERF adder with the chosen widths.
    * - Figure
      - oxa_fa28_1 typ
      - oxa_fa28_1 slow
-     - SERF chosen typ
-     - SERF chosen slow
+     - oxa_fa18a_1 typ
+     - oxa_fa18a_1 slow
    * - Worst delay
-     - 250.7 ps (S rise, 110 to 100)
-     - 400.1 ps (S rise, 110 to 100)
-     - 545.7 ps (S_N rise, 010 to 110)
-     - 1012.9 ps (S_N fall, 011 to 111)
+     - 250.0 ps (S rise, 110 to 010)
+     - 397.5 ps (S rise, 110 to 010)
+     - 559.2 ps (CO_N fall, 000 to 011)
+     - 1110.3 ps (S_N fall, 011 to 111)
    * - Cycle energy, cell
-     - 1348 fJ
-     - 1087 fJ
-     - 1375 fJ
-     - 1028 fJ
+     - 1250 fJ
+     - 1008 fJ
+     - 1318 fJ
+     - 989 fJ
    * - Cycle energy, drivers
-     - 1110 fJ
-     - 863 fJ
-     - 677 fJ
-     - 543 fJ
+     - 975 fJ
+     - 760 fJ
+     - 663 fJ
+     - 532 fJ
    * - Cycle energy, total
-     - 2458 fJ
-     - 1950 fJ
-     - 2051 fJ
-     - 1571 fJ
+     - 2225 fJ
+     - 1769 fJ
+     - 1981 fJ
+     - 1522 fJ
    * - Output lowest one
      - 1.200 V
      - 1.080 V
@@ -670,43 +680,47 @@ table beside those of the SERF adder with the chosen widths.
    * - Output highest zero
      - 0.0 mV
      - 0.0 mV
-     - 0.9 mV
      - 1.0 mV
+     - 1.2 mV
    * - I(VDD), largest
-     - 0.015 uA (111 to 000)
-     - 0.019 uA (111 to 000)
-     - 0.894 uA (101 to 111)
-     - 0.566 uA (101 to 111)
+     - 0.013 uA (111 to 000)
+     - 0.017 uA (111 to 000)
+     - 0.865 uA (101 to 111)
+     - 0.550 uA (101 to 111)
    * - Input pin current, largest
-     - 0.013 uA
-     - 0.015 uA
-     - -0.326 uA
-     - -0.213 uA
+     - 0.011 uA (000 to 111)
+     - 0.012 uA (000 to 111)
+     - -0.326 uA (100 to 110)
+     - -0.213 uA (100 to 110)
    * - Glitches
      - 0
      - 0
      - 4
      - 4
    * - EDP
-     - 983 fJ ns
+     - 885 fJ ns
      - 
-     - 2078 fJ ns
+     - 2200 fJ ns
      - 
 
-The mirror adder is 2.2 times faster at the typical corner and 2.5 times at the slow corner,
-and its EDP is 47% of the chosen SERF adder's. Its cell draws slightly less energy than the
-SERF adder, whose inverters conduct while MID, SUM or CARRY is weak, but its drivers deliver 64%
-more, because each input drives six to eight gates of up to 1.5 um. Its static current stays below
-0.02 uA, where the SERF adder draws up to 0.89 uA.
+The mirror adder is 2.2 times faster than the SERF adder at the typical corner and 2.8 times at
+the slow corner, and its EDP is 40% of the SERF adder's. Its cell draws about as much energy as
+the SERF adder's, whose inverters conduct while MID, SUM or CARRY is weak (1250 against 1318 fJ
+typical, 1008 against 989 fJ slow). Its drivers deliver 47% more at the typical corner, because
+each input drives six to eight gates of up to 1.24 um. Its static current stays below 0.02 uA,
+where the SERF adder draws up to 0.87 uA.
+
+Against the wider schematic of section 3.1, the worst delay is 0.3% shorter at the typical corner
+and 0.6% shorter at the slow corner, and the worst transition is now 110 to 010 (110 to 100
+before). The cycle energy is 9% lower at both corners (2458 and 1950 fJ before), so the EDP falls
+from 983 to 885 fJ ns.
 
 4. Open points
 --------------
 
-- The chosen Sum inverter NMOS (1.12 um) and every 1.12 um NMOS and 1.50 um PMOS of the mirror
-  adder lie past the widths that the template draws today (0.96 and 1.24 um).
+- The chosen Sum inverter NMOS of the SERF adder (1.12 um) lies past the 0.96 um NMOS that the
+  template draws today, so the schematic of oxa_fa18a_1 has the case with 0.96 um (section 2.3).
 - The CO_N glitch of section 2.3 is not bounded by any rule.
-- oxa_fa28_1 has a schematic and settings but no layout, because its widths lie past the
-  template's and the generator finds no wiring for it (design review, row G3). They are kept in
-  benches/probes/oxa_fa28_1/ rather than cells/, where the generate stage would fail on them.
 - The figures are schematic figures. Diffusion areas are not given in the schematics, so the
-  junction capacitance of the drawn cell is missing.
+  junction capacitance of the drawn cell is missing. Both adders now have a layout, but the probe
+  has not been run on their extracted netlists.

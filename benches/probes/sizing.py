@@ -18,7 +18,6 @@ import numpy
 
 ROOT   = Path(__file__).resolve().parents[2]
 CELLS  = ROOT / "cells"
-PROBES = ROOT / "benches" / "probes"
 BUILD  = ROOT / "build" / "probes" / "sizing"
 
 # ----------------------------------------------------------------------
@@ -199,8 +198,7 @@ def subckt_ports(text, name):
 
 def netlist(case, cells=None):
     """The cell's schematic, with the inverter widths of the case written in."""
-    # The mirror adder's schematic waits beside the probe until the generator can draw it.
-    folder = cells or (CELLS if (CELLS / case.cell.name).is_dir() else PROBES)
+    folder = cells or CELLS
     path = Path(folder) / case.cell.name / f"{case.cell.name}.spice"
     if not path.is_file():
         raise ProbeError(f"no schematic {path}")
