@@ -143,12 +143,53 @@ spacing may both be used only when a third shape joins them into one clean polyg
 Each net is split into two-terminal connections along a least spanning tree of its diffusion
 stripes, gate columns, rails and a virtual pin vertex; each connection is a path of vertices of
 degree two. Every gate column chooses one gate-contact row, and every signal pin gets a Metal1
-via landing, 0.29 by 0.21 um, centred on a 0.48 um pin track; the Via1 and the Metal2 pad that
-the block router will put above it are kept clear of the cell's own Via1 and Metal2. After a first wiring, each net in turn is
-rewired at its least cost (Metal2 bars 20, vias 10, Metal1 bars 1) with the other nets held,
-in two passes. Every check counts z3 resource steps against ``wiring.step_limit``; the first
-wiring, and every step of the shortening, must finish within it or the build fails. The least
-cost of the whole cell is not proved: a net is only least given the others.
+via landing, 0.29 by 0.21 um, centred on a 0.48 um pin track. The Via1 and the Metal2 pad that
+the block router will put above it are kept clear of the cell's own Via1 and Metal2.
+
+3.1 First wiring
+~~~~~~~~~~~~~~~~
+
+A z3 search from nothing found no wiring of oxa_fa28_1 within 400,000,000 steps, so the first
+wiring comes from a negotiated-congestion router on the same grid (oxadderdeck/generator/
+routing.py). It routes every connection in turn by a least-cost path, rips up and reroutes all of
+them in each round, and raises the cost of shapes that two nets share, touch or crowd within
+spacing, so that nets move apart from round to round. A shape next to a shape of its own net
+that no third shape can join counts as a conflict too, also within one path. The router's limits
+are counts, given in the following table with their defaults, which the cell's settings can
+change under ``[wiring]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Default
+     - Meaning
+   * - ``rounds``
+     - 300
+     - rounds of one attempt; 0 turns the router off
+   * - ``patience``
+     - 100
+     - rounds without fewer conflicts after which an attempt stops
+   * - ``attempts``
+     - 8
+     - attempts, each with the next seed of the route order
+
+The first attempt free of conflicts is handed to the z3 model with every shape variable held,
+used or unused, as assumptions, so the model itself proves the wiring legal. If no attempt is
+free of conflicts, the attempt with the fewest is held except on its routes that meet a conflict,
+and z3 rewires those. A held shape named in a proof that no wiring exists is let go and the
+check repeated, and only a proof without held shapes fails the build. If the router finds no
+path at all, the z3 model searches from nothing, as before.
+
+3.2 Shortening
+~~~~~~~~~~~~~~
+
+After the first wiring, each net in turn is rewired at its least cost (Metal2 bars 20, vias 10,
+Metal1 bars 1) with the other nets held, in two passes. Every check counts z3 resource steps
+against ``wiring.step_limit``, the first wiring and every step of the shortening, and the build
+fails when the limit is reached. The least cost of the whole cell is not proved: a net is only
+least given the others. The build report gives under ``wiring.router`` the attempts and rounds
+of the router, its conflicts, the repairs, and the steps and cost of the first wiring.
 
 4. Abstract
 -----------

@@ -172,3 +172,41 @@ def test_router_off_gives_the_whole_model(latch):
 def test_step_limit_holds_with_the_router(latch):
     with pytest.raises(BuildError, match="case_latch: wiring: step limit 1000 reached"):
         model(latch).solve(1000)
+
+
+# ----------------------------------------------------------------------
+# floor of the shortening
+# ----------------------------------------------------------------------
+
+def net_costs(wiring_model, wiring):
+    from oxadderdeck.generator.wiring import COST
+    layer_kind = {("Metal2", "bar2"), ("Via1", "cut"), ("Metal1", "bar1")}
+    drawn = {(layer, box, net) for layer, box, net in wiring.shapes}
+    costs = {}
+    for p in wiring_model.primitives:
+        for net in p.nets:
+            if p.kind in COST and (p.layer and ({"M1": "Metal1", "M2": "Metal2", "V1": "Via1"}[p.layer], p.box, net)
+                                   in drawn):
+                costs[net] = costs.get(net, 0) + COST[p.kind]
+    return costs
+
+
+def test_floor_lies_at_or_below_every_wired_net(latch):
+    wiring_model = model(latch)
+    wiring = wiring_model.solve(20_000_000)
+    costs = net_costs(wiring_model, wiring)
+    floors = {net: wiring_model._floor(net) for net in wiring_model.nets}
+    assert all(floors[net] <= costs.get(net, 0) for net in floors)
+    assert any(floor > 0 for floor in floors.values())
+
+
+def test_floor_of_a_net_with_no_connection_is_zero(latch):
+    wiring_model = model(latch)
+    assert wiring_model._floor("UNUSED") == 0
+
+
+def test_least_cost_with_no_path_is_none(latch, monkeypatch):
+    from oxadderdeck.generator.routing import least_cost
+    wiring_model = model(latch)
+    monkeypatch.setattr(wiring_model, "edges", [])
+    assert least_cost(wiring_model, 0, lambda link: 1) is None

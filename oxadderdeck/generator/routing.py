@@ -322,3 +322,38 @@ class Router:
                 if set(used[other]) != set(nets) or not any(b in used for b in bridges):
                     bad.add(group)
         return bad
+
+
+def least_cost(model, number, weight):
+    """Least cost of a path for one connection alone, with weight(link) on each edge: no wiring
+    of its net costs less."""
+    net, source, target = model.connections[number]
+    incident = {}
+    for index, (a, b, _) in enumerate(model.edges):
+        incident.setdefault(a.index, []).append(index)
+        incident.setdefault(b.index, []).append(index)
+    ends = {source.index, target.index}
+    best = {source.index: 0}
+    heap = [(0, source.index)]
+    while heap:
+        cost, v = heapq.heappop(heap)
+        if v == target.index:
+            return cost
+        if cost > best[v] or (model.primitives[v].layer is None and v != source.index):
+            continue
+        for index in incident.get(v, ()):
+            a, b, link = model.edges[index]
+            w = b if a.index == v else a
+            if (w.layer is None and w.index not in ends) or (w.fixed and w.fixed != net):
+                continue
+            if w.layer is not None and not w.fixed and net not in model.primitives[model._owner(w)].nets:
+                continue
+            step = 0
+            if link is not None:
+                if net not in model.primitives[model._owner(link)].nets:
+                    continue
+                step = weight(link)
+            if cost + step < best.get(w.index, cost + step + 1):
+                best[w.index] = cost + step
+                heapq.heappush(heap, (cost + step, w.index))
+    return None

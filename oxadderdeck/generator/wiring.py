@@ -10,7 +10,7 @@ import z3
 
 from . import BuildError
 from .frame import dbu
-from .routing import Router
+from .routing import Router, least_cost
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -323,59 +323,65 @@ class Model:
     # z3 encoding
     # ------------------------------------------------------------------
     def encode(self):
+        """The model as SMT-LIB text, which z3 parses far faster than it builds the same terms
+        one by one through its Python interface."""
         cell = self.cell.name
         # unused shapes first: the first wiring then carries little that the shortening must remove
         seed = self.settings.get("seed", 1)
         z3.set_param("sat.phase", "always_false")
         z3.set_param("sat.random_seed", seed)
         z3.set_param("smt.random_seed", seed)
-        constraints = []
-        add = constraints.append
+        asserts, names = [], []
+        add = asserts.append
         var, used = {}, {}
 
-        def u(p, net):
+        def symbol(name):
+            names.append(name)
+            return f"|{name}|"
+
+        def u_text(p, net):
             p = self.primitives[self._owner(p)]
             if p.fixed:
-                return z3.BoolVal(p.fixed == net)
+                return "true" if p.fixed == net else "false"
             if net not in p.nets:
-                return z3.BoolVal(False)
+                return "false"
             if (p.index, net) not in var:
-                var[p.index, net] = z3.Bool(f"u{p.index}_{net}")
+                var[p.index, net] = symbol(f"u{p.index}_{net}")
             return var[p.index, net]
 
-        def is_used(p):
+        def used_text(p):
             p = self.primitives[self._owner(p)]
             if p.fixed:
-                return z3.BoolVal(True)
+                return "true"
             if p.index not in used:
-                used[p.index] = z3.Bool(f"used{p.index}")
-                add(used[p.index] == z3.Or([u(p, n) for n in p.nets] or [z3.BoolVal(False)]))
+                used[p.index] = symbol(f"used{p.index}")
+                add(f"(= {used[p.index]} {_any([u_text(p, n) for n in p.nets])})")
             return used[p.index]
 
-        self.u, self.is_used, self.variables = u, is_used, var
         for p in self.primitives:
             if not p.fixed and p.owner is None and len(p.nets) > 1:
-                add(z3.AtMost(*[u(p, n) for n in p.nets], 1))
+                add(_at_most([u_text(p, n) for n in p.nets], 1))
 
         # structure
         for bar, a, b in self.bars:
             for n in bar.nets:
-                add(z3.Implies(u(bar, n), z3.And(u(a, n), u(b, n))))
+                add(f"(=> {u_text(bar, n)} (and {u_text(a, n)} {u_text(b, n)}))")
         for cut, lower, upper in self.vias:
             for n in cut.nets:
-                add(z3.Implies(u(cut, n), z3.And(u(lower, n), u(upper, n))))
+                add(f"(=> {u_text(cut, n)} (and {u_text(lower, n)} {u_text(upper, n)}))")
         for pin in self.pins:
             base = [self.primitives[i] for i in sorted(self.touching.get(pin.index, ()))
                     if self.primitives[i].kind in ("node1", "bar1", "fixed", "gpad")]
             for n in pin.nets:
-                add(z3.Implies(u(pin, n), z3.Or([u(q, n) for q in base] or [z3.BoolVal(False)])))
+                add(f"(=> {u_text(pin, n)} {_any([u_text(q, n) for q in base])})")
         for vertex in self.gate_vertices:
             pads = sorted({pad.index: pad for v, _, pad in self.links if v is vertex}.values(), key=lambda p: p.index)
             if not pads:
                 raise BuildError(f"{cell}: wiring: gate {vertex.key[1:]} has no contact row")
-            add(z3.PbEq([(u(pad, vertex.fixed), 1) for pad in pads], 1))
+            terms = [u_text(pad, vertex.fixed) for pad in pads]
+            add(f"((_ pbeq 1 {' '.join('1' for _ in terms)}) {' '.join(terms)})")
         for vertex, node, pad in self.links:
-            add(z3.Implies(u(pad, vertex.fixed), u(node, vertex.fixed)))
+            add(f"(=> {u_text(pad, vertex.fixed)} {u_text(node, vertex.fixed)})")
 
         # shorts and spacing
         for a, b in self.touch:
@@ -384,12 +390,12 @@ class Model:
                     raise BuildError(f"{cell}: wiring: fixed shapes of {a.fixed} and {b.fixed} touch")
                 continue
             for n in sorted(set(a.nets) | set(b.nets) | ({a.fixed, b.fixed} - {None})):
-                add(z3.Or(z3.Not(u(a, n)), z3.Not(is_used(b)), u(b, n)))
-                add(z3.Or(z3.Not(u(b, n)), z3.Not(is_used(a)), u(a, n)))
+                add(f"(or (not {u_text(a, n)}) (not {used_text(b)}) {u_text(b, n)})")
+                add(f"(or (not {u_text(b, n)}) (not {used_text(a)}) {u_text(a, n)})")
         for a, b, bridges in self.bridged:
             if a.fixed and b.fixed:
                 raise BuildError(f"{cell}: wiring: fixed shapes at {a.box} and {b.box} are too close")
-            add(z3.Or(z3.Not(is_used(a)), z3.Not(is_used(b)), *[is_used(c) for c in bridges]))
+            add(_any([f"(not {used_text(a)})", f"(not {used_text(b)})"] + [used_text(c) for c in bridges]))
 
         edges = self.edges
         incident = {}
@@ -398,13 +404,10 @@ class Model:
             incident.setdefault(b.index, []).append(index)
 
         # connectivity: each connection of a net is a path through vertices of degree two
-        self.guards = [z3.Bool(f"connection{number}") for number in range(len(self.connections))]
-        self.path_edges, self.path_vertices = [], []
+        guards = [symbol(f"connection{number}") for number in range(len(self.connections))]
         support = {}
         for number, (net, source, target) in enumerate(self.connections):
             chosen = {}
-            self.path_edges.append(chosen)
-            self.path_vertices.append({})
             for index, (a, b, link) in enumerate(edges):
                 if link is not None and net not in link.nets:
                     continue
@@ -413,12 +416,12 @@ class Model:
                 # gate and pin vertices have no shape, so a path may end there but never pass
                 if any(v.layer is None and v not in (source, target) for v in (a, b)):
                     continue
-                chosen[index] = z3.Bool(f"e{number}_{index}")
+                chosen[index] = symbol(f"e{number}_{index}")
                 if link is not None:
-                    add(z3.Implies(chosen[index], u(link, net)))
+                    add(f"(=> {chosen[index]} {u_text(link, net)})")
                     support.setdefault((self._owner(link), net), []).append(chosen[index])
                     if link.kind in ("gpad", "pin"):
-                        add(z3.Implies(chosen[index], u(b, net)))
+                        add(f"(=> {chosen[index]} {u_text(b, net)})")
             vertices = {v for index in chosen for v in (edges[index][0].index, edges[index][1].index)}
             for v in sorted(vertices | {source.index, target.index}):
                 around = [chosen[i] for i in incident.get(v, ()) if i in chosen]
@@ -426,18 +429,17 @@ class Model:
                     if not around:
                         raise BuildError(f"{cell}: wiring: a {net} terminal at {self.primitives[v].box} "
                                          "has no routing node")
-                    add(z3.AtMost(*around, 1))
-                    add(z3.Implies(self.guards[number], z3.AtLeast(*around, 1)))
+                    add(_at_most(around, 1))
+                    add(f"(=> {guards[number]} ((_ at-least 1) {' '.join(around)}))")
                     continue
                 vertex = self.primitives[v]
-                add(z3.AtMost(*around, 2))
-                on = z3.Bool(f"v{number}_{v}")
-                self.path_vertices[number][v] = on
+                add(_at_most(around, 2))
+                on = symbol(f"v{number}_{v}")
                 for e in around:
-                    add(z3.Implies(e, on))
-                add(z3.Implies(on, z3.AtLeast(*around, 2)))
+                    add(f"(=> {e} {on})")
+                add(f"(=> {on} ((_ at-least 2) {' '.join(around)}))")
                 if not vertex.fixed:
-                    add(z3.Implies(on, u(vertex, net)))
+                    add(f"(=> {on} {u_text(vertex, net)})")
                     support.setdefault((v, net), []).append(on)
 
         # nothing is drawn that no connection carries
@@ -445,13 +447,24 @@ class Model:
             if p.fixed or p.owner is not None or p.kind in ("pin", "gpad") or p.layer is None:
                 continue
             for n in p.nets:
-                add(z3.Implies(u(p, n), z3.Or(support.get((p.index, n), []) or [z3.BoolVal(False)])))
+                add(f"(=> {u_text(p, n)} {_any(support.get((p.index, n), []))})")
 
-        self.terms = [(is_used(p), COST[p.kind]) for p in self.primitives if p.kind in COST and p.nets]
+        terms = [(used_text(p), COST[p.kind]) for p in self.primitives if p.kind in COST and p.nets]
 
         solver = z3.SolverFor("QF_FD")
-        solver.add(*constraints)
-        self.constraints = constraints
+        solver.from_string("".join(f"(declare-const {name} Bool)" for name in map(_quoted, names))
+                           + "".join(f"(assert {text})" for text in asserts))
+        self.constraints = len(asserts)
+
+        # the same variables as z3 terms, for assumptions, bounds and the model
+        def term(text):
+            return z3.BoolVal(text == "true") if text in ("true", "false") else z3.Bool(text[1:-1])
+
+        self.variables = {key: term(text) for key, text in var.items()}
+        self.u = lambda p, net: term(u_text(p, net))
+        self.is_used = lambda p: term(used_text(p))
+        self.guards = [term(text) for text in guards]
+        self.terms = [(term(text), weight) for text, weight in terms]
         return solver
 
     def solve(self, step_limit):
@@ -501,6 +514,7 @@ class Model:
         # each net in turn at its least cost, the others held as they are
         passes = self.settings.get("passes", 2)
         proved = 0
+        floors = {}
         for _ in range(passes):
             for net in self.nets:
                 held = []
@@ -511,7 +525,7 @@ class Model:
                 terms = [(self.u(p, net), COST[p.kind]) for p in self.primitives
                          if p.kind in COST and net in p.nets]
                 best = sum(w for v, w in terms if z3.is_true(model.eval(v, model_completion=True)))
-                low = 0
+                low = floors.setdefault(net, self._floor(net))
                 while low < best:
                     middle = (low + best) // 2
                     bound = z3.Bool(f"bound_{net}_{middle}_{steps}")
@@ -532,6 +546,14 @@ class Model:
                              "conflicts": self.first.conflicts, "repairs": self.repairs,
                              "first_steps": self.first_steps, "first_cost": self.first_cost}
         return wiring
+
+    def _floor(self, net):
+        """A cost below which no wiring of the net exists: the dearest of its connections'
+        cheapest paths, each alone on the grid."""
+        weight = lambda link: COST.get(link.kind, 0)
+        costs = [least_cost(self, number, weight) for number, (other, _, _) in enumerate(self.connections)
+                 if other == net]
+        return max([c for c in costs if c is not None], default=0)
 
     def _repair(self, first, check, solver):
         """The router's shapes held, except on the routes that meet a conflict; a held shape
@@ -616,6 +638,20 @@ class Model:
                     if p.kind == "gpad":
                         gates[p.key[1], p.key[2]] = p.key[3]
         return Wiring(shapes, pins, gates, steps, cost, shortened, counts)
+
+
+def _quoted(name):
+    return f"|{name}|"
+
+
+def _any(terms):
+    if not terms:
+        return "false"
+    return terms[0] if len(terms) == 1 else f"(or {' '.join(terms)})"
+
+
+def _at_most(terms, k):
+    return f"((_ at-most {k}) {' '.join(terms)})"
 
 
 def _middle(box):
