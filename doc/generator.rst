@@ -152,11 +152,11 @@ the block router will put above it are kept clear of the cell's own Via1 and Met
 A z3 search from nothing found no wiring of oxa_fa28_1 within 400,000,000 steps, so the first
 wiring comes from a negotiated-congestion router on the same grid (oxadderdeck/generator/
 routing.py). It routes every connection in turn by a least-cost path, rips up and reroutes all of
-them in each round, and raises the cost of shapes that two nets share, touch or crowd within
-spacing, so that nets move apart from round to round. A shape next to a shape of its own net
-that no third shape can join counts as a conflict too, also within one path. The router's limits
-are counts, given in the following table with their defaults, which the cell's settings can
-change under ``[wiring]``.
+them in each round in a seeded order, and raises the cost of shapes that two nets share, touch or
+crowd within spacing, so that nets move apart from round to round. A shape next to a shape of its
+own net that no third shape can join counts as a conflict too, also within one path. The
+router's limits are counts, given in the following table with their defaults, which the cell's
+settings can change under ``[wiring]``. The first attempt uses ``wiring.seed``.
 
 .. list-table::
    :header-rows: 1
@@ -172,24 +172,33 @@ change under ``[wiring]``.
      - rounds without fewer conflicts after which an attempt stops
    * - ``attempts``
      - 8
-     - attempts, each with the next seed of the route order
+     - attempts, each with the next seed, until one is free of conflicts
 
-The first attempt free of conflicts is handed to the z3 model with every shape variable held,
-used or unused, as assumptions, so the model itself proves the wiring legal. If no attempt is
-free of conflicts, the attempt with the fewest is held except on its routes that meet a conflict,
-and z3 rewires those. A held shape named in a proof that no wiring exists is let go and the
-check repeated, and only a proof without held shapes fails the build. If the router finds no
-path at all, the z3 model searches from nothing, as before.
+The attempt with the fewest conflicts is handed to the z3 model: every shape that its routes use
+is held as an assumption, except on routes that meet a conflict, and z3 completes the wiring.
+The completion is not empty even without conflicts, because the model needs both Metal1 nodes
+under a pin landing and the bar between them, where the router uses one. A held shape named in a
+proof that no wiring exists is let go and the check repeated, and only a proof without held
+shapes fails the build. An attempt in which some connection has no path at all ends the search,
+and z3 then searches from nothing.
 
 3.2 Shortening
 ~~~~~~~~~~~~~~
 
 After the first wiring, each net in turn is rewired at its least cost (Metal2 bars 20, vias 10,
-Metal1 bars 1) with the other nets held, in two passes. Every check counts z3 resource steps
-against ``wiring.step_limit``, the first wiring and every step of the shortening, and the build
-fails when the limit is reached. The least cost of the whole cell is not proved: a net is only
-least given the others. The build report gives under ``wiring.router`` the attempts and rounds
-of the router, its conflicts, the repairs, and the steps and cost of the first wiring.
+Metal1 bars 1) with the other nets held, in two passes. This is done on a model of the one net,
+the constraints that name it with every other net's variables written as constants, because z3
+checks it in a fraction of the steps that the whole model with held assumptions takes. A
+bisection starts from the dearest of the net's connections' cheapest paths, each alone on the
+grid, below which no wiring of the net exists. Every check counts z3 resource steps against
+``wiring.step_limit``, and the build fails when the limit is reached. The least cost of the whole
+cell is not proved: a net is only least given the others.
+
+Both models are written as SMT-LIB text, which z3 parses in 0.6 s for oxa_fa18a_1, where building
+the same terms through z3's Python interface took 14 s. The build report gives under
+``wiring.router`` the attempts and rounds of the router, the conflicts of the kept attempt, how
+the first wiring was found (``router``, ``router, in part`` or ``none``), the held shapes let go
+(``releases``), and the steps and cost of the first wiring.
 
 4. Abstract
 -----------

@@ -10,6 +10,7 @@ from oxadderdeck.generator import BuildError
 from oxadderdeck.generator.cellplan import plan_cell
 from oxadderdeck.generator.frame import Frame
 from oxadderdeck.generator.placement import place
+from oxadderdeck.generator import routing
 from oxadderdeck.generator.routing import FirstWiring, Router
 from oxadderdeck.generator.wiring import Model
 from oxadderdeck.generator.build import settings_of
@@ -25,6 +26,17 @@ def latch():
     cell = read_cell(CASES / "case_latch" / "case_latch.spice", "case_latch")
     placement = place(cell, settings_of(CASES / "case_latch", "case_latch")["placement"])
     frame = Frame(design_rules(), template_rules(), placement.columns, WIDTHS)
+    return cell, frame, plan_cell(cell, placement, frame)
+
+
+@pytest.fixture(scope="module")
+def step_c():
+    cell = read_cell(CASES / "case_step_c" / "case_step_c.spice", "case_step_c")
+    placement = place(cell, settings_of(CASES / "case_step_c", "case_step_c").get("placement", {}))
+    widths = {}
+    for device in cell.devices:
+        widths[device.kind] = max(widths.get(device.kind, 0), device.width)
+    frame = Frame(design_rules(), template_rules(), placement.columns, widths)
     return cell, frame, plan_cell(cell, placement, frame)
 
 
@@ -98,12 +110,19 @@ def scripted(monkeypatch, outcomes):
     return calls
 
 
-@pytest.mark.parametrize("outcomes, kept", [([3, 1, 2], 2), ([1, 3, 2], 1), ([-1, 2, 4], 2), ([2, -1, 4], 1)])
+@pytest.mark.parametrize("outcomes, kept", [([3, 1, 2], 2), ([1, 3, 2], 1), ([2, 2, 5], 1)])
 def test_search_keeps_the_attempt_with_fewest_conflicts(latch, monkeypatch, outcomes, kept):
     calls = scripted(monkeypatch, outcomes)
     best = Router(model(latch)).search(10, 5, 3, seed=1)
     assert calls == [1, 2, 3]
     assert best.seed == kept and best.conflicts == outcomes[kept - 1] and best.attempts == 3
+
+
+@pytest.mark.parametrize("outcomes, calls_made, kept", [([-1, 2, 4], [1], -1), ([2, -1, 4], [1, 2], 2)])
+def test_search_ends_at_an_attempt_with_no_path(latch, monkeypatch, outcomes, calls_made, kept):
+    calls = scripted(monkeypatch, outcomes)
+    best = Router(model(latch)).search(10, 5, 3, seed=1)
+    assert calls == calls_made and best.conflicts == kept
 
 
 def test_search_stops_at_the_first_attempt_free_of_conflicts(latch, monkeypatch):
@@ -121,21 +140,48 @@ def test_attempt_stops_after_its_patience(latch, monkeypatch):
     assert router.run(2, seed=1, patience=3).rounds == 2
 
 
-def test_router_is_repeatable(latch):
-    one = Router(model(latch)).run(20, seed=3)
-    two = Router(model(latch)).run(20, seed=3)
+def test_router_is_repeatable_over_several_rounds(step_c):
+    one = Router(Model(*step_c)).run(50, seed=3)
+    two = Router(Model(*step_c)).run(50, seed=3)
+    assert one.rounds > 1 and one.conflicts == 0
     assert [(r.vertices, r.edges) for r in one.routes] == [(r.vertices, r.edges) for r in two.routes]
+
+
+def test_router_without_history_costs_does_not_settle(step_c, monkeypatch):
+    monkeypatch.setattr(routing, "HISTORY", 0.0)
+    monkeypatch.setattr(routing, "GROWTH", 1.0)
+    assert Router(Model(*step_c)).run(6, seed=1).conflicts > 0
 
 
 # ----------------------------------------------------------------------
 # with the z3 model
 # ----------------------------------------------------------------------
 
-def test_first_wiring_free_of_conflicts_is_proved_whole(latch):
-    wiring_model = model(latch)
-    wiring = wiring_model.solve(20_000_000)
-    assert wiring_model.first.conflicts == 0 and wiring_model.repairs == 0
-    assert set(wiring.pins) == {"Q", "QN"}
+def test_first_wiring_keeps_every_shape_of_the_router(latch):
+    import z3
+    wiring_model = model(latch, passes=0)
+    wiring_model.solve(20_000_000)
+    first = wiring_model.first
+    assert first.conflicts == 0 and wiring_model.repairs == 0 and wiring_model.held == "router"
+    assert first.used() and all(wiring_model.final[key] for key in first.used())
+    held = wiring_model._held(first)
+    assert {str(literal) for literal in held} == {str(wiring_model.variables[key]) for key in first.used()}
+    assert all(not z3.is_not(literal) for literal in held)
+
+
+def test_conflicts_of_a_first_round_are_freed_and_rewired(step_c):
+    wiring_model = Model(*step_c, {"rounds": 1, "attempts": 1, "passes": 0})
+    wiring_model.solve(40_000_000)
+    first = wiring_model.first
+    assert first.conflicts > 0 and wiring_model.held == "router, in part"
+    kept = [route for route in first.routes if not route.groups & first.conflicted]
+    freed = [route for route in first.routes if route.groups & first.conflicted]
+    assert kept and freed
+    freed_shapes = {(group, route.net) for route in freed for group in route.groups}
+    held = {(group, route.net) for route in kept for group in route.groups} - freed_shapes
+    assert held and {str(literal) for literal in wiring_model._held(first)} == {
+        str(wiring_model.variables[key]) for key in held}
+    assert all(wiring_model.final[key] for key in held if str(wiring_model.variables[key]) not in wiring_model.released)
 
 
 def test_conflicts_left_by_the_router_are_repaired(latch, monkeypatch):
@@ -210,3 +256,67 @@ def test_least_cost_with_no_path_is_none(latch, monkeypatch):
     wiring_model = model(latch)
     monkeypatch.setattr(wiring_model, "edges", [])
     assert least_cost(wiring_model, 0, lambda link: 1) is None
+
+
+# ----------------------------------------------------------------------
+# shortening on models of one net
+# ----------------------------------------------------------------------
+
+def held_in_full(wiring_model, value):
+    import z3
+    solver = wiring_model.encode()
+    literals = [variable if value.get(key, False) else z3.Not(variable)
+                for key, variable in sorted(wiring_model.variables.items(), key=lambda item: str(item[1]))]
+    return solver.check(*wiring_model.guards, *literals)
+
+
+@pytest.mark.parametrize("passes", [1, 2])
+def test_shortened_wiring_satisfies_the_whole_model(latch, passes):
+    import z3
+    wiring_model = model(latch, passes=passes)
+    wiring = wiring_model.solve(20_000_000)
+    assert wiring.cost <= wiring_model.first_cost
+    assert held_in_full(wiring_model, wiring_model.final) == z3.sat
+
+
+def test_whole_model_refuses_a_shortened_wiring_with_a_net_taken_away(latch):
+    import z3
+    wiring_model = model(latch)
+    wiring_model.solve(20_000_000)
+    broken = {key: (held and key[1] != "Q") for key, held in wiring_model.final.items()}
+    assert held_in_full(wiring_model, broken) == z3.unsat
+
+
+@pytest.mark.parametrize("terms, kind, k, text", [
+    (["true", "|a|", "|b|"], "at-most", 1, "((_ at-most 0) |a| |b|)"),
+    (["true", "true", "|a|"], "at-most", 1, "false"),
+    (["|a|", "false"], "at-most", 1, "true"),
+    (["true", "|a|", "|b|"], "at-least", 2, "((_ at-least 1) |a| |b|)"),
+    (["true", "true", "|a|"], "at-least", 2, "true"),
+    (["false", "|a|"], "at-least", 2, "false"),
+    (["|a|", "|b|"], "exactly", 1, "((_ pbeq 1 1 1) |a| |b|)"),
+    (["true", "|a|"], "exactly", 1, "((_ pbeq 0 1) |a|)"),
+    (["true", "true", "|a|"], "exactly", 1, "false"),
+    (["false", "false"], "exactly", 1, "false"),
+])
+def test_counts_take_the_held_constants_out(terms, kind, k, text):
+    from oxadderdeck.generator.wiring import _count
+    assert _count(terms, kind, k) == text
+
+
+def test_clauses_fold_their_constants():
+    from oxadderdeck.generator.wiring import _and, _not, _or
+    assert _or(["false", "|a|"]) == "|a|" and _or(["|a|", "true"]) == "true" and _or(["false"]) == "false"
+    assert _and(["true", "|a|", "|b|"]) == "(and |a| |b|)" and _and(["|a|", "false"]) == "false"
+    assert _not("true") == "false" and _not("|a|") == "(not |a|)"
+
+
+# ----------------------------------------------------------------------
+# settings
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("key, value", [("attempts", 0), ("rounds", -1), ("rounds", "300"), ("attempts", 2.5),
+                                        ("patience", 0)])
+def test_router_settings_must_be_whole_counts(latch, key, value):
+    with pytest.raises(BuildError, match=f"case_latch: wiring: {key} must be a whole number"):
+        model(latch, **{key: value}).solve(20_000_000)

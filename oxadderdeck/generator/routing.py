@@ -6,7 +6,7 @@ import heapq
 import random
 from dataclasses import dataclass, field
 
-# base cost of a shape by kind; Metal2 and vias cost more, as in the z3 objective
+# base cost of a shape by kind, Metal2 and vias dearer than Metal1
 BASE = {"node1": 1, "node2": 2, "bar1": 1, "bar2": 4, "cut": 6, "gpad": 1, "pin": 1}
 
 PRESENT  = 0.5          # cost factor of one conflicting use, first round
@@ -228,7 +228,7 @@ class Router:
             total += result.rounds
             if best is None or 0 <= result.conflicts < best.conflicts or best.conflicts < 0:
                 best = result
-            if result.conflicts == 0:
+            if result.conflicts <= 0:
                 break
         best.attempts, best.total_rounds = attempt + 1, total
         return best

@@ -470,8 +470,20 @@ class Model:
     def solve(self, step_limit):
         """A first wiring, then each net shortened with the others held; every check counted in steps."""
         cell = self.cell.name
-        solver = self.encode()
         steps = 0
+
+        # a first wiring from the router, its shapes held while z3 completes it
+        rounds = self.settings.get("rounds", ROUNDS)
+        patience = self.settings.get("patience", PATIENCE)
+        attempts = self.settings.get("attempts", ATTEMPTS)
+        for name, number, least in (("rounds", rounds, 0), ("patience", patience, 1), ("attempts", attempts, 1)):
+            if not isinstance(number, int) or isinstance(number, bool) or number < least:
+                raise BuildError(f"{cell}: wiring: {name} must be a whole number, at least {least}")
+        self.first, self.repairs, self.held = None, 0, "none"
+        if rounds:
+            self.first = Router(self).search(rounds, patience, attempts, self.settings.get("seed", 1))
+
+        solver = self.encode()
         guards = self.guards
 
         def check(*assumptions):
@@ -485,21 +497,12 @@ class Model:
             steps += _rlimit(solver) - before
             return result
 
-        def cost_of(model):
-            return sum(w for v, w in self.terms if z3.is_true(model.eval(v, model_completion=True)))
-
-        # a first wiring from the router, held in full, else in part
-        rounds = self.settings.get("rounds", ROUNDS)
-        self.first, self.repairs, result = None, 0, None
-        if rounds:
-            self.first = Router(self).search(rounds, self.settings.get("patience", PATIENCE),
-                                             self.settings.get("attempts", ATTEMPTS),
-                                             self.settings.get("seed", 1))
-            if self.first.conflicts == 0:
-                result = check(*self._held(self.first, everything=True))
-            if result != z3.sat:
-                result = self._repair(self.first, check, solver)
+        result = None
+        if self.first is not None and self.first.conflicts >= 0:
+            result = self._repair(self.first, check, solver)
+            self.held = "router" if not self.first.conflicted else "router, in part"
         if result is None:
+            self.held = "none"
             result = check()
         if result == z3.unknown:
             raise BuildError(f"{cell}: wiring: step limit {step_limit} reached before a first wiring")
@@ -508,8 +511,10 @@ class Model:
             raise BuildError(f"{cell}: wiring: no wiring exists on this grid ({steps} steps); "
                              f"these connections conflict: {', '.join(self._describe(n) for n in core)}")
         model = solver.model()
+        value = {key: z3.is_true(model.eval(variable, model_completion=True))
+                 for key, variable in self.variables.items()}
         self.first_steps = steps
-        self.first_cost = cost_of(model)
+        self.first_cost = self._cost(value)
 
         # each net in turn at its least cost, the others held as they are
         passes = self.settings.get("passes", 2)
@@ -517,35 +522,186 @@ class Model:
         floors = {}
         for _ in range(passes):
             for net in self.nets:
-                held = []
-                for (index, other), variable in sorted(self.variables.items(), key=lambda item: str(item[1])):
-                    if other != net:
-                        value = z3.is_true(model.eval(variable, model_completion=True))
-                        held.append(variable if value else z3.Not(variable))
-                terms = [(self.u(p, net), COST[p.kind]) for p in self.primitives
-                         if p.kind in COST and net in p.nets]
-                best = sum(w for v, w in terms if z3.is_true(model.eval(v, model_completion=True)))
-                low = floors.setdefault(net, self._floor(net))
-                while low < best:
-                    middle = (low + best) // 2
-                    bound = z3.Bool(f"bound_{net}_{middle}_{steps}")
-                    solver.add(z3.Implies(bound, z3.PbLe(terms, middle)))
-                    result = check(bound, *held)
-                    if result == z3.unknown:
-                        raise BuildError(f"{cell}: wiring: step limit {step_limit} reached while "
-                                         f"shortening {net} (cost {best}, least {low} not proved)")
-                    if result == z3.sat:
-                        model = solver.model()
-                        best = sum(w for v, w in terms if z3.is_true(model.eval(v, model_completion=True)))
-                    else:
-                        low = middle + 1
+                steps = self._shorten(net, value, floors.setdefault(net, self._floor(net)), steps, step_limit)
                 proved += 1
-        wiring = self._extract(model, steps, cost_of(model), proved)
+        self.final = value
+        wiring = self._extract(lambda p, n: self._value(value, p, n), steps, self._cost(value), proved)
         if self.first is not None:
             wiring.router = {"attempts": self.first.attempts, "rounds": self.first.total_rounds,
-                             "conflicts": self.first.conflicts, "repairs": self.repairs,
-                             "first_steps": self.first_steps, "first_cost": self.first_cost}
+                             "conflicts": self.first.conflicts, "first_wiring": self.held,
+                             "releases": self.repairs, "first_steps": self.first_steps,
+                             "first_cost": self.first_cost}
         return wiring
+
+    def _value(self, value, p, net):
+        p = self.primitives[self._owner(p)]
+        if p.fixed:
+            return p.fixed == net
+        return net in p.nets and value.get((p.index, net), False)
+
+    def _cost(self, value, net=None):
+        return sum(COST[p.kind] for p in self.primitives if p.kind in COST
+                   for n in p.nets if (net is None or n == net) and self._value(value, p, n))
+
+    def _shorten(self, net, value, low, steps, step_limit):
+        """One net at its least cost, by bisection on a model of that net alone with every
+        other net held at its value; value is updated in place. Returns the steps so far."""
+        cell = self.cell.name
+        text, symbols, terms = self._net_model({net}, value)
+        solver = z3.SolverFor("QF_FD")
+        solver.from_string(text)
+        weights = [(z3.Bool(name), weight) for name, weight in terms]
+        best = self._cost(value, net)
+        while low < best:
+            middle = (low + best) // 2
+            remaining = step_limit - steps
+            if remaining <= 0:
+                raise BuildError(f"{cell}: wiring: step limit {step_limit} reached while "
+                                 f"shortening {net} (cost {best}, least {low} not proved)")
+            solver.push()
+            solver.add(z3.PbLe(weights, middle))
+            solver.set("rlimit", remaining)
+            before = _rlimit(solver)
+            result = solver.check()
+            steps += _rlimit(solver) - before
+            if result == z3.unknown:
+                raise BuildError(f"{cell}: wiring: step limit {step_limit} reached while "
+                                 f"shortening {net} (cost {best}, least {low} not proved)")
+            if result == z3.sat:
+                model = solver.model()
+                for key in [key for key in value if key[1] == net]:
+                    value[key] = False
+                for (index, other), name in symbols.items():
+                    value[index, other] = z3.is_true(model.eval(z3.Bool(name), model_completion=True))
+                best = self._cost(value, net)
+            else:
+                low = middle + 1
+            solver.pop()
+        return steps
+
+    def _net_model(self, nets, value):
+        """SMT-LIB text of the wiring model with every net but the given ones fixed at its value:
+        the constraints that name a free net, with the other nets' variables as constants."""
+        cell = self.cell.name
+        free = set(nets)
+        label = ", ".join(sorted(free))
+        asserts, symbols = [], {}
+
+        def lit(p, m):
+            p = self.primitives[self._owner(p)]
+            if p.fixed:
+                return TRUE if p.fixed == m else FALSE
+            if m not in p.nets:
+                return FALSE
+            if m not in free:
+                return TRUE if value.get((p.index, m), False) else FALSE
+            if (p.index, m) not in symbols:
+                symbols[p.index, m] = f"u{p.index}_{m}"
+            return f"|{symbols[p.index, m]}|"
+
+        def used(p):
+            p = self.primitives[self._owner(p)]
+            return TRUE if p.fixed else _or([lit(p, m) for m in p.nets])
+
+        def add(text):
+            if text == FALSE:
+                raise BuildError(f"{cell}: wiring: the nets held while wiring {label} break the model")
+            if text != TRUE:
+                asserts.append(text)
+
+        def carries(p):
+            owner = self.primitives[self._owner(p)]
+            return bool(free & set(owner.nets)) or owner.fixed in free
+
+        for p in self.primitives:
+            if not p.fixed and p.owner is None and free & set(p.nets) and len(p.nets) > 1:
+                add(_count([lit(p, m) for m in p.nets], "at-most", 1))
+        for bar, a, b in self.bars:
+            for n in free & set(bar.nets):
+                add(_or([_not(lit(bar, n)), _and([lit(a, n), lit(b, n)])]))
+        for cut, lower, upper in self.vias:
+            for n in free & set(cut.nets):
+                add(_or([_not(lit(cut, n)), _and([lit(lower, n), lit(upper, n)])]))
+        for pin in self.pins:
+            for n in free & set(pin.nets):
+                base = [self.primitives[i] for i in sorted(self.touching.get(pin.index, ()))
+                        if self.primitives[i].kind in ("node1", "bar1", "fixed", "gpad")]
+                add(_or([_not(lit(pin, n))] + [lit(q, n) for q in base]))
+        for vertex in self.gate_vertices:
+            if vertex.fixed in free:
+                pads = sorted({pad.index: pad for v, _, pad in self.links if v is vertex}.values(),
+                              key=lambda p: p.index)
+                add(_count([lit(pad, vertex.fixed) for pad in pads], "exactly", 1))
+        for vertex, node, pad in self.links:
+            if vertex.fixed in free:
+                add(_or([_not(lit(pad, vertex.fixed)), lit(node, vertex.fixed)]))
+
+        # shorts and spacing
+        for a, b in self.touch:
+            if (a.fixed and b.fixed) or not (carries(a) or carries(b)):
+                continue
+            for m in sorted(set(a.nets) | set(b.nets) | ({a.fixed, b.fixed} - {None})):
+                add(_or([_not(lit(a, m)), _not(used(b)), lit(b, m)]))
+                add(_or([_not(lit(b, m)), _not(used(a)), lit(a, m)]))
+        for a, b, bridges in self.bridged:
+            if carries(a) or carries(b) or any(carries(c) for c in bridges):
+                add(_or([_not(used(a)), _not(used(b))] + [used(c) for c in bridges]))
+
+        # connectivity of the net's own connections
+        edges, support = self.edges, {}
+        incident = {}
+        for index, (a, b, _) in enumerate(edges):
+            incident.setdefault(a.index, []).append(index)
+            incident.setdefault(b.index, []).append(index)
+        for number, (net, source, target) in enumerate(self.connections):
+            if net not in free:
+                continue
+            chosen = {}
+            for index, (a, b, link) in enumerate(edges):
+                if link is not None and net not in link.nets:
+                    continue
+                if any(v.fixed and v.fixed != net for v in (a, b)):
+                    continue
+                if any(v.layer is None and v not in (source, target) for v in (a, b)):
+                    continue
+                chosen[index] = f"|e{number}_{index}|"
+                symbols["edge", number, index] = chosen[index][1:-1]
+                if link is not None:
+                    add(_or([_not(chosen[index]), lit(link, net)]))
+                    support.setdefault((self._owner(link), net), []).append(chosen[index])
+                    if link.kind in ("gpad", "pin"):
+                        add(_or([_not(chosen[index]), lit(b, net)]))
+            vertices = {v for index in chosen for v in (edges[index][0].index, edges[index][1].index)}
+            for v in sorted(vertices | {source.index, target.index}):
+                around = [chosen[i] for i in incident.get(v, ()) if i in chosen]
+                if v in (source.index, target.index):
+                    add(_count(around, "at-most", 1))
+                    add(_count(around, "at-least", 1))
+                    continue
+                add(_count(around, "at-most", 2))
+                on = f"|v{number}_{v}|"
+                symbols["vertex", number, v] = on[1:-1]
+                for e in around:
+                    add(_or([_not(e), on]))
+                add(_or([_not(on), _count(around, "at-least", 2)]))
+                if not self.primitives[v].fixed:
+                    add(_or([_not(on), lit(self.primitives[v], net)]))
+                    support.setdefault((v, net), []).append(on)
+
+        # nothing is drawn that no connection carries
+        for p in self.primitives:
+            if p.fixed or p.owner is not None or p.kind in ("pin", "gpad") or p.layer is None:
+                continue
+            for n in free & set(p.nets):
+                add(_or([_not(lit(p, n))] + support.get((p.index, n), [])))
+
+        terms = [(lit(p, n)[1:-1], COST[p.kind]) for p in self.primitives if p.kind in COST
+                 for n in sorted(free & set(p.nets)) if lit(p, n) not in (TRUE, FALSE)]
+        names = [name for name in symbols.values()]
+        text = ("".join(f"(declare-const |{name}|  Bool)" for name in names)
+                + "".join(f"(assert {a})" for a in asserts))
+        shapes = {key: name for key, name in symbols.items() if key[0] not in ("edge", "vertex")}
+        return text, shapes, terms
 
     def _floor(self, net):
         """A cost below which no wiring of the net exists: the dearest of its connections'
@@ -561,6 +717,7 @@ class Model:
         if first.conflicts < 0:
             return None
         held = {str(literal): literal for literal in self._held(first)}
+        self.released = set()
         while True:
             result = check(*held.values())
             if result != z3.unsat:
@@ -570,25 +727,18 @@ class Model:
                 return result
             for name in core:
                 del held[name]
+            self.released |= core
             self.repairs += 1
 
-    def _held(self, first, everything=False):
-        """Literals that hold the router's shapes, except on routes that meet a conflict; with
-        everything, also every shape that the router left unused."""
+    def _held(self, first):
+        """Literals that hold the router's shapes, except on routes that meet a conflict."""
         free = set()
         for route in first.routes:
             if route.groups & first.conflicted:
                 free |= {(group, route.net) for group in route.groups}
         used = first.used()
-        literals = []
-        for (index, net), variable in sorted(self.variables.items(), key=lambda item: str(item[1])):
-            if (index, net) in free:
-                continue
-            if (index, net) in used:
-                literals.append(variable)
-            elif everything:
-                literals.append(z3.Not(variable))
-        return literals
+        return [variable for (index, net), variable in sorted(self.variables.items(), key=lambda item: str(item[1]))
+                if (index, net) in used and (index, net) not in free]
 
     def _describe(self, number):
         net, a, b = self.connections[number]
@@ -624,13 +774,13 @@ class Model:
                 connections += [(net, a, b) for a, b in _spanning_tree(group)]
         return connections
 
-    def _extract(self, model, steps, cost, shortened):
+    def _extract(self, carried, steps, cost, shortened):
         shapes, pins, gates, counts = [], {}, {}, {}
         for p in self.primitives:
             if p.fixed or p.layer is None or p.kind == "keep":
                 continue
             for n in p.nets:
-                if z3.is_true(model.eval(self.u(p, n), model_completion=True)):
+                if carried(p, n):
                     shapes.append((LAYER_NAME[p.layer], p.box, n))
                     counts[p.kind] = counts.get(p.kind, 0) + 1
                     if p.kind == "pin" and n not in pins:
@@ -642,6 +792,40 @@ class Model:
 
 def _quoted(name):
     return f"|{name}|"
+
+
+TRUE, FALSE = "true", "false"
+
+
+def _not(term):
+    return FALSE if term == TRUE else TRUE if term == FALSE else f"(not {term})"
+
+
+def _or(terms):
+    if TRUE in terms:
+        return TRUE
+    terms = [t for t in terms if t != FALSE]
+    return FALSE if not terms else terms[0] if len(terms) == 1 else f"(or {' '.join(terms)})"
+
+
+def _and(terms):
+    if FALSE in terms:
+        return FALSE
+    terms = [t for t in terms if t != TRUE]
+    return TRUE if not terms else terms[0] if len(terms) == 1 else f"(and {' '.join(terms)})"
+
+
+def _count(terms, kind, k):
+    """At most, at least or exactly k of the terms, with the constants counted out."""
+    k -= terms.count(TRUE)
+    free = [t for t in terms if t not in (TRUE, FALSE)]
+    if kind == "at-most":
+        return FALSE if k < 0 else TRUE if k >= len(free) else f"((_ at-most {k}) {' '.join(free)})"
+    if kind == "at-least":
+        return TRUE if k <= 0 else FALSE if k > len(free) else f"((_ at-least {k}) {' '.join(free)})"
+    if k < 0 or k > len(free):
+        return FALSE
+    return f"((_ pbeq {k} {' '.join('1' for _ in free)}) {' '.join(free)})" if free else TRUE
 
 
 def _any(terms):
