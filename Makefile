@@ -97,6 +97,10 @@ block:
 	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" -a -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || \
 	  { echo "block: OpenROAD-flow-scripts not found; set FLOW_HOME to its flow folder" >&2; exit 1; }
 	@command -v openroad >/dev/null || { echo "block: openroad is not installed" >&2; exit 1; }
+	@cmp -s build/lef/oxa_cells.lef lef/oxa_cells.lef || \
+	  { echo "block: build/lef/oxa_cells.lef is missing or differs from lef/oxa_cells.lef, so the" \
+	         "cells' GDS in build/gds does not match the LEF the flow reads (make cells, make views)" >&2; \
+	    exit 1; }
 	rm -rf build/block
 	mkdir -p $(BLOCK_WORK)
 	$(ORFS) finish
@@ -108,7 +112,7 @@ block:
 	  > build/block/report.txt
 	$(BLOCK_REPORT) BLOCK_CORNER=slow_1p08V_125C openroad -exit -no_init -no_splash block/report.tcl \
 	  >> build/block/report.txt
-	grep -E "^(cells|core_|cell_area|utilisation|corner|clock_period|worst slack|tns)" build/block/report.txt
+	grep -E "^(cells|core_|cell_area|utilisation|corner|clock_period|worst slack|tns|carry_chain)" build/block/report.txt
 	$(PY) -m oxadderdeck.block.gate --report build/block/report.txt \
 	  --route-log $(BLOCK_LOGS)/5_2_route.log --final-log $(BLOCK_LOGS)/6_report.log
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
@@ -119,8 +123,10 @@ results: install
 	$(PY) -m oxadderdeck.study.results --run "$(RUN)"
 
 # two workers, one a core, because most tests wait on an OpenROAD or ngspice process
+# Each worker is given one test at a time, and tests/conftest.py hands out the long ones first,
+# so that the two workers end together. The slowest tests are listed to keep that list current.
 test: install
-	$(PY) -m pytest -q -p no:cacheprovider -n 2 tests
+	$(PY) -m pytest -q -p no:cacheprovider -n 2 --dist load --maxschedchunk 1 --durations 10 tests
 
 signoff:
 	signoff run $(CONFIG)

@@ -22,20 +22,23 @@ export ADDITIONAL_GDS      = $(wildcard $(PROJECT_DIR)/build/gds/oxa_*.gds)
 export ADDITIONAL_SITES    = DoubleHeightSite
 
 # floorplan
-export DIE_AREA            = 0 0 160 160
-export CORE_AREA           = 20 20 140 140
+export DIE_AREA            = 0 0 200 200
+export CORE_AREA           = 20 20 180 180
 export MAKE_TRACKS         = $(BLOCK_DIR)/tracks.tcl
 export PDN_TCL             = $(BLOCK_DIR)/pdn.tcl
 export PRE_FLOORPLAN_TCL   = $(BLOCK_DIR)/keep.tcl
 export POST_FLOORPLAN_TCL  = $(BLOCK_DIR)/offsets.tcl
 
-# power straps every STRAP_SITES sites, and the offset rows
+# power straps every STRAP_SITES sites, which also sets the offset rows
 export STRAP_SITES         = 79
-export OFFSET_ROW_CELLS    = 16
 
 # place and route
 export PLACE_DENSITY       = 0.60
 export FILL_CELLS          = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # supply stacks that touch a cell are left out once no cell moves any more
-export PRE_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/stacks.tcl
+export PRE_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/route.tcl
+
+# DETAILED_ROUTE_ARGS replaces the flow's own arguments, which are therefore repeated. The
+# detailed router takes the access points found before global routing (route.tcl).
+export DETAILED_ROUTE_ARGS  = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

@@ -2,13 +2,29 @@
 # make_top.py  writes the block's structural netlist top.v
 # ----------------------------------------------------------------------
 
+import itertools
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from oxadderdeck.characterise import CharacteriseError
+from oxadderdeck.characterise.logic import parse_function
+from oxadderdeck.kit import read_toml
 
 BITS          = 4
 ORIENTATIONS  = 2
 CONFIG        = Path(__file__).with_name("config.mk")
+CELLS         = ROOT / "cells"
+SUPPLIES      = ("VDD", "VSS")
+
+# The first adder of the block keeps names without a prefix (u_bit0, u_offset000, s, co), which
+# the block's floorplan and report scripts and its document name.
+REFERENCE     = "oxa_fa18a_1"
 
 HEADER = """\
 // ----------------------------------------------------------------------
@@ -16,6 +32,91 @@ HEADER = """\
 // ----------------------------------------------------------------------
 
 """
+
+# operands, carry-in, sum and carry-out port names, and whether both outputs are inverted
+Adder = namedtuple("Adder", "name operands carry_in sum carry inverted")
+
+
+class MakeTopError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# cells
+# ----------------------------------------------------------------------
+
+def subckt_ports(schematic, name):
+    try:
+        text = Path(schematic).read_text()
+    except FileNotFoundError:
+        raise MakeTopError(f"{name}: schematic not found: {schematic}") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not match:
+        raise MakeTopError(f"{name}: no .subckt {name} in {schematic}")
+    return match.group(1).split()
+
+
+def read_adder(folder):
+    """The adder of a cell folder, from its .subckt line and the [function] of its settings.
+
+    The first two inputs of the .subckt line are the operands and the third takes the carry.
+    """
+    folder   = Path(folder)
+    name     = folder.name
+    settings = read_toml(folder / f"{name}.toml", f"{name}: settings", MakeTopError)
+    ports    = subckt_ports(folder / f"{name}.spice", name)
+
+    texts   = settings.get("function", {})
+    outputs = list(settings.get("outputs", ()))
+    if not outputs or not isinstance(texts, dict) or set(texts) != set(outputs):
+        raise MakeTopError(f"{name}: settings give outputs {outputs} and functions for "
+                           f"{sorted(texts) if isinstance(texts, dict) else texts!r}; "
+                           f"each output needs exactly one function")
+    missing = [port for port in (*outputs, *SUPPLIES) if port not in ports]
+    if missing:
+        raise MakeTopError(f"{name}: ports {missing} are not on the .subckt line")
+    inputs = [port for port in ports if port not in outputs and port not in SUPPLIES]
+    if len(inputs) != 3 or len(outputs) != 2:
+        raise MakeTopError(f"{name}: {len(inputs)} inputs and {len(outputs)} outputs, "
+                           f"a full adder has 3 and 2")
+
+    # truth tables against the sum and carry of a full adder, in both polarities
+    states = [dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=3)]
+    total  = [sum(state.values()) for state in states]
+    known  = {(tuple(n % 2 for n in total), False):      "sum",
+              (tuple(1 - n % 2 for n in total), True):   "sum",
+              (tuple(int(n >= 2) for n in total), False): "carry",
+              (tuple(int(n < 2) for n in total), True):   "carry"}
+    found = {}
+    for output in outputs:
+        try:
+            expression = parse_function(texts[output])
+        except CharacteriseError as problem:
+            raise MakeTopError(f"{name}: {output}: {problem}") from None
+        unknown = expression.pins() - set(inputs)
+        if unknown:
+            raise MakeTopError(f"{name}: function of {output} names {sorted(unknown)}, which are no inputs")
+        table = tuple(expression.value(state) for state in states)
+        match = [(role, inverted) for (values, inverted), role in known.items() if values == table]
+        if not match:
+            raise MakeTopError(f"{name}: {output} = {texts[output]} is neither the sum nor the carry "
+                               f"of a full adder")
+        found[match[0][0]] = (output, match[0][1])
+
+    if set(found) != {"sum", "carry"}:
+        raise MakeTopError(f"{name}: outputs {outputs} do not give one sum and one carry")
+    if found["sum"][1] != found["carry"][1]:
+        raise MakeTopError(f"{name}: sum and carry of opposite polarity, which no ripple here takes")
+    return Adder(name, tuple(inputs[:2]), inputs[2], found["sum"][0], found["carry"][0], found["sum"][1])
+
+
+def library_adders(cells=CELLS):
+    """The adder of each cell folder, the reference cell first."""
+    folders = [folder for folder in Path(cells).iterdir() if folder.is_dir()] if Path(cells).is_dir() else []
+    if not folders:
+        raise MakeTopError(f"no cell folder in {cells}")
+    folders.sort(key=lambda folder: (folder.name != REFERENCE, folder.name))
+    return [read_adder(folder) for folder in folders]
 
 
 def strap_sites():
@@ -26,58 +127,103 @@ def strap_sites():
     return int(found[0])
 
 
+def prefix(adder):
+    """Name prefix of an adder's nets, instances and ports; none for the reference cell."""
+    if adder.name == REFERENCE:
+        return ""
+    return re.sub(r"_\d+$", "", adder.name.removeprefix("oxa_")) + "_"
+
+
+# ----------------------------------------------------------------------
+# netlist
+# ----------------------------------------------------------------------
+
 def instance(master, name, pins):
     text = ", ".join(f".{pin}({net})" for pin, net in pins)
     return f"  {master} {name} ({text});\n"
 
 
-def netlist():
-    lines = [HEADER,
-             "module oxa_block (clk, rst_n, a, b, ci, s, co);\n",
-             "  input clk, rst_n, ci;\n",
-             f"  input [{BITS - 1}:0] a, b;\n",
-             f"  output [{BITS - 1}:0] s;\n",
-             "  output co;\n\n"]
-    wires = [f"a_q{i}" for i in range(BITS)] + [f"b_q{i}" for i in range(BITS)] + ["ci_q"]
-    wires += [f"a_n{i}" for i in range(1, BITS, 2)] + [f"b_n{i}" for i in range(1, BITS, 2)]
-    wires += [f"s_d{i}" for i in range(BITS)] + [f"s_n{i}" for i in range(0, BITS, 2)]
-    wires += [f"carry{i}" for i in range(1, BITS)] + ["co_d", "feed_a", "feed_b", "feed_ci"]
-    lines.append("".join(f"  wire {w};\n" for w in wires) + "\n")
+def register(name, data, output):
+    return instance("sg13g2_dfrbpq_1", name, [("D", data), ("CLK", "clk"), ("RESET_B", "rst_n"), ("Q", output)])
+
+
+def wires(adder):
+    p = prefix(adder)
+    names  = [f"{p}a_q{i}" for i in range(BITS)] + [f"{p}b_q{i}" for i in range(BITS)] + [f"{p}ci_q"]
+    if adder.inverted:
+        names += [f"{p}a_n{i}" for i in range(1, BITS, 2)] + [f"{p}b_n{i}" for i in range(1, BITS, 2)]
+        names += [f"{p}s_d{i}" for i in range(BITS)] + [f"{p}s_n{i}" for i in range(0, BITS, 2)]
+    else:
+        names += [f"{p}s_d{i}" for i in range(BITS)]
+    names += [f"{p}carry{i}" for i in range(1, BITS)] + [f"{p}co_d"]
+    return names
+
+
+def adder_part(adder):
+    """Input registers, ripple and output registers of one adder."""
+    p, label = prefix(adder), "" if adder.name == REFERENCE else f"{adder.name} "
+    lines = []
 
     # input registers
-    lines.append("  // input registers\n")
+    lines.append(f"  // {label}input registers\n")
     for i in range(BITS):
         for bus in ("a", "b"):
-            lines.append(instance("sg13g2_dfrbpq_1", f"u_{bus}_reg{i}",
-                                  [("D", f"{bus}[{i}]"), ("CLK", "clk"), ("RESET_B", "rst_n"), ("Q", f"{bus}_q{i}")]))
-    lines.append(instance("sg13g2_dfrbpq_1", "u_ci_reg",
-                          [("D", "ci"), ("CLK", "clk"), ("RESET_B", "rst_n"), ("Q", "ci_q")]))
+            lines.append(register(f"u_{p}{bus}_reg{i}", f"{bus}[{i}]", f"{p}{bus}_q{i}"))
+    lines.append(register(f"u_{p}ci_reg", "ci", f"{p}ci_q"))
 
-    # ripple adder of alternating polarity
-    # An odd bit takes inverted A and B with the inverted carry, so it gives true S and CO.
-    lines.append("\n  // ripple adder, even bits true inputs, odd bits inverted\n")
+    # ripple
+    if adder.inverted:
+        # An odd bit takes inverted A and B with the inverted carry, so it gives true S and CO.
+        lines.append(f"\n  // {label}ripple adder, even bits true inputs, odd bits inverted\n")
+    else:
+        lines.append(f"\n  // {label}ripple adder, carry to carry\n")
     for i in range(BITS):
-        carry_in = "ci_q" if i == 0 else f"carry{i}"
-        carry_out = "co_d" if i == BITS - 1 else f"carry{i + 1}"
-        if i % 2:
-            lines.append(instance("sg13g2_inv_1", f"u_inv_a{i}", [("A", f"a_q{i}"), ("Y", f"a_n{i}")]))
-            lines.append(instance("sg13g2_inv_1", f"u_inv_b{i}", [("A", f"b_q{i}"), ("Y", f"b_n{i}")]))
-            operands, sum_net = (f"a_n{i}", f"b_n{i}"), f"s_d{i}"
+        carry_in  = f"{p}ci_q" if i == 0 else f"{p}carry{i}"
+        carry_out = f"{p}co_d" if i == BITS - 1 else f"{p}carry{i + 1}"
+        if adder.inverted and i % 2:
+            lines.append(instance("sg13g2_inv_1", f"u_{p}inv_a{i}", [("A", f"{p}a_q{i}"), ("Y", f"{p}a_n{i}")]))
+            lines.append(instance("sg13g2_inv_1", f"u_{p}inv_b{i}", [("A", f"{p}b_q{i}"), ("Y", f"{p}b_n{i}")]))
+            operands, sum_net = (f"{p}a_n{i}", f"{p}b_n{i}"), f"{p}s_d{i}"
+        elif adder.inverted:
+            operands, sum_net = (f"{p}a_q{i}", f"{p}b_q{i}"), f"{p}s_n{i}"
         else:
-            operands, sum_net = (f"a_q{i}", f"b_q{i}"), f"s_n{i}"
-        lines.append(instance("oxa_fa18a_1", f"u_bit{i}",
-                              [("A", operands[0]), ("B", operands[1]), ("CI", carry_in),
-                               ("S_N", sum_net), ("CO_N", carry_out)]))
-        if i % 2 == 0:
-            lines.append(instance("sg13g2_inv_1", f"u_inv_s{i}", [("A", f"s_n{i}"), ("Y", f"s_d{i}")]))
+            operands, sum_net = (f"{p}a_q{i}", f"{p}b_q{i}"), f"{p}s_d{i}"
+        lines.append(instance(adder.name, f"u_{p}bit{i}",
+                              [(adder.operands[0], operands[0]), (adder.operands[1], operands[1]),
+                               (adder.carry_in, carry_in), (adder.sum, sum_net), (adder.carry, carry_out)]))
+        if adder.inverted and i % 2 == 0:
+            lines.append(instance("sg13g2_inv_1", f"u_{p}inv_s{i}", [("A", f"{p}s_n{i}"), ("Y", f"{p}s_d{i}")]))
 
     # output registers
-    lines.append("\n  // output registers\n")
+    lines.append(f"\n  // {label}output registers\n")
     for i in range(BITS):
-        lines.append(instance("sg13g2_dfrbpq_1", f"u_s_reg{i}",
-                              [("D", f"s_d{i}"), ("CLK", "clk"), ("RESET_B", "rst_n"), ("Q", f"s[{i}]")]))
-    lines.append(instance("sg13g2_dfrbpq_1", "u_co_reg",
-                          [("D", "co_d"), ("CLK", "clk"), ("RESET_B", "rst_n"), ("Q", "co")]))
+        lines.append(register(f"u_{p}s_reg{i}", f"{p}s_d{i}", f"{p}s[{i}]"))
+    lines.append(register(f"u_{p}co_reg", f"{p}co_d", f"{p}co"))
+    return lines
+
+
+def netlist(adders=None):
+    adders = library_adders() if adders is None else list(adders)
+    if not adders:
+        raise MakeTopError("no adder for the block")
+    if len({prefix(adder) for adder in adders}) != len(adders):
+        raise MakeTopError(f"adders {[adder.name for adder in adders]} give one name prefix twice")
+
+    outputs = [name for adder in adders for name in (f"{prefix(adder)}s", f"{prefix(adder)}co")]
+    lines = [HEADER,
+             f"module oxa_block (clk, rst_n, a, b, ci, {', '.join(outputs)});\n",
+             "  input clk, rst_n, ci;\n",
+             f"  input [{BITS - 1}:0] a, b;\n"]
+    for adder in adders:
+        lines += [f"  output [{BITS - 1}:0] {prefix(adder)}s;\n", f"  output {prefix(adder)}co;\n"]
+    lines.append("\n")
+    names = [name for adder in adders for name in wires(adder)] + ["feed_a", "feed_b", "feed_ci"]
+    lines.append("".join(f"  wire {name};\n" for name in names) + "\n")
+
+    for k, adder in enumerate(adders):
+        if k:
+            lines.append("\n")
+        lines += adder_part(adder)
 
     # offset rows
     # Every cell sits at its own site offset from the power straps, in both mirror images, so that
@@ -85,16 +231,20 @@ def netlist():
     # drive them, so that the adder's paths carry none of their load, and their outputs are unused.
     lines.append("\n  // offset rows, one cell per site offset and orientation\n")
     for name, port in (("a", "a[0]"), ("b", "b[0]"), ("ci", "ci")):
-        lines.append(instance("sg13g2_dfrbpq_1", f"u_feed_{name}_reg",
-                              [("D", port), ("CLK", "clk"), ("RESET_B", "rst_n"), ("Q", f"feed_{name}")]))
-    for k in range(strap_sites() * ORIENTATIONS):
-        lines.append(instance("oxa_fa18a_1", f"u_offset{k:03d}",
-                              [("A", "feed_a"), ("B", "feed_b"), ("CI", "feed_ci"),
-                               ("S_N", ""), ("CO_N", "")]))
+        lines.append(register(f"u_feed_{name}_reg", port, f"feed_{name}"))
+    for adder in adders:
+        for k in range(strap_sites() * ORIENTATIONS):
+            lines.append(instance(adder.name, f"u_{prefix(adder)}offset{k:03d}",
+                                  [(adder.operands[0], "feed_a"), (adder.operands[1], "feed_b"),
+                                   (adder.carry_in, "feed_ci"), (adder.sum, ""), (adder.carry, "")]))
     lines.append("endmodule\n")
     return "".join(lines)
 
 
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("top.v")
-    target.write_text(netlist())
+    try:
+        text = netlist()
+    except MakeTopError as problem:
+        raise SystemExit(f"make_top: {problem}") from None
+    target.write_text(text)

@@ -47,9 +47,26 @@ report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_tns -digits 3
 
-# the carry chain from the bit-0 operand register to the carry-out register
-report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 \
-    -from [get_pins u_a_reg0/CLK] \
-    -through [get_pins u_bit0/CO_N] -through [get_pins u_bit1/CO_N] -through [get_pins u_bit2/CO_N] \
-    -to [get_pins u_co_reg/D]
+# carry chains
+# Each ripple's path from its bit-0 operand register through every carry to its carry-out
+# register. A chain that is not found stops the report, so that no figure goes missing unseen.
+proc carry_chain {master first carries last} {
+    set throughs {}
+    foreach pin $carries {
+        lappend throughs -through [get_pins $pin]
+    }
+    set ends [find_timing_paths -path_delay max -from [get_pins $first] {*}$throughs -to [get_pins $last]]
+    if {[llength $ends] != 1} {
+        error "report: [llength $ends] carry-chain paths of $master from $first to $last, expected one"
+    }
+    set end [lindex $ends 0]
+    puts [format "carry_chain      %s %s to %s arrival_ns %.3f slack_ns %.3f" $master \
+        [lindex [split $first /] 0] [lindex [split $last /] 0] \
+        [sta::time_sta_ui [$end data_arrival_time]] [sta::time_sta_ui [$end slack]]]
+    report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 \
+        -from [get_pins $first] {*}$throughs -to [get_pins $last]
+}
+
+carry_chain oxa_fa18a_1 u_a_reg0/CLK {u_bit0/CO_N u_bit1/CO_N u_bit2/CO_N} u_co_reg/D
+carry_chain oxa_fa28_1 u_fa28_a_reg0/CLK {u_fa28_bit0/CO u_fa28_bit1/CO u_fa28_bit2/CO} u_fa28_co_reg/D
 report_checks -path_delay max -format full_clock_expanded -digits 3

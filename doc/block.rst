@@ -6,15 +6,19 @@ platform ihp-sg13g2) beside the kit's own cells, and its GDS and database are th
 signoff's routed check. ``make block`` runs it from block/config.mk into build/block/orfs and
 copies 6_final.odb and 6_final.gds to build/block. It needs ``make cells`` first, because the
 flow reads the cells' GDS from build/gds, and it reads the committed LEF of lef/ and the
-typical Liberty of lib/.
+typical Liberty of lib/. The target stops before the flow unless build/lef/oxa_cells.lef equals
+lef/oxa_cells.lef, because a GDS drawn by another state of the generator than the committed LEF
+gives a routed block that fails DRC and LVS.
 
 1. Design
 ---------
 
-The netlist block/top.v is structural and is written by block/make_top.py. The flow takes it as
-the synthesis result (``SYNTH_NETLIST_FILES``), so Yosys never runs. The flow's repair steps may
-still resize kit cells, and an oxa cell that they swapped or removed would fail kept.py (section
-3). Its ports are given in the following table.
+The netlist block/top.v is structural and is written by block/make_top.py, which takes one adder
+from each cell folder of cells/ and reads its ports from the .subckt line and its polarity from
+the functions of its settings. The flow takes the netlist as the synthesis result
+(``SYNTH_NETLIST_FILES``), so Yosys never runs. The flow's repair steps may still resize kit
+cells, and an oxa cell that they swapped or removed would fail kept.py (section 3). The ports are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -30,36 +34,70 @@ still resize kit cells, and an oxa cell that they swapped or removed would fail 
      - asynchronous reset of every register, active low
    * - a[3:0], b[3:0], ci
      - input
-     - operands and carry-in, registered
+     - operands and carry-in, registered once for each adder
    * - s[3:0], co
      - output
-     - registered sum and carry-out
+     - registered sum and carry-out of the oxa_fa18a_1 ripple
+   * - fa28_s[3:0], fa28_co
+     - output
+     - registered sum and carry-out of the oxa_fa28_1 ripple
 
-The logic is a 4-bit ripple adder of oxa_fa18a_1 with alternating polarity. Bits 0 and 2 take
-true operands and a true carry and give S_N and CO_N. Bits 1 and 3 take the operands through
-sg13g2_inv_1 and the inverted carry, so that, the full adder being self-dual, they give true S
-and CO. Two more inverters restore the sums of bits 0 and 2. Every port is registered by an
-sg13g2_dfrbpq_1 on clk.
+Each adder type has a 4-bit ripple adder of its own. The oxa_fa18a_1 ripple (u_bit0 to u_bit3)
+alternates its polarity. Bits 0 and 2 take true operands and a true carry and give S_N and CO_N.
+Bits 1 and 3 take the operands through sg13g2_inv_1 and the inverted carry, so that, the full
+adder being self-dual, they give true S and CO. Two more inverters restore the sums of bits 0
+and 2. The oxa_fa28_1 ripple (u_fa28_bit0 to u_fa28_bit3) has true outputs and passes CO to the
+next CI directly, with no inverter. The instances, nets and ports of the first adder keep names
+without a prefix, and those of the second carry the prefix fa28.
 
-Besides the logic, the block holds 158 oxa_fa18a_1 (u_offset000 to u_offset157) that fix the
-relative position of the power grid and the cells. Three registers of their own (u_feed_a_reg,
-u_feed_b_reg and u_feed_ci_reg) drive their inputs, so that the adder's paths carry none of
-their load, and their outputs are left open. A floorplan script (block/offsets.tcl) fixes them in
-the ten highest double-height rows, 16 cells abutted to a row. Cell k lies 10 k mod 79 sites from
-the row's first site, so its offset from the strap grid is that number plus a shift common to
-every cell. The first 79 cells therefore take each of the 79 site offsets of one strap pitch once,
-and the other 79 take them again mirrored in x. A cell mirrored in y meets a stack on its middle
-rail as the unmirrored one does, because the stack's pads are symmetric about the rail, so the
-two x orientations cover all four. The floorplan's dead-logic removal would delete the offset
-cells, whose outputs drive nothing, so they carry dont_touch until the floorplan ends.
+Each ripple is registered at its ports by sg13g2_dfrbpq_1 on clk, and no register is shared
+between the two. The registers are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Registers
+     - Data
+     - Drive
+   * - u_a_reg0 to u_a_reg3, u_b_reg0 to u_b_reg3, u_ci_reg
+     - a, b, ci
+     - the oxa_fa18a_1 ripple
+   * - u_s_reg0 to u_s_reg3, u_co_reg
+     - the oxa_fa18a_1 ripple
+     - s, co
+   * - u_fa28_a_reg0 to u_fa28_a_reg3, u_fa28_b_reg0 to u_fa28_b_reg3, u_fa28_ci_reg
+     - a, b, ci
+     - the oxa_fa28_1 ripple
+   * - u_fa28_s_reg0 to u_fa28_s_reg3, u_fa28_co_reg
+     - the oxa_fa28_1 ripple
+     - fa28_s, fa28_co
+   * - u_feed_a_reg, u_feed_b_reg, u_feed_ci_reg
+     - a[0], b[0], ci
+     - the offset cells of both adders
+
+Besides the logic, the block holds 158 offset cells of each double-height master, u_offset000 to
+u_offset157 of oxa_fa18a_1 and u_fa28_offset000 to u_fa28_offset157 of oxa_fa28_1, which fix the
+relative position of the power grid and the cells. The three feed registers drive their inputs,
+so that the adders' paths carry none of their load, and their outputs are left open. A floorplan
+script (block/offsets.tcl) fixes them in the highest double-height rows, each master from a row
+of its own, oxa_fa18a_1 first. Cell k of a master lies (k times its width) mod 79 sites from the
+first site of its rows, so its offset from the strap grid is that number plus a shift common to
+every cell. A row starts at the site where the row above of the same master ended, up to 78
+sites in, and holds as many abutted cells as fit after that. The first 79 cells of a master
+therefore take each of the 79 site offsets of one strap pitch once, and the other 79 take them
+again mirrored in x. A cell mirrored in y meets a stack on its middle rail as the unmirrored one
+does, because the stack's pads are symmetric about the rail, so the two x orientations cover all
+four. The floorplan's dead-logic removal would delete the offset cells, whose outputs drive
+nothing, so every instance named u_*offset* carries dont_touch until the floorplan ends.
 
 2. Floorplan and power grid
 ---------------------------
 
-The die is 160 by 160 um and the core is snapped to 20.16, 22.68 to 139.68, 139.86 um. The rows
-are the kit's CoreSite rows, with DoubleHeightSite rows added at every second boundary by
-``initialize_floorplan -additional_sites``. The tracks lie on the cells' pin grid, 0.48 um in x
-and 0.42 um in y on every layer up to Metal5.
+The die is 200 by 200 um and the core is snapped to 20.16, 22.68 to 180.00, 177.66 um. The rows
+are the kit's CoreSite rows, with 20 DoubleHeightSite rows of 333 sites added at every second
+boundary by ``initialize_floorplan -additional_sites``. The offset cells take the 16 highest of
+them, 7 rows of 25 oxa_fa18a_1 and 9 rows of 19 oxa_fa28_1. The tracks lie on the cells' pin
+grid, 0.48 um in x and 0.42 um in y on every layer up to Metal5.
 
 The grid (block/pdn.tcl) is the platform's with one change. The TopMetal1 straps repeat every 79
 sites (37.92 um) instead of every 75.6 um, a whole number of sites, so that a cell can take only
@@ -90,20 +128,30 @@ sites (37.92 um) instead of every 75.6 um, a whole number of sites, so that a ce
      - -
 
 The platform's grid joins each Metal1 rail to each TopMetal1 strap with a stack of Via1 to
-TopVia1, whose Metal2 pad is 1.84 by 0.29 um. A double-height cell's middle rail is a followpin,
-and oxa_fa18a_1 crosses it on Metal2 three times (x 0.155 to 2.395 um in the cell), so a stack
-lands on the cell's own Metal2 wherever the placer puts the cell under a VDD strap. The detailed
-router treats both as fixed and does not report the overlap.
+TopVia1, whose Metal2 pad is 1.84 by 0.29 um. A double-height cell's middle rail is a followpin.
+oxa_fa18a_1 crosses it on Metal2 three times (x 0.155 to 2.395 um in the cell) and oxa_fa28_1
+four times (x 0.155 to 5.115 um), so a stack lands on the cell's own Metal2 wherever the placer
+puts the cell under a VDD strap. The detailed router treats both as fixed and does not report
+the overlap.
 
 The grid therefore leaves out every stack whose pads come nearer to an instance's metal of
 another net than the layer's spacing. The spacing is the tech LEF's, for the wider of the two
 shapes at the longest parallel run. The pad on the stack's lowest layer lies inside the rail it
 lands on and is not compared. Before detailed routing, when no cell moves any more, the hook
-block/stacks.tcl writes a copy of the database, oxadderdeck/block/stacks.py lists the vias and
-the Metal5 patches of every such stack, and the hook removes them. The continuous Metal1 rail
-carries the current to the next stack and to the ring. In a row packed with double-height cells
-every stack of the middle rail can be left out, and the rail is then fed from the ring alone
-(review B1). No limit of the static drop is set yet.
+block/route.tcl sources block/stacks.tcl, which writes a copy of the database, has
+oxadderdeck/block/stacks.py list the vias and the Metal5 patches of every such stack, and
+removes them. The continuous Metal1 rail carries the current to the next stack and to the ring.
+In a row packed with double-height cells every stack of the middle rail can be left out, and the
+rail is then fed from the ring alone (review B1). No limit of the static drop is set yet.
+
+The flow searches the access points of every pin before global routing, and the detailed router
+reuses them (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``) instead of searching again, because
+the search is slow on the abutted offset rows of both adders. On the development machine, held
+to two cores, the stage took 214 s with the search run twice and 122 s with it run once (two
+runs of commit 43de434 with uncommitted changes, one after the other). The search runs before
+the hook removes the stacks, so some points keep clear of pads that are later gone, and they
+stay valid. The hook stops the flow if a connected pin or port holds no access point, as a cell
+added after the search would.
 
 3. Checks
 ---------
@@ -124,8 +172,8 @@ under tests/.
    * - kept.py
      - every oxa instance of block/top.v is in the block with its master
    * - offsets.py
-     - the double-height cells take each site offset from the VDD straps, unmirrored and
-       mirrored in x, and the straps repeat at a whole number of sites
+     - each double-height master takes each site offset from the VDD straps, unmirrored and
+       mirrored in x, with its own cells, and the straps repeat at a whole number of sites
    * - ORFS final report
      - every supply shape is connected (PSM connectivity check)
    * - gate.py
@@ -136,14 +184,18 @@ under tests/.
 signoff's routed check then runs the kit's DRC and LVS on 6_final.gds. Timing, antennas and
 density of the block are not part of it. block/report.tcl reads the routed block at each corner
 of the library (typ_1p20V_25C and slow_1p08V_125C) with the kit's and the library's Liberty of
-that corner and the flow's one extraction, and writes build/block/report.txt.
+that corner and the flow's one extraction, and writes build/block/report.txt. For each ripple it
+reports the path from the bit-0 operand register through every carry output to the carry-out
+register, and it stops with an error if either path is not found.
 
 4. Results
 ----------
 
-The figures below come from the CI run of commit 69d9832 (``.ci/run`` on a fresh clone, held to
-two cores, empty HOME), from build/block/report.txt, the flow's final report and signoff's report
-of that run.
+The figures below come from a run on the development machine held to two cores
+(``taskset -c 0,1 make block`` and signoff's routed check), of commit 43de434 with uncommitted
+changes. The cells' GDS and LEF of the run were those that the generator of that commit builds. They are taken from
+build/block/report.txt, the flow's final report and signoff's report of that run. The slacks are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -151,17 +203,26 @@ of that run.
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - worst setup slack (u_a_reg0 to u_s_reg3)
-     - 2.754 ns
-     - 0.748 ns
+   * - worst setup slack (u_a_reg0 to u_co_reg)
+     - 2.588 ns
+     - 0.463 ns
    * - worst hold slack
      - 0.212 ns
-     - 0.406 ns
-   * - carry chain, u_a_reg0 to u_co_reg, slack
-     - 2.853 ns
-     - 0.974 ns
+     - 0.405 ns
+   * - oxa_fa18a_1 carry chain, u_a_reg0 to u_co_reg, arrival
+     - 2.251 ns
+     - 4.249 ns
+   * - oxa_fa28_1 carry chain, u_fa28_a_reg0 to u_fa28_co_reg, arrival
+     - 1.032 ns
+     - 1.641 ns
+   * - oxa_fa28_1 carry chain slack
+     - 3.912 ns
+     - 3.320 ns
 
-The clock period is 5.0 ns. The other figures of the run are given in the following table.
+The clock period is 5.0 ns. The oxa_fa18a_1 carry chain is the worst setup path at both corners.
+At the typical corner its four adders take 1.886 ns (0.716, 0.579, 0.285 and 0.306 ns), and the
+four adders of the oxa_fa28_1 chain take 0.683 ns (0.191, 0.175, 0.179 and 0.138 ns). The other
+figures of the run are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -169,35 +230,31 @@ The clock period is 5.0 ns. The other figures of the run are given in the follow
    * - Figure
      - Value
    * - cells, fill left out
-     - 278 (162 oxa_fa18a_1), 827 with fill
+     - 538 (162 oxa_fa18a_1, 162 oxa_fa28_1), 1,284 with fill
    * - core area
-     - 14,005 um2 (119.52 by 117.18 um)
+     - 24,772 um2 (159.84 by 154.98 um)
    * - cell area and utilisation
-     - 7,450 um2, 53.2%
+     - 16,502 um2, 66.6%
    * - supply stacks left out
-     - 19 of 160, all VDD stacks over an offset cell's middle-rail crossing
+     - 44 of 252, all VDD stacks over an offset cell's middle-rail crossing (19 of
+       oxa_fa18a_1, 25 of oxa_fa28_1)
    * - worst static drop, flow's power estimate
-     - 1.65 mV on VDD, 0.28 mV on VSS
+     - 1.70 mV on VDD, 0.36 mV on VSS
    * - antenna net violations after routing
      - 0
    * - block stage
-     - 283.0 s, 0.79 of its 6-minute budget
+     - 139.6 s, 0.39 of its 6-minute budget
    * - signoff routed
-     - pass, DRC with no violation and LVS with 3,514 devices matched
+     - pass, DRC with no violation and LVS with 8,838 devices matched
 
-At the typical corner the carry chain from u_a_reg0 through the four CO_N outputs to u_co_reg
-arrives at 2.003 ns, of which the four adders take 1.615 ns (0.590, 0.485, 0.237 and 0.302 ns).
-The first of these was also read by hand from the typical Liberty: A falling to CO_N rising with
-B low and CI high, at the path's 0.073 ns input slew and 11 fF load, interpolates to 0.597 ns
-between the table points at 0.0186 and 0.174 ns and 1 and 23.4 fF, 1.1% above OpenSTA's value.
-The area figures agree with the cell sizes, 162 cells of 4.8 by 7.56 um taking 5,879 um2 of the
-7,450. The earlier CI run of commit 5e1e263, whose offset cells still shared the operand
-registers, gave 2.159 ns for the same arrival (review B2).
+The area figures agree with the cell sizes, 162 cells of 4.8 by 7.56 um and 162 of 6.24 by
+7.56 um taking 13,521 um2 of the 16,502.
 
-A run of the same flow without the hook (a probe, 2026-12-20, not kept) routed with no violation
-reported by the detailed router, while stacks.py found the same 19 stacks on the cells' Metal2.
+A run of the flow without the hook, when the block held oxa_fa18a_1 alone (a probe, 2026-12-20,
+not kept), routed with no violation reported by the detailed router, while stacks.py found 19
+stacks on the cells' Metal2.
 signoff's routed check failed it on LVS, with VDD joined to 34 NMOS gates and 39 NMOS sources or
 drains among others, and on DRC with four M2.b spacing errors. That run and the first one with
 the hook also showed 42 V1.a and 122 V1.b errors, where the router's Via1 met the cells' own
 Via1, which the LEF did not list then. The LEF now lists every Via1 cut as obstruction, and the
-CI run above has no DRC error.
+run above has no DRC error.

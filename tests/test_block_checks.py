@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_block_checks.py  placement and kept-instance checks of the block
+# test_block_checks.py  placement, kept-instance and offset checks of the block
 # ----------------------------------------------------------------------
 
 import os
@@ -77,6 +77,19 @@ def test_correct_placement_passes():
 def test_correct_placement_passes_from_odb(correct_odb):
     assert check("placement", correct_odb) == (
         0, ["placement: PASS 4 double-height instances on VSS, VDD and VSS rails"])
+
+
+@pytest.mark.parametrize("case, off", [("rails_two_shifted.def", "u_bit3 oxa_fa18a_1 at (14.400, 11.340) R180"),
+                                       ("rails_two_wide_off.def", "u_wide oxa_case_dh at (0.000, 11.340) R0")])
+def test_one_master_off_its_rails_fails_beside_another_on_them(case, off):
+    assert check("placement", CASES / case) == (1, [
+        f"placement: FAIL {off}: bottom y=11.340 VDD, middle y=15.120 VSS, top y=18.900 VDD",
+        "placement: FAIL 1 of 5 double-height instances off their supply rails"])
+
+
+def test_two_masters_on_their_rails_pass():
+    assert check("placement", CASES / "rails_two.def") == (
+        0, ["placement: PASS 5 double-height instances on VSS, VDD and VSS rails"])
 
 
 def test_instance_one_row_off_fails():
@@ -173,7 +186,7 @@ def test_placement_def_without_lef_fails():
     assert status == 2 and "a DEF needs its LEF files" in lines[0]
 
 
-@pytest.mark.parametrize("name", ["placement", "kept"])
+@pytest.mark.parametrize("name", ["placement", "kept", "offsets"])
 def test_design_named_twice_or_not_at_all_fails(name):
     netlist = ["--netlist", CASES / "top.v"] if name == "kept" else []
     both    = openroad(CHECKS / f"{name}.py", *netlist, "--odb", CASES / "absent.odb",
@@ -234,6 +247,23 @@ def test_other_master_fails():
         "kept: FAIL 1 of 4 oxa instances of the netlist lost or changed"])
 
 
+def test_two_masters_kept_pass():
+    assert check("kept", CASES / "rails_two.def", netlist=CASES / "top_two.v") == (
+        0, ["kept: PASS 5 oxa instances of the netlist in the block with their masters"])
+
+
+@pytest.mark.parametrize("design, failure", [
+    ("rails_correct.def",    "u_wide oxa_case_dh (line 15) missing from the block"),
+    ("kept_two_missing.def", "u_bit1 oxa_fa18a_1 (line 10) missing from the block"),
+    ("kept_two_master.def",  "u_wide is oxa_fa18a_1 in the block, oxa_case_dh in the netlist (line 15)"),
+    ("kept_two_swapped.def", "u_bit2 is oxa_case_dh in the block, oxa_fa18a_1 in the netlist (line 11)"),
+])
+def test_one_master_lost_or_changed_beside_another_fails(design, failure):
+    assert check("kept", CASES / design, netlist=CASES / "top_two.v") == (1, [
+        f"kept: FAIL {failure}",
+        "kept: FAIL 1 of 5 oxa instances of the netlist lost or changed"])
+
+
 @pytest.mark.parametrize("netlist, design, message", [
     ("top_no_oxa.v",  "rails_correct.def", "top_no_oxa.v: no instance of an oxa_ cell"),
     ("top_garbled.v", "rails_correct.def", "top_garbled.v:12: expected ';', found 'oxa_fa18a_1'"),
@@ -245,3 +275,59 @@ def test_kept_cannot_check(netlist, design, message):
     status, lines = check("kept", CASES / design, netlist=CASES / netlist)
     assert status == 2
     assert len(lines) == 1 and lines[0].startswith("kept: ERROR") and message in lines[0]
+
+
+# ----------------------------------------------------------------------
+# site offsets
+# ----------------------------------------------------------------------
+
+def offsets_line(master, cells=6):
+    return (f"offsets: PASS {master} takes all 3 site offsets from the VDD straps, plain and mirrored, "
+            f"with {cells} cells")
+
+
+def test_every_master_at_every_offset_passes():
+    assert check("offsets", CASES / "offsets_both.def") == (0, [
+        offsets_line("oxa_case_dh"), offsets_line("oxa_fa18a_1"),
+        "offsets: PASS 2 double-height masters at every site offset"])
+
+
+def test_every_master_at_every_offset_passes_from_odb(tmp_path):
+    path   = tmp_path / "offsets_both.odb"
+    result = openroad(CASES / "write_odb.py", CASES / "offsets_both.def", path, *case_lefs())
+    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    assert check("offsets", path)[0] == 0
+
+
+@pytest.mark.parametrize("case, failure, whole", [
+    ("offsets_short_adder.def", "oxa_fa18a_1 leaves 1 of 6 offsets from the VDD straps untaken with 5 cells: "
+                                "2 mirrored", "oxa_case_dh"),
+    ("offsets_short_wide.def",  "oxa_case_dh leaves 1 of 6 offsets from the VDD straps untaken with 5 cells: 2",
+                                "oxa_fa18a_1"),
+])
+def test_one_master_short_of_an_offset_fails(case, failure, whole):
+    # the other master takes the missing offset, so all cells together take every one
+    status, lines = check("offsets", CASES / case)
+    assert status == 1
+    assert sorted(lines[:2]) == sorted([f"offsets: FAIL {failure}", offsets_line(whole)])
+    assert lines[2] == "offsets: FAIL 1 of 2 double-height masters short of a site offset"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("offsets_one_strap.def", "1 straps, at least two are needed for a pitch"),
+    ("offsets_no_cell.def",   "no double-height cell"),
+    ("rails_correct.def",     "no DoubleHeightSite row"),
+    ("garbled.def",           "garbled.def unreadable: ODB-0421"),
+    ("absent.def",            "design not found"),
+])
+def test_offsets_cannot_check(case, message):
+    status, lines = check("offsets", CASES / case)
+    assert status == 2
+    assert len(lines) == 1 and lines[0].startswith("offsets: ERROR") and message in lines[0]
+
+
+def test_offsets_truncated_odb_fails(correct_odb, tmp_path):
+    truncated = tmp_path / "truncated.odb"
+    truncated.write_bytes(correct_odb.read_bytes()[:20000])
+    status, lines = check("offsets", truncated)
+    assert status == 2 and "truncated.odb unreadable" in lines[0]

@@ -23,16 +23,24 @@ def run(tmp_path, report=None, route=None, final=None):
 def test_case_passes_and_reads_every_figure(tmp_path, capsys):
     assert run(tmp_path) == 0
     out = capsys.readouterr().out
-    assert "slow_1p08V_125C worst setup slack 0.416 ns" in out
+    assert "slow_1p08V_125C worst setup slack 0.463 ns" in out
     assert "antenna net violations 0" in out
     assert "worst static drop on VDD 1.58 mV" in out
 
 
 def test_slack_at_zero_passes_and_just_below_fails(tmp_path):
     text = (CASES / "report.txt").read_text()
-    assert run(tmp_path, report=text.replace("worst slack min 0.509", "worst slack min 0.000")) == 0
-    assert run(tmp_path, report=text.replace("worst slack min 0.509", "worst slack min -0.001")) == 1
-    assert run(tmp_path, report=text.replace("worst slack max 2.566", "worst slack max -0.001")) == 1
+    assert run(tmp_path, report=text.replace("worst slack min 0.405", "worst slack min 0.000")) == 0
+    assert run(tmp_path, report=text.replace("worst slack min 0.405", "worst slack min -0.001")) == 1
+    assert run(tmp_path, report=text.replace("worst slack max 2.588", "worst slack max -0.001")) == 1
+
+
+def test_carry_chain_lines_are_not_read_as_slacks():
+    # Each corner's worst slack already covers both chains, whose own lines only report.
+    text  = (CASES / "report.txt").read_text()
+    found = slacks(text.replace("slack_ns 3.320", "slack_ns -1.000"))
+    assert found["slow_1p08V_125C"] == {"setup": 0.463, "hold": 0.405}
+    assert found["typ_1p20V_25C"] == {"setup": 2.588, "hold": 0.212}
 
 
 def test_last_antenna_check_counts():

@@ -24,9 +24,13 @@ def macros(lef):
     return found
 
 
-def access(lef, folder):
+def access(lef, folder, only=None):
     """Pins that OpenROAD's pin access finds no access point for, in four orientations each."""
     cells = macros(lef)
+    if only is not None:
+        if only not in cells:
+            raise ValueError(f"{lef}: no MACRO {only}")
+        cells = {only: cells[only]}
     lines, ports = [], []
     for name, pins in sorted(cells.items()):
         for copy in range(4):
@@ -51,8 +55,18 @@ def access(lef, folder):
     return sorted(set(blocked))
 
 
-def test_library_pins_all_have_access(tmp_path):
-    assert access(ROOT / "lef" / "oxa_cells.lef", tmp_path) == []
+LIBRARY = ROOT / "lef" / "oxa_cells.lef"
+
+
+# one run a cell, so that the cells' runs share the workers
+@pytest.mark.parametrize("cell", sorted(macros(LIBRARY)))
+def test_library_pins_all_have_access(tmp_path, cell):
+    assert access(LIBRARY, tmp_path, cell) == []
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(ValueError, match="no MACRO oxa_none_1"):
+        access(LIBRARY, tmp_path, "oxa_none_1")
 
 
 def test_pin_under_metal2_has_no_access(tmp_path):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_stacks.py  supply via stacks kept clear of cell metal
+# test_stacks.py  supply via stacks and access points before detailed routing
 # ----------------------------------------------------------------------
 
 import os
@@ -158,3 +158,46 @@ def test_garbled_or_unmatched_listing_fails(built, tmp_path, line, message):
     code, log = openroad(["-no_init", str(script)], tmp_path)
     assert code != 0
     assert message in log
+
+
+# ----------------------------------------------------------------------
+# access points before detailed routing
+# ----------------------------------------------------------------------
+
+def route_hook(built, tmp_path, search=True, added=False):
+    """Exit status and log of block/route.tcl on the case, its ports placed, after the access
+    point search or without it, and with or without a cell added after the search."""
+    folder, _ = built
+    lines = [f"read_db {folder / 'before.odb'}",
+             "place_pins -hor_layers Metal3 -ver_layers Metal2"]
+    if search:
+        lines.append("pin_access")
+    if added:
+        lines += ["set block [ord::get_db_block]",
+                  "set added [odb::dbInst_create $block [[ord::get_db] findMaster sg13g2_inv_1] u_added]",
+                  "[$added findITerm A] connect [$block findNet a]"]
+    lines.append(f"source {ROOT / 'block' / 'route.tcl'}")
+    script = tmp_path / "route.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    return openroad(["-no_init", str(script)], tmp_path)
+
+
+def test_hook_passes_once_every_pin_has_an_access_point(built, tmp_path):
+    code, log = route_hook(built, tmp_path)
+    assert code == 0, log
+    assert "stacks: removed 6 shapes" in log
+    assert "route: every connected pin holds an access point" in log
+
+
+def test_cell_added_after_the_search_fails(built, tmp_path):
+    code, log = route_hook(built, tmp_path, added=True)
+    assert code != 0
+    assert "route: 1 connected pins without an access point, first u_added/A" in log
+
+
+def test_hook_without_the_search_fails(built, tmp_path):
+    code, log = route_hook(built, tmp_path, search=False)
+    # ten pins of the two adders and seven ports
+    assert code != 0
+    assert "route: 17 connected pins without an access point" in log
+    assert "every connected pin holds" not in log

@@ -31,6 +31,10 @@ PLACED = [
     ("u_inv0", "sg13g2_inv_1", WIDTH - ADDER,           ROW_HEIGHT,     "FS"),
 ]
 
+# oxa_case_dh, 7.2 um wide, on the rails beside u_bit3 and one row off
+WIDE     = ("u_wide", "oxa_case_dh", 0, 4 * ROW_HEIGHT, "N")
+WIDE_OFF = ("u_wide", "oxa_case_dh", 0, 3 * ROW_HEIGHT, "N")
+
 CASE_CELLS = """\
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
@@ -61,6 +65,31 @@ MACRO case_dh
   END VSS
 END case_dh
 
+MACRO oxa_case_dh
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 7.2 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE DoubleHeightSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.2 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0 7.34 7.2 7.78 ;
+    END
+  END VSS
+END oxa_case_dh
+
 END LIBRARY
 """
 
@@ -81,6 +110,9 @@ module case_adder (a, b, ci, s_n, co);
   sg13g2_inv_1 u_inv0 (.A(c_n[4]), .Y(co));
 endmodule
 """
+
+# a second oxa master beside the adders
+NETLIST_TWO = NETLIST.replace("endmodule\n", "  oxa_case_dh u_wide ();\nendmodule\n")
 
 NO_OXA = """\
 module case_buffer (a, y);
@@ -171,6 +203,100 @@ def without(name):
 
 
 # ----------------------------------------------------------------------
+# site offsets (nm)
+# ----------------------------------------------------------------------
+
+OFFSET_COLUMNS = 100
+STRAP_PITCH    = 3 * SITE_WIDTH
+STRAP_WIDTH    = 400
+STRAP_FIRST    = 720
+DOUBLE_HEIGHT  = 2 * ROW_HEIGHT
+
+# Each master takes the three site offsets from the straps in both mirror images, the adders in
+# the lower double-height row at 10-site steps and oxa_case_dh in the upper one at 16-site steps.
+OFFSET_CELLS = [
+    (f"u_offset{k:03d}", "oxa_fa18a_1", site * SITE_WIDTH, 0, orient)
+    for k, (site, orient) in enumerate([(0, "N"), (10, "N"), (20, "N"), (30, "FN"), (40, "FN"), (50, "FN")])
+] + [
+    (f"u_wide_offset{k:03d}", "oxa_case_dh", site * SITE_WIDTH, DOUBLE_HEIGHT, orient)
+    for k, (site, orient) in enumerate([(0, "N"), (16, "N"), (32, "N"), (48, "FN"), (64, "FN"), (80, "FN")])
+]
+
+
+def offset_block(name, placed, straps=4):
+    width = OFFSET_COLUMNS * SITE_WIDTH
+    lines = [
+        "VERSION 5.8 ;",
+        'DIVIDERCHAR "/" ;',
+        'BUSBITCHARS "[]" ;',
+        f"DESIGN {name} ;",
+        "UNITS DISTANCE MICRONS 1000 ;",
+        f"DIEAREA ( 0 0 ) ( {width} {2 * DOUBLE_HEIGHT} ) ;",
+    ]
+    for k in range(2):
+        lines.append(f"ROW DH_{k} DoubleHeightSite 0 {k * DOUBLE_HEIGHT} N DO {OFFSET_COLUMNS} BY 1 "
+                     f"STEP {SITE_WIDTH} 0 ;")
+    lines.append(f"COMPONENTS {len(placed)} ;")
+    lines += [f"  - {instance} {master} + PLACED ( {x} {y} ) {orient} ;" for instance, master, x, y, orient in placed]
+    lines.append("END COMPONENTS")
+    if straps:
+        shapes = [f"TopMetal1 {STRAP_WIDTH} + SHAPE STRIPE ( {STRAP_FIRST + k * STRAP_PITCH} 0 ) "
+                  f"( {STRAP_FIRST + k * STRAP_PITCH} {2 * DOUBLE_HEIGHT} )" for k in range(straps)]
+        lines += ["SPECIALNETS 1 ;", "  - VDD ( * VDD ) + USE POWER", f"    + ROUTED {shapes[0]}"]
+        lines += [f"      NEW {shape}" for shape in shapes[1:]]
+        lines[-1] += " ;"
+        lines.append("END SPECIALNETS")
+    lines.append("END DESIGN")
+    return "\n".join(lines) + "\n"
+
+
+def offsets_without(name):
+    return [entry for entry in OFFSET_CELLS if entry[0] != name]
+
+
+# ----------------------------------------------------------------------
+# adder folders of the netlist generator
+# ----------------------------------------------------------------------
+
+SUM   = "A^B^CI"
+CARRY = "(A&B)|(A&CI)|(B&CI)"
+
+# name: .subckt ports (None for no schematic), outputs, functions (None for no settings, a
+# string for garbled settings)
+ADDER_FOLDERS = {
+    "oxa_half_1":        ("A B S CO VDD VSS", ["S", "CO"], {"S": "A^B", "CO": "A&B"}),
+    "oxa_andor_1":       ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM, "CO": "(A&B)|CI"}),
+    "oxa_twosums_1":     ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM, "CO": f"!({SUM})"}),
+    "oxa_mixed_1":       ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM, "CO": f"!({CARRY})"}),
+    "oxa_garbled_1":     ("A B CI S CO VDD VSS", ["S", "CO"], {"S": "A^^B^CI", "CO": CARRY}),
+    "oxa_stranger_1":    ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM, "CO": "(A&B)|(A&D)|(B&CI)"}),
+    "oxa_unported_1":    ("A B CI S VDD VSS", ["S", "CO"], {"S": SUM, "CO": CARRY}),
+    "oxa_unfunction_1":  ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM}),
+    "oxa_noschematic_1": (None, ["S", "CO"], {"S": SUM, "CO": CARRY}),
+    "oxa_badsettings_1": ("A B CI S CO VDD VSS", ["S", "CO"], "outputs = [\"S\", \"CO\"\n"),
+    "oxa_nosettings_1":  ("A B CI S CO VDD VSS", ["S", "CO"], None),
+    "oxa_unnamed_1":     ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM, "CO": CARRY}),
+}
+
+
+def adder_folder(name, ports, outputs, functions):
+    banner = "-" * 70
+    files  = {}
+    if ports is not None:
+        subckt = "oxa_other_1" if name == "oxa_unnamed_1" else name
+        files[f"{name}.spice"] = (f"* {banner}\n* {name}.spice  case of the block netlist generator\n* {banner}\n\n"
+                                  f".subckt {subckt} {ports}\n.ends\n")
+    if isinstance(functions, str):
+        files[f"{name}.toml"] = functions
+    elif functions is not None:
+        quoted = ", ".join(f'"{output}"' for output in outputs)
+        rows   = "".join(f'{output:<3}= "{text}"\n' for output, text in functions.items())
+        files[f"{name}.toml"] = (f"# {banner}\n# {name}.toml  case of the block netlist generator\n# {banner}\n\n"
+                                 f"outputs = [{quoted}]\n\n[function]\n{rows}")
+    return files
+
+
+# ----------------------------------------------------------------------
 # cases
 # ----------------------------------------------------------------------
 
@@ -199,10 +325,22 @@ def main():
         "kept_master.def":      block("kept_master", moved("u_bit2", master="sg13g2_xor2_1"), rails()),
         "kept_kit_missing.def": block("kept_kit_missing", without("u_inv0"), rails()),
         "kept_escaped.def":     block("kept_escaped", moved("u_bit1", instance="u_bit\\[1\\]"), rails()),
+        "rails_two.def":        block("rails_two", PLACED + [WIDE], rails()),
+        "rails_two_shifted.def": block("rails_two_shifted", moved("u_bit3", y=3 * ROW_HEIGHT) + [WIDE], rails()),
+        "rails_two_wide_off.def": block("rails_two_wide_off", PLACED + [WIDE_OFF], rails()),
+        "kept_two_missing.def": block("kept_two_missing", without("u_bit1") + [WIDE], rails()),
+        "kept_two_master.def":  block("kept_two_master", PLACED + [WIDE[:1] + ("oxa_fa18a_1",) + WIDE[2:]], rails()),
+        "kept_two_swapped.def": block("kept_two_swapped", moved("u_bit2", master="oxa_case_dh") + [WIDE], rails()),
+        "offsets_both.def":     offset_block("offsets_both", OFFSET_CELLS),
+        "offsets_short_adder.def": offset_block("offsets_short_adder", offsets_without("u_offset004")),
+        "offsets_short_wide.def":  offset_block("offsets_short_wide", offsets_without("u_wide_offset001")),
+        "offsets_one_strap.def":   offset_block("offsets_one_strap", OFFSET_CELLS, straps=1),
+        "offsets_no_cell.def":     offset_block("offsets_no_cell", []),
         "case_cells.lef":       CASE_CELLS,
         "top.v":                NETLIST,
         "top_no_oxa.v":         NO_OXA,
         "top_escaped.v":        NETLIST.replace("u_bit1 ", "\\u_bit[1]  "),
+        "top_two.v":            NETLIST_TWO,
         "top_garbled.v":        NETLIST.replace(".CO_N(c_n[3]));", ".CO_N(c_n[3]))"),
     }
 
@@ -212,6 +350,12 @@ def main():
 
     for name, text in cases.items():
         (HERE / name).write_text(text)
+
+    for name, entry in ADDER_FOLDERS.items():
+        folder = HERE / "adders" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for file, text in adder_folder(name, *entry).items():
+            (folder / file).write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------
+# oxa_andor_1.toml  case of the block netlist generator
+# ----------------------------------------------------------------------
+
+outputs = ["S", "CO"]
+
+[function]
+S  = "A^B^CI"
+CO = "(A&B)|CI"

@@ -1,0 +1,6 @@
+* ----------------------------------------------------------------------
+* oxa_garbled_1.spice  case of the block netlist generator
+* ----------------------------------------------------------------------
+
+.subckt oxa_garbled_1 A B CI S CO VDD VSS
+.ends

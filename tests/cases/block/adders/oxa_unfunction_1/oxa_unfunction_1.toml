@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------
+# oxa_unfunction_1.toml  case of the block netlist generator
+# ----------------------------------------------------------------------
+
+outputs = ["S", "CO"]
+
+[function]
+S  = "A^B^CI"

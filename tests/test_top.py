@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------
+# test_top.py  block netlist generator and its simulated sums
+# ----------------------------------------------------------------------
+
+import importlib.util
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases" / "block"
+ADDERS  = CASES / "adders"
+TIMEOUT = 120
+VECTORS = 512
+
+spec     = importlib.util.spec_from_file_location("make_top", ROOT / "block" / "make_top.py")
+make_top = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_top)
+
+SERF   = make_top.Adder("oxa_fa18a_1", ("A", "B"), "CI", "S_N", "CO_N", True)
+MIRROR = make_top.Adder("oxa_fa28_1", ("A", "B"), "CI", "S", "CO", False)
+
+
+def mirror_folder():
+    # The mirror adder waits beside the sizing probe until it is drawn, then moves to cells/.
+    for folder in (ROOT / "cells" / "oxa_fa28_1", ROOT / "benches" / "probes" / "oxa_fa28_1"):
+        if folder.is_dir():
+            return folder
+    pytest.fail("no folder of oxa_fa28_1 in cells/ or benches/probes/")
+
+
+# ----------------------------------------------------------------------
+# simulation
+# ----------------------------------------------------------------------
+
+def bench(adders):
+    """Testbench of every input vector, registered in and out, one miss count for each adder."""
+    outputs = [(make_top.prefix(adder) + "s", make_top.prefix(adder) + "co", adder.name) for adder in adders]
+    wires   = "".join(f"  wire [3:0] {s};\n  wire {co};\n" for s, co, name in outputs)
+    ports   = "".join(f", .{s}({s}), .{co}({co})" for s, co, name in outputs)
+    counts  = "".join(f"  integer misses_{k};\n" for k in range(len(outputs)))
+    zero    = "".join(f"    misses_{k} = 0;\n" for k in range(len(outputs)))
+    checks  = "".join(
+        f"      if ({{{co}, {s}}} !== want) begin\n"
+        f"        misses_{k} = misses_{k} + 1;\n"
+        f"        $display(\"miss {name} a=%0d b=%0d ci=%0d got %b want %b\", a, b, ci, {{{co}, {s}}}, want);\n"
+        f"      end\n" for k, (s, co, name) in enumerate(outputs))
+    report  = "".join(f"    $display(\"misses {name} = %0d\", misses_{k});\n"
+                      for k, (s, co, name) in enumerate(outputs))
+    return f"""\
+`timescale 1ns/1ps
+module bench;
+  reg clk, rst_n, ci;
+  reg [3:0] a, b;
+  reg [4:0] want;
+  integer vector;
+{counts}{wires}
+  oxa_block dut (.clk(clk), .rst_n(rst_n), .a(a), .b(b), .ci(ci){ports});
+
+  always #5 clk = ~clk;
+
+  initial begin
+    clk = 0;
+    rst_n = 0;
+    {{ci, b, a}} = 0;
+{zero}    @(posedge clk);
+    #1 rst_n = 1;
+    for (vector = 0; vector < {VECTORS}; vector = vector + 1) begin
+      {{ci, b, a}} = vector;
+      want = a + b + ci;
+      @(posedge clk);
+      @(posedge clk);
+      #1;
+{checks}    end
+    $display("vectors = %0d", vector);
+{report}    $finish;
+  end
+endmodule
+"""
+
+
+def simulate(tmp_path, text, adders, models="adder_models.v"):
+    """Vector count and each adder's misses from Icarus Verilog."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    (tmp_path / "top.v").write_text(text)
+    (tmp_path / "bench.v").write_text(bench(adders))
+    compiled = subprocess.run(["iverilog", "-g2005", "-Wall", "-s", "bench", "-o", tmp_path / "bench.vvp",
+                               tmp_path / "bench.v", tmp_path / "top.v", CASES / "kit_models.v", CASES / models],
+                              capture_output=True, text=True, timeout=TIMEOUT)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", tmp_path / "bench.vvp"], capture_output=True, text=True, timeout=TIMEOUT)
+    assert run.returncode == 0, run.stdout + run.stderr
+    vectors = re.findall(r"^vectors = (\d+)$", run.stdout, re.M)
+    misses  = dict(re.findall(r"^misses (\S+) = (\d+)$", run.stdout, re.M))
+    assert len(vectors) == 1 and set(misses) == {adder.name for adder in adders}, run.stdout
+    return int(vectors[0]), {name: int(count) for name, count in misses.items()}
+
+
+def test_two_adders_add_every_vector(tmp_path):
+    text = make_top.netlist([SERF, MIRROR])
+    assert simulate(tmp_path, text, [SERF, MIRROR]) == (VECTORS, {"oxa_fa18a_1": 0, "oxa_fa28_1": 0})
+
+
+def test_committed_block_adds_every_vector(tmp_path):
+    text = (ROOT / "block" / "top.v").read_text()
+    assert simulate(tmp_path, text, [SERF, MIRROR]) == (VECTORS, {"oxa_fa18a_1": 0, "oxa_fa28_1": 0})
+
+
+@pytest.mark.parametrize("models, wrong", [("adder_models_swapped.v", "oxa_fa28_1"),
+                                           ("adder_models_true.v", "oxa_fa18a_1")])
+def test_wrong_adder_model_misses(tmp_path, models, wrong):
+    vectors, misses = simulate(tmp_path, make_top.netlist([SERF, MIRROR]), [SERF, MIRROR], models)
+    assert vectors == VECTORS
+    assert misses[wrong] > 0
+    assert all(count == 0 for name, count in misses.items() if name != wrong)
+
+
+@pytest.mark.parametrize("described", [SERF._replace(inverted=False), MIRROR._replace(inverted=True)])
+def test_wrong_polarity_in_the_list_misses(tmp_path, described):
+    # the cell's model is right, and the netlist is written for the other polarity
+    adders = [described]
+    vectors, misses = simulate(tmp_path, make_top.netlist(adders), adders)
+    assert vectors == VECTORS and misses[described.name] > 0
+
+
+# ----------------------------------------------------------------------
+# netlist
+# ----------------------------------------------------------------------
+
+def test_reference_part_keeps_its_names():
+    # the names that the floorplan, the report and the block's document give the first adder
+    inputs   = [f"u_{bus}_reg{i}" for i in range(4) for bus in ("a", "b")] + ["u_ci_reg"]
+    ripple   = ["u_bit0", "u_inv_s0", "u_inv_a1", "u_inv_b1", "u_bit1",
+                "u_bit2", "u_inv_s2", "u_inv_a3", "u_inv_b3", "u_bit3"]
+    outputs  = [f"u_s_reg{i}" for i in range(4)] + ["u_co_reg"]
+    feeds    = ["u_feed_a_reg", "u_feed_b_reg", "u_feed_ci_reg"]
+    offsets  = [f"u_offset{k:03d}" for k in range(2 * make_top.strap_sites())]
+    for text in (make_top.netlist([SERF, MIRROR]), (ROOT / "block" / "top.v").read_text()):
+        names = re.findall(r"^  (?:oxa|sg13g2)_\w+ (u_\w+) \(", text, re.M)
+        assert [name for name in names if not name.startswith("u_fa28_")] == \
+            inputs + ripple + outputs + feeds + offsets
+
+
+def test_second_adder_has_its_own_ripple_registers_and_offset_row():
+    text = make_top.netlist([SERF, MIRROR]).splitlines()
+    ripple = [line for line in text if re.match(r"^  oxa_fa28_1 u_fa28_bit\d ", line)]
+    offset = [line for line in text if re.match(r"^  oxa_fa28_1 u_fa28_offset\d{3} ", line)]
+    assert ripple == [
+        "  oxa_fa28_1 u_fa28_bit0 (.A(fa28_a_q0), .B(fa28_b_q0), .CI(fa28_ci_q), .S(fa28_s_d0), .CO(fa28_carry1));",
+        "  oxa_fa28_1 u_fa28_bit1 (.A(fa28_a_q1), .B(fa28_b_q1), .CI(fa28_carry1), .S(fa28_s_d1), .CO(fa28_carry2));",
+        "  oxa_fa28_1 u_fa28_bit2 (.A(fa28_a_q2), .B(fa28_b_q2), .CI(fa28_carry2), .S(fa28_s_d2), .CO(fa28_carry3));",
+        "  oxa_fa28_1 u_fa28_bit3 (.A(fa28_a_q3), .B(fa28_b_q3), .CI(fa28_carry3), .S(fa28_s_d3), .CO(fa28_co_d));"]
+    assert len(offset) == 2 * make_top.strap_sites()
+    assert offset[0] == "  oxa_fa28_1 u_fa28_offset000 (.A(feed_a), .B(feed_b), .CI(feed_ci), .S(), .CO());"
+    registers = [line.split()[1] for line in text if line.startswith("  sg13g2_dfrbpq_1 u_fa28_")]
+    assert registers == [f"u_fa28_{bus}_reg{i}" for i in range(4) for bus in ("a", "b")] + ["u_fa28_ci_reg"] + \
+                        [f"u_fa28_s_reg{i}" for i in range(4)] + ["u_fa28_co_reg"]
+    assert not any("sg13g2_inv_1 u_fa28_" in line for line in text)
+
+
+def test_one_prefix_twice_fails():
+    with pytest.raises(make_top.MakeTopError, match="one name prefix twice"):
+        make_top.netlist([MIRROR, MIRROR._replace(name="oxa_fa28_2")])
+
+
+def test_no_adder_fails():
+    with pytest.raises(make_top.MakeTopError, match="no adder"):
+        make_top.netlist([])
+
+
+# ----------------------------------------------------------------------
+# cells
+# ----------------------------------------------------------------------
+
+def test_cells_are_read_from_their_settings_and_schematics():
+    assert make_top.read_adder(ROOT / "cells" / "oxa_fa18a_1") == SERF
+    assert make_top.read_adder(mirror_folder()) == MIRROR
+
+
+def test_list_follows_the_cell_folders():
+    folders = sorted(folder.name for folder in (ROOT / "cells").iterdir() if folder.is_dir())
+    assert sorted(adder.name for adder in make_top.library_adders()) == folders
+
+
+def test_reference_cell_comes_first(tmp_path):
+    shutil.copytree(mirror_folder(), tmp_path / "oxa_fa28_1")
+    shutil.copytree(ROOT / "cells" / "oxa_fa18a_1", tmp_path / "oxa_fa18a_1")
+    (tmp_path / "oxa_fa13a_1").mkdir()
+    for suffix in ("toml", "spice"):
+        text = (mirror_folder() / f"oxa_fa28_1.{suffix}").read_text()
+        (tmp_path / "oxa_fa13a_1" / f"oxa_fa13a_1.{suffix}").write_text(text.replace("oxa_fa28_1", "oxa_fa13a_1"))
+    assert [adder.name for adder in make_top.library_adders(tmp_path)] == ["oxa_fa18a_1", "oxa_fa13a_1", "oxa_fa28_1"]
+
+
+def test_empty_or_absent_cell_folder_fails(tmp_path):
+    with pytest.raises(make_top.MakeTopError, match="no cell folder"):
+        make_top.library_adders(tmp_path)
+    with pytest.raises(make_top.MakeTopError, match="no cell folder"):
+        make_top.library_adders(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("oxa_half_1",       "2 inputs and 2 outputs, a full adder has 3 and 2"),
+    ("oxa_andor_1",      r"CO = \(A&B\)\|CI is neither the sum nor the carry"),
+    ("oxa_twosums_1",    r"outputs \['S', 'CO'\] do not give one sum and one carry"),
+    ("oxa_mixed_1",      "sum and carry of opposite polarity"),
+    ("oxa_garbled_1",    "S: function 'A\\^\\^B\\^CI'"),
+    ("oxa_stranger_1",   r"function of CO names \['D'\], which are no inputs"),
+    ("oxa_unported_1",   r"ports \['CO'\] are not on the .subckt line"),
+    ("oxa_unnamed_1",    "no .subckt oxa_unnamed_1"),
+    ("oxa_unfunction_1", r"settings give outputs \['S', 'CO'\] and functions for \['S'\]"),
+    ("oxa_noschematic_1", "schematic not found"),
+    ("oxa_badsettings_1", "settings unreadable"),
+    ("oxa_nosettings_1", "settings not found"),
+])
+def test_cell_that_is_no_full_adder_fails(name, message):
+    with pytest.raises(make_top.MakeTopError, match=message):
+        make_top.read_adder(ADDERS / name)
