@@ -191,11 +191,10 @@ register, and it stops with an error if either path is not found.
 4. Results
 ----------
 
-The figures below come from a run on the development machine held to two cores
-(``taskset -c 0,1 make block`` and signoff's routed check), of commit 43de434 with uncommitted
-changes. The cells' GDS and LEF of the run were those that the generator of that commit builds. They are taken from
-build/block/report.txt, the flow's final report and signoff's report of that run. The slacks are
-given in the following table.
+The figures below come from ``bash .ci/run`` of commit 9963896 on a clean clone, held to two
+cores with an empty HOME, on 2026-12-20. They are taken from build/block/report.txt, the flow's
+final report, the stage's output and signoff's report of that run. The slacks are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -204,25 +203,29 @@ given in the following table.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst setup slack (u_a_reg0 to u_co_reg)
-     - 2.588 ns
-     - 0.463 ns
+     - 2.659 ns
+     - 0.592 ns
    * - worst hold slack
-     - 0.212 ns
-     - 0.405 ns
+     - 0.205 ns
+     - 0.393 ns
    * - oxa_fa18a_1 carry chain, u_a_reg0 to u_co_reg, arrival
-     - 2.251 ns
-     - 4.249 ns
+     - 2.186 ns
+     - 4.129 ns
    * - oxa_fa28_1 carry chain, u_fa28_a_reg0 to u_fa28_co_reg, arrival
-     - 1.032 ns
-     - 1.641 ns
+     - 1.037 ns
+     - 1.650 ns
    * - oxa_fa28_1 carry chain slack
-     - 3.912 ns
-     - 3.320 ns
+     - 3.905 ns
+     - 3.306 ns
 
 The clock period is 5.0 ns. The oxa_fa18a_1 carry chain is the worst setup path at both corners.
-At the typical corner its four adders take 1.886 ns (0.716, 0.579, 0.285 and 0.306 ns), and the
-four adders of the oxa_fa28_1 chain take 0.683 ns (0.191, 0.175, 0.179 and 0.138 ns). The other
-figures of the run are given in the following table.
+At the typical corner its four adders take 1.826 ns (0.684, 0.568, 0.282 and 0.292 ns), and the
+four adders of the oxa_fa28_1 chain take 0.689 ns (0.190, 0.175, 0.179 and 0.145 ns). As a
+second calculation, the CI to CO fall of u_fa28_bit1 (input slew 0.081 ns, load 0.013 pF) was
+interpolated by hand between the four neighbouring points of the typical Liberty's cell_fall
+tables of the same run: 0.1742 ns with A low and B high, and 0.1719 ns with A high and B low,
+against the 0.175 ns that the timer reports, 0.5% apart. The other figures of the run are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +233,7 @@ figures of the run are given in the following table.
    * - Figure
      - Value
    * - cells, fill left out
-     - 538 (162 oxa_fa18a_1, 162 oxa_fa28_1), 1,284 with fill
+     - 538 (162 oxa_fa18a_1, 162 oxa_fa28_1)
    * - core area
      - 24,772 um2 (159.84 by 154.98 um)
    * - cell area and utilisation
@@ -239,11 +242,11 @@ figures of the run are given in the following table.
      - 44 of 252, all VDD stacks over an offset cell's middle-rail crossing (19 of
        oxa_fa18a_1, 25 of oxa_fa28_1)
    * - worst static drop, flow's power estimate
-     - 1.70 mV on VDD, 0.36 mV on VSS
+     - 1.70 mV on VDD, 0.40 mV on VSS
    * - antenna net violations after routing
      - 0
    * - block stage
-     - 139.6 s, 0.39 of its 6-minute budget
+     - 200.4 s, 0.56 of its 6-minute budget
    * - signoff routed
      - pass, DRC with no violation and LVS with 8,838 devices matched
 

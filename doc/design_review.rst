@@ -164,17 +164,14 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
        conflicts to prove the span term, and wiring then reaches 400,000,000 steps before a
        first wiring.
      - high
-     - None yet; the cell is not drawn. Probes on 2026-12-20 (scratch copies, not kept) with the
-       halves of the devices fixed in the settings proved a 7-column placement in 2,966
-       conflicts (2.4 s). Wiring then found no first wiring within 400,000,000 steps, with each
-       connection held to a window of its terminals and 5 or 8 columns either side, or in 9 and
-       10 columns. A window of 3 columns was proved unwireable in 31,831,161 steps. Wiring one
-       net at a time, each held once wired, failed on A, B, CI or CON in every one of 8 orders.
-       A placement that put a gate of A, B and CI in one column of both halves, in 7 and in 8
-       columns, found no first wiring within 400,000,000 steps either. The crossing nets A, B,
-       CI and CON compete for the Metal2 that crosses the middle rail; a wiring model that scales
-       past this grid is still to be found.
-     - not built yet; pending row plan:cell:oxa_fa28_1.
+     - The carry stage and the sum stage are fixed to one half each in the cell's settings, so
+       placement is proved in 59,773 conflicts, and the widths are held to the template's
+       limits. The first wiring comes from a negotiated-congestion router whose shapes z3 holds
+       while it completes the wiring, and the shortening runs on a model of one net with the
+       other nets as constants (Cell generator, section 3). The review of this change is
+       section 7.
+     - make cells builds oxa_fa28_1 in every CI run; tests/test_routing.py; signoff's drc, lvs,
+       abutment, lef and routed checks on the cell.
    * - G4
      - Ten cells will not fit the generate stage's 3 minutes if each takes as long as
        oxa_fa18a_1 (about 45 s), and the shortening's wall time is not counted in steps.
@@ -210,8 +207,8 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
      - medium
      - Frame errors now carry the cell's name. Each device is drawn at its own W, with the
        diffusion stepped between unequal neighbours, from 0.15 um up to 0.96 um (NMOS, NW.d) and
-       1.24 um (PMOS, NW.c and pSD.i) on this template. Multi-finger devices and drives are not
-       built yet.
+       1.24 um (PMOS, NW.c and pSD.i) on this template; oxa_fa18a_1 and oxa_fa28_1 are sized
+       within them. Multi-finger devices and drives are not built yet.
      - tests/test_widths.py: widths at and one grid step past each limit, unequal neighbours in
        both orders measured in the GDS and run through the kit's deck, and the reader's refusals.
    * - G9
@@ -255,9 +252,9 @@ each. The following table gives the findings in the project's words.
      - The grid leaves out every stack whose pads would touch an instance's metal, and the
        continuous rail carries the current past it. The block holds one row of each
        double-height cell at every site offset across one strap pitch.
-     - make block: stacks.py check, and offsets.py, which fails unless the double-height cells
-       take all 79 site offsets from the VDD straps in both mirror images (158 offset cells);
-       signoff's routed check.
+     - make block: stacks.py check, and offsets.py, which fails unless each double-height master
+       takes all 79 site offsets from the VDD straps in both mirror images (158 offset cells a
+       master, 316 with oxa_fa18a_1 and oxa_fa28_1); signoff's routed check.
    * - T2
      - The capacitance of an input that carries static current had no definition. 9B's CI read
        7.4, 11.3 and 17.5 fF over 1, 5 and 20 ns, and subtracting the static current without a
@@ -458,8 +455,10 @@ cells.
        compared every pad with every shape.
      - medium
      - stacks.py compares a pad only with the shapes near it (1.6 s on the block). The Via1 cuts
-       stay listed, because the router met them in the first run. The block stage takes 0.58 of
-       its budget today, and its ratio is printed in every CI run.
+       stay listed, because the router met them in the first run. With the second adder the
+       detailed router repeated the pin-access search (about 120 s); it now reuses the first
+       search, and a hook before detailed routing fails the flow if a connected pin has no access
+       point. The stage's ratio to its budget is printed in every CI run.
      - tests/test_stacks.py (a long shape from far left is still compared, in both orders);
        .ci/run stage block.
    * - B4
@@ -565,7 +564,97 @@ the LEF's antenna areas matched the extraction. The following table gives the fi
        metres.
      - tests/test_widths.py.
 
-7. Open items
+7. Review of the first-wiring router
+------------------------------------
+
+A fresh reviewer read the router of commit afb3df3, the wiring model, their tests and the Cell
+generator document, built the test cases and both adders, and ran 17 altered copies of the router
+against the tests, on 2026-12-20. Signoff was not run on scratch layouts. The findings are given
+in the following table; the fixes are in commit ee2c9ec and later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - F1
+     - The check that held every shape variable at the router's value was unsat on every case
+       and on oxa_fa18a_1, because the model needs both Metal1 nodes under a pin landing and the
+       bar between them where the router uses one. Every build fell back to holding only the
+       used shapes, while the report said conflicts 0 and repairs 0.
+     - medium
+     - The whole hold is gone. The router's used shapes are held and z3 completes the wiring;
+       the report says how the first wiring was found (first_wiring) and how many held shapes
+       were let go (releases). A router that drew the second node itself settled less often in
+       probes on oxa_fa18a_1 (2 of 8 seeds in 400 rounds, against 7 of 10 in 300 rounds without
+       it) and was dropped.
+     - tests/test_routing.py: the first wiring keeps every router shape, and the held literals
+       are exactly the used shapes.
+   * - F2
+     - 8 of 17 altered routers passed every test (held shapes dropped, the router's result
+       ignored, no routes freed, all routes freed, gate-pad conflicts not counted, no history
+       costs).
+     - medium
+     - Tests now check the held literals against the router's shapes, the routes freed on a
+       real first round with conflicts, and that a router without history costs does not settle
+       on case_step_c. Gate-pad conflicts are still counted in run(), not in conflicts().
+     - tests/test_routing.py. A unit test of gate-pad conflicts is a listed miss.
+   * - F3
+     - The repeatability test used case_latch, which settles in round 1 before any shuffle, so an
+       unseeded shuffle passed it.
+     - medium
+     - The test routes case_step_c, which takes several rounds, twice with one seed and requires
+       more than one round.
+     - tests/test_routing.py.
+   * - F4
+     - The repair test marked one group of a legal wiring as conflicted, so freeing nothing or
+       everything passed it.
+     - low
+     - The test stops the router after one round of case_step_c, where real conflicts remain, and
+       checks that exactly the shapes of routes free of conflicts are held.
+     - tests/test_routing.py.
+   * - F5
+     - An attempt in which a connection has no path cannot be followed by one that has, yet the
+       search went on for every attempt.
+     - low
+     - The search ends at such an attempt and z3 searches from nothing. A router no-path is not
+       taken as a proof, because the router leaves out pin landings that the model allows.
+     - tests/test_routing.py (search ends at an attempt with no path, in both positions).
+   * - F6
+     - attempts = 0, rounds = -1, rounds = "300" and attempts = 2.5 stopped with a traceback
+       and no cell name.
+     - low
+     - Each router setting must be a whole number, at least 1 (rounds at least 0), or the build
+       fails with the cell's name.
+     - tests/test_routing.py, five values.
+   * - F7
+     - The report's figures did not show which hold was used, and the router's time is not
+       counted in steps.
+     - low
+     - first_wiring and releases are reported. The router's work is counted in rounds and shows
+       in the wiring's CPU time of the build report.
+     - The build report of every CI run.
+   * - F8
+     - A comment said the router's base costs follow the z3 objective, where the router prices a
+       via above a Metal2 bar.
+     - low
+     - The comment says only that Metal2 and vias cost more than Metal1.
+     - None; comment only.
+   * - F9
+     - The Cell generator document gave the old figures of oxa_fa18a_1 and none of oxa_fa28_1,
+       and the architecture's generator section has three solved steps where the router is a
+       fourth, limited in rounds.
+     - low
+     - The Cell generator document gives the router, its limits and the figures of both cells
+       from a CI run. The architecture is not the project's to edit; the difference is stated
+       here.
+     - doc/generator.rst.
+
+8. Open items
 -------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.

@@ -217,28 +217,50 @@ over Activ on the net and as the Activ outside GatPoly that a contact of the net
 5. Results
 ----------
 
-The table gives the figures of oxa_fa18a_1 from the build report of ``bash .ci/run`` on a clean
-clone on 2026-12-19; the area is also signoff's oxa_fa18a_1.area_um2 from the same run.
+The table gives the figures of both adders from the build reports of ``bash .ci/run`` on a clean
+clone of commit 9963896, held to two cores with an empty HOME, on 2026-12-20; the areas are also
+signoff's CELL.area_um2 of the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - oxa_fa18a_1
+     - oxa_fa28_1
    * - Width
      - 4.80 um, 10 sites
+     - 6.24 um, 13 sites
    * - Area
      - 36.288 um2
+     - 47.174 um2
    * - Placement conflicts
      - 36,073
-   * - Wiring steps
-     - 55,624,299
+     - 59,773
+   * - Router attempts, rounds
+     - 1, 45
+     - 2, 293
+   * - Router conflicts left, held shapes let go
+     - 0, 0
+     - 0, 0
+   * - Wiring steps, of them the first wiring
+     - 16,216,753, 8,822,496
+     - 19,755,310, 14,094,823
+   * - Wiring cost, first and shortened
+     - 1,052, 738
+     - 1,533, 1,290
    * - Metal2 bars, vias
-     - 39, 17
+     - 27, 12
+     - 51, 17
+   * - CPU time, of it placement and wiring
+     - 18.6 s, 2.7 s and 15.8 s
+     - 47.0 s, 7.7 s and 39.3 s
 
-In the CI run of commit 0a6467e (two cores), the build of oxa_fa18a_1 took 65.6 s of one core,
-of which 61.4 s went to wiring and 4.2 s to placement, 2.2 times the 30 s a cell that the generate
-stage allows for ten cells (pending row plan:speed:generate).
+oxa_fa18a_1 is built within the 30 s of one core a cell that the generate stage's 3 minutes on
+two cores allow for ten cells; oxa_fa28_1 takes 1.6 times that, so ten cells like it would not
+fit (pending row plan:speed:generate). The generate stage took 48.6 s, 0.27 of its budget. Before
+the router and the one-net shortening, oxa_fa18a_1 took 65.6 s in the CI run of commit 0a6467e.
 
-The cell is larger than its devices need: the 0.34 um column pitch and eight single-device
-columns come from the order of the placement terms, and three nets cross the middle rail.
+The SERF cell is larger than its devices need: the 0.34 um column pitch and eight single-device
+columns come from the order of the placement terms, and three nets cross the middle rail. The
+mirror adder's eight columns a half hold every device in shared diffusion, without a break or a
+single-device column.
