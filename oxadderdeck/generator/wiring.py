@@ -323,148 +323,26 @@ class Model:
     # z3 encoding
     # ------------------------------------------------------------------
     def encode(self):
-        """The model as SMT-LIB text, which z3 parses far faster than it builds the same terms
-        one by one through its Python interface."""
+        """The whole model, every net free, with a guard on each connection for proofs of no
+        wiring; fixed shapes of two nets that touch or come within spacing fail the build."""
         cell = self.cell.name
+        for a, b in self.touch:
+            if a.fixed and b.fixed and a.fixed != b.fixed:
+                raise BuildError(f"{cell}: wiring: fixed shapes of {a.fixed} and {b.fixed} touch")
+        for a, b, _ in self.bridged:
+            if a.fixed and b.fixed:
+                raise BuildError(f"{cell}: wiring: fixed shapes at {a.box} and {b.box} are too close")
+
         # unused shapes first: the first wiring then carries little that the shortening must remove
         seed = self.settings.get("seed", 1)
         z3.set_param("sat.phase", "always_false")
         z3.set_param("sat.random_seed", seed)
         z3.set_param("smt.random_seed", seed)
-        asserts, names = [], []
-        add = asserts.append
-        var, used = {}, {}
-
-        def symbol(name):
-            names.append(name)
-            return f"|{name}|"
-
-        def u_text(p, net):
-            p = self.primitives[self._owner(p)]
-            if p.fixed:
-                return "true" if p.fixed == net else "false"
-            if net not in p.nets:
-                return "false"
-            if (p.index, net) not in var:
-                var[p.index, net] = symbol(f"u{p.index}_{net}")
-            return var[p.index, net]
-
-        def used_text(p):
-            p = self.primitives[self._owner(p)]
-            if p.fixed:
-                return "true"
-            if p.index not in used:
-                used[p.index] = symbol(f"used{p.index}")
-                add(f"(= {used[p.index]} {_any([u_text(p, n) for n in p.nets])})")
-            return used[p.index]
-
-        for p in self.primitives:
-            if not p.fixed and p.owner is None and len(p.nets) > 1:
-                add(_at_most([u_text(p, n) for n in p.nets], 1))
-
-        # structure
-        for bar, a, b in self.bars:
-            for n in bar.nets:
-                add(f"(=> {u_text(bar, n)} (and {u_text(a, n)} {u_text(b, n)}))")
-        for cut, lower, upper in self.vias:
-            for n in cut.nets:
-                add(f"(=> {u_text(cut, n)} (and {u_text(lower, n)} {u_text(upper, n)}))")
-        for pin in self.pins:
-            base = [self.primitives[i] for i in sorted(self.touching.get(pin.index, ()))
-                    if self.primitives[i].kind in ("node1", "bar1", "fixed", "gpad")]
-            for n in pin.nets:
-                add(f"(=> {u_text(pin, n)} {_any([u_text(q, n) for q in base])})")
-        for vertex in self.gate_vertices:
-            pads = sorted({pad.index: pad for v, _, pad in self.links if v is vertex}.values(), key=lambda p: p.index)
-            if not pads:
-                raise BuildError(f"{cell}: wiring: gate {vertex.key[1:]} has no contact row")
-            terms = [u_text(pad, vertex.fixed) for pad in pads]
-            add(f"((_ pbeq 1 {' '.join('1' for _ in terms)}) {' '.join(terms)})")
-        for vertex, node, pad in self.links:
-            add(f"(=> {u_text(pad, vertex.fixed)} {u_text(node, vertex.fixed)})")
-
-        # shorts and spacing
-        for a, b in self.touch:
-            if a.fixed and b.fixed:
-                if a.fixed != b.fixed:
-                    raise BuildError(f"{cell}: wiring: fixed shapes of {a.fixed} and {b.fixed} touch")
-                continue
-            for n in sorted(set(a.nets) | set(b.nets) | ({a.fixed, b.fixed} - {None})):
-                add(f"(or (not {u_text(a, n)}) (not {used_text(b)}) {u_text(b, n)})")
-                add(f"(or (not {u_text(b, n)}) (not {used_text(a)}) {u_text(a, n)})")
-        for a, b, bridges in self.bridged:
-            if a.fixed and b.fixed:
-                raise BuildError(f"{cell}: wiring: fixed shapes at {a.box} and {b.box} are too close")
-            add(_any([f"(not {used_text(a)})", f"(not {used_text(b)})"] + [used_text(c) for c in bridges]))
-
-        edges = self.edges
-        incident = {}
-        for index, (a, b, _) in enumerate(edges):
-            incident.setdefault(a.index, []).append(index)
-            incident.setdefault(b.index, []).append(index)
-
-        # connectivity: each connection of a net is a path through vertices of degree two
-        guards = [symbol(f"connection{number}") for number in range(len(self.connections))]
-        support = {}
-        for number, (net, source, target) in enumerate(self.connections):
-            chosen = {}
-            for index, (a, b, link) in enumerate(edges):
-                if link is not None and net not in link.nets:
-                    continue
-                if any(v.fixed and v.fixed != net for v in (a, b)):
-                    continue
-                # gate and pin vertices have no shape, so a path may end there but never pass
-                if any(v.layer is None and v not in (source, target) for v in (a, b)):
-                    continue
-                chosen[index] = symbol(f"e{number}_{index}")
-                if link is not None:
-                    add(f"(=> {chosen[index]} {u_text(link, net)})")
-                    support.setdefault((self._owner(link), net), []).append(chosen[index])
-                    if link.kind in ("gpad", "pin"):
-                        add(f"(=> {chosen[index]} {u_text(b, net)})")
-            vertices = {v for index in chosen for v in (edges[index][0].index, edges[index][1].index)}
-            for v in sorted(vertices | {source.index, target.index}):
-                around = [chosen[i] for i in incident.get(v, ()) if i in chosen]
-                if v in (source.index, target.index):
-                    if not around:
-                        raise BuildError(f"{cell}: wiring: a {net} terminal at {self.primitives[v].box} "
-                                         "has no routing node")
-                    add(_at_most(around, 1))
-                    add(f"(=> {guards[number]} ((_ at-least 1) {' '.join(around)}))")
-                    continue
-                vertex = self.primitives[v]
-                add(_at_most(around, 2))
-                on = symbol(f"v{number}_{v}")
-                for e in around:
-                    add(f"(=> {e} {on})")
-                add(f"(=> {on} ((_ at-least 2) {' '.join(around)}))")
-                if not vertex.fixed:
-                    add(f"(=> {on} {u_text(vertex, net)})")
-                    support.setdefault((v, net), []).append(on)
-
-        # nothing is drawn that no connection carries
-        for p in self.primitives:
-            if p.fixed or p.owner is not None or p.kind in ("pin", "gpad") or p.layer is None:
-                continue
-            for n in p.nets:
-                add(f"(=> {u_text(p, n)} {_any(support.get((p.index, n), []))})")
-
-        terms = [(used_text(p), COST[p.kind]) for p in self.primitives if p.kind in COST and p.nets]
-
+        text, symbols, _ = self._net_model(self.nets, {}, guarded=True)
         solver = z3.SolverFor("QF_FD")
-        solver.from_string("".join(f"(declare-const {name} Bool)" for name in map(_quoted, names))
-                           + "".join(f"(assert {text})" for text in asserts))
-        self.constraints = len(asserts)
-
-        # the same variables as z3 terms, for assumptions, bounds and the model
-        def term(text):
-            return z3.BoolVal(text == "true") if text in ("true", "false") else z3.Bool(text[1:-1])
-
-        self.variables = {key: term(text) for key, text in var.items()}
-        self.u = lambda p, net: term(u_text(p, net))
-        self.is_used = lambda p: term(used_text(p))
-        self.guards = [term(text) for text in guards]
-        self.terms = [(term(text), weight) for text, weight in terms]
+        solver.from_string(text)
+        self.variables = {key: z3.Bool(name) for key, name in symbols.items()}
+        self.guards = [z3.Bool(f"connection{number}") for number in range(len(self.connections))]
         return solver
 
     def solve(self, step_limit):
@@ -579,9 +457,12 @@ class Model:
             solver.pop()
         return steps
 
-    def _net_model(self, nets, value):
+    def _net_model(self, nets, value, guarded=False):
         """SMT-LIB text of the wiring model with every net but the given ones fixed at its value:
-        the constraints that name a free net, with the other nets' variables as constants."""
+        the constraints that name a free net, with the other nets' variables as constants. With
+        guarded, a connection need reach its ends only where its guard is assumed.
+        The text is parsed by z3 far faster than the same terms are built through its Python
+        interface (0.6 against 14 s for the whole model of oxa_fa18a_1)."""
         cell = self.cell.name
         free = set(nets)
         label = ", ".join(sorted(free))
@@ -675,8 +556,16 @@ class Model:
             for v in sorted(vertices | {source.index, target.index}):
                 around = [chosen[i] for i in incident.get(v, ()) if i in chosen]
                 if v in (source.index, target.index):
+                    if not around:
+                        raise BuildError(f"{cell}: wiring: a {net} terminal at {self.primitives[v].box} "
+                                         "has no routing node")
                     add(_count(around, "at-most", 1))
-                    add(_count(around, "at-least", 1))
+                    reach = _count(around, "at-least", 1)
+                    if guarded:
+                        guard = f"|connection{number}|"
+                        symbols["guard", number] = guard[1:-1]
+                        reach = _or([_not(guard), reach])
+                    add(reach)
                     continue
                 add(_count(around, "at-most", 2))
                 on = f"|v{number}_{v}|"
@@ -700,7 +589,7 @@ class Model:
         names = [name for name in symbols.values()]
         text = ("".join(f"(declare-const |{name}|  Bool)" for name in names)
                 + "".join(f"(assert {a})" for a in asserts))
-        shapes = {key: name for key, name in symbols.items() if key[0] not in ("edge", "vertex")}
+        shapes = {key: name for key, name in symbols.items() if key[0] not in ("edge", "vertex", "guard")}
         return text, shapes, terms
 
     def _floor(self, net):
@@ -790,10 +679,6 @@ class Model:
         return Wiring(shapes, pins, gates, steps, cost, shortened, counts)
 
 
-def _quoted(name):
-    return f"|{name}|"
-
-
 TRUE, FALSE = "true", "false"
 
 
@@ -826,16 +711,6 @@ def _count(terms, kind, k):
     if k < 0 or k > len(free):
         return FALSE
     return f"((_ pbeq {k} {' '.join('1' for _ in free)}) {' '.join(free)})" if free else TRUE
-
-
-def _any(terms):
-    if not terms:
-        return "false"
-    return terms[0] if len(terms) == 1 else f"(or {' '.join(terms)})"
-
-
-def _at_most(terms, k):
-    return f"((_ at-most {k}) {' '.join(terms)})"
 
 
 def _middle(box):
