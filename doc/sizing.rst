@@ -150,7 +150,9 @@ The probe is run as ``benches/probes/sizing.py CASE ... [--corners tt,ss] [--job
 ``fa28``, ``fa18a:WN/WP`` for three equal inverters, or ``fa18a:WN/WP,WN/WP,WN/WP`` for the MID,
 Sum and Cout inverters in that order, with widths in um. ``sweep`` stands for the SERF cases of
 section 2.2. Widths must lie between 0.42 and 1.12 um for NMOS and between 0.74 and 1.50 um for
-PMOS, the limits that the generator is being extended to draw. Every device has one finger.
+PMOS. This range reaches past the widths that the template draws (0.96 um NMOS and 1.24 um
+PMOS, Cell generator, section 1.2), so that the probe can show what a wider template would gain.
+Every device has one finger.
 
 Each run has its own folder, build/probes/sizing/CASE/CORNER/BENCH, with the kit's .spiceinit and
 ``set num_threads=1``, and ngspice runs with PDK=ihp-sg13g2. The probe prints ``name = value``
