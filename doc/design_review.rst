@@ -601,8 +601,8 @@ in the following table; the fixes are in commit ee2c9ec and later.
      - medium
      - Tests now check the held literals against the router's shapes, the routes freed on a
        real first round with conflicts, and that a router without history costs does not settle
-       on case_step_c. Gate-pad conflicts are still counted in run(), not in conflicts().
-     - tests/test_routing.py. A unit test of gate-pad conflicts is a listed miss.
+       on case_step_c. Gate-pad conflicts have a method of their own, pad_conflicts().
+     - tests/test_routing.py, with one gate reached through two pads in both orders.
    * - F3
      - The repeatability test used case_latch, which settles in round 1 before any shuffle, so an
        unseeded shuffle passed it.

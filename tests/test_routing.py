@@ -320,3 +320,46 @@ def test_clauses_fold_their_constants():
 def test_router_settings_must_be_whole_counts(latch, key, value):
     with pytest.raises(BuildError, match=f"case_latch: wiring: {key} must be a whole number"):
         model(latch, **{key: value}).solve(20_000_000)
+
+
+# ----------------------------------------------------------------------
+# gate pads
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def latch_two_rows():
+    """The latch with narrow PMOS, which leaves two gate-contact rows."""
+    cell = read_cell(CASES / "case_latch" / "case_latch.spice", "case_latch")
+    placement = place(cell, settings_of(CASES / "case_latch", "case_latch")["placement"])
+    frame = Frame(design_rules(), template_rules(), placement.columns, {"n": 0.74, "p": 0.74})
+    return cell, frame, plan_cell(cell, placement, frame)
+
+
+def gate_pad_edges(router):
+    """Edge indices of two pad links of one gate, and of one pad link of another gate."""
+    by_gate = {}
+    for index, (a, b, link) in enumerate(router.edges):
+        if link is not None and link.kind == "gpad":
+            by_gate.setdefault(a.index, []).append(index)
+    gates = [gate for gate, edges in sorted(by_gate.items()) if len(edges) > 1]
+    first, second = by_gate[gates[0]][:2]
+    other = by_gate[gates[1]][0] if len(gates) > 1 else None
+    return first, second, other
+
+
+def test_one_gate_reached_through_two_pads_conflicts_in_either_order(latch_two_rows):
+    router = Router(model(latch_two_rows))
+    first, second, _ = gate_pad_edges(router)
+    one, two = routing.Route("Q", edges=[first]), routing.Route("Q", edges=[second])
+    pads = {router.owner[router.edges[i][2].index] for i in (first, second)}
+    assert router.pad_conflicts([one, two]) == pads
+    assert router.pad_conflicts([two, one]) == pads
+
+
+def test_one_pad_of_each_gate_is_no_conflict(latch_two_rows):
+    router = Router(model(latch_two_rows))
+    first, _, other = gate_pad_edges(router)
+    routes = [routing.Route("Q", edges=[first]), routing.Route("Q", edges=[first])]
+    if other is not None:
+        routes.append(routing.Route("QN", edges=[other]))
+    assert router.pad_conflicts(routes) == set()

@@ -255,11 +255,7 @@ class Router:
                 routes[number] = route
                 self._change(route, 1)
             conflicted = self.conflicts(self.users)
-            pads = {}
-            for route in routes:
-                for gate, pad in self._gate_pads(route):
-                    pads.setdefault(gate, set()).add(pad)
-            conflicted |= {pad for chosen in pads.values() if len(chosen) > 1 for pad in chosen}
+            conflicted |= self.pad_conflicts(routes)
             if best is None or len(conflicted) < best.conflicts:
                 best = FirstWiring(list(routes), round_number, len(conflicted), conflicted, round_number, seed)
             stalled = patience is not None and round_number - best.kept >= patience
@@ -279,6 +275,14 @@ class Router:
             for gate, pad in self._gate_pads(route):
                 pads.setdefault(gate, set()).add(pad)
         return pads
+
+    def pad_conflicts(self, routes):
+        """Gate pads of every gate whose routes use more than one of its pads."""
+        pads = {}
+        for route in routes:
+            for gate, pad in self._gate_pads(route):
+                pads.setdefault(gate, set()).add(pad)
+        return {pad for chosen in pads.values() if len(chosen) > 1 for pad in chosen}
 
     def _gate_pads(self, route):
         for index in route.edges:
