@@ -255,6 +255,7 @@ def test_least_cost_with_no_path_is_none(latch, monkeypatch):
     from oxadderdeck.generator.routing import least_cost
     wiring_model = model(latch)
     monkeypatch.setattr(wiring_model, "edges", [])
+    monkeypatch.setattr(wiring_model, "incident", {})
     assert least_cost(wiring_model, 0, lambda link: 1) is None
 
 

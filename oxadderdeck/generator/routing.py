@@ -49,10 +49,7 @@ class Router:
         primitives = model.primitives
         self.owner = [model._owner(p) for p in primitives]
         self.edges = model.edges
-        self.incident = {}
-        for index, (a, b, _) in enumerate(self.edges):
-            self.incident.setdefault(a.index, []).append(index)
-            self.incident.setdefault(b.index, []).append(index)
+        self.incident = model.incident
 
         # neighbours of each shape group: touching, and near with the bridges that could join them
         self.touching, self.near = {}, {}
@@ -332,10 +329,6 @@ def least_cost(model, number, weight):
     """Least cost of a path for one connection alone, with weight(link) on each edge: no wiring
     of its net costs less."""
     net, source, target = model.connections[number]
-    incident = {}
-    for index, (a, b, _) in enumerate(model.edges):
-        incident.setdefault(a.index, []).append(index)
-        incident.setdefault(b.index, []).append(index)
     ends = {source.index, target.index}
     best = {source.index: 0}
     heap = [(0, source.index)]
@@ -345,7 +338,7 @@ def least_cost(model, number, weight):
             return cost
         if cost > best[v] or (model.primitives[v].layer is None and v != source.index):
             continue
-        for index in incident.get(v, ()):
+        for index in model.incident.get(v, ()):
             a, b, link = model.edges[index]
             w = b if a.index == v else a
             if (w.layer is None and w.index not in ends) or (w.fixed and w.fixed != net):

@@ -317,6 +317,10 @@ class Model:
                 if q.kind == "node1" and p.fixed in q.nets:
                     edges.append((p, q, None))
         self.edges = edges
+        self.incident = {}
+        for index, (a, b, _) in enumerate(edges):
+            self.incident.setdefault(a.index, []).append(index)
+            self.incident.setdefault(b.index, []).append(index)
         self.connections = self._connections()
 
     # ------------------------------------------------------------------
@@ -530,10 +534,6 @@ class Model:
 
         # connectivity of the net's own connections
         edges, support = self.edges, {}
-        incident = {}
-        for index, (a, b, _) in enumerate(edges):
-            incident.setdefault(a.index, []).append(index)
-            incident.setdefault(b.index, []).append(index)
         for number, (net, source, target) in enumerate(self.connections):
             if net not in free:
                 continue
@@ -554,7 +554,7 @@ class Model:
                         add(_or([_not(chosen[index]), lit(b, net)]))
             vertices = {v for index in chosen for v in (edges[index][0].index, edges[index][1].index)}
             for v in sorted(vertices | {source.index, target.index}):
-                around = [chosen[i] for i in incident.get(v, ()) if i in chosen]
+                around = [chosen[i] for i in self.incident.get(v, ()) if i in chosen]
                 if v in (source.index, target.index):
                     if not around:
                         raise BuildError(f"{cell}: wiring: a {net} terminal at {self.primitives[v].box} "
