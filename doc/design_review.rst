@@ -524,9 +524,10 @@ the LEF's antenna areas matched the extraction. The following table gives the fi
        transition and keeps only stages whose input and output change in the sense of their
        timing group and whose when condition holds. Where the kit gives no when condition that
        holds (sg13g2_a22oi_1 B1 with A1 and A2 both low, in four vectors), the pin pair's group
-       without when is taken, which in the kit copies its slowest conditional group. Computed
-       at the middle grid point, the typical worst delay is 0.7017 ns and the slow CO_N delay
-       2.5% below the old figure. Dropping those four stages would give the reviewer's 11%, but
+       without when is taken, which in the kit copies its slowest conditional group. In the CI run
+       of commit 9963896 (Results) the typical worst delay is 0.702 ns; computed by
+       composition.py from the kit's Liberty on 2026-12-20, the slow CO_N delay is 2.5% below
+       the old figure. Dropping those four stages would give the reviewer's 11%, but
        would leave real CO_N transitions untimed.
      - tests/test_composition.py (an impossible path that the old method takes, a case where
        both agree, side inputs by arrival in both orders, a garbled or missing when).
@@ -590,7 +591,7 @@ in the following table; the fixes are in commit ee2c9ec and later.
      - The whole hold is gone. The router's used shapes are held and z3 completes the wiring;
        the report says how the first wiring was found (first_wiring) and how many held shapes
        were let go (releases). A router that drew the second node itself settled less often in
-       probes on oxa_fa18a_1 (2 of 8 seeds in 400 rounds, against 7 of 10 in 300 rounds without
+       probes on oxa_fa18a_1 on 2026-12-20, not kept (2 of 8 seeds in 400 rounds, against 7 of 10 in 300 rounds without
        it) and was dropped.
      - tests/test_routing.py: the first wiring keeps every router shape, and the held literals
        are exactly the used shapes.

@@ -149,7 +149,8 @@ the block router will put above it are kept clear of the cell's own Via1 and Met
 3.1 First wiring
 ~~~~~~~~~~~~~~~~
 
-A z3 search from nothing found no wiring of oxa_fa28_1 within 400,000,000 steps, so the first
+A z3 search from nothing found no wiring of oxa_fa28_1 within 400,000,000 steps (a probe at
+the drawn widths on the development machine, 2026-12-20, not kept), so the first
 wiring comes from a negotiated-congestion router on the same grid (oxadderdeck/generator/
 routing.py). It routes every connection in turn by a least-cost path, rips up and reroutes all of
 them in each round in a seeded order, and raises the cost of shapes that two nets share, touch or
@@ -194,8 +195,9 @@ grid, below which no wiring of the net exists. Every check counts z3 resource st
 ``wiring.step_limit``, and the build fails when the limit is reached. The least cost of the whole
 cell is not proved: a net is only least given the others.
 
-Both models are written as SMT-LIB text, which z3 parses in 0.6 s for oxa_fa18a_1, where building
-the same terms through z3's Python interface took 14 s. The build report gives under
+Both models are written as SMT-LIB text. In probes on the development machine on 2026-12-20
+(not kept, with other runs sharing it), z3 parsed the whole model of oxa_fa18a_1 in 0.6 s, where
+building the same terms through z3's Python interface took 14 s. The build report gives under
 ``wiring.router`` the attempts and rounds of the router, the conflicts of the kept attempt, how
 the first wiring was found (``router``, ``router, in part`` or ``none``), the held shapes let go
 (``releases``), and the steps and cost of the first wiring.

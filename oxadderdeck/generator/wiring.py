@@ -464,9 +464,8 @@ class Model:
     def _net_model(self, nets, value, guarded=False):
         """SMT-LIB text of the wiring model with every net but the given ones fixed at its value:
         the constraints that name a free net, with the other nets' variables as constants. With
-        guarded, a connection need reach its ends only where its guard is assumed.
-        The text is parsed by z3 far faster than the same terms are built through its Python
-        interface (0.6 against 14 s for the whole model of oxa_fa18a_1)."""
+        guarded, a connection need reach its ends only where its guard is assumed. Text, because
+        z3 parses it far faster than it builds the same terms through its Python interface."""
         cell = self.cell.name
         free = set(nets)
         label = ", ".join(sorted(free))
