@@ -281,42 +281,88 @@ def test_kept_cannot_check(netlist, design, message):
 # site offsets
 # ----------------------------------------------------------------------
 
-def offsets_line(master, cells=6):
-    return (f"offsets: PASS {master} takes all 3 site offsets from the VDD straps, plain and mirrored, "
-            f"with {cells} cells")
+GRID = ("offsets: straps of VDD and VSS every 61 sites, VSS 30.5 sites from VDD; "
+        "pads VDD Metal2 1.840 um, VSS Metal2 1.840 um")
+
+# Offsets by hand for the cases' grid, where a cell's left edge lies 0.44 um past a site
+# boundary from the VDD strap centre: oxa_fa18a_1 (4.80 um) comes within 0.21 um of the VDD pad
+# (1.84 um) from -13 to 1 sites and of the VSS pad 30.5 sites on from 18 to 31, oxa_case_dh
+# (7.20 um) from -18 to 1 and from 13 to 31, and oxa_case_sh (1.92 um) from -7 to 1 and from
+# 24 to 31.
+PASSES = {
+    "oxa_fa18a_1": "offsets: PASS oxa_fa18a_1 at its 29 offsets near a pad (18 to 31, 48 to 1) in both x "
+                   "orientations and at 32 clear of every pad, 59 cells",
+    "oxa_case_dh": "offsets: PASS oxa_case_dh at its 39 offsets near a pad (13 to 31, 43 to 1) in both x "
+                   "orientations and at 32 clear of every pad, 79 cells",
+    "oxa_case_sh": "offsets: PASS oxa_case_sh at its 17 offsets near a pad (24 to 31, 54 to 1) in both x "
+                   "orientations and at 32 clear of every pad, 35 cells",
+}
 
 
-def test_every_master_at_every_offset_passes():
-    assert check("offsets", CASES / "offsets_both.def") == (0, [
-        offsets_line("oxa_case_dh"), offsets_line("oxa_fa18a_1"),
-        "offsets: PASS 2 double-height masters at every site offset"])
+def test_every_master_at_exactly_its_offsets_passes():
+    assert check("offsets", CASES / "offsets_exact.def") == (0, [
+        GRID, PASSES["oxa_case_dh"], PASSES["oxa_fa18a_1"], "offsets: PASS 2 masters at exactly their site offsets"])
 
 
-def test_every_master_at_every_offset_passes_from_odb(tmp_path):
-    path   = tmp_path / "offsets_both.odb"
-    result = openroad(CASES / "write_odb.py", CASES / "offsets_both.def", path, *case_lefs())
+def test_every_master_at_exactly_its_offsets_passes_from_odb(tmp_path):
+    path   = tmp_path / "offsets_exact.odb"
+    result = openroad(CASES / "write_odb.py", CASES / "offsets_exact.def", path, *case_lefs())
     assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
     assert check("offsets", path)[0] == 0
 
 
-@pytest.mark.parametrize("case, failure, whole", [
-    ("offsets_short_adder.def", "oxa_fa18a_1 leaves 1 of 6 offsets from the VDD straps untaken with 5 cells: "
-                                "2 mirrored", "oxa_case_dh"),
-    ("offsets_short_wide.def",  "oxa_case_dh leaves 1 of 6 offsets from the VDD straps untaken with 5 cells: 2",
-                                "oxa_fa18a_1"),
+def test_single_height_master_in_rows_of_both_orientations_passes():
+    assert check("offsets", CASES / "offsets_single.def") == (0, [
+        GRID, PASSES["oxa_case_sh"], "offsets: PASS 1 masters at exactly their site offsets"])
+
+
+@pytest.mark.parametrize("case, failures, whole", [
+    ("offsets_lacking.def",   ["oxa_fa18a_1 lacks 1 offset near a pad: 19 mirrored"], "oxa_case_dh"),
+    ("offsets_doubled.def",   ["oxa_case_dh holds 1 extra cell at offsets near a pad: 0"], "oxa_fa18a_1"),
+    ("offsets_two_clear.def", ["oxa_fa18a_1 has 2 cells clear of every pad (2 mirrored, 32), one expected"],
+                              "oxa_case_dh"),
+    ("offsets_no_clear.def",  ["oxa_case_dh has 0 cells clear of every pad, one expected"], "oxa_fa18a_1"),
 ])
-def test_one_master_short_of_an_offset_fails(case, failure, whole):
-    # the other master takes the missing offset, so all cells together take every one
+def test_one_master_off_its_offsets_fails(case, failures, whole):
+    # the other master holds exactly its own set, and takes the offset in question itself
     status, lines = check("offsets", CASES / case)
     assert status == 1
-    assert sorted(lines[:2]) == sorted([f"offsets: FAIL {failure}", offsets_line(whole)])
-    assert lines[2] == "offsets: FAIL 1 of 2 double-height masters short of a site offset"
+    assert lines[0] == GRID
+    assert sorted(lines[1:-1]) == sorted([f"offsets: FAIL {failure}" for failure in failures] + [PASSES[whole]])
+    assert lines[-1] == "offsets: FAIL 1 of 2 masters off their site offsets"
+
+
+def test_single_height_master_short_of_an_offset_fails():
+    assert check("offsets", CASES / "offsets_single_lacking.def") == (1, [
+        GRID, "offsets: FAIL oxa_case_sh lacks 1 offset near a pad: 1",
+        "offsets: FAIL 1 of 1 masters off their site offsets"])
+
+
+def test_wider_vss_pad_adds_an_offset_to_every_master():
+    # a 2.00 um pad comes within 0.21 um of a cell at offset 32, which the cases take as clear
+    status, lines = check("offsets", CASES / "offsets_wide_pad.def")
+    assert status == 1
+    assert lines == [
+        GRID.replace("VSS Metal2 1.840", "VSS Metal2 2.000"),
+        "offsets: FAIL oxa_case_dh lacks 1 offset near a pad: 32 mirrored",
+        "offsets: FAIL oxa_case_dh has 0 cells clear of every pad, one expected",
+        "offsets: FAIL oxa_fa18a_1 lacks 1 offset near a pad: 32 mirrored",
+        "offsets: FAIL oxa_fa18a_1 has 0 cells clear of every pad, one expected",
+        "offsets: FAIL 2 of 2 masters off their site offsets"]
+
+
+def test_cells_near_missing_vss_stacks_are_extra():
+    status, lines = check("offsets", CASES / "offsets_no_vss.def")
+    assert status == 1
+    assert lines[0] == "offsets: straps of VDD every 61 sites; pads VDD Metal2 1.840 um"
+    assert lines[2].startswith("offsets: FAIL oxa_fa18a_1 has 29 cells clear of every pad (18, 18 mirrored, ")
 
 
 @pytest.mark.parametrize("case, message", [
     ("offsets_one_strap.def", "1 straps, at least two are needed for a pitch"),
-    ("offsets_no_cell.def",   "no double-height cell"),
-    ("rails_correct.def",     "no DoubleHeightSite row"),
+    ("offsets_no_cell.def",   "no offset cell"),
+    ("offsets_kit.def",       "u_offset000 is sg13g2_inv_1, which is no oxa_ cell"),
+    ("rails_correct.def",     "no TopMetal1 strap of VDD"),
     ("garbled.def",           "garbled.def unreadable: ODB-0421"),
     ("absent.def",            "design not found"),
 ])

@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------
-# offsets.py  each double-height master at every offset under the straps
+# offsets.py  each library master at exactly its stack offsets
 # ----------------------------------------------------------------------
 
 import argparse
+import fnmatch
 import sys
+from collections import Counter, defaultdict, namedtuple
 from pathlib import Path
 
 # OpenROAD runs this file as a script with its own folder on the path, so the package root is
@@ -12,14 +14,30 @@ if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from oxadderdeck.block.placement import BlockError, design_arguments, read_design
+from oxadderdeck.block.stacks import read_spacing, supply_stacks, width_of
 
-SITE     = "DoubleHeightSite"
-MIRRORED = {"R0": False, "MX": False, "MY": True, "R180": True}
+PREFIX    = "oxa_"
+PATTERN   = "u_*offset*"
+REFERENCE = "VDD"
+LAYER     = "TopMetal1"
+MIRRORED  = {"R0": False, "MX": False, "MY": True, "R180": True}
+
+# pad of one net's strap stacks on one layer, relative to the strap centre, and the width that
+# picks its spacing
+Pad  = namedtuple("Pad", "net layer left right width")
+
+# straps of every supply net, in database units; nets maps each net to its strap offset from
+# the reference net's straps
+Grid = namedtuple("Grid", "origin pitch site nets pads")
 
 
 class OffsetError(Exception):
     pass
 
+
+# ----------------------------------------------------------------------
+# geometry
+# ----------------------------------------------------------------------
 
 def strap_pitch(centres, site_width):
     """Common pitch of the straps, in sites."""
@@ -35,48 +53,142 @@ def strap_pitch(centres, site_width):
     return pitch // site_width
 
 
-def missing_offsets(cells, centres, site_width):
-    """Offsets in sites from the strap grid, with mirroring in x, that no cell takes.
+def near_offsets(width, pads, site, pitch, phase):
+    """Site offsets at which a cell's outline comes nearer to a stack pad than the spacing.
 
-    cells:   [(x of the lower left corner, orientation)]
-    centres: x of each strap's centre line
+    Offset k puts the cell's left edge phase + k * site to the right of a reference strap centre,
+    modulo the pitch. pads: [(left, right, spacing)] relative to that centre, in any period.
     """
-    sites = strap_pitch(centres, site_width)
-    origin = min(centres)
-    if not cells:
-        raise OffsetError("no double-height cell")
-    phases = {(x - origin) % site_width for x, _ in cells}
+    period = pitch * site
+    if not 0 < width < period:
+        raise OffsetError(f"cell width {width} outside one strap pitch of {period}")
+    near = []
+    for k in range(pitch):
+        left  = phase + k * site
+        right = left + width
+        for pad_left, pad_right, spacing in pads:
+            shift = (pad_left // period) * period
+            if any(left - spacing < pad_right - shift + m * period and right + spacing > pad_left - shift + m * period
+                   for m in (-1, 0, 1)):
+                near.append(k)
+                break
+    return near
+
+
+def clear_offset(near, pitch):
+    """The offset farthest from every near offset, the lowest of equals."""
+    clear = [k for k in range(pitch) if k not in set(near)]
+    if not clear:
+        raise OffsetError(f"every one of the {pitch} site offsets comes near a stack pad")
+    if not near:
+        return clear[0]
+
+    def distance(k):
+        return min(min((k - n) % pitch, (n - k) % pitch) for n in near)
+    return max(clear, key=lambda k: (distance(k), -k))
+
+
+def targets(near, pitch):
+    """Site offset and x mirroring of each offset cell of a master, in instance order."""
+    return [(k, False) for k in near] + [(k, True) for k in near] + [(clear_offset(near, pitch), False)]
+
+
+def judge(taken, near):
+    """Missing and extra (offset, mirrored) of one master against its near offsets in both x
+    orientations and exactly one cell clear of every pad.
+
+    Returns (missing, extra, clear), each sorted; clear lists every cell clear of every pad.
+    """
+    wanted = {(k, mirrored) for k in near for mirrored in (False, True)}
+    counts = Counter(taken)
+    missing = sorted(wanted - set(counts))
+    extra   = sorted(pair for pair, count in counts.items() if pair in wanted for _ in range(count - 1))
+    clear   = sorted(pair for pair, count in counts.items() if pair not in wanted for _ in range(count))
+    return missing, extra, clear
+
+
+def offset_of(x, orient, origin, site, pitch):
+    if orient not in MIRRORED:
+        raise OffsetError(f"orientation {orient} of a row cell")
+    return ((x - origin) // site) % pitch, MIRRORED[orient]
+
+
+def common_phase(xs, origin, site):
+    phases = {(x - origin) % site for x in xs}
     if len(phases) != 1:
         raise OffsetError(f"cells off the site grid relative to each other, phases {sorted(phases)}")
-    taken = set()
-    for x, orient in cells:
-        if orient not in MIRRORED:
-            raise OffsetError(f"orientation {orient} of a row cell")
-        taken.add((((x - origin) // site_width) % sites, MIRRORED[orient]))
-    wanted = {(offset, mirrored) for offset in range(sites) for mirrored in (False, True)}
-    return sites, sorted(wanted - taken)
+    return phases.pop()
 
 
-def missing_by_master(cells, centres, site_width):
-    """For each master, the offsets that none of its cells takes.
+def widest_pads(stacks, centres):
+    """Pads of each net's strap stacks on each layer, the union of their extents.
 
-    cells: [(master, x of the lower left corner, orientation)]
+    stacks:  {(net, x, y): [(layer, box)]}
+    centres: {net: [x of each strap centre]}
     """
-    if not cells:
-        raise OffsetError("no double-height cell")
+    found = {}
+    for (net, x, y), boxes in stacks.items():
+        if x not in centres.get(net, ()):
+            continue
+        for layer, box in boxes:
+            left, right, width = box[0] - x, box[2] - x, width_of(box)
+            if (net, layer) in found:
+                known = found[(net, layer)]
+                left, right, width = min(left, known.left), max(right, known.right), max(width, known.width)
+            found[(net, layer)] = Pad(net, layer, left, right, width)
+    for net in centres:
+        if not any(key[0] == net for key in found):
+            raise OffsetError(f"no supply stack on the {net} straps")
+    return [found[key] for key in sorted(found)]
 
-    # one site grid for every master
-    sites, _ = missing_offsets([(x, orient) for _, x, orient in cells], centres, site_width)
 
-    missing = {}
-    for master in sorted({master for master, _, _ in cells}):
-        own = [(x, orient) for name, x, orient in cells if name == master]
-        missing[master] = missing_offsets(own, centres, site_width)[1]
-    return sites, missing
+def master_pads(grid, shapes, spacing):
+    """Pads as (left, right, spacing) relative to the reference straps, on the layers where a
+    master has metal, each with the spacing for the wider of the pad and the master's widest
+    shape on that layer.
+
+    shapes: {layer: widest shape of the master}
+    """
+    pads = []
+    for pad in grid.pads:
+        if pad.layer not in shapes:
+            continue
+        if pad.layer not in spacing:
+            raise OffsetError(f"no spacing rule for layer {pad.layer}")
+        rule = spacing[pad.layer](max(pad.width, shapes[pad.layer]))
+        pads.append((pad.left + grid.nets[pad.net], pad.right + grid.nets[pad.net], rule))
+    return pads
+
+
+def spans(offsets, pitch):
+    """Runs of consecutive offsets, read round the pitch ("27 to 41, 67 to 2")."""
+    if not offsets:
+        return "none"
+    ordered = sorted(set(offsets))
+    runs = []
+    for k in ordered:
+        if runs and k == runs[-1][1] + 1:
+            runs[-1][1] = k
+        else:
+            runs.append([k, k])
+    if len(runs) > 1 and runs[0][0] == 0 and runs[-1][1] == pitch - 1:
+        last = runs.pop()
+        runs.append([last[0], runs.pop(0)[1]])
+    return ", ".join(f"{a}" if a == b else f"{a} to {b}" for a, b in runs)
+
+
+def named(pairs, shown=12):
+    """Offsets with their x mirroring ("3, 3 mirrored"), the first few of a long list."""
+    text = ", ".join(f"{k}{' mirrored' if mirrored else ''}" for k, mirrored in pairs[:shown])
+    return text + (f" and {len(pairs) - shown} more" if len(pairs) > shown else "")
+
+
+def counted(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
 
 
 # ----------------------------------------------------------------------
-# Database
+# database
 # ----------------------------------------------------------------------
 
 def straps_of(block, net_name, layer_name):
@@ -98,38 +210,128 @@ def straps_of(block, net_name, layer_name):
     return sorted(set(centres))
 
 
-def double_height_cells(block):
-    """Master, x and orientation of every instance on the double-height site."""
-    cells = []
+def row_site_width(block):
+    widths = {row.getSite().getWidth() for row in block.getRows()}
+    if not widths:
+        raise OffsetError("no row")
+    if len(widths) != 1:
+        raise OffsetError(f"rows of unequal site widths {sorted(widths)}")
+    return widths.pop()
+
+
+def read_grid(block, reference=REFERENCE, layer=LAYER):
+    """Straps of every supply net and the pads of their stacks."""
+    site    = row_site_width(block)
+    centres = {}
+    for net in block.getNets():
+        if net.getSigType() in ("POWER", "GROUND"):
+            found = straps_of(block, net.getName(), layer)
+            if found:
+                centres[net.getName()] = found
+    if reference not in centres:
+        raise OffsetError(f"no {layer} strap of {reference}")
+    pitch  = strap_pitch(centres[reference], site)
+    origin = centres[reference][0]
+    nets   = {}
+    for net, found in centres.items():
+        if strap_pitch(found, site) != pitch:
+            raise OffsetError(f"{net} straps every {strap_pitch(found, site)} sites, {reference} every {pitch}")
+        nets[net] = (found[0] - origin) % (pitch * site)
+    stacks, _ = supply_stacks(block, layer)
+    return Grid(origin, pitch, site, nets, widest_pads(stacks, centres))
+
+
+def master_shapes(master):
+    """Widest shape of a master on each routing layer, from its pins and obstructions."""
+    boxes = [box for mterm in master.getMTerms() for mpin in mterm.getMPins() for box in mpin.getGeometry()]
+    boxes += list(master.getObstructions())
+    widest = {}
+    for box in boxes:
+        layer = box.getTechLayer()
+        if layer is None or layer.getType() != "ROUTING":
+            continue
+        width = min(box.xMax() - box.xMin(), box.yMax() - box.yMin())
+        widest[layer.getName()] = max(width, widest.get(layer.getName(), 0))
+    return widest
+
+
+def library_masters(block, prefix=PREFIX, pattern=PATTERN):
+    """Every master of the library in the block, and the offset cells of each."""
+    masters, cells = {}, defaultdict(list)
     for inst in block.getInsts():
         master = inst.getMaster()
-        site   = master.getSite()
-        if site is not None and site.getName() == SITE:
-            cells.append((master.getName(), inst.getLocation()[0], inst.getOrient()))
-    return cells
+        offset = fnmatch.fnmatchcase(inst.getName(), pattern)
+        if master.getName().startswith(prefix):
+            masters[master.getName()] = master
+        elif offset:
+            raise OffsetError(f"{inst.getName()} is {master.getName()}, which is no {prefix} cell")
+        if offset:
+            cells[master.getName()].append(inst)
+    if not masters:
+        raise OffsetError(f"no {prefix} cell")
+    return masters, cells
+
+
+def master_near(grid, master, spacing, phase):
+    pads = master_pads(grid, master_shapes(master), spacing)
+    return near_offsets(master.getWidth(), pads, grid.site, grid.pitch, phase)
+
+
+def describe_grid(grid, layers, dbu):
+    nets  = " and ".join(sorted(grid.nets))
+    apart = ", ".join(f"{net} {grid.nets[net] / grid.site:g} sites from {REFERENCE}"
+                      for net in sorted(grid.nets) if net != REFERENCE)
+    pads  = ", ".join(f"{pad.net} {pad.layer} {(pad.right - pad.left) / dbu:.3f} um"
+                      for pad in grid.pads if pad.layer in layers) or "none on the masters' layers"
+    return f"straps of {nets} every {grid.pitch} sites{', ' + apart if apart else ''}; pads {pads}"
 
 
 # ----------------------------------------------------------------------
-# command line
+# check
 # ----------------------------------------------------------------------
+
+def check_offsets(block):
+    """Grid, the masters' layers, and for each master its near offsets, cells clear of every
+    pad, cell count and failures."""
+    grid    = read_grid(block)
+    spacing = read_spacing(block.getDataBase().getTech())
+    masters, cells = library_masters(block)
+    placed = [inst for group in cells.values() for inst in group]
+    if not placed:
+        raise OffsetError("no offset cell")
+    unplaced = sorted(inst.getName() for inst in placed if not inst.isPlaced())
+    if unplaced:
+        raise OffsetError(f"{len(unplaced)} offset cells not placed, first {unplaced[0]}")
+    phase = common_phase([inst.getLocation()[0] for inst in placed], grid.origin, grid.site)
+
+    results = {}
+    for name in sorted(masters):
+        near  = master_near(grid, masters[name], spacing, phase)
+        taken = [offset_of(inst.getLocation()[0], inst.getOrient(), grid.origin, grid.site, grid.pitch)
+                 for inst in cells.get(name, ())]
+        missing, extra, clear = judge(taken, near)
+        failures = []
+        if missing:
+            failures.append(f"lacks {counted(len(missing), 'offset')} near a pad: {named(missing)}")
+        if extra:
+            failures.append(f"holds {counted(len(extra), 'extra cell')} at offsets near a pad: {named(extra)}")
+        if len(clear) != 1:
+            failures.append(f"has {counted(len(clear), 'cell')} clear of every pad"
+                            f"{' (' + named(clear) + ')' if clear else ''}, one expected")
+        results[name] = (near, clear, len(taken), failures)
+    layers = {layer for master in masters.values() for layer in master_shapes(master)}
+    return grid, layers, results
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="offsets.py",
-                                     description="every double-height master at every site offset from the straps")
+                                     description="each library master at exactly its site offsets near a stack")
     design_arguments(parser)
-    parser.add_argument("--net", default="VDD")
-    parser.add_argument("--layer", default="TopMetal1")
     args = parser.parse_args(argv)
     try:
         # The block lives only as long as the loaded design, which is therefore kept.
         loaded = read_design(args.odb, args.def_path, args.lef)
-        block  = loaded.block
-        rows   = [row for row in block.getRows() if row.getSite().getName() == SITE]
-        if not rows:
-            raise OffsetError(f"no {SITE} row")
-        site_width = rows[0].getSite().getWidth()
-        cells = double_height_cells(block)
-        sites, missing = missing_by_master(cells, straps_of(block, args.net, args.layer), site_width)
+        grid, layers, results = check_offsets(loaded.block)
     except (OffsetError, BlockError) as error:
         print(f"offsets: ERROR {error}", flush=True)
         return 2
@@ -137,21 +339,18 @@ def main(argv=None):
         print(f"offsets: ERROR {type(error).__name__}: {error}", flush=True)
         return 2
 
-    for master, lacking in missing.items():
-        count = sum(1 for name, _, _ in cells if name == master)
-        if lacking:
-            shown = ", ".join(f"{offset}{' mirrored' if mirrored else ''}" for offset, mirrored in lacking[:10])
-            print(f"offsets: FAIL {master} leaves {len(lacking)} of {2 * sites} offsets from the {args.net} "
-                  f"straps untaken with {count} cells: {shown}", flush=True)
-        else:
-            print(f"offsets: PASS {master} takes all {sites} site offsets from the {args.net} straps, "
-                  f"plain and mirrored, with {count} cells", flush=True)
-    short = [master for master, lacking in missing.items() if lacking]
+    print(f"offsets: {describe_grid(grid, layers, loaded.block.getDbUnitsPerMicron())}", flush=True)
+    for master, (near, clear, count, failures) in results.items():
+        for failure in failures:
+            print(f"offsets: FAIL {master} {failure}", flush=True)
+        if not failures:
+            print(f"offsets: PASS {master} at its {len(near)} offsets near a pad ({spans(near, grid.pitch)}) "
+                  f"in both x orientations and at {named(clear)} clear of every pad, {count} cells", flush=True)
+    short = [master for master, result in results.items() if result[3]]
     if short:
-        print(f"offsets: FAIL {len(short)} of {len(missing)} double-height masters short of a site offset",
-              flush=True)
+        print(f"offsets: FAIL {len(short)} of {len(results)} masters off their site offsets", flush=True)
         return 1
-    print(f"offsets: PASS {len(missing)} double-height masters at every site offset", flush=True)
+    print(f"offsets: PASS {len(results)} masters at exactly their site offsets", flush=True)
     return 0
 
 

@@ -50,6 +50,54 @@ MACRO oxa_case_dh
         RECT 0 7.34 7.2 7.78 ;
     END
   END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.86 0.8 1.06 6.76 ;
+  END
 END oxa_case_dh
+
+MACRO oxa_case_sh
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.34 1.2 0.54 2.2 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.38 1.2 1.58 2.2 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.92 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.86 0.6 1.06 3.18 ;
+  END
+END oxa_case_sh
 
 END LIBRARY

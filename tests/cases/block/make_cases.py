@@ -31,7 +31,8 @@ PLACED = [
     ("u_inv0", "sg13g2_inv_1", WIDTH - ADDER,           ROW_HEIGHT,     "FS"),
 ]
 
-# oxa_case_dh, 7.2 um wide, on the rails beside u_bit3 and one row off
+# oxa_case_dh, 7.2 um wide, on the rails beside u_bit3 and one row off; oxa_case_sh is a
+# single-height master of the offset cases
 WIDE     = ("u_wide", "oxa_case_dh", 0, 4 * ROW_HEIGHT, "N")
 WIDE_OFF = ("u_wide", "oxa_case_dh", 0, 3 * ROW_HEIGHT, "N")
 
@@ -88,7 +89,55 @@ MACRO oxa_case_dh
         RECT 0 7.34 7.2 7.78 ;
     END
   END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.86 0.8 1.06 6.76 ;
+  END
 END oxa_case_dh
+
+MACRO oxa_case_sh
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.34 1.2 0.54 2.2 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.38 1.2 1.58 2.2 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.92 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.86 0.6 1.06 3.18 ;
+  END
+END oxa_case_sh
 
 END LIBRARY
 """
@@ -211,45 +260,130 @@ def without(name):
 # site offsets (nm)
 # ----------------------------------------------------------------------
 
-OFFSET_COLUMNS = 100
-STRAP_PITCH    = 3 * SITE_WIDTH
-STRAP_WIDTH    = 400
-STRAP_FIRST    = 720
+# VDD straps every OFFSET_PITCH sites from OFFSET_FIRST and VSS straps half a pitch on, each
+# with a stack on every rail of its net, in a row OFFSET_PERIODS pitches long
+OFFSET_PITCH   = 61
+OFFSET_PERIODS = 12
+OFFSET_FIRST   = 1000
+STRAP_WIDTH    = 2200
+PAD            = 1840
+WIDE_PAD       = 2000
+PAD_SPACING    = 210
 DOUBLE_HEIGHT  = 2 * ROW_HEIGHT
+PERIOD         = OFFSET_PITCH * SITE_WIDTH
+OFFSET_COLUMNS = OFFSET_PERIODS * OFFSET_PITCH + 20
 
-# Each master takes the three site offsets from the straps in both mirror images, the adders in
-# the lower double-height row at 10-site steps and oxa_case_dh in the upper one at 16-site steps.
-OFFSET_CELLS = [
-    (f"u_offset{k:03d}", "oxa_fa18a_1", site * SITE_WIDTH, 0, orient)
-    for k, (site, orient) in enumerate([(0, "N"), (10, "N"), (20, "N"), (30, "FN"), (40, "FN"), (50, "FN")])
-] + [
-    (f"u_wide_offset{k:03d}", "oxa_case_dh", site * SITE_WIDTH, DOUBLE_HEIGHT, orient)
-    for k, (site, orient) in enumerate([(0, "N"), (16, "N"), (32, "N"), (48, "FN"), (64, "FN"), (80, "FN")])
-]
+# width of each master and whether it is double height
+OFFSET_MASTERS = {"oxa_fa18a_1": (4800, True), "oxa_case_dh": (7200, True), "oxa_case_sh": (1920, False)}
+PREFIXES       = {"oxa_fa18a_1": "u_offset", "oxa_case_dh": "u_wide_offset", "oxa_case_sh": "u_short_offset"}
 
 
-def offset_block(name, placed, straps=4):
-    width = OFFSET_COLUMNS * SITE_WIDTH
-    lines = header(name, width, 2 * DOUBLE_HEIGHT)
-    for k in range(2):
-        lines.append(f"ROW DH_{k} DoubleHeightSite 0 {k * DOUBLE_HEIGHT} N DO {OFFSET_COLUMNS} BY 1 "
-                     f"STEP {SITE_WIDTH} 0 ;")
+def pad_gap(left, right, centre, pad):
+    """Distance from a cell spanning left to right to the nearest copy of a pad centred at centre."""
+    gaps = []
+    for copy in (centre - PERIOD, centre, centre + PERIOD):
+        gaps.append(max(copy - pad // 2 - right, left - copy - pad // 2))
+    return min(gaps)
+
+
+def near_sites(width, vss_pad=PAD):
+    """Site offsets from the VDD straps at which a cell comes nearer than the spacing to a pad.
+    Rows start at x=0, so offset k puts the cell's left edge at the k-th site past a strap."""
+    first = -(-OFFSET_FIRST // SITE_WIDTH) * SITE_WIDTH - OFFSET_FIRST
+    near = []
+    for k in range(OFFSET_PITCH):
+        left = first + k * SITE_WIDTH
+        gaps = [pad_gap(left, left + width, 0, PAD), pad_gap(left, left + width, PERIOD // 2, vss_pad)]
+        if min(gaps) < PAD_SPACING:
+            near.append(k)
+    return near
+
+
+def offset_cells(master, near, clear):
+    """(offset, mirrored) of each cell of a master: near offsets plain, then mirrored, then clear."""
+    return [(k, False) for k in near] + [(k, True) for k in near] + [(k, False) for k in clear]
+
+
+def offset_places(master, wanted, first_row):
+    """Placed cells, one a strap pitch along a row and OFFSET_PERIODS - 1 to a row, in the order
+    wanted. Cells of double-height masters take double-height rows, the others single rows."""
+    width, double = OFFSET_MASTERS[master]
+    height = DOUBLE_HEIGHT if double else ROW_HEIGHT
+    start  = -(-OFFSET_FIRST // SITE_WIDTH) * SITE_WIDTH
+    placed = []
+    for j, (k, mirrored) in enumerate(wanted):
+        row, period = first_row + j // (OFFSET_PERIODS - 1), j % (OFFSET_PERIODS - 1)
+        if double:
+            orient = "FN" if mirrored else "N"
+        else:
+            orient = {(0, False): "N", (1, False): "FS", (0, True): "FN", (1, True): "S"}[(row % 2, mirrored)]
+        placed.append((f"{PREFIXES[master]}{j:03d}", master, start + k * SITE_WIDTH + period * PERIOD,
+                       row * height, orient))
+    return placed
+
+
+def offset_rows(wanted):
+    return -(-len(wanted) // (OFFSET_PERIODS - 1))
+
+
+def offset_block(name, placed, double=True, straps=OFFSET_PERIODS + 1, vss=True, vss_pad=PAD):
+    """Rows, placed cells, and TopMetal1 straps of VDD and VSS with their stacks. A single-height
+    block has rows of alternating orientation."""
+    width  = OFFSET_COLUMNS * SITE_WIDTH
+    height = max((y for *_, y, _ in placed), default=0) + DOUBLE_HEIGHT
+    rows   = height // (DOUBLE_HEIGHT if double else ROW_HEIGHT)
+    lines  = header(name, width, height)
+    vias   = [("case_stack", PAD)] + ([("case_stack_wide", WIDE_PAD)] if vss_pad != PAD else [])
+    lines.append(f"VIAS {len(vias)} ;")
+    for via, pad in vias:
+        lines.append(f"  - {via} + RECT Metal1 ( -965 -220 ) ( 965 220 ) + RECT Via1 ( -95 -95 ) ( 95 95 ) "
+                     f"+ RECT Metal2 ( {-pad // 2} -145 ) ( {pad // 2} 145 ) ;")
+    lines.append("END VIAS")
+    for k in range(rows):
+        if double:
+            lines.append(f"ROW DH_{k} DoubleHeightSite 0 {k * DOUBLE_HEIGHT} N DO {OFFSET_COLUMNS} BY 1 "
+                         f"STEP {SITE_WIDTH} 0 ;")
+        else:
+            orient = "N" if k % 2 == 0 else "FS"
+            lines.append(f"ROW ROW_{k} CoreSite 0 {k * ROW_HEIGHT} {orient} DO {OFFSET_COLUMNS} BY 1 "
+                         f"STEP {SITE_WIDTH} 0 ;")
     lines.append(f"COMPONENTS {len(placed)} ;")
     lines += [f"  - {instance} {master} + PLACED ( {x} {y} ) {orient} ;" for instance, master, x, y, orient in placed]
     lines.append("END COMPONENTS")
-    if straps:
-        shapes = [f"TopMetal1 {STRAP_WIDTH} + SHAPE STRIPE ( {STRAP_FIRST + k * STRAP_PITCH} 0 ) "
-                  f"( {STRAP_FIRST + k * STRAP_PITCH} {2 * DOUBLE_HEIGHT} )" for k in range(straps)]
-        lines += ["SPECIALNETS 1 ;", "  - VDD ( * VDD ) + USE POWER", f"    + ROUTED {shapes[0]}"]
+
+    # VSS rails on the even row boundaries and VDD on the odd ones
+    boundaries = height // ROW_HEIGHT + 1
+    nets = [("VDD", "POWER", 0, "case_stack", 1)]
+    if vss:
+        nets.append(("VSS", "GROUND", PERIOD // 2, "case_stack" if vss_pad == PAD else "case_stack_wide", 0))
+    lines.append(f"SPECIALNETS {len(nets)} ;")
+    for net, use, shift, via, parity in nets:
+        shapes = [f"TopMetal1 {STRAP_WIDTH} + SHAPE STRIPE ( {OFFSET_FIRST + shift + k * PERIOD} 0 ) "
+                  f"( {OFFSET_FIRST + shift + k * PERIOD} {height} )" for k in range(straps)]
+        shapes += [f"Metal1 0 ( {OFFSET_FIRST + shift + k * PERIOD} {b * ROW_HEIGHT} ) {via}"
+                   for k in range(straps) for b in range(boundaries) if b % 2 == parity]
+        lines += [f"  - {net} ( * {net} ) + USE {use}", f"    + ROUTED {shapes[0]}"]
         lines += [f"      NEW {shape}" for shape in shapes[1:]]
         lines[-1] += " ;"
-        lines.append("END SPECIALNETS")
+    lines.append("END SPECIALNETS")
     lines.append("END DESIGN")
     return "\n".join(lines) + "\n"
 
 
-def offsets_without(name):
-    return [entry for entry in OFFSET_CELLS if entry[0] != name]
+def offset_case(name, changes=None, masters=("oxa_fa18a_1", "oxa_case_dh"), vss_pad=PAD, **options):
+    """A block with every master at exactly its near offsets in both orientations and one clear
+    offset, with changes (master: function of its wanted list) applied before placing."""
+    placed, row = [], 0
+    for master in masters:
+        near   = near_sites(OFFSET_MASTERS[master][0])
+        clear  = [k for k in range(OFFSET_PITCH) if k not in near]
+        wanted = offset_cells(master, near, clear[len(clear) // 2:len(clear) // 2 + 1])
+        if changes and master in changes:
+            wanted = changes[master](wanted, near, clear)
+        placed += offset_places(master, wanted, row)
+        row    += offset_rows(wanted)
+    double = all(OFFSET_MASTERS[master][1] for master in masters)
+    return offset_block(name, placed, double=double, vss_pad=vss_pad, **options)
 
 
 # ----------------------------------------------------------------------
@@ -329,11 +463,24 @@ def main():
         "kept_two_missing.def": block("kept_two_missing", without("u_bit1") + [WIDE], rails()),
         "kept_two_master.def":  block("kept_two_master", PLACED + [WIDE[:1] + ("oxa_fa18a_1",) + WIDE[2:]], rails()),
         "kept_two_swapped.def": block("kept_two_swapped", moved("u_bit2", master="oxa_case_dh") + [WIDE], rails()),
-        "offsets_both.def":     offset_block("offsets_both", OFFSET_CELLS),
-        "offsets_short_adder.def": offset_block("offsets_short_adder", offsets_without("u_offset004")),
-        "offsets_short_wide.def":  offset_block("offsets_short_wide", offsets_without("u_wide_offset001")),
-        "offsets_one_strap.def":   offset_block("offsets_one_strap", OFFSET_CELLS, straps=1),
-        "offsets_no_cell.def":     offset_block("offsets_no_cell", []),
+        "offsets_exact.def":    offset_case("offsets_exact"),
+        "offsets_lacking.def":  offset_case("offsets_lacking", {
+            "oxa_fa18a_1": lambda wanted, near, clear: [cell for cell in wanted if cell != (near[3], True)]}),
+        "offsets_doubled.def":  offset_case("offsets_doubled", {
+            "oxa_case_dh": lambda wanted, near, clear: wanted + [(near[0], False)]}),
+        "offsets_two_clear.def": offset_case("offsets_two_clear", {
+            "oxa_fa18a_1": lambda wanted, near, clear: wanted + [(clear[0], True)]}),
+        "offsets_no_clear.def": offset_case("offsets_no_clear", {
+            "oxa_case_dh": lambda wanted, near, clear: wanted[:-1]}),
+        "offsets_wide_pad.def": offset_case("offsets_wide_pad", vss_pad=WIDE_PAD),
+        "offsets_single.def":   offset_case("offsets_single", masters=("oxa_case_sh",)),
+        "offsets_single_lacking.def": offset_case("offsets_single_lacking", {
+            "oxa_case_sh": lambda wanted, near, clear: [cell for cell in wanted if cell != (near[-1], False)]},
+            masters=("oxa_case_sh",)),
+        "offsets_one_strap.def": offset_case("offsets_one_strap", straps=1),
+        "offsets_no_vss.def":   offset_case("offsets_no_vss", vss=False),
+        "offsets_no_cell.def":  offset_block("offsets_no_cell", [("u_bit0", "oxa_fa18a_1", 0, 0, "N")]),
+        "offsets_kit.def":      offset_block("offsets_kit", [("u_offset000", "sg13g2_inv_1", 0, 0, "N")]),
         "case_cells.lef":       CASE_CELLS,
         "top.v":                NETLIST,
         "top_no_oxa.v":         NO_OXA,
