@@ -27,10 +27,17 @@ export CORE_AREA           = 20 20 180 180
 export MAKE_TRACKS         = $(BLOCK_DIR)/tracks.tcl
 export PDN_TCL             = $(BLOCK_DIR)/pdn.tcl
 export PRE_FLOORPLAN_TCL   = $(BLOCK_DIR)/keep.tcl
-export POST_FLOORPLAN_TCL  = $(BLOCK_DIR)/offsets.tcl
+export POST_PDN_TCL        = $(BLOCK_DIR)/offsets.tcl
 
-# power straps every STRAP_SITES sites, which also sets the offset rows
-export STRAP_SITES         = 79
+# TopMetal1 straps every STRAP_SITES sites, the first centred STRAP_OFFSET um from the core's
+# left edge and the other net's half a pitch on
+export STRAP_SITES         = 41
+export STRAP_OFFSET        = 13.6
+
+# Metal2 pad of the grid's stacks and its spacing to cell metal, in um, from which
+# block/make_top.py counts the offset cells; the floorplan and offsets.py measure both again
+export STACK_PAD           = 1.84
+export STACK_SPACING       = 0.21
 
 # place and route
 export PLACE_DENSITY       = 0.60

@@ -12,15 +12,18 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from oxadderdeck.block.offsets import OffsetError, near_offsets
 from oxadderdeck.characterise import CharacteriseError
 from oxadderdeck.characterise.logic import parse_function
 from oxadderdeck.kit import read_toml
 
 BITS          = 4
-ORIENTATIONS  = 2
 CONFIG        = Path(__file__).with_name("config.mk")
 CELLS         = ROOT / "cells"
+LEF           = ROOT / "lef" / "oxa_cells.lef"
+SITES         = ROOT / "template" / "site.lef"
 SUPPLIES      = ("VDD", "VSS")
+NM            = 1000
 
 # The first adder of the block keeps names without a prefix (u_bit0, u_offset000, s, co), which
 # the block's floorplan and report scripts and its document name.
@@ -119,12 +122,57 @@ def library_adders(cells=CELLS):
     return [read_adder(folder) for folder in folders]
 
 
-def strap_sites():
-    """Straps' pitch in sites, from the flow configuration."""
-    found = re.findall(r"^export STRAP_SITES\s*=\s*(\d+)\s*$", CONFIG.read_text(), re.M)
+def setting(name, config=CONFIG):
+    """One variable of the flow configuration."""
+    found = re.findall(rf"^export {name}\s*=\s*(\S+)\s*$", Path(config).read_text(), re.M)
     if len(found) != 1:
-        raise SystemExit(f"make_top: {CONFIG} sets STRAP_SITES {len(found)} times")
-    return int(found[0])
+        raise MakeTopError(f"{config} sets {name} {len(found)} times")
+    return found[0]
+
+
+def strap_sites(config=CONFIG):
+    """Straps' pitch in sites, from the flow configuration."""
+    return int(setting("STRAP_SITES", config))
+
+
+def macro_widths(lef=LEF):
+    """Width of each MACRO of a LEF, in nm."""
+    try:
+        text = Path(lef).read_text()
+    except FileNotFoundError:
+        raise MakeTopError(f"LEF not found: {lef}") from None
+    found = re.findall(r"^MACRO (\S+)\n.*?^  SIZE (\S+) BY \S+ ;.*?^END \1$", text, re.S | re.M)
+    return {name: round(float(width) * NM) for name, width in found}
+
+
+def site_width(lef=SITES):
+    match = re.search(r"^SITE DoubleHeightSite\n.*?^  SIZE (\S+) BY \S+ ;", Path(lef).read_text(), re.S | re.M)
+    if not match:
+        raise MakeTopError(f"no DoubleHeightSite size in {lef}")
+    return round(float(match.group(1)) * NM)
+
+
+def offset_count(width, config=CONFIG, site=None):
+    """Offset cells of a master of this width (nm): its offsets near a pad of either net in both
+    x orientations, and one clear of every pad.
+
+    The straps of the two nets alternate half a pitch apart, the first centred STRAP_OFFSET from
+    the core's left edge, where every row starts.
+    """
+    site    = site_width() if site is None else site
+    pitch   = strap_sites(config)
+    first   = round(float(setting("STRAP_OFFSET", config)) * NM)
+    pad     = round(float(setting("STACK_PAD", config)) * NM)
+    spacing = round(float(setting("STACK_SPACING", config)) * NM)
+    half    = pitch * site // 2
+    pads    = [(-pad // 2, pad // 2, spacing), (half - pad // 2, half + pad // 2, spacing)]
+    try:
+        near = near_offsets(width, pads, site, pitch, -first % site)
+    except OffsetError as problem:
+        raise MakeTopError(str(problem)) from None
+    if len(near) == pitch:
+        raise MakeTopError(f"a cell {width} nm wide comes near a pad at every one of the {pitch} site offsets")
+    return 2 * len(near) + 1
 
 
 def prefix(adder):
@@ -202,12 +250,16 @@ def adder_part(adder):
     return lines
 
 
-def netlist(adders=None):
+def netlist(adders=None, lef=LEF, config=CONFIG):
     adders = library_adders() if adders is None else list(adders)
     if not adders:
         raise MakeTopError("no adder for the block")
     if len({prefix(adder) for adder in adders}) != len(adders):
         raise MakeTopError(f"adders {[adder.name for adder in adders]} give one name prefix twice")
+    widths = macro_widths(lef)
+    for adder in adders:
+        if adder.name not in widths:
+            raise MakeTopError(f"{adder.name}: no MACRO in {lef}")
 
     outputs = [name for adder in adders for name in (f"{prefix(adder)}s", f"{prefix(adder)}co")]
     lines = [HEADER,
@@ -225,15 +277,16 @@ def netlist(adders=None):
             lines.append("\n")
         lines += adder_part(adder)
 
-    # offset rows
-    # Every cell sits at its own site offset from the power straps, in both mirror images, so that
-    # every run meets each relative position of a via stack and the cell. Registers of their own
-    # drive them, so that the adder's paths carry none of their load, and their outputs are unused.
-    lines.append("\n  // offset rows, one cell per site offset and orientation\n")
+    # offset cells
+    # Each master sits at every site offset where a supply stack's pad can meet it, in both x
+    # orientations, and once clear of every pad, so that every run meets each relative position
+    # of a stack and the cell. Registers of their own drive them, so that the adder's paths carry
+    # none of their load, and their outputs are unused.
+    lines.append("\n  // offset cells, one per site offset near a stack and orientation, and one clear\n")
     for name, port in (("a", "a[0]"), ("b", "b[0]"), ("ci", "ci")):
         lines.append(register(f"u_feed_{name}_reg", port, f"feed_{name}"))
     for adder in adders:
-        for k in range(strap_sites() * ORIENTATIONS):
+        for k in range(offset_count(widths[adder.name], config)):
             lines.append(instance(adder.name, f"u_{prefix(adder)}offset{k:03d}",
                                   [(adder.operands[0], "feed_a"), (adder.operands[1], "feed_b"),
                                    (adder.carry_in, "feed_ci"), (adder.sum, ""), (adder.carry, "")]))

@@ -1,103 +1,46 @@
 # ----------------------------------------------------------------------
-# offsets.tcl  fixes the offset rows before placement
+# offsets.tcl  fixes the offset cells at their site offsets
 # ----------------------------------------------------------------------
 
-set block        [ord::get_db_block]
-set strap_sites  $::env(STRAP_SITES)
-set pattern      "u_*offset*"
+# Runs once the power grid is built, because each master's offsets follow from the pads of the
+# grid's stacks. oxadderdeck/block/offset_rows.py plans them on a copy of the database, and
+# the locations it lists are set here.
+set block    [ord::get_db_block]
+set pattern  "u_*offset*"
+set snapshot [file join $::env(RESULTS_DIR) 2_4_offsets.odb]
+set listing  [file join $::env(RESULTS_DIR) offsets.txt]
 
-# dead-logic removal is over, so the cells can join the supply nets
-unset_dont_touch [get_cells $pattern]
-
-# double-height rows, highest first
-set rows {}
-foreach row [$block getRows] {
-    if {[[$row getSite] getName] eq "DoubleHeightSite"} {
-        lappend rows [list [lindex [$row getOrigin] 1] $row]
-    }
+# Dead-logic removal is over, so the cells can join the supply nets. The grid's global
+# connection skipped them while they were protected, so it is made again.
+set offset_cells [get_cells -quiet $pattern]
+if {[llength $offset_cells] > 0} {
+    unset_dont_touch $offset_cells
 }
-set rows [lsort -integer -decreasing -index 0 $rows]
-if {[llength $rows] == 0} {
-    error "offsets: no DoubleHeightSite row"
-}
+global_connect
 
-# offset cells by master, and every double-height master of the block
-set groups  [dict create]
-set masters [dict create]
-foreach inst [$block getInsts] {
-    set master [$inst getMaster]
-    set site   [$master getSite]
-    set double [expr {$site ne "NULL" && [$site getName] eq "DoubleHeightSite"}]
-    if {$double} {
-        dict set masters [$master getName] 1
-    }
-    if {[string match $pattern [$inst getName]]} {
-        if {!$double} {
-            error "offsets: [$inst getName] is [$master getName], which is no DoubleHeightSite master"
-        }
-        dict lappend groups [$master getName] [list [$inst getName] $inst]
-    }
-}
-foreach name [lsort [dict keys $masters]] {
-    set count [expr {[dict exists $groups $name] ? [llength [dict get $groups $name]] : 0}]
-    if {$count != 2 * $strap_sites} {
-        error "offsets: $count offset cells of $name, expected [expr {2 * $strap_sites}]"
-    }
-}
+write_db $snapshot
+exec env PYTHONPATH=$::env(PROJECT_DIR) openroad -python -exit \
+    $::env(PROJECT_DIR)/oxadderdeck/block/offset_rows.py --odb $snapshot --list $listing >@ stdout 2>@ stderr
+file delete $snapshot
 
-# Cell k of a master sits at site offset (k * width) mod STRAP_SITES from the strap grid, so its
-# first STRAP_SITES cells take every offset once and the rest take them again mirrored in x. A
-# row starts where the row above left off, up to STRAP_SITES - 1 sites in, so it holds as many
-# cells as fit after that margin. Each master starts on a row of its own.
-set next 0
-foreach name [lsort [dict keys $groups]] {
-    set cells [lsort -index 0 [dict get $groups $name]]
-    set first_row [lindex [lindex $rows $next] 1]
-    if {$first_row eq ""} {
-        error "offsets: no double-height row left for $name"
+# planned locations
+set handle [open $listing]
+set count 0
+while {[gets $handle line] >= 0} {
+    if {[llength $line] != 4} {
+        error "offsets: unreadable line of $listing: $line"
     }
-    set site      [$first_row getSite]
-    set width     [[[lindex [lindex $cells 0] 1] getMaster] getWidth]
-    if {$width % [$site getWidth]} {
-        error "offsets: $name is no whole number of sites wide"
+    lassign $line name x y orient
+    set inst [$block findInst $name]
+    if {$inst eq "NULL"} {
+        error "offsets: $name of $listing is not in the block"
     }
-    set width     [expr {$width / [$site getWidth]}]
-    set a $width
-    set b $strap_sites
-    while {$b} {
-        lassign [list $b [expr {$a % $b}]] a b
-    }
-    if {$a != 1} {
-        error "offsets: $name is $width sites wide, which shares a factor with $strap_sites"
-    }
-    set row_cells [expr {([$first_row getSiteCount] - ($strap_sites - 1)) / $width}]
-    if {$row_cells < 1} {
-        error "offsets: a row of [$first_row getSiteCount] sites holds no $name after the margin"
-    }
-    set used [expr {([llength $cells] + $row_cells - 1) / $row_cells}]
-    if {$next + $used > [llength $rows]} {
-        error "offsets: [llength $rows] double-height rows hold fewer than the offset cells of $name"
-    }
-
-    set k 0
-    foreach entry $cells {
-        set inst   [lindex $entry 1]
-        set row    [lindex [lindex $rows [expr {$next + $k / $row_cells}]] 1]
-        set first  [expr {($width * ($k / $row_cells) * $row_cells) % $strap_sites}]
-        set slot   [expr {$first + $width * ($k % $row_cells)}]
-        if {$slot + $width > [$row getSiteCount]} {
-            error "offsets: [$inst getName] at site $slot runs past row [$row getName]"
-        }
-        set origin [$row getOrigin]
-        set orient [$row getOrient]
-        if {$k >= $strap_sites} {
-            set orient [dict get {R0 MY MX R180} $orient]
-        }
-        $inst setOrient $orient
-        $inst setLocation [expr {[lindex $origin 0] + $slot * [$site getWidth]}] [lindex $origin 1]
-        $inst setPlacementStatus "FIRM"
-        incr k
-    }
-    puts "offsets: [llength $cells] cells of $name fixed in $used double-height rows, $row_cells a row"
-    incr next $used
+    $inst setOrient $orient
+    $inst setLocation $x $y
+    $inst setPlacementStatus "FIRM"
+    incr count
+}
+close $handle
+if {$count != [llength $offset_cells]} {
+    error "offsets: $count of [llength $offset_cells] offset cells placed"
 }

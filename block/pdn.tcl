@@ -9,7 +9,7 @@ global_connect
 
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
-# The vertical straps repeat every STRAP_SITES sites, so that a cell and the strap above it
+# The vertical straps repeat every STRAP_SITES sites, so that a cell and the straps above it
 # take one of exactly that many relative positions.
 set dbu         [[ord::get_db_tech] getDbUnitsPerMicron]
 set core_site   [[lindex [[ord::get_db_block] getRows] 0] getSite]
@@ -20,7 +20,7 @@ define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 add_pdn_ring    -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
                 -core_offsets {4.5} -connect_to_pads
 add_pdn_stripe  -grid {grid} -layer {Metal1}    -width {0.44} -followpins -extend_to_core_ring
-add_pdn_stripe  -grid {grid} -layer {TopMetal1} -width {2.200} -pitch $strap_pitch -offset {13.600} \
+add_pdn_stripe  -grid {grid} -layer {TopMetal1} -width {2.200} -pitch $strap_pitch -offset $::env(STRAP_OFFSET) \
                 -extend_to_core_ring
 add_pdn_stripe  -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
                 -extend_to_core_ring

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_offsets.py  site offsets of the cells under the straps
+# test_offsets.py  site offsets of the offset cells near the stacks
 # ----------------------------------------------------------------------
 
 import importlib.util
@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from oxadderdeck.block.offsets import MIRRORED, OffsetError, missing_by_master, missing_offsets, strap_pitch
+from oxadderdeck.block.offset_rows import Row, pack
+from oxadderdeck.block.offsets import (OffsetError, Pad, clear_offset, common_phase, judge, master_pads, named,
+                                       near_offsets, offset_of, spans, strap_pitch, targets, widest_pads)
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "block"
@@ -17,25 +19,107 @@ SITE    = 480
 STRAP   = 5 * SITE
 TIMEOUT = 120
 
-
-def full(sites=5, origin=1000, phase=100):
-    return [(origin + phase + k * SITE + 10 * SITE * (k // sites), "MY" if mirrored else "R0")
-            for mirrored in (False, True) for k in range(sites)]
-
-
-def test_every_offset_in_both_mirror_images_passes():
-    assert missing_offsets(full(), [1000, 1000 + STRAP, 1000 + 2 * STRAP], SITE) == (5, [])
+spec     = importlib.util.spec_from_file_location("make_top", ROOT / "block" / "make_top.py")
+make_top = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_top)
 
 
-def test_one_offset_short_fails_and_is_named():
-    cells = [cell for cell in full() if cell != (1000 + 100 + 3 * SITE, "MY")]
-    assert missing_offsets(cells, [1000, 1000 + STRAP], SITE) == (5, [(3, True)])
+# ----------------------------------------------------------------------
+# offsets near a pad
+# ----------------------------------------------------------------------
+
+# the block's grid at 79 sites: VDD pads 1.84 um wide, VSS straps 18.96 um on, 0.21 um spacing,
+# cells 0.08 um past a site boundary from the VDD strap centre
+PADS_79 = [(-920, 920, 210), (18960 - 920, 18960 + 920, 210)]
 
 
-def test_mirrored_in_y_counts_as_unmirrored():
-    cells = [(x, {"R0": "MX", "MY": "R180"}[orient]) for x, orient in full()]
-    assert missing_offsets(cells, [1000, 1000 + STRAP], SITE) == (5, [])
+def test_near_offsets_of_a_ten_site_cell_by_hand():
+    # (4.80 + 1.84 + 2 x 0.21) / 0.48 = 14.7, so 15 offsets for each net's pads
+    near = near_offsets(4800, PADS_79, SITE, 79, 80)
+    assert near == [0, 1, 2] + list(range(27, 42)) + list(range(67, 79))
 
+
+@pytest.mark.parametrize("phase, near", [(170, False), (169, True)])
+def test_gap_of_the_spacing_to_the_right_of_a_pad_is_clear(phase, near):
+    # offset 2 puts the left edge 1130 nm (pad half width and spacing) or 1129 nm from the centre
+    found = near_offsets(960, [(-920, 920, 210)], SITE, 20, phase)
+    assert (2 in found) is near
+    assert 1 in found and 3 not in found
+
+
+@pytest.mark.parametrize("phase, near", [(310, False), (311, True)])
+def test_gap_of_the_spacing_to_the_left_of_a_pad_is_clear(phase, near):
+    # offset 15 puts the right edge 1130 nm or 1129 nm left of the next period's pad centre
+    found = near_offsets(960, [(-920, 920, 210)], SITE, 20, phase)
+    assert (15 in found) is near
+    assert 16 in found and 14 not in found
+
+
+def test_pads_given_in_another_period_fall_on_the_same_offsets():
+    shifted = [(left + 3 * 79 * SITE, right + 3 * 79 * SITE, spacing) for left, right, spacing in PADS_79]
+    assert near_offsets(4800, shifted, SITE, 79, 80) == near_offsets(4800, PADS_79, SITE, 79, 80)
+
+
+def test_cell_as_wide_as_the_pitch_fails():
+    with pytest.raises(OffsetError, match="outside one strap pitch"):
+        near_offsets(20 * SITE, [(-920, 920, 210)], SITE, 20, 0)
+
+
+# ----------------------------------------------------------------------
+# clear offset, targets and judgement
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("near, clear", [
+    (list(range(0, 5)) + list(range(10, 13)), 16),   # gaps 5 to 9 and 13 to 19, the second wider
+    (list(range(0, 5)) + list(range(14, 17)), 9),    # gaps 5 to 13 and 17 to 19, the first wider
+])
+def test_clear_offset_is_the_farthest_from_every_pad(near, clear):
+    assert clear_offset(near, 20) == clear
+
+
+def test_clear_offset_of_equal_gaps_is_the_lowest():
+    assert clear_offset([0, 10], 20) == 5
+
+
+def test_clear_offset_without_a_near_one_is_the_first():
+    assert clear_offset([], 20) == 0
+
+
+def test_every_offset_near_leaves_no_clear_one():
+    with pytest.raises(OffsetError, match="every one of the 20 site offsets"):
+        clear_offset(list(range(20)), 20)
+
+
+def test_targets_are_near_plain_then_mirrored_then_clear():
+    assert targets([3, 4], 10) == [(3, False), (4, False), (3, True), (4, True), (8, False)]
+
+
+def test_exact_set_is_judged_whole():
+    assert judge(targets([3, 4], 10), [3, 4]) == ([], [], [(8, False)])
+
+
+def test_missing_extra_and_clear_cells_are_named():
+    taken = [(3, False), (3, False), (4, False), (3, True), (8, False), (9, True)]
+    assert judge(taken, [3, 4]) == ([(4, True)], [(3, False)], [(8, False), (9, True)])
+
+
+def test_no_cell_misses_every_offset():
+    assert judge([], [3]) == ([(3, False), (3, True)], [], [])
+
+
+def test_named_list_is_cut_after_twelve():
+    assert named([(k, k % 2 == 1) for k in range(14)]).endswith("10, 11 mirrored and 2 more")
+
+
+@pytest.mark.parametrize("offsets, text", [([27, 28, 67, 68, 78, 0, 1, 2], "27 to 28, 67 to 68, 78 to 2"),
+                                           ([5], "5"), ([], "none"), (list(range(79)), "0 to 78")])
+def test_spans_read_round_the_pitch(offsets, text):
+    assert spans(offsets, 79) == text
+
+
+# ----------------------------------------------------------------------
+# grid
+# ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("centres", [[1000, 1000 + STRAP, 1000 + 3 * STRAP],
                                      [1000 + 3 * STRAP, 1000 + STRAP, 1000]])
@@ -49,77 +133,125 @@ def test_pitch_off_the_site_grid_fails():
         strap_pitch([0, STRAP + 1], SITE)
 
 
-def test_one_strap_or_no_cell_fails():
+def test_one_strap_fails():
     with pytest.raises(OffsetError, match="at least two"):
-        missing_offsets(full(), [1000], SITE)
-    with pytest.raises(OffsetError, match="no double-height cell"):
-        missing_offsets([], [1000, 1000 + STRAP], SITE)
+        strap_pitch([1000], SITE)
 
 
-def test_cell_off_the_site_grid_fails():
+def test_cells_off_one_site_grid_fail():
+    assert common_phase([1100, 1100 + 7 * SITE], 1000, SITE) == 100
     with pytest.raises(OffsetError, match="phases"):
-        missing_offsets(full() + [(1000 + 7, "R0")], [1000, 1000 + STRAP], SITE)
+        common_phase([1100, 1107], 1000, SITE)
+
+
+def test_offset_and_mirroring_of_each_orientation():
+    assert [offset_of(1000 + 12 * SITE, orient, 1000, SITE, 5) for orient in ("R0", "MX", "MY", "R180")] == \
+        [(2, False), (2, False), (2, True), (2, True)]
+    with pytest.raises(OffsetError, match="orientation R90"):
+        offset_of(1000, "R90", 1000, SITE, 5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_pad_of_a_net_is_taken_in_either_order(order):
+    stacks = {("VDD", 1000, 0): [("Metal2", (80, -145, 1920, 145))],
+              ("VDD", 1000, 7560): [("Metal2", (0, 7415, 2000, 7705)), ("Metal3", (35, 7460, 1965, 7660))],
+              ("VSS", 3000, 0): [("Metal2", (2080, -145, 3920, 145))]}
+    stacks = dict(list(stacks.items())[::order])
+    assert widest_pads(stacks, {"VDD": [1000], "VSS": [3000]}) == [
+        Pad("VDD", "Metal2", -1000, 1000, 290), Pad("VDD", "Metal3", -965, 965, 200),
+        Pad("VSS", "Metal2", -920, 920, 290)]
+
+
+def test_stack_off_every_strap_is_left_out():
+    # a stack on the ring, which lies outside the core
+    stacks = {("VDD", 1000, 0): [("Metal2", (80, -145, 1920, 145))],
+              ("VDD", -9000, 0): [("Metal2", (-11400, -145, -6600, 145))]}
+    assert widest_pads(stacks, {"VDD": [1000]}) == [Pad("VDD", "Metal2", -920, 920, 290)]
+
+
+def test_straps_without_a_stack_fail():
+    stacks = {("VDD", 1000, 0): [("Metal2", (80, -145, 1920, 145))]}
+    with pytest.raises(OffsetError, match="no supply stack on the VSS straps"):
+        widest_pads(stacks, {"VDD": [1000], "VSS": [3000]})
+
+
+def rule(width):
+    return 240 if width >= 390 else 210
+
+
+@pytest.mark.parametrize("pad_width, shape_width, spacing", [(290, 200, 210), (290, 500, 240), (500, 200, 240)])
+def test_spacing_is_that_of_the_wider_of_pad_and_shape(pad_width, shape_width, spacing):
+    grid = type("Grid", (), {"pads": [Pad("VSS", "Metal2", -920, 920, pad_width)], "nets": {"VSS": 18960}})
+    assert master_pads(grid, {"Metal2": shape_width}, {"Metal2": rule}) == [(18040, 19880, spacing)]
+
+
+def test_pads_on_layers_without_cell_metal_are_left_out():
+    grid = type("Grid", (), {"pads": [Pad("VDD", "Metal3", -965, 965, 200)], "nets": {"VDD": 0}})
+    assert master_pads(grid, {"Metal2": 200}, {"Metal2": rule, "Metal3": rule}) == []
+    with pytest.raises(OffsetError, match="no spacing rule for layer Metal3"):
+        master_pads(grid, {"Metal3": 200}, {"Metal2": rule})
 
 
 def test_block_netlist_is_its_generator_output():
-    spec = importlib.util.spec_from_file_location("make_top", ROOT / "block" / "make_top.py")
-    make_top = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(make_top)
     assert (ROOT / "block" / "top.v").read_text() == make_top.netlist()
 
 
 # ----------------------------------------------------------------------
-# by master
+# packing along the rows
 # ----------------------------------------------------------------------
 
-def of(master, cells):
-    return [(master, x, orient) for x, orient in cells]
+def offset_at(row, i):
+    return (row.x // SITE + i) % 10
 
 
-def test_every_master_at_every_offset_passes():
-    cells = of("oxa_fa18a_1", full()) + of("oxa_fa28_1", full(phase=100 + 40 * SITE))
-    assert missing_by_master(cells, [1000, 1000 + STRAP], SITE) == (5, {"oxa_fa18a_1": [], "oxa_fa28_1": []})
+def rows(count, sites=12):
+    return [Row(f"ROW_{k}", 0, -k * 7560, -k * 7560 + 7560, sites, "R0") for k in range(count)]
 
 
-@pytest.mark.parametrize("short, whole", [("oxa_fa18a_1", "oxa_fa28_1"), ("oxa_fa28_1", "oxa_fa18a_1")])
-def test_one_master_short_fails_though_the_other_covers_it(short, whole):
-    # Together the two masters take every offset, so a check over all cells would pass.
-    lacking = [cell for cell in full() if cell != (1000 + 100 + 3 * SITE, "MY")]
-    cells   = of(short, lacking) + of(whole, full(phase=100 + 40 * SITE))
-    assert missing_offsets([(x, orient) for _, x, orient in cells], [1000, 1000 + STRAP], SITE) == (5, [])
-    assert missing_by_master(cells, [1000, 1000 + STRAP], SITE) == (5, {short: [(3, True)], whole: []})
+def test_each_cell_takes_the_nearest_wanted_offset():
+    # from site 0: offset 3 after three sites, then 6 abutted, then 5 mirrored in the next row
+    wanted = [(5, True), (3, False), (6, False)]
+    placed, state = pack(wanted, 3, rows(2), (0, 0), 10, offset_at)
+    assert placed == [(1, 5, True), (0, 3, False), (0, 6, False)]
+    assert state == (1, 8)
 
 
-def test_master_with_the_ripple_only_fails():
-    cells = of("oxa_fa18a_1", full()) + of("oxa_fa28_1", [(1000 + 100 + 60 * SITE, "R0")])
-    sites, missing = missing_by_master(cells, [1000, 1000 + STRAP], SITE)
-    assert missing["oxa_fa18a_1"] == [] and len(missing["oxa_fa28_1"]) == 2 * sites - 1
+def test_packing_continues_where_the_last_master_ended():
+    placed, state = pack([(9, False)], 2, rows(2, sites=20), (0, 8), 10, offset_at)
+    assert placed == [(0, 9, False)] and state == (0, 11)
 
 
-def test_masters_off_one_site_grid_fail():
-    cells = of("oxa_fa18a_1", full()) + of("oxa_fa28_1", full(phase=107))
-    with pytest.raises(OffsetError, match="phases"):
-        missing_by_master(cells, [1000, 1000 + STRAP], SITE)
-
-
-def test_no_cell_of_any_master_fails():
-    with pytest.raises(OffsetError, match="no double-height cell"):
-        missing_by_master([], [1000, 1000 + STRAP], SITE)
+@pytest.mark.parametrize("sites, fits", [(12, True), (11, False)])
+def test_row_just_long_enough_for_the_farthest_offset(sites, fits):
+    # offset 9 and a cell of three sites need twelve sites
+    if fits:
+        assert pack([(9, False)], 3, rows(1, sites), (0, 0), 10, offset_at)[0] == [(0, 9, False)]
+    else:
+        with pytest.raises(OffsetError, match="the rows hold 0 of 1 cells"):
+            pack([(9, False)], 3, rows(1, sites), (0, 0), 10, offset_at)
 
 
 # ----------------------------------------------------------------------
-# offset rows of the floorplan
+# offset cells of the floorplan
 # ----------------------------------------------------------------------
 
-PORTS = {"oxa_fa18a_1": ".A(a), .B(b), .CI(c), .S_N(), .CO_N()",
-         "oxa_fa28_1":  ".A(a), .B(b), .CI(c), .S(), .CO()",
-         "sg13g2_inv_1": ".A(a), .Y()"}
-PREFIX = {"oxa_fa18a_1": "u_", "oxa_fa28_1": "u_fa28_", "sg13g2_inv_1": "u_inv_"}
+PORTS  = {"oxa_fa18a_1": ".A(a), .B(b), .CI(c), .S_N(), .CO_N()",
+          "oxa_fa28_1":  ".A(a), .B(b), .CI(c), .S(), .CO()",
+          "oxa_case_sh": ".A(a), .Y()",
+          "sg13g2_inv_1": ".A(a), .Y()"}
+PREFIX = {"oxa_fa18a_1": "u_", "oxa_fa28_1": "u_fa28_", "oxa_case_sh": "u_short_", "sg13g2_inv_1": "u_inv_"}
+WIDTH  = {"oxa_fa18a_1": 4800, "oxa_fa28_1": 6240, "oxa_case_sh": 1920}
 
 
-def floorplan(tmp_path, counts, strap_sites=7, row_sites=40, rows=26, double=True, extra=()):
-    """Exit status, output, placed cells and double-height rows of block/offsets.tcl on a core
-    of row_sites sites by rows single-height rows, with counts offset cells of each master."""
+def block_count(master):
+    """Offset cells of a master that the netlist generator gives with the block's configuration."""
+    return make_top.offset_count(WIDTH[master])
+
+
+def floorplan(tmp_path, counts, row_sites=150, rows=40, double=True, extra=()):
+    """Exit status, output, placed cells and rows of block/offsets.tcl after the block's grid on a
+    core of row_sites sites by rows single-height rows, with counts offset cells of each master,
+    and the database it leaves."""
     lines = ["module offsets_case (a, b, c);", "  input a, b, c;"]
     for master, count in counts.items():
         lines += [f"  {master} {PREFIX[master]}offset{k:03d} ({PORTS[master]});" for k in range(count)]
@@ -127,103 +259,104 @@ def floorplan(tmp_path, counts, strap_sites=7, row_sites=40, rows=26, double=Tru
     netlist = tmp_path / "case.v"
     netlist.write_text("\n".join(lines + ["endmodule", ""]))
 
-    left, bottom = 0.96, 3.78
+    # the grid's ring needs 16.5 um beside the core
+    left, bottom = 20.16, 22.68
     right, top   = left + row_sites * 0.48, bottom + rows * 3.78
-    environment  = dict(os.environ, PROJECT_DIR=str(ROOT), STRAP_SITES=str(strap_sites), CASE_NETLIST=str(netlist),
-                        CASE_DOUBLE="yes" if double else "no",
-                        CASE_DIE=f"0 0 {right + 1:.2f} {top + 4:.2f}",
+    database     = tmp_path / "case.odb"
+    environment  = dict(os.environ, PROJECT_DIR=str(ROOT), CASE_NETLIST=str(netlist), CASE_ODB=str(database),
+                        RESULTS_DIR=str(tmp_path), CASE_DOUBLE="yes" if double else "no",
+                        STRAP_SITES=str(make_top.strap_sites()), STRAP_OFFSET=make_top.setting("STRAP_OFFSET"),
+                        CASE_DIE=f"0 0 {right + 20:.2f} {top + 20:.2f}",
                         CASE_CORE=f"{left:.2f} {bottom:.2f} {right:.2f} {top:.2f}")
     assert environment.get("FLOW_HOME"), "FLOW_HOME is not set"
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(CASES / "offsets_rows.tcl")],
                             env=environment, capture_output=True, text=True, timeout=TIMEOUT)
     output = result.stdout + result.stderr
     cells  = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("cell ")]
-    rows   = [[int(value) for value in line.split()[1:5]] + [line.split()[5]]
-              for line in result.stdout.splitlines() if line.startswith("row ")]
-    return result.returncode, output, cells, rows
+    found  = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("row ")]
+    return result.returncode, output, cells, found, database
 
 
-def test_both_masters_take_every_offset_in_rows_of_their_own(tmp_path):
-    status, output, cells, rows = floorplan(tmp_path, {"oxa_fa28_1": 14, "oxa_fa18a_1": 14},
-                                            extra=[("oxa_fa28_1", "u_fa28_bit0")])
+def check(database):
+    result = subprocess.run(["openroad", "-python", "-exit", "-no_splash", str(ROOT / "oxadderdeck" / "block" /
+                             "offsets.py"), "--odb", str(database)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    return result.returncode, [line for line in result.stdout.splitlines() if line.startswith("offsets: ")]
+
+
+def test_every_master_takes_exactly_its_offsets_in_rows_of_its_own(tmp_path):
+    counts = {master: block_count(master) for master in ("oxa_fa28_1", "oxa_fa18a_1", "oxa_case_sh")}
+    status, output, cells, found, database = floorplan(tmp_path, counts, extra=[("oxa_fa28_1", "u_fa28_bit0")])
     assert status == 0, output
-    assert "offsets: 14 cells of oxa_fa18a_1 fixed in 5 double-height rows, 3 a row" in output
-    assert "offsets: 14 cells of oxa_fa28_1 fixed in 7 double-height rows, 2 a row" in output
 
-    origin, site = rows[0][0], rows[0][3]
-    row_of = {y: (x, count, orient) for x, y, count, width, orient in rows}
+    # the generator's counts are the grid's
+    assert counts == {"oxa_fa18a_1": 61, "oxa_fa28_1": 73, "oxa_case_sh": 37}
+    assert "offsets: 61 cells of oxa_fa18a_1 at its 30 offsets near a pad" in output
+    assert "offsets: 37 cells of oxa_case_sh at its 18 offsets near a pad" in output
+    assert check(database)[0] == 0, check(database)
+    assert "unconnected 0" in output.splitlines()
+
+    # cells in order: near offsets plain, then mirrored in x, then the clear one
+    row_of = {(site, int(y)): (int(x), int(count), orient) for site, x, y, count, width, orient in found}
     offset = [cell for cell in cells if "offset" in cell[0]]
     assert all(status == "FIRM" for *_, status in offset)
-
-    # every offset of its own master, the first seven plain and the rest mirrored in x
-    placed = [(master, int(x), orient) for name, master, x, y, orient, status in offset]
-    sites, missing = missing_by_master(placed, [origin + k * 7 * site for k in range(4)], site)
-    assert (sites, missing) == (7, {"oxa_fa18a_1": [], "oxa_fa28_1": []})
     for name, master, x, y, orient, status in offset:
-        row_orient = row_of[int(y)][2]
-        assert orient == (row_orient if int(name[-3:]) < 7 else {"R0": "MY", "MX": "R180"}[row_orient])
+        site   = "CoreSite" if master == "oxa_case_sh" else "DoubleHeightSite"
+        row    = row_of[(site, int(y))][2]
+        k      = int(name[-3:])
+        near   = (counts[master] - 1) // 2
+        assert orient == ({"R0": "MY", "MX": "R180"}[row] if near <= k < 2 * near else row), name
 
-    # rows highest first, the reference master above, no row shared, cells abutted inside their row
-    heights = {master: {int(y) for name, other, x, y, *_ in offset if other == master}
-               for master in ("oxa_fa18a_1", "oxa_fa28_1")}
-    assert min(heights["oxa_fa18a_1"]) > max(heights["oxa_fa28_1"])
-    assert max(heights["oxa_fa18a_1"]) == max(row_of)
-    widths = {"oxa_fa18a_1": 10 * site, "oxa_fa28_1": 13 * site}
-    spans  = sorted((int(y), int(x), int(x) + widths[master]) for name, master, x, y, *_ in offset)
-    for (y, left, right), (next_y, next_left, next_right) in zip(spans, spans[1:]):
-        assert y != next_y or right == next_left
-    for y, left, right in spans:
-        assert row_of[y][0] <= left and right <= row_of[y][0] + row_of[y][1] * site
+    # double-height masters from the highest row down, the single-height one below them, in rows
+    # of both orientations, and no two cells overlapping
+    heights = {master: {int(y) for name, other, x, y, *_ in offset if other == master} for master in counts}
+    assert max(heights["oxa_fa18a_1"]) == max(y for site, y in row_of if site == "DoubleHeightSite")
+    assert min(heights["oxa_fa18a_1"]) >= max(heights["oxa_fa28_1"])
+    assert max(heights["oxa_case_sh"]) + 3780 <= min(heights["oxa_fa28_1"])
+    assert {orient for name, master, x, y, orient, status in offset if master == "oxa_case_sh"} == \
+        {"R0", "MX", "MY", "R180"}
+    boxes = sorted((int(x), int(y), int(x) + WIDTH[master], int(y) + (3780 if master == "oxa_case_sh" else 7560))
+                   for name, master, x, y, *_ in offset)
+    for k, first in enumerate(boxes):
+        for second in boxes[k + 1:]:
+            assert second[0] >= first[2] or second[1] >= first[3] or second[3] <= first[1], (first, second)
 
 
-@pytest.mark.parametrize("count", [13, 15])
-def test_one_cell_more_or_fewer_fails(tmp_path, count):
-    status, output, _, _ = floorplan(tmp_path, {"oxa_fa18a_1": 14, "oxa_fa28_1": count})
+@pytest.mark.parametrize("change", [-1, 1])
+def test_one_cell_more_or_fewer_fails(tmp_path, change):
+    count  = block_count("oxa_fa28_1") + change
+    status, output, *_ = floorplan(tmp_path, {"oxa_fa18a_1": block_count("oxa_fa18a_1"), "oxa_fa28_1": count})
     assert status != 0
-    assert f"offsets: {count} offset cells of oxa_fa28_1, expected 14" in output
+    assert f"offsets: ERROR {count} offset cells of oxa_fa28_1, the grid needs 73 (36 offsets near a pad" in output
 
 
 def test_master_in_the_ripple_only_fails(tmp_path):
-    status, output, _, _ = floorplan(tmp_path, {"oxa_fa18a_1": 14}, extra=[("oxa_fa28_1", "u_fa28_bit0")])
+    status, output, *_ = floorplan(tmp_path, {"oxa_fa18a_1": block_count("oxa_fa18a_1")},
+                                   extra=[("oxa_fa28_1", "u_fa28_bit0")])
     assert status != 0
-    assert "offsets: 0 offset cells of oxa_fa28_1, expected 14" in output
+    assert "offsets: ERROR 0 offset cells of oxa_fa28_1, the grid needs 73" in output
 
 
-@pytest.mark.parametrize("row_sites, fits", [(19, True), (18, False)])
-def test_row_just_long_enough_for_one_cell(tmp_path, row_sites, fits):
-    # a row holds the margin of STRAP_SITES - 1 sites and then whole cells
-    status, output, _, _ = floorplan(tmp_path, {"oxa_fa28_1": 14}, row_sites=row_sites, rows=30)
-    if fits:
-        assert status == 0, output
-        assert "offsets: 14 cells of oxa_fa28_1 fixed in 14 double-height rows, 1 a row" in output
-    else:
-        assert status != 0
-        assert "offsets: a row of 18 sites holds no oxa_fa28_1 after the margin" in output
-
-
-@pytest.mark.parametrize("rows, fits", [(24, True), (22, False)])
+@pytest.mark.parametrize("rows, fits", [(32, True), (30, False)])
 def test_rows_just_enough_for_both_masters(tmp_path, rows, fits):
-    # 5 rows of oxa_fa18a_1 and 7 of oxa_fa28_1 need 12 double-height rows
-    status, output, _, _ = floorplan(tmp_path, {"oxa_fa18a_1": 14, "oxa_fa28_1": 14}, rows=rows)
+    # the offset cells of both masters take 16 double-height rows of 150 sites, one shared
+    counts = {master: block_count(master) for master in ("oxa_fa18a_1", "oxa_fa28_1")}
+    status, output, *_ = floorplan(tmp_path, counts, rows=rows)
     if fits:
         assert status == 0, output
     else:
         assert status != 0
-        assert "double-height rows hold fewer than the offset cells of oxa_fa28_1" in output
+        assert "offsets: ERROR oxa_fa28_1: the rows hold" in output
 
 
-@pytest.mark.parametrize("counts, extra, message", [
-    ({"oxa_fa18a_1": 10}, (), "oxa_fa18a_1 is 10 sites wide, which shares a factor with 5"),
-    ({"oxa_fa18a_1": 10}, [("sg13g2_inv_1", "u_inv_offset")],
-     "u_inv_offset is sg13g2_inv_1, which is no DoubleHeightSite master"),
-])
-def test_floorplan_refuses_an_unusable_cell(tmp_path, counts, extra, message):
-    status, output, _, _ = floorplan(tmp_path, counts, strap_sites=5, extra=extra)
+def test_offset_cell_of_a_kit_master_fails(tmp_path):
+    status, output, *_ = floorplan(tmp_path, {"oxa_fa18a_1": block_count("oxa_fa18a_1")},
+                                   extra=[("sg13g2_inv_1", "u_inv_offset")])
     assert status != 0
-    assert message in output
+    assert "offsets: ERROR u_inv_offset is sg13g2_inv_1, which is no oxa_ cell" in output
 
 
 def test_floorplan_without_double_height_rows_fails(tmp_path):
-    status, output, _, _ = floorplan(tmp_path, {"oxa_fa18a_1": 14}, double=False)
+    status, output, *_ = floorplan(tmp_path, {"oxa_fa18a_1": block_count("oxa_fa18a_1")}, double=False)
     assert status != 0
-    assert "offsets: no DoubleHeightSite row" in output
+    assert "offsets: ERROR no DoubleHeightSite row left for oxa_fa18a_1" in output

@@ -138,7 +138,7 @@ def test_reference_part_keeps_its_names():
                 "u_bit2", "u_inv_s2", "u_inv_a3", "u_inv_b3", "u_bit3"]
     outputs  = [f"u_s_reg{i}" for i in range(4)] + ["u_co_reg"]
     feeds    = ["u_feed_a_reg", "u_feed_b_reg", "u_feed_ci_reg"]
-    offsets  = [f"u_offset{k:03d}" for k in range(2 * make_top.strap_sites())]
+    offsets  = [f"u_offset{k:03d}" for k in range(make_top.offset_count(make_top.macro_widths()["oxa_fa18a_1"]))]
     for text in (make_top.netlist([SERF, MIRROR]), (ROOT / "block" / "top.v").read_text()):
         names = re.findall(r"^  (?:oxa|sg13g2)_\w+ (u_\w+) \(", text, re.M)
         assert [name for name in names if not name.startswith("u_fa28_")] == \
@@ -154,12 +154,78 @@ def test_second_adder_has_its_own_ripple_registers_and_offset_row():
         "  oxa_fa28_1 u_fa28_bit1 (.A(fa28_a_q1), .B(fa28_b_q1), .CI(fa28_carry1), .S(fa28_s_d1), .CO(fa28_carry2));",
         "  oxa_fa28_1 u_fa28_bit2 (.A(fa28_a_q2), .B(fa28_b_q2), .CI(fa28_carry2), .S(fa28_s_d2), .CO(fa28_carry3));",
         "  oxa_fa28_1 u_fa28_bit3 (.A(fa28_a_q3), .B(fa28_b_q3), .CI(fa28_carry3), .S(fa28_s_d3), .CO(fa28_co_d));"]
-    assert len(offset) == 2 * make_top.strap_sites()
+    assert len(offset) == make_top.offset_count(make_top.macro_widths()["oxa_fa28_1"])
     assert offset[0] == "  oxa_fa28_1 u_fa28_offset000 (.A(feed_a), .B(feed_b), .CI(feed_ci), .S(), .CO());"
     registers = [line.split()[1] for line in text if line.startswith("  sg13g2_dfrbpq_1 u_fa28_")]
     assert registers == [f"u_fa28_{bus}_reg{i}" for i in range(4) for bus in ("a", "b")] + ["u_fa28_ci_reg"] + \
                         [f"u_fa28_s_reg{i}" for i in range(4)] + ["u_fa28_co_reg"]
     assert not any("sg13g2_inv_1 u_fa28_" in line for line in text)
+
+
+# ----------------------------------------------------------------------
+# offset cells
+# ----------------------------------------------------------------------
+
+CONFIG = """\
+export STRAP_SITES         = {pitch}
+export STRAP_OFFSET        = 13.6
+export STACK_PAD           = 1.84
+export STACK_SPACING       = 0.21
+"""
+
+SINGLE = """\
+MACRO oxa_fa1s_1
+  CLASS CORE ;
+  SIZE 1.92 BY 3.78 ;
+  SITE CoreSite ;
+END oxa_fa1s_1
+"""
+
+
+def config(tmp_path, pitch=41, text=CONFIG):
+    path = tmp_path / "config.mk"
+    path.write_text(text.format(pitch=pitch))
+    return path
+
+
+@pytest.mark.parametrize("pitch", [41, 79])
+def test_offset_counts_by_hand(tmp_path, pitch):
+    # A cell W wide comes within 0.21 um of a 1.84 um pad at about (W + 1.84 + 0.42) / 0.48 site
+    # offsets of each net's straps, 15 for 4.80 um (14.7) and 18 for 6.24 um (17.7), and the
+    # straps' half-site phase gives 9 and 9 for 1.92 um (8.7). Each offset is taken in both x
+    # orientations, with one cell clear of every pad.
+    counts = [make_top.offset_count(width, config(tmp_path, pitch), site=480) for width in (4800, 6240, 1920)]
+    assert counts == [61, 73, 37]
+
+
+def test_cell_near_a_pad_at_every_offset_fails(tmp_path):
+    # at 19 sites the two nets' windows of a 4.80 um cell (15 and 15 offsets) cover the pitch
+    with pytest.raises(make_top.MakeTopError, match="at every one of the 19 site offsets"):
+        make_top.offset_count(4800, config(tmp_path, 19), site=480)
+
+
+def test_single_height_adder_gets_its_offset_cells(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text(SINGLE)
+    adder = MIRROR._replace(name="oxa_fa1s_1")
+    text  = make_top.netlist([adder], lef=lef, config=config(tmp_path))
+    assert len(re.findall(r"^  oxa_fa1s_1 u_fa1s_offset\d{3} ", text, re.M)) == 37
+
+
+def test_adder_without_a_macro_fails(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text(SINGLE)
+    with pytest.raises(make_top.MakeTopError, match="oxa_fa28_1: no MACRO in"):
+        make_top.netlist([MIRROR], lef=lef, config=config(tmp_path))
+    with pytest.raises(make_top.MakeTopError, match="LEF not found"):
+        make_top.netlist([MIRROR], lef=tmp_path / "absent.lef", config=config(tmp_path))
+
+
+@pytest.mark.parametrize("text, count", [(CONFIG.replace("export STACK_PAD           = 1.84\n", ""), 0),
+                                         (CONFIG + "export STACK_PAD = 2.0\n", 2)])
+def test_setting_missing_or_given_twice_fails(tmp_path, text, count):
+    with pytest.raises(make_top.MakeTopError, match=f"sets STACK_PAD {count} times"):
+        make_top.offset_count(4800, config(tmp_path, text=text), site=480)
 
 
 def test_one_prefix_twice_fails():
