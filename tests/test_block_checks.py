@@ -334,7 +334,7 @@ def test_one_master_off_its_offsets_fails(case, failures, whole):
 
 def test_single_height_master_short_of_an_offset_fails():
     assert check("offsets", CASES / "offsets_single_lacking.def") == (1, [
-        GRID, "offsets: FAIL oxa_case_sh lacks 1 offset near a pad: 1",
+        GRID, "offsets: FAIL oxa_case_sh lacks 1 offset near a pad: 60",
         "offsets: FAIL 1 of 1 masters off their site offsets"])
 
 

@@ -12,8 +12,9 @@ link_design stacks_case
 initialize_floorplan -die_area {0 0 100 106} -core_area {20.16 22.68 80.16 83.16} -site CoreSite -additional_sites DoubleHeightSite
 source $::env(BLOCK_DIR)/tracks.tcl
 
-# the block's power grid, straps every 79 sites
-set ::env(STRAP_SITES) 79
+# the block's power grid with straps every 79 sites, the first 13.6 um into the core
+set ::env(STRAP_SITES)  79
+set ::env(STRAP_OFFSET) 13.6
 source $::env(BLOCK_DIR)/pdn.tcl
 pdngen
 
