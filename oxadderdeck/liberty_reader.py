@@ -13,7 +13,8 @@ from liberty.types import EscapedString
 
 NAME      = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 NUMBER    = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
-VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+VARIABLES = {"lu_table_template":  ("input_net_transition", "total_output_net_capacitance"),
+             "power_lut_template": ("input_transition_time", "total_output_net_capacitance")}
 
 
 class LibertyError(Exception):
@@ -162,12 +163,14 @@ class Table:
 
 
 def templates_of(top, where):
+    """Delay and power table templates by name, which the two kinds share."""
     templates = {}
-    for group in top.get_groups("lu_table_template"):
-        name = name_of(group, where)
-        if name in templates:
-            raise LibertyError(f"{where}: lu_table_template {name} is given twice")
-        templates[name] = group
+    for kind in VARIABLES:
+        for group in top.get_groups(kind):
+            name = name_of(group, where)
+            if name in templates:
+                raise LibertyError(f"{where}: {kind} {name} is given twice")
+            templates[name] = group
     return templates
 
 
@@ -182,21 +185,25 @@ def _index(table, template, key, where):
     return tuple(index)
 
 
-def table_of(timing, key, templates, where):
-    """Lookup table `key` of a timing group, its indices from the table or its template."""
-    tables = timing.get_groups(key)
+def table_of(group, key, templates, where):
+    """Lookup table `key` of a timing or internal_power group, its indices from the table or
+    its template."""
+    kind = "power_lut_template" if key.endswith("_power") else "lu_table_template"
+    tables = group.get_groups(key)
     if len(tables) != 1:
         raise LibertyError(f"{where}: {'no' if not tables else len(tables)} {key}")
     table = tables[0]
     where = f"{where}, {key}"
     name = name_of(table, where)
     if name not in templates:
-        raise LibertyError(f"{where}: lu_table_template {name} is not in the library")
+        raise LibertyError(f"{where}: {kind} {name} is not in the library")
     template = templates[name]
-    variables = tuple(text_of(template, f"variable_{n}", f"lu_table_template {name}") for n in (1, 2))
-    if variables != VARIABLES:
-        raise LibertyError(f"{where}: lu_table_template {name} has the variables {variables}, "
-                           f"expected {VARIABLES}")
+    if template.group_name != kind:
+        raise LibertyError(f"{where}: {name} is a {template.group_name}, not a {kind}")
+    variables = tuple(text_of(template, f"variable_{n}", f"{kind} {name}") for n in (1, 2))
+    if variables != VARIABLES[kind]:
+        raise LibertyError(f"{where}: {kind} {name} has the variables {variables}, "
+                           f"expected {VARIABLES[kind]}")
     index_1 = _index(table, template, "index_1", where)
     index_2 = _index(table, template, "index_2", where)
     rows = strings(table, "values", where)

@@ -27,6 +27,12 @@ def table(key, path=CASE):
     return table_of(timing, key, templates, "case_inv A->Y")
 
 
+def power_table(key, path=CASE):
+    top = read_library(path)
+    pin = [group for group in top.get_groups("cell")[0].get_groups("pin") if group.args == ["Y"]][0]
+    return table_of(pin.get_groups("internal_power")[0], key, templates_of(top, "case"), "case_inv A->Y")
+
+
 def variant(tmp_path, old, new, count=1):
     text = CASE.read_text()
     assert text.count(old) >= count
@@ -73,6 +79,12 @@ def test_middle_of_a_three_by_five_table():
     assert transition.middle() == 2.3
 
 
+def test_power_table_through_its_power_template():
+    rise = power_table("rise_power")
+    assert (rise.index_1, rise.index_2) == ((0.1, 0.3, 0.7), (0.01, 0.03, 0.05))
+    assert rise.middle() == 0.05
+
+
 def test_unchanged_file_is_parsed_once(tmp_path):
     path = variant(tmp_path, "area : 1;", "area : 2;")
     assert read_library(path) is read_library(path)
@@ -117,6 +129,21 @@ def test_garbled_table_fails(tmp_path, old, new, words):
         table("cell_rise", variant(tmp_path, old, new))
 
 
+def test_table_on_the_other_kind_of_template_fails(tmp_path):
+    with pytest.raises(LibertyError, match="fall_power: delay_3x3 is a lu_table_template, not a "
+                                           "power_lut_template"):
+        power_table("fall_power")
+    with pytest.raises(LibertyError, match="cell_rise: energy_3x3 is a power_lut_template, not a "
+                                           "lu_table_template"):
+        table("cell_rise", variant(tmp_path, "cell_rise (delay_3x3)", "cell_rise (energy_3x3)"))
+
+
+def test_power_template_with_delay_variables_fails(tmp_path):
+    path = variant(tmp_path, "variable_1 : input_transition_time;", "variable_1 : input_net_transition;")
+    with pytest.raises(LibertyError, match="rise_power: power_lut_template energy_3x3 has the variables"):
+        power_table("rise_power", path)
+
+
 def test_two_tables_of_one_kind_fail(tmp_path):
     path = variant(tmp_path, "        rise_transition (delay_3x5)", "        cell_rise (delay_3x5)")
     with pytest.raises(LibertyError, match="case_inv A->Y: 2 cell_rise"):
@@ -127,7 +154,7 @@ def test_two_tables_of_one_kind_fail(tmp_path):
     ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit '1ps', expected 1ns"),
     ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);",
      r"capacitive_load_unit .* expected \(1,pf\)"),
-    ("direction : input;", "direction input;", "does not parse at line 24"),
+    ("direction : input;", "direction input;", "does not parse at line 30"),
 ])
 def test_garbled_library_fails(tmp_path, old, new, words):
     with pytest.raises(LibertyError, match=words):
@@ -142,4 +169,10 @@ def test_missing_file_fails(tmp_path):
 def test_template_given_twice_fails(tmp_path):
     path = variant(tmp_path, "lu_table_template (delay_3x5)", "lu_table_template (delay_3x3)")
     with pytest.raises(LibertyError, match="lu_table_template delay_3x3 is given twice"):
+        templates_of(read_library(path), "case")
+
+
+def test_name_of_both_kinds_of_template_fails(tmp_path):
+    path = variant(tmp_path, "power_lut_template (energy_3x3)", "power_lut_template (delay_3x3)")
+    with pytest.raises(LibertyError, match="power_lut_template delay_3x3 is given twice"):
         templates_of(read_library(path), "case")

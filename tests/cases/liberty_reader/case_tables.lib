@@ -18,6 +18,12 @@ library (case_tables) {
     index_1 ("0.1, 0.3, 0.7");
     index_2 ("0.01, 0.02, 0.03, 0.04, 0.05");
   }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.3, 0.7");
+    index_2 ("0.01, 0.03, 0.05");
+  }
   cell (case_inv) {
     area : 1;
     pin (A) {
@@ -51,6 +57,23 @@ library (case_tables) {
             "1.1, 1.2, 1.3, 1.4, 1.5", \
             "2.1, 2.2, 2.3, 2.4, 2.5", \
             "3.1, 3.2, 3.3, 3.4, 3.5" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          values ( \
+            "0.01, 0.02, 0.03", \
+            "0.04, 0.05, 0.06", \
+            "0.07, 0.08, 0.09" \
+          );
+        }
+        fall_power (delay_3x3) {
+          values ( \
+            "0.01, 0.02, 0.03", \
+            "0.04, 0.05, 0.06", \
+            "0.07, 0.08, 0.09" \
           );
         }
       }
