@@ -14,6 +14,8 @@ from oxadderdeck.study.results import check_thresholds, main, render
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "results" / "run"
 BOTH = ROOT / "tests" / "cases" / "results" / "both"
+FOUR = ROOT / "tests" / "cases" / "results" / "four"
+TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 KIT_ROW = ("B rise -> sg13g2_xor2_1 X fall -> sg13g2_xnor2_1 Y rise = S_N with A = 1 and CI = 0")
 
 
@@ -34,7 +36,7 @@ def test_table_reads_each_figure_and_its_ratio():
     assert "The figures come from the case run." in text
     assert "     - 2.000 (A->S_N B&CI fall)" in text
     assert "     - 4.000 (A->S_N B&CI fall)" in text
-    assert "oxa_fa28_1 is not built yet" in text
+    assert "oxa_fa28_1, oxa_fa9b_1 and oxa_fa13a_1 are not built yet, so their rows and ratios" in text
     assert f"     - 0.702 ({KIT_ROW})" in text
     assert "never occurs" not in text
     # state 101 is the sixth: 6000 pW transient and 60 pW DC at typ, twice the transient at slow
@@ -112,7 +114,8 @@ def test_garbled_build_report_fails(tmp_path):
 
 def test_both_cells_and_their_ratios():
     text = render("the case run", BOTH)
-    assert "not built yet" not in text
+    assert "oxa_fa9b_1 and oxa_fa13a_1 are not built yet, so their rows and ratios" in text
+    assert "oxa_fa28_1 is not" not in text and "oxa_fa28_1 and" not in text
     assert rows_of(text, "oxa_fa18a_1")[:3] == ["36.29", "10", "2.000 (A->S_N B&CI fall)"]
     assert rows_of(text, "oxa_fa28_1") == ["50.00", "14", "1.000 (CI->CO !A&B rise)",
                                            "2.500 (CI->CO !A&B rise)", "1.250", "3.000"]
@@ -152,3 +155,260 @@ def test_kit_thresholds_must_be_those_of_the_characterisation(tmp_path):
     with pytest.raises(StudyError, match="slow.lib: slew_derate_from_library is 0.6"):
         check_thresholds(*thresholds_case(tmp_path, "slew_high_pct = 80", "slew_high_pct = 80",
                                           {"slew_derate_from_library": 0.6}))
+
+
+# ----------------------------------------------------------------------
+# four adders
+# ----------------------------------------------------------------------
+
+def copy_of(tmp_path, case=FOUR):
+    build = tmp_path / "build"
+    shutil.copytree(case, build)
+    return build
+
+
+def edit_report(build, corner, change):
+    path = build / "char" / corner / "report.json"
+    report = json.loads(path.read_text())
+    change(report["cells"])
+    path.write_text(json.dumps(report))
+
+
+def liberty(build, corner):
+    return build / "lib" / f"oxa_{corner}.lib"
+
+
+def tables_of(lines, cell, key):
+    """Line numbers of the `key` tables of one cell."""
+    start = lines.index(f"  cell ({cell}) {{")
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("  cell (")), len(lines))
+    return [k for k in range(start, end) if lines[k].strip().startswith(f"{key} (")]
+
+
+def middle_entry(lines, table):
+    row = lines[table + 6].split('"')
+    return row, row[1].split(", ")
+
+
+def set_middle(build, corner, cell, key, number, value):
+    """Value at the middle of the number-th `key` table of a cell in the case's Liberty."""
+    path = liberty(build, corner)
+    lines = path.read_text().splitlines()
+    table = tables_of(lines, cell, key)[number]
+    row, entries = middle_entry(lines, table)
+    entries[2] = f"{value:.6g}"
+    row[1] = ", ".join(entries)
+    lines[table + 6] = '"'.join(row)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def retime(build, corner, cell, delay):
+    """Worst delay of a cell in both the report and the Liberty of one corner."""
+    lines = liberty(build, corner).read_text().splitlines()
+    old = json.loads((build / "char" / corner / "report.json").read_text())["cells"][cell]["middle"]["worst_delay_ns"]
+    found = [(key, number) for key in ("cell_rise", "cell_fall")
+             for number, table in enumerate(tables_of(lines, cell, key))
+             if float(middle_entry(lines, table)[1][2]) == old]
+    assert len(found) == 1
+    set_middle(build, corner, cell, *found[0], delay)
+    edit_report(build, corner, lambda cells: cells[cell]["middle"].__setitem__("worst_delay_ns", delay))
+
+
+def test_four_adders_against_the_reference_and_the_kit():
+    text = render("the case run", FOUR)
+    assert "not built" not in text and "not characterised" not in text and "not measured" not in text
+
+    # reference first, then the SERF, 9B and 13A adders, then the kit composition
+    order = [text.index(f"   * - {cell}\n     - ") for cell in
+             ("oxa_fa28_1", "oxa_fa18a_1", "oxa_fa9b_1", "oxa_fa13a_1", "kit composition")]
+    assert order == sorted(order)
+    assert rows_of(text, "oxa_fa9b_1")[:6] == ["30.00", "8", "1.500 (B->CO_N !A&CI rise)",
+                                                "3.200 (B->CO_N !A&CI rise)", "1.750", "3.500"]
+    assert rows_of(text, "oxa_fa13a_1")[:6] == ["40.00", "11", "1.875 (CI->S_N A&B fall)",
+                                                 "4.375 (CI->S_N A&B fall)", "2.250", "4.500"]
+
+    # reference 50 um2, 1.0 and 2.5 ns; kit composition 39.9168 um2, 0.7017 and 1.0439 ns
+    assert rows_of(text, "oxa_fa18a_1 to oxa_fa28_1") == ["0.73", "2.00", "1.60"]
+    assert rows_of(text, "oxa_fa9b_1 to oxa_fa28_1") == ["0.60", "1.50", "1.28"]
+    assert rows_of(text, "oxa_fa13a_1 to oxa_fa28_1") == ["0.80", "1.88", "1.75"]
+    assert rows_of(text, "oxa_fa28_1 to kit composition") == ["1.25", "1.43", "2.39"]
+    assert rows_of(text, "oxa_fa9b_1 to kit composition") == ["0.75", "2.14", "3.07"]
+    assert rows_of(text, "oxa_fa13a_1 to kit composition") == ["1.00", "2.67", "4.19"]
+    assert "oxa_fa28_1 to oxa_fa28_1" not in text
+
+    # energy: 0.4, 0.3, 0.2 and 0.1 of the cell's figure in the four tables at the grid point
+    section = text[text.index("3. Internal energy"):]
+    assert rows_of(section, "oxa_fa18a_1") == ["90.00", "120.00", "4"]
+    assert rows_of(section, "oxa_fa9b_1") == ["81.00", "96.00", "4"]
+    assert rows_of(section, "oxa_fa13a_1") == ["99.00", "108.00", "4"]
+    assert "   * - oxa_fa13a_1\n     - 111\n     - 5.600 / 0.056\n     - 11.200 / 0.056" in text
+
+
+CLAIM_9B  = "9B faster than SERF (worst delay, oxa_fa9b_1 to oxa_fa18a_1)"
+CLAIM_13A = "13A faster than SERF (worst delay, oxa_fa13a_1 to oxa_fa18a_1)"
+POWER_9B  = "9B lower in power than SERF (internal energy, oxa_fa9b_1 to oxa_fa18a_1)"
+
+
+def test_claims_met_and_not_met():
+    text = render("the case run", FOUR)
+    assert "Section IV of *Design and Analysis of Low-Power 10-Transistor Full Adders Using Novel" in text
+    assert "3.3 V in a 0.6 um process, which the library" in text
+    # 13A is faster at typ (1.875 against 2.0 ns) but slower at slow (4.375 against 4.0 ns)
+    assert rows_of(text, CLAIM_9B) == ["up to 93% better speed", "0.750", "0.800", "met", "stretch, gates nothing"]
+    assert rows_of(text, CLAIM_13A) == ["up to 93% better speed", "0.938", "1.094", "not met",
+                                        "stretch, gates nothing"]
+    assert rows_of(text, POWER_9B) == ["up to 12% less power", "0.900", "0.800", "met", "stretch, gates nothing"]
+
+
+def test_claim_met_at_one_corner_only_is_not_met(tmp_path):
+    build = copy_of(tmp_path)
+    retime(build, SLOW, "oxa_fa13a_1", 3.5)
+    assert rows_of(render("a run", build), CLAIM_13A)[2:4] == ["0.875", "met"]
+    retime(build, TYP, "oxa_fa13a_1", 2.125)
+    assert rows_of(render("a run", build), CLAIM_13A)[1:4] == ["1.062", "0.875", "not met"]
+    retime(build, TYP, "oxa_fa13a_1", 2.0)
+    assert rows_of(render("a run", build), CLAIM_13A)[1:4] == ["1.000", "0.875", "not met"]
+
+
+@pytest.mark.parametrize("corner, value, ratios", [(TYP, 0.05, ["1.096", "0.800"]),
+                                                   (SLOW, 0.07, ["0.900", "1.063"])])
+def test_power_claim_not_met_at_either_corner(tmp_path, corner, value, ratios):
+    build = copy_of(tmp_path)
+    set_middle(build, corner, "oxa_fa9b_1", "rise_power", 0, value)
+    assert rows_of(render("a run", build), POWER_9B)[1:4] == ratios + ["not met"]
+
+
+def test_cell_missing_is_said_plainly(tmp_path):
+    build = copy_of(tmp_path)
+    for corner in (TYP, SLOW):
+        edit_report(build, corner, lambda cells: cells.pop("oxa_fa9b_1"))
+    text = render("a run", build)
+    assert "oxa_fa9b_1 is built but not characterised in this run, so its rows and ratios are left out." in text
+    assert "oxa_fa9b_1 to oxa_fa28_1" not in text and "oxa_fa9b_1 to kit" not in text
+    assert "   * - oxa_fa9b_1\n" not in text
+    assert rows_of(text, CLAIM_9B)[1:4] == ["-", "-", "not measured"]
+    assert rows_of(text, POWER_9B)[1:4] == ["-", "-", "not measured"]
+    assert rows_of(text, CLAIM_13A)[3] == "not met"
+
+    (build / "generator" / "oxa_fa9b_1.json").unlink()
+    text = render("a run", build)
+    assert "oxa_fa9b_1 is not built yet, so its rows and ratios are left out." in text
+
+
+def test_serf_missing_fails(tmp_path):
+    build = copy_of(tmp_path)
+    for corner in (TYP, SLOW):
+        edit_report(build, corner, lambda cells: cells.pop("oxa_fa18a_1"))
+    with pytest.raises(StudyError, match="oxa_fa18a_1 is not characterised at every corner"):
+        render("a run", build)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda cells: cells["oxa_fa13a_1"]["middle"].pop("worst_delay_arc"), "oxa_fa13a_1: no middle.worst_delay_arc"),
+    (lambda cells: cells["oxa_fa13a_1"]["middle"].__setitem__("worst_delay_ns", "1.875"),
+     "oxa_fa13a_1: middle.worst_delay_ns '1.875' is not a number"),
+    (lambda cells: cells["oxa_fa9b_1"]["middle"].__setitem__("worst_slew_ns", None),
+     "oxa_fa9b_1: middle.worst_slew_ns None is not a number"),
+    (lambda cells: cells["oxa_fa9b_1"].pop("area_um2"), "oxa_fa9b_1: no area_um2"),
+    (lambda cells: cells["oxa_fa28_1"]["leakage"]["110"].__setitem__("dc_power_pw", True),
+     "oxa_fa28_1: leakage.110.dc_power_pw True is not a number"),
+    (lambda cells: cells.__setitem__("oxa_fa9b_1", []), "oxa_fa9b_1: no middle.slew_ns"),
+])
+def test_missing_or_garbled_report_field_fails(tmp_path, change, words):
+    build = copy_of(tmp_path)
+    edit_report(build, SLOW, change)
+    with pytest.raises(StudyError, match=words):
+        render("a run", build)
+
+
+def test_garbled_sites_fail(tmp_path):
+    build = copy_of(tmp_path)
+    (build / "generator" / "oxa_fa13a_1.json").write_text('{"cell": "oxa_fa13a_1", "sites": "11"}')
+    with pytest.raises(StudyError, match="sites '11' is not a positive whole number"):
+        render("a run", build)
+
+
+# ----------------------------------------------------------------------
+# Liberty of the run
+# ----------------------------------------------------------------------
+# The worst delay is the first group's cell_rise in oxa_fa18a_1 and oxa_fa13a_1 and the second
+# group's cell_fall in oxa_fa9b_1 and oxa_fa28_1, and every table is larger away from its middle.
+
+def test_liberty_missing_fails(tmp_path):
+    build = copy_of(tmp_path)
+    liberty(build, SLOW).unlink()
+    with pytest.raises(StudyError, match="no Liberty .*oxa_slow_1p08V_125C.lib"):
+        render("a run", build)
+
+
+def test_liberty_without_a_cell_of_the_report_fails(tmp_path):
+    build = copy_of(tmp_path)
+    path = liberty(build, TYP)
+    path.write_text(path.read_text().replace("cell (oxa_fa9b_1)", "cell (oxa_fa9c_1)"))
+    with pytest.raises(StudyError, match="no cell oxa_fa9b_1, so it is not from the run of the report"):
+        render("a run", build)
+
+
+@pytest.mark.parametrize("cell, delay", [("oxa_fa9b_1", 1.5 * (1 + 2e-5)), ("oxa_fa9b_1", 1.5 * (1 - 2e-5)),
+                                         ("oxa_fa18a_1", 2.0 * (1 + 2e-5)), ("oxa_fa18a_1", 1.4)])
+def test_liberty_of_another_run_fails(tmp_path, cell, delay):
+    build = copy_of(tmp_path)
+    render("a run", build)
+    edit_report(build, TYP, lambda cells: cells[cell]["middle"].__setitem__("worst_delay_ns", delay))
+    with pytest.raises(StudyError, match=f"cell {cell}: largest delay at the grid point is .* so the two "
+                                         f"are not from one run"):
+        render("a run", build)
+
+
+def test_liberty_within_its_six_digits_of_the_report_passes(tmp_path):
+    build = copy_of(tmp_path)
+    edit_report(build, TYP, lambda cells: cells["oxa_fa9b_1"]["middle"].__setitem__("worst_delay_ns",
+                                                                                    1.5 * (1 + 0.5e-5)))
+    assert rows_of(render("a run", build), CLAIM_9B)[1] == "0.750"
+
+
+def test_energy_of_other_input_edges_fails(tmp_path):
+    build = copy_of(tmp_path)
+    path = liberty(build, SLOW)
+    lines = path.read_text().splitlines()
+    at = tables_of(lines, "oxa_fa9b_1", "rise_power")[1] - 1
+    assert lines[at] == '        when : "A&CI";'
+    lines[at] = '        when : "A&!CI";'
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(StudyError, match="oxa_fa9b_1 and oxa_fa18a_1 do not have the same internal_power"):
+        render("a run", build)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("0.0648", "0.065", r"middle point \(0.6408, 0.065\), not the grid point \(0.6408, 0.0648\)"),
+    ("0.6408", "0.64", r"middle point \(0.64, 0.0648\), not the grid point"),
+    ('voltage_unit : "1V";', 'voltage_unit : "1mV";', "voltage_unit '1mV', expected 1V"),
+    ("rise_power (energy_template_5x5)", "rise_power (delay_template_5x5)",
+     "delay_template_5x5 is a lu_table_template, not a power_lut_template"),
+])
+def test_garbled_liberty_fails(tmp_path, old, new, words):
+    build = copy_of(tmp_path)
+    path = liberty(build, TYP)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(StudyError, match=words):
+        render("a run", build)
+
+
+def test_garbled_energy_entry_fails(tmp_path):
+    build = copy_of(tmp_path)
+    set_middle(build, SLOW, "oxa_fa13a_1", "fall_power", 1, 0.01)
+    path = liberty(build, SLOW)
+    path.write_text(path.read_text().replace("0.01,", "0.0l,", 1))
+    with pytest.raises(StudyError, match="'0.0l' is not a number"):
+        render("a run", build)
+
+
+def test_energy_that_is_not_positive_fails(tmp_path):
+    build = copy_of(tmp_path)
+    set_middle(build, TYP, "oxa_fa28_1", "rise_power", 0, -0.06)
+    # -60 fJ in place of 24 fJ, beside 18, 12 and 6 fJ
+    with pytest.raises(StudyError, match="cell oxa_fa28_1: internal energy at the grid point is -24 fJ, "
+                                         "not positive"):
+        render("a run", build)

@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import sys
 import textwrap
 from pathlib import Path
@@ -11,12 +12,29 @@ from pathlib import Path
 from ..characterise import CharacteriseError
 from ..characterise.config import read_settings
 from ..kit import ROOT
+from ..liberty_reader import LibertyError, name_of, read_library, table_of, templates_of, text_of
 from .composition import CORNERS, EDGES, StudyError, figures, grid_point
 
 REFERENCE = "oxa_fa28_1"
 SERF      = "oxa_fa18a_1"
-CELLS     = (SERF, REFERENCE)
+FA9B      = "oxa_fa9b_1"
+FA13A     = "oxa_fa13a_1"
+CELLS     = (REFERENCE, SERF, FA9B, FA13A)
+KIT       = "kit composition"
 STATES    = tuple(f"{k:03b}" for k in range(8))
+WIDTH     = 96
+
+PAPER     = "Design and Analysis of Low-Power 10-Transistor Full Adders Using Novel XOR-XNOR Gates"
+STRETCH   = "stretch, gates nothing"
+
+# claims of the paper's Section IV against its SERF adder: cell, figure, claim, paper's figure
+CLAIMS = ((FA9B,  "delay",  "9B faster than SERF",         "up to 93% better speed"),
+          (FA13A, "delay",  "13A faster than SERF",        "up to 93% better speed"),
+          (FA9B,  "energy", "9B lower in power than SERF", "up to 12% less power"))
+FIGURE_NAMES = {"delay": "worst delay", "energy": "internal energy"}
+
+# a Liberty prints six significant digits of the report's figure
+SAME_RUN = 1e-5
 
 HEADER = """\
 .. ----------------------------------------------------------------------
@@ -28,6 +46,10 @@ Results
 
 """
 
+
+# ----------------------------------------------------------------------
+# reports
+# ----------------------------------------------------------------------
 
 def read_json(path, what):
     if not path.is_file():
@@ -46,23 +68,51 @@ def field(data, keys, where):
     return data
 
 
+def number(data, keys, where, positive=False):
+    value = field(data, keys, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{where}: {'.'.join(keys)} {value!r} is not a number")
+    if positive and not value > 0:
+        raise StudyError(f"{where}: {'.'.join(keys)} is not positive")
+    return float(value)
+
+
+def words(data, keys, where):
+    value = field(data, keys, where)
+    if not isinstance(value, str) or not value.strip():
+        raise StudyError(f"{where}: {'.'.join(keys)} {value!r} is not a text")
+    return value
+
+
+def cell_figures(entry, slew, load, where):
+    """Figures of one cell in one corner's report, read at the grid point given."""
+    middle = (number(entry, ["middle", "slew_ns"], where), number(entry, ["middle", "load_pf"], where))
+    if middle != (slew, load):
+        raise StudyError(f"{where}: middle point {middle}, not the grid point {(slew, load)}")
+    found = {"area": number(entry, ["area_um2"], where, positive=True),
+             "delay": number(entry, ["middle", "worst_delay_ns"], where, positive=True),
+             "arc": words(entry, ["middle", "worst_delay_arc"], where),
+             "slew": number(entry, ["middle", "worst_slew_ns"], where, positive=True),
+             "leakage": {}}
+    for state in STATES:
+        found["leakage"][state] = (number(entry, ["leakage", state, "power_pw"], where) / 1000,
+                                   number(entry, ["leakage", state, "dc_power_pw"], where) / 1000)
+    return found
+
+
 def read_reports(build, slew, load):
-    """Characterisation report of each corner, by cell, each read at the grid point given."""
+    """Characterisation figures of each corner, by cell, each read at the grid point given."""
     found = {}
     for corner in CORNERS:
         path = build / "char" / corner / "report.json"
         report = read_json(path, "characterisation report")
         if field(report, ["corner"], path) != corner:
             raise StudyError(f"{path}: report of corner {report['corner']} in the folder of {corner}")
-        found[corner] = field(report, ["cells"], path)
-        for cell, figures_of in found[corner].items():
-            where = f"{path}, {cell}"
-            middle = (field(figures_of, ["middle", "slew_ns"], where), field(figures_of, ["middle", "load_pf"], where))
-            if middle != (slew, load):
-                raise StudyError(f"{where}: middle point {middle}, not the grid point {(slew, load)}")
-            for key in ("worst_delay_ns", "worst_slew_ns"):
-                if not field(figures_of, ["middle", key], where) > 0:
-                    raise StudyError(f"{where}: middle.{key} is not positive")
+        cells = field(report, ["cells"], path)
+        if not isinstance(cells, dict):
+            raise StudyError(f"{path}: cells is not a table of cells")
+        found[corner] = {cell: cell_figures(entry, slew, load, f"{path}, {cell}")
+                         for cell, entry in cells.items()}
     cells = [set(found[corner]) for corner in CORNERS]
     if cells[0] != cells[1]:
         raise StudyError(f"cells characterised at one corner only: {sorted(cells[0] ^ cells[1])}")
@@ -94,24 +144,135 @@ def check_thresholds(composition, settings=None):
 
 def read_sites(build, cell):
     path = build / "generator" / f"{cell}.json"
-    return field(read_json(path, "build report"), ["sites"], path)
+    sites = field(read_json(path, "build report"), ["sites"], path)
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+        raise StudyError(f"{path}: sites {sites!r} is not a positive whole number")
+    return sites
 
 
-def leakage(report, state, where):
-    entry = field(report, ["leakage", state], where)
-    return field(entry, ["power_pw"], where) / 1000, field(entry, ["dc_power_pw"], where) / 1000
+# ----------------------------------------------------------------------
+# internal energy
+# ----------------------------------------------------------------------
+
+def middle_of(table, slew, load):
+    point = (table.index_1[len(table.index_1) // 2], table.index_2[len(table.index_2) // 2])
+    if point != (slew, load):
+        raise StudyError(f"{table.where}: middle point {point}, not the grid point {(slew, load)}")
+    return table.middle()
 
 
-def ratio(a, b):
-    return f"{a / b:.2f}" if a is not None and b else "-"
+def cell_energy(group, templates, worst, slew, load, where):
+    """Internal energy at the grid point over every internal_power group, and the groups."""
+    delays, groups, energy = [], set(), 0.0
+    for pin in group.get_groups("pin"):
+        name = name_of(pin, where)
+        if text_of(pin, "direction", f"{where} pin {name}") != "output":
+            continue
+        for count, timing in enumerate(pin.get_groups("timing"), 1):
+            arc = f"{where} pin {name} timing group {count}"
+            delays += [middle_of(table_of(timing, key, templates, arc), slew, load)
+                       for key in ("cell_rise", "cell_fall")]
+        for count, power in enumerate(pin.get_groups("internal_power"), 1):
+            arc = f"{where} pin {name} internal_power group {count}"
+            key = (name, text_of(power, "related_pin", arc), text_of(power, "when", arc, required=False) or "")
+            if key in groups:
+                raise StudyError(f"{arc}: a second group of {key[1]}->{name} {key[2] or 'without when'}")
+            groups.add(key)
+            energy += sum(middle_of(table_of(power, table, templates, arc), slew, load)
+                          for table in ("rise_power", "fall_power"))
+    if not delays or not groups:
+        raise StudyError(f"{where}: no {'timing' if not delays else 'internal_power'} group on an output pin")
+    if abs(max(delays) - worst) > SAME_RUN * worst:
+        raise StudyError(f"{where}: largest delay at the grid point is {max(delays):.6g} ns, where the "
+                         f"report gives {worst:.6g} ns, so the two are not from one run")
+    if not energy > 0:
+        raise StudyError(f"{where}: internal energy at the grid point is {energy * 1000:.4g} fJ, not positive")
+    return {"energy": energy * 1000, "groups": frozenset(groups),
+            "edges": 2 * len({(related, when) for _, related, when in groups})}
+
+
+def read_energies(build, corner, measured, slew, load):
+    """Internal energy of each cell, in fJ, from the Liberty that the run wrote beside its reports."""
+    try:
+        library = read_settings()["library"]
+    except CharacteriseError as error:
+        raise StudyError(str(error)) from None
+    path = build / "lib" / f"{library}_{corner}.lib"
+    if not path.is_file():
+        raise StudyError(f"no Liberty {path}")
+    try:
+        top = read_library(path)
+        where = f"Liberty {path}"
+        unit = text_of(top, "voltage_unit", where)
+        if unit != "1V":
+            raise StudyError(f"{where}: voltage_unit {unit!r}, expected 1V")
+        templates = templates_of(top, where)
+        groups = {name_of(group, where): group for group in top.get_groups("cell")}
+        found = {}
+        for cell, figures_of in measured.items():
+            if cell not in groups:
+                raise StudyError(f"{where}: no cell {cell}, so it is not from the run of the report")
+            found[cell] = cell_energy(groups[cell], templates, figures_of["delay"], slew, load,
+                                      f"{where}, cell {cell}")
+    except LibertyError as error:
+        raise StudyError(str(error)) from None
+    return found
+
+
+# ----------------------------------------------------------------------
+# document
+# ----------------------------------------------------------------------
+
+def ratio(a, b, places=2):
+    return f"{a / b:.{places}f}" if a is not None and b else "-"
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def table(title, header, rows):
-    lines = [title, "", ".. list-table::", "   :header-rows: 1", ""]
+    lines = textwrap.wrap(title, WIDTH) + ["", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {value}" for value in row[1:]]
     return lines + [""]
+
+
+def section(number_of_section, title):
+    heading = f"{number_of_section}. {title}"
+    return [heading, "-" * len(heading), ""]
+
+
+def paragraph(text):
+    return textwrap.wrap(text, WIDTH) + [""]
+
+
+def absent_text(build, absent):
+    """One sentence for the cells never built, one for those built but not characterised."""
+    lines = []
+    never = [cell for cell in absent if not (build / "generator" / f"{cell}.json").is_file()]
+    unmeasured = [cell for cell in absent if cell not in never]
+    for cells, state in ((never, "not built yet"), (unmeasured, "built but not characterised in this run")):
+        if cells:
+            one = len(cells) == 1
+            lines += paragraph(f"{listed(cells)} {'is' if one else 'are'} {state}, so "
+                               f"{'its' if one else 'their'} rows and ratios are left out.")
+    return lines
+
+
+def claim_rows(values):
+    """Each claim of the paper beside the ratio measured at every corner."""
+    rows = []
+    for cell, kind, claim, paper in CLAIMS:
+        label = f"{claim} ({FIGURE_NAMES[kind]}, {cell} to {SERF})"
+        if cell not in values:
+            rows.append([label, paper] + ["-" for _ in CORNERS] + ["not measured", STRETCH])
+            continue
+        ratios = [values[cell][kind][corner] / values[SERF][kind][corner] for corner in CORNERS]
+        result = "met" if all(value < 1 for value in ratios) else "not met"
+        rows.append([label, paper] + [f"{value:.3f}" for value in ratios] + [result, STRETCH])
+    return rows
 
 
 def render(run, build):
@@ -122,71 +283,108 @@ def render(run, build):
     built = [cell for cell in CELLS if all(cell in reports[corner] for corner in CORNERS)]
     if SERF not in built:
         raise StudyError(f"{SERF} is not characterised at every corner")
-    missing = [cell for cell in CELLS if cell not in built]
+    measured = {corner: {cell: reports[corner][cell] for cell in built} for corner in CORNERS}
+    energies = {corner: read_energies(build, corner, measured[corner], slew, load) for corner in CORNERS}
+    for cell, kind, _, _ in CLAIMS:
+        if kind == "energy" and cell in built and any(
+                energies[c][cell]["groups"] != energies[c][SERF]["groups"] for c in CORNERS):
+            raise StudyError(f"{cell} and {SERF} do not have the same internal_power groups, so their "
+                             f"internal energies do not cover the same input edges")
+
+    worst_kit = {c: composition["corners"][c]["composition"]["worst"] for c in CORNERS}
+    values = {cell: {"area": measured[CORNERS[0]][cell]["area"],
+                     "delay": {c: measured[c][cell]["delay"] for c in CORNERS},
+                     "energy": {c: energies[c][cell]["energy"] for c in CORNERS}} for cell in built}
+    values[KIT] = {"area": composition["area_um2"]["composition"],
+                   "delay": {c: worst_kit[c]["delay_ns"] for c in CORNERS}}
 
     lines = [HEADER.rstrip("\n"), ""]
-    lines += textwrap.wrap(
-             f"The figures come from {run}. Delays and slews are read at the middle point of the "
-             f"characterisation grid ({slew} ns input slew, {load * 1000:g} fF load). Leakage is the "
-             "transient value 20 ns after entry from the worst predecessor, with the DC value after it "
-             "(Characterisation, section 2). The kit composition is sg13g2_xor2_1, sg13g2_xnor2_1 "
-             "and sg13g2_a22oi_1 giving S_N and CO_N, its area from the kit's LEF and its delay from "
-             "the kit's Liberty through its worst sensitised path (oxadderdeck/study/composition.py). "
-             "Each input edge is taken with every level of the other two inputs, and a path follows "
-             "only the timing groups whose when condition holds at the levels of that vector and "
-             "whose edges are those of its nets.", 96) + [""]
-    if missing:
-        lines += [f"{', '.join(missing)} is not built yet, so its rows and ratios are left out.", ""]
+    lines += paragraph(
+        f"The figures come from {run}. Delays, slews and internal energies are read at the middle "
+        f"point of the characterisation grid ({slew} ns input slew, {load * 1000:g} fF load), and "
+        f"{REFERENCE} is the reference of the ratios. The kit composition is sg13g2_xor2_1, "
+        "sg13g2_xnor2_1 and sg13g2_a22oi_1 giving S_N and CO_N, its area from the kit's LEF and its "
+        "delay from the kit's Liberty through its worst sensitised path "
+        "(oxadderdeck/study/composition.py). Each input edge is taken with every level of the other "
+        "two inputs, and a path follows only the timing groups whose when condition holds at the "
+        "levels of that vector and whose edges are those of its nets.")
+    lines += absent_text(build, [cell for cell in CELLS if cell not in built])
 
-    rows, figures_of = [], {}
+    # area and delay
+    lines += section(1, "Area and delay")
+    rows = []
     for cell in built:
-        typical, slow = (reports[corner][cell] for corner in CORNERS)
-        figures_of[cell] = {"area": typical["area_um2"],
-                            "delay": {c: reports[c][cell]["middle"]["worst_delay_ns"] for c in CORNERS}}
-        rows.append([cell, f"{typical['area_um2']:.2f}", str(read_sites(build, cell))]
-                    + [f"{reports[c][cell]['middle']['worst_delay_ns']:.3f} "
-                       f"({reports[c][cell]['middle']['worst_delay_arc']})" for c in CORNERS]
-                    + [f"{reports[c][cell]['middle']['worst_slew_ns']:.3f}" for c in CORNERS])
-    area_kit = composition["area_um2"]["composition"]
-    rows.append(["kit composition", f"{area_kit:.2f}", "-"]
-                + [f"{composition['corners'][c]['composition']['worst']['delay_ns']:.3f} "
-                   f"({composition['corners'][c]['composition']['worst']['path']} with "
-                   f"{composition['corners'][c]['composition']['worst']['held']})" for c in CORNERS]
-                + [f"{composition['corners'][c]['composition']['worst']['slew_ns']:.3f}" for c in CORNERS])
+        rows.append([cell, f"{values[cell]['area']:.2f}", str(read_sites(build, cell))]
+                    + [f"{measured[c][cell]['delay']:.3f} ({measured[c][cell]['arc']})" for c in CORNERS]
+                    + [f"{measured[c][cell]['slew']:.3f}" for c in CORNERS])
+    rows.append([KIT, f"{values[KIT]['area']:.2f}", "-"]
+                + [f"{worst_kit[c]['delay_ns']:.3f} ({worst_kit[c]['path']} with {worst_kit[c]['held']})"
+                   for c in CORNERS]
+                + [f"{worst_kit[c]['slew_ns']:.3f}" for c in CORNERS])
     lines += table("Area and worst delay and slew of each cell are given in the following table.",
                    ["Cell", "Area (um2)", "Sites"] + [f"Worst delay, ns, {c}" for c in CORNERS]
                    + [f"Worst slew, ns, {c}" for c in CORNERS], rows)
 
-    kit = {"area": area_kit,
-           "delay": {c: composition["corners"][c]["composition"]["worst"]["delay_ns"] for c in CORNERS}}
-    pairs = [(SERF, "kit composition", figures_of[SERF], kit)]
-    if REFERENCE in figures_of:
-        pairs = [(SERF, REFERENCE, figures_of[SERF], figures_of[REFERENCE]),
-                 (REFERENCE, "kit composition", figures_of[REFERENCE], kit)] + pairs
-    rows = [[f"{a} to {b}", ratio(x["area"], y["area"])] + [ratio(x["delay"][c], y["delay"][c]) for c in CORNERS]
-            for a, b, x, y in pairs]
+    pairs = [(cell, REFERENCE) for cell in built if REFERENCE in built and cell != REFERENCE]
+    pairs += [(cell, KIT) for cell in built]
+    rows = [[f"{a} to {b}", ratio(values[a]["area"], values[b]["area"])]
+            + [ratio(values[a]["delay"][c], values[b]["delay"][c]) for c in CORNERS] for a, b in pairs]
     lines += table("The ratios of area and worst delay are given in the following table.",
                    ["Ratio", "Area"] + [f"Worst delay, {c}" for c in CORNERS], rows)
-    lines += textwrap.wrap(
+    lines += paragraph(
         "The ratios hold at this one grid point and for the worst arc of any input, which is not "
-        "the carry path of a ripple adder. They leave out that the library's pass-transistor "
-        "inputs load their drivers more than the composition's, that its drain areas are about 25% "
-        "above the kit's (review G9), and that the composition's inner net P carries pin loads and "
+        "the carry path of a ripple adder. They leave out that the inputs of the pass-transistor "
+        "adders load their drivers more than the composition's, that the library's drain areas are about "
+        "25% above the kit's (review G9), and that the composition's inner net P carries pin loads and "
         "no wire. Where the kit gives no when condition for the levels of a vector "
         "(sg13g2_a22oi_1 B1 with A1 and A2 low, and A1 or A2 with B1 low), the composition is "
         "timed through the pin pair's group without when, which repeats its slowest conditional "
-        "group. The kit's Liberty gives leakage at DC, which compares with the DC values below, "
-        "not with the transient ones.", 96) + [""]
+        "group.")
 
-    rows = []
-    for cell in built:
-        for state in STATES:
-            values = [leakage(reports[c][cell], state, f"{c}, {cell}") for c in CORNERS]
-            rows.append([cell, state] + [f"{transient:.3f} / {dc:.3f}" for transient, dc in values])
+    # leakage
+    lines += section(2, "Leakage")
+    lines += paragraph(
+        "Leakage is the transient value 20 ns after entry from the worst predecessor, with the DC "
+        "value after it (Characterisation, section 2). The kit's Liberty gives leakage at DC, which "
+        "compares with the DC values below, not with the transient ones.")
+    rows = [[cell, state] + [f"{transient:.3f} / {dc:.3f}" for transient, dc in
+                             (measured[c][cell]["leakage"][state] for c in CORNERS)]
+            for cell in built for state in STATES]
     lines += table("Leakage of each state (A B CI) is given in the following table, in nW, as the "
                    "transient value and then the DC value.",
                    ["Cell", "State"] + [f"Leakage, {c}" for c in CORNERS], rows)
-    return "\n".join(lines)
+
+    # internal energy
+    lines += section(3, "Internal energy")
+    lines += paragraph(
+        "The internal energy of a cell is the sum of rise_power and fall_power at the grid point "
+        "over every internal_power group of the Liberty that the same run wrote to build/lib. The "
+        "characteriser shares the energy of each input edge among the outputs that it switches, so "
+        "the sum counts every input edge once. It holds neither the energy that charges the load "
+        "nor the energy that the input drivers deliver (Characterisation, section 1.5). The Liberty is "
+        "read only where the largest delay of its tables at the grid point is the report's worst "
+        "delay, so that both are from one run.")
+    rows = [[cell] + [f"{values[cell]['energy'][c]:.2f}" for c in CORNERS]
+            + [str(energies[CORNERS[0]][cell]["edges"])] for cell in built]
+    lines += table("The internal energy of each cell, summed over its input edges, is given in the "
+                   "following table.",
+                   ["Cell"] + [f"Internal energy, fJ, {c}" for c in CORNERS] + ["Input edges"], rows)
+
+    # claims of the paper
+    lines += section(4, "Claims of the ten-transistor adder paper")
+    lines += paragraph(
+        f"Section IV of *{PAPER}* finds that its adders 9B and 13A are faster than the SERF adder "
+        "at every load, and that 9B draws less power. Here 9B, 13A and SERF are "
+        f"{FA9B}, {FA13A} and {SERF}. A claim is met where the ratio at the grid point is below 1 "
+        "at both corners. The paper's percentages are best cases over its loads and are given "
+        "beside the ratios, not compared with them. The paper measured the average power of an "
+        "input pattern at 3.3 V in a 0.6 um process, which the library does not measure, so its "
+        "power claim is set against the internal energy at 1.2 V and 1.08 V instead.")
+    lines += table("The claims are set beside the ratios of this library in the following table. "
+                   "These are stretch rows and gate nothing.",
+                   ["Claim (figure, ratio)", "Paper"] + [f"Ratio, {c}" for c in CORNERS]
+                   + ["Result", "Gate"], claim_rows(values))
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main(argv=None):
