@@ -205,7 +205,8 @@ def set_middle(build, corner, cell, key, number, value):
 def retime(build, corner, cell, delay):
     """Worst delay of a cell in both the report and the Liberty of one corner."""
     lines = liberty(build, corner).read_text().splitlines()
-    old = json.loads((build / "char" / corner / "report.json").read_text())["cells"][cell]["middle"]["worst_delay_ns"]
+    report = json.loads((build / "char" / corner / "report.json").read_text())
+    old = report["cells"][cell]["middle"]["worst_delay_ns"]
     found = [(key, number) for key in ("cell_rise", "cell_fall")
              for number, table in enumerate(tables_of(lines, cell, key))
              if float(middle_entry(lines, table)[1][2]) == old]
@@ -254,10 +255,12 @@ def test_claims_met_and_not_met():
     assert "Section IV of *Design and Analysis of Low-Power 10-Transistor Full Adders Using Novel" in text
     assert "3.3 V in a 0.6 um process, which the library" in text
     # 13A is faster at typ (1.875 against 2.0 ns) but slower at slow (4.375 against 4.0 ns)
-    assert rows_of(text, CLAIM_9B) == ["up to 93% better speed", "0.750", "0.800", "met", "stretch, gates nothing"]
+    assert rows_of(text, CLAIM_9B) == ["up to 93% better speed", "0.750", "0.800", "met",
+                                       "stretch, gates nothing"]
     assert rows_of(text, CLAIM_13A) == ["up to 93% better speed", "0.938", "1.094", "not met",
                                         "stretch, gates nothing"]
-    assert rows_of(text, POWER_9B) == ["up to 12% less power", "0.900", "0.800", "met", "stretch, gates nothing"]
+    assert rows_of(text, POWER_9B) == ["up to 12% less power", "0.900", "0.800", "met",
+                                       "stretch, gates nothing"]
 
 
 def test_claim_met_at_one_corner_only_is_not_met(tmp_path):
@@ -283,7 +286,8 @@ def test_cell_missing_is_said_plainly(tmp_path):
     for corner in (TYP, SLOW):
         edit_report(build, corner, lambda cells: cells.pop("oxa_fa9b_1"))
     text = render("a run", build)
-    assert "oxa_fa9b_1 is built but not characterised in this run, so its rows and ratios are left out." in text
+    assert ("oxa_fa9b_1 is built but not characterised in this run, so its rows and ratios are left "
+            "out.") in text
     assert "oxa_fa9b_1 to oxa_fa28_1" not in text and "oxa_fa9b_1 to kit" not in text
     assert "   * - oxa_fa9b_1\n" not in text
     assert rows_of(text, CLAIM_9B)[1:4] == ["-", "-", "not measured"]
@@ -304,7 +308,8 @@ def test_serf_missing_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda cells: cells["oxa_fa13a_1"]["middle"].pop("worst_delay_arc"), "oxa_fa13a_1: no middle.worst_delay_arc"),
+    (lambda cells: cells["oxa_fa13a_1"]["middle"].pop("worst_delay_arc"),
+     "oxa_fa13a_1: no middle.worst_delay_arc"),
     (lambda cells: cells["oxa_fa13a_1"]["middle"].__setitem__("worst_delay_ns", "1.875"),
      "oxa_fa13a_1: middle.worst_delay_ns '1.875' is not a number"),
     (lambda cells: cells["oxa_fa9b_1"]["middle"].__setitem__("worst_slew_ns", None),

@@ -174,7 +174,8 @@ def cell_energy(group, templates, worst, slew, load, where):
                        for key in ("cell_rise", "cell_fall")]
         for count, power in enumerate(pin.get_groups("internal_power"), 1):
             arc = f"{where} pin {name} internal_power group {count}"
-            key = (name, text_of(power, "related_pin", arc), text_of(power, "when", arc, required=False) or "")
+            when = text_of(power, "when", arc, required=False) or ""
+            key = (name, text_of(power, "related_pin", arc), when)
             if key in groups:
                 raise StudyError(f"{arc}: a second group of {key[1]}->{name} {key[2] or 'without when'}")
             groups.add(key)
@@ -186,7 +187,8 @@ def cell_energy(group, templates, worst, slew, load, where):
         raise StudyError(f"{where}: largest delay at the grid point is {max(delays):.6g} ns, where the "
                          f"report gives {worst:.6g} ns, so the two are not from one run")
     if not energy > 0:
-        raise StudyError(f"{where}: internal energy at the grid point is {energy * 1000:.4g} fJ, not positive")
+        raise StudyError(f"{where}: internal energy at the grid point is {energy * 1000:.4g} fJ, "
+                         f"not positive")
     return {"energy": energy * 1000, "groups": frozenset(groups),
             "edges": 2 * len({(related, when) for _, related, when in groups})}
 

@@ -50,8 +50,9 @@ def report(corner, names):
             "area_um2": area,
             "middle": {"load_pf": LOADS[2], "slew_ns": SLEWS[2], "worst_delay_arc": arc,
                        "worst_delay_ns": delay, "worst_slew_arc": slew_arc, "worst_slew_ns": slew},
-            "leakage": {f"{k:03b}": {"power_pw": scale * factor * (k + 1), "dc_power_pw": scale / 100 * (k + 1),
-                                     "from": "000"} for k in range(8)}}
+            "leakage": {f"{k:03b}": {"power_pw": scale * factor * (k + 1),
+                                     "dc_power_pw": scale / 100 * (k + 1), "from": "000"}
+                        for k in range(8)}}
     return {"cells": cells, "corner": corner, "generator": WRITER}
 
 
@@ -91,7 +92,8 @@ def cell_group(corner, name):
             lines += lookup(key, "delay_template_5x5", delay if worst else delay * next(others), 8)
         lines.append("      }")
     for (related, when), shares in zip(GROUPS, SHARES):
-        lines += ["      internal_power () {", f'        related_pin : "{related}";', f'        when : "{when}";']
+        lines += ["      internal_power () {", f'        related_pin : "{related}";',
+                  f'        when : "{when}";']
         for key, share in zip(("rise_power", "fall_power"), shares):
             lines += lookup(key, "energy_template_5x5", energy * share / 1000, 8)
         lines.append("      }")
