@@ -225,8 +225,8 @@ def read_energies(build, corner, measured, slew, load):
 # document
 # ----------------------------------------------------------------------
 
-def ratio(a, b, places=2):
-    return f"{a / b:.{places}f}" if a is not None and b else "-"
+def ratio(a, b):
+    return f"{a / b:.2f}" if a is not None and b else "-"
 
 
 def listed(names):
@@ -241,8 +241,8 @@ def table(title, header, rows):
     return lines + [""]
 
 
-def section(number_of_section, title):
-    heading = f"{number_of_section}. {title}"
+def section(position, title):
+    heading = f"{position}. {title}"
     return [heading, "-" * len(heading), ""]
 
 
