@@ -68,3 +68,65 @@ module oxa_fa28_1 (A, B, CI, S, CO);
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module oxa_fa9b_1 (A, B, CI, S_N, CO_N);
+    input  A, B, CI;
+    output S_N, CO_N;
+
+    assign S_N  = ~((A ^ B) ^ CI);
+    assign CO_N = ~(((A & B) | (A & CI)) | (B & CI));
+
+    specify
+        if (B == 1'b0 && CI == 1'b0) (A => S_N) = (2.173, 0.412);
+        if (B == 1'b0 && CI == 1'b1) (A => S_N) = (0.576, 1.238);
+        if (B == 1'b1 && CI == 1'b0) (A => S_N) = (2.417, 0.457);
+        if (B == 1'b1 && CI == 1'b1) (A => S_N) = (0.669, 1.558);
+        if (A == 1'b0 && CI == 1'b0) (B => S_N) = (2.189, 0.399);
+        if (A == 1'b0 && CI == 1'b1) (B => S_N) = (0.564, 1.249);
+        if (A == 1'b1 && CI == 1'b0) (B => S_N) = (2.402, 0.456);
+        if (A == 1'b1 && CI == 1'b1) (B => S_N) = (0.671, 1.553);
+        if (A == 1'b0 && B == 1'b0) (CI => S_N) = (2.317, 1.415);
+        if (A == 1'b0 && B == 1'b1) (CI => S_N) = (0.473, 0.321);
+        if (A == 1'b1 && B == 1'b0) (CI => S_N) = (0.473, 0.322);
+        if (A == 1'b1 && B == 1'b1) (CI => S_N) = (2.321, 1.432);
+        if (B == 1'b0 && CI == 1'b1) (A => CO_N) = (2.019, 0.598);
+        if (B == 1'b1 && CI == 1'b0) (A => CO_N) = (0.567, 0.838);
+        if (A == 1'b0 && CI == 1'b1) (B => CO_N) = (2.021, 1.771);
+        if (A == 1'b1 && CI == 1'b0) (B => CO_N) = (0.614, 0.803);
+        if (A == 1'b0 && B == 1'b1) (CI => CO_N) = (0.596, 1.516);
+        if (A == 1'b1 && B == 1'b0) (CI => CO_N) = (0.599, 1.516);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module oxa_fa13a_1 (A, B, CI, S_N, CO_N);
+    input  A, B, CI;
+    output S_N, CO_N;
+
+    assign S_N  = ~((A ^ B) ^ CI);
+    assign CO_N = ~(((A & B) | (A & CI)) | (B & CI));
+
+    specify
+        if (B == 1'b0 && CI == 1'b0) (A => S_N) = (2.101, 0.431);
+        if (B == 1'b0 && CI == 1'b1) (A => S_N) = (0.558, 1.210);
+        if (B == 1'b1 && CI == 1'b0) (A => S_N) = (2.400, 0.513);
+        if (B == 1'b1 && CI == 1'b1) (A => S_N) = (0.655, 1.542);
+        if (A == 1'b0 && CI == 1'b0) (B => S_N) = (2.111, 0.410);
+        if (A == 1'b0 && CI == 1'b1) (B => S_N) = (0.544, 1.220);
+        if (A == 1'b1 && CI == 1'b0) (B => S_N) = (2.376, 0.523);
+        if (A == 1'b1 && CI == 1'b1) (B => S_N) = (0.657, 1.537);
+        if (A == 1'b0 && B == 1'b0) (CI => S_N) = (2.262, 1.393);
+        if (A == 1'b0 && B == 1'b1) (CI => S_N) = (0.466, 0.342);
+        if (A == 1'b1 && B == 1'b0) (CI => S_N) = (0.466, 0.343);
+        if (A == 1'b1 && B == 1'b1) (CI => S_N) = (2.260, 1.489);
+        if (B == 1'b0 && CI == 1'b1) (A => CO_N) = (2.052, 0.632);
+        if (B == 1'b1 && CI == 1'b0) (A => CO_N) = (0.574, 0.878);
+        if (A == 1'b0 && CI == 1'b1) (B => CO_N) = (2.064, 1.825);
+        if (A == 1'b1 && CI == 1'b0) (B => CO_N) = (0.640, 0.852);
+        if (A == 1'b0 && B == 1'b1) (CI => CO_N) = (0.613, 1.628);
+        if (A == 1'b1 && B == 1'b0) (CI => CO_N) = (0.618, 1.628);
+    endspecify
+endmodule
+`endcelldefine
