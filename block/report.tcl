@@ -68,5 +68,8 @@ proc carry_chain {master first carries last} {
 }
 
 carry_chain oxa_fa18a_1 u_a_reg0/CLK {u_bit0/CO_N u_bit1/CO_N u_bit2/CO_N} u_co_reg/D
+carry_chain oxa_fa13a_1 u_fa13a_a_reg0/CLK {u_fa13a_bit0/CO_N u_fa13a_bit1/CO_N u_fa13a_bit2/CO_N} \
+    u_fa13a_co_reg/D
 carry_chain oxa_fa28_1 u_fa28_a_reg0/CLK {u_fa28_bit0/CO u_fa28_bit1/CO u_fa28_bit2/CO} u_fa28_co_reg/D
+carry_chain oxa_fa9b_1 u_fa9b_a_reg0/CLK {u_fa9b_bit0/CO_N u_fa9b_bit1/CO_N u_fa9b_bit2/CO_N} u_fa9b_co_reg/D
 report_checks -path_delay max -format full_clock_expanded -digits 3

@@ -106,8 +106,9 @@ def test_two_adders_add_every_vector(tmp_path):
 
 
 def test_committed_block_adds_every_vector(tmp_path):
-    text = (ROOT / "block" / "top.v").read_text()
-    assert simulate(tmp_path, text, [SERF, MIRROR]) == (VECTORS, {"oxa_fa18a_1": 0, "oxa_fa28_1": 0})
+    text   = (ROOT / "block" / "top.v").read_text()
+    adders = make_top.library_adders()
+    assert simulate(tmp_path, text, adders) == (VECTORS, {adder.name: 0 for adder in adders})
 
 
 @pytest.mark.parametrize("models, wrong", [("adder_models_swapped.v", "oxa_fa28_1"),
@@ -139,9 +140,10 @@ def test_reference_part_keeps_its_names():
     outputs  = [f"u_s_reg{i}" for i in range(4)] + ["u_co_reg"]
     feeds    = ["u_feed_a_reg", "u_feed_b_reg", "u_feed_ci_reg"]
     offsets  = [f"u_offset{k:03d}" for k in range(make_top.offset_count(make_top.macro_widths()["oxa_fa18a_1"]))]
+    others   = tuple(f"u_{make_top.prefix(adder)}" for adder in make_top.library_adders() if make_top.prefix(adder))
     for text in (make_top.netlist([SERF, MIRROR]), (ROOT / "block" / "top.v").read_text()):
         names = re.findall(r"^  (?:oxa|sg13g2)_\w+ (u_\w+) \(", text, re.M)
-        assert [name for name in names if not name.startswith("u_fa28_")] == \
+        assert [name for name in names if not name.startswith(others + ("u_fa28_",))] == \
             inputs + ripple + outputs + feeds + offsets
 
 
