@@ -38,20 +38,29 @@ given in the following table.
    * - s[3:0], co
      - output
      - registered sum and carry-out of the oxa_fa18a_1 ripple
+   * - fa13a_s[3:0], fa13a_co
+     - output
+     - registered sum and carry-out of the oxa_fa13a_1 ripple
    * - fa28_s[3:0], fa28_co
      - output
      - registered sum and carry-out of the oxa_fa28_1 ripple
+   * - fa9b_s[3:0], fa9b_co
+     - output
+     - registered sum and carry-out of the oxa_fa9b_1 ripple
 
-Each adder type has a 4-bit ripple adder of its own. The oxa_fa18a_1 ripple (u_bit0 to u_bit3)
-alternates its polarity. Bits 0 and 2 take true operands and a true carry and give S_N and CO_N.
-Bits 1 and 3 take the operands through sg13g2_inv_1 and the inverted carry, so that, the full
-adder being self-dual, they give true S and CO. Two more inverters restore the sums of bits 0
-and 2. The oxa_fa28_1 ripple (u_fa28_bit0 to u_fa28_bit3) has true outputs and passes CO to the
-next CI directly, with no inverter. The instances, nets and ports of the first adder keep names
-without a prefix, and those of the second carry the prefix fa28.
+Each adder type has a 4-bit ripple adder of its own. The instances, nets and ports of
+oxa_fa18a_1 keep names without a prefix, and those of each other adder carry its name without
+oxa\_ and the drive suffix (fa13a, fa28, fa9b). The adders with inverted outputs (oxa_fa18a_1,
+oxa_fa13a_1 and oxa_fa9b_1) alternate their polarity along the ripple. Bits 0 and 2 take true
+operands and a true carry and give S_N and CO_N. Bits 1 and 3 take the operands through
+sg13g2_inv_1 and the inverted carry, so that, the full adder being self-dual, they give true S
+and CO. Two more inverters restore the sums of bits 0 and 2. The oxa_fa28_1 ripple
+(u_fa28_bit0 to u_fa28_bit3) has true outputs and passes CO to the next CI directly, with no
+inverter.
 
 Each ripple is registered at its ports by sg13g2_dfrbpq_1 on clk, and no register is shared
-between the two. The registers are given in the following table.
+between two ripples. The registers are given in the following table, where p stands for the
+prefix of each adder (none, fa13a\_, fa28\_ or fa9b\_).
 
 .. list-table::
    :header-rows: 1
@@ -59,49 +68,40 @@ between the two. The registers are given in the following table.
    * - Registers
      - Data
      - Drive
-   * - u_a_reg0 to u_a_reg3, u_b_reg0 to u_b_reg3, u_ci_reg
+   * - u_pa_reg0 to u_pa_reg3, u_pb_reg0 to u_pb_reg3, u_pci_reg
      - a, b, ci
-     - the oxa_fa18a_1 ripple
-   * - u_s_reg0 to u_s_reg3, u_co_reg
-     - the oxa_fa18a_1 ripple
-     - s, co
-   * - u_fa28_a_reg0 to u_fa28_a_reg3, u_fa28_b_reg0 to u_fa28_b_reg3, u_fa28_ci_reg
-     - a, b, ci
-     - the oxa_fa28_1 ripple
-   * - u_fa28_s_reg0 to u_fa28_s_reg3, u_fa28_co_reg
-     - the oxa_fa28_1 ripple
-     - fa28_s, fa28_co
+     - the ripple of that adder
+   * - u_ps_reg0 to u_ps_reg3, u_pco_reg
+     - the ripple of that adder
+     - ps, pco
    * - u_feed_a_reg, u_feed_b_reg, u_feed_ci_reg
      - a[0], b[0], ci
-     - the offset cells of both adders
+     - the offset cells of every adder
 
-Besides the logic, the block holds 158 offset cells of each double-height master, u_offset000 to
-u_offset157 of oxa_fa18a_1 and u_fa28_offset000 to u_fa28_offset157 of oxa_fa28_1, which fix the
-relative position of the power grid and the cells. The three feed registers drive their inputs,
-so that the adders' paths carry none of their load, and their outputs are left open. A floorplan
-script (block/offsets.tcl) fixes them in the highest double-height rows, each master from a row
-of its own, oxa_fa18a_1 first. Cell k of a master lies (k times its width) mod 79 sites from the
-first site of its rows, so its offset from the strap grid is that number plus a shift common to
-every cell. A row starts at the site where the row above of the same master ended, up to 78
-sites in, and holds as many abutted cells as fit after that. The first 79 cells of a master
-therefore take each of the 79 site offsets of one strap pitch once, and the other 79 take them
-again mirrored in x. A cell mirrored in y meets a stack on its middle rail as the unmirrored one
-does, because the stack's pads are symmetric about the rail, so the two x orientations cover all
-four. The floorplan's dead-logic removal would delete the offset cells, whose outputs drive
-nothing, so every instance named u_*offset* carries dont_touch until the floorplan ends.
+Besides the logic, the block holds offset cells of every master of the library, which fix the
+relative position of the supply stacks and the cells. A master has one offset cell at each site
+offset from the straps where a stack's pad can come within spacing of its outline, in both x
+orientations, and one more at an offset clear of every pad (section 2.1). They are named
+u_offset000 upward for oxa_fa18a_1 and with the adder's prefix for the others (u_fa28_offset000),
+and make_top.py counts them from the master's LEF width and the grid's settings in
+block/config.mk. The three feed registers drive their inputs, so that the adders' paths carry
+none of their load, and their outputs are left open. The floorplan's dead-logic removal would
+delete the offset cells, whose outputs drive nothing, so every instance named u_*offset* carries
+dont_touch until the power grid is built.
 
 2. Floorplan and power grid
 ---------------------------
 
 The die is 200 by 200 um and the core is snapped to 20.16, 22.68 to 180.00, 177.66 um. The rows
 are the kit's CoreSite rows, with 20 DoubleHeightSite rows of 333 sites added at every second
-boundary by ``initialize_floorplan -additional_sites``. The offset cells take the 16 highest of
-them, 7 rows of 25 oxa_fa18a_1 and 9 rows of 19 oxa_fa28_1. The tracks lie on the cells' pin
-grid, 0.48 um in x and 0.42 um in y on every layer up to Metal5.
+boundary by ``initialize_floorplan -additional_sites``. The tracks lie on the cells' pin grid,
+0.48 um in x and 0.42 um in y on every layer up to Metal5.
 
-The grid (block/pdn.tcl) is the platform's with one change. The TopMetal1 straps repeat every 79
-sites (37.92 um) instead of every 75.6 um, a whole number of sites, so that a cell can take only
-79 positions relative to the strap above it. Their values are given in the following table.
+The grid (block/pdn.tcl) is the platform's with one change. The TopMetal1 straps of each net
+repeat every 41 sites (19.68 um) instead of every 75.6 um, a whole number of sites, so that a
+cell can take only 41 positions relative to the straps above it. pdngen places the first strap,
+of VSS, 13.6 um from the core's left edge and each VDD strap half a pitch (9.84 um, 20.5 sites)
+from the VSS straps. The values of the grid are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -115,9 +115,9 @@ sites (37.92 um) instead of every 75.6 um, a whole number of sites, so that a ce
      - 0.44 um
      - 3.78 um
    * - TopMetal1
-     - vertical straps
+     - vertical straps, VSS and VDD alternating
      - 2.2 um
-     - 37.92 um
+     - 19.68 um
    * - TopMetal2
      - horizontal straps
      - 2.2 um
@@ -127,12 +127,15 @@ sites (37.92 um) instead of every 75.6 um, a whole number of sites, so that a ce
      - 5.0 um
      - -
 
-The platform's grid joins each Metal1 rail to each TopMetal1 strap with a stack of Via1 to
-TopVia1, whose Metal2 pad is 1.84 by 0.29 um. A double-height cell's middle rail is a followpin.
-oxa_fa18a_1 crosses it on Metal2 three times (x 0.155 to 2.395 um in the cell) and oxa_fa28_1
-four times (x 0.155 to 5.115 um), so a stack lands on the cell's own Metal2 wherever the placer
-puts the cell under a VDD strap. The detailed router treats both as fixed and does not report
-the overlap.
+The platform's grid joins each Metal1 rail to each TopMetal1 strap of its net with a stack of
+Via1 to TopVia1, whose Metal2 pad is 1.84 by 0.29 um. A double-height cell's middle rail is a
+followpin. oxa_fa18a_1 crosses it on Metal2 three times (x 0.155 to 2.395 um in the cell) and
+oxa_fa28_1 four times (x 0.155 to 5.115 um), so a VDD stack lands on the cell's own Metal2
+wherever the placer puts the cell under a VDD strap. The VSS stacks land on the rails at a
+double-height cell's outer edges, and their pads reach 0.145 um into its outline. The library's
+cells keep their Metal2 at least 0.485 um from those edges, 0.34 um from the pad, so no VSS
+stack meets them now, but the offset cells (section 2.1) take both nets' pads into account. The
+detailed router treats stacks and cells as fixed and does not report an overlap.
 
 The grid therefore leaves out every stack whose pads come nearer to an instance's metal of
 another net than the layer's spacing. The spacing is the tech LEF's, for the wider of the two
@@ -146,12 +149,95 @@ rail is then fed from the ring alone (review B1). No limit of the static drop is
 
 The flow searches the access points of every pin before global routing, and the detailed router
 reuses them (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``) instead of searching again, because
-the search is slow on the abutted offset rows of both adders. On the development machine, held
-to two cores, the stage took 214 s with the search run twice and 122 s with it run once (two
-runs of commit 43de434 with uncommitted changes, one after the other). The search runs before
-the hook removes the stacks, so some points keep clear of pads that are later gone, and they
-stay valid. The hook stops the flow if a connected pin or port holds no access point, as a cell
-added after the search would.
+the search is slow on the abutted offset rows. On the development machine, held to two cores,
+the stage took 214 s with the search run twice and 122 s with it run once (two runs of commit
+43de434 with uncommitted changes, one after the other, with 158 offset cells of each of two
+adders). The search runs before the hook removes the stacks, so some points keep clear of pads
+that are later gone, and they stay valid. The hook stops the flow if a connected pin or port
+holds no access point, as a cell added after the search would.
+
+2.1 Offset spans
+~~~~~~~~~~~~~~~~
+
+A stack sits only where a rail meets a strap of its net, so a cell can meet its pad only at the
+site offsets where the cell's outline comes within the Metal2 spacing of the pad. Every Metal2
+shape of the library is 0.20 um wide, below the 0.39 um of the wider rule, so the spacing is
+0.21 um (Mn.b), and a cell W wide meets the pads of one net at about (W + 1.84 + 2 x 0.21) / 0.48
+offsets. The offsets are counted in sites from the VDD straps. The rows start 23.44 um left of the
+first VDD strap, so offset k puts a cell's left edge 0.08 + 0.48 k um to the right of a VDD
+strap's centre, modulo the pitch. The outline is the same in both x orientations, and so are the
+offsets.
+
+As a hand calculation, oxa_fa18a_1 (W = 4.80 um) comes within 0.21 um of the VDD pad, which
+spans 0.92 um either side of the strap's centre, where -0.92 - 0.21 - 4.80 < 0.08 + 0.48 k <
+0.92 + 0.21, that is from k = -12 (left edge at -5.68 um, right edge 0.04 um inside the pad) to
+k = 2 (left edge 0.12 um past it), offsets 29 to 40 and 0 to 2. The VSS pad lies 9.84 um
+further on, and 3.91 < 0.08 + 0.48 k < 10.97 gives k = 8 (right edge 0.20 um short of the pad)
+to k = 22 (left edge inside the pad). At k = 7 and k = 23 the gaps are 0.68 and 0.36 um. That
+is 15 offsets for each net, against (4.80 + 1.84 + 0.42) / 0.48 = 14.7, and the master has 61
+offset cells. The offsets of every master are given in the following table. The clear offset is
+the one farthest from every near offset, the lowest of equals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Master
+     - Width
+     - Near the VDD pads
+     - Near the VSS pads
+     - Clear
+     - Cells
+   * - oxa_fa13a_1
+     - 9 sites
+     - 30 to 40, 0 to 2 (14)
+     - 9 to 22 (14)
+     - 26
+     - 57
+   * - oxa_fa18a_1
+     - 10 sites
+     - 29 to 40, 0 to 2 (15)
+     - 8 to 22 (15)
+     - 5
+     - 61
+   * - oxa_fa28_1
+     - 13 sites
+     - 26 to 40, 0 to 2 (18)
+     - 5 to 22 (18)
+     - 24
+     - 73
+   * - oxa_fa9b_1
+     - 10 sites
+     - 29 to 40, 0 to 2 (15)
+     - 8 to 22 (15)
+     - 5
+     - 61
+
+2.2 Offset cells
+~~~~~~~~~~~~~~~~
+
+When the grid is built, block/offsets.tcl (``POST_PDN_TCL``) removes the dont_touch of the offset
+cells, makes the grid's global connection again, which skipped them while they were protected,
+and has oxadderdeck/block/offset_rows.py plan them on a copy of the database. The planner reads
+the straps of both nets, the widest pad of their stacks on each layer where a master has metal,
+and the spacing of that layer from the tech LEF, and it stops the flow unless each master has
+exactly as many offset cells as the grid needs. It takes a master's cells in name order, first
+at its near offsets in increasing order, then at the same offsets mirrored in x, and last at the
+clear offset. Each cell is placed at the first site of its offset after the previous cell, the
+offset that is reached after the fewest empty sites coming next, and is fixed there.
+
+Double-height masters fill the DoubleHeightSite rows from the highest down, in name order, each
+continuing in the row where the previous one ended. Single-height masters take the CoreSite rows
+below the lowest row used, each cell with its row's orientation, so that a single-height cell is
+mirrored about x in every second row. The library has no single-height cell yet, and that path
+is exercised by the tests only.
+
+An offset cell can sit only near a pad, so a row holds at most two for each pad it passes, one
+starting before the pad and one abutting it. A master of W sites therefore needs about 4 W such
+places, 168 for the four adders. A double-height row of 333 sites passes 16.2 pads with straps
+every 41 sites and 8.4 with straps every 79 sites. With 79 sites the planner stopped with 53 of
+the 61 oxa_fa9b_1 cells placed in the 20 rows (ORFS floorplan of commit 646852c with
+``STRAP_SITES=79`` on the command line, 2026-12-20). With 41 sites the 252 offset cells (57, 61,
+73 and 61) take the 11 highest double-height rows (``make block`` of the same commit).
 
 3. Checks
 ---------
@@ -172,8 +258,10 @@ under tests/.
    * - kept.py
      - every oxa instance of block/top.v is in the block with its master
    * - offsets.py
-     - each double-height master takes each site offset from the VDD straps, unmirrored and
-       mirrored in x, with its own cells, and the straps repeat at a whole number of sites
+     - the offset cells of each oxa master take exactly its offsets near a pad of either net in
+       both x orientations, once each, and exactly one offset clear of every pad, as section 2.1
+       gives them from the straps, the stacks' pads and the spacing read from the block; a
+       missing or extra offset is named
    * - ORFS final report
      - every supply shape is connected (PSM connectivity check)
    * - gate.py
@@ -186,7 +274,7 @@ density of the block are not part of it. block/report.tcl reads the routed block
 of the library (typ_1p20V_25C and slow_1p08V_125C) with the kit's and the library's Liberty of
 that corner and the flow's one extraction, and writes build/block/report.txt. For each ripple it
 reports the path from the bit-0 operand register through every carry output to the carry-out
-register, and it stops with an error if either path is not found.
+register, and it stops with an error if one of the four paths is not found.
 
 4. Results
 ----------
