@@ -7,7 +7,7 @@ source [file join $::env(BLOCK_DIR) stacks.tcl]
 
 # access points
 # The detailed router reuses the access points found before global routing (-no_pin_access in
-# DETAILED_ROUTE_ARGS), because on the abutted offset rows a second search would take most of the
+# DETAILED_ROUTE_ARGS), because on the offset rows a second search would take most of the
 # stage. Every connected pin and port must therefore hold one, which a cell added since would not.
 set lacking {}
 foreach inst [[ord::get_db_block] getInsts] {

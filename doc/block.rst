@@ -149,7 +149,7 @@ rail is then fed from the ring alone (review B1). No limit of the static drop is
 
 The flow searches the access points of every pin before global routing, and the detailed router
 reuses them (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``) instead of searching again, because
-the search is slow on the abutted offset rows. On the development machine, held to two cores,
+the search is slow on the offset rows. On the development machine, held to two cores,
 the stage took 214 s with the search run twice and 122 s with it run once (two runs of commit
 43de434 with uncommitted changes, one after the other, with 158 offset cells of each of two
 adders). The search runs before the hook removes the stacks, so some points keep clear of pads
