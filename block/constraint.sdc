@@ -2,7 +2,7 @@
 # constraint.sdc  clock and port timing of the oxadderdeck block
 # ----------------------------------------------------------------------
 
-set clk_period 5.0
+set clk_period 6.0
 
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
