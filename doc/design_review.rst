@@ -27,9 +27,9 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
        benches/probes/fa18a_levels.sp tt`` and ``ss``, gave 0 failing transitions of 56 at both
        corners. The lowest inner highs were 0.757 V (SUM) and 0.806 V (CARRY) at typ_1p20V_25C, and
        0.647 V and 0.708 V at slow_1p08V_125C. signoff's logic check passes for the extracted cell at
-       both corners (CI run of commit 2bd256e). The other adders are not built yet; pending rows
-       plan:cell:oxa_fa9b_1, plan:cell:oxa_fa13a_1 and
-       plan:cell:oxa_fa9a_1.
+       both corners (CI run of commit 2bd256e). It passes for oxa_fa9b_1 and oxa_fa13a_1 too
+       (full signoff run over 90e7597 on the development machine, 2026-12-20). oxa_fa9a_1 is not
+       built yet; pending row plan:cell:oxa_fa9a_1.
    * - R2
      - The swing rule counted a gate at a weak level as fully on, so 13B's S_N at 0.58 V and the
        carry mux of the ten-transistor adder paper both passed.
@@ -60,8 +60,10 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
      - The lvs fault runs a swapped netlist from tests/faults/ through the generator, and the logic
        fault patches the schematic and rebuilds. The deck faults use ``command`` and ``says``, and
        the rail fault patches the drawing code.
-     - not built yet; pending rows plan:fault:fa9b_no_restorer,
-       plan:fault:fa13a_swap_lvs, plan:fault:fa13a_swap_logic and
+     - fa13a_swap_lvs and fa13a_swap_logic in the sign-off configuration (section 8, V3). Both
+       builds fix the halves of the swapped cell's devices (tests/faults/fa13a_swap_halves.toml),
+       because the swapped cell has no wiring on the placement of the cell's own settings. The
+       other two faults are not built yet; pending rows plan:fault:fa9b_no_restorer and
        plan:fault:rail_vdd_outer.
    * - R6
      - The diffusion-input capacitance of 9B's CI read 7.4, 11.3 or 17.5 fF over 1, 5 or 20 ns,
@@ -655,7 +657,59 @@ in the following table; the fixes are in commit ee2c9ec and later.
        here.
      - doc/generator.rst.
 
-8. Open items
+8. Review of the plan for 9B, 13A, single height and the swing rule
+--------------------------------------------------------------------
+
+One reviewer who had no part in the plan read it with the project as built and ran one probe of
+the 57-vector sequence. The findings that bear on the two new adders, their faults and the block
+are restated below; V2 concerns the swing rule, which is not built yet (pending row
+plan:deck:swing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - V1
+     - The die has 20 double-height rows, and 158 offset cells of each of the two adders filled 16
+       of them, so two more masters could not be placed, and the offset script refused
+       single-height masters.
+     - high
+     - Each master is held at exactly the site offsets where its outline, widened by the Metal2
+       spacing on both sides, meets a stack pad, in both x orientations, plus one offset clear of
+       every pad. The pads of VSS stacks on the outer rails count as well as those of VDD stacks on
+       the middle rail, so a master takes 57 to 73 cells rather than the 30 to 36 of VDD alone.
+       The straps repeat every 41 sites instead of 79, because at 79 the rows passed too few pads
+       to hold the cells. The offset cells are placed after the grid, from its stacks, and
+       single-height masters go into CoreSite rows.
+     - offsets.py on every run of ``make block``, with DEF cases of a missing, a duplicate and an
+       extra clear offset and a single-height master (tests/test_offsets.py); signoff's routed
+       check; the block stage time of the closing run (Block, section 4).
+   * - V3
+     - In 13A with module 2's inputs swapped the carry mux is gated by CI_N, so CO = A & CI, and a
+       fault build that characterised the cell again would stop on an arc that B never switches.
+     - medium
+     - The logic fault's build draws that one cell again and characterises nothing. The committed
+       Liberty and Verilog keep the true function, against which signoff's logic check judges the
+       swapped transistors.
+     - signoff's faults check on fa13a_swap_logic, which turns the eight logic items of
+       oxa_fa13a_1 to fail, and on fa13a_swap_lvs, which turns lvs of oxa_fa13a_1 to fail
+       (full signoff run over 90e7597 on the development machine, 2026-12-20).
+   * - V4
+     - The leakage rows were to be restated as 'tool:' rows, which would say that signoff is wrong
+       where it reads Liberty leakage at the DC point as the format intends.
+     - medium
+     - The rows stay plain rows with the Liberty, DC and signoff values, one for each item, the
+       new cells' included. No ``differs`` entry is added, because it would take the failing
+       comparisons out of the arcs check. Which definition the Liberty carries must be decided
+       before any release.
+     - signoff/pending, printed on every run.
+
+9. Open items
 -------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.
