@@ -56,12 +56,20 @@ def access(lef, folder, only=None):
 
 
 LIBRARY = ROOT / "lef" / "oxa_cells.lef"
+ORIENT  = ("R0", "MY", "MX", "R180")
 
 
-# one run a cell, so that the cells' runs share the workers
-@pytest.mark.parametrize("cell", sorted(macros(LIBRARY)))
-def test_library_pins_all_have_access(tmp_path, cell):
-    assert access(LIBRARY, tmp_path, cell) == []
+def placed(pin):
+    """A blocked pin as cell, pin and orientation; copy n of a cell lies in the n-th orientation."""
+    instance, name = pin.split("/")
+    cell, copy = re.fullmatch(r"u_(\S+)_(\d+)", instance).groups()
+    return f"{cell} {name} in {ORIENT[int(copy)]}"
+
+
+# every cell of the library in one run
+def test_library_pins_all_have_access(tmp_path):
+    blocked = access(LIBRARY, tmp_path)
+    assert blocked == [], "no access point for " + ", ".join(placed(pin) for pin in blocked)
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -70,7 +78,9 @@ def test_unknown_cell_fails(tmp_path):
 
 
 def test_pin_under_metal2_has_no_access(tmp_path):
-    assert access(CASES / "blocked.lef", tmp_path) == [f"u_case_blocked_{copy}/A" for copy in range(4)]
+    blocked = access(CASES / "blocked.lef", tmp_path)
+    assert blocked == [f"u_case_blocked_{copy}/A" for copy in range(4)]
+    assert [placed(pin) for pin in blocked] == [f"case_blocked A in {orient}" for orient in ORIENT]
 
 
 def test_lef_without_macro_fails(tmp_path):

@@ -8,21 +8,29 @@ read_lef $::env(ACCESS_SITE)
 read_lef $::env(ACCESS_LEF)
 read_verilog $::env(ACCESS_NETLIST)
 link_design top
-initialize_floorplan -die_area {0 0 80 40} -core_area {10 10 70 30} -site DoubleHeightSite
+
+# one row long enough for every instance, two sites apart
+set block [ord::get_db_block]
+set gap   960
+set row   0
+foreach inst [$block getInsts] {
+    set row [expr {$row + [[$inst getMaster] getWidth] + $gap}]
+}
+set width [expr {$row / 1000.0 + 20}]
+initialize_floorplan -die_area [list 0 0 $width 40] -core_area [list 10 10 [expr {$width - 10}] 30] \
+    -site DoubleHeightSite
 source $platform/make_tracks.tcl
 
-# every orientation of the site, side by side
-set block  [ord::get_db_block]
+# every orientation of the site, by the copy number that ends each name
 set core   [$block getCoreArea]
 set x      [$core xMin]
 set orient {R0 MY MX R180}
-set i 0
 foreach inst [$block getInsts] {
-    $inst setOrient [lindex $orient [expr {$i % 4}]]
+    regexp {_([0-9]+)$} [$inst getName] -> copy
+    $inst setOrient [lindex $orient [expr {$copy % 4}]]
     $inst setOrigin $x [$core yMin]
     $inst setPlacementStatus FIRM
-    set x [expr {$x + [[$inst getMaster] getWidth] + 960}]
-    incr i
+    set x [expr {$x + [[$inst getMaster] getWidth] + $gap}]
 }
 place_pins -hor_layers Metal3 -ver_layers Metal2
 set_routing_layers -signal Metal2-Metal5
