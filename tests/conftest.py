@@ -1,5 +1,15 @@
 # ----------------------------------------------------------------------
-# conftest.py  long tests first, so that both workers end together
+# conftest.py  long tests first, and work shared by both workers
+# ----------------------------------------------------------------------
+
+import fcntl
+import os
+import shutil
+
+import pytest
+
+# ----------------------------------------------------------------------
+# long tests first
 # ----------------------------------------------------------------------
 
 # The tests below run the router's pin access, a generator build, the kit's DRC decks or
@@ -23,3 +33,32 @@ LONG = {
 
 def pytest_collection_modifyitems(items):
     items.sort(key=lambda item: -LONG.get(f"{item.path.name}::{item.name}", 0))
+
+
+# ----------------------------------------------------------------------
+# work shared by both workers
+# ----------------------------------------------------------------------
+
+# A module fixture runs once in each worker. A fixture that makes its files with shared() makes
+# them once in the whole run instead, in the run's base folder above those of the workers, and
+# a lock holds the other worker until they are made. A make that fails leaves no mark, so the
+# next test that asks runs it again and fails in turn.
+
+@pytest.fixture(scope="session")
+def shared(tmp_path_factory):
+    root = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        root = root.parent
+
+    def once(name, make):
+        folder, made = root / name, root / f"{name}.made"
+        with open(root / f"{name}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not made.exists():
+                shutil.rmtree(folder, ignore_errors=True)
+                folder.mkdir()
+                make(folder)
+                made.touch()
+        return folder
+
+    return once

@@ -114,11 +114,14 @@ def check(odb, folder):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("stacks")
-    code, log = openroad(["-no_init", str(CASES / "case.tcl")], folder, CASE_REMOVE="1")
-    assert code == 0, log
-    return folder, log
+def built(shared):
+    def make(folder):
+        code, log = openroad(["-no_init", str(CASES / "case.tcl")], folder, CASE_REMOVE="1")
+        (folder / "case.log").write_text(log)
+        assert code == 0, log
+
+    folder = shared("stacks_built", make)
+    return folder, (folder / "case.log").read_text()
 
 
 def test_strap_over_a_crossing_is_found(built):
@@ -164,14 +167,28 @@ def test_garbled_or_unmatched_listing_fails(built, tmp_path, line, message):
 # access points before detailed routing
 # ----------------------------------------------------------------------
 
-def route_hook(built, tmp_path, search=True, added=False):
-    """Exit status and log of block/route.tcl on the case, its ports placed, after the access
-    point search or without it, and with or without a cell added after the search."""
-    folder, _ = built
-    lines = [f"read_db {folder / 'before.odb'}",
-             "place_pins -hor_layers Metal3 -ver_layers Metal2"]
-    if search:
-        lines.append("pin_access")
+@pytest.fixture(scope="module")
+def searched(built, shared):
+    """The case with its ports placed and the access point search run, as global routing
+    leaves it for the detailed router."""
+    def make(folder):
+        script = folder / "search.tcl"
+        script.write_text(f"read_db {built[0] / 'before.odb'}\n"
+                          "place_pins -hor_layers Metal3 -ver_layers Metal2\n"
+                          "pin_access\n"
+                          f"write_db {folder / 'searched.odb'}\n")
+        code, log = openroad(["-no_init", str(script)], folder)
+        assert code == 0, log
+
+    return shared("stacks_searched", make) / "searched.odb"
+
+
+def route_hook(tmp_path, database, place_ports=False, added=False):
+    """Exit status and log of block/route.tcl on a database, its ports placed here or in it,
+    and with or without a cell added after the access point search."""
+    lines = [f"read_db {database}"]
+    if place_ports:
+        lines.append("place_pins -hor_layers Metal3 -ver_layers Metal2")
     if added:
         lines += ["set block [ord::get_db_block]",
                   "set added [odb::dbInst_create $block [[ord::get_db] findMaster sg13g2_inv_1] u_added]",
@@ -182,21 +199,21 @@ def route_hook(built, tmp_path, search=True, added=False):
     return openroad(["-no_init", str(script)], tmp_path)
 
 
-def test_hook_passes_once_every_pin_has_an_access_point(built, tmp_path):
-    code, log = route_hook(built, tmp_path)
+def test_hook_passes_once_every_pin_has_an_access_point(searched, tmp_path):
+    code, log = route_hook(tmp_path, searched)
     assert code == 0, log
     assert "stacks: removed 6 shapes" in log
     assert "route: every connected pin holds an access point" in log
 
 
-def test_cell_added_after_the_search_fails(built, tmp_path):
-    code, log = route_hook(built, tmp_path, added=True)
+def test_cell_added_after_the_search_fails(searched, tmp_path):
+    code, log = route_hook(tmp_path, searched, added=True)
     assert code != 0
     assert "route: 1 connected pins without an access point, first u_added/A" in log
 
 
 def test_hook_without_the_search_fails(built, tmp_path):
-    code, log = route_hook(built, tmp_path, search=False)
+    code, log = route_hook(tmp_path, built[0] / "before.odb", place_ports=True)
     # ten pins of the two adders and seven ports
     assert code != 0
     assert "route: 17 connected pins without an access point" in log
