@@ -55,14 +55,31 @@ def probe_value(output, name):
     return value
 
 
+def one_entry(deck, predecessor, folder):
+    """A copy of the probe deck whose loop enters the state from the one predecessor only.
+    Each pass of the loop resets the circuit, so that pass gives the same value as in the full
+    loop."""
+    text = Path(deck).read_text()
+    loops = re.findall(r"^foreach from ([0-7 ]+)$", text, re.M)
+    if len(loops) != 1:
+        raise ValueError(f"{deck}: {len(loops)} loops over the predecessors")
+    entry = str(int(predecessor, 2))
+    if entry not in loops[0].split():
+        raise ValueError(f"{deck}: no pass from {predecessor}")
+    copy = Path(folder) / f"{Path(deck).stem}_from_{predecessor}.sp"
+    copy.write_text(text.replace(f"foreach from {loops[0]}\n", f"foreach from {entry}\n"))
+    return copy
+
+
 # ----------------------------------------------------------------------
 # Report against the probe
 # ----------------------------------------------------------------------
 
-def test_leakage_agrees_with_extracted_probe():
+def test_leakage_agrees_with_extracted_probe(tmp_path):
     predecessor, reported = reported_leakage(REPORT, STATE)
 
-    result = subprocess.run([str(RUN), str(DECK), "tt"], cwd=ROOT, capture_output=True, text=True)
+    deck = one_entry(DECK, predecessor, tmp_path)
+    result = subprocess.run([str(RUN), str(deck), "tt"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, f"probe failed (exit {result.returncode}):\n{result.stderr}"
     probe = probe_value(result.stdout, f"i_vdd_ua_20n_from_{predecessor}")
 
@@ -88,6 +105,25 @@ def test_probe_value_missing_line_fails():
 def test_probe_value_garbled_number_fails(text):
     with pytest.raises(ValueError, match="garbled|not finite"):
         probe_value(f"i_vdd_ua_20n_from_100 = {text}\n", "i_vdd_ua_20n_from_100")
+
+
+def test_one_entry_keeps_only_the_pass_from_the_predecessor(tmp_path):
+    deck = one_entry(DECK, "100", tmp_path)
+    lines = deck.read_text().splitlines()
+    assert [line for line in lines if line.startswith("foreach")] == ["foreach from 4"]
+    assert len(lines) == len(DECK.read_text().splitlines())
+
+
+@pytest.mark.parametrize("text, words", [
+    ("foreach from 0 1 2 3\nend\n", "no pass from 100"),
+    ("* no loop\n", "0 loops"),
+    ("foreach from 4\nend\nforeach from 4\nend\n", "2 loops"),
+])
+def test_one_entry_refuses_a_deck_without_its_one_pass(tmp_path, text, words):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        one_entry(deck, "100", tmp_path)
 
 
 def test_missing_report_names_its_path(tmp_path):
