@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import re
 import signal
 import subprocess
 import tempfile
@@ -50,16 +51,17 @@ def leave_a_grandchild(pid_file):
 
 def test_stage_within_its_guard_prints_time_and_ratio():
     # a budget of 0.02 min gives a guard of 1.8 s
-    result = stage("quick", "0.02", "sleep", "1")
+    result = stage("quick", "0.02", "sleep", "0.5")
     assert result.returncode == 0
-    assert result.stdout.startswith("stage quick: 1.")
+    assert re.match(r"stage quick: 0\.[5-9] s, ", result.stdout), result.stdout
     assert "of its 0.02 min budget, exit 0" in result.stdout
 
 
 def test_stage_just_past_its_guard_fails_with_its_name():
-    result = stage("slow", "0.02", "sleep", "2.2")
+    # a budget of 0.01 min gives a guard of 0.9 s
+    result = stage("slow", "0.01", "sleep", "1.1")
     assert result.returncode == 124
-    assert "stage slow: time guard of 1.8 s expired" in result.stderr
+    assert "stage slow: time guard of 0.9 s expired" in result.stderr
 
 
 def test_stage_passes_on_the_exit_status():
@@ -76,17 +78,17 @@ def test_stage_refuses_a_garbled_budget_or_no_command():
 
 
 def test_guard_within_it_passes():
-    result = stage("--guard", "0.03", "whole-run", "40", "sleep", "1")
+    result = stage("--guard", "0.03", "whole-run", "40", "sleep", "0.5")
     assert result.returncode == 0
-    assert result.stdout.startswith("stage whole-run: 1.")
+    assert re.match(r"stage whole-run: 0\.[5-9] s, ", result.stdout), result.stdout
     assert "of its 40 min budget, exit 0" in result.stdout
 
 
 def test_guard_just_past_it_fails_with_its_name():
-    # a guard of 0.03 min is 1.8 s, whatever the budget
-    result = stage("--guard", "0.03", "whole-run", "40", "sleep", "2.2")
+    # a guard of 0.015 min is 0.9 s, whatever the budget
+    result = stage("--guard", "0.015", "whole-run", "40", "sleep", "1.1")
     assert result.returncode == 124
-    assert "stage whole-run: time guard of 1.8 s expired (budget 40 min)" in result.stderr
+    assert "stage whole-run: time guard of 0.9 s expired (budget 40 min)" in result.stderr
 
 
 def test_stage_refuses_a_garbled_or_missing_guard():
