@@ -48,11 +48,13 @@ def check(name, design, *extra, netlist=None, lefs=True):
 
 
 @pytest.fixture(scope="module")
-def correct_odb(tmp_path_factory):
-    path   = tmp_path_factory.mktemp("odb") / "rails_correct.odb"
-    result = openroad(CASES / "write_odb.py", CASES / "rails_correct.def", path, *case_lefs())
-    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
-    return path
+def correct_odb(shared):
+    def make(folder):
+        path   = folder / "rails_correct.odb"
+        result = openroad(CASES / "write_odb.py", CASES / "rails_correct.def", path, *case_lefs())
+        assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+
+    return shared("block_checks_odb", make) / "rails_correct.odb"
 
 
 # ----------------------------------------------------------------------
