@@ -5,12 +5,17 @@
 import os
 import re
 import subprocess
+from ctypes.util import find_library
 from pathlib import Path
 
 import pytest
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pin_access"
+
+# The search spends about a third of its time in glibc's malloc and free, so jemalloc is preloaded
+# where it is installed. The search and the points it finds stay the same.
+PRELOAD = {"LD_PRELOAD": find_library("jemalloc")} if find_library("jemalloc") else {}
 
 
 def macros(lef):
@@ -43,7 +48,7 @@ def access(lef, folder, only=None):
     netlist = folder / "top.v"
     netlist.write_text(f"module top ({', '.join(ports)});\n"
                        + "".join(f"  inout {p};\n" for p in ports) + "\n".join(lines) + "\nendmodule\n")
-    environment = dict(os.environ, ACCESS_LEF=str(lef), ACCESS_SITE=str(ROOT / "template/site.lef"),
+    environment = dict(os.environ, **PRELOAD, ACCESS_LEF=str(lef), ACCESS_SITE=str(ROOT / "template/site.lef"),
                        ACCESS_NETLIST=str(netlist))
     result = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "access.tcl")], cwd=folder,
                             env=environment, capture_output=True, text=True, timeout=600)

@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+from ctypes.util import find_library
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,10 @@ from oxadderdeck.block.stacks import conflicts, distance, place
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stacks"
 PAD   = ("Metal2", (0, 0, 2200, 290))
+
+# The access point search spends about a third of its time in glibc's malloc and free, so
+# jemalloc is preloaded for it where it is installed. The points it finds stay the same.
+PRELOAD = {"LD_PRELOAD": find_library("jemalloc")} if find_library("jemalloc") else {}
 
 
 def narrow_or_wide(width):
@@ -177,7 +182,7 @@ def searched(built, shared):
                           "place_pins -hor_layers Metal3 -ver_layers Metal2\n"
                           "pin_access\n"
                           f"write_db {folder / 'searched.odb'}\n")
-        code, log = openroad(["-no_init", str(script)], folder)
+        code, log = openroad(["-no_init", str(script)], folder, **PRELOAD)
         assert code == 0, log
 
     return shared("stacks_searched", make) / "searched.odb"
