@@ -13,7 +13,7 @@ import pytest
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pin_access"
 
-# The search spends about a third of its time in glibc's malloc and free, so jemalloc is preloaded
+# The search spends close to half of its time in glibc's malloc and free, so jemalloc is preloaded
 # where it is installed. The search and the points it finds stay the same.
 PRELOAD = {"LD_PRELOAD": find_library("jemalloc")} if find_library("jemalloc") else {}
 

@@ -15,7 +15,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stacks"
 PAD   = ("Metal2", (0, 0, 2200, 290))
 
-# The access point search spends about a third of its time in glibc's malloc and free, so
+# The access point search spends close to half of its time in glibc's malloc and free, so
 # jemalloc is preloaded for it where it is installed. The points it finds stay the same.
 PRELOAD = {"LD_PRELOAD": find_library("jemalloc")} if find_library("jemalloc") else {}
 
