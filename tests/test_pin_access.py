@@ -5,12 +5,17 @@
 import os
 import re
 import subprocess
+from ctypes.util import find_library
 from pathlib import Path
 
 import pytest
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pin_access"
+
+# The search spends close to half of its time in glibc's malloc and free, so jemalloc is preloaded
+# where it is installed. The search and the points it finds stay the same.
+PRELOAD = {"LD_PRELOAD": find_library("jemalloc")} if find_library("jemalloc") else {}
 
 
 def macros(lef):
@@ -43,7 +48,7 @@ def access(lef, folder, only=None):
     netlist = folder / "top.v"
     netlist.write_text(f"module top ({', '.join(ports)});\n"
                        + "".join(f"  inout {p};\n" for p in ports) + "\n".join(lines) + "\nendmodule\n")
-    environment = dict(os.environ, ACCESS_LEF=str(lef), ACCESS_SITE=str(ROOT / "template/site.lef"),
+    environment = dict(os.environ, **PRELOAD, ACCESS_LEF=str(lef), ACCESS_SITE=str(ROOT / "template/site.lef"),
                        ACCESS_NETLIST=str(netlist))
     result = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "access.tcl")], cwd=folder,
                             env=environment, capture_output=True, text=True, timeout=600)
@@ -56,12 +61,20 @@ def access(lef, folder, only=None):
 
 
 LIBRARY = ROOT / "lef" / "oxa_cells.lef"
+ORIENT  = ("R0", "MY", "MX", "R180")
 
 
-# one run a cell, so that the cells' runs share the workers
-@pytest.mark.parametrize("cell", sorted(macros(LIBRARY)))
-def test_library_pins_all_have_access(tmp_path, cell):
-    assert access(LIBRARY, tmp_path, cell) == []
+def placed(pin):
+    """A blocked pin as cell, pin and orientation; copy n of a cell lies in the n-th orientation."""
+    instance, name = pin.split("/")
+    cell, copy = re.fullmatch(r"u_(\S+)_(\d+)", instance).groups()
+    return f"{cell} {name} in {ORIENT[int(copy)]}"
+
+
+# every cell of the library in one run
+def test_library_pins_all_have_access(tmp_path):
+    blocked = access(LIBRARY, tmp_path)
+    assert blocked == [], "no access point for " + ", ".join(placed(pin) for pin in blocked)
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -70,7 +83,9 @@ def test_unknown_cell_fails(tmp_path):
 
 
 def test_pin_under_metal2_has_no_access(tmp_path):
-    assert access(CASES / "blocked.lef", tmp_path) == [f"u_case_blocked_{copy}/A" for copy in range(4)]
+    blocked = access(CASES / "blocked.lef", tmp_path)
+    assert blocked == [f"u_case_blocked_{copy}/A" for copy in range(4)]
+    assert [placed(pin) for pin in blocked] == [f"case_blocked A in {orient}" for orient in ORIENT]
 
 
 def test_lef_without_macro_fails(tmp_path):
