@@ -217,3 +217,22 @@ def test_library_abstract_needs_every_cell(tmp_path):
     (tmp_path / "lef" / "case_inv.lef").write_text("VERSION 5.7 ;\nEND LIBRARY\n")
     with pytest.raises(BuildError, match="case_inv: LEF has no macro case_inv"):
         build.write_library(["case_inv"], tmp_path)
+
+
+# ----------------------------------------------------------------------
+# hash seed of the command line
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("seed", [None, "", "1", "random"])
+def test_command_starts_again_under_hash_seed_zero(seed):
+    environ = {} if seed is None else {"PYTHONHASHSEED": seed}
+    calls = []
+    build.fixed_hash_seed(["--one", "oxa_case_1"], environ, lambda path, args: calls.append(args))
+    assert environ["PYTHONHASHSEED"] == "0"
+    assert len(calls) == 1 and calls[0][1:] == ["-m", "oxadderdeck.generator", "--one", "oxa_case_1"]
+
+
+def test_command_under_hash_seed_zero_goes_on():
+    calls = []
+    build.fixed_hash_seed([], {"PYTHONHASHSEED": "0"}, lambda path, args: calls.append(args))
+    assert calls == []

@@ -4,6 +4,7 @@
 
 import sys
 
-from .build import main
+from .build import fixed_hash_seed, main
 
+fixed_hash_seed(sys.argv[1:])
 sys.exit(main())

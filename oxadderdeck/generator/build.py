@@ -151,6 +151,18 @@ def generate_apart(name, cells=ROOT / "cells", build=ROOT / "build"):
     return json.loads((Path(build) / "generator" / f"{name}.json").read_text())
 
 
+def fixed_hash_seed(argv, environ=os.environ, execv=os.execv):
+    """Start the generator again under hash seed 0 unless it already runs under it.
+
+    Python seeds its string hashing anew in every process, and the order of sets of net names
+    reaches the router and the wiring model, so two builds of one cell could be wired apart.
+    """
+    if environ.get("PYTHONHASHSEED") == "0":
+        return
+    environ["PYTHONHASHSEED"] = "0"
+    execv(sys.executable, [sys.executable, "-m", "oxadderdeck.generator", *argv])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m oxadderdeck.generator")
     parser.add_argument("cells", nargs="*", help="cells to generate (default: every folder under cells/)")
