@@ -20,12 +20,15 @@ import pytest
 
 # seconds of one core, with four cells in the library
 LONG = {
-    "test_pin_access.py::test_library_pins_all_have_access":                                 50,
     "test_widths.py::test_step_cases_draw_each_width_in_both_orders_and_pass_the_kit_deck": 25,
+    "test_pin_access.py::test_library_pins_all_have_access[oxa_fa28_1]":                     17,
+    "test_pin_access.py::test_library_pins_all_have_access[oxa_fa18a_1]":                    15,
+    "test_pin_access.py::test_library_pins_all_have_access[oxa_fa9b_1]":                     10,
     "test_stacks.py::test_hook_passes_once_every_pin_has_an_access_point":                   9,
     "test_generator.py::test_wiring_latch_one_track_fewer_has_no_wiring":                    6,
     "test_generator.py::test_build_of_an_unwireable_grid_draws_nothing":                     6,
     "test_generator.py::test_build_twice_gives_the_same_lef_and_shapes":                     6,
+    "test_pin_access.py::test_library_pins_all_have_access[oxa_fa13a_1]":                    6,
 }
 
 

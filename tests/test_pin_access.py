@@ -71,9 +71,11 @@ def placed(pin):
     return f"{cell} {name} in {ORIENT[int(copy)]}"
 
 
-# every cell of the library in one run
-def test_library_pins_all_have_access(tmp_path):
-    blocked = access(LIBRARY, tmp_path)
+# One run a cell, so that the cells' runs share the workers. A single run over every cell is no
+# faster, because the search takes each cell and orientation in turn either way.
+@pytest.mark.parametrize("cell", sorted(macros(LIBRARY)))
+def test_library_pins_all_have_access(tmp_path, cell):
+    blocked = access(LIBRARY, tmp_path, cell)
     assert blocked == [], "no access point for " + ", ".join(placed(pin) for pin in blocked)
 
 
