@@ -6,11 +6,12 @@ a build report. It is run as ``python -m oxadderdeck.generator [CELL ...]`` and 
 build/gds/CELL.gds, build/lef/CELL.lef, build/generator/CELL.json and the library abstract
 build/lef/oxa_cells.lef. Each cell is built in a process of its own, as many at once as there
 are cores, because z3 keeps state between solves and a cell built after another one could
-otherwise be wired differently. The command starts itself again under ``PYTHONHASHSEED=0``,
-because the order of sets of net names reaches the router and the wiring model. Before, two
-builds of oxa_fa9b_1 from one commit (7512dcf, one on the development machine and one in a clean
-clone, 2026-12-20) gave first wirings of cost 1,281 and 1,220 and different layouts, while the
-other three cells came out the same. The library abstract is written only by a run that built
+otherwise be wired differently. Two builds of oxa_fa9b_1 from one commit (7512dcf, one on the
+development machine and one in a clean clone, 2026-12-20) gave first wirings of cost 1,281 and
+1,220 and different layouts, because the wiring model iterated over sets of net names, whose
+order follows Python's per-process hash seed. The model now sorts them, and the command also
+starts itself again under ``PYTHONHASHSEED=0``. tests/test_generator.py builds a case whose
+wiring is held in part under hash seeds 0 and 1 and requires the same report, LEF and shapes. The library abstract is written only by a run that built
 every cell. Under ``time`` the build report gives the wall and CPU time of the build in the cell's
 process, in total and for placement, wiring and drawing, and the CPU time of the whole process
 with its start-up.

@@ -23,6 +23,7 @@ LONG = {
     "test_widths.py::test_step_cases_draw_each_width_in_both_orders_and_pass_the_kit_deck": 25,
     "test_pin_access.py::test_library_pins_all_have_access[oxa_fa28_1]":                     17,
     "test_pin_access.py::test_library_pins_all_have_access[oxa_fa18a_1]":                    15,
+    "test_generator.py::test_wiring_held_in_part_is_the_same_under_two_hash_seeds":          11,
     "test_pin_access.py::test_library_pins_all_have_access[oxa_fa9b_1]":                     10,
     "test_stacks.py::test_hook_passes_once_every_pin_has_an_access_point":                   9,
     "test_generator.py::test_wiring_latch_one_track_fewer_has_no_wiring":                    6,

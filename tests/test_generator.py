@@ -3,6 +3,10 @@
 # ----------------------------------------------------------------------
 
 import copy
+import json
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -236,3 +240,23 @@ def test_command_under_hash_seed_zero_goes_on():
     calls = []
     build.fixed_hash_seed([], {"PYTHONHASHSEED": "0"}, lambda path, args: calls.append(args))
     assert calls == []
+
+
+def build_under_hash_seed(seed, folder):
+    """case_part built in a process of its own with the given hash seed, the command's restart
+    bypassed, so that the build itself is what is compared."""
+    script = ("import json, sys; from pathlib import Path; from oxadderdeck.generator import build; "
+              "report = build.generate('case_part', cells=Path(sys.argv[1]), build=Path(sys.argv[2])); "
+              "print(json.dumps(report['wiring'], sort_keys=True))")
+    result = subprocess.run([sys.executable, "-c", script, str(CASES), str(folder)], cwd=ROOT,
+                            env=dict(os.environ, PYTHONHASHSEED=seed), capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def test_wiring_held_in_part_is_the_same_under_two_hash_seeds(tmp_path):
+    one, two = (build_under_hash_seed(seed, tmp_path / seed) for seed in ("0", "1"))
+    assert one["router"]["first_wiring"] == "router, in part"
+    assert one == two
+    assert (tmp_path / "0/lef/case_part.lef").read_bytes() == (tmp_path / "1/lef/case_part.lef").read_bytes()
+    assert shapes(tmp_path / "0/gds/case_part.gds") == shapes(tmp_path / "1/gds/case_part.gds")

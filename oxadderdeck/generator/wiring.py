@@ -501,13 +501,13 @@ class Model:
             if not p.fixed and p.owner is None and free & set(p.nets) and len(p.nets) > 1:
                 add(_count([lit(p, m) for m in p.nets], "at-most", 1))
         for bar, a, b in self.bars:
-            for n in free & set(bar.nets):
+            for n in sorted(free & set(bar.nets)):
                 add(_or([_not(lit(bar, n)), _and([lit(a, n), lit(b, n)])]))
         for cut, lower, upper in self.vias:
-            for n in free & set(cut.nets):
+            for n in sorted(free & set(cut.nets)):
                 add(_or([_not(lit(cut, n)), _and([lit(lower, n), lit(upper, n)])]))
         for pin in self.pins:
-            for n in free & set(pin.nets):
+            for n in sorted(free & set(pin.nets)):
                 base = [self.primitives[i] for i in sorted(self.touching.get(pin.index, ()))
                         if self.primitives[i].kind in ("node1", "bar1", "fixed", "gpad")]
                 add(_or([_not(lit(pin, n))] + [lit(q, n) for q in base]))
@@ -580,7 +580,7 @@ class Model:
         for p in self.primitives:
             if p.fixed or p.owner is not None or p.kind in ("pin", "gpad") or p.layer is None:
                 continue
-            for n in free & set(p.nets):
+            for n in sorted(free & set(p.nets)):
                 add(_or([_not(lit(p, n))] + support.get((p.index, n), [])))
 
         terms = [(lit(p, n)[1:-1], COST[p.kind]) for p in self.primitives if p.kind in COST
@@ -613,7 +613,7 @@ class Model:
             core = {str(literal) for literal in solver.unsat_core()} & set(held)
             if not core:
                 return result
-            for name in core:
+            for name in sorted(core):
                 del held[name]
             self.released |= core
             self.repairs += 1
