@@ -20,7 +20,7 @@ from oxadderdeck.characterise.measure import (ArcTables, CellResult, arc_runs, a
                                               capacitance_points, edge_figures, entry_sequence,
                                               measure_leakage, pin_capacitance)
 from oxadderdeck.characterise.run import main, middle_figures
-from oxadderdeck.characterise.stepcheck import compare
+from oxadderdeck.characterise.stepcheck import compare, figure_key, merge_figures
 from oxadderdeck.characterise.waveform import read_wrdata
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -420,3 +420,21 @@ def test_corners_come_from_the_sign_off_configuration():
 def test_cell_outside_the_library_is_refused(capsys):
     assert main(["oxa_nocell_1", "--build", "unused"]) == 1
     assert "['oxa_nocell_1'] are not cells of the library" in capsys.readouterr().err
+
+
+def test_step_figures_of_two_cells_with_the_same_arc_names_stay_apart():
+    from types import SimpleNamespace
+    first  = SimpleNamespace(name="A_B1_CI0", cell=SimpleNamespace(name="oxa_fa9b_1"))
+    second = SimpleNamespace(name="A_B1_CI0", cell=SimpleNamespace(name="oxa_fa13a_1"))
+    measured = {}
+    merge_figures(measured, {figure_key(first, "s0l0r", "S_N"): {"energy": 1.0}})
+    merge_figures(measured, {figure_key(second, "s0l0r", "S_N"): {"energy": 2.0}})
+    assert sorted(value["energy"] for value in measured.values()) == [1.0, 2.0]
+
+
+def test_step_figures_measured_twice_fail():
+    from types import SimpleNamespace
+    run = SimpleNamespace(name="A_B1_CI0", cell=SimpleNamespace(name="oxa_fa9b_1"))
+    measured = {figure_key(run, "s0l0r", "S_N"): {"energy": 1.0}}
+    with pytest.raises(CharacteriseError, match="measured twice"):
+        merge_figures(measured, {figure_key(run, "s0l0r", "S_N"): {"energy": 1.5}})

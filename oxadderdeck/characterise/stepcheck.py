@@ -18,6 +18,18 @@ def corner_points(run, last_slew, last_load):
             if (point.meta.get("slew"), point.meta.get("load")) in keep]
 
 
+def figure_key(run, label, output):
+    return (run.cell.name, run.name, label, output)
+
+
+def merge_figures(into, figures):
+    """Add one run's figures, refused where a key is taken already."""
+    taken = sorted(set(into) & set(figures))
+    if taken:
+        raise CharacteriseError(f"step check: figures {taken[:4]} measured twice")
+    into.update(figures)
+
+
 def figures_of(run, settings):
     pin, side = run.key
     outputs = switched(run.cell, pin, side)
@@ -29,7 +41,7 @@ def figures_of(run, settings):
         levels = {output: high == rising for output, high in outputs.items()}
         for output, values in edge_figures(waves, run.cell, run.corner, settings, pin, point,
                                            levels, what).items():
-            found[(run.name, point.label, output)] = values
+            found[figure_key(run, point.label, output)] = values
     return found
 
 
@@ -82,7 +94,7 @@ def step_check(corners, names, settings, build, workers, log=print):
             measured[label] = {}
             for run_corner, run_label, run in pairs:
                 if run_corner is corner and run_label == label:
-                    measured[label].update(figures_of(run, settings))
+                    merge_figures(measured[label], figures_of(run, settings))
         cpu = {label: sum(run.cpu for c, l, run in pairs if c is corner and l == label)
                for label in ("coarse", "fine")}
         lines.append(f"{corner.name}: {cpu['coarse']:.1f} s and {cpu['fine']:.1f} s of one core")
@@ -96,7 +108,7 @@ def step_check(corners, names, settings, build, workers, log=print):
                          f"worst deviation {worst[3]:.3f}% ({' '.join(worst[0])}: {worst[1]:.6g} "
                          f"{unit} against {worst[2]:.6g} {unit}), {len(failed)} over {limit}%")
             for key, a, b, deviation in rows:
-                lines.append(f"  {quantity:<7}{' '.join(key):<28} {a:12.6g} {b:12.6g} {deviation:8.3f}%")
+                lines.append(f"  {quantity:<7}{' '.join(key):<40} {a:12.6g} {b:12.6g} {deviation:8.3f}%")
             status |= bool(failed)
     report = folder / "report.txt"
     report.write_text("\n".join(lines) + "\n")
