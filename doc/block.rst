@@ -178,6 +178,10 @@ is 15 offsets for each net, against (4.80 + 1.84 + 0.42) / 0.48 = 14.7, and the 
 offset cells. The offsets of every master are given in the following table. The clear offset is
 the one farthest from every near offset, the lowest of equals.
 
+With straps every 41 sites a master can be at most 15 sites (7.20 um) wide. A 15-site master
+comes near a pad at 40 of the 41 offsets and keeps one clear offset, 23, with 81 offset cells. A
+16-site master is near a pad at every offset, and block/make_top.py stops with that message.
+
 .. list-table::
    :header-rows: 1
 
@@ -232,9 +236,13 @@ mirrored about x in every second row. The library has no single-height cell yet,
 is exercised by the tests only.
 
 An offset cell can sit only near a pad, so a row holds at most two for each pad it passes, one
-starting before the pad and one abutting it. A master of W sites therefore needs about 4 W such
-places, 168 for the four adders. A double-height row of 333 sites passes 16.2 pads with straps
-every 41 sites and 8.4 with straps every 79 sites. With 79 sites the planner stopped with 53 of
+starting before the pad and one abutting it. The 252 offset cells of the four adders therefore
+need at least 126 pad passes, and in practice more, because a cell must also take its own
+offset. A double-height row of 333 sites passes 16.2 pads with straps every 41 sites and 8.4
+with straps every 79 sites. The row count follows from the planner's packing, not from the pad
+count alone: with the pads of VDD alone (128 cells) the cells still take 11 rows at 41 sites,
+and at 79 sites they do not fit either (27 of the 31 oxa_fa9b_1 cells placed), in a packing
+probe of the planner's order on 2026-12-20, not kept. With 79 sites the planner stopped with 53 of
 the 61 oxa_fa9b_1 cells placed in the 20 rows (ORFS floorplan of commit 646852c with
 ``STRAP_SITES=79`` on the command line, 2026-12-20). With 41 sites the 252 offset cells (57, 61,
 73 and 61) take the 11 highest double-height rows (``make block`` of the same commit).
@@ -268,6 +276,14 @@ under tests/.
      - the worst setup and hold slack at both corners are not negative, and the last antenna
        check after routing finds no net violation; the worst static drop of each supply is
        printed
+
+The clock period is 6.0 ns (block/constraint.sdc). It was 5.0 ns while the block held
+oxa_fa18a_1 and oxa_fa28_1 alone, but the ripples of oxa_fa13a_1 and oxa_fa9b_1 do not meet it
+at slow_1p08V_125C. In ``make block`` over c38e54d the worst path, u_fa13a_b_reg0 through three
+CO_N and the S_N of bit 3 to u_fa13a_s_reg3, arrived at 5.312 ns, a slack of -0.386 ns at
+5.0 ns. The miss is kept as pending row plan:block:period_5ns. Every worst path of the block
+runs from register to register on the one clock, so its slack at 5.0 ns is the reported slack
+at 6.0 ns less 1.0 ns.
 
 signoff's routed check then runs the kit's DRC and LVS on 6_final.gds. Timing, antennas and
 density of the block are not part of it. block/report.tcl reads the routed block at each corner
