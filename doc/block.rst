@@ -281,9 +281,9 @@ The clock period is 6.0 ns (block/constraint.sdc). It was 5.0 ns while the block
 oxa_fa18a_1 and oxa_fa28_1 alone, but the ripples of oxa_fa13a_1 and oxa_fa9b_1 do not meet it
 at slow_1p08V_125C. In ``make block`` over c38e54d the worst path, u_fa13a_b_reg0 through three
 CO_N and the S_N of bit 3 to u_fa13a_s_reg3, arrived at 5.312 ns, a slack of -0.386 ns at
-5.0 ns. The miss is kept as pending row plan:block:period_5ns. Every worst path of the block
-runs from register to register on the one clock, so its slack at 5.0 ns is the reported slack
-at 6.0 ns less 1.0 ns.
+5.0 ns. The miss is kept as pending row plan:block:period_5ns. The worst setup path at each corner runs
+from register to register on the one clock, so its slack at 5.0 ns is the reported slack at
+6.0 ns less 1.0 ns.
 
 signoff's routed check then runs the kit's DRC and LVS on 6_final.gds. Timing, antennas and
 density of the block are not part of it. block/report.tcl reads the routed block at each corner
