@@ -709,7 +709,79 @@ plan:deck:swing).
        before any release.
      - signoff/pending, printed on every run.
 
-9. Open items
--------------
+9. Review of the 9B and 13A change
+----------------------------------
+
+A fresh reviewer read the change from commit 492a808 to 90e7597 (the two new adders, the swap
+faults, the offset cells of section 8's V1 and the four-adder results), built the cells, the
+block and a signoff run in a worktree of its own, and ran probes in scratch folders on
+2026-12-20. The sizing document and the pytest changes were not part of it. The findings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - N1
+     - oxa_fa9b_1's layout followed Python's per-process hash seed. Four builds of 90e7597 gave
+       four layouts (first wiring costs 1,220, 1,323, 1,240 and 1,282), so a clean clone's
+       ``make check`` stopped at the block stage, whose LEF differed from the committed one. Only
+       oxa_fa9b_1, whose first wiring is held in part, was affected.
+     - high
+     - The wiring model iterates over sorted net names and releases held shapes in sorted order,
+       and the command starts itself again under ``PYTHONHASHSEED=0``. The views were built
+       again. oxa_fa13a_1, oxa_fa18a_1 and oxa_fa28_1 are unchanged.
+     - tests/test_generator.py: a case whose wiring is held in part (case_part) builds the same
+       report, LEF and shapes under hash seeds 0 and 1; the command's restart in both cases of
+       the seed. The same case under the old model gave four step counts for four seeds.
+   * - N2
+     - ``make char-step`` keyed its figures by arc and point without the cell, so of several
+       cells with the same arc names only the last was compared.
+     - medium
+     - The key holds the cell's name, and a figure measured twice stops the step check.
+     - tests/test_characterise.py: two cells with the same arc name stay apart, and a repeated
+       key fails.
+   * - N3
+     - The new cells fail the step check's 2% energy bound (up to 14.9% and 16.5% at the slow
+       corner), at the fastest as well as the slowest slew, which pending row
+       plan:figure:char_step_energy did not say.
+     - medium
+     - The row gives both cells' counts and worst deviations. The bound is not changed.
+     - signoff/pending; ``make char-step``.
+   * - N4
+     - The new cells' generator times are over the 30 s of one core a cell, and pending row
+       plan:speed:generate named only oxa_fa28_1.
+     - medium
+     - The row gives every cell's time from the closing run.
+     - signoff/pending; the generate stage's report of each cell.
+   * - N5
+     - Moving the block's clock from 5.0 to 6.0 ns makes a failing slack pass, and the pending row
+       cited a figure that no run prints any more. The oxa_fa9b_1 ripple misses 5.0 ns too.
+     - low
+     - The period stays at 6.0 ns with the row plan:block:period_5ns, which names both ripples.
+       Block, section 3, states the period, the 5.0 ns miss and how the slack at 5.0 ns follows
+       from the reported one. No specification sets the period, and gate.py is unchanged.
+     - signoff/pending; ``make block``.
+   * - N6
+     - With straps every 41 sites a master wider than 15 sites has no clear offset, and
+       make_top.py stops. This limit was not written down.
+     - low
+     - Block, section 2.1, states it.
+     - None; the library's widest master has 13 sites.
+   * - N7
+     - The estimate of 4 W pad places a master (168 for the four adders) did not follow from the
+       two cells a pad pass can hold.
+     - low
+     - Block, section 2.2, gives the lower bound of 126 pad passes and the planner's packing
+       figures instead.
+     - None; document only.
+
+10. Open items
+--------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.
