@@ -76,7 +76,7 @@ def level_columns(cell, change=None):
     for net in (*cell.outputs, *cell.inner):
         values = []
         for k, code in enumerate(codes):
-            level = change.get((net, k), VDD * sizing.logic(net, code))
+            level = change.get((net, k), VDD * sizing.logic(net, code, cell.function))
             values += [level, level]
         key = f"v({net.lower()}1)" if net in cell.outputs else f"v(x1.{net.lower()})"
         columns[key] = numpy.array(values)
@@ -140,8 +140,9 @@ def test_case_with_one_pair_sizes_every_inverter():
     assert case.label == "fa18a_1120-740_1120-740_1120-740"
 
 
-def test_sweep_cases_are_within_the_limits():
-    cases = [sizing.parse_case(text) for text in sizing.SWEEP]
+@pytest.mark.parametrize("keyword", ["sweep", "sweep9b", "sweep13a"])
+def test_sweep_cases_are_within_the_limits(keyword):
+    cases = [sizing.parse_case(text) for text in sizing.SWEEPS[keyword]]
     assert len({case.label for case in cases}) == len(cases)
 
 
@@ -169,6 +170,195 @@ def test_schematic_without_an_inverter_device_is_refused(tmp_path):
     (folder / "oxa_fa18a_1.spice").write_text(text)
     with pytest.raises(ProbeError, match="wanted"):
         sizing.netlist(sizing.parse_case("fa18a:1.12/0.74"), cells=tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Pass-transistor adders
+# ----------------------------------------------------------------------
+
+PASS_CASES = {"fa9b": "0.55/0.74,0.96/0.74,0.55/0.74", "fa13a": "0.55/0.74,0.96/0.74,0.55/0.74"}
+
+
+def test_pass_adder_with_one_pair_sizes_three_inverters():
+    case = sizing.parse_case("fa13a:0.74/0.96")
+    assert case.cell is sizing.FA13A and case.widths == ((0.74, 0.96),) * 3
+    case = sizing.parse_case("fa9b:0.74/0.96")
+    assert case.widths == ((0.74, 0.96),) * 3 + ((0.74, 1.12),)
+    assert case.label == "fa9b_740-960_740-960_740-960_740-1120"
+
+
+def test_9b_takes_its_g_xnor_inverter_as_a_fourth_pair():
+    case = sizing.parse_case("fa9b:0.55/0.74,0.96/0.74,0.55/0.74,0.42/0.74")
+    assert case.widths[3] == (0.42, 0.74)
+
+
+@pytest.mark.parametrize("cell", ["fa9b", "fa13a"])
+@pytest.mark.parametrize("position", [0, 1, 2])
+@pytest.mark.parametrize("pair", ["0.41/0.74", "1.13/0.74", "0.74/0.73", "0.74/1.51"])
+def test_pass_adder_width_past_limit_is_refused(cell, position, pair):
+    pairs = PASS_CASES[cell].split(",")
+    pairs[position] = pair
+    with pytest.raises(ProbeError, match="outside"):
+        sizing.parse_case(f"{cell}:{','.join(pairs)}")
+
+
+@pytest.mark.parametrize("pair", ["0.41/0.74", "1.13/0.74", "0.74/0.73", "0.74/1.51"])
+def test_g_xnor_width_past_limit_is_refused(pair):
+    with pytest.raises(ProbeError, match="outside"):
+        sizing.parse_case(f"fa9b:{PASS_CASES['fa9b']},{pair}")
+
+
+@pytest.mark.parametrize("text", [
+    "fa9b:0.55/0.74,0.96/0.74",
+    "fa13a:0.55/0.74,0.96/0.74,0.55/0.74,0.74/1.12",
+    "fa9b:0.55/0.74,0.96/0.74,0.55/0.74,0.74/1.12,0.74/1.12",
+    "fa9b:0.55-0.74",
+    "fa13a:0.55/0.74/0.9",
+    "fa13a:",
+    "fa9a:0.55/0.74",
+    "fa13a-swapped:0.55/0.74",
+    "FA9B:0.55/0.74",
+])
+def test_garbled_pass_adder_case_is_refused(text):
+    with pytest.raises(ProbeError):
+        sizing.parse_case(text)
+
+
+def inverter_widths(text):
+    return {line.split()[0]: line.split()[-3] for line in text.splitlines() if line.startswith("X")}
+
+
+def test_9b_inverter_widths_are_written_into_the_schematic():
+    case = sizing.parse_case("fa9b:0.42/0.74,0.9/0.96,0.74/1.24,0.55/1.5")
+    text, ports = sizing.netlist(case)
+    assert ports == ("A", "B", "CI", "S_N", "CO_N", "VDD", "VSS")
+    widths = inverter_widths(text)
+    assert (widths["XN3"], widths["XP3"]) == ("w=0.420u", "w=0.740u")
+    assert (widths["XN7"], widths["XP7"]) == ("w=0.900u", "w=0.960u")
+    assert (widths["XN8"], widths["XP8"]) == ("w=0.740u", "w=1.240u")
+    assert (widths["XN4"], widths["XP4"]) == ("w=0.550u", "w=1.500u")
+    assert (widths["XN5"], widths["XP5"], widths["XN6"], widths["XP6"]) == \
+        ("w=0.74u", "w=1.12u", "w=0.74u", "w=1.12u")
+
+
+def test_13a_inverter_widths_are_written_into_the_schematic():
+    case = sizing.parse_case("fa13a:0.42/0.74,0.9/0.96,0.74/1.24")
+    text, _ = sizing.netlist(case)
+    widths = inverter_widths(text)
+    assert (widths["XN3"], widths["XP3"]) == ("w=0.420u", "w=0.740u")
+    assert (widths["XN6"], widths["XP6"]) == ("w=0.900u", "w=0.960u")
+    assert (widths["XN7"], widths["XP7"]) == ("w=0.740u", "w=1.240u")
+    assert (widths["XN4"], widths["XP4"], widths["XN5"], widths["XP5"]) == \
+        ("w=0.74u", "w=1.12u", "w=0.74u", "w=1.12u")
+
+
+@pytest.mark.parametrize("cell, device", [
+    ("oxa_fa9b_1", "XP4"), ("oxa_fa9b_1", "XN8"), ("oxa_fa13a_1", "XN6"), ("oxa_fa13a_1", "XP3"),
+])
+def test_pass_adder_without_an_inverter_device_is_refused(tmp_path, cell, device):
+    source = sizing.CELLS / cell / f"{cell}.spice"
+    folder = tmp_path / cell
+    folder.mkdir()
+    lines = source.read_text().splitlines()
+    (folder / f"{cell}.spice").write_text("\n".join(line for line in lines if not line.startswith(device)))
+    tag = "fa9b" if cell == "oxa_fa9b_1" else "fa13a"
+    with pytest.raises(ProbeError, match="wanted"):
+        sizing.netlist(sizing.parse_case(f"{tag}:0.74/0.74"), cells=tmp_path)
+
+
+def test_inverter_maps_name_devices_of_their_schematics():
+    for cell in (sizing.SERF, sizing.FA9B, sizing.FA13A):
+        text = (sizing.CELLS / cell.name / f"{cell.name}.spice").read_text()
+        names = {line.split()[0] for line in text.splitlines() if line.startswith("X")}
+        for _, n, p in cell.inverters:
+            assert n in names and p in names
+
+
+def test_swapped_case_reads_the_fault_netlist():
+    case = sizing.parse_case("fa13a-swapped")
+    assert case.label == "fa13a-swapped" and not case.cell.gated
+    assert case.cell.benches == ("levels",)
+    text, _ = sizing.netlist(case)
+    assert "deliberate test bug" in text
+    assert [line.split()[:3] for line in text.splitlines() if line.startswith("XN3")] == \
+        [["XN3", "MID_N", "CI"]]
+
+
+def test_swapped_carry_is_a_and_ci():
+    for code in range(8):
+        a, c = sizing.bit(code, "A"), sizing.bit(code, "CI")
+        assert sizing.logic("CO_N", code, "swapped") == 1 - (a & c)
+        assert sizing.logic("S_N", code, "swapped") == sizing.logic("S_N", code)
+    assert sizing.logic("CO_N", 0b110, "swapped") != sizing.logic("CO_N", 0b110)
+
+
+def test_d_of_9b_follows_ci_and_mid():
+    assert [sizing.logic("D", code) for code in range(8)] == [0, 1, 1, 1, 1, 1, 0, 1]
+
+
+# ----------------------------------------------------------------------
+# Swapped 13A levels
+# ----------------------------------------------------------------------
+
+def entries_into(vector):
+    codes = sizing.vectors(sizing.SEQUENCE)
+    return [k for k in range(1, len(codes)) if codes[k] == vector]
+
+
+def test_swapped_levels_are_judged_by_its_own_function():
+    result = sizing.measure_levels(level_columns(sizing.SWAPPED), sizing.SWAPPED, VDD)
+    assert not result["failures"]
+    assert result["worst_low"]["CO_N"]["level"] == pytest.approx(0.0)
+
+
+def test_swapped_output_off_its_rail_is_reported_not_gated():
+    k = entries_into(0b111)[0]
+    columns = level_columns(sizing.SWAPPED, {("S_N", k): 0.9})
+    result = sizing.measure_levels(columns, sizing.SWAPPED, VDD)
+    lines = sizing.level_lines(sizing.parse_case("fa13a-swapped"), result)
+    assert "off_rail_levels = 1" in lines
+    assert not any(line.startswith("level_failures") for line in lines)
+    assert f"s_n_worst_low = 0.9000 ({sizing.name_of(sizing.vectors(sizing.SEQUENCE)[k - 1])}>111)" in lines
+
+
+@pytest.mark.parametrize("first, second", [(0.58, 0.91), (0.91, 0.58)])
+def test_swapped_highest_zero_of_s_n_in_either_order(first, second):
+    ks = entries_into(0b111)[:2]
+    columns = level_columns(sizing.SWAPPED, {("S_N", ks[0]): first, ("S_N", ks[1]): second})
+    result = sizing.measure_levels(columns, sizing.SWAPPED, VDD)
+    codes = sizing.vectors(sizing.SEQUENCE)
+    expected = ks[0] if first > second else ks[1]
+    assert result["worst_low"]["S_N"]["level"] == pytest.approx(max(first, second))
+    assert result["worst_low"]["S_N"]["from"] == sizing.name_of(codes[expected - 1])
+
+
+@pytest.mark.parametrize("first, second", [(0.58, 1.07), (1.07, 0.58)])
+def test_sum_in_111_lowest_and_highest_in_either_order(first, second):
+    ks = entries_into(0b111)[:2]
+    change = {("SUM", k): 0.8 for k in entries_into(0b111)}
+    change.update({("SUM", ks[0]): first, ("SUM", ks[1]): second})
+    result = sizing.measure_levels(level_columns(sizing.SWAPPED, change), sizing.SWAPPED, VDD)
+    codes = sizing.vectors(sizing.SEQUENCE)
+    (watch,) = result["watch"]
+    assert len(watch["entries"]) == 7
+    low, high = (ks[0], ks[1]) if first < second else (ks[1], ks[0])
+    assert watch["lowest"]["level"] == pytest.approx(0.58)
+    assert watch["lowest"]["from"] == sizing.name_of(codes[low - 1])
+    assert watch["highest"]["level"] == pytest.approx(1.07)
+    assert watch["highest"]["from"] == sizing.name_of(codes[high - 1])
+
+
+def test_sequence_without_111_is_refused_for_the_swapped_case():
+    sequence = "000 001 010 011 100 101 110 000"
+    with pytest.raises(ProbeError, match="never enters 111"):
+        sizing.watch_levels(level_columns(sizing.SWAPPED), "SUM", 0b111, sizing.vectors(sequence))
+
+
+def test_levels_table_without_sum_is_refused_for_the_swapped_case():
+    columns = level_columns(sizing.SWAPPED)
+    del columns["v(x1.sum)"]
+    with pytest.raises(ProbeError, match="no vector"):
+        sizing.watch_levels(columns, "SUM", 0b111, sizing.vectors(sizing.SEQUENCE))
 
 
 def test_missing_schematic_is_refused(tmp_path):

@@ -123,29 +123,62 @@ def bit(code, pin):
     return (code >> {"A": 2, "B": 1, "CI": 0}[pin]) & 1
 
 
-def logic(net, code):
-    """Expected level of an output or inner net of either adder."""
+def logic(net, code, function="adder"):
+    """Expected level of an output or inner net of a cell with the given function."""
     a, b, c = bit(code, "A"), bit(code, "B"), bit(code, "CI")
     s = a ^ b ^ c
-    co = int(a + b + c >= 2)
+    co = int(a + b + c >= 2) if function == "adder" else a & c
+    # D of 9B is the complement of MID only while CI = 0, and a one otherwise.
     table = {"S": s, "CO": co, "S_N": 1 - s, "CO_N": 1 - co, "SUM": s, "CARRY": co,
-             "MID": 1 - (a ^ b)}
+             "MID": 1 - (a ^ b), "D": 1 if c else a ^ b}
     return table[net]
 
 
 @dataclass(frozen=True)
 class Cell:
     name: str
+    tag: str                    # label prefix of a sized case, or the whole label
     outputs: tuple
     inner: tuple
+    inverters: tuple = ()       # (role, NMOS, PMOS) of each sized inverter
+    held: tuple = ()            # (wn, wp) of the inverters past the third, unless given
+    schematic: str = ""         # repo-relative netlist, else cells/NAME/NAME.spice
+    function: str = "adder"     # adder, or swapped (CO = A & CI)
+    watch: tuple = ()           # (net, vector) whose level is reported at each entry
+
+    @property
+    def gated(self):
+        return self.function == "adder"
+
+    @property
+    def benches(self):
+        return ("patterns", "levels") if self.gated else ("levels",)
 
 
-SERF   = Cell("oxa_fa18a_1", ("S_N", "CO_N"), ("MID", "SUM", "CARRY"))
-MIRROR = Cell("oxa_fa28_1",  ("S", "CO"),     ("S_N", "CO_N"))
 INPUTS = ("A", "B", "CI")
 
 # MID, Sum and Cout inverters of the SERF adder, NMOS then PMOS
 INVERTERS = (("mid", "XN3", "XP3"), ("sum", "XN7", "XP7"), ("cout", "XN8", "XP8"))
+
+# The G-XNOR's inner inverter of 9B drives SUM through XP5 whenever CI = 0, and
+# its NMOS source on CI carries static current while MID is weak, so it is sized
+# as a fourth inverter.
+INVERTERS_9B  = (("mid", "XN3", "XP3"), ("sum", "XN7", "XP7"), ("cout", "XN8", "XP8"),
+                 ("gxnor", "XN4", "XP4"))
+INVERTERS_13A = (("mid", "XN3", "XP3"), ("sum", "XN6", "XP6"), ("cout", "XN7", "XP7"))
+
+SERF    = Cell("oxa_fa18a_1", "fa18a",      ("S_N", "CO_N"), ("MID", "SUM", "CARRY"), INVERTERS)
+MIRROR  = Cell("oxa_fa28_1",  "oxa_fa28_1", ("S", "CO"),     ("S_N", "CO_N"))
+FA9B    = Cell("oxa_fa9b_1",  "fa9b",       ("S_N", "CO_N"), ("MID", "SUM", "CARRY", "D"),
+               INVERTERS_9B, held=((0.74, 1.12),))
+FA13A   = Cell("oxa_fa13a_1", "fa13a",      ("S_N", "CO_N"), ("MID", "SUM", "CARRY"),
+               INVERTERS_13A)
+SWAPPED = Cell("oxa_fa13a_1", "fa13a-swapped", ("S_N", "CO_N"), ("MID", "SUM", "CARRY"),
+               schematic="tests/faults/oxa_fa13a_1_swapped.spice", function="swapped",
+               watch=(("SUM", 0b111),))
+
+SIZED = {cell.tag: cell for cell in (SERF, FA9B, FA13A)}
+FIXED = {"fa28": MIRROR, "fa13a-swapped": SWAPPED}
 
 
 def check_width(kind, width):
@@ -158,27 +191,32 @@ def check_width(kind, width):
 @dataclass(frozen=True)
 class Case:
     cell: Cell
-    widths: tuple = ()      # ((wn, wp) of MID, Sum, Cout inverter) for the SERF adder
+    widths: tuple = ()      # (wn, wp) of each inverter of the cell, in the order of its map
 
     @property
     def label(self):
         if not self.widths:
-            return self.cell.name
-        return "fa18a_" + "_".join(f"{round(wn * 1000)}-{round(wp * 1000)}" for wn, wp in self.widths)
+            return self.cell.tag
+        return self.cell.tag + "_" + "_".join(f"{round(wn * 1000)}-{round(wp * 1000)}"
+                                              for wn, wp in self.widths)
 
 
 def parse_case(text):
-    """fa28, fa18a:WN/WP (all three inverters) or fa18a:WN/WP,WN/WP,WN/WP (MID, Sum, Cout)."""
-    if text == "fa28":
-        return Case(MIRROR)
-    match = re.fullmatch(r"fa18a:(.+)", text)
-    if not match:
-        raise ProbeError(f"case {text!r} is neither fa28 nor fa18a:WN/WP[,WN/WP,WN/WP]")
-    pairs = match.group(1).split(",")
+    """fa28, fa13a-swapped, or CELL:WN/WP for the MID, Sum and Cout inverters alike, or
+    CELL:WN/WP,WN/WP,WN/WP for each (fa9b takes a fourth pair, its G-XNOR inverter)."""
+    if text in FIXED:
+        return Case(FIXED[text])
+    match = re.fullmatch(r"([a-z0-9]+):(.+)", text)
+    if not match or match.group(1) not in SIZED:
+        raise ProbeError(f"case {text!r} is none of {', '.join(FIXED)} and "
+                         f"{', '.join(SIZED)}:WN/WP[,WN/WP,WN/WP]")
+    cell = SIZED[match.group(1)]
+    pairs = match.group(2).split(",")
     if len(pairs) == 1:
         pairs *= 3
-    if len(pairs) != 3:
-        raise ProbeError(f"case {text!r} needs one or three WN/WP pairs")
+    if len(pairs) not in {3, len(cell.inverters)}:
+        counts = " or ".join(str(n) for n in sorted({1, 3, len(cell.inverters)}))
+        raise ProbeError(f"case {text!r} needs {counts} WN/WP pairs")
     widths = []
     for pair in pairs:
         try:
@@ -186,7 +224,8 @@ def parse_case(text):
         except ValueError:
             raise ProbeError(f"case {text!r}: {pair!r} is not WN/WP in um") from None
         widths.append((check_width("n", wn), check_width("p", wp)))
-    return Case(SERF, tuple(widths))
+    widths += cell.held[len(widths) - 3:]
+    return Case(cell, tuple(widths))
 
 
 def subckt_ports(text, name):
@@ -198,8 +237,10 @@ def subckt_ports(text, name):
 
 def netlist(case, cells=None):
     """The cell's schematic, with the inverter widths of the case written in."""
-    folder = cells or CELLS
-    path = Path(folder) / case.cell.name / f"{case.cell.name}.spice"
+    if case.cell.schematic:
+        path = ROOT / case.cell.schematic
+    else:
+        path = Path(cells or CELLS) / case.cell.name / f"{case.cell.name}.spice"
     if not path.is_file():
         raise ProbeError(f"no schematic {path}")
     text = path.read_text()
@@ -208,8 +249,11 @@ def netlist(case, cells=None):
         raise ProbeError(f"{case.cell.name} ports are {' '.join(ports)}")
     if not case.widths:
         return text, ports
+    if len(case.widths) != len(case.cell.inverters):
+        raise ProbeError(f"{case.label}: {len(case.widths)} width pairs for "
+                         f"{len(case.cell.inverters)} inverters")
     wanted = {}
-    for (_, n, p), (wn, wp) in zip(INVERTERS, case.widths):
+    for (_, n, p), (wn, wp) in zip(case.cell.inverters, case.widths):
         wanted[n], wanted[p] = wn, wp
     lines, seen = [], []
     for line in text.splitlines():
@@ -491,10 +535,10 @@ def measure_patterns(columns, cell, vdd):
     }
 
 
-def measure_levels(columns, cell, vdd):
+def measure_levels(columns, cell, vdd, sequence=SEQUENCE):
     """Levels and currents at the end of each hold of the sequence."""
     time = columns["time"]
-    codes = vectors(SEQUENCE)
+    codes = vectors(sequence)
     nets = {out: columns[f"v({out.lower()}1)"] for out in cell.outputs}
     nets.update({net: columns[f"v(x1.{net.lower()})"] for net in cell.inner})
     low_limit, high_limit = LEVEL_MARGIN * vdd, (1 - LEVEL_MARGIN) * vdd
@@ -505,7 +549,7 @@ def measure_levels(columns, cell, vdd):
         t = (k + 1) * HOLD
         for net, values in nets.items():
             level = value_at(time, values, t)
-            high = logic(net, code)
+            high = logic(net, code, cell.function)
             entry = {"level": level, "to": name_of(code),
                      "from": name_of(codes[k - 1]) if k else "op"}
             if net in cell.outputs:
@@ -534,7 +578,24 @@ def measure_levels(columns, cell, vdd):
         "vdd_current_max": high_vdd,
         "vdd_current_min": low_vdd,
         "pin_current_max": high_pins,
+        "watch": [watch_levels(columns, net, vector, codes) for net, vector in cell.watch],
     }
+
+
+def watch_levels(columns, net, vector, codes):
+    """Lowest and highest level of an inner net at every entry into one vector."""
+    time = columns["time"]
+    key = f"v(x1.{net.lower()})"
+    if key not in columns:
+        raise ProbeError(f"no vector {key} in the levels table")
+    entries = [{"level": value_at(time, columns[key], (k + 1) * HOLD),
+                "from": name_of(codes[k - 1]), "to": name_of(code)}
+               for k, code in enumerate(codes) if k and code == vector]
+    if not entries:
+        raise ProbeError(f"the sequence never enters {name_of(vector)}")
+    return {"net": net, "vector": name_of(vector), "entries": entries,
+            "lowest": worst([{**e, "minus": -e["level"]} for e in entries], "minus"),
+            "highest": worst(entries, "level")}
 
 
 # ----------------------------------------------------------------------
@@ -584,7 +645,10 @@ def run_job(case, corner_key, kind):
         result = measure_patterns(columns, case.cell, corner.vdd)
     else:
         deck, stop = levels_deck(case, corner)
-        columns = simulate(folder, deck, "levels.txt", stop, ["i(vcell1)"])
+        expect = [f"v({net.lower()}1)" for net in (*INPUTS, *case.cell.outputs)]
+        expect += [f"v(x1.{net.lower()})" for net in case.cell.inner]
+        expect += ["i(vcell1)", "i(vdrive1)"] + [f"i(vpin_{pin.lower()}1)" for pin in INPUTS]
+        columns = simulate(folder, deck, "levels.txt", stop, expect)
         result = measure_levels(columns, case.cell, corner.vdd)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
@@ -609,14 +673,20 @@ def arc_text(arc):
 
 
 def report(case, corner_key, patterns, levels):
+    """name = value lines of one case at one corner; patterns is None for a levels-only case."""
     corner = CORNERS[corner_key]
     lines = [f"case = {case.label}", f"corner = {corner.name}"]
-    if case.widths:
-        for (name, _, _), (wn, wp) in zip(INVERTERS, case.widths):
-            lines.append(f"{name}_widths_um = {wn:.3f} {wp:.3f}")
+    for (name, _, _), (wn, wp) in zip(case.cell.inverters, case.widths):
+        lines.append(f"{name}_widths_um = {wn:.3f} {wp:.3f}")
+    if patterns is not None:
+        lines += pattern_lines(patterns)
+    return lines + level_lines(case, levels)
+
+
+def pattern_lines(patterns):
     worst_edge = patterns["worst"]
-    lines += [f"worst_delay_ps = {worst_edge['delay'] * 1e12:.1f}",
-              f"worst_delay_arc = {arc_text(worst_edge)} pattern {worst_edge['pattern']}"]
+    lines = [f"worst_delay_ps = {worst_edge['delay'] * 1e12:.1f}",
+             f"worst_delay_arc = {arc_text(worst_edge)} pattern {worst_edge['pattern']}"]
     for out, edge in patterns["worst_by_output"].items():
         lines.append(f"{out.lower()}_worst_delay_ps = {edge['delay'] * 1e12:.1f} ({arc_text(edge)})")
     lines += [f"edges_measured = {patterns['edges']}",
@@ -627,15 +697,34 @@ def report(case, corner_key, patterns, levels):
               f"cycle_energy_drive_fj = {patterns['energy_drive'] * 1e15:.2f}"]
     for miss in patterns["misses"]:
         lines.append(f"edge_miss = {arc_text(miss)} pattern {miss['pattern']} ends {miss['final']:.3f} V")
-    lines += [f"transitions = {levels['transitions']}",
-              f"level_failures = {len(levels['failures'])}",
-              f"start_failures = {len(levels['start_failures'])}"]
-    for fail in levels["failures"]:
-        lines.append(f"level_fail = {fail['net']} {fail['from']}>{fail['to']} {fail['level']:.4f} V")
+    return lines
+
+
+def level_lines(case, levels):
+    lines = [f"transitions = {levels['transitions']}"]
+    if case.cell.gated:
+        lines += [f"level_failures = {len(levels['failures'])}",
+                  f"start_failures = {len(levels['start_failures'])}"]
+        for fail in levels["failures"]:
+            lines.append(f"level_fail = {fail['net']} {fail['from']}>{fail['to']} {fail['level']:.4f} V")
+    else:
+        # levels are judged against the cell's own function, and not gated
+        lines += [f"function = {case.cell.function}",
+                  f"off_rail_levels = {len(levels['failures'])}"]
+        for fail in levels["failures"]:
+            lines.append(f"off_rail = {fail['net']} {fail['from']}>{fail['to']} {fail['level']:.4f} V")
     for net in (*case.cell.outputs, *case.cell.inner):
         for side in ("high", "low"):
             entry = levels[f"worst_{side}"][net]
             lines.append(f"{net.lower()}_worst_{side} = {entry['level']:.4f} "
+                         f"({entry['from']}>{entry['to']})")
+    for watch in levels.get("watch", ()):
+        for entry in watch["entries"]:
+            lines.append(f"{watch['net'].lower()}_{watch['vector']}_from_{entry['from']} = "
+                         f"{entry['level']:.4f}")
+        for side in ("lowest", "highest"):
+            entry = watch[side]
+            lines.append(f"{watch['net'].lower()}_{watch['vector']}_{side} = {entry['level']:.4f} "
                          f"({entry['from']}>{entry['to']})")
     for key in ("vdd_current_max", "vdd_current_min"):
         entry = levels[key]
@@ -658,7 +747,7 @@ def table(cases, corners, results):
     """One line a case, typical corner first, EDP where both corners ran."""
     lines = ["", f"{'case':40s} {'delay ps':>15s} {'energy fJ':>17s} {'EDP fJ ns':>10s} "
                  f"{'I(VDD) uA':>17s}  levels"]
-    for case in cases:
+    for case in (case for case in cases if case.cell.gated):
         delay, energy, current, verdict = [], [], [], []
         for key in corners:
             patterns, levels = results[(case, key, "patterns")], results[(case, key, "levels")]
@@ -699,11 +788,26 @@ SWEEP = (
     "fa18a:0.55/0.74,0.96/0.74,0.55/0.74",
 )
 
+SWEEP_9B = (
+)
+
+SWEEP_13A = (
+)
+
+SWEEPS = {"sweep": SWEEP, "sweep9b": SWEEP_9B, "sweep13a": SWEEP_13A}
+
+
+def expand(texts):
+    """Case texts with the sweep keywords replaced by their cases."""
+    return [case for text in texts for case in SWEEPS.get(text, [text])]
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sizing probes of the adder schematics")
     parser.add_argument("cases", nargs="+",
-                        help="fa28, fa18a:WN/WP, fa18a:WN/WP,WN/WP,WN/WP (MID, Sum, Cout) or sweep")
+                        help="fa28, fa13a-swapped, CELL:WN/WP or CELL:WN/WP,WN/WP,WN/WP (MID, Sum, "
+                             "Cout) with CELL fa18a, fa9b or fa13a, fa9b:...,WN/WP (G-XNOR inverter), "
+                             "or " + ", ".join(SWEEPS))
     parser.add_argument("--corners", default="tt,ss", help="tt, ss or tt,ss")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
@@ -711,8 +815,11 @@ def main(argv=None):
     try:
         check_cover(pattern_transitions(PATTERNS), "patterns")
         check_cover(sequence_transitions(SEQUENCE), "sequence")
-        texts = [case for text in args.cases for case in (SWEEP if text == "sweep" else [text])]
-        cases = [parse_case(text) for text in texts]
+        cases = []
+        for text in expand(args.cases):
+            case = parse_case(text)
+            if case not in cases:
+                cases.append(case)
         corners = args.corners.split(",")
         for key in corners:
             if key not in CORNERS:
@@ -723,7 +830,7 @@ def main(argv=None):
         print(f"sizing: {error}", file=sys.stderr)
         return 2
 
-    jobs = [(case, key, kind) for case in cases for key in corners for kind in ("patterns", "levels")]
+    jobs = [(case, key, kind) for case in cases for key in corners for kind in case.cell.benches]
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         futures = [pool.submit(run_job, *job) for job in jobs]
     failed = False
@@ -740,15 +847,19 @@ def main(argv=None):
     summary = []
     for case in cases:
         for key in corners:
-            patterns, levels = results[(case, key, "patterns")], results[(case, key, "levels")]
+            patterns, levels = results.get((case, key, "patterns")), results[(case, key, "levels")]
             print("\n".join(report(case, key, patterns, levels)))
-            print(f"verdict = {'pass' if passed(patterns, levels) else 'fail'}")
+            if case.cell.gated:
+                print(f"verdict = {'pass' if passed(patterns, levels) else 'fail'}")
+                summary.append({"case": case.label, "corner": key, "patterns": patterns,
+                                "levels": levels, "pass": passed(patterns, levels)})
+            else:
+                print("verdict = not gated")
+                summary.append({"case": case.label, "corner": key, "levels": levels})
             print()
-            summary.append({"case": case.label, "corner": key, "patterns": patterns,
-                            "levels": levels, "pass": passed(patterns, levels)})
     (BUILD / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     print("\n".join(table(cases, corners, results)))
-    return 0 if all(item["pass"] for item in summary) else 1
+    return 0 if all(item.get("pass", True) for item in summary) else 1
 
 
 if __name__ == "__main__":
