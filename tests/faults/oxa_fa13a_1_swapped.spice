@@ -26,8 +26,8 @@ XP5  CARRY MID_N A    VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 * restoring inverters
 XP6  S_N   SUM   VDD  VDD  sg13_lv_pmos w=0.74u l=0.13u ng=1
-XN6  S_N   SUM   VSS  VSS  sg13_lv_nmos w=0.96u l=0.13u ng=1
+XN6  S_N   SUM   VSS  VSS  sg13_lv_nmos w=0.55u l=0.13u ng=1
 XP7  CO_N  CARRY VDD  VDD  sg13_lv_pmos w=0.74u l=0.13u ng=1
-XN7  CO_N  CARRY VSS  VSS  sg13_lv_nmos w=0.55u l=0.13u ng=1
+XN7  CO_N  CARRY VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u ng=1
 
 .ends oxa_fa13a_1
