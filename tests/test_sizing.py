@@ -500,10 +500,19 @@ def test_missing_table_fails(tmp_path):
     ("time v(b)\n0 0\n1e-9 1.2\n2e-9 1.2\n", "no vector"),
     ("time v(a)\n0 0\n", "lines"),
     ("time v(a)\n0 0\n1e-9 nan\n2e-9 1.2\n", "not finite"),
+    ("time v(a)\n0 0\n2.00000000e-09 1.2\n2.00000000e-09 1.2\n", "does not increase"),
 ])
 def test_broken_table_fails(tmp_path, text, message):
     with pytest.raises(ProbeError, match=message):
         sizing.read_table(write(tmp_path / "t.txt", text), ["v(a)"], 2e-9)
+
+
+def test_tables_keep_a_step_of_a_few_femtoseconds_apart():
+    deck = sizing.control(["v(a)"], 1.14e-6, 50e-12, "t.txt")
+    assert f"set numdgt={sizing.DIGITS}" in deck
+    last, before = 1.14e-6, 1.14e-6 - 3.5e-15
+    assert f"{before:.{sizing.DIGITS}e}" != f"{last:.{sizing.DIGITS}e}"
+    assert f"{before:.8e}" == f"{last:.8e}"
 
 
 def test_value_outside_the_run_is_refused():

@@ -34,6 +34,7 @@ LEVEL_STEP   = 50e-12        # maximum step, levels bench
 LEVEL_MARGIN = 0.05          # of the supply, outputs after each hold
 WIDTH_LIMITS = {"n": (0.42, 1.12), "p": (0.74, 1.50)}   # um, one finger
 TIME_LIMIT   = 3600          # s of one ngspice run
+DIGITS       = 15            # of each value in the waveform tables
 
 DRIVER = "sg13g2_inv_1"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation interrupted|timestep too small|"
@@ -341,7 +342,9 @@ def bench(cell, k, codes, corner, period, sense):
 
 
 def control(saved, stop, step, data):
-    return ["", ".control", "set wr_singlescale", "set wr_vecnames",
+    # Tables are written with 15 digits, because the last step before the stop
+    # time can be a few fs long and would repeat the time at the default 8.
+    return ["", ".control", "set wr_singlescale", "set wr_vecnames", f"set numdgt={DIGITS}",
             "save " + " ".join(saved),
             f"tran {number(step)} {number(stop)} 0 {number(step)}",
             f"wrdata {data} " + " ".join(saved),
