@@ -295,10 +295,10 @@ register, and it stops with an error if one of the four paths is not found.
 4. Results
 ----------
 
-The figures below come from ``bash .ci/run`` of commit 9963896 on a clean clone, held to two
-cores with an empty HOME, on 2026-12-20. They are taken from build/block/report.txt, the flow's
-final report, the stage's output and signoff's report of that run. The slacks are given in the
-following table.
+The figures below come from ``bash .ci/run`` of commit 5e9a131 on a clean clone, held to two
+cores with an empty HOME, on 2026-12-20, while a sizing probe shared two of the machine's cores.
+They are taken from build/block/report.txt, the flow's final report, the stage's output and
+signoff's report of that run. The slacks at the 6.0 ns clock are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -306,30 +306,33 @@ following table.
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - worst setup slack (u_a_reg0 to u_co_reg)
-     - 2.659 ns
-     - 0.592 ns
+   * - worst setup slack (u_fa13a_b_reg0 to u_fa13a_s_reg3)
+     - 3.167 ns
+     - 0.545 ns
    * - worst hold slack
-     - 0.205 ns
-     - 0.393 ns
+     - 0.212 ns
+     - 0.409 ns
    * - oxa_fa18a_1 carry chain, u_a_reg0 to u_co_reg, arrival
-     - 2.186 ns
-     - 4.129 ns
+     - 2.298 ns
+     - 4.282 ns
    * - oxa_fa28_1 carry chain, u_fa28_a_reg0 to u_fa28_co_reg, arrival
-     - 1.037 ns
-     - 1.650 ns
-   * - oxa_fa28_1 carry chain slack
-     - 3.905 ns
-     - 3.306 ns
+     - 1.108 ns
+     - 1.750 ns
+   * - oxa_fa9b_1 carry chain, u_fa9b_a_reg0 to u_fa9b_co_reg, arrival
+     - 2.384 ns
+     - 4.470 ns
+   * - oxa_fa13a_1 carry chain, u_fa13a_a_reg0 to u_fa13a_co_reg, arrival
+     - 2.495 ns
+     - 4.707 ns
 
-The clock period is 5.0 ns. The oxa_fa18a_1 carry chain is the worst setup path at both corners.
-At the typical corner its four adders take 1.826 ns (0.684, 0.568, 0.282 and 0.292 ns), and the
-four adders of the oxa_fa28_1 chain take 0.689 ns (0.190, 0.175, 0.179 and 0.145 ns). As a
-second calculation, the CI to CO fall of u_fa28_bit1 (input slew 0.081 ns, load 0.013 pF) was
-interpolated by hand between the four neighbouring points of the typical Liberty's cell_fall
-tables of the same run: 0.1742 ns with A low and B high, and 0.1719 ns with A high and B low,
-against the 0.175 ns that the timer reports, 0.5% apart. The other figures of the run are given
-in the following table.
+The worst setup path at both corners runs from u_fa13a_b_reg0 through the CO_N of bits 0 to 2
+and the S_N of bit 3, and arrives at 5.377 ns at the slow corner. At the typical corner the four
+adders of the oxa_fa13a_1 carry chain take 0.626, 0.698, 0.337 and 0.359 ns, and those of the
+oxa_fa28_1 chain 0.175, 0.163, 0.162 and 0.137 ns. As a second calculation, the CI to CO_N rise
+of u_fa13a_bit2 (input slew 0.706 ns, load 0.009 pF) was interpolated between the four
+neighbouring points of the typical Liberty's cell_rise tables of the same run: 0.3362 ns with A
+high and B low, and 0.3259 ns with A low and B high, against the 0.337 ns that the timer
+reports, 0.3% from the larger. The other figures of the run are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -337,31 +340,27 @@ in the following table.
    * - Figure
      - Value
    * - cells, fill left out
-     - 538 (162 oxa_fa18a_1, 162 oxa_fa28_1)
+     - 516 (268 oxa cells: 252 offset cells and 16 ripple adders)
    * - core area
      - 24,772 um2 (159.84 by 154.98 um)
    * - cell area and utilisation
-     - 16,502 um2, 66.6%
+     - 15,188 um2, 61.3%
    * - supply stacks left out
-     - 44 of 252, all VDD stacks over an offset cell's middle-rail crossing (19 of
-       oxa_fa18a_1, 25 of oxa_fa28_1)
+     - 73 of 399, all VDD stacks over a cell's middle-rail crossing (70 over offset cells, 3 over
+       ripple adders)
    * - worst static drop, flow's power estimate
-     - 1.70 mV on VDD, 0.40 mV on VSS
+     - 3.57 mV on VDD, 0.28 mV on VSS
    * - antenna net violations after routing
      - 0
    * - block stage
-     - 200.4 s, 0.56 of its 6-minute budget
+     - 173.7 s, 0.48 of its 6-minute budget
    * - signoff routed
-     - pass, DRC with no violation and LVS with 8,838 devices matched
-
-The area figures agree with the cell sizes, 162 cells of 4.8 by 7.56 um and 162 of 6.24 by
-7.56 um taking 13,521 um2 of the 16,502.
+     - pass, DRC with no violation and LVS with 7,688 devices matched
 
 A run of the flow without the hook, when the block held oxa_fa18a_1 alone (a probe, 2026-12-20,
 not kept), routed with no violation reported by the detailed router, while stacks.py found 19
-stacks on the cells' Metal2.
-signoff's routed check failed it on LVS, with VDD joined to 34 NMOS gates and 39 NMOS sources or
-drains among others, and on DRC with four M2.b spacing errors. That run and the first one with
-the hook also showed 42 V1.a and 122 V1.b errors, where the router's Via1 met the cells' own
-Via1, which the LEF did not list then. The LEF now lists every Via1 cut as obstruction, and the
-run above has no DRC error.
+stacks on the cells' Metal2. signoff's routed check failed it on LVS, with VDD joined to 34 NMOS
+gates and 39 NMOS sources or drains among others, and on DRC with four M2.b spacing errors. That
+run and the first one with the hook also showed 42 V1.a and 122 V1.b errors, where the router's
+Via1 met the cells' own Via1, which the LEF did not list then. The LEF now lists every Via1 cut
+as obstruction, and the run above has no DRC error.

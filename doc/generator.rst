@@ -224,9 +224,11 @@ over Activ on the net and as the Activ outside GatPoly that a contact of the net
 5. Results
 ----------
 
-The table gives the figures of both adders from the build reports of ``bash .ci/run`` on a clean
-clone of commit 9963896, held to two cores with an empty HOME, on 2026-12-20; the areas are also
-signoff's CELL.area_um2 of the same run.
+The table gives the figures of the four adders from the build reports of ``bash .ci/run`` on a
+clean clone of commit 5e9a131, held to two cores with an empty HOME, on 2026-12-20, while a
+sizing probe shared two of the machine's cores; the areas are also signoff's CELL.area_um2 of
+the same run. oxa_fa9b_1 is placed with seed 2 and two router attempts (its settings say why),
+and its first wiring is held in part.
 
 .. list-table::
    :header-rows: 1
@@ -234,38 +236,59 @@ signoff's CELL.area_um2 of the same run.
    * - Figure
      - oxa_fa18a_1
      - oxa_fa28_1
+     - oxa_fa9b_1
+     - oxa_fa13a_1
    * - Width
      - 4.80 um, 10 sites
      - 6.24 um, 13 sites
+     - 4.80 um, 10 sites
+     - 4.32 um, 9 sites
    * - Area
      - 36.288 um2
      - 47.174 um2
+     - 36.288 um2
+     - 32.659 um2
    * - Placement conflicts
      - 36,073
      - 59,773
+     - 17,893
+     - 11,873
    * - Router attempts, rounds
      - 1, 45
      - 2, 293
+     - 2, 414
+     - 8, 1149
    * - Router conflicts left, held shapes let go
      - 0, 0
      - 0, 0
+     - 3, 5
+     - 0, 0
    * - Wiring steps, of them the first wiring
-     - 16,216,753, 8,822,496
-     - 19,755,310, 14,094,823
+     - 15,930,641, 8,536,384
+     - 19,396,300, 13,735,813
+     - 14,440,754, 11,770,124
+     - 7,868,424, 7,035,257
    * - Wiring cost, first and shortened
      - 1,052, 738
      - 1,533, 1,290
+     - 1,238, 1,021
+     - 1,049, 849
    * - Metal2 bars, vias
      - 27, 12
      - 51, 17
+     - 40, 15
+     - 30, 19
    * - CPU time, of it placement and wiring
-     - 18.6 s, 2.7 s and 15.8 s
-     - 47.0 s, 7.7 s and 39.3 s
+     - 27.6 s, 4.1 s and 23.4 s
+     - 62.8 s, 12.1 s and 50.7 s
+     - 42.4 s, 1.3 s and 41.1 s
+     - 59.9 s, 1.3 s and 58.5 s
 
 oxa_fa18a_1 is built within the 30 s of one core a cell that the generate stage's 3 minutes on
-two cores allow for ten cells; oxa_fa28_1 takes 1.6 times that, so ten cells like it would not
-fit (pending row plan:speed:generate). The generate stage took 48.6 s, 0.27 of its budget. Before
-the router and the one-net shortening, oxa_fa18a_1 took 65.6 s in the CI run of commit 0a6467e.
+two cores allow for ten cells, and the other three take longer (pending row
+plan:speed:generate). The load of the shared machine raises these times: oxa_fa18a_1 took 18.6 s
+in the CI run of commit 9963896. The generate stage took 119.7 s, 0.67 of its budget. The widths
+of oxa_fa9b_1 and oxa_fa13a_1 are those that the sizing probe chose (Sizing).
 
 The SERF cell is larger than its devices need: the 0.34 um column pitch and eight single-device
 columns come from the order of the placement terms, and three nets cross the middle rail. The
