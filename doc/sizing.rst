@@ -1,13 +1,13 @@
 Sizing
 ======
 
-The device widths of the SERF adder oxa_fa18a_1 and of the 28-transistor mirror adder
-oxa_fa28_1 are chosen by schematic probe. The probe, benches/probes/sizing.py, simulates the
+The device widths of the SERF adder oxa_fa18a_1, of the pass-transistor adders oxa_fa9b_1 and
+oxa_fa13a_1 and of the 28-transistor mirror adder oxa_fa28_1 are chosen by schematic probe. The probe, benches/probes/sizing.py, simulates the
 hand-written schematic with the kit's models at both corners of the library. For each case it
 gives the worst delay and the energy of six input patterns, and the output levels and supply
-current after every input transition. The SERF adder keeps its topology and the widths of its
-pass devices, and only its three inverters are swept: the MID inverter (XN3, XP3), the Sum
-restoring inverter (XN7, XP7) and the Cout restoring inverter (XN8, XP8). The figures come from
+current after every input transition. The SERF, 9B and 13A adders keep their topology and the
+widths of their pass devices, and only their inverters are swept: the MID inverter, the Sum and
+Cout restoring inverters and, in 9B, the inner inverter of the G-XNOR. The figures come from
 the schematic without wiring, so they are starting points for the layout and not results of the
 library.
 
@@ -17,6 +17,12 @@ the energy-delay product of the uniform widths (all NMOS 0.74 um, all PMOS 1.12 
 adder, at the widths that the template draws, is 2.2 times faster than the SERF adder at the
 widths of its cell at the typical corner and 2.8 times at the slow corner, and it draws 12% more
 energy at the typical corner (section 3.2).
+
+The chosen inverters of 9B and 13A are narrow, NMOS 0.42 or 0.55 um and PMOS 0.74 um
+(sections 4.3 and 5.3). Both adders are about 1.5 times slower than the SERF adder in its cell,
+because their Sum node is weak at both levels, and 13A draws 9% less energy (section 5.4).
+Section 6 gives the levels of the swapped 13A netlist of the lvs fault, whose SUM stops at
+0.56 V in 111.
 
 1. Probe
 --------
@@ -115,12 +121,13 @@ characteriser.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The levels bench reads every output and the inner nets 20 ns after each vector is entered,
-just before the next input edge. The inner nets are MID, SUM and CARRY of the SERF adder and the
-stage outputs S_N and CO_N of the mirror adder. For each net the probe gives the lowest level of
+just before the next input edge. The inner nets are MID, SUM and CARRY of the SERF, 9B and 13A
+adders, D of the 9B adder (the output of its G-XNOR's inner inverter) and the stage outputs S_N
+and CO_N of the mirror adder. For each net the probe gives the lowest level of
 a one and the highest level of a zero over the 56 transitions, each with its transition. Every
 output must lie within 5% of its rail on every transition at both corners, at least 0.95 VDD for
 a one and at most 0.05 VDD for a zero. The inner nets are reported and not gated, because MID,
-SUM and CARRY of the SERF adder are weak by design. The VDD current and the sum of the currents
+SUM and CARRY of the pass-transistor adders are weak by design. The VDD current and the sum of the currents
 that the drivers deliver into the three input pins are read at the same point. A negative VDD
 current flows back into the supply.
 
@@ -146,21 +153,76 @@ against 1.4828 uA. These comparisons were run on 2026-12-20 in scratch folders a
 1.7 Running the probe
 ~~~~~~~~~~~~~~~~~~~~~
 
-The probe is run as ``benches/probes/sizing.py CASE ... [--corners tt,ss] [--jobs 2]``. A case is
-``fa28``, ``fa18a:WN/WP`` for three equal inverters, or ``fa18a:WN/WP,WN/WP,WN/WP`` for the MID,
-Sum and Cout inverters in that order, with widths in um. ``sweep`` stands for the SERF cases of
-section 2.2. Widths must lie between 0.42 and 1.12 um for NMOS and between 0.74 and 1.50 um for
-PMOS. This range reaches past the widths that the template draws (0.96 um NMOS and 1.24 um
-PMOS, Cell generator, section 1.2), so that the probe can show what a wider template would gain.
-Every device has one finger.
+The probe is run as ``benches/probes/sizing.py CASE ... [--corners tt,ss] [--jobs 2]``. The
+case forms are given in the following table, with widths in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Cell
+     - Meaning
+   * - ``fa28``
+     - oxa_fa28_1
+     - the schematic as it is
+   * - ``CELL:WN/WP``
+     - ``fa18a``, ``fa9b`` or ``fa13a``
+     - the MID, Sum and Cout inverters alike
+   * - ``CELL:WN/WP,WN/WP,WN/WP``
+     - ``fa18a``, ``fa9b`` or ``fa13a``
+     - the MID, Sum and Cout inverters in that order
+   * - ``fa9b:WN/WP,WN/WP,WN/WP,WN/WP``
+     - oxa_fa9b_1
+     - the MID, Sum and Cout inverters and the G-XNOR's inner inverter
+   * - ``fa13a-swapped``
+     - the swapped 13A netlist of the lvs fault
+     - the netlist as it is, levels bench only (section 6)
+   * - ``sweep``, ``sweep9b``, ``sweep13a``
+     - oxa_fa18a_1, oxa_fa9b_1, oxa_fa13a_1
+     - the cases of sections 2.2, 4.2 and 5.2
+
+A 9B case with one or three pairs leaves the G-XNOR's inner inverter at NMOS 0.74 um and PMOS
+1.12 um, whatever the schematic holds, so that every case names all of its widths. The devices
+of each inverter are given in the following table. The probe refuses a schematic in which one of
+them is missing or has no single width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - MID inverter
+     - Sum inverter
+     - Cout inverter
+     - G-XNOR inverter
+   * - oxa_fa18a_1
+     - XN3, XP3
+     - XN7, XP7
+     - XN8, XP8
+     - 
+   * - oxa_fa9b_1
+     - XN3, XP3
+     - XN7, XP7
+     - XN8, XP8
+     - XN4, XP4
+   * - oxa_fa13a_1
+     - XN3, XP3 (module 2's inner inverter)
+     - XN6, XP6
+     - XN7, XP7
+     - 
+
+Widths must lie between 0.42 and 1.12 um for NMOS and between 0.74 and 1.50 um for PMOS. This
+range reaches past the widths that the template draws (0.96 um NMOS and 1.24 um PMOS, Cell
+generator, section 1.2), so that the probe can show what a wider template would gain. Every
+device has one finger, and the other devices keep the widths of the schematic.
 
 Each run has its own folder, build/probes/sizing/CASE/CORNER/BENCH, with the kit's .spiceinit and
 ``set num_threads=1``, and ngspice runs with PDK=ihp-sg13g2. The probe prints ``name = value``
 lines for each case and corner and a summary table, and it writes result.json in each run folder.
 It exits with 1 when a case has a miss or a level failure and with 2 on a wrong case or corner.
-An ngspice error line, a run that does not finish, a missing or garbled waveform file and an
-input that does not switch stop it with an error. tests/test_sizing.py tests the measurements
-on made-up waveforms (limits, worst picks in both orders, broken tables).
+The levels of ``fa13a-swapped`` do not count towards the exit code. An ngspice error line, a run
+that does not finish, a missing or garbled waveform file and an input that does not switch stop
+it with an error. tests/test_sizing.py tests the measurements on made-up waveforms (limits, worst
+picks in both orders, broken tables) and the case forms and inverter maps of every cell.
 
 2. SERF adder
 -------------
@@ -717,12 +779,561 @@ and 0.6% shorter at the slow corner, and the worst transition is now 110 to 010 
 before). The cycle energy is 9% lower at both corners (2458 and 1950 fJ before), so the EDP falls
 from 983 to 885 fJ ns.
 
-4. Open points
+4. 9B adder
+-----------
+
+4.1 Schematic
+~~~~~~~~~~~~~
+
+cells/oxa_fa9b_1/oxa_fa9b_1.spice is adder 9B of the ten-transistor adder paper ("Design and
+Analysis of Low-Power 10-Transistor Full Adders Using Novel XOR-XNOR Gates", section III.B and
+Table I), with an inverter on MID whose output MID_N gates the carry mux and with a restoring
+inverter on each output, 16 devices with one finger each and L 0.13 um. A SER XNOR gives
+MID = A xnor B. Module 2 is a G-XNOR with IN1 = CI and IN2 = MID. Its inner inverter (XN4, XP4)
+drives D from MID and returns its NMOS source to CI, XN5 passes MID to SUM while CI is 1, and XP5
+passes D to SUM while CI is 0. The carry mux passes CI (XN6) or A (XP6) to CARRY, and the
+restoring inverters give S_N and CO_N. The widths are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - NMOS W (um)
+     - PMOS W (um)
+   * - SER XNOR, MID
+     - XN1, XN2, XP1, XP2
+     - 0.74
+     - 1.12
+   * - MID inverter, MID_N
+     - XN3, XP3
+     - 0.42
+     - 0.74
+   * - G-XNOR inner inverter, D
+     - XN4, XP4
+     - 0.55
+     - 0.74
+   * - G-XNOR pass devices, SUM
+     - XN5, XP5
+     - 0.74
+     - 1.12
+   * - Carry mux, CARRY
+     - XN6, XP6
+     - 0.74
+     - 1.12
+   * - Sum inverter, S_N
+     - XN7, XP7
+     - 0.55
+     - 0.74
+   * - Cout inverter, CO_N
+     - XN8, XP8
+     - 0.42
+     - 0.74
+
+The pass devices keep NMOS 0.74 um and PMOS 1.12 um and were not probed. The G-XNOR's inner
+inverter is sized as a fourth inverter because it is a driver and not a pass device. It drives
+SUM through XP5 on every vector with CI = 0, and its NMOS draws static current through CI while
+MID is weak (Design review, R6), so its width sets both Sum arcs and the input pin current.
+
+4.2 Sweep
+~~~~~~~~~
+
+The sweep followed section 2.2. Round 1 sized the MID, Sum and Cout inverters alike, with NMOS
+at 0.55, 0.74 and 0.96 um and PMOS at 0.74, 0.96 and 1.24 um and the G-XNOR's inner inverter at
+0.74/1.12 um, and then ran the widths of oxa_fa18a_1. Each later round moved one device of one
+inverter by one step of 0.42, 0.55, 0.74 and 0.96 um (NMOS) or 0.74, 0.96 and 1.24 um (PMOS),
+starting from the case of least EDP so far. The search ended at round 7, where no case lowered
+the EDP. Every step lies within the widths that the template draws. The rounds were run one at
+a time with the probe of commit 6f8b469, and every case was then run again with both benches by
+the command below. One case of round 2 (Sum 0.55/0.96) did not finish in the round run, because
+its waveform table repeated the time of its last step at 8 digits. It was first measured by the
+command below, after the probe was changed to write 15 digits. Its EDP (4145 fJ ns) lies above
+the least of round 2, so the search would have taken the same steps with it.
+
+The table is from ``taskset -c 2-5 benches/probes/sizing.py sweep9b sweep13a fa13a-swapped
+--jobs 4``, run on 2026-12-20 from 12:20 UTC in the working tree over commit 2ee8875 (46 minutes
+on four cores of a machine shared with other jobs). The 13A cases of section 5.2 and the swapped
+case of section 6 come from the same run. The results are given in the following table, where
+MID, Sum, Cout and G-XNOR give WN/WP in um, delays are in ps, energies in fJ and the EDP in
+fJ ns. The worst arcs name the output and transition of the worst delay at each corner, and the
+last column counts misses and level failures at both corners.
+
+=====  =========  =========  =========  =========  =========  ==========  ==========  ===========  ====  ==============================  =====
+Round  MID        Sum        Cout       G-XNOR     Delay typ  Delay slow  Energy typ  Energy slow  EDP   Worst arcs, typ and slow        Fails
+=====  =========  =========  =========  =========  =========  ==========  ==========  ===========  ====  ==============================  =====
+1      0.55/0.74  0.55/0.74  0.55/0.74  0.74/1.12  903        1682        2119        1595         3563  S_N 010 to 110, S_N 010 to 110  0
+1      0.55/0.96  0.55/0.96  0.55/0.96  0.74/1.12  941        1937        2269        1689         4395  S_N 011 to 111, S_N 011 to 111  0
+1      0.55/1.24  0.55/1.24  0.55/1.24  0.74/1.12  1121       2323        2469        1809         5734  S_N 011 to 111, S_N 011 to 111  0
+1      0.74/0.74  0.74/0.74  0.74/0.74  0.74/1.12  1014       1879        2277        1701         4277  S_N 010 to 110, S_N 010 to 110  0
+1      0.74/0.96  0.74/0.96  0.74/0.96  0.74/1.12  943        1752        2437        1804         4270  S_N 010 to 110, S_N 010 to 110  0
+1      0.74/1.24  0.74/1.24  0.74/1.24  0.74/1.12  928        1880        2648        1937         4979  S_N 011 to 111, S_N 011 to 111  0
+1      0.96/0.74  0.96/0.74  0.96/0.74  0.74/1.12  1148       2119        2473        1826         5239  S_N 010 to 110, S_N 010 to 110  0
+1      0.96/0.96  0.96/0.96  0.96/0.96  0.74/1.12  1067       1977        2644        1940         5226  S_N 010 to 110, S_N 010 to 110  0
+1      0.96/1.24  0.96/1.24  0.96/1.24  0.74/1.12  1013       1882        2869        2085         5398  S_N 010 to 110, S_N 010 to 110  0
+1      0.55/0.74  0.96/0.74  0.55/0.74  0.74/1.12  1072       1985        2302        1710         4570  S_N 010 to 110, S_N 010 to 110  0
+2      0.42/0.74  0.55/0.74  0.55/0.74  0.74/1.12  880        1649        2104        1584         3470  S_N 010 to 110, S_N 011 to 111  0
+2      0.74/0.74  0.55/0.74  0.55/0.74  0.74/1.12  939        1743        2141        1611         3733  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.96  0.55/0.74  0.55/0.74  0.74/1.12  909        1694        2171        1628         3676  S_N 010 to 110, S_N 011 to 111  0
+2      0.55/0.74  0.42/0.74  0.55/0.74  0.74/1.12  972        2032        2067        1559         4200  S_N 011 to 111, S_N 011 to 111  0
+2      0.55/0.74  0.74/0.74  0.55/0.74  0.74/1.12  977        1814        2200        1648         3990  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.74  0.55/0.96  0.55/0.74  0.74/1.12  928        1910        2170        1625         4145  S_N 011 to 111, S_N 011 to 111  0
+2      0.55/0.74  0.55/0.74  0.42/0.74  0.74/1.12  903        1681        2083        1569         3501  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.74  0.55/0.74  0.74/0.74  0.74/1.12  904        1682        2173        1631         3656  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.74  0.55/0.74  0.55/0.96  0.74/1.12  904        1682        2166        1626         3644  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.74  0.55/0.74  0.55/0.74  0.55/1.12  1000       1879        2097        1578         3940  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.74  0.55/0.74  0.55/0.74  0.96/1.12  843        1681        2145        1615         3606  S_N 010 to 110, S_N 011 to 111  0
+2      0.55/0.74  0.55/0.74  0.55/0.74  0.74/0.96  864        1668        2082        1569         3473  S_N 010 to 110, S_N 011 to 111  0
+2      0.55/0.74  0.55/0.74  0.55/0.74  0.74/1.24  934        1734        2147        1614         3723  S_N 010 to 110, S_N 010 to 110  0
+3      0.42/0.96  0.55/0.74  0.55/0.74  0.74/1.12  887        1662        2156        1616         3583  S_N 010 to 110, S_N 011 to 111  0
+3      0.42/0.74  0.42/0.74  0.55/0.74  0.74/1.12  959        2009        2053        1548         4125  S_N 011 to 111, S_N 011 to 111  0
+3      0.42/0.74  0.74/0.74  0.55/0.74  0.74/1.12  954        1773        2186        1637         3874  S_N 010 to 110, S_N 010 to 110  0
+3      0.42/0.74  0.55/0.96  0.55/0.74  0.74/1.12  915        1888        2156        1615         4070  S_N 011 to 111, S_N 011 to 111  0
+3      0.42/0.74  0.55/0.74  0.42/0.74  0.74/1.12  880        1649        2068        1559         3409  S_N 010 to 110, S_N 011 to 111  0
+3      0.42/0.74  0.55/0.74  0.74/0.74  0.74/1.12  880        1650        2159        1621         3561  S_N 010 to 110, S_N 011 to 111  0
+3      0.42/0.74  0.55/0.74  0.55/0.96  0.74/1.12  880        1649        2151        1616         3549  S_N 010 to 110, S_N 011 to 111  0
+3      0.42/0.74  0.55/0.74  0.55/0.74  0.55/1.12  968        1820        2082        1567         3790  S_N 010 to 110, S_N 010 to 110  0
+3      0.42/0.74  0.55/0.74  0.55/0.74  0.96/1.12  828        1656        2131        1604         3528  S_N 010 to 110, S_N 011 to 111  0
+3      0.42/0.74  0.55/0.74  0.55/0.74  0.74/0.96  845        1643        2068        1559         3397  S_N 010 to 110, S_N 011 to 111  0
+3      0.42/0.74  0.55/0.74  0.55/0.74  0.74/1.24  909        1690        2132        1603         3602  S_N 010 to 110, S_N 010 to 110  0
+4      0.42/0.96  0.55/0.74  0.55/0.74  0.74/0.96  851        1656        2117        1590         3507  S_N 010 to 110, S_N 011 to 111  0
+4      0.42/0.74  0.42/0.74  0.55/0.74  0.74/0.96  955        2002        2018        1524         4041  S_N 011 to 111, S_N 011 to 111  0
+4      0.42/0.74  0.74/0.74  0.55/0.74  0.74/0.96  916        1708        2146        1609         3665  S_N 010 to 110, S_N 010 to 110  0
+4      0.42/0.74  0.55/0.96  0.55/0.74  0.74/0.96  911        1881        2120        1589         3987  S_N 011 to 111, S_N 011 to 111  0
+4      0.42/0.74  0.55/0.74  0.42/0.74  0.74/0.96  845        1643        2031        1533         3337  S_N 010 to 110, S_N 011 to 111  0
+4      0.42/0.74  0.55/0.74  0.74/0.74  0.74/0.96  845        1644        2122        1595         3489  S_N 010 to 110, S_N 011 to 111  0
+4      0.42/0.74  0.55/0.74  0.55/0.96  0.74/0.96  845        1644        2114        1590         3475  S_N 010 to 110, S_N 011 to 111  0
+4      0.42/0.74  0.55/0.74  0.55/0.74  0.55/0.96  922        1739        2044        1541         3556  S_N 010 to 110, S_N 010 to 110  0
+4      0.42/0.74  0.55/0.74  0.55/0.74  0.96/0.96  805        1650        2094        1578         3455  S_N 011 to 111, S_N 011 to 111  0
+4      0.42/0.74  0.55/0.74  0.55/0.74  0.74/0.74  800        1635        2018        1524         3300  S_N 010 to 110, S_N 011 to 111  0
+5      0.55/0.74  0.55/0.74  0.55/0.74  0.74/0.74  815        1660        2032        1534         3373  S_N 010 to 110, S_N 011 to 111  0
+5      0.42/0.96  0.55/0.74  0.55/0.74  0.74/0.74  806        1649        2065        1554         3405  S_N 010 to 110, S_N 011 to 111  0
+5      0.42/0.74  0.42/0.74  0.55/0.74  0.74/0.74  950        1993        1971        1492         3928  S_N 011 to 111, S_N 011 to 111  0
+5      0.42/0.74  0.74/0.74  0.55/0.74  0.74/0.74  869        1626        2091        1571         3399  S_N 010 to 110, S_N 010 to 110  0
+5      0.42/0.74  0.55/0.96  0.55/0.74  0.74/0.74  906        1872        2070        1555         3876  S_N 011 to 111, S_N 011 to 111  0
+5      0.42/0.74  0.55/0.74  0.42/0.74  0.74/0.74  800        1635        1981        1498         3240  S_N 010 to 110, S_N 011 to 111  0
+5      0.42/0.74  0.55/0.74  0.74/0.74  0.74/0.74  800        1636        2072        1561         3391  S_N 010 to 110, S_N 011 to 111  0
+5      0.42/0.74  0.55/0.74  0.55/0.96  0.74/0.74  800        1636        2064        1555         3377  S_N 010 to 110, S_N 011 to 111  0
+5      0.42/0.74  0.55/0.74  0.55/0.74  0.55/0.74  864        1636        1995        1506         3263  S_N 010 to 110, S_N 010 to 110  0
+5      0.42/0.74  0.55/0.74  0.55/0.74  0.96/0.74  800        1642        2044        1543         3356  S_N 011 to 111, S_N 011 to 111  0
+6      0.55/0.74  0.55/0.74  0.42/0.74  0.74/0.74  815        1660        1995        1509         3312  S_N 010 to 110, S_N 011 to 111  0
+6      0.42/0.96  0.55/0.74  0.42/0.74  0.74/0.74  806        1648        2029        1528         3344  S_N 010 to 110, S_N 011 to 111  0
+6      0.42/0.74  0.42/0.74  0.42/0.74  0.74/0.74  949        1992        1935        1467         3855  S_N 011 to 111, S_N 011 to 111  0
+6      0.42/0.74  0.74/0.74  0.42/0.74  0.74/0.74  869        1626        2055        1545         3341  S_N 010 to 110, S_N 010 to 110  0
+6      0.42/0.74  0.55/0.96  0.42/0.74  0.74/0.74  906        1872        2034        1529         3807  S_N 011 to 111, S_N 011 to 111  0
+6      0.42/0.74  0.55/0.74  0.42/0.96  0.74/0.74  800        1636        2026        1527         3313  S_N 010 to 110, S_N 011 to 111  0
+6      0.42/0.74  0.55/0.74  0.42/0.74  0.55/0.74  864        1636        1958        1481         3203  S_N 010 to 110, S_N 010 to 110  0
+6      0.42/0.74  0.55/0.74  0.42/0.74  0.96/0.74  800        1642        2007        1518         3296  S_N 011 to 111, S_N 011 to 111  0
+7      0.55/0.74  0.55/0.74  0.42/0.74  0.55/0.74  886        1677        1972        1491         3308  S_N 010 to 110, S_N 010 to 110  0
+7      0.42/0.96  0.55/0.74  0.42/0.74  0.55/0.74  871        1648        2006        1511         3306  S_N 010 to 110, S_N 010 to 110  0
+7      0.42/0.74  0.42/0.74  0.42/0.74  0.55/0.74  946        1985        1913        1450         3796  S_N 011 to 111, S_N 011 to 111  0
+7      0.42/0.74  0.74/0.74  0.42/0.74  0.55/0.74  936        1766        2030        1527         3586  S_N 010 to 110, S_N 010 to 110  0
+7      0.42/0.74  0.55/0.96  0.42/0.74  0.55/0.74  903        1865        2010        1511         3750  S_N 011 to 111, S_N 011 to 111  0
+7      0.42/0.74  0.55/0.74  0.42/0.96  0.55/0.74  864        1636        2003        1510         3275  S_N 010 to 110, S_N 010 to 110  0
+7      0.42/0.74  0.55/0.74  0.42/0.74  0.42/0.74  942        1804        1942        1468         3504  S_N 010 to 110, S_N 010 to 110  0
+7      0.42/0.74  0.55/0.74  0.42/0.74  0.55/0.96  922        1739        2008        1516         3492  S_N 010 to 110, S_N 010 to 110  0
+=====  =========  =========  =========  =========  =========  ==========  ==========  ===========  ====  ==============================  =====
+
+Every case holds every output level at both corners, and no case misses an edge. The worst
+delay is always an S_N arc, S_N rising on 010 to 110 or falling on 011 to 111, because SUM is
+weak at both levels. On 010 to 110 SUM falls to 0.35 V through XP5 after MID has risen to its
+weak one, and on 011 to 111 it rises behind MID to about 0.82 V through XN5. The switching point
+of the Sum inverter must lie between these two levels. NMOS 0.55 um with PMOS 0.74 um balances
+the two arcs. A wider NMOS or PMOS slows one of them, and a narrower NMOS (0.42 um) slows S_N
+falling on 011 to 111 to 2.0 ns at the slow corner.
+
+The MID inverter only gates the carry mux, and CO_N is never the worst arc, so the MID and Cout
+inverters go to the least NMOS width of the probe. The narrower MID inverter also loads MID
+less, which shortened both S_N arcs (880 against 903 ps typical). Three of the six steps of the
+search were made on the G-XNOR's inner inverter. Narrowing its PMOS from 1.12 to 0.74 um in two
+steps, which loads MID less, shortened the worst delay from 880 to 800 ps (typical) and from
+1649 to 1635 ps (slow) and lowered the typical energy from 2104 to 2018 fJ. After the Cout step,
+its NMOS at 0.55 um lowered the energy from 1981 to 1958 fJ, while the typical worst delay grew
+from 800 to 864 ps. The EDP takes the slow delay alone, so this step counts as a gain. As for
+the SERF adder, a PMOS wider than 0.74 um paid in no inverter.
+
+4.3 Chosen widths
+~~~~~~~~~~~~~~~~~
+
+The case with the least EDP is MID 0.42/0.74, Sum 0.55/0.74, Cout 0.42/0.74 and G-XNOR
+0.55/0.74, with 3203 fJ ns against 3563 fJ ns for the three inverters alike at 0.55/0.74 and
+4570 fJ ns for the widths of oxa_fa18a_1. It holds every level at both corners and lies within
+the widths that the template draws. These are the widths of the schematic in section 4.1. The
+figures of the chosen case at both corners are given in the following table, with the
+transition of each worst value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - Worst delay of S_N
+     - 863.8 ps (rise, 010 to 110)
+     - 1635.7 ps (rise, 010 to 110)
+   * - Worst delay of CO_N
+     - 647.2 ps (fall, 000 to 011)
+     - 1254.2 ps (fall, 000 to 011)
+   * - Cycle energy, cell
+     - 1340 fJ
+     - 982 fJ
+   * - Cycle energy, drivers
+     - 619 fJ
+     - 499 fJ
+   * - Cycle energy, total
+     - 1958 fJ
+     - 1481 fJ
+   * - Glitches
+     - 4
+     - 4
+   * - S_N, lowest one
+     - 1.199 V (010 to 110)
+     - 1.079 V (010 to 110)
+   * - S_N, highest zero
+     - 1.8 mV (101 to 111)
+     - 2.1 mV (101 to 111)
+   * - CO_N, lowest one
+     - 1.200 V (101 to 001)
+     - 1.080 V (101 to 001)
+   * - CO_N, highest zero
+     - 0.7 mV (000 to 011)
+     - 0.8 mV (000 to 011)
+   * - MID, lowest one
+     - 0.847 V (101 to 111)
+     - 0.760 V (101 to 111)
+   * - MID, highest zero
+     - 0.0 mV (001 to 101)
+     - 0.0 mV (001 to 101)
+   * - SUM, lowest one
+     - 0.815 V (101 to 111)
+     - 0.725 V (101 to 111)
+   * - SUM, highest zero
+     - 0.345 V (010 to 110)
+     - 0.301 V (010 to 110)
+   * - CARRY, lowest one
+     - 0.860 V (000 to 011)
+     - 0.775 V (000 to 011)
+   * - CARRY, highest zero
+     - 0.342 V (101 to 001)
+     - 0.297 V (101 to 001)
+   * - D, lowest one
+     - 0.864 V (110 to 001)
+     - 0.779 V (110 to 001)
+   * - D, highest zero
+     - 0.7 mV (100 to 110)
+     - 0.8 mV (100 to 110)
+   * - I(VDD), largest
+     - 0.824 uA (101 to 111)
+     - 0.526 uA (101 to 111)
+   * - I(VDD), least
+     - 0.000 uA (001 to 010)
+     - 0.001 uA (111 to 010)
+   * - Input pin current, largest
+     - -0.187 uA (100 to 110)
+     - -0.124 uA (100 to 110)
+
+The four CO_N glitches are those of the SERF adder (section 2.3), on 000 to 100, 001 to 100,
+011 to 110 and 101 to 110. The input pin current is the current that the G-XNOR's inner inverter
+draws through CI while MID is weak (Design review, R6). It flows at 110 through XP4 and XN4, and
+it is 0.19 uA at the typical corner against 0.33 uA with XP4 at 1.12 um and the other inverters
+as chosen (round 3).
+
+5. 13A adder
+------------
+
+5.1 Schematic
+~~~~~~~~~~~~~
+
+cells/oxa_fa13a_1/oxa_fa13a_1.spice is adder 13A of the same paper, with MID_N for the carry mux
+taken from module 2's inner inverter and with a restoring inverter on each output, 14 devices
+with one finger each and L 0.13 um. A SER XNOR gives MID = A xnor B. Module 2 is an INV XNOR
+with IN1 = CI and IN2 = MID. Its inner inverter (XN3, XP3) gives MID_N, XN4 passes MID to SUM
+while CI is 1, and XP4 passes MID_N to SUM while CI is 0. The carry mux passes CI (XN5) or A
+(XP5) to CARRY, and the restoring inverters give S_N and CO_N. The widths are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - NMOS W (um)
+     - PMOS W (um)
+   * - SER XNOR, MID
+     - XN1, XN2, XP1, XP2
+     - 0.74
+     - 1.12
+   * - INV XNOR inner inverter, MID_N
+     - XN3, XP3
+     - 0.55
+     - 0.74
+   * - INV XNOR pass devices, SUM
+     - XN4, XP4
+     - 0.74
+     - 1.12
+   * - Carry mux, CARRY
+     - XN5, XP5
+     - 0.74
+     - 1.12
+   * - Sum inverter, S_N
+     - XN6, XP6
+     - 0.55
+     - 0.74
+   * - Cout inverter, CO_N
+     - XN7, XP7
+     - 0.42
+     - 0.74
+
+The pass devices keep NMOS 0.74 um and PMOS 1.12 um and were not probed. The inner inverter
+plays the part of the MID inverter of the other adders, and it also drives SUM through XP4.
+
+5.2 Sweep
+~~~~~~~~~
+
+The sweep of the 13A adder took the steps of section 4.2 with three inverters. The search ended
+at round 3, where no case lowered the EDP. The table is from the run of section 4.2, with the
+same columns.
+
+=====  =========  =========  =========  =========  ==========  ==========  ===========  ====  ==============================  =====
+Round  MID        Sum        Cout       Delay typ  Delay slow  Energy typ  Energy slow  EDP   Worst arcs, typ and slow        Fails
+=====  =========  =========  =========  =========  ==========  ==========  ===========  ====  ==============================  =====
+1      0.55/0.74  0.55/0.74  0.55/0.74  841        1616        1835        1395         2966  S_N 010 to 110, S_N 011 to 111  0
+1      0.55/0.96  0.55/0.96  0.55/0.96  906        1875        1993        1497         3735  S_N 011 to 111, S_N 011 to 111  0
+1      0.55/1.24  0.55/1.24  0.55/1.24  1084       2254        2204        1628         4967  S_N 011 to 111, S_N 011 to 111  0
+1      0.74/0.74  0.74/0.74  0.74/0.74  836        1585        1974        1488         3128  S_N 010 to 110, S_N 010 to 110  0
+1      0.74/0.96  0.74/0.96  0.74/0.96  785        1539        2144        1600         3300  S_N 010 to 110, S_N 011 to 111  0
+1      0.74/1.24  0.74/1.24  0.74/1.24  897        1825        2368        1745         4322  S_N 011 to 111, S_N 011 to 111  0
+1      0.96/0.74  0.96/0.74  0.96/0.74  867        1638        2147        1598         3517  S_N 010 to 110, S_N 010 to 110  0
+1      0.96/0.96  0.96/0.96  0.96/0.96  799        1517        2331        1723         3537  S_N 010 to 110, S_N 010 to 110  0
+1      0.96/1.24  0.96/1.24  0.96/1.24  776        1548        2571        1882         3981  S_N 011 to 111, S_N 011 to 111  0
+1      0.55/0.74  0.96/0.74  0.55/0.74  988        1878        1984        1488         3727  S_N 010 to 110, S_N 010 to 110  0
+2      0.42/0.74  0.55/0.74  0.55/0.74  915        1760        1822        1385         3207  S_N 010 to 110, S_N 010 to 110  0
+2      0.74/0.74  0.55/0.74  0.55/0.74  802        1642        1855        1410         3046  S_N 011 to 111, S_N 011 to 111  0
+2      0.55/0.96  0.55/0.74  0.55/0.74  875        1669        1893        1434         3158  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.74  0.42/0.74  0.55/0.74  934        1962        1794        1367         3518  S_N 011 to 111, S_N 011 to 111  0
+2      0.55/0.74  0.74/0.74  0.55/0.74  905        1723        1901        1438         3276  S_N 010 to 110, S_N 010 to 110  0
+2      0.55/0.74  0.55/0.96  0.55/0.74  894        1848        1889        1427         3491  S_N 011 to 111, S_N 011 to 111  0
+2      0.55/0.74  0.55/0.74  0.42/0.74  841        1616        1800        1370         2908  S_N 010 to 110, S_N 011 to 111  0
+2      0.55/0.74  0.55/0.74  0.74/0.74  840        1617        1889        1431         3054  S_N 010 to 110, S_N 011 to 111  0
+2      0.55/0.74  0.55/0.74  0.55/0.96  840        1617        1881        1426         3042  S_N 010 to 110, S_N 011 to 111  0
+3      0.42/0.74  0.55/0.74  0.42/0.74  915        1761        1787        1361         3146  S_N 010 to 110, S_N 010 to 110  0
+3      0.74/0.74  0.55/0.74  0.42/0.74  801        1642        1820        1385         2987  S_N 011 to 111, S_N 011 to 111  0
+3      0.55/0.96  0.55/0.74  0.42/0.74  875        1669        1857        1410         3101  S_N 010 to 110, S_N 010 to 110  0
+3      0.55/0.74  0.42/0.74  0.42/0.74  934        1961        1758        1342         3448  S_N 011 to 111, S_N 011 to 111  0
+3      0.55/0.74  0.74/0.74  0.42/0.74  905        1724        1866        1413         3216  S_N 010 to 110, S_N 010 to 110  0
+3      0.55/0.74  0.55/0.96  0.42/0.74  893        1847        1854        1403         3425  S_N 011 to 111, S_N 011 to 111  0
+3      0.55/0.74  0.55/0.74  0.42/0.96  840        1617        1844        1399         2980  S_N 010 to 110, S_N 011 to 111  0
+=====  =========  =========  =========  =========  ==========  ==========  ===========  ====  ==============================  =====
+
+Every case holds every output level at both corners, and no case misses an edge. The worst arcs
+are those of the 9B adder, with XP4 passing MID_N to SUM on 010 to 110 and XN4 passing MID to
+SUM on 011 to 111. The inner inverter is on both arcs. A wider NMOS speeds S_N rising on 010 to
+110, where it pulls MID_N down for SUM, but loads MID, which slows S_N falling on 011 to 111 at
+the slow corner. NMOS 0.55 um balances the two. The Sum inverter is best at 0.55/0.74 um for the
+reason given in section 4.2, and the Cout inverter goes to the least width of the probe because
+CO_N is never the worst arc.
+
+5.3 Chosen widths
+~~~~~~~~~~~~~~~~~
+
+The case with the least EDP is MID 0.55/0.74, Sum 0.55/0.74 and Cout 0.42/0.74, with 2908 fJ ns
+against 2966 fJ ns for the three inverters alike at 0.55/0.74 and 3727 fJ ns for the widths of
+oxa_fa18a_1. It holds every level at both corners and lies within the widths that the template
+draws. These are the widths of the schematic in section 5.1 and of the swapped netlist of
+section 6. The figures of the chosen case at both corners are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - Worst delay of S_N
+     - 840.9 ps (rise, 010 to 110)
+     - 1616.0 ps (fall, 011 to 111)
+   * - Worst delay of CO_N
+     - 642.5 ps (fall, 000 to 011)
+     - 1245.1 ps (fall, 000 to 011)
+   * - Cycle energy, cell
+     - 1219 fJ
+     - 902 fJ
+   * - Cycle energy, drivers
+     - 580 fJ
+     - 468 fJ
+   * - Cycle energy, total
+     - 1800 fJ
+     - 1370 fJ
+   * - Glitches
+     - 3
+     - 3
+   * - S_N, lowest one
+     - 1.199 V (010 to 110)
+     - 1.079 V (010 to 110)
+   * - S_N, highest zero
+     - 1.7 mV (101 to 111)
+     - 2.1 mV (101 to 111)
+   * - CO_N, lowest one
+     - 1.200 V (101 to 001)
+     - 1.080 V (101 to 001)
+   * - CO_N, highest zero
+     - 0.7 mV (000 to 011)
+     - 0.8 mV (000 to 011)
+   * - MID, lowest one
+     - 0.851 V (101 to 111)
+     - 0.764 V (101 to 111)
+   * - MID, highest zero
+     - 0.0 mV (001 to 101)
+     - 0.0 mV (001 to 101)
+   * - SUM, lowest one
+     - 0.816 V (101 to 111)
+     - 0.726 V (101 to 111)
+   * - SUM, highest zero
+     - 0.344 V (010 to 110)
+     - 0.301 V (010 to 110)
+   * - CARRY, lowest one
+     - 0.860 V (000 to 011)
+     - 0.775 V (000 to 011)
+   * - CARRY, highest zero
+     - 0.342 V (101 to 001)
+     - 0.297 V (101 to 001)
+   * - I(VDD), largest
+     - 0.782 uA (101 to 111)
+     - 0.503 uA (101 to 111)
+   * - I(VDD), least
+     - 0.000 uA (000 to 010)
+     - 0.001 uA (110 to 010)
+   * - Input pin current, largest
+     - 0.009 uA (011 to 111)
+     - 0.012 uA (011 to 111)
+
+The three CO_N glitches are those of the SERF adder except 101 to 110. The inner inverter
+returns its NMOS to VSS, so the largest input pin current is 0.009 uA, against 0.19 uA in 9B.
+
+5.4 Comparison
+~~~~~~~~~~~~~~
+
+The ten-transistor adder paper reports 9B and 13A faster than the SERF adder at every load (up
+to 93%), and 9B with up to 12% and 13A with up to 10% less power, 13A except at the lightest
+load (section IV). The schematics
+probed here add an inverter on MID and two restoring inverters to each adder. The figures of the
+chosen cases and of the SERF adder at the widths of its cell (section 2.3) are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Delay typ (ps)
+     - Delay slow (ps)
+     - Energy typ (fJ)
+     - EDP (fJ ns)
+   * - oxa_fa18a_1
+     - 18
+     - 559
+     - 1110
+     - 1981
+     - 2200
+   * - oxa_fa9b_1
+     - 16
+     - 864
+     - 1636
+     - 1958
+     - 3203
+   * - oxa_fa13a_1
+     - 14
+     - 841
+     - 1616
+     - 1800
+     - 2908
+
+Both adders are about 1.5 times slower than the SERF adder at both corners. 13A draws 9% less
+energy at the typical corner and 9B 1% less. The SERF adder's SUM comes from a second SER XNOR
+and has a strong zero (1.0 mV), while the SUM of 9B and 13A is weak at both levels, so S_N
+waits for SUM to cross the switching point of the Sum inverter from a weak level in both
+directions.
+
+6. Swapped 13A
+--------------
+
+tests/faults/oxa_fa13a_1_swapped.spice is the 13A schematic with the inputs of module 2
+exchanged (IN1 = MID, IN2 = CI), the swap that turns 13A into 13B. It is a deliberate test bug
+for the lvs fault and has the widths of section 5.1. Its inner inverter takes CI, so the carry
+mux is gated by CI_N and the cell gives CO = A & CI. The case ``fa13a-swapped`` runs it in the
+levels bench alone at both corners. Its levels are judged against its own function
+(S_N = !(A ^ B ^ CI), CO_N = !(A & CI)) and reported, but not gated, and the probe also reports
+SUM at every entry into 111. The figures come from the run of section 4.2 and are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - S_N, lowest one
+     - 1.199 V (001 to 101)
+     - 1.079 V (001 to 101)
+   * - S_N, highest zero
+     - 1.077 V (101 to 111)
+     - 0.950 V (101 to 111)
+   * - S_N off its rail
+     - 011 to 111 (1.056 V), 101 to 111 (1.077 V)
+     - 011 to 111 (0.914 V), 101 to 111 (0.950 V)
+   * - CO_N, lowest one
+     - 1.200 V (111 to 011)
+     - 1.080 V (111 to 011)
+   * - CO_N, highest zero
+     - 0.0 mV (010 to 111)
+     - 0.0 mV (010 to 111)
+   * - SUM in 111 from 000
+     - 1.075 V
+     - 0.964 V
+   * - SUM in 111 from 001
+     - 1.075 V
+     - 0.964 V
+   * - SUM in 111 from 010
+     - 1.058 V
+     - 0.934 V
+   * - SUM in 111 from 011
+     - 0.568 V
+     - 0.519 V
+   * - SUM in 111 from 100
+     - 1.056 V
+     - 0.931 V
+   * - SUM in 111 from 101
+     - 0.563 V
+     - 0.513 V
+   * - SUM in 111 from 110
+     - 0.709 V
+     - 0.622 V
+   * - I(VDD), largest
+     - 7.881 uA (011 to 111)
+     - 3.761 uA (011 to 111)
+   * - Input pin current, largest
+     - -0.236 uA (100 to 110)
+     - -0.156 uA (100 to 110)
+
+In 111 SUM is passed from CI by XN4, whose gate is MID, so its level depends on the vector
+before. Entered from 011 or 101, MID rises to its weak one and SUM rises from a weak zero, and
+SUM stops at 0.563 V (typical), near the 0.58 V that the architecture's Cells section expects.
+The Sum inverter reads this as a zero, so S_N is a wrong one of 1.06 to 1.08 V, and the cell
+draws 7.9 uA from VDD. Entered from 000 or 001, A and B rise together and couple the floating
+MID above VDD (1.43 V at the typical corner, read from the levels table of the same run), so
+SUM reaches 1.07 V. Entered from 010 or 100, SUM keeps the one that XP4 gave it. Entered from
+110, MID has stayed weak but reads 1.05 V, and SUM reaches 0.71 V, which the Sum inverter
+still reads as a one. These two S_N levels are the only output levels off their rails, and
+CO_N follows the swapped function within 5% of its rails on every transition.
+
+7. Open points
 --------------
 
 - The chosen Sum inverter NMOS of the SERF adder (1.12 um) lies past the 0.96 um NMOS that the
   template draws today, so the schematic of oxa_fa18a_1 has the case with 0.96 um (section 2.3).
-- The CO_N glitch of section 2.3 is not bounded by any rule.
+- The CO_N glitches of sections 2.3, 4.3 and 5.3 are not bounded by any rule.
+- In the chosen cases of 9B and 13A every inverter PMOS and the NMOS of the 9B MID inverter and
+  of both Cout inverters sit at the least widths that the probe takes (0.74 and 0.42 um). The
+  template draws down to 0.15 um, and narrower inverters have not been probed.
+- The pass devices of 9B and 13A keep NMOS 0.74 um and PMOS 1.12 um and have not been probed.
 - The figures are schematic figures. Diffusion areas are not given in the schematics, so the
-  junction capacitance of the drawn cell is missing. Both adders now have a layout, but the probe
-  has not been run on their extracted netlists.
+  junction capacitance of the drawn cell is missing. The SERF and mirror adders have a layout,
+  but the probe has not been run on their extracted netlists, and 9B and 13A have no layout yet.
