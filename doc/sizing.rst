@@ -1335,5 +1335,7 @@ CO_N follows the swapped function within 5% of its rails on every transition.
   template draws down to 0.15 um, and narrower inverters have not been probed.
 - The pass devices of 9B and 13A keep NMOS 0.74 um and PMOS 1.12 um and have not been probed.
 - The figures are schematic figures. Diffusion areas are not given in the schematics, so the
-  junction capacitance of the drawn cell is missing. The SERF and mirror adders have a layout,
-  but the probe has not been run on their extracted netlists, and 9B and 13A have no layout yet.
+  junction capacitance of the drawn cell is missing. All four adders have a layout, but the
+  probe has not been run on their extracted netlists. At the middle point of the characterisation
+  grid (64.8 fF) the drawn 9B and 13A are about 1.14 times slower than the drawn SERF at the
+  typical corner and 1.28 times at the slow one (Results).
