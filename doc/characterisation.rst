@@ -232,9 +232,10 @@ middle point of each table (input slew 0.6408 ns, load 0.0648 pF), printed to 1 
 4. Results
 ----------
 
-The figures of this section are from the CI run of commit 5e9a131 on 2026-12-20 (``bash
-.ci/run`` in a fresh clone with an empty HOME, held to 2 cores, while a sizing probe shared two of
-the machine's cores), with each pass adder at the widths that the sizing probe chose (Sizing).
+The figures of this section are from the CI run of commit 61ba722 on 2026-12-20 (``bash
+.ci/run`` in a fresh clone with an empty HOME, held to 2 cores, with no other run on the
+machine), with each pass adder at the widths that the sizing probe chose (Sizing). Its Liberty
+files equal those of the CI run of commit 5e9a131, from which Results is written.
 The worst delays, slews, leakage and internal energies of that run are in Results, which ``make
 results`` writes from the same reports. The other figures of each cell are given in the
 following table.
@@ -251,48 +252,48 @@ following table.
      - typ_1p20V_25C
      - 18.87, 15.10, 9.73 fF
      - -0.428 uA (CI, A = 1, B = 1, falling)
-     - 61.1 s of one core
+     - 61.0 s of one core
    * - oxa_fa18a_1
      - slow_1p08V_125C
      - 19.75, 16.15, 9.76 fF
      - -0.074 uA (CI, A = 1, B = 1, falling)
-     - 75.7 s of one core
+     - 73.0 s of one core
    * - oxa_fa28_1
      - typ_1p20V_25C
      - 13.31, 12.61, 10.43 fF
      - 0.010 uA (B, A = 1, CI = 1, rising)
-     - 128.0 s of one core
+     - 131.2 s of one core
    * - oxa_fa28_1
      - slow_1p08V_125C
      - 12.80, 12.18, 10.10 fF
      - 0.011 uA (B, A = 1, CI = 1, rising)
-     - 121.9 s of one core
+     - 143.3 s of one core
    * - oxa_fa9b_1
      - typ_1p20V_25C
      - 18.91, 14.45, 10.50 fF
      - -0.161 uA (CI, A = 1, B = 1, falling)
-     - 81.6 s of one core
+     - 78.9 s of one core
    * - oxa_fa9b_1
      - slow_1p08V_125C
      - 19.32, 15.00, 10.51 fF
      - -0.065 uA (CI, A = 1, B = 1, falling)
-     - 62.6 s of one core
+     - 74.5 s of one core
    * - oxa_fa13a_1
      - typ_1p20V_25C
      - 17.15, 13.05, 9.60 fF
      - 0.034 uA (A, B = 1, CI = 1, rising)
-     - 68.1 s of one core
+     - 71.4 s of one core
    * - oxa_fa13a_1
      - slow_1p08V_125C
      - 17.76, 13.81, 9.59 fF
      - 0.049 uA (A, B = 1, CI = 1, rising)
-     - 54.3 s of one core
+     - 69.7 s of one core
 
-The characterise stage took 392.5 s, 0.55 of its budget. oxa_fa28_1 at both corners, oxa_fa18a_1
-at the slow corner and oxa_fa9b_1 at the typical corner took longer than the 70 s of one core
-that the 12-minute stage allows for each cell at each corner, and are a row of signoff/pending.
-The load of the shared machine raises these times: oxa_fa18a_1 took 46.9 and 48.4 s in the CI
-run of commit 9963896.
+The characterise stage took 365.4 s, 0.51 of its budget. Every cell but oxa_fa18a_1 at the
+typical corner and oxa_fa13a_1 at the slow one took longer than the 70 s of one core that the
+12-minute stage allows for each cell at each corner, and the times are a row of signoff/pending.
+oxa_fa18a_1 took 46.9 and 48.4 s in the CI run of commit 9963896, when the library held two
+cells.
 
 In state 110, which the second bench checks (tests/test_leakage_probe.py), the leakage
 probe and the characteriser agreed within 10% in the same run.

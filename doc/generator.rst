@@ -225,9 +225,9 @@ over Activ on the net and as the Activ outside GatPoly that a contact of the net
 ----------
 
 The table gives the figures of the four adders from the build reports of ``bash .ci/run`` on a
-clean clone of commit 5e9a131, held to two cores with an empty HOME, on 2026-12-20, while a
-sizing probe shared two of the machine's cores; the areas are also signoff's CELL.area_um2 of
-the same run. oxa_fa9b_1 is placed with seed 2 and two router attempts (its settings say why),
+clean clone of commit 61ba722, held to two cores with an empty HOME, on 2026-12-20, with no other
+run on the machine; the areas are also signoff's CELL.area_um2 of the same run. The CI run of
+commit 5e9a131 gave the same layouts. oxa_fa9b_1 is placed with seed 2 and two router attempts (its settings say why),
 and its first wiring is held in part.
 
 .. list-table::
@@ -279,15 +279,15 @@ and its first wiring is held in part.
      - 40, 15
      - 30, 19
    * - CPU time, of it placement and wiring
-     - 27.6 s, 4.1 s and 23.4 s
-     - 62.8 s, 12.1 s and 50.7 s
-     - 42.4 s, 1.3 s and 41.1 s
-     - 59.9 s, 1.3 s and 58.5 s
+     - 23.9 s, 3.0 s and 20.8 s
+     - 60.4 s, 9.8 s and 50.5 s
+     - 38.3 s, 1.9 s and 36.4 s
+     - 60.8 s, 1.1 s and 59.7 s
 
 oxa_fa18a_1 is built within the 30 s of one core a cell that the generate stage's 3 minutes on
 two cores allow for ten cells, and the other three take longer (pending row
-plan:speed:generate). The load of the shared machine raises these times: oxa_fa18a_1 took 18.6 s
-in the CI run of commit 9963896. The generate stage took 119.7 s, 0.67 of its budget. The widths
+plan:speed:generate); oxa_fa18a_1 took 18.6 s in the CI run of commit 9963896. The generate
+stage took 103.1 s, 0.57 of its budget. The widths
 of oxa_fa9b_1 and oxa_fa13a_1 are those that the sizing probe chose (Sizing).
 
 The SERF cell is larger than its devices need: the 0.34 um column pitch and eight single-device
