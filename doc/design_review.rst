@@ -738,8 +738,8 @@ given in the following table.
        again. oxa_fa13a_1, oxa_fa18a_1 and oxa_fa28_1 are unchanged.
      - tests/test_generator.py: a case whose wiring is held in part (case_part) builds the same
        report, LEF and shapes under hash seeds 0 and 1; the command's restart in both cases of
-       the seed. The same case under the old model gave four step counts for four seeds (scratch runs of
-       commit 162aee7 with hash seeds 0 to 3, 2026-12-20, not kept).
+       the seed. The same case under the old model gave four step counts for four seeds
+       (scratch runs of commit 4b4cf95 with hash seeds 0 to 3, 2026-12-20, not kept).
    * - N2
      - ``make char-step`` keyed its figures by arc and point without the cell, so of several
        cells with the same arc names only the last was compared.
