@@ -540,7 +540,7 @@ def measure_library(gds, lef, diffusion_cell=DEFAULT_CELL):
         "library":        Path(gds).stem,
         "cells":          len(cells),
         "excluded":       dict(sorted(excluded.items())),
-        "site":           (site.width, site.height),
+        "site":           (site.width, site.height, site.name),
         "rail":           (most_common(cells[name]["rail"] for name in cells),
                            pick_spread((name, cells[name]["rail"]) for name in cells)),
         "tie":            {key: most_common(cells[name][key] for name in cells)
@@ -598,8 +598,8 @@ def format_rules(result):
             for rule, names in result["excluded"].items()
         ])
 
-    width, height = result["site"]
-    table("site", [("width", length(width)), ("height", length(height))])
+    width, height, name = result["site"]
+    table("site", [("name", text(name)), ("width", length(width)), ("height", length(height))])
 
     rail, spread = result["rail"]
     table("rail", [

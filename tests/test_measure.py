@@ -66,7 +66,7 @@ def test_kit_source_and_exclusions(kit):
     assert rules["source"] == {"library": "sg13g2_stdcell", "cells": 77, "excluded": 7}
     assert rules["exclusions"]["class_core_spacer"]["count"] == 6
     assert rules["exclusions"]["class_core_antennacell"]["cells"] == ["sg13g2_antennanp"]
-    assert rules["site"] == {"width": 0.48, "height": 3.78}
+    assert rules["site"] == {"name": "CoreSite", "width": 0.48, "height": 3.78}
 
 
 def test_kit_rail(kit):

@@ -16,7 +16,7 @@ from ..netlist import NetlistError, read_cell
 from . import BuildError
 from .cellplan import plan_cell
 from .drawing import draw, write_gds
-from .frame import DBU, GRID, Frame, dbu
+from .frame import DBU, GRID, HEIGHTS, Frame, dbu
 from .lef import antenna_areas, library, macro, read_layout
 from .placement import place
 from .wiring import Model
@@ -59,6 +59,10 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
             raise BuildError(f"{name}: settings name output {port}, which is no port")
     rules = rules or design_rules()
     template = template or template_rules()
+    height = settings.get("height", "double")
+    if height not in HEIGHTS:
+        raise BuildError(f"{name}: settings give height {height!r}, which is neither {' nor '.join(HEIGHTS)}")
+    halves = (0, 1) if height == "double" else (0,)
 
     # the widest device of each kind sets the rows of the frame
     widest = {}
@@ -75,7 +79,7 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
 
     def frame_of(columns):
         try:
-            return Frame(rules, template, columns, widths, names)
+            return Frame(rules, template, columns, widths, names, height)
         except BuildError as error:
             raise BuildError(f"{name}: {error}") from None
 
@@ -83,7 +87,7 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
     frame_of(1)
     placing = settings.get("placement", {})
     placement = place(cell, placing, seed=placing.get("seed", 1),
-                      conflict_limit=placing.get("conflict_limit", 200_000))
+                      conflict_limit=placing.get("conflict_limit", 200_000), halves=halves)
     clock.lap("placement")
     frame = frame_of(placement.columns)
     plan = plan_cell(cell, placement, frame)
@@ -103,7 +107,7 @@ def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, templ
     signals = [port for port in cell.ports if port not in ("VDD", "VSS")]
     antenna = antenna_areas(read_layout(build / "gds" / f"{name}.gds"), signals,
                             {port: nets[("Metal1", port)] for port in signals})
-    site = template["double_height"]["site"]
+    site = template["double_height"]["site"] if height == "double" else template["site"]["name"]
     text = macro(cell, frame, nets, outputs, site, antenna)
     (build / "lef" / f"{name}.lef").write_text(library(f"{name}.lef", f"cells/{name}", [text]))
     report = {

@@ -125,17 +125,23 @@ def plan_cell(cell, placement, frame):
 
 
 def _template(plan, frame):
-    """Rails, ties, wells and implants of the double-height template."""
+    """Rails, ties, wells and implants of the double- or single-height template."""
     r, t = frame.rules, frame.template
     width, height = frame.width, frame.height
-    single = height // 2
+    single = frame.single
     rail = frame.rail_width // 2
     contact = dbu(r["Cnt_a"])
     site = frame.site_width
     nwell_over = max(dbu(r["NW_c"]) - frame.activ_margin, dbu(r["NW_e"]))
     psd_over = max(dbu(r["pSD_c"]) - frame.activ_margin, dbu(r["pSD_c1"]))
+    if frame.kind == "single":
+        rails = ((0, "VSS", 0), (single, "VDD", 0))
+        bottoms = ((0, 1),)
+    else:
+        rails = ((0, "VSS", 0), (single, "VDD", None), (height, "VSS", 1))
+        bottoms = ((0, 1), (height, -1))
 
-    for y, net, half in ((0, "VSS", 0), (single, "VDD", None), (height, "VSS", 1)):
+    for y, net, half in rails:
         box = (0, y - rail, width, y + rail)
         plan.add("Metal1", box)
         plan.terminals.append(Terminal(net, box, "rail", half))
@@ -146,16 +152,20 @@ def _template(plan, frame):
     sub = [dbu(v) for v in t["tie"]["substrate_activ"]]
     sub_psd = [dbu(v) for v in t["tie"]["substrate_psd"]]
     well = [dbu(v) - single for v in t["tie"]["well_activ"]]
-    for base, sign in ((0, 1), (height, -1)):
+    for base, sign in bottoms:
         lo, hi = sorted((base + sign * sub[0], base + sign * sub[1]))
         plan.add("Activ", (0, lo, width, hi))
         lo, hi = sorted((base + sign * sub_psd[0], base + sign * sub_psd[1]))
         plan.add("pSD", (-psd_over, lo, width + psd_over, hi))
     plan.add("Activ", (0, single + well[0], width, single + well[1]))
 
+    # the single-height well reaches past the VDD rail as the kit's does, and the
+    # double-height one is its lower half joined to its mirror image
     nwell = [dbu(v) for v in t["nwell"]["boundary"]]
-    plan.add("NWell", (-nwell_over, nwell[0], width + nwell_over, height - nwell[0]))
+    top = nwell[1] if frame.kind == "single" else height - nwell[0]
+    plan.add("NWell", (-nwell_over, nwell[0], width + nwell_over, top))
     psd = [dbu(v) for v in t["psd"]["boundary"]]
     plan.add("pSD", (-psd_over, psd[0], width + psd_over, psd[1]))
-    plan.add("pSD", (-psd_over, height - psd[1], width + psd_over, height - psd[0]))
+    if frame.kind == "double":
+        plan.add("pSD", (-psd_over, height - psd[1], width + psd_over, height - psd[0]))
     plan.add("prBoundary", (0, 0, width, height))

@@ -10,6 +10,7 @@ from . import BuildError
 DBU = 1000          # database units per um
 GRID = 5            # manufacturing grid in dbu
 CONTACTS = 2        # contacts on each diffusion slot
+HEIGHTS = ("double", "single")
 
 
 def dbu(value):
@@ -39,12 +40,14 @@ class Frame:
     columns: int                # gate columns a half
     widths: dict                # kind -> widest device width, um
     names: dict = None          # kind -> name of the widest device, for messages
+    kind: str = "double"        # cell height, double or single
     halves: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)        # every routing row, (y, kind, half)
 
     def __post_init__(self):
         r, t = self.rules, self.template
-        contact = dbu(r["Cnt_a"])
+        if self.kind not in HEIGHTS:
+            raise BuildError(f"frame: height {self.kind!r} is neither {' nor '.join(HEIGHTS)}")
 
         # Metal1 may run on every column, over gates and diffusion slots alike
         self.half_pitch = max(up(r["Gat_a"] / 2 + r["Cnt_f"] + r["Cnt_a"] / 2), up(r["M1_a"] + r["M1_b"]))
@@ -60,10 +63,10 @@ class Frame:
         self.site_width = dbu(t["site"]["width"])
         span = 2 * self.x_first + 2 * self.columns * self.half_pitch
         self.width = -(-span // self.site_width) * self.site_width
-        self.height = dbu(t["double_height"]["height"])
         self.single = dbu(t["site"]["height"])
-        if self.height != 2 * self.single:
+        if dbu(t["double_height"]["height"]) != 2 * self.single:
             raise BuildError("frame: double height is not twice the site height")
+        self.height = 2 * self.single if self.kind == "double" else self.single
         count = (self.width - 2 * self.x_first) // self.half_pitch + 1
         self.xs = [self.x_first + k * self.half_pitch for k in range(count)]
         pitch = dbu(t["pin_tracks"]["x_pitch"])
@@ -73,6 +76,9 @@ class Frame:
 
         lower = self._lower_half()
         self.halves[0] = lower
+        if self.kind == "single":
+            self.rows = [(0, "rail", 0)] + [(y, "track", 0) for y in lower.rows] + [(self.single, "rail", 0)]
+            return
         self.halves[1] = Half({k: (self.height - b, self.height - a) for k, (a, b) in lower.diffusion.items()},
                               {k: [self.height - y for y in v] for k, v in lower.contacts.items()},
                               [self.height - y for y in lower.gates],
@@ -204,4 +210,4 @@ class Frame:
         return self.xs[2 * index + 1]
 
     def half_of(self, y):
-        return 0 if y < self.height // 2 else 1
+        return 0 if self.kind == "single" or y < self.height // 2 else 1

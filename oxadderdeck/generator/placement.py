@@ -42,14 +42,19 @@ class Placement:
         return (left.right if left else None), (right.left if right else None)
 
 
-def place(cell, settings, seed=1, conflict_limit=200_000):
+def place(cell, settings, seed=1, conflict_limit=200_000, halves=(0, 1)):
     devices = {kind: [d for d in cell.devices if d.kind == kind] for kind in "np"}
-    halves = (0, 1)
-    columns = settings.get("columns") or max(len(devices["n"]), len(devices["p"]))
+    # A double-height row has room to spare in its other half. A single-height one may need a
+    # free column between every two devices to break its diffusion.
+    most = max(len(devices["n"]), len(devices["p"]))
+    columns = settings.get("columns") or (most if len(halves) > 1 else 2 * most - 1)
     fixed_half = settings.get("half", {})
-    for name in fixed_half:
+    for name, half in fixed_half.items():
         if name not in {d.name for d in cell.devices}:
             raise BuildError(f"{cell.name}: placement: settings name unknown device {name}")
+        if half not in halves:
+            raise BuildError(f"{cell.name}: placement: settings put {name} in half {half}, and the cell "
+                             f"has {' and '.join(str(h) for h in halves)}")
 
     model = cp_model.CpModel()
     x = {}
