@@ -1,8 +1,8 @@
 Cell generator
 ==============
 
-The generator turns a hand-written schematic into a double-height layout, its LEF abstract and
-a build report. It is run as ``python -m oxadderdeck.generator [CELL ...]`` and writes
+The generator turns a hand-written schematic into a double- or single-height layout, its LEF
+abstract and a build report. It is run as ``python -m oxadderdeck.generator [CELL ...]`` and writes
 build/gds/CELL.gds, build/lef/CELL.lef, build/generator/CELL.json and the library abstract
 build/lef/oxa_cells.lef. Each cell is built in a process of its own, as many at once as there
 are cores, because z3 keeps state between solves and a cell built after another one could
@@ -102,11 +102,51 @@ placement, names the cell and the device, and draws nothing.
      - NW.c and pSD.i
      - 1.33
 
-On this template the well edges, not the gate-contact row, limit the width, so the gate-contact
+The limits are the same in single height (section 1.3), whose rows are those of the lower half.
+``width_limit`` in frame.py measures them by stepping one kind on the 5 nm grid from the kit's
+least width, with the other kind at its least, until the frame refuses it; it finds 0.96 and
+1.24 um at both heights, and tests/test_single_height.py builds a single-height device one step
+past each and requires the error that names it. On this template the well edges, not the gate-contact row, limit the width, so the gate-contact
 row error is reached only with a template whose well lies higher. tests/test_widths.py covers both
 limits, the steps in both orders and the reader. It runs the kit's main KLayout deck, without its
 off-grid, angle, forbidden-layer and pin groups, and the maximal deck on three cases of unequal
 widths (case_step_a, case_step_b and case_step_c).
+
+1.3 Single height
+~~~~~~~~~~~~~~~~~
+
+A cell whose settings give ``height = "single"`` is 3.78 um high on the kit's CoreSite, whose name
+measure.py reads from the kit's LEF into template/rules.toml. It is the lower half of the
+double-height cell on its own, with VSS on the bottom rail and VDD on the top one, and the rows,
+contact rows and routing rows of the table above. Its edges hold the kit's single-height values
+of template/rules.toml, given in the following table, so that it abuts the kit's cells in either
+orientation; NWell and pSD reach past the left and right sides as the double-height ones do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - y (um)
+   * - Metal1 rails, VSS and VDD
+     - -0.22 to 0.22, 3.56 to 4.00
+   * - Substrate tie, Activ and pSD
+     - -0.15 to 0.15, -0.18 to 0.18
+   * - Well tie, Activ without pSD
+     - 3.63 to 3.93
+   * - NWell
+     - 1.75 to 4.17
+   * - pSD over the PMOS row
+     - 1.76 to 3.60
+
+tests/test_single_height.py builds a single-height inverter and reads these runs in a strip
+5 nm wide inside its left and right sides in the four orientations of a row (R0 and MY with VSS
+below, MX and R180 with VDD below). They are compared with the table and with the same strips of
+the kit's sg13g2_inv_1, and a rail moved by one grid step is seen. signoff's abutment check
+places the single-height cells beside the kit's cells in rows that share rails.
+
+The placement has two diffusion rows, and its column budget is twice the larger number of
+devices of one kind less one, so that a free column can separate every two diffusions; a
+double-height cell keeps one column a device of the larger kind in each half.
 
 2. Placement
 ------------

@@ -211,3 +211,26 @@ class Frame:
 
     def half_of(self, y):
         return 0 if self.kind == "single" or y < self.height // 2 else 1
+
+
+def width_limit(rules, template, kind, height="double"):
+    """Widest device of one kind (um) that the frame holds, stepped on the grid from the kit's
+    least width with the other kind at its least."""
+    from ..kit import minimum_widths
+
+    least = minimum_widths()
+    label = {"n": "NMOS", "p": "PMOS"}[kind]
+    start = dbu(least[kind])
+    widest = None
+    for width in range(start, start + dbu(template["site"]["height"]) + GRID, GRID):
+        widths = dict(least, **{kind: width / DBU})
+        try:
+            Frame(rules, template, 1, widths, None, height)
+        except BuildError:
+            break
+        widest = width
+    else:
+        raise BuildError(f"frame: the {label} width limit lies beyond the site height")
+    if widest is None:
+        raise BuildError(f"frame: no {label} width from {least[kind]} um fits")
+    return widest / DBU
