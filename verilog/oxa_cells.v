@@ -130,3 +130,19 @@ module oxa_fa13a_1 (A, B, CI, S_N, CO_N);
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module oxa_xor2_1 (A, B, X);
+    input  A, B;
+    output X;
+
+    assign X = (A ^ B);
+
+    specify
+        if (B == 1'b0) (A => X) = (0.351, 0.363);
+        if (B == 1'b1) (A => X) = (1.706, 1.699);
+        if (A == 1'b0) (B => X) = (1.461, 0.381);
+        if (A == 1'b1) (B => X) = (0.503, 1.323);
+    endspecify
+endmodule
+`endcelldefine
