@@ -23,6 +23,10 @@ CELLS         = ROOT / "cells"
 LEF           = ROOT / "lef" / "oxa_cells.lef"
 SITES         = ROOT / "template" / "site.lef"
 SUPPLIES      = ("VDD", "VSS")
+SINGLE_SITE   = "CoreSite"
+DOUBLE_SITE   = "DoubleHeightSite"
+TREE_LEVELS   = 3
+TREE_INPUTS   = 2 ** TREE_LEVELS
 NM            = 1000
 
 # The first adder of the block keeps names without a prefix (u_bit0, u_offset000, s, co), which
@@ -38,6 +42,12 @@ HEADER = """\
 
 # operands, carry-in, sum and carry-out port names, and whether both outputs are inverted
 Adder = namedtuple("Adder", "name operands carry_in sum carry inverted")
+
+# input and output port names of an XOR2
+Gate  = namedtuple("Gate", "name inputs output")
+
+# width in nm and site of a LEF macro
+Macro = namedtuple("Macro", "width site")
 
 
 class MakeTopError(Exception):
@@ -59,10 +69,12 @@ def subckt_ports(schematic, name):
     return match.group(1).split()
 
 
-def read_adder(folder):
-    """The adder of a cell folder, from its .subckt line and the [function] of its settings.
+def read_cell(folder):
+    """The full adder or XOR2 of a cell folder, from its .subckt line and the [function] of its
+    settings.
 
-    The first two inputs of the .subckt line are the operands and the third takes the carry.
+    A full adder's first two inputs on the .subckt line are the operands and the third takes the
+    carry. Any other cell stops the generator with its name.
     """
     folder   = Path(folder)
     name     = folder.name
@@ -79,27 +91,40 @@ def read_adder(folder):
     if missing:
         raise MakeTopError(f"{name}: ports {missing} are not on the .subckt line")
     inputs = [port for port in ports if port not in outputs and port not in SUPPLIES]
-    if len(inputs) != 3 or len(outputs) != 2:
-        raise MakeTopError(f"{name}: {len(inputs)} inputs and {len(outputs)} outputs, "
-                           f"a full adder has 3 and 2")
 
-    # truth tables against the sum and carry of a full adder, in both polarities
-    states = [dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=3)]
-    total  = [sum(state.values()) for state in states]
-    known  = {(tuple(n % 2 for n in total), False):      "sum",
-              (tuple(1 - n % 2 for n in total), True):   "sum",
-              (tuple(int(n >= 2) for n in total), False): "carry",
-              (tuple(int(n < 2) for n in total), True):   "carry"}
-    found = {}
+    expressions = {}
     for output in outputs:
         try:
-            expression = parse_function(texts[output])
+            expressions[output] = parse_function(texts[output])
         except CharacteriseError as problem:
             raise MakeTopError(f"{name}: {output}: {problem}") from None
-        unknown = expression.pins() - set(inputs)
+        unknown = expressions[output].pins() - set(inputs)
         if unknown:
             raise MakeTopError(f"{name}: function of {output} names {sorted(unknown)}, which are no inputs")
-        table = tuple(expression.value(state) for state in states)
+
+    if len(inputs) == 3 and len(outputs) == 2:
+        return full_adder(name, inputs, outputs, expressions, texts)
+    if len(inputs) == 2 and len(outputs) == 1:
+        return exclusive_or(name, inputs, outputs[0], expressions[outputs[0]], texts[outputs[0]])
+    raise MakeTopError(f"{name}: {len(inputs)} inputs and {len(outputs)} outputs; the block takes a full "
+                       f"adder (3 and 2) or an XOR2 (2 and 1)")
+
+
+def truth_table(expression, inputs):
+    states = [dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=len(inputs))]
+    return tuple(expression.value(state) for state in states), states
+
+
+def full_adder(name, inputs, outputs, expressions, texts):
+    """Operands, carry, outputs and polarity of a cell with three inputs and two outputs."""
+    found = {}
+    for output in outputs:
+        table, states = truth_table(expressions[output], inputs)
+        total = [sum(state.values()) for state in states]
+        known = {(tuple(n % 2 for n in total), False):      "sum",
+                 (tuple(1 - n % 2 for n in total), True):   "sum",
+                 (tuple(int(n >= 2) for n in total), False): "carry",
+                 (tuple(int(n < 2) for n in total), True):   "carry"}
         match = [(role, inverted) for (values, inverted), role in known.items() if values == table]
         if not match:
             raise MakeTopError(f"{name}: {output} = {texts[output]} is neither the sum nor the carry "
@@ -113,13 +138,22 @@ def read_adder(folder):
     return Adder(name, tuple(inputs[:2]), inputs[2], found["sum"][0], found["carry"][0], found["sum"][1])
 
 
-def library_adders(cells=CELLS):
-    """The adder of each cell folder, the reference cell first."""
+def exclusive_or(name, inputs, output, expression, text):
+    """Inputs and output of a cell with two inputs and one output, which must be an XOR."""
+    table, states = truth_table(expression, inputs)
+    if table != tuple(sum(state.values()) % 2 for state in states):
+        raise MakeTopError(f"{name}: {output} = {text} is no XOR of {' and '.join(inputs)}, and the block "
+                           f"takes no other two-input cell")
+    return Gate(name, tuple(inputs), output)
+
+
+def library_cells(cells=CELLS):
+    """The full adder or XOR2 of each cell folder, the reference adder first."""
     folders = [folder for folder in Path(cells).iterdir() if folder.is_dir()] if Path(cells).is_dir() else []
     if not folders:
         raise MakeTopError(f"no cell folder in {cells}")
     folders.sort(key=lambda folder: (folder.name != REFERENCE, folder.name))
-    return [read_adder(folder) for folder in folders]
+    return [read_cell(folder) for folder in folders]
 
 
 def setting(name, config=CONFIG):
@@ -135,26 +169,34 @@ def strap_sites(config=CONFIG):
     return int(setting("STRAP_SITES", config))
 
 
-def macro_widths(lef=LEF):
-    """Width of each MACRO of a LEF, in nm."""
+def macros(lef=LEF):
+    """Width (nm) and site of each MACRO of a LEF."""
     try:
         text = Path(lef).read_text()
     except FileNotFoundError:
         raise MakeTopError(f"LEF not found: {lef}") from None
-    found = re.findall(r"^MACRO (\S+)\n.*?^  SIZE (\S+) BY \S+ ;.*?^END \1$", text, re.S | re.M)
-    return {name: round(float(width) * NM) for name, width in found}
+    found = {}
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1$", text, re.S | re.M):
+        size = re.search(r"^  SIZE (\S+) BY \S+ ;", body, re.M)
+        site = re.findall(r"^  SITE (\S+) ;", body, re.M)
+        if not size or len(site) != 1:
+            raise MakeTopError(f"{name}: {lef} gives {'a' if size else 'no'} SIZE and {len(site)} SITE lines, "
+                               f"one of each expected")
+        found[name] = Macro(round(float(size.group(1)) * NM), site[0])
+    return found
 
 
 def site_width(lef=SITES):
-    match = re.search(r"^SITE DoubleHeightSite\n.*?^  SIZE (\S+) BY \S+ ;", Path(lef).read_text(), re.S | re.M)
+    match = re.search(rf"^SITE {DOUBLE_SITE}\n.*?^  SIZE (\S+) BY \S+ ;", Path(lef).read_text(), re.S | re.M)
     if not match:
-        raise MakeTopError(f"no DoubleHeightSite size in {lef}")
+        raise MakeTopError(f"no {DOUBLE_SITE} size in {lef}")
     return round(float(match.group(1)) * NM)
 
 
-def offset_count(width, config=CONFIG, site=None):
+def offset_count(width, config=CONFIG, site=None, single=False):
     """Offset cells of a master of this width (nm): its offsets near a pad of either net in both
-    x orientations, and one clear of every pad.
+    x orientations, for a single-height master in rows of both orientations as well, and one
+    clear of every pad.
 
     The straps of the two nets alternate half a pitch apart, the first centred STRAP_OFFSET from
     the core's left edge, where every row starts.
@@ -172,14 +214,22 @@ def offset_count(width, config=CONFIG, site=None):
         raise MakeTopError(str(problem)) from None
     if len(near) == pitch:
         raise MakeTopError(f"a cell {width} nm wide comes near a pad at every one of the {pitch} site offsets")
-    return 2 * len(near) + 1
+    return (4 if single else 2) * len(near) + 1
 
 
-def prefix(adder):
-    """Name prefix of an adder's nets, instances and ports; none for the reference cell."""
-    if adder.name == REFERENCE:
+def master_offsets(macro, name, config=CONFIG):
+    """Offset cells of a library master, from its LEF width and site."""
+    if macro.site not in (SINGLE_SITE, DOUBLE_SITE):
+        raise MakeTopError(f"{name}: SITE {macro.site}, and the block has rows of {SINGLE_SITE} and "
+                           f"{DOUBLE_SITE} only")
+    return offset_count(macro.width, config, single=macro.site == SINGLE_SITE)
+
+
+def prefix(cell):
+    """Name prefix of a cell's nets, instances and ports; none for the reference adder."""
+    if cell.name == REFERENCE:
         return ""
-    return re.sub(r"_\d+$", "", adder.name.removeprefix("oxa_")) + "_"
+    return re.sub(r"_\d+$", "", cell.name.removeprefix("oxa_")) + "_"
 
 
 # ----------------------------------------------------------------------
@@ -250,46 +300,97 @@ def adder_part(adder):
     return lines
 
 
-def netlist(adders=None, lef=LEF, config=CONFIG):
-    adders = library_adders() if adders is None else list(adders)
+def tree(gate):
+    """Instance, input nets and output net of each XOR2 of a parity tree, level by level."""
+    p     = prefix(gate)
+    nets  = [f"{p}d_q{i}" for i in range(TREE_INPUTS)]
+    cells = []
+    for level in range(TREE_LEVELS):
+        last    = level == TREE_LEVELS - 1
+        outputs = [f"{p}parity_d"] if last else [f"{p}level{level}_{j}" for j in range(len(nets) // 2)]
+        cells  += [(f"u_{p}level{level}_{j}", nets[2 * j], nets[2 * j + 1], output)
+                   for j, output in enumerate(outputs)]
+        nets    = outputs
+    return cells
+
+
+def tree_wires(gate):
+    return [f"{prefix(gate)}d_q{i}" for i in range(TREE_INPUTS)] + [output for *_, output in tree(gate)]
+
+
+def tree_part(gate):
+    """Input registers, XOR2 parity tree and output register of one XOR2 master."""
+    p = prefix(gate)
+    lines = [f"  // {gate.name} parity tree input registers\n"]
+    for i in range(TREE_INPUTS):
+        lines.append(register(f"u_{p}d_reg{i}", f"{p}d[{i}]", f"{p}d_q{i}"))
+
+    lines.append(f"\n  // {gate.name} parity tree, {TREE_LEVELS} levels\n")
+    for name, first, second, output in tree(gate):
+        lines.append(instance(gate.name, name, [(gate.inputs[0], first), (gate.inputs[1], second),
+                                                (gate.output, output)]))
+
+    lines.append(f"\n  // {gate.name} parity tree output register\n")
+    lines.append(register(f"u_{p}parity_reg", f"{p}parity_d", f"{p}parity"))
+    return lines
+
+
+def offset_pins(cell):
+    """Pins of an offset cell: the feed registers on the inputs, the outputs open."""
+    if isinstance(cell, Gate):
+        return [(cell.inputs[0], "feed_a"), (cell.inputs[1], "feed_b"), (cell.output, "")]
+    return [(cell.operands[0], "feed_a"), (cell.operands[1], "feed_b"), (cell.carry_in, "feed_ci"),
+            (cell.sum, ""), (cell.carry, "")]
+
+
+def netlist(cells=None, lef=LEF, config=CONFIG):
+    cells  = library_cells() if cells is None else list(cells)
+    adders = [cell for cell in cells if isinstance(cell, Adder)]
+    gates  = [cell for cell in cells if isinstance(cell, Gate)]
     if not adders:
         raise MakeTopError("no adder for the block")
-    if len({prefix(adder) for adder in adders}) != len(adders):
-        raise MakeTopError(f"adders {[adder.name for adder in adders]} give one name prefix twice")
-    widths = macro_widths(lef)
-    for adder in adders:
-        if adder.name not in widths:
-            raise MakeTopError(f"{adder.name}: no MACRO in {lef}")
+    if len({prefix(cell) for cell in cells}) != len(cells):
+        raise MakeTopError(f"cells {[cell.name for cell in cells]} give one name prefix twice")
+    found = macros(lef)
+    for cell in cells:
+        if cell.name not in found:
+            raise MakeTopError(f"{cell.name}: no MACRO in {lef}")
+    counts = {cell.name: master_offsets(found[cell.name], cell.name, config) for cell in cells}
 
+    inputs  = [f"{prefix(gate)}d" for gate in gates]
     outputs = [name for adder in adders for name in (f"{prefix(adder)}s", f"{prefix(adder)}co")]
+    outputs += [f"{prefix(gate)}parity" for gate in gates]
     lines = [HEADER,
-             f"module oxa_block (clk, rst_n, a, b, ci, {', '.join(outputs)});\n",
+             f"module oxa_block ({', '.join(['clk', 'rst_n', 'a', 'b', 'ci'] + inputs + outputs)});\n",
              "  input clk, rst_n, ci;\n",
              f"  input [{BITS - 1}:0] a, b;\n"]
+    lines += [f"  input [{TREE_INPUTS - 1}:0] {name};\n" for name in inputs]
     for adder in adders:
         lines += [f"  output [{BITS - 1}:0] {prefix(adder)}s;\n", f"  output {prefix(adder)}co;\n"]
+    lines += [f"  output {prefix(gate)}parity;\n" for gate in gates]
     lines.append("\n")
-    names = [name for adder in adders for name in wires(adder)] + ["feed_a", "feed_b", "feed_ci"]
+    names  = [name for adder in adders for name in wires(adder)]
+    names += [name for gate in gates for name in tree_wires(gate)] + ["feed_a", "feed_b", "feed_ci"]
     lines.append("".join(f"  wire {name};\n" for name in names) + "\n")
 
-    for k, adder in enumerate(adders):
+    parts = [adder_part(adder) for adder in adders] + [tree_part(gate) for gate in gates]
+    for k, part in enumerate(parts):
         if k:
             lines.append("\n")
-        lines += adder_part(adder)
+        lines += part
 
     # offset cells
     # Each master sits at every site offset where a supply stack's pad can meet it, in both x
-    # orientations, and once clear of every pad, so that every run meets each relative position
-    # of a stack and the cell. Registers of their own drive them, so that the adder's paths carry
-    # none of their load, and their outputs are unused.
+    # orientations, a single-height master in rows of both orientations as well, and once clear
+    # of every pad, so that every run meets each relative position of a stack and the cell.
+    # Registers of their own drive them, so that the logic's paths carry none of their load, and
+    # their outputs are unused.
     lines.append("\n  // offset cells, one per site offset near a stack and orientation, and one clear\n")
     for name, port in (("a", "a[0]"), ("b", "b[0]"), ("ci", "ci")):
         lines.append(register(f"u_feed_{name}_reg", port, f"feed_{name}"))
-    for adder in adders:
-        for k in range(offset_count(widths[adder.name], config)):
-            lines.append(instance(adder.name, f"u_{prefix(adder)}offset{k:03d}",
-                                  [(adder.operands[0], "feed_a"), (adder.operands[1], "feed_b"),
-                                   (adder.carry_in, "feed_ci"), (adder.sum, ""), (adder.carry, "")]))
+    for cell in adders + gates:
+        for k in range(counts[cell.name]):
+            lines.append(instance(cell.name, f"u_{prefix(cell)}offset{k:03d}", offset_pins(cell)))
     lines.append("endmodule\n")
     return "".join(lines)
 

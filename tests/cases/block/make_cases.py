@@ -394,7 +394,8 @@ SUM   = "A^B^CI"
 CARRY = "(A&B)|(A&CI)|(B&CI)"
 
 # name: .subckt ports (None for no schematic), outputs, functions (None for no settings, a
-# string for garbled settings)
+# string for garbled settings); oxa_casexor_1 and oxa_casexorba_1 are XOR2 masters, the second
+# with its inputs in the other order and the function written out
 ADDER_FOLDERS = {
     "oxa_half_1":        ("A B S CO VDD VSS", ["S", "CO"], {"S": "A^B", "CO": "A&B"}),
     "oxa_andor_1":       ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM, "CO": "(A&B)|CI"}),
@@ -408,6 +409,13 @@ ADDER_FOLDERS = {
     "oxa_badsettings_1": ("A B CI S CO VDD VSS", ["S", "CO"], "outputs = [\"S\", \"CO\"\n"),
     "oxa_nosettings_1":  ("A B CI S CO VDD VSS", ["S", "CO"], None),
     "oxa_unnamed_1":     ("A B CI S CO VDD VSS", ["S", "CO"], {"S": SUM, "CO": CARRY}),
+    "oxa_casexor_1":     ("A B X VDD VSS", ["X"], {"X": "A^B"}),
+    "oxa_casexorba_1":   ("B A X VDD VSS", ["X"], {"X": "(A&!B)|(!A&B)"}),
+    "oxa_xnor_1":        ("A B X VDD VSS", ["X"], {"X": "!(A^B)"}),
+    "oxa_and2_1":        ("A B X VDD VSS", ["X"], {"X": "A&B"}),
+    "oxa_xorgarbled_1":  ("A B X VDD VSS", ["X"], {"X": "A^"}),
+    "oxa_xorstranger_1": ("A B X VDD VSS", ["X"], {"X": "A^C"}),
+    "oxa_inv_1":         ("A Y VDD VSS", ["Y"], {"Y": "!A"}),
 }
 
 

@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------
+# oxa_and2_1.toml  case of the block netlist generator
+# ----------------------------------------------------------------------
+
+outputs = ["X"]
+
+[function]
+X  = "A&B"

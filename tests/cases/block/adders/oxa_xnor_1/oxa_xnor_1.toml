@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------
+# oxa_xnor_1.toml  case of the block netlist generator
+# ----------------------------------------------------------------------
+
+outputs = ["X"]
+
+[function]
+X  = "!(A^B)"
