@@ -61,6 +61,9 @@ def correct_odb(shared):
 # placement
 # ----------------------------------------------------------------------
 
+PASS_FOUR = "placement: PASS 4 double-height and 1 single-height instances on their supply rails"
+PASS_FIVE = "placement: PASS 5 double-height and 1 single-height instances on their supply rails"
+
 def test_cases_fit_the_library_cell():
     # The cases place oxa_fa18a_1 at 4.8 um steps, and their expected lines hold its coordinates.
     text = (ROOT / "lef" / "oxa_cells.lef").read_text()
@@ -73,12 +76,12 @@ def test_correct_placement_passes():
     # R0, MX, MY and R180, a rail drawn in two pieces, a rail ending exactly at the right edge
     # of u_bit3, and a kit cell that is not counted
     assert check("placement", CASES / "rails_correct.def") == (
-        0, ["placement: PASS 4 double-height instances on VSS, VDD and VSS rails"])
+        0, [PASS_FOUR])
 
 
 def test_correct_placement_passes_from_odb(correct_odb):
     assert check("placement", correct_odb) == (
-        0, ["placement: PASS 4 double-height instances on VSS, VDD and VSS rails"])
+        0, [PASS_FOUR])
 
 
 @pytest.mark.parametrize("case, off", [("rails_two_shifted.def", "u_bit3 oxa_fa18a_1 at (14.400, 11.340) R180"),
@@ -86,42 +89,43 @@ def test_correct_placement_passes_from_odb(correct_odb):
 def test_one_master_off_its_rails_fails_beside_another_on_them(case, off):
     assert check("placement", CASES / case) == (1, [
         f"placement: FAIL {off}: bottom y=11.340 VDD, middle y=15.120 VSS, top y=18.900 VDD",
-        "placement: FAIL 1 of 5 double-height instances off their supply rails"])
+        "placement: FAIL 1 of 6 instances off their rows or supply rails"])
 
 
 def test_two_masters_on_their_rails_pass():
     assert check("placement", CASES / "rails_two.def") == (
-        0, ["placement: PASS 5 double-height instances on VSS, VDD and VSS rails"])
+        0, [PASS_FIVE])
 
 
 def test_instance_one_row_off_fails():
     assert check("placement", CASES / "rails_shifted.def") == (1, [
         "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 11.340) R180: "
         "bottom y=11.340 VDD, middle y=15.120 VSS, top y=18.900 VDD",
-        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+        "placement: FAIL 1 of 5 instances off their rows or supply rails"])
 
 
 def test_swapped_rails_fail_every_instance():
     status, lines = check("placement", CASES / "rails_swapped.def")
     assert status == 1
-    assert [line.split()[2] for line in lines[:-1]] == ["u_bit0", "u_bit1", "u_bit2", "u_bit3"]
+    assert [line.split()[2] for line in lines[:-1]] == ["u_bit0", "u_bit1", "u_bit2", "u_bit3", "u_inv0"]
     assert lines[0] == ("placement: FAIL u_bit0 oxa_fa18a_1 at (0.000, 0.000) R0: "
                         "bottom y=0.000 VDD, middle y=3.780 VSS, top y=7.560 VDD")
-    assert lines[-1] == "placement: FAIL 4 of 4 double-height instances off their supply rails"
+    assert lines[4] == "placement: FAIL u_inv0 sg13g2_inv_1 at (14.400, 3.780) MX: bottom y=3.780 VSS, top y=7.560 VDD"
+    assert lines[-1] == "placement: FAIL 5 of 5 instances off their rows or supply rails"
 
 
 def test_vss_rail_one_site_short_fails():
     assert check("placement", CASES / "rails_short_vss.def") == (1, [
         "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 15.120) R180: "
         "bottom y=15.120 VSS, middle y=18.900 VDD, top y=22.680 VSS (partial)",
-        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+        "placement: FAIL 1 of 5 instances off their rows or supply rails"])
 
 
 def test_vdd_rail_one_site_short_fails():
     assert check("placement", CASES / "rails_short_vdd.def") == (1, [
         "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 15.120) R180: "
         "bottom y=15.120 VSS, middle y=18.900 VDD (partial), top y=22.680 VSS",
-        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+        "placement: FAIL 1 of 5 instances off their rows or supply rails"])
 
 
 def test_rail_edge_on_the_middle_line_fails():
@@ -129,12 +133,12 @@ def test_rail_edge_on_the_middle_line_fails():
     assert check("placement", CASES / "rails_edge_vdd.def") == (1, [
         "placement: FAIL u_bit3 oxa_fa18a_1 at (14.400, 15.120) R180: "
         "bottom y=15.120 VSS, middle y=18.900 none, top y=22.680 VSS",
-        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+        "placement: FAIL 1 of 5 instances off their rows or supply rails"])
 
 
 def test_rail_edge_one_grid_past_the_middle_line_passes():
     assert check("placement", CASES / "rails_near_vdd.def") == (
-        0, ["placement: PASS 4 double-height instances on VSS, VDD and VSS rails"])
+        0, [PASS_FOUR])
 
 
 def test_vdd_on_a_vss_line_fails():
@@ -142,7 +146,32 @@ def test_vdd_on_a_vss_line_fails():
     assert check("placement", CASES / "rails_both.def") == (1, [
         "placement: FAIL u_bit0 oxa_fa18a_1 at (0.000, 0.000) R0: "
         "bottom y=0.000 VDD (partial) and VSS, middle y=3.780 VDD, top y=7.560 VSS",
-        "placement: FAIL 1 of 4 double-height instances off their supply rails"])
+        "placement: FAIL 1 of 5 instances off their rows or supply rails"])
+
+
+def test_single_height_cells_in_each_orientation_on_their_rows_pass():
+    # R0 and MY on rows with VSS below, MX and R180 on rows with VDD below, and the kit inverter
+    assert check("placement", CASES / "rails_single.def") == (
+        0, ["placement: PASS 4 double-height and 5 single-height instances on their supply rails"])
+
+
+@pytest.mark.parametrize("case, off", [
+    ("rails_single_r0.def",   "u_short1 oxa_case_sh at (9.600, 3.780) R0: bottom y=3.780 VDD, top y=7.560 VSS"),
+    ("rails_single_r180.def", "u_short2 oxa_case_sh at (0.000, 7.560) R180: bottom y=7.560 VSS, top y=11.340 VDD"),
+])
+def test_single_height_cell_in_the_orientation_of_the_other_rows_fails(case, off):
+    assert check("placement", CASES / case) == (1, [
+        f"placement: FAIL {off}", "placement: FAIL 1 of 9 instances off their rows or supply rails"])
+
+
+@pytest.mark.parametrize("case, off", [
+    ("rails_single_tall.def", "u_tall oxa_case_tall is 7.560 um high on CoreSite, whose rows are 3.780 um"),
+    ("rails_double_low.def",  "u_low oxa_case_low is 3.780 um high on DoubleHeightSite, whose rows are 7.560 um"),
+    ("rails_no_site.def",     "u_nosite oxa_case_nosite on no site, rows are CoreSite and DoubleHeightSite"),
+])
+def test_master_off_the_height_of_its_site_or_without_a_site_fails(case, off):
+    assert check("placement", CASES / case) == (1, [
+        f"placement: FAIL {off}", "placement: FAIL 1 of 6 instances off their rows or supply rails"])
 
 
 def test_rotated_instance_fails():
@@ -163,12 +192,13 @@ def test_site_not_name_selects_the_instances():
     assert lines == [
         "placement: FAIL u_other case_dh at (0.000, 11.340) R0: "
         "bottom y=11.340 VDD, middle y=15.120 VSS, top y=18.900 VDD",
-        "placement: FAIL 1 of 5 double-height instances off their supply rails"]
+        "placement: FAIL 1 of 6 instances off their rows or supply rails"]
 
 
 @pytest.mark.parametrize("case, message", [
     ("rails_none.def",      "no Metal1 wiring of a POWER or GROUND net"),
     ("rails_no_double.def", "no instance of a DoubleHeightSite master"),
+    ("rails_no_single.def", "no instance of a CoreSite master"),
     ("garbled.def",         "garbled.def unreadable: ODB-0421"),
     ("absent.def",          "design not found"),
 ])
@@ -296,8 +326,8 @@ PASSES = {
                    "orientations and at 32 clear of every pad, 59 cells",
     "oxa_case_dh": "offsets: PASS oxa_case_dh at its 39 offsets near a pad (13 to 31, 43 to 1) in both x "
                    "orientations and at 32 clear of every pad, 79 cells",
-    "oxa_case_sh": "offsets: PASS oxa_case_sh at its 17 offsets near a pad (24 to 31, 54 to 1) in both x "
-                   "orientations and at 32 clear of every pad, 35 cells",
+    "oxa_case_sh": "offsets: PASS oxa_case_sh at its 17 offsets near a pad (24 to 31, 54 to 1) in both x and "
+                   "both row orientations and at 32 R0 clear of every pad, 69 cells",
 }
 
 
@@ -334,10 +364,27 @@ def test_one_master_off_its_offsets_fails(case, failures, whole):
     assert lines[-1] == "offsets: FAIL 1 of 2 masters off their site offsets"
 
 
-def test_single_height_master_short_of_an_offset_fails():
-    assert check("offsets", CASES / "offsets_single_lacking.def") == (1, [
-        GRID, "offsets: FAIL oxa_case_sh lacks 1 offset near a pad: 60",
+@pytest.mark.parametrize("case, failures", [
+    ("offsets_single_lacking.def",         ["lacks 1 offset near a pad: 60 R0"]),
+    ("offsets_single_lacking_flipped.def", ["lacks 1 offset near a pad: 24 R180"]),
+    ("offsets_single_doubled.def",         ["holds 1 extra cell at offsets near a pad: 0 MX"]),
+    ("offsets_single_two_clear.def",       ["has 2 cells clear of every pad (2 MX, 32 R0), one expected"]),
+])
+def test_single_height_master_off_its_offsets_fails(case, failures):
+    assert check("offsets", CASES / case) == (1, [
+        GRID, *[f"offsets: FAIL oxa_case_sh {failure}" for failure in failures],
         "offsets: FAIL 1 of 1 masters off their site offsets"])
+
+
+def test_single_height_master_in_rows_of_one_orientation_fails():
+    # every cell in an N row, so each near offset is taken twice as R0 or MY and never as MX or R180
+    status, lines = check("offsets", CASES / "offsets_single_one_row.def")
+    assert status == 1
+    assert lines[1] == ("offsets: FAIL oxa_case_sh lacks 34 offsets near a pad: 0 MX, 0 R180, 1 MX, 1 R180, "
+                        "24 MX, 24 R180, 25 MX, 25 R180, 26 MX, 26 R180, 27 MX, 27 R180 and 22 more")
+    assert lines[2] == ("offsets: FAIL oxa_case_sh holds 34 extra cells at offsets near a pad: 0 R0, 0 MY, "
+                        "1 R0, 1 MY, 24 R0, 24 MY, 25 R0, 25 MY, 26 R0, 26 MY, 27 R0, 27 MY and 22 more")
+    assert lines[3:] == ["offsets: FAIL 1 of 1 masters off their site offsets"]
 
 
 def test_wider_vss_pad_adds_an_offset_to_every_master():
@@ -364,6 +411,8 @@ def test_cells_near_missing_vss_stacks_are_extra():
     ("offsets_one_strap.def", "1 straps, at least two are needed for a pitch"),
     ("offsets_no_cell.def",   "no offset cell"),
     ("offsets_kit.def",       "u_offset000 is sg13g2_inv_1, which is no oxa_ cell"),
+    ("offsets_no_site.def",   "oxa_case_nosite has no site, offset cells are planned on CoreSite and "
+                              "DoubleHeightSite only"),
     ("rails_correct.def",     "no TopMetal1 strap of VDD"),
     ("garbled.def",           "garbled.def unreadable: ODB-0421"),
     ("absent.def",            "design not found"),

@@ -91,24 +91,55 @@ def test_every_offset_near_leaves_no_clear_one():
 
 
 def test_targets_are_near_plain_then_mirrored_then_clear():
-    assert targets([3, 4], 10) == [(3, False), (4, False), (3, True), (4, True), (8, False)]
+    assert targets([3, 4], 10) == [(3, False, None), (4, False, None), (3, True, None), (4, True, None),
+                                   (8, False, None)]
+
+
+def test_single_height_targets_take_both_row_orientations():
+    assert targets([3, 4], 10, single=True) == [
+        (3, False, False), (4, False, False), (3, True, False), (4, True, False),
+        (3, False, True), (4, False, True), (3, True, True), (4, True, True), (8, False, None)]
 
 
 def test_exact_set_is_judged_whole():
-    assert judge(targets([3, 4], 10), [3, 4]) == ([], [], [(8, False)])
+    assert judge(targets([3, 4], 10), [3, 4]) == ([], [], [(8, False, None)])
+
+
+def test_exact_single_height_set_is_judged_whole():
+    taken = [(k, False, False) if flipped is None else (k, mirrored, flipped)
+             for k, mirrored, flipped in targets([3, 4], 10, single=True)]
+    assert judge(taken, [3, 4], single=True) == ([], [], [(8, False, False)])
 
 
 def test_missing_extra_and_clear_cells_are_named():
-    taken = [(3, False), (3, False), (4, False), (3, True), (8, False), (9, True)]
-    assert judge(taken, [3, 4]) == ([(4, True)], [(3, False)], [(8, False), (9, True)])
+    taken = [(3, False, None), (3, False, None), (4, False, None), (3, True, None), (8, False, None),
+             (9, True, None)]
+    assert judge(taken, [3, 4]) == ([(4, True, None)], [(3, False, None)], [(8, False, None), (9, True, None)])
+
+
+@pytest.mark.parametrize("dropped", [(4, False, True), (4, True, True), (4, False, False), (4, True, False)])
+def test_single_height_cell_missing_in_one_orientation_fails(dropped):
+    # every other orientation present, the missing one taken twice in another orientation
+    wanted = [(k, mirrored, flipped) for k in (3, 4) for mirrored in (False, True) for flipped in (False, True)]
+    taken  = [key for key in wanted if key != dropped] + [(4, not dropped[1], dropped[2]), (8, False, False)]
+    assert judge(taken, [3, 4], single=True) == ([dropped], [(4, not dropped[1], dropped[2])], [(8, False, False)])
+    assert judge(taken, [3, 4], single=False)[0] == [(3, False, None), (3, True, None), (4, False, None),
+                                                     (4, True, None)]
 
 
 def test_no_cell_misses_every_offset():
-    assert judge([], [3]) == ([(3, False), (3, True)], [], [])
+    assert judge([], [3]) == ([(3, False, None), (3, True, None)], [], [])
+    assert judge([], [3], single=True) == ([(3, False, False), (3, False, True), (3, True, False),
+                                            (3, True, True)], [], [])
 
 
 def test_named_list_is_cut_after_twelve():
-    assert named([(k, k % 2 == 1) for k in range(14)]).endswith("10, 11 mirrored and 2 more")
+    assert named([(k, k % 2 == 1, None) for k in range(14)]).endswith("10, 11 mirrored and 2 more")
+
+
+def test_single_height_cells_are_named_by_orientation():
+    assert named([(3, False, False), (3, True, False), (3, False, True), (3, True, True)]) == \
+        "3 R0, 3 MY, 3 MX, 3 R180"
 
 
 @pytest.mark.parametrize("offsets, text", [([27, 28, 67, 68, 78, 0, 1, 2], "27 to 28, 67 to 68, 78 to 2"),
@@ -145,8 +176,11 @@ def test_cells_off_one_site_grid_fail():
 
 
 def test_offset_and_mirroring_of_each_orientation():
-    assert [offset_of(1000 + 12 * SITE, orient, 1000, SITE, 5) for orient in ("R0", "MX", "MY", "R180")] == \
-        [(2, False), (2, False), (2, True), (2, True)]
+    orients = ("R0", "MX", "MY", "R180")
+    assert [offset_of(1000 + 12 * SITE, orient, 1000, SITE, 5) for orient in orients] == \
+        [(2, False, None), (2, False, None), (2, True, None), (2, True, None)]
+    assert [offset_of(1000 + 12 * SITE, orient, 1000, SITE, 5, single=True) for orient in orients] == \
+        [(2, False, False), (2, False, True), (2, True, False), (2, True, True)]
     with pytest.raises(OffsetError, match="orientation R90"):
         offset_of(1000, "R90", 1000, SITE, 5)
 
@@ -204,20 +238,21 @@ def offset_at(row, i):
     return (row.x // SITE + i) % 10
 
 
-def rows(count, sites=12):
-    return [Row(f"ROW_{k}", 0, -k * 7560, -k * 7560 + 7560, sites, "R0") for k in range(count)]
+def rows(count, sites=12, alternate=False):
+    return [Row(f"ROW_{k}", 0, -k * 7560, -k * 7560 + 7560, sites, "MX" if alternate and k % 2 else "R0")
+            for k in range(count)]
 
 
 def test_each_cell_takes_the_nearest_wanted_offset():
     # from site 0: offset 3 after three sites, then 6 abutted, then 5 mirrored in the next row
-    wanted = [(5, True), (3, False), (6, False)]
+    wanted = [(5, True, None), (3, False, None), (6, False, None)]
     placed, state = pack(wanted, 3, rows(2), (0, 0), 10, offset_at)
     assert placed == [(1, 5, True), (0, 3, False), (0, 6, False)]
     assert state == (1, 8)
 
 
 def test_packing_continues_where_the_last_master_ended():
-    placed, state = pack([(9, False)], 2, rows(2, sites=20), (0, 8), 10, offset_at)
+    placed, state = pack([(9, False, None)], 2, rows(2, sites=20), (0, 8), 10, offset_at)
     assert placed == [(0, 9, False)] and state == (0, 11)
 
 
@@ -225,10 +260,26 @@ def test_packing_continues_where_the_last_master_ended():
 def test_row_just_long_enough_for_the_farthest_offset(sites, fits):
     # offset 9 and a cell of three sites need twelve sites
     if fits:
-        assert pack([(9, False)], 3, rows(1, sites), (0, 0), 10, offset_at)[0] == [(0, 9, False)]
+        assert pack([(9, False, None)], 3, rows(1, sites), (0, 0), 10, offset_at)[0] == [(0, 9, False)]
     else:
         with pytest.raises(OffsetError, match="the rows hold 0 of 1 cells"):
-            pack([(9, False)], 3, rows(1, sites), (0, 0), 10, offset_at)
+            pack([(9, False, None)], 3, rows(1, sites), (0, 0), 10, offset_at)
+
+
+def test_flipped_cells_wait_for_a_row_of_their_orientation():
+    # rows R0, MX, R0: the free cell and the plain one take offsets 1 and 4 of the first row, and
+    # the flipped cell, whose offset 2 comes first there, waits for the second row
+    wanted = [(2, False, True), (4, True, False), (1, False, None)]
+    placed, state = pack(wanted, 3, rows(3, sites=20, alternate=True), (0, 0), 10, offset_at)
+    assert placed == [(1, 2, False), (0, 4, True), (0, 1, False)]
+    assert state == (1, 5)
+
+
+@pytest.mark.parametrize("flipped", [False, True])
+def test_no_row_of_the_orientation_fails(flipped):
+    with pytest.raises(OffsetError, match="the rows hold 1 of 2 cells"):
+        pack([(1, False, None), (2, False, flipped)], 3, [rows(2, alternate=True)[int(not flipped)]], (0, 0), 10,
+             offset_at)
 
 
 # ----------------------------------------------------------------------
@@ -245,7 +296,7 @@ WIDTH  = {"oxa_fa18a_1": 4800, "oxa_fa28_1": 6240, "oxa_case_sh": 1920}
 
 def block_count(master):
     """Offset cells of a master that the netlist generator gives with the block's configuration."""
-    return make_top.offset_count(WIDTH[master])
+    return make_top.offset_count(WIDTH[master], single=master == "oxa_case_sh")
 
 
 def floorplan(tmp_path, counts, row_sites=150, rows=40, double=True, extra=()):
@@ -290,22 +341,28 @@ def test_every_master_takes_exactly_its_offsets_in_rows_of_its_own(tmp_path):
     assert status == 0, output
 
     # the generator's counts are the grid's
-    assert counts == {"oxa_fa18a_1": 61, "oxa_fa28_1": 73, "oxa_case_sh": 37}
+    assert counts == {"oxa_fa18a_1": 61, "oxa_fa28_1": 73, "oxa_case_sh": 73}
     assert "offsets: 61 cells of oxa_fa18a_1 at its 30 offsets near a pad" in output
-    assert "offsets: 37 cells of oxa_case_sh at its 18 offsets near a pad" in output
+    assert "offsets: 73 cells of oxa_case_sh at its 18 offsets near a pad" in output
     assert check(database)[0] == 0, check(database)
     assert "unconnected 0" in output.splitlines()
 
-    # cells in order: near offsets plain, then mirrored in x, then the clear one
+    # cells in order: near offsets plain, then mirrored in x, for a single-height master again in
+    # flipped rows, then the clear one
     row_of = {(site, int(y)): (int(x), int(count), orient) for site, x, y, count, width, orient in found}
     offset = [cell for cell in cells if "offset" in cell[0]]
     assert all(status == "FIRM" for *_, status in offset)
     for name, master, x, y, orient, status in offset:
-        site   = "CoreSite" if master == "oxa_case_sh" else "DoubleHeightSite"
-        row    = row_of[(site, int(y))][2]
+        single = master == "oxa_case_sh"
+        row    = row_of[("CoreSite" if single else "DoubleHeightSite", int(y))][2]
         k      = int(name[-3:])
-        near   = (counts[master] - 1) // 2
-        assert orient == ({"R0": "MY", "MX": "R180"}[row] if near <= k < 2 * near else row), name
+        near   = (counts[master] - 1) // (4 if single else 2)
+        if k < counts[master] - 1:
+            assert orient == ({"R0": "MY", "MX": "R180"}[row] if (k // near) % 2 else row), name
+            if single:
+                assert row == ("MX" if k >= 2 * near else "R0"), name
+        else:
+            assert orient == row, name
 
     # double-height masters from the highest row down, the single-height one below them, in rows
     # of both orientations, and no two cells overlapping

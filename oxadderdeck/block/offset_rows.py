@@ -12,8 +12,8 @@ from pathlib import Path
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from oxadderdeck.block.offsets import (OffsetError, common_phase, library_masters, master_near, read_grid,
-                                       spans, targets)
+from oxadderdeck.block.offsets import (FLIPPED, OffsetError, common_phase, is_single, library_masters,
+                                       master_near, orientations, read_grid, spans, targets)
 from oxadderdeck.block.placement import BlockError, design_arguments, read_design
 from oxadderdeck.block.stacks import read_spacing
 
@@ -27,9 +27,10 @@ Row = namedtuple("Row", "name x y top sites orient")
 # ----------------------------------------------------------------------
 
 def pack(wanted, width, rows, start, pitch, offset_at):
-    """Row and site of each wanted (offset, mirrored), taken along the rows from start.
+    """Row and site of each wanted (offset, mirrored, flipped), taken along the rows from start.
 
-    At each point the wanted offset reached after the fewest empty sites is placed next.
+    At each point the wanted offset reached after the fewest empty sites is placed next, of those
+    whose flip matches the row's orientation (flipped None takes a row of either).
     rows:      rows in the order of use
     start:     (row index, first free site)
     offset_at: function of a row and a site index, giving that site's offset
@@ -42,9 +43,14 @@ def pack(wanted, width, rows, start, pitch, offset_at):
     while remaining:
         if index >= len(rows):
             raise OffsetError(f"the rows hold {len(wanted) - len(remaining)} of {len(wanted)} cells")
-        row  = rows[index]
+        row     = rows[index]
+        flipped = FLIPPED[row.orient]
+        fitting = [j for j in remaining if wanted[j][2] in (None, flipped)]
+        if not fitting:
+            index, cursor = index + 1, 0
+            continue
         here = offset_at(row, cursor)
-        best = min(remaining, key=lambda j: ((wanted[j][0] - here) % pitch, j))
+        best = min(fitting, key=lambda j: ((wanted[j][0] - here) % pitch, j))
         site = cursor + (wanted[best][0] - here) % pitch
         if site + width > row.sites:
             index, cursor = index + 1, 0
@@ -92,12 +98,13 @@ def plan(block):
         state, lowest = (0, 0), None
         for name in (name for name in order if masters[name].getSite().getName() == site):
             master = masters[name]
+            single = is_single(master)
             near   = master_near(grid, master, spacing, phase)
-            wanted = targets(near, grid.pitch)
+            wanted = targets(near, grid.pitch, single)
             group  = sorted(cells.get(name, ()), key=lambda inst: inst.getName())
             if len(group) != len(wanted):
                 raise OffsetError(f"{len(group)} offset cells of {name}, the grid needs {len(wanted)} "
-                                  f"({len(near)} offsets near a pad in both x orientations and one clear)")
+                                  f"({len(near)} offsets near a pad {orientations(single)} and one clear)")
             if master.getWidth() % grid.site:
                 raise OffsetError(f"{name} is no whole number of sites wide")
             if not usable:
@@ -115,7 +122,7 @@ def plan(block):
             used   = sorted({index for index, _, _ in positions})
             lowest = max(used[-1], lowest if lowest is not None else 0)
             lines.append(f"{len(group)} cells of {name} at its {len(near)} offsets near a pad "
-                         f"({spans(near, grid.pitch)}) in both x orientations and at {wanted[-1][0]} clear, "
+                         f"({spans(near, grid.pitch)}) {orientations(single)} and at {wanted[-1][0]} clear, "
                          f"in {len(used)} {site} rows")
         if lowest is not None:
             floor = usable[lowest].y

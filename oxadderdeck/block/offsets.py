@@ -13,7 +13,7 @@ from pathlib import Path
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from oxadderdeck.block.placement import BlockError, design_arguments, read_design
+from oxadderdeck.block.placement import DOUBLE_SITE, SINGLE_SITE, BlockError, design_arguments, read_design
 from oxadderdeck.block.stacks import read_spacing, supply_stacks, width_of
 
 PREFIX    = "oxa_"
@@ -21,6 +21,8 @@ PATTERN   = "u_*offset*"
 REFERENCE = "VDD"
 LAYER     = "TopMetal1"
 MIRRORED  = {"R0": False, "MX": False, "MY": True, "R180": True}
+FLIPPED   = {"R0": False, "MX": True, "MY": False, "R180": True}
+ORIENT    = {(False, False): "R0", (True, False): "MY", (False, True): "MX", (True, True): "R180"}
 
 # pad of one net's strap stacks on one layer, relative to the strap centre, and the width that
 # picks its spacing
@@ -29,6 +31,10 @@ Pad  = namedtuple("Pad", "net layer left right width")
 # straps of every supply net, in database units; nets maps each net to its strap offset from
 # the reference net's straps
 Grid = namedtuple("Grid", "origin pitch site nets pads")
+
+# Each offset cell is keyed by its site offset, its mirroring in x and, for a single-height
+# master, whether it is flipped about x as in every second row (None for a double-height master,
+# whose rails are the same either way up).
 
 
 class OffsetError(Exception):
@@ -88,29 +94,40 @@ def clear_offset(near, pitch):
     return max(clear, key=lambda k: (distance(k), -k))
 
 
-def targets(near, pitch):
-    """Site offset and x mirroring of each offset cell of a master, in instance order."""
-    return [(k, False) for k in near] + [(k, True) for k in near] + [(clear_offset(near, pitch), False)]
+def targets(near, pitch, single=False):
+    """Site offset, x mirroring and row flip of each offset cell of a master, in instance order:
+    the near offsets plain and mirrored, a single-height master's again in flipped rows, and last
+    the clear offset, whose row is free."""
+    flips = (False, True) if single else (None,)
+    return [(k, mirrored, flipped) for flipped in flips for mirrored in (False, True) for k in near] + \
+        [(clear_offset(near, pitch), False, None)]
 
 
-def judge(taken, near):
-    """Missing and extra (offset, mirrored) of one master against its near offsets in both x
-    orientations and exactly one cell clear of every pad.
+def key_order(key):
+    k, mirrored, flipped = key
+    return k, mirrored, bool(flipped)
+
+
+def judge(taken, near, single=False):
+    """Missing and extra (offset, mirrored, flipped) of one master against its near offsets in
+    both x orientations, a single-height master's in rows of both orientations as well, and
+    exactly one cell clear of every pad.
 
     Returns (missing, extra, clear), each sorted; clear lists every cell clear of every pad.
     """
-    wanted = {(k, mirrored) for k in near for mirrored in (False, True)}
-    counts = Counter(taken)
-    missing = sorted(wanted - set(counts))
-    extra   = sorted(pair for pair, count in counts.items() if pair in wanted for _ in range(count - 1))
-    clear   = sorted(pair for pair, count in counts.items() if pair not in wanted for _ in range(count))
+    flips   = (False, True) if single else (None,)
+    wanted  = {(k, mirrored, flipped) for k in near for mirrored in (False, True) for flipped in flips}
+    counts  = Counter(taken)
+    missing = sorted(wanted - set(counts), key=key_order)
+    extra   = sorted((pair for pair, count in counts.items() if pair in wanted for _ in range(count - 1)), key=key_order)
+    clear   = sorted((pair for pair, count in counts.items() if pair not in wanted for _ in range(count)), key=key_order)
     return missing, extra, clear
 
 
-def offset_of(x, orient, origin, site, pitch):
+def offset_of(x, orient, origin, site, pitch, single=False):
     if orient not in MIRRORED:
         raise OffsetError(f"orientation {orient} of a row cell")
-    return ((x - origin) // site) % pitch, MIRRORED[orient]
+    return ((x - origin) // site) % pitch, MIRRORED[orient], FLIPPED[orient] if single else None
 
 
 def common_phase(xs, origin, site):
@@ -177,10 +194,15 @@ def spans(offsets, pitch):
     return ", ".join(f"{a}" if a == b else f"{a} to {b}" for a, b in runs)
 
 
-def named(pairs, shown=12):
-    """Offsets with their x mirroring ("3, 3 mirrored"), the first few of a long list."""
-    text = ", ".join(f"{k}{' mirrored' if mirrored else ''}" for k, mirrored in pairs[:shown])
-    return text + (f" and {len(pairs) - shown} more" if len(pairs) > shown else "")
+def named(keys, shown=12):
+    """Offsets with their x mirroring ("3, 3 mirrored"), or a single-height master's with its
+    orientation ("3 R0, 3 MX"), the first few of a long list."""
+    def name(k, mirrored, flipped):
+        if flipped is None:
+            return f"{k}{' mirrored' if mirrored else ''}"
+        return f"{k} {ORIENT[(mirrored, flipped)]}"
+    text = ", ".join(name(*key) for key in keys[:shown])
+    return text + (f" and {len(keys) - shown} more" if len(keys) > shown else "")
 
 
 def counted(number, noun):
@@ -272,6 +294,20 @@ def library_masters(block, prefix=PREFIX, pattern=PATTERN):
     return masters, cells
 
 
+def is_single(master):
+    """Whether a library master is single height, from its site."""
+    site = master.getSite()
+    if site is None or site.getName() not in (SINGLE_SITE, DOUBLE_SITE):
+        where = "has no site" if site is None else f"is on site {site.getName()}"
+        raise OffsetError(f"{master.getName()} {where}, offset cells are planned on {SINGLE_SITE} and "
+                          f"{DOUBLE_SITE} only")
+    return site.getName() == SINGLE_SITE
+
+
+def orientations(single):
+    return "in both x and both row orientations" if single else "in both x orientations"
+
+
 def master_near(grid, master, spacing, phase):
     pads = master_pads(grid, master_shapes(master), spacing)
     return near_offsets(master.getWidth(), pads, grid.site, grid.pitch, phase)
@@ -306,10 +342,11 @@ def check_offsets(block):
 
     results = {}
     for name in sorted(masters):
-        near  = master_near(grid, masters[name], spacing, phase)
-        taken = [offset_of(inst.getLocation()[0], inst.getOrient(), grid.origin, grid.site, grid.pitch)
-                 for inst in cells.get(name, ())]
-        missing, extra, clear = judge(taken, near)
+        single = is_single(masters[name])
+        near   = master_near(grid, masters[name], spacing, phase)
+        taken  = [offset_of(inst.getLocation()[0], inst.getOrient(), grid.origin, grid.site, grid.pitch, single)
+                  for inst in cells.get(name, ())]
+        missing, extra, clear = judge(taken, near, single)
         failures = []
         if missing:
             failures.append(f"lacks {counted(len(missing), 'offset')} near a pad: {named(missing)}")
@@ -318,7 +355,7 @@ def check_offsets(block):
         if len(clear) != 1:
             failures.append(f"has {counted(len(clear), 'cell')} clear of every pad"
                             f"{' (' + named(clear) + ')' if clear else ''}, one expected")
-        results[name] = (near, clear, len(taken), failures)
+        results[name] = (near, clear, len(taken), single, failures)
     layers = {layer for master in masters.values() for layer in master_shapes(master)}
     return grid, layers, results
 
@@ -340,13 +377,13 @@ def main(argv=None):
         return 2
 
     print(f"offsets: {describe_grid(grid, layers, loaded.block.getDbUnitsPerMicron())}", flush=True)
-    for master, (near, clear, count, failures) in results.items():
+    for master, (near, clear, count, single, failures) in results.items():
         for failure in failures:
             print(f"offsets: FAIL {master} {failure}", flush=True)
         if not failures:
             print(f"offsets: PASS {master} at its {len(near)} offsets near a pad ({spans(near, grid.pitch)}) "
-                  f"in both x orientations and at {named(clear)} clear of every pad, {count} cells", flush=True)
-    short = [master for master, result in results.items() if result[3]]
+                  f"{orientations(single)} and at {named(clear)} clear of every pad, {count} cells", flush=True)
+    short = [master for master, result in results.items() if result[4]]
     if short:
         print(f"offsets: FAIL {len(short)} of {len(results)} masters off their site offsets", flush=True)
         return 1

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# placement.py  double-height cells on their supply rails
+# placement.py  row cells on their supply rails
 # ----------------------------------------------------------------------
 
 import argparse
@@ -7,9 +7,11 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-SITE    = "DoubleHeightSite"
+SINGLE_SITE = "CoreSite"
+DOUBLE_SITE = "DoubleHeightSite"
 LAYER   = "Metal1"
 UPRIGHT = ("R0", "MX", "MY", "R180")
+FLIPPED = ("MX", "R180")
 
 PASS  = 0
 FAIL  = 1
@@ -129,27 +131,51 @@ def describe(found):
 # check
 # ----------------------------------------------------------------------
 
+def rail_lines(box, height, orient, double):
+    """Label, y and supply kind of each rail line an instance needs under it: a double-height
+    cell VSS, VDD and VSS, a single-height cell VSS below and VDD above, or the reverse when it is
+    flipped about x (MX, R180)."""
+    if double:
+        return (("bottom", box.yMin(),              "GROUND"),
+                ("middle", box.yMin() + height / 2, "POWER"),
+                ("top",    box.yMin() + height,     "GROUND"))
+    below, above = ("POWER", "GROUND") if orient in FLIPPED else ("GROUND", "POWER")
+    return (("bottom", box.yMin(), below), ("top", box.yMin() + height, above))
+
+
 def check_placement(block):
-    """Number of double-height instances and a line for each one off its rails."""
+    """Number of double-height, single-height and all instances, and a line for each one off its
+    rows or rails."""
     scale = block.getDbUnitsPerMicron()
 
-    instances = []
-    for instance in block.getInsts():
-        site = instance.getMaster().getSite()
-        if site is not None and site.getName() == SITE:
-            instances.append(instance)
-    if not instances:
-        raise BlockError(f"no instance of a {SITE} master")
+    everything = sorted(block.getInsts(), key=lambda instance: instance.getName())
+    instances, failures = {DOUBLE_SITE: [], SINGLE_SITE: []}, []
+    for instance in everything:
+        master = instance.getMaster()
+        site   = master.getSite()
+        if site is None or site.getName() not in instances:
+            failures.append(f"{instance.getName()} {master.getName()} on "
+                            f"{'no site' if site is None else 'site ' + site.getName()}, rows are "
+                            f"{SINGLE_SITE} and {DOUBLE_SITE}")
+            continue
+        instances[site.getName()].append(instance)
+    for site, found in instances.items():
+        if not found:
+            raise BlockError(f"no instance of a {site} master")
 
     rails = supply_rails(block)
     if not rails:
         raise BlockError(f"no {LAYER} wiring of a POWER or GROUND net")
 
-    failures = []
-    for instance in sorted(instances, key=lambda instance: instance.getName()):
+    for instance in sorted(instances[DOUBLE_SITE] + instances[SINGLE_SITE], key=lambda instance: instance.getName()):
         master  = instance.getMaster()
+        site    = master.getSite()
         subject = f"{instance.getName()} {master.getName()}"
         orient  = instance.getOrient()
+        if master.getHeight() != site.getHeight():
+            failures.append(f"{subject} is {master.getHeight() / scale:.3f} um high on {site.getName()}, "
+                            f"whose rows are {site.getHeight() / scale:.3f} um")
+            continue
         if not instance.isPlaced():
             failures.append(f"{subject} not placed ({instance.getPlacementStatus()})")
             continue
@@ -159,15 +185,13 @@ def check_placement(block):
             failures.append(f"{subject} {at}: rows take only {', '.join(UPRIGHT)}")
             continue
 
-        height = master.getHeight()
-        lines  = (("bottom", box.yMin(),              "GROUND"),
-                  ("middle", box.yMin() + height / 2, "POWER"),
-                  ("top",    box.yMin() + height,     "GROUND"))
-        found  = [nets_on_line(rails, y, box.xMin(), box.xMax()) for label, y, kind in lines]
+        lines = rail_lines(box, master.getHeight(), orient, site.getName() == DOUBLE_SITE)
+        found = [nets_on_line(rails, y, box.xMin(), box.xMax()) for label, y, kind in lines]
         if not all(line_holds(nets, kind) for nets, (label, y, kind) in zip(found, lines)):
             report = [f"{label} y={y / scale:.3f} {describe(nets)}" for nets, (label, y, kind) in zip(found, lines)]
             failures.append(f"{subject} {at}: {', '.join(report)}")
-    return len(instances), failures
+    failures.sort()
+    return len(instances[DOUBLE_SITE]), len(instances[SINGLE_SITE]), len(everything), failures
 
 
 # ----------------------------------------------------------------------
@@ -176,13 +200,13 @@ def check_placement(block):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="placement.py",
-                                     description="double-height instances on VSS, VDD and VSS rails")
+                                     description="row instances on the supply rails of their height and orientation")
     design_arguments(parser)
     args = parser.parse_args(argv)
 
     try:
         loaded = read_design(args.odb, args.def_path, args.lef)
-        checked, failures = check_placement(loaded.block)
+        double, single, total, failures = check_placement(loaded.block)
     except BlockError as problem:
         say("placement", f"ERROR {problem}")
         return ERROR
@@ -193,9 +217,9 @@ def main(argv=None):
     for failure in failures:
         say("placement", f"FAIL {failure}")
     if failures:
-        say("placement", f"FAIL {len(failures)} of {checked} double-height instances off their supply rails")
+        say("placement", f"FAIL {len(failures)} of {total} instances off their rows or supply rails")
         return FAIL
-    say("placement", f"PASS {checked} double-height instances on VSS, VDD and VSS rails")
+    say("placement", f"PASS {double} double-height and {single} single-height instances on their supply rails")
     return PASS
 
 

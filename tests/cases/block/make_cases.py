@@ -36,6 +36,19 @@ PLACED = [
 WIDE     = ("u_wide", "oxa_case_dh", 0, 4 * ROW_HEIGHT, "N")
 WIDE_OFF = ("u_wide", "oxa_case_dh", 0, 3 * ROW_HEIGHT, "N")
 
+# oxa_case_sh in each orientation on a row of the matching rails: VSS below in rows 0 and 2,
+# VDD below in rows 1 and 3
+SHORT = [
+    ("u_short0", "oxa_case_sh", 2 * ADDER,      0,              "N"),
+    ("u_short1", "oxa_case_sh", 2 * ADDER,      ROW_HEIGHT,     "FS"),
+    ("u_short2", "oxa_case_sh", 0,              2 * ROW_HEIGHT, "FN"),
+    ("u_short3", "oxa_case_sh", 0,              3 * ROW_HEIGHT, "S"),
+]
+
+
+def short(name, orient):
+    return [entry[:4] + (orient,) if entry[0] == name else entry for entry in SHORT]
+
 CASE_CELLS = """\
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
@@ -138,6 +151,78 @@ MACRO oxa_case_sh
       RECT 0.86 0.6 1.06 3.18 ;
   END
 END oxa_case_sh
+
+MACRO oxa_case_tall
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+        RECT 0 7.34 0.96 7.78 ;
+    END
+  END VSS
+END oxa_case_tall
+
+MACRO oxa_case_low
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE DoubleHeightSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+END oxa_case_low
+
+MACRO oxa_case_nosite
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+END oxa_case_nosite
 
 END LIBRARY
 """
@@ -300,30 +385,39 @@ def near_sites(width, vss_pad=PAD):
 
 
 def offset_cells(master, near, clear):
-    """(offset, mirrored) of each cell of a master: near offsets plain, then mirrored, then clear."""
-    return [(k, False) for k in near] + [(k, True) for k in near] + [(k, False) for k in clear]
+    """(offset, mirrored, flipped) of each cell of a master: near offsets plain, then mirrored, for
+    a single-height master again flipped about x, then clear."""
+    flips = (False, True) if not OFFSET_MASTERS[master][1] else (False,)
+    return [(k, mirrored, flipped) for flipped in flips for mirrored in (False, True) for k in near] + \
+        [(k, False, False) for k in clear]
 
 
 def offset_places(master, wanted, first_row):
     """Placed cells, one a strap pitch along a row and OFFSET_PERIODS - 1 to a row, in the order
-    wanted. Cells of double-height masters take double-height rows, the others single rows."""
+    wanted. Cells of double-height masters take double-height rows, the others single rows, the
+    flipped ones in the FS rows (odd) and the others in the N rows (even)."""
     width, double = OFFSET_MASTERS[master]
     height = DOUBLE_HEIGHT if double else ROW_HEIGHT
     start  = -(-OFFSET_FIRST // SITE_WIDTH) * SITE_WIDTH
     placed = []
-    for j, (k, mirrored) in enumerate(wanted):
-        row, period = first_row + j // (OFFSET_PERIODS - 1), j % (OFFSET_PERIODS - 1)
-        if double:
-            orient = "FN" if mirrored else "N"
-        else:
-            orient = {(0, False): "N", (1, False): "FS", (0, True): "FN", (1, True): "S"}[(row % 2, mirrored)]
-        placed.append((f"{PREFIXES[master]}{j:03d}", master, start + k * SITE_WIDTH + period * PERIOD,
-                       row * height, orient))
-    return placed
+    for flipped in (False, True):
+        group = [(j, k, mirrored) for j, (k, mirrored, flip) in enumerate(wanted) if flip == flipped]
+        for n, (j, k, mirrored) in enumerate(group):
+            if double:
+                row    = first_row + n // (OFFSET_PERIODS - 1)
+                orient = "FN" if mirrored else "N"
+            else:
+                row    = first_row + 2 * (n // (OFFSET_PERIODS - 1)) + int(flipped)
+                orient = {(0, False): "N", (1, False): "FS", (0, True): "FN", (1, True): "S"}[(row % 2, mirrored)]
+            placed.append((f"{PREFIXES[master]}{j:03d}", master,
+                           start + k * SITE_WIDTH + (n % (OFFSET_PERIODS - 1)) * PERIOD, row * height, orient))
+    return sorted(placed)
 
 
-def offset_rows(wanted):
-    return -(-len(wanted) // (OFFSET_PERIODS - 1))
+def offset_rows(master, wanted):
+    counts = [sum(1 for *_, flipped in wanted if flipped == flip) for flip in (False, True)]
+    rows   = [-(-count // (OFFSET_PERIODS - 1)) for count in counts]
+    return rows[0] if OFFSET_MASTERS[master][1] else 2 * max(rows)
 
 
 def offset_block(name, placed, double=True, straps=OFFSET_PERIODS + 1, vss=True, vss_pad=PAD):
@@ -381,7 +475,7 @@ def offset_case(name, changes=None, masters=("oxa_fa18a_1", "oxa_case_dh"), vss_
         if changes and master in changes:
             wanted = changes[master](wanted, near, clear)
         placed += offset_places(master, wanted, row)
-        row    += offset_rows(wanted)
+        row    += offset_rows(master, wanted)
     double = all(OFFSET_MASTERS[master][1] for master in masters)
     return offset_block(name, placed, double=double, vss_pad=vss_pad, **options)
 
@@ -461,6 +555,16 @@ def main():
         "rails_by_site.def":    block("rails_by_site", PLACED + [other], rails()),
         "rails_none.def":       block("rails_none", PLACED),
         "rails_no_double.def":  block("rails_no_double", kit_only, rails()),
+        "rails_single.def":     block("rails_single", PLACED + SHORT, rails()),
+        "rails_single_r0.def":  block("rails_single_r0", PLACED + short("u_short1", "N"), rails()),
+        "rails_single_r180.def": block("rails_single_r180", PLACED + short("u_short2", "S"), rails()),
+        "rails_single_tall.def": block("rails_single_tall",
+                                       PLACED + [("u_tall", "oxa_case_tall", 2 * ADDER, 0, "N")], rails()),
+        "rails_double_low.def": block("rails_double_low",
+                                      PLACED + [("u_low", "oxa_case_low", 2 * ADDER, 0, "N")], rails()),
+        "rails_no_site.def":    block("rails_no_site",
+                                      PLACED + [("u_nosite", "oxa_case_nosite", 2 * ADDER, 0, "N")], rails()),
+        "rails_no_single.def":  block("rails_no_single", without("u_inv0"), rails()),
         "kept_missing.def":     block("kept_missing", without("u_bit1"), rails()),
         "kept_master.def":      block("kept_master", moved("u_bit2", master="sg13g2_xor2_1"), rails()),
         "kept_kit_missing.def": block("kept_kit_missing", without("u_inv0"), rails()),
@@ -473,22 +577,36 @@ def main():
         "kept_two_swapped.def": block("kept_two_swapped", moved("u_bit2", master="oxa_case_dh") + [WIDE], rails()),
         "offsets_exact.def":    offset_case("offsets_exact"),
         "offsets_lacking.def":  offset_case("offsets_lacking", {
-            "oxa_fa18a_1": lambda wanted, near, clear: [cell for cell in wanted if cell != (near[3], True)]}),
+            "oxa_fa18a_1": lambda wanted, near, clear: [cell for cell in wanted if cell != (near[3], True, False)]}),
         "offsets_doubled.def":  offset_case("offsets_doubled", {
-            "oxa_case_dh": lambda wanted, near, clear: wanted + [(near[0], False)]}),
+            "oxa_case_dh": lambda wanted, near, clear: wanted + [(near[0], False, False)]}),
         "offsets_two_clear.def": offset_case("offsets_two_clear", {
-            "oxa_fa18a_1": lambda wanted, near, clear: wanted + [(clear[0], True)]}),
+            "oxa_fa18a_1": lambda wanted, near, clear: wanted + [(clear[0], True, False)]}),
         "offsets_no_clear.def": offset_case("offsets_no_clear", {
             "oxa_case_dh": lambda wanted, near, clear: wanted[:-1]}),
         "offsets_wide_pad.def": offset_case("offsets_wide_pad", vss_pad=WIDE_PAD),
         "offsets_single.def":   offset_case("offsets_single", masters=("oxa_case_sh",)),
         "offsets_single_lacking.def": offset_case("offsets_single_lacking", {
-            "oxa_case_sh": lambda wanted, near, clear: [cell for cell in wanted if cell != (near[-1], False)]},
+            "oxa_case_sh": lambda wanted, near, clear: [cell for cell in wanted if cell != (near[-1], False, False)]},
+            masters=("oxa_case_sh",)),
+        "offsets_single_lacking_flipped.def": offset_case("offsets_single_lacking_flipped", {
+            "oxa_case_sh": lambda wanted, near, clear: [cell for cell in wanted if cell != (near[2], True, True)]},
+            masters=("oxa_case_sh",)),
+        "offsets_single_doubled.def": offset_case("offsets_single_doubled", {
+            "oxa_case_sh": lambda wanted, near, clear: wanted + [(near[0], False, True)]},
+            masters=("oxa_case_sh",)),
+        "offsets_single_two_clear.def": offset_case("offsets_single_two_clear", {
+            "oxa_case_sh": lambda wanted, near, clear: wanted + [(clear[0], False, True)]},
+            masters=("oxa_case_sh",)),
+        "offsets_single_one_row.def": offset_case("offsets_single_one_row", {
+            "oxa_case_sh": lambda wanted, near, clear: [(k, mirrored, False) for k, mirrored, _ in wanted]},
             masters=("oxa_case_sh",)),
         "offsets_one_strap.def": offset_case("offsets_one_strap", straps=1),
         "offsets_no_vss.def":   offset_case("offsets_no_vss", vss=False),
         "offsets_no_cell.def":  offset_block("offsets_no_cell", [("u_bit0", "oxa_fa18a_1", 0, 0, "N")]),
         "offsets_kit.def":      offset_block("offsets_kit", [("u_offset000", "sg13g2_inv_1", 0, 0, "N")]),
+        "offsets_no_site.def":  offset_block("offsets_no_site", [("u_offset000", "oxa_case_nosite", 0, 0, "N"),
+                                                                 ("u_bit0", "oxa_fa18a_1", 960, 0, "N")]),
         "case_cells.lef":       CASE_CELLS,
         "top.v":                NETLIST,
         "top_no_oxa.v":         NO_OXA,
