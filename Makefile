@@ -112,7 +112,7 @@ block:
 	  > build/block/report.txt
 	$(BLOCK_REPORT) BLOCK_CORNER=slow_1p08V_125C openroad -exit -no_init -no_splash block/report.tcl \
 	  >> build/block/report.txt
-	grep -E "^(cells|core_|cell_area|utilisation|corner|clock_period|worst slack|tns|carry_chain)" build/block/report.txt
+	grep -E "^(cells|core_|cell_area|utilisation|corner|clock_period|worst slack|tns|carry_chain|parity_tree)" build/block/report.txt
 	$(PY) -m oxadderdeck.block.gate --report build/block/report.txt \
 	  --route-log $(BLOCK_LOGS)/5_2_route.log --final-log $(BLOCK_LOGS)/6_report.log
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/

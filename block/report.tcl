@@ -72,4 +72,44 @@ carry_chain oxa_fa13a_1 u_fa13a_a_reg0/CLK {u_fa13a_bit0/CO_N u_fa13a_bit1/CO_N 
     u_fa13a_co_reg/D
 carry_chain oxa_fa28_1 u_fa28_a_reg0/CLK {u_fa28_bit0/CO u_fa28_bit1/CO u_fa28_bit2/CO} u_fa28_co_reg/D
 carry_chain oxa_fa9b_1 u_fa9b_a_reg0/CLK {u_fa9b_bit0/CO_N u_fa9b_bit1/CO_N u_fa9b_bit2/CO_N} u_fa9b_co_reg/D
+
+# parity tree
+# The worst path from any of the tree's input registers to its parity register, which must pass
+# through one XOR2 of each level. A missing path or one that skips a level stops the report.
+proc parity_tree {master prefix levels} {
+    set first [get_pins u_${prefix}d_reg*/CLK]
+    set last  [get_pins u_${prefix}parity_reg/D]
+    set ends  [find_timing_paths -path_delay max -from $first -to $last]
+    if {[llength $ends] != 1} {
+        error "report: [llength $ends] parity-tree paths of $master to u_${prefix}parity_reg, expected one"
+    }
+    set end   [lindex $ends 0]
+    set cells {}
+    set start ""
+    foreach pin [[$end path] pins] {
+        set cell [get_cells -quiet -of_objects $pin]
+        if {$cell eq ""} {
+            continue
+        }
+        if {[get_property $cell ref_name] eq $master} {
+            lappend cells [get_full_name $cell]
+        }
+        if {[string match "u_${prefix}d_reg*" [get_full_name $cell]]} {
+            set start [get_full_name $cell]
+        }
+    }
+    set cells [lsort -unique $cells]
+    set wanted {}
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend wanted [lsearch -inline -glob $cells "u_${prefix}level${level}_*"]
+    }
+    if {[llength $cells] != $levels || [lsearch $wanted ""] >= 0} {
+        error "report: parity-tree path of $master through [llength $cells] $master cells ($cells),            one of each of $levels levels expected"
+    }
+    puts [format "parity_tree      %s %s to u_%sparity_reg through %s arrival_ns %.3f slack_ns %.3f" $master \
+        $start $prefix [join $cells " "] [sta::time_sta_ui [$end data_arrival_time]] [sta::time_sta_ui [$end slack]]]
+    report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 -from $first -to $last
+}
+
+parity_tree oxa_xor2_1 xor2_ 3
 report_checks -path_delay max -format full_clock_expanded -digits 3
