@@ -13,9 +13,13 @@ gives a routed block that fails DRC and LVS.
 1. Design
 ---------
 
-The netlist block/top.v is structural and is written by block/make_top.py, which takes one adder
-from each cell folder of cells/ and reads its ports from the .subckt line and its polarity from
-the functions of its settings. The flow takes the netlist as the synthesis result
+The netlist block/top.v is structural and is written by block/make_top.py, which reads every cell
+folder of cells/ and takes each cell by the functions of its settings. A full adder (three inputs,
+and a sum and a carry of one polarity) gets a ripple adder, and an XOR2 (two inputs, X = A ^ B)
+gets a parity tree. Any other cell, an XNOR2 or a cell whose function cannot be read included,
+stops the generator with the cell's name, so that no cell of the library is left out of the
+block unnoticed. The ports of each cell are read from its .subckt line. The flow takes the
+netlist as the synthesis result
 (``SYNTH_NETLIST_FILES``), so Yosys never runs. The flow's repair steps may still resize kit
 cells, and an oxa cell that they swapped or removed would fail kept.py (section 3). The ports are
 given in the following table.
@@ -47,6 +51,12 @@ given in the following table.
    * - fa9b_s[3:0], fa9b_co
      - output
      - registered sum and carry-out of the oxa_fa9b_1 ripple
+   * - xor2_d[7:0]
+     - input
+     - inputs of the oxa_xor2_1 parity tree, registered once
+   * - xor2_parity
+     - output
+     - registered parity of xor2_d
 
 Each adder type has a 4-bit ripple adder of its own. The instances, nets and ports of
 oxa_fa18a_1 keep names without a prefix, and those of each other adder carry its name without
@@ -58,8 +68,15 @@ and CO. Two more inverters restore the sums of bits 0 and 2. The oxa_fa28_1 ripp
 (u_fa28_bit0 to u_fa28_bit3) has true outputs and passes CO to the next CI directly, with no
 inverter.
 
-Each ripple is registered at its ports by sg13g2_dfrbpq_1 on clk, and no register is shared
-between two ripples. The registers are given in the following table, where p stands for the
+Each XOR2 master has an 8-input parity tree of its own, seven cells in three levels, whose
+instances, nets and ports carry the master's name without oxa\_ and the drive suffix (xor2).
+u_xor2_level0_0 to u_xor2_level0_3 take the registered inputs in pairs, xor2_d[2j] on A and
+xor2_d[2j+1] on B of u_xor2_level0_j. u_xor2_level1_0 and u_xor2_level1_1 take the outputs of
+level 0 in pairs in the same way, and u_xor2_level2_0 gives the parity, so that every path from
+an input register to the output register passes three XOR2.
+
+Each ripple and each tree is registered at its ports by sg13g2_dfrbpq_1 on clk, and no register
+is shared between two of them. The registers are given in the following table, where p stands for the
 prefix of each adder (none, fa13a\_, fa28\_ or fa9b\_).
 
 .. list-table::
@@ -74,18 +91,26 @@ prefix of each adder (none, fa13a\_, fa28\_ or fa9b\_).
    * - u_ps_reg0 to u_ps_reg3, u_pco_reg
      - the ripple of that adder
      - ps, pco
+   * - u_xor2_d_reg0 to u_xor2_d_reg7
+     - xor2_d
+     - the parity tree
+   * - u_xor2_parity_reg
+     - the parity tree
+     - xor2_parity
    * - u_feed_a_reg, u_feed_b_reg, u_feed_ci_reg
      - a[0], b[0], ci
-     - the offset cells of every adder
+     - the offset cells of every master
 
 Besides the logic, the block holds offset cells of every master of the library, which fix the
 relative position of the supply stacks and the cells. A master has one offset cell at each site
 offset from the straps where a stack's pad can come within spacing of its outline, in both x
-orientations, and one more at an offset clear of every pad (section 2.1). They are named
-u_offset000 upward for oxa_fa18a_1 and with the adder's prefix for the others (u_fa28_offset000),
-and make_top.py counts them from the master's LEF width and the grid's settings in
-block/config.mk. The three feed registers drive their inputs, so that the adders' paths carry
-none of their load, and their outputs are left open. The floorplan's dead-logic removal would
+orientations, and one more at an offset clear of every pad (section 2.1). A single-height master
+has its near offsets in rows of both orientations as well. The offset cells are named
+u_offset000 upward for oxa_fa18a_1 and with the master's prefix for the others
+(u_fa28_offset000, u_xor2_offset000), and make_top.py counts them from the master's LEF width and
+site and the grid's settings in block/config.mk. The three feed registers drive their inputs
+(the XOR2 takes u_feed_a_reg and u_feed_b_reg), so that the paths of the ripples and the tree
+carry none of their load, and their outputs are left open. The floorplan's dead-logic removal would
 delete the offset cells, whose outputs drive nothing, so every instance named u_*offset* carries
 dont_touch until the power grid is built.
 
@@ -231,9 +256,10 @@ offset that is reached after the fewest empty sites coming next, and is fixed th
 
 Double-height masters fill the DoubleHeightSite rows from the highest down, in name order, each
 continuing in the row where the previous one ended. Single-height masters take the CoreSite rows
-below the lowest row used, each cell with its row's orientation, so that a single-height cell is
-mirrored about x in every second row. The library has no single-height cell yet, and that path
-is exercised by the tests only.
+below the lowest row used. The CoreSite rows alternate between R0 and MX, so a single-height cell
+takes the orientation of its row, mirrored in x where its offset asks for it. A cell that is to
+be placed R0 or MY waits for an R0 row and one that is to be placed MX or R180 for an MX row, and
+the clear cell takes a row of either orientation.
 
 An offset cell can sit only near a pad, so a row holds at most two for each pad it passes, one
 starting before the pad and one abutting it. The 252 offset cells of the four adders therefore
@@ -262,14 +288,17 @@ under tests/.
      - no supply via stack comes within spacing of an instance's metal
    * - placement.py
      - every instance on DoubleHeightSite has VSS rails under its bottom and top edges and a VDD
-       rail under its middle, over its whole width, read from the Metal1 supply wiring
+       rail under its middle, and every instance on CoreSite, the kit's cells included, a VSS rail
+       under its bottom edge and a VDD rail under its top edge in R0 and MY and the reverse in MX
+       and R180, each over its whole width, read from the Metal1 supply wiring; an instance whose
+       master is not as high as its site, or has no site or another one, fails
    * - kept.py
      - every oxa instance of block/top.v is in the block with its master
    * - offsets.py
      - the offset cells of each oxa master take exactly its offsets near a pad of either net in
-       both x orientations, once each, and exactly one offset clear of every pad, as section 2.1
-       gives them from the straps, the stacks' pads and the spacing read from the block; a
-       missing or extra offset is named
+       both x orientations, a single-height master's in R0, MY, MX and R180, once each, and
+       exactly one offset clear of every pad, as section 2.1 gives them from the straps, the
+       stacks' pads and the spacing read from the block; a missing or extra offset is named
    * - ORFS final report
      - every supply shape is connected (PSM connectivity check)
    * - gate.py
@@ -290,7 +319,9 @@ density of the block are not part of it. block/report.tcl reads the routed block
 of the library (typ_1p20V_25C and slow_1p08V_125C) with the kit's and the library's Liberty of
 that corner and the flow's one extraction, and writes build/block/report.txt. For each ripple it
 reports the path from the bit-0 operand register through every carry output to the carry-out
-register, and it stops with an error if one of the four paths is not found.
+register. For the parity tree it reports the worst path from any of its input registers to
+u_xor2_parity_reg, which must pass one XOR2 of each level. The report stops with an error if one
+of these paths is not found.
 
 4. Results
 ----------

@@ -45,7 +45,7 @@ signoff/pending, which `make check` prints first.
 | verilog/ | oxa_cells.v, committed and copied from build/verilog by `make views` |
 | signoff/ | the sign-off configuration and signoff/pending |
 | block/ | the block: its netlist top.v and generator make_top.py, the flow configuration config.mk, constraints and the floorplan, grid and stack scripts |
-| oxadderdeck/block/ | the block's checks: supply stacks clear of cell metal, double-height placement, kept cells |
+| oxadderdeck/block/ | the block's checks: supply stacks clear of cell metal, double- and single-height cells on their rails, kept cells, offset cells |
 | benches/probes/ | probes of the schematic and of the extracted netlist, run with `benches/probes/run.sh DECK [tt\|ss]` |
 | doc/ | the generator, characterisation and the design review |
 | tests/ | pytest tests; cases/ holds the inputs the project writes |
