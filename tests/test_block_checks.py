@@ -387,6 +387,31 @@ def test_single_height_master_in_rows_of_one_orientation_fails():
     assert lines[3:] == ["offsets: FAIL 1 of 1 masters off their site offsets"]
 
 
+@pytest.mark.parametrize("case, failures", [
+    # the first VDD strap left out, so the cells at offset 0 of the rows' first pitch reach none
+    ("offsets_first_vdd.def", {"oxa_case_dh": "0", "oxa_fa18a_1": "0"}),
+    # the last straps left out, so the cells near VDD in the rows' last pitch reach none
+    ("offsets_last_straps.def", {"oxa_case_dh": "43, 48 mirrored, 54, 59 mirrored", "oxa_fa18a_1": "53, 57 mirrored"}),
+])
+def test_cells_beyond_the_outermost_straps_are_near_no_pad(case, failures):
+    status, lines = check("offsets", CASES / case)
+    assert status == 1
+    expected = []
+    for master, offsets in failures.items():
+        count = len(offsets.split(", "))
+        expected += [f"offsets: FAIL {master} lacks {count} offset{'s' if count > 1 else ''} near a pad: {offsets}",
+                     f"offsets: FAIL {master} holds {count} cell{'s' if count > 1 else ''} at offsets near a pad "
+                     f"with no strap in reach: {offsets}"]
+    assert lines == [GRID, *expected, "offsets: FAIL 2 of 2 masters off their site offsets"]
+
+
+def test_single_height_cells_beyond_the_first_strap_are_near_no_pad():
+    assert check("offsets", CASES / "offsets_single_first_vdd.def") == (1, [
+        GRID, "offsets: FAIL oxa_case_sh lacks 2 offsets near a pad: 0 R0, 0 MX",
+        "offsets: FAIL oxa_case_sh holds 2 cells at offsets near a pad with no strap in reach: 0 R0, 0 MX",
+        "offsets: FAIL 1 of 1 masters off their site offsets"])
+
+
 def test_wider_vss_pad_adds_an_offset_to_every_master():
     # a 2.00 um pad comes within 0.21 um of a cell at offset 32, which the cases take as clear
     status, lines = check("offsets", CASES / "offsets_wide_pad.def")

@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 
 from oxadderdeck.block.offset_rows import Row, pack
-from oxadderdeck.block.offsets import (OffsetError, Pad, clear_offset, common_phase, judge, master_pads, named,
-                                       near_offsets, offset_of, spans, strap_pitch, targets, widest_pads)
+from oxadderdeck.block.offsets import (OffsetError, Pad, clear_offset, common_phase, judge, master_pads,
+                                       master_reach, meets, named, near_offsets, offset_of, spans, strap_pitch,
+                                       targets, widest_pads)
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "block"
@@ -219,6 +220,23 @@ def test_spacing_is_that_of_the_wider_of_pad_and_shape(pad_width, shape_width, s
     assert master_pads(grid, {"Metal2": shape_width}, {"Metal2": rule}) == [(18040, 19880, spacing)]
 
 
+def test_reach_holds_a_pad_at_every_strap_of_its_net():
+    grid = type("Grid", (), {"pads": [Pad("VDD", "Metal2", -920, 920, 290), Pad("VSS", "Metal2", -900, 900, 290)],
+                             "centres": {"VDD": [1000, 20680], "VSS": [10840]}})
+    assert master_reach(grid, {"Metal2": 200}, {"Metal2": rule}) == [
+        (80, 1920, 210), (19760, 21600, 210), (9940, 11740, 210)]
+
+
+@pytest.mark.parametrize("left, near", [(2130, False), (2129, True), (-1130, False), (-1129, True)])
+def test_cell_meets_a_pad_only_within_the_spacing(left, near):
+    # a pad from 80 to 1920 nm and 0.21 um spacing, a cell 1 um wide to its right and to its left
+    assert meets(left, left + 1000, [(80, 1920, 210)]) is near
+
+
+def test_no_pad_is_met_where_no_strap_is():
+    assert not meets(0, 1000, [])
+
+
 def test_pads_on_layers_without_cell_metal_are_left_out():
     grid = type("Grid", (), {"pads": [Pad("VDD", "Metal3", -965, 965, 200)], "nets": {"VDD": 0}})
     assert master_pads(grid, {"Metal2": 200}, {"Metal2": rule, "Metal3": rule}) == []
@@ -273,6 +291,24 @@ def test_flipped_cells_wait_for_a_row_of_their_orientation():
     placed, state = pack(wanted, 3, rows(3, sites=20, alternate=True), (0, 0), 10, offset_at)
     assert placed == [(1, 2, False), (0, 4, True), (0, 1, False)]
     assert state == (1, 5)
+
+
+def test_site_out_of_reach_of_a_pad_passes_to_the_same_offset_one_pitch_on():
+    # offset 3 reaches no pad below site 10, so its cell waits for site 13, and offset 6 is taken
+    # before it at site 6
+    def reaches(row, site, offset):
+        return offset != 3 or site >= 10
+
+    placed, state = pack([(3, False, None), (6, False, None)], 3, rows(1, sites=20), (0, 0), 10, offset_at, reaches)
+    assert placed == [(0, 13, False), (0, 6, False)] and state == (0, 16)
+
+
+def test_offset_out_of_reach_in_the_whole_row_goes_to_the_next():
+    def reaches(row, site, offset):
+        return row.name != "ROW_0"
+
+    placed, state = pack([(3, False, None)], 3, rows(2, sites=20), (0, 0), 10, offset_at, reaches)
+    assert placed == [(1, 3, False)] and state == (1, 6)
 
 
 @pytest.mark.parametrize("flipped", [False, True])

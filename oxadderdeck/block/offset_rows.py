@@ -13,7 +13,8 @@ if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from oxadderdeck.block.offsets import (FLIPPED, OffsetError, common_phase, is_single, library_masters,
-                                       master_near, orientations, read_grid, spans, targets)
+                                       master_near, master_reach, master_shapes, meets, orientations, read_grid,
+                                       spans, targets)
 from oxadderdeck.block.placement import BlockError, design_arguments, read_design
 from oxadderdeck.block.stacks import read_spacing
 
@@ -26,11 +27,12 @@ Row = namedtuple("Row", "name x y top sites orient")
 # packing
 # ----------------------------------------------------------------------
 
-def pack(wanted, width, rows, start, pitch, offset_at):
+def pack(wanted, width, rows, start, pitch, offset_at, reaches=None):
     """Row and site of each wanted (offset, mirrored, flipped), taken along the rows from start.
 
     At each point the wanted offset reached after the fewest empty sites is placed next, of those
-    whose flip matches the row's orientation (flipped None takes a row of either).
+    whose flip matches the row's orientation (flipped None takes a row of either). A site where
+    reaches(row, site, offset) is false is passed over for the same offset one pitch on.
     rows:      rows in the order of use
     start:     (row index, first free site)
     offset_at: function of a row and a site index, giving that site's offset
@@ -45,19 +47,25 @@ def pack(wanted, width, rows, start, pitch, offset_at):
             raise OffsetError(f"the rows hold {len(wanted) - len(remaining)} of {len(wanted)} cells")
         row     = rows[index]
         flipped = FLIPPED[row.orient]
-        fitting = [j for j in remaining if wanted[j][2] in (None, flipped)]
-        if not fitting:
+        here    = offset_at(row, cursor)
+        sites   = {}
+        for j in remaining:
+            if wanted[j][2] not in (None, flipped):
+                continue
+            site = cursor + (wanted[j][0] - here) % pitch
+            while reaches is not None and site + width <= row.sites and not reaches(row, site, wanted[j][0]):
+                site += pitch
+            sites[j] = site
+        if not sites:
             index, cursor = index + 1, 0
             continue
-        here = offset_at(row, cursor)
-        best = min(fitting, key=lambda j: ((wanted[j][0] - here) % pitch, j))
-        site = cursor + (wanted[best][0] - here) % pitch
-        if site + width > row.sites:
+        best = min(sites, key=lambda j: (sites[j], j))
+        if sites[best] + width > row.sites:
             index, cursor = index + 1, 0
             continue
-        placed[best] = (index, site, wanted[best][1])
+        placed[best] = (index, sites[best], wanted[best][1])
         remaining.remove(best)
-        cursor = site + width
+        cursor = sites[best] + width
     return placed, (index, cursor)
 
 
@@ -109,9 +117,15 @@ def plan(block):
                 raise OffsetError(f"{name} is no whole number of sites wide")
             if not usable:
                 raise OffsetError(f"no {site} row left for {name}")
+            reach = master_reach(grid, master_shapes(master), spacing)
+
+            def reaches(row, at, offset):
+                left = row.x + at * grid.site
+                return offset not in near or meets(left, left + master.getWidth(), reach)
+
             try:
                 positions, state = pack(wanted, master.getWidth() // grid.site, usable, state, grid.pitch,
-                                        offset_at)
+                                        offset_at, reaches)
             except OffsetError as problem:
                 raise OffsetError(f"{name}: {problem} in {len(usable)} {site} rows") from None
 

@@ -29,8 +29,8 @@ ORIENT    = {(False, False): "R0", (True, False): "MY", (False, True): "MX", (Tr
 Pad  = namedtuple("Pad", "net layer left right width")
 
 # straps of every supply net, in database units; nets maps each net to its strap offset from
-# the reference net's straps
-Grid = namedtuple("Grid", "origin pitch site nets pads")
+# the reference net's straps, and centres to the centre of each of its straps in the core
+Grid = namedtuple("Grid", "origin pitch site nets pads centres")
 
 # Each offset cell is keyed by its site offset, its mirroring in x and, for a single-height
 # master, whether it is flipped about x as in every second row (None for a double-height master,
@@ -159,22 +159,40 @@ def widest_pads(stacks, centres):
     return [found[key] for key in sorted(found)]
 
 
-def master_pads(grid, shapes, spacing):
-    """Pads as (left, right, spacing) relative to the reference straps, on the layers where a
-    master has metal, each with the spacing for the wider of the pad and the master's widest
-    shape on that layer.
+def pad_rules(grid, shapes, spacing):
+    """Each pad on a layer where a master has metal, with the spacing for the wider of the pad
+    and the master's widest shape on that layer.
 
     shapes: {layer: widest shape of the master}
     """
-    pads = []
+    found = []
     for pad in grid.pads:
         if pad.layer not in shapes:
             continue
         if pad.layer not in spacing:
             raise OffsetError(f"no spacing rule for layer {pad.layer}")
-        rule = spacing[pad.layer](max(pad.width, shapes[pad.layer]))
-        pads.append((pad.left + grid.nets[pad.net], pad.right + grid.nets[pad.net], rule))
-    return pads
+        found.append((pad, spacing[pad.layer](max(pad.width, shapes[pad.layer]))))
+    return found
+
+
+def master_pads(grid, shapes, spacing):
+    """Pads as (left, right, spacing) relative to the reference straps, on the layers where a
+    master has metal."""
+    return [(pad.left + grid.nets[pad.net], pad.right + grid.nets[pad.net], rule)
+            for pad, rule in pad_rules(grid, shapes, spacing)]
+
+
+def master_reach(grid, shapes, spacing):
+    """Every pad of the block as (left, right, spacing) in database units, on the layers where a
+    master has metal. A stack sits wherever a rail crosses a strap of its net, so a pad is taken
+    at each strap, including those whose stacks were later left out."""
+    return [(centre + pad.left, centre + pad.right, rule)
+            for pad, rule in pad_rules(grid, shapes, spacing) for centre in grid.centres[pad.net]]
+
+
+def meets(left, right, reach):
+    """Whether a cell from left to right comes nearer than the spacing to one of the pads."""
+    return any(left - spacing < pad_right and right + spacing > pad_left for pad_left, pad_right, spacing in reach)
 
 
 def spans(offsets, pitch):
@@ -260,7 +278,7 @@ def read_grid(block, reference=REFERENCE, layer=LAYER):
             raise OffsetError(f"{net} straps every {strap_pitch(found, site)} sites, {reference} every {pitch}")
         nets[net] = (found[0] - origin) % (pitch * site)
     stacks, _ = supply_stacks(block, layer)
-    return Grid(origin, pitch, site, nets, widest_pads(stacks, centres))
+    return Grid(origin, pitch, site, nets, widest_pads(stacks, centres), centres)
 
 
 def master_shapes(master):
@@ -340,22 +358,37 @@ def check_offsets(block):
         raise OffsetError(f"{len(unplaced)} offset cells not placed, first {unplaced[0]}")
     phase = common_phase([inst.getLocation()[0] for inst in placed], grid.origin, grid.site)
 
+    # A cell at an offset near a pad is near one only if a strap is in reach, which it is not
+    # beyond the outermost straps at either end of a row.
     results = {}
     for name in sorted(masters):
         single = is_single(masters[name])
         near   = master_near(grid, masters[name], spacing, phase)
-        taken  = [offset_of(inst.getLocation()[0], inst.getOrient(), grid.origin, grid.site, grid.pitch, single)
-                  for inst in cells.get(name, ())]
+        reach  = master_reach(grid, master_shapes(masters[name]), spacing)
+        taken, stray = [], []
+        for inst in cells.get(name, ()):
+            box = inst.getBBox()
+            key = offset_of(box.xMin(), inst.getOrient(), grid.origin, grid.site, grid.pitch, single)
+            if meets(box.xMin(), box.xMax(), reach) != (key[0] in near):
+                if key[0] not in near:
+                    raise OffsetError(f"{inst.getName()} meets a pad at offset {key[0]}, which the grid gives as "
+                                      f"clear")
+                stray.append(key)
+                continue
+            taken.append(key)
         missing, extra, clear = judge(taken, near, single)
         failures = []
         if missing:
             failures.append(f"lacks {counted(len(missing), 'offset')} near a pad: {named(missing)}")
         if extra:
             failures.append(f"holds {counted(len(extra), 'extra cell')} at offsets near a pad: {named(extra)}")
+        if stray:
+            failures.append(f"holds {counted(len(stray), 'cell')} at offsets near a pad with no strap in reach: "
+                            f"{named(sorted(stray, key=key_order))}")
         if len(clear) != 1:
             failures.append(f"has {counted(len(clear), 'cell')} clear of every pad"
                             f"{' (' + named(clear) + ')' if clear else ''}, one expected")
-        results[name] = (near, clear, len(taken), single, failures)
+        results[name] = (near, clear, len(taken) + len(stray), single, failures)
     layers = {layer for master in masters.values() for layer in master_shapes(master)}
     return grid, layers, results
 

@@ -420,9 +420,9 @@ def offset_rows(master, wanted):
     return rows[0] if OFFSET_MASTERS[master][1] else 2 * max(rows)
 
 
-def offset_block(name, placed, double=True, straps=OFFSET_PERIODS + 1, vss=True, vss_pad=PAD):
-    """Rows, placed cells, and TopMetal1 straps of VDD and VSS with their stacks. A single-height
-    block has rows of alternating orientation."""
+def offset_block(name, placed, double=True, straps=OFFSET_PERIODS + 1, vss=True, vss_pad=PAD, first_vdd=0):
+    """Rows, placed cells, and TopMetal1 straps of VDD and VSS with their stacks, the VDD straps
+    from index first_vdd. A single-height block has rows of alternating orientation."""
     width  = OFFSET_COLUMNS * SITE_WIDTH
     height = max((y for *_, y, _ in placed), default=0) + DOUBLE_HEIGHT
     rows   = height // (DOUBLE_HEIGHT if double else ROW_HEIGHT)
@@ -447,15 +447,15 @@ def offset_block(name, placed, double=True, straps=OFFSET_PERIODS + 1, vss=True,
 
     # VSS rails on the even row boundaries and VDD on the odd ones
     boundaries = height // ROW_HEIGHT + 1
-    nets = [("VDD", "POWER", 0, "case_stack", 1)]
+    nets = [("VDD", "POWER", 0, "case_stack", 1, first_vdd)]
     if vss:
-        nets.append(("VSS", "GROUND", PERIOD // 2, "case_stack" if vss_pad == PAD else "case_stack_wide", 0))
+        nets.append(("VSS", "GROUND", PERIOD // 2, "case_stack" if vss_pad == PAD else "case_stack_wide", 0, 0))
     lines.append(f"SPECIALNETS {len(nets)} ;")
-    for net, use, shift, via, parity in nets:
+    for net, use, shift, via, parity, first in nets:
         shapes = [f"TopMetal1 {STRAP_WIDTH} + SHAPE STRIPE ( {OFFSET_FIRST + shift + k * PERIOD} 0 ) "
-                  f"( {OFFSET_FIRST + shift + k * PERIOD} {height} )" for k in range(straps)]
+                  f"( {OFFSET_FIRST + shift + k * PERIOD} {height} )" for k in range(first, straps)]
         shapes += [f"Metal1 0 ( {OFFSET_FIRST + shift + k * PERIOD} {b * ROW_HEIGHT} ) {via}"
-                   for k in range(straps) for b in range(boundaries) if b % 2 == parity]
+                   for k in range(first, straps) for b in range(boundaries) if b % 2 == parity]
         lines += [f"  - {net} ( * {net} ) + USE {use}", f"    + ROUTED {shapes[0]}"]
         lines += [f"      NEW {shape}" for shape in shapes[1:]]
         lines[-1] += " ;"
@@ -601,6 +601,10 @@ def main():
         "offsets_single_one_row.def": offset_case("offsets_single_one_row", {
             "oxa_case_sh": lambda wanted, near, clear: [(k, mirrored, False) for k, mirrored, _ in wanted]},
             masters=("oxa_case_sh",)),
+        "offsets_first_vdd.def": offset_case("offsets_first_vdd", first_vdd=1),
+        "offsets_last_straps.def": offset_case("offsets_last_straps", straps=OFFSET_PERIODS - 1),
+        "offsets_single_first_vdd.def": offset_case("offsets_single_first_vdd", masters=("oxa_case_sh",),
+                                                    first_vdd=1),
         "offsets_one_strap.def": offset_case("offsets_one_strap", straps=1),
         "offsets_no_vss.def":   offset_case("offsets_no_vss", vss=False),
         "offsets_no_cell.def":  offset_block("offsets_no_cell", [("u_bit0", "oxa_fa18a_1", 0, 0, "N")]),
