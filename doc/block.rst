@@ -159,8 +159,10 @@ oxa_fa28_1 four times (x 0.155 to 5.115 um), so a VDD stack lands on the cell's 
 wherever the placer puts the cell under a VDD strap. The VSS stacks land on the rails at a
 double-height cell's outer edges, and their pads reach 0.145 um into its outline. The library's
 cells keep their Metal2 at least 0.485 um from those edges, 0.34 um from the pad, so no VSS
-stack meets them now, but the offset cells (section 2.1) take both nets' pads into account. The
-detailed router treats stacks and cells as fixed and does not report an overlap.
+stack meets them now, but the offset cells (section 2.1) take both nets' pads into account. A
+single-height cell sits between a VSS rail and a VDD rail, and the stacks of both nets land on
+them in the same way. oxa_xor2_1 keeps its Metal2 0.825 um from both edges, so neither net's pad
+meets it. The detailed router treats stacks and cells as fixed and does not report an overlap.
 
 The grid therefore leaves out every stack whose pads come nearer to an instance's metal of
 another net than the layer's spacing. The spacing is the tech LEF's, for the wider of the two
@@ -191,7 +193,9 @@ shape of the library is 0.20 um wide, below the 0.39 um of the wider rule, so th
 offsets. The offsets are counted in sites from the VDD straps. The rows start 23.44 um left of the
 first VDD strap, so offset k puts a cell's left edge 0.08 + 0.48 k um to the right of a VDD
 strap's centre, modulo the pitch. The outline is the same in both x orientations, and so are the
-offsets.
+offsets. A single-height cell is flipped about x in every second row, so its near offsets are
+taken in rows of both orientations as well (R0 and MY in R0 rows, MX and R180 in MX rows), and a
+single-height master with N near offsets has 4 N + 1 offset cells against 2 N + 1.
 
 As a hand calculation, oxa_fa18a_1 (W = 4.80 um) comes within 0.21 um of the VDD pad, which
 spans 0.92 um either side of the strap's centre, where -0.92 - 0.21 - 4.80 < 0.08 + 0.48 k <
@@ -200,12 +204,21 @@ k = 2 (left edge 0.12 um past it), offsets 29 to 40 and 0 to 2. The VSS pad lies
 further on, and 3.91 < 0.08 + 0.48 k < 10.97 gives k = 8 (right edge 0.20 um short of the pad)
 to k = 22 (left edge inside the pad). At k = 7 and k = 23 the gaps are 0.68 and 0.36 um. That
 is 15 offsets for each net, against (4.80 + 1.84 + 0.42) / 0.48 = 14.7, and the master has 61
-offset cells. The offsets of every master are given in the following table. The clear offset is
-the one farthest from every near offset, the lowest of equals.
+offset cells.
+
+For the single-height oxa_xor2_1 (W = 3.36 um), -0.92 - 0.21 - 3.36 < 0.08 + 0.48 k < 0.92 +
+0.21 gives k = -9 (left edge at -4.24 um, right edge 0.04 um inside the VDD pad) to k = 2 (left
+edge 0.12 um past it), offsets 32 to 40 and 0 to 2. For the VSS pad, 5.35 < 0.08 + 0.48 k < 10.97
+gives k = 11 (right edge 0.20 um short of the pad) to k = 22 (left edge inside the pad), and the
+gaps at k = 10 and k = 23 are 0.68 and 0.36 um. That is 12 offsets for each net, against (3.36 +
+1.84 + 0.42) / 0.48 = 11.7, and 4 x 24 + 1 = 97 offset cells. The offsets of every master are
+given in the following table. The clear offset is the one farthest from every near offset, the
+lowest of equals.
 
 With straps every 41 sites a master can be at most 15 sites (7.20 um) wide. A 15-site master
-comes near a pad at 40 of the 41 offsets and keeps one clear offset, 23, with 81 offset cells. A
-16-site master is near a pad at every offset, and block/make_top.py stops with that message.
+comes near a pad at 40 of the 41 offsets and keeps one clear offset, 23, with 81 offset cells
+(161 if single height). A 16-site master is near a pad at every offset, and block/make_top.py
+stops with that message.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +253,12 @@ comes near a pad at 40 of the 41 offsets and keeps one clear offset, 23, with 81
      - 8 to 22 (15)
      - 5
      - 61
+   * - oxa_xor2_1 (single height)
+     - 7 sites
+     - 32 to 40, 0 to 2 (12)
+     - 11 to 22 (12)
+     - 27
+     - 97
 
 2.2 Offset cells
 ~~~~~~~~~~~~~~~~
@@ -250,9 +269,15 @@ and has oxadderdeck/block/offset_rows.py plan them on a copy of the database. Th
 the straps of both nets, the widest pad of their stacks on each layer where a master has metal,
 and the spacing of that layer from the tech LEF, and it stops the flow unless each master has
 exactly as many offset cells as the grid needs. It takes a master's cells in name order, first
-at its near offsets in increasing order, then at the same offsets mirrored in x, and last at the
-clear offset. Each cell is placed at the first site of its offset after the previous cell, the
-offset that is reached after the fewest empty sites coming next, and is fixed there.
+at its near offsets in increasing order, then at the same offsets mirrored in x, for a
+single-height master the same again in MX rows, and last at the clear offset. Each cell is placed
+at the first site of its offset after the previous cell, the offset that is reached after the
+fewest empty sites coming next, and is fixed there. A cell at a near offset is placed only where
+a strap of the pad's net is in reach. The rows start 13.6 um left of the first strap and end
+past the last one, where an offset counted round the pitch comes near no pad, so such a site is
+passed over for the same offset one pitch on. Before this rule, 24 offset cells in ``make block``
+over f12a4a1 (2026-12-20) sat left of the first VDD strap, near no pad, and offsets.py passed
+them.
 
 Double-height masters fill the DoubleHeightSite rows from the highest down, in name order, each
 continuing in the row where the previous one ended. Single-height masters take the CoreSite rows
@@ -271,7 +296,9 @@ and at 79 sites they do not fit either (27 of the 31 oxa_fa9b_1 cells placed), i
 probe of the planner's order on 2026-12-20, not kept. With 79 sites the planner stopped with 53 of
 the 61 oxa_fa9b_1 cells placed in the 20 rows (ORFS floorplan of commit 646852c with
 ``STRAP_SITES=79`` on the command line, 2026-12-20). With 41 sites the 252 offset cells (57, 61,
-73 and 61) take the 11 highest double-height rows (``make block`` of the same commit).
+73 and 61) took the 11 highest double-height rows (``make block`` of the same commit). With
+cells only within reach of a strap they take the 12 highest, and the 97 offset cells of
+oxa_xor2_1 the four CoreSite rows below them (section 4).
 
 3. Checks
 ---------
@@ -298,7 +325,8 @@ under tests/.
      - the offset cells of each oxa master take exactly its offsets near a pad of either net in
        both x orientations, a single-height master's in R0, MY, MX and R180, once each, and
        exactly one offset clear of every pad, as section 2.1 gives them from the straps, the
-       stacks' pads and the spacing read from the block; a missing or extra offset is named
+       stacks' pads and the spacing read from the block; a cell counts as near a pad only with
+       a strap of the pad's net in reach, and a missing, extra or unreached offset is named
    * - ORFS final report
      - every supply shape is connected (PSM connectivity check)
    * - gate.py
@@ -326,10 +354,12 @@ of these paths is not found.
 4. Results
 ----------
 
-The figures below come from ``bash .ci/run`` of commit 5e9a131 on a clean clone, held to two
-cores with an empty HOME, on 2026-12-20, while a sizing probe shared two of the machine's cores.
-They are taken from build/block/report.txt, the flow's final report, the stage's output and
-signoff's report of that run. The slacks at the 6.0 ns clock are given in the following table.
+The figures below come from ``tools/stage block 6 make block`` of commit 7859886 in a worktree of
+its own, held to two cores (``taskset -c 6,7``) while other work shared the machine, on
+2026-12-20, followed by ``signoff run signoff/oxadderdeck.toml --only routed``. The cells' views
+were those of ``make library`` over d6ef416. The figures are taken from build/block/report.txt,
+the flow's final report, the stage's output and signoff's report of that run. The slacks at the
+6.0 ns clock are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -337,33 +367,40 @@ signoff's report of that run. The slacks at the 6.0 ns clock are given in the fo
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - worst setup slack (u_fa13a_b_reg0 to u_fa13a_s_reg3)
-     - 3.167 ns
-     - 0.545 ns
+   * - worst setup slack, to u_fa13a_s_reg3 from u_fa13a_a_reg0 (typical) and u_fa13a_b_reg0
+       (slow)
+     - 3.120 ns
+     - 0.516 ns
    * - worst hold slack
-     - 0.212 ns
-     - 0.409 ns
+     - 0.225 ns
+     - 0.428 ns
    * - oxa_fa18a_1 carry chain, u_a_reg0 to u_co_reg, arrival
-     - 2.298 ns
-     - 4.282 ns
+     - 2.443 ns
+     - 4.559 ns
    * - oxa_fa28_1 carry chain, u_fa28_a_reg0 to u_fa28_co_reg, arrival
-     - 1.108 ns
-     - 1.750 ns
+     - 1.149 ns
+     - 1.809 ns
    * - oxa_fa9b_1 carry chain, u_fa9b_a_reg0 to u_fa9b_co_reg, arrival
-     - 2.384 ns
-     - 4.470 ns
+     - 2.340 ns
+     - 4.392 ns
    * - oxa_fa13a_1 carry chain, u_fa13a_a_reg0 to u_fa13a_co_reg, arrival
-     - 2.495 ns
-     - 4.707 ns
+     - 2.598 ns
+     - 4.905 ns
+   * - oxa_xor2_1 parity tree, u_xor2_d_reg5 through u_xor2_level0_2, u_xor2_level1_1 and
+       u_xor2_level2_0 to u_xor2_parity_reg, arrival
+     - 1.941 ns
+     - 3.600 ns
 
-The worst setup path at both corners runs from u_fa13a_b_reg0 through the CO_N of bits 0 to 2
-and the S_N of bit 3, and arrives at 5.377 ns at the slow corner. At the typical corner the four
-adders of the oxa_fa13a_1 carry chain take 0.626, 0.698, 0.337 and 0.359 ns, and those of the
-oxa_fa28_1 chain 0.175, 0.163, 0.162 and 0.137 ns. As a second calculation, the CI to CO_N rise
-of u_fa13a_bit2 (input slew 0.706 ns, load 0.009 pF) was interpolated between the four
-neighbouring points of the typical Liberty's cell_rise tables of the same run: 0.3362 ns with A
-high and B low, and 0.3259 ns with A low and B high, against the 0.337 ns that the timer
-reports, 0.3% from the larger. The other figures of the run are given in the following table.
+The worst setup path at the slow corner runs from u_fa13a_b_reg0 through the CO_N of bits 0 to 2
+and the S_N of bit 3, and arrives at 5.413 ns. At the typical corner the four adders of the
+oxa_fa13a_1 carry chain take 0.613, 0.759, 0.354 and 0.391 ns, those of the oxa_fa28_1 chain
+0.179, 0.176, 0.175 and 0.140 ns, and the three XOR2 of the parity tree 0.363, 0.696 and 0.413 ns.
+As a second calculation, two stages were interpolated between the four neighbouring points of
+the typical Liberty's cell_rise tables of the same run. The CI to CO_N rise of u_fa13a_bit2
+(input slew 0.777 ns, load 0.009 pF) gives 0.3508 ns with A high and B low and 0.3399 ns with A
+low and B high, against the 0.354 ns that the timer reports, 0.9% from the larger. The A to X
+rise of u_xor2_level1_1 with B high (input slew 0.377 ns, load 0.013 pF) gives 0.698 ns against
+the timer's 0.696 ns. The other figures of the run are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -371,22 +408,31 @@ reports, 0.3% from the larger. The other figures of the run are given in the fol
    * - Figure
      - Value
    * - cells, fill left out
-     - 516 (268 oxa cells: 252 offset cells and 16 ripple adders)
+     - 682 (372 oxa cells: 349 offset cells, 16 ripple adders and 7 parity-tree XOR2)
+   * - offset cell rows
+     - 12 DoubleHeightSite rows, and 4 CoreSite rows for oxa_xor2_1
    * - core area
      - 24,772 um2 (159.84 by 154.98 um)
    * - cell area and utilisation
-     - 15,188 um2, 61.3%
+     - 17,322 um2, 69.9%
    * - supply stacks left out
-     - 73 of 399, all VDD stacks over a cell's middle-rail crossing (70 over offset cells, 3 over
-       ripple adders)
+     - 79 of 399, all VDD stacks over a cell's middle-rail crossing (78 over offset cells, 1 over
+       a ripple adder, none over oxa_xor2_1)
    * - worst static drop, flow's power estimate
-     - 3.57 mV on VDD, 0.28 mV on VSS
+     - 3.37 mV on VDD, 0.15 mV on VSS
    * - antenna net violations after routing
      - 0
    * - block stage
-     - 173.7 s, 0.48 of its 6-minute budget
+     - 172.5 s, 0.48 of its 6-minute budget
    * - signoff routed
-     - pass, DRC with no violation and LVS with 7,688 devices matched
+     - pass, DRC with no violation and LVS with 8,798 devices matched
+
+Before the parity tree and its offset cells, the CI run of 5e9a131 on 2026-12-20 gave 61.3%
+utilisation and 0.545 ns of setup slack at the slow corner. An earlier run of the present
+netlist, before the planner kept cells within reach of a strap (``make block`` over f12a4a1,
+2026-12-20), placed the oxa_fa13a_1 ripple farther apart and gave 0.041 ns on the same path, with
+0.015 pF on the carry net from bit 2 to bit 3 against 0.009 pF in the run above. The margin at
+6.0 ns thus follows the placement of a few cells.
 
 A run of the flow without the hook, when the block held oxa_fa18a_1 alone (a probe, 2026-12-20,
 not kept), routed with no violation reported by the detailed router, while stacks.py found 19
