@@ -32,10 +32,6 @@ Pad  = namedtuple("Pad", "net layer left right width")
 # the reference net's straps, and centres to the centre of each of its straps in the core
 Grid = namedtuple("Grid", "origin pitch site nets pads centres")
 
-# Each offset cell is keyed by its site offset, its mirroring in x and, for a single-height
-# master, whether it is flipped about x as in every second row (None for a double-height master,
-# whose rails are the same either way up).
-
 
 class OffsetError(Exception):
     pass
@@ -94,6 +90,10 @@ def clear_offset(near, pitch):
     return max(clear, key=lambda k: (distance(k), -k))
 
 
+# Each offset cell is keyed by its site offset, its mirroring in x and, for a single-height
+# master, whether it is flipped about x as in every second row (None for a double-height master,
+# whose rails are the same either way up).
+
 def targets(near, pitch, single=False):
     """Site offset, x mirroring and row flip of each offset cell of a master, in instance order:
     the near offsets plain and mirrored, a single-height master's again in flipped rows, and last
@@ -119,9 +119,9 @@ def judge(taken, near, single=False):
     wanted  = {(k, mirrored, flipped) for k in near for mirrored in (False, True) for flipped in flips}
     counts  = Counter(taken)
     missing = sorted(wanted - set(counts), key=key_order)
-    extra   = sorted((pair for pair, count in counts.items() if pair in wanted for _ in range(count - 1)), key=key_order)
-    clear   = sorted((pair for pair, count in counts.items() if pair not in wanted for _ in range(count)), key=key_order)
-    return missing, extra, clear
+    extra   = [key for key, count in counts.items() if key in wanted for _ in range(count - 1)]
+    clear   = [key for key, count in counts.items() if key not in wanted for _ in range(count)]
+    return missing, sorted(extra, key=key_order), sorted(clear, key=key_order)
 
 
 def offset_of(x, orient, origin, site, pitch, single=False):

@@ -9,9 +9,9 @@ from pathlib import Path
 
 SINGLE_SITE = "CoreSite"
 DOUBLE_SITE = "DoubleHeightSite"
-LAYER   = "Metal1"
-UPRIGHT = ("R0", "MX", "MY", "R180")
-FLIPPED = ("MX", "R180")
+LAYER       = "Metal1"
+UPRIGHT     = ("R0", "MX", "MY", "R180")
+FLIPPED     = ("MX", "R180")
 
 PASS  = 0
 FAIL  = 1
@@ -143,35 +143,36 @@ def rail_lines(box, height, orient, double):
     return (("bottom", box.yMin(), below), ("top", box.yMin() + height, above))
 
 
+def site_of(instance):
+    site = instance.getMaster().getSite()
+    return site.getName() if site is not None else None
+
+
 def check_placement(block):
     """Number of double-height, single-height and all instances, and a line for each one off its
     rows or rails."""
-    scale = block.getDbUnitsPerMicron()
-
-    everything = sorted(block.getInsts(), key=lambda instance: instance.getName())
-    instances, failures = {DOUBLE_SITE: [], SINGLE_SITE: []}, []
-    for instance in everything:
-        master = instance.getMaster()
-        site   = master.getSite()
-        if site is None or site.getName() not in instances:
-            failures.append(f"{instance.getName()} {master.getName()} on "
-                            f"{'no site' if site is None else 'site ' + site.getName()}, rows are "
-                            f"{SINGLE_SITE} and {DOUBLE_SITE}")
-            continue
-        instances[site.getName()].append(instance)
-    for site, found in instances.items():
-        if not found:
+    scale     = block.getDbUnitsPerMicron()
+    instances = sorted(block.getInsts(), key=lambda instance: instance.getName())
+    counts    = {site: sum(1 for instance in instances if site_of(instance) == site)
+                 for site in (DOUBLE_SITE, SINGLE_SITE)}
+    for site, count in counts.items():
+        if not count:
             raise BlockError(f"no instance of a {site} master")
 
     rails = supply_rails(block)
     if not rails:
         raise BlockError(f"no {LAYER} wiring of a POWER or GROUND net")
 
-    for instance in sorted(instances[DOUBLE_SITE] + instances[SINGLE_SITE], key=lambda instance: instance.getName()):
+    failures = []
+    for instance in instances:
         master  = instance.getMaster()
         site    = master.getSite()
         subject = f"{instance.getName()} {master.getName()}"
         orient  = instance.getOrient()
+        if site_of(instance) not in counts:
+            failures.append(f"{subject} on {'no site' if site is None else 'site ' + site.getName()}, rows are "
+                            f"{SINGLE_SITE} and {DOUBLE_SITE}")
+            continue
         if master.getHeight() != site.getHeight():
             failures.append(f"{subject} is {master.getHeight() / scale:.3f} um high on {site.getName()}, "
                             f"whose rows are {site.getHeight() / scale:.3f} um")
@@ -190,8 +191,7 @@ def check_placement(block):
         if not all(line_holds(nets, kind) for nets, (label, y, kind) in zip(found, lines)):
             report = [f"{label} y={y / scale:.3f} {describe(nets)}" for nets, (label, y, kind) in zip(found, lines)]
             failures.append(f"{subject} {at}: {', '.join(report)}")
-    failures.sort()
-    return len(instances[DOUBLE_SITE]), len(instances[SINGLE_SITE]), len(everything), failures
+    return counts[DOUBLE_SITE], counts[SINGLE_SITE], len(instances), failures
 
 
 # ----------------------------------------------------------------------
