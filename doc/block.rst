@@ -354,11 +354,12 @@ of these paths is not found.
 4. Results
 ----------
 
-The figures below come from ``tools/stage block 6 make block`` of commit 7859886 in a worktree of
+The figures below come from ``tools/stage block 6 make block`` of commit 36456d3 in a worktree of
 its own, held to two cores (``taskset -c 6,7``) while other work shared the machine, on
 2026-12-20, followed by ``signoff run signoff/oxadderdeck.toml --only routed``. The cells' views
 were those of ``make library`` over d6ef416. The figures are taken from build/block/report.txt,
-the flow's final report, the stage's output and signoff's report of that run. The slacks at the
+the flow's final report, the stage's output and signoff's report of that run. Two runs of
+7859886 before it, whose flow inputs were the same, gave the same report.txt. The slacks at the
 6.0 ns clock are given in the following table.
 
 .. list-table::
@@ -423,7 +424,7 @@ the timer's 0.696 ns. The other figures of the run are given in the following ta
    * - antenna net violations after routing
      - 0
    * - block stage
-     - 172.5 s, 0.48 of its 6-minute budget
+     - 174.8 s, 0.49 of its 6-minute budget (172.5 s in the run of 7859886)
    * - signoff routed
      - pass, DRC with no violation and LVS with 8,798 devices matched
 
