@@ -144,9 +144,13 @@ below, MX and R180 with VDD below). They are compared with the table and with th
 the kit's sg13g2_inv_1, and a rail moved by one grid step is seen. signoff's abutment check
 places the single-height cells beside the kit's cells in rows that share rails.
 
-The placement has two diffusion rows, and its column budget is twice the larger number of
-devices of one kind less one, so that a free column can separate every two diffusions; a
-double-height cell keeps one column a device of the larger kind in each half.
+The placement has two diffusion rows. Its column budget is twice the larger number of devices of
+one kind less one, or the number of devices where that is more, so that a free column can
+separate every two diffusions and a device whose gate net no device of the other kind shares can
+have a column of its own; a double-height cell keeps one column a device of the larger kind in
+each half. The term of nets on both halves is left out, and the build report counts none. The
+settings of a cell are read with their keys checked, so that a misspelled key, such as one for
+the height, stops the build with the cell's name and the key.
 
 2. Placement
 ------------

@@ -131,6 +131,37 @@ def test_build_refuses_an_unknown_height(tmp_path):
         build.generate(CASE, cells=cells, build=tmp_path / "build")
 
 
+@pytest.mark.parametrize("line, words", [
+    ('heigth  = "single"', "unknown key heigth at the top"),
+    ("[wiring]\nstep_limits = 20000000", r"unknown key step_limits in \[wiring\]"),
+    ("[placement]\nhalf = {XN1 = 0}\nseeds = 2", r"unknown key seeds in \[placement\]"),
+])
+def test_build_refuses_an_unknown_settings_key(tmp_path, line, words):
+    text = (CASES / CASE / f"{CASE}.toml").read_text()
+    toml = text.replace('height  = "single"', line) if "heigth" in line else \
+        text.replace("[wiring]\nstep_limit = 20000000", line)
+    assert toml != text
+    cells = copy_case(tmp_path, toml=toml)
+    with pytest.raises(BuildError, match=f"case_inv_single: settings: {words}"):
+        build.generate(CASE, cells=cells, build=tmp_path / "build")
+
+
+def test_single_height_placement_gives_each_unshared_gate_a_column():
+    # four devices on four gate nets need four columns, one more than the break budget
+    path = CASES / "case_gates_single" / "case_gates_single.spice"
+    cell = read_cell(path, "case_gates_single")
+    placement = place(cell, {}, halves=(0,))
+    assert placement.columns == 4
+    assert place(cell, {}, halves=(0, 1)).columns == 2
+    with pytest.raises(BuildError, match="placement: infeasible with 3 columns$"):
+        place(cell, {"columns": 3}, halves=(0,))
+
+
+def test_single_height_report_counts_no_net_on_both_halves():
+    cell = read_cell(CASES / CASE / f"{CASE}.spice", CASE)
+    assert place(cell, {}, halves=(0,)).crossing == 0
+
+
 def test_frame_refuses_an_unknown_height(rules):
     with pytest.raises(BuildError, match="frame: height 'half' is neither double nor single"):
         Frame(*rules, 1, {"n": 0.74, "p": 1.12}, None, "half")

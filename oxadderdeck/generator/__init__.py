@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# generator  schematic to double-height layout
+# generator  schematic to double- or single-height layout
 # ----------------------------------------------------------------------
 
 

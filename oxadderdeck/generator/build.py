@@ -43,8 +43,23 @@ class Clock:
         return result
 
 
+# keys of a cell's settings; [function] belongs to the characteriser and the block
+KEYS = {None:        {"height", "outputs", "placement", "wiring", "function"},
+        "placement": {"seed", "conflict_limit", "columns", "half", "order"},
+        "wiring":    {"seed", "step_limit", "rounds", "patience", "attempts", "passes"}}
+
+
 def settings_of(folder, name):
-    return read_toml(folder / f"{name}.toml", f"{name}: settings", BuildError)
+    settings = read_toml(folder / f"{name}.toml", f"{name}: settings", BuildError)
+    for table, known in KEYS.items():
+        values = settings if table is None else settings.get(table, {})
+        if not isinstance(values, dict):
+            raise BuildError(f"{name}: settings: [{table}] is not a table")
+        unknown = sorted(set(values) - known)
+        if unknown:
+            where = "at the top" if table is None else f"in [{table}]"
+            raise BuildError(f"{name}: settings: unknown key {', '.join(unknown)} {where}")
+    return settings
 
 
 def generate(name, cells=ROOT / "cells", build=ROOT / "build", rules=None, template=None):

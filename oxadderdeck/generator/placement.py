@@ -45,9 +45,11 @@ class Placement:
 def place(cell, settings, seed=1, conflict_limit=200_000, halves=(0, 1)):
     devices = {kind: [d for d in cell.devices if d.kind == kind] for kind in "np"}
     # A double-height row has room to spare in its other half. A single-height one may need a
-    # free column between every two devices to break its diffusion.
+    # free column between every two devices to break its diffusion, or a column of its own for
+    # every device whose gate net no device of the other kind shares.
     most = max(len(devices["n"]), len(devices["p"]))
-    columns = settings.get("columns") or (most if len(halves) > 1 else 2 * most - 1)
+    columns = settings.get("columns") or (most if len(halves) > 1 else
+                                          max(2 * most - 1, len(devices["n"]) + len(devices["p"])))
     fixed_half = settings.get("half", {})
     for name, half in fixed_half.items():
         if name not in {d.name for d in cell.devices}:
@@ -196,6 +198,8 @@ def place(cell, settings, seed=1, conflict_limit=200_000, halves=(0, 1)):
     named = {"width": width, "breaks": breaks, "singles": sum(singles), "crossing": sum(crossing),
              "wirelength": sum(spans)}
     order = settings.get("order", ["width", "crossing", "wirelength", "breaks", "singles"])
+    if len(halves) == 1:
+        order = [name for name in order if name != "crossing"]
     terms = [(name, named[name]) for name in order]
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
@@ -208,7 +212,8 @@ def place(cell, settings, seed=1, conflict_limit=200_000, halves=(0, 1)):
         conflicts += solver.NumConflicts()
         branches += solver.NumBranches()
         if status == cp_model.INFEASIBLE:
-            raise BuildError(f"{cell.name}: placement: infeasible with {columns} columns a half")
+            raise BuildError(f"{cell.name}: placement: infeasible with {columns} columns"
+                             f"{' a half' if len(halves) > 1 else ''}")
         if status != cp_model.OPTIMAL:
             raise BuildError(f"{cell.name}: placement: {label} not proved least within "
                              f"{conflict_limit} conflicts (status {solver.StatusName(status)})")
@@ -229,7 +234,7 @@ def place(cell, settings, seed=1, conflict_limit=200_000, halves=(0, 1)):
                         row[c] = Slot(device, bool(solver.Value(flip[device.name])))
             rows[h, kind] = row
     return Placement(ncols, rows, int(solver.Value(breaks)), int(sum(solver.Value(s) for s in singles)),
-                     int(sum(solver.Value(v) for v in crossing)),
+                     int(sum(solver.Value(v) for v in crossing)) if len(halves) > 1 else 0,
                      conflicts, branches)
 
 
