@@ -10,7 +10,7 @@ import pytest
 
 from oxadderdeck.study import StudyError
 from oxadderdeck.study.composition import (KIT_COMPOSITION, Composition, Instance, area, grid_point,
-                                           kit_lef, kit_liberty, library_composition, main, net_load,
+                                           full_adders, kit_lef, kit_liberty, library_composition, main, net_load,
                                            paths, read_liberty, same_thresholds, structural_paths,
                                            timing, worst)
 
@@ -385,3 +385,17 @@ def test_slew_without_load_is_refused():
 def test_grid_point_outside_fails_the_command(capsys):
     assert main(["--corner", TYPICAL, "--slew", "3", "--load", str(LOAD)]) == 1
     assert "outside the table" in capsys.readouterr().err
+
+
+def test_only_full_adders_are_timed_by_default():
+    cells = ["case_xor", "case_maj", "case_mismatch"]
+    assert full_adders(cells, CASES / "cells") == ["case_maj", "case_mismatch"]
+    assert full_adders(list(reversed(cells)), CASES / "cells") == ["case_mismatch", "case_maj"]
+    assert full_adders(["oxa_fa18a_1", "oxa_xor2_1"]) == ["oxa_fa18a_1"]
+
+
+def test_full_adders_refuse_a_garbled_or_missing_function():
+    with pytest.raises(StudyError, match="case_garbled.toml: function 'A\\^B%CI'"):
+        full_adders(["case_garbled"], CASES / "cells")
+    with pytest.raises(StudyError, match="nokit_fa: settings not found"):
+        full_adders(["nokit_fa"], CASES / "cells")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ..characterise import CharacteriseError
 from ..characterise.config import lef_area, library_cells, read_settings
-from ..characterise.logic import parse_function
+from ..characterise.logic import NAME, parse_function, tokens
 from ..kit import ROOT, KitError, kit_root, read_toml
 from ..liberty_reader import (LibertyError, name_of, number_of, read_library, table_of, templates_of,
                               text_of)
@@ -640,6 +640,23 @@ def signoff_cells():
         raise StudyError(str(error)) from None
 
 
+def full_adders(cells, folder=None):
+    """The cells whose settings give functions of exactly A, B and CI."""
+    found = []
+    for cell in cells:
+        path = Path(folder or CELL_FOLDER) / cell / f"{cell}.toml"
+        functions = read_toml(path, f"{cell}: settings", StudyError).get("function")
+        if not isinstance(functions, dict) or not functions:
+            raise StudyError(f"{path}: no [function]")
+        try:
+            names = {word for text in functions.values() for word in tokens(text) if NAME.fullmatch(word)}
+        except CharacteriseError as error:
+            raise StudyError(f"{path}: {error}") from None
+        if names == set(INPUTS):
+            found.append(cell)
+    return found
+
+
 def _path_figures(path):
     return {"delay_ns": path.delay, "slew_ns": path.transition, "path": path.describe(),
             "held": held_text(path.held), "arcs": path.arcs()}
@@ -655,8 +672,8 @@ def _timing_figures(result):
 
 def figures(corners, slew, load, cells=None, default_arcs=False):
     """Figures of the kit composition and of each library cell named (the sign-off
-    configuration's cells when none are given; an empty list times the composition alone)."""
-    cells = signoff_cells() if cells is None else list(cells)
+    configuration's full adders when none are given; an empty list times the composition alone)."""
+    cells = full_adders(signoff_cells()) if cells is None else list(cells)
     compositions = [library_composition(cell) for cell in cells]
     kit_areas, kit_total = area(KIT_COMPOSITION.instances, kit_lef())
     own_areas = {c.name: area(c.instances, LIBRARY_LEF)[1] for c in compositions}
