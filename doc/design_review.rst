@@ -782,7 +782,74 @@ given in the following table.
        figures instead.
      - None; document only.
 
-10. Open items
+10. Review of the single-height generator
+-----------------------------------------
+
+A fresh reviewer read the generator change from commit 4083b0b to caae4ba (the single-height
+frame, the template and placement changes, oxa_xor2_1 and its tests), built the four adders at
+both commits and the new cells in a scratch clone, ran the kit's main and maximal decks on a
+four-row array of the new cells beside sg13g2_inv_1 and sg13g2_nand2_1, ran signoff's drc,
+abutment, lvs, lef and original checks and parts of pytest on 2026-12-20. The block flow, the
+study and the characterisation of oxa_xor2_1 were not part of it. The findings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - W1
+     - A folder of a two-input cell under cells/ stopped block/make_top.py, which read every folder
+       as a full adder (``oxa_xor2_1: 2 inputs and 1 outputs, a full adder has 3 and 2``), so three
+       tests of tests/test_top.py failed. The composition study took every signoff cell as an
+       adder on A, B and CI.
+     - high
+     - make_top.py reads full adders and XOR2 cells and stops with the cell's name on any other
+       kind; the XOR2 goes into the parity tree (Block). The study times only the cells whose
+       functions are of exactly A, B and CI.
+     - tests/test_top.py; tests/test_composition.py, a two-input case left out and a garbled
+       function refused.
+   * - W2
+     - At caae4ba the cell was in signoff's library while lef/oxa_cells.lef, lib/ and verilog/ did
+       not hold it, so drc, abutment, lvs and lef stopped on the missing macro.
+     - medium
+     - The views were committed in the next commit (7dc20f2), made by the characteriser in the
+       worktree; signoff's drc, abutment, lvs, lef and original checks then passed for
+       oxa_xor2_1.
+     - signoff on every CI run; [[rebuilt]] of the views.
+   * - W3
+     - A misspelled ``heigth = "single"`` built a double-height cell without a message.
+     - medium
+     - The settings are read with their keys checked at the top, in [placement] and in
+       [wiring]; an unknown key stops the build with the cell's name and the key.
+     - tests/test_single_height.py, one unknown key in each table.
+   * - W4
+     - The single-height column budget (twice the larger count less one) left no room for
+       devices whose gates no device of the other kind shares: four devices on four gate nets were
+       infeasible in three columns, although four fit.
+     - medium
+     - The budget is at least the number of devices. The error says "columns" without "a half"
+       at single height.
+     - tests/test_single_height.py, case_gates_single in four columns and refused in three.
+   * - W5
+     - The build report of a single-height cell counted every net as on both halves, the solver
+       still minimised that constant term, and the package banner said double height.
+     - low
+     - The term is left out at one half and counted as 0, and the banner names both heights.
+       oxa_xor2_1 builds byte-identical after the change.
+     - tests/test_single_height.py.
+
+The reviewer found the four adders byte-identical at both commits, the width limits tight (the
+kit's deck reports NW.d at 0.965 um NMOS and NW.c and pSD.i at 1.245 um PMOS, and nothing at 0.96
+and 1.24 um), and no item of either deck on the array. It noted that the edge test transforms the
+cell and the kit's inverter alike, so its four orientations add the two sides of each cell and
+the flipped table, and the rows above and below are left to signoff's abutment check.
+
+11. Open items
 --------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.
