@@ -185,9 +185,11 @@ folders and were not kept; only G1's is repeated, by tests/test_pin_access.py.
      - Single-height cells cannot be drawn: the frame is double height only, so an XOR2 would
        take 25.40 um2 against the kit's 14.52.
      - high
-     - None yet; no single-height cell is drawn.
-     - not built yet; pending rows plan:cell:oxa_xor2_1, plan:cell:oxa_xnor2p_1,
-       plan:cell:oxa_xor2g_1, plan:cell:oxa_cmux_1, plan:cell:oxa_ha_1.
+     - A cell's settings choose its height, and a single-height cell is drawn on the kit's
+       CoreSite (Cell generator, section 1.3). oxa_xor2_1 takes 12.70 um2 in 7 sites.
+     - tests/test_single_height.py; signoff's abutment check beside the kit's cells; the other
+       single-height cells are not drawn yet (pending rows plan:cell:oxa_xnor2p_1,
+       plan:cell:oxa_xor2g_1, plan:cell:oxa_cmux_1, plan:cell:oxa_ha_1).
    * - G6
      - A cell built in the same process after another one is wired differently (cost 762 against
        965), and a second wiring seed gives another layout again.
