@@ -217,7 +217,8 @@ def retime(build, corner, cell, delay):
 
 def test_four_adders_against_the_reference_and_the_kit():
     text = render("the case run", FOUR)
-    assert "not built" not in text and "not characterised" not in text and "not measured" not in text
+    assert "rows and ratios are left out" not in text and "not measured" not in text
+    assert "oxa_xor2_1 is not built yet, so it is not set against sg13g2_xor2_1 here." in text
 
     # reference first, then the SERF, 9B and 13A adders, then the kit composition
     order = [text.index(f"   * - {cell}\n     - ") for cell in

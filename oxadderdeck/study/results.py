@@ -13,7 +13,12 @@ from ..characterise import CharacteriseError
 from ..characterise.config import read_settings
 from ..kit import ROOT
 from ..liberty_reader import LibertyError, name_of, read_library, table_of, templates_of, text_of
-from .composition import CORNERS, EDGES, StudyError, figures, grid_point
+from .composition import CORNERS, EDGES, StudyError, figures, grid_point, same_thresholds
+from .drive import (INPUT_SLEW_NS, KIT_CELL, LOAD_PF, OWN_CELL, TOLERANCE, arc_label, bench_log,
+                    comparison, estimates, read_bench)
+from .drive import CORNER as BENCH_CORNER
+from .xor2 import (AREA_GOAL, DELAY_GOAL, INPUTS, check_same_run, kit_figures, kit_sites,
+                   liberty_figures, state_key, states)
 
 REFERENCE = "oxa_fa28_1"
 SERF      = "oxa_fa18a_1"
@@ -26,6 +31,7 @@ WIDTH     = 96
 
 PAPER     = "Design and Analysis of Low-Power 10-Transistor Full Adders Using Novel XOR-XNOR Gates"
 STRETCH   = "stretch, gates nothing"
+GOAL      = "goal, gates nothing"
 
 # claims of the paper's Section IV against its SERF adder: cell, figure, claim, paper's figure
 CLAIMS = ((FA9B,  "delay",  "9B faster than SERF",         "up to 93% better speed"),
@@ -100,8 +106,29 @@ def cell_figures(entry, slew, load, where):
     return found
 
 
+def xor_figures(entry, slew, load, where):
+    """Figures of oxa_xor2_1 in one corner's report, read at the grid point given, with the
+    leakage of each state keyed A then B whatever the report's order of inputs."""
+    middle = (number(entry, ["middle", "slew_ns"], where), number(entry, ["middle", "load_pf"], where))
+    if middle != (slew, load):
+        raise StudyError(f"{where}: middle point {middle}, not the grid point {(slew, load)}")
+    inputs = field(entry, ["inputs"], where)
+    if not isinstance(inputs, list) or sorted(inputs) != sorted(INPUTS):
+        raise StudyError(f"{where}: inputs {inputs!r}, not {', '.join(INPUTS)}")
+    found = {"area": number(entry, ["area_um2"], where, positive=True),
+             "delay": number(entry, ["middle", "worst_delay_ns"], where, positive=True),
+             "slew": number(entry, ["middle", "worst_slew_ns"], where, positive=True),
+             "leakage": {}}
+    for state in states():
+        key = "".join(str(state[pin]) for pin in inputs)
+        found["leakage"][state_key(state)] = (number(entry, ["leakage", key, "power_pw"], where),
+                                              number(entry, ["leakage", key, "dc_power_pw"], where))
+    return found
+
+
 def read_reports(build, slew, load):
-    """Characterisation figures of each corner, by cell, each read at the grid point given."""
+    """Characterisation figures of each corner, by cell, each read at the grid point given; a
+    cell that these results do not cover is kept as None."""
     found = {}
     for corner in CORNERS:
         path = build / "char" / corner / "report.json"
@@ -111,8 +138,15 @@ def read_reports(build, slew, load):
         cells = field(report, ["cells"], path)
         if not isinstance(cells, dict):
             raise StudyError(f"{path}: cells is not a table of cells")
-        found[corner] = {cell: cell_figures(entry, slew, load, f"{path}, {cell}")
-                         for cell, entry in cells.items()}
+        found[corner] = {}
+        for cell, entry in cells.items():
+            where = f"{path}, {cell}"
+            if cell in CELLS:
+                found[corner][cell] = cell_figures(entry, slew, load, where)
+            elif cell == OWN_CELL:
+                found[corner][cell] = xor_figures(entry, slew, load, where)
+            else:
+                found[corner][cell] = None
     cells = [set(found[corner]) for corner in CORNERS]
     if cells[0] != cells[1]:
         raise StudyError(f"cells characterised at one corner only: {sorted(cells[0] ^ cells[1])}")
@@ -277,6 +311,181 @@ def claim_rows(values):
     return rows
 
 
+# ----------------------------------------------------------------------
+# oxa_xor2_1 against sg13g2_xor2_1
+# ----------------------------------------------------------------------
+
+def subsection(position, title):
+    heading = f"{position} {title}"
+    return [heading, "~" * len(heading), ""]
+
+
+def goal_row(goal, own, kit, limit, unit, digits):
+    value = own / kit
+    return [goal, f"{own:.{digits}f} {unit}", f"{kit:.{digits}f} {unit}", f"{value:.3f}", f"{limit:.2f}",
+            "met" if value <= limit else "not met"]
+
+
+def xor_figures_of_run(build, reports, slew, load):
+    """Liberty figures of both cells at both corners, the report's area and DC leakage of
+    oxa_xor2_1, and both cells' bench beside Liberty's sum."""
+    own, kit = {}, {}
+    for corner in CORNERS:
+        path = build / "lib" / f"{read_settings()['library']}_{corner}.lib"
+        own_library, own[corner] = liberty_figures(path, OWN_CELL, slew, load)
+        check_same_run(own[corner], reports[corner][OWN_CELL],
+                       f"Liberty {own_library.path}, cell {OWN_CELL}")
+        kit_library, kit[corner] = kit_figures(corner, slew, load)
+        same_thresholds([kit_library, own_library])
+    benches = {}
+    for cell in (KIT_CELL, OWN_CELL):
+        figures_of = read_bench(bench_log(build, cell))
+        benches[cell] = {"figures": figures_of,
+                         "rows": comparison(figures_of, estimates(cell, build, BENCH_CORNER))}
+    return own, kit, benches
+
+
+def xor_section(position, build, reports, slew, load):
+    lines = section(position, f"{OWN_CELL} against {KIT_CELL}")
+    if not all(OWN_CELL in reports[corner] for corner in CORNERS):
+        built = (build / "generator" / f"{OWN_CELL}.json").is_file()
+        lines += paragraph(f"{OWN_CELL} is {'built but not characterised in this run' if built else 'not built yet'}, "
+                           f"so it is not set against {KIT_CELL} here.")
+        return lines
+    own, kit, benches = xor_figures_of_run(build, reports, slew, load)
+    area = reports[CORNERS[0]][OWN_CELL]["area"]
+    sites = read_sites(build, OWN_CELL)
+    kit_area, sites_kit = kit_sites(KIT_CELL)
+
+    lines += paragraph(
+        f"{OWN_CELL} is a single-height XOR2 of six transistors. An inverter on B gives D, an NMOS "
+        "gated by A passes B and a PMOS gated by A passes D into the node XN, which is A xnor B, and "
+        f"an inverter restores XN to X. It is set against the kit's {KIT_CELL}, which has the same "
+        f"pins and function. Both cells are read at the grid point of section 1, {OWN_CELL} from the "
+        "Liberty that the same run wrote to build/lib, whose worst delay, worst slew and leakage must "
+        f"be those of the report, and {KIT_CELL} from the kit's Liberty. The kit cell's area and "
+        "sites are from the kit's LEF.")
+
+    # area and delay
+    lines += subsection(f"{position}.1", "Area and delay")
+    rows = [[OWN_CELL, f"{area:.2f}", str(sites)]
+            + [f"{own[c]['delay']:.3f} ({own[c]['arc']})" for c in CORNERS]
+            + [f"{own[c]['slew']:.3f}" for c in CORNERS],
+            [KIT_CELL, f"{kit_area:.2f}", str(sites_kit)]
+            + [f"{kit[c]['delay']:.3f} ({kit[c]['arc']})" for c in CORNERS]
+            + [f"{kit[c]['slew']:.3f}" for c in CORNERS]]
+    lines += table("Area and worst delay and slew of the two cells are given in the following table.",
+                   ["Cell", "Area (um2)", "Sites"] + [f"Worst delay, ns, {c}" for c in CORNERS]
+                   + [f"Worst slew, ns, {c}" for c in CORNERS], rows)
+
+    # input capacitance
+    lines += subsection(f"{position}.2", "Input capacitance")
+    lines += paragraph(
+        f"The inputs of {OWN_CELL} drive sources and drains, so its pin capacitance is the "
+        "characteriser's charge over swing, the largest over the side states (Characterisation, "
+        "section 1.4). It holds the charge that B delivers through the pass transistors to XN, and "
+        f"it is not a gate capacitance. The figures of {KIT_CELL} are those of the kit's Liberty.")
+    rows = [[pin, cell] + [" / ".join(f"{found[c]['capacitance'][pin][edge] * 1000:.2f}" for edge in EDGES)
+                           for c in CORNERS]
+            for pin in INPUTS for cell, found in ((OWN_CELL, own), (KIT_CELL, kit))]
+    lines += table("The rise and fall capacitance of each input is given in the following table, in fF.",
+                   ["Pin", "Cell"] + [f"Rise / fall, {c}" for c in CORNERS], rows)
+
+    # internal energy
+    lines += subsection(f"{position}.3", "Internal energy")
+    lines += paragraph(
+        f"The energy of an input in a side state is the sum of rise_power and fall_power of its "
+        f"conditional internal_power group at the grid point ({slew} ns input slew, "
+        f"{load * 1000:g} fF load), which covers both edges of the input. The kit's groups without "
+        "when repeat its larger conditional group and are left out. Neither cell's figure holds the "
+        "energy that the input drivers deliver, which the STA charges to the driving net through "
+        f"the pin capacitance of section {position}.2.")
+    keys = [(pin, (level,)) for pin in INPUTS for level in (0, 1)]
+    rows = []
+    for pin, levels in keys:
+        other = next(name for name in INPUTS if name != pin)
+        rows.append([f"{pin} with {other} = {levels[0]}"]
+                    + [f"{found[c]['energy'][(pin, levels)]:.2f}" for c in CORNERS
+                       for found in (own, kit)])
+    rows.append(["Sum"] + [f"{sum(found[c]['energy'].values()):.2f}" for c in CORNERS
+                           for found in (own, kit)])
+    lines += table("The rise plus fall internal energy of each input and side state is given in the "
+                   "following table, in fJ.",
+                   ["Input and side state"] + [f"{cell}, {c}" for c in CORNERS
+                                               for cell in (OWN_CELL, KIT_CELL)], rows)
+
+    # leakage
+    lines += subsection(f"{position}.4", "Leakage")
+    lines += paragraph(
+        f"The leakage of {OWN_CELL} is the transient value of its Liberty (Characterisation, "
+        "section 2) with the DC value of the report after it. The kit's Liberty gives the DC value, "
+        "which compares with the second figure.")
+    rows = [[state_key(state)]
+            + [value for c in CORNERS for value in
+               (f"{own[c]['leakage'][state_key(state)] / 1000:.3f} / "
+                f"{reports[c][OWN_CELL]['leakage'][state_key(state)][1] / 1000:.3f}",
+                f"{kit[c]['leakage'][state_key(state)] / 1000:.3f}")]
+            for state in states()]
+    lines += table("Leakage of each state (A B) is given in the following table, in nW.",
+                   ["State"] + [f"{cell}, {c}" for c in CORNERS for cell in (OWN_CELL, KIT_CELL)], rows)
+
+    # delay behind a kit inverter
+    lines += subsection(f"{position}.5", "Delay from a kit inverter's input to X at 10 fF")
+    lines += paragraph(
+        "The bench benches/drive/xor2_drive.sp drives one input of the cell through the kit's "
+        f"sg13g2_inv_1 from a straight ramp ({INPUT_SLEW_NS:g} ns from 20% to 80%), holds the other "
+        f"input with a source and loads X with {LOAD_PF * 1000:g} fF. Each edge starts from the "
+        "operating point, as in the characteriser, and the delay runs from the 50% crossing of the "
+        f"inverter's input to the last 50% crossing of X. It is run once for each cell at "
+        f"{BENCH_CORNER} by python -m oxadderdeck.study.drive, {KIT_CELL} from the kit's netlist and "
+        f"{OWN_CELL} from build/extracted/{OWN_CELL}.spice. Beside each figure is the sum of two "
+        "Liberty delays, sg13g2_inv_1 at the bench's input slew into the pin capacitance for the "
+        "pin's edge and the cell at the inverter's output slew into the same load, through the "
+        f"timing group whose when holds. The sum must agree with the bench within "
+        f"{TOLERANCE * 100:g}% of the bench's figure.")
+    rows = []
+    for k, row in enumerate(benches[KIT_CELL]["rows"]):
+        other = benches[OWN_CELL]["rows"][k]
+        rows.append([arc_label(*row["arc"])]
+                    + [value for found in (row, other) for value in
+                       (f"{found['bench']:.3f}", f"{found['liberty']:.3f}", f"{found['deviation'] * 100:+.1f}%")])
+    lines += table(f"The delay of each arc at {BENCH_CORNER} is given in the following table, in ns.",
+                   ["Arc"] + [f"{cell}, {kind}" for cell in (KIT_CELL, OWN_CELL)
+                              for kind in ("bench", "Liberty", "deviation")], rows)
+    misses = [f"{cell} {arc_label(*row['arc'])} ({row['bench']:.3f} ns against {row['liberty']:.3f} ns)"
+              for cell in (KIT_CELL, OWN_CELL) for row in benches[cell]["rows"] if not row["agrees"]]
+    if misses:
+        lines += paragraph(f"Liberty's sum is not within {TOLERANCE * 100:g}% of the bench for "
+                           f"{listed(misses)}.")
+    else:
+        lines += paragraph(f"Liberty's sum agrees with the bench within {TOLERANCE * 100:g}% on every arc "
+                           "of both cells.")
+
+    # goals
+    lines += subsection(f"{position}.6", "Goals")
+    worst = {cell: max(row["bench"] for row in benches[cell]["rows"]) for cell in (KIT_CELL, OWN_CELL)}
+    rows = [goal_row("Area", area, kit_area, AREA_GOAL, "um2", 2)]
+    rows += [goal_row(f"Worst delay at {c}", own[c]["delay"], kit[c]["delay"], DELAY_GOAL, "ns", 3)
+             for c in CORNERS]
+    rows.append(goal_row(f"Delay from a kit inverter's input (worst arc) at {BENCH_CORNER}",
+                         worst[OWN_CELL], worst[KIT_CELL], DELAY_GOAL, "ns", 3))
+    for row in rows:
+        row.append(GOAL)
+    lines += table(
+        f"The project's goals for {OWN_CELL} are at most {AREA_GOAL:.0%} of the area of {KIT_CELL} "
+        f"at no more than {DELAY_GOAL:g} times its delay. They are given in the following table "
+        "and gate nothing.",
+        ["Goal", OWN_CELL, KIT_CELL, "Ratio", "Limit", "Result", "Gate"], rows)
+    missed = [f"{row[0][0].lower() + row[0][1:]} ({row[1]} against {row[2]}, a ratio of {row[3]} "
+              f"where the goal is {row[4]})" for row in rows if row[5] == "not met"]
+    if missed:
+        count = ("One goal is", "Two goals are", "Three goals are", "Four goals are")[len(missed) - 1]
+        lines += paragraph(f"{count} missed: {listed(missed)}.")
+    else:
+        lines += paragraph("Every goal is met.")
+    return lines
+
+
 def render(run, build):
     slew, load = grid_point()
     reports = read_reports(build, slew, load)
@@ -311,6 +520,11 @@ def render(run, build):
         "two inputs, and a path follows only the timing groups whose when condition holds at the "
         "levels of that vector and whose edges are those of its nets.")
     lines += absent_text(build, [cell for cell in CELLS if cell not in built])
+    uncovered = sorted(cell for cell, found in reports[CORNERS[0]].items() if found is None)
+    if uncovered:
+        one = len(uncovered) == 1
+        lines += paragraph(f"{listed(uncovered)} {'is' if one else 'are'} characterised in this run "
+                           f"but not covered by these results.")
 
     # area and delay
     lines += section(1, "Area and delay")
@@ -386,6 +600,9 @@ def render(run, build):
                    "These are stretch rows and gate nothing.",
                    ["Claim (figure, ratio)", "Paper"] + [f"Ratio, {c}" for c in CORNERS]
                    + ["Result", "Gate"], claim_rows(values))
+
+    # oxa_xor2_1
+    lines += xor_section(5, build, reports, slew, load)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

@@ -7,6 +7,15 @@ library (oxa_typ_1p20V_25C) {
   capacitive_load_unit (1,pf);
   time_unit : "1ns";
   voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
   lu_table_template (delay_template_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

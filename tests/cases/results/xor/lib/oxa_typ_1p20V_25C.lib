@@ -1,0 +1,858 @@
+/*
+  xor/lib/oxa_typ_1p20V_25C.lib  written by tests/cases/results/make_cases.py;
+  made-up tables for the results tests (values are not from any kit)
+*/
+library (oxa_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  lu_table_template (delay_template_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  power_lut_template (energy_template_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  cell (oxa_fa28_1) {
+    area : 50;
+    pin (A) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (CI) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (S) {
+      direction : output;
+      function : "A^B^CI";
+      timing () {
+        related_pin : "A";
+        when : "!B&!CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.075, 0.25, 0.425, 0.6, 0.775", \
+            "0.275, 0.45, 0.625, 0.8, 0.975", \
+            "0.475, 0.65, 0.5, 1, 1.175", \
+            "0.675, 0.85, 1.025, 1.2, 1.375", \
+            "0.875, 1.05, 1.225, 1.4, 1.575" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.09, 0.3, 0.51, 0.72, 0.93", \
+            "0.33, 0.54, 0.75, 0.96, 1.17", \
+            "0.57, 0.78, 0.6, 1.2, 1.41", \
+            "0.81, 1.02, 1.23, 1.44, 1.65", \
+            "1.05, 1.26, 1.47, 1.68, 1.89" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        when : "A&CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.105, 0.35, 0.595, 0.84, 1.085", \
+            "0.385, 0.63, 0.875, 1.12, 1.365", \
+            "0.665, 0.91, 0.7, 1.4, 1.645", \
+            "0.945, 1.19, 1.435, 1.68, 1.925", \
+            "1.225, 1.47, 1.715, 1.96, 2.205" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.15, 0.5, 0.85, 1.2, 1.55", \
+            "0.55, 0.9, 1.25, 1.6, 1.95", \
+            "0.95, 1.3, 1, 2, 2.35", \
+            "1.35, 1.7, 2.05, 2.4, 2.75", \
+            "1.75, 2.1, 2.45, 2.8, 3.15" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0036, 0.012, 0.0204, 0.0288, 0.0372", \
+            "0.0132, 0.0216, 0.03, 0.0384, 0.0468", \
+            "0.0228, 0.0312, 0.024, 0.048, 0.0564", \
+            "0.0324, 0.0408, 0.0492, 0.0576, 0.066", \
+            "0.042, 0.0504, 0.0588, 0.0672, 0.0756" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0027, 0.009, 0.0153, 0.0216, 0.0279", \
+            "0.0099, 0.0162, 0.0225, 0.0288, 0.0351", \
+            "0.0171, 0.0234, 0.018, 0.036, 0.0423", \
+            "0.0243, 0.0306, 0.0369, 0.0432, 0.0495", \
+            "0.0315, 0.0378, 0.0441, 0.0504, 0.0567" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A&CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0018, 0.006, 0.0102, 0.0144, 0.0186", \
+            "0.0066, 0.0108, 0.015, 0.0192, 0.0234", \
+            "0.0114, 0.0156, 0.012, 0.024, 0.0282", \
+            "0.0162, 0.0204, 0.0246, 0.0288, 0.033", \
+            "0.021, 0.0252, 0.0294, 0.0336, 0.0378" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0009, 0.003, 0.0051, 0.0072, 0.0093", \
+            "0.0033, 0.0054, 0.0075, 0.0096, 0.0117", \
+            "0.0057, 0.0078, 0.006, 0.012, 0.0141", \
+            "0.0081, 0.0102, 0.0123, 0.0144, 0.0165", \
+            "0.0105, 0.0126, 0.0147, 0.0168, 0.0189" \
+          );
+        }
+      }
+    }
+  }
+  cell (oxa_fa18a_1) {
+    area : 36.288;
+    pin (A) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (CI) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (S_N) {
+      direction : output;
+      function : "!(A^B^CI)";
+      timing () {
+        related_pin : "A";
+        when : "!B&!CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.3, 1, 1.7, 2.4, 3.1", \
+            "1.1, 1.8, 2.5, 3.2, 3.9", \
+            "1.9, 2.6, 2, 4, 4.7", \
+            "2.7, 3.4, 4.1, 4.8, 5.5", \
+            "3.5, 4.2, 4.9, 5.6, 6.3" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.15, 0.5, 0.85, 1.2, 1.55", \
+            "0.55, 0.9, 1.25, 1.6, 1.95", \
+            "0.95, 1.3, 1, 2, 2.35", \
+            "1.35, 1.7, 2.05, 2.4, 2.75", \
+            "1.75, 2.1, 2.45, 2.8, 3.15" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        when : "A&CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.18, 0.6, 1.02, 1.44, 1.86", \
+            "0.66, 1.08, 1.5, 1.92, 2.34", \
+            "1.14, 1.56, 1.2, 2.4, 2.82", \
+            "1.62, 2.04, 2.46, 2.88, 3.3", \
+            "2.1, 2.52, 2.94, 3.36, 3.78" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.21, 0.7, 1.19, 1.68, 2.17", \
+            "0.77, 1.26, 1.75, 2.24, 2.73", \
+            "1.33, 1.82, 1.4, 2.8, 3.29", \
+            "1.89, 2.38, 2.87, 3.36, 3.85", \
+            "2.45, 2.94, 3.43, 3.92, 4.41" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0054, 0.018, 0.0306, 0.0432, 0.0558", \
+            "0.0198, 0.0324, 0.045, 0.0576, 0.0702", \
+            "0.0342, 0.0468, 0.036, 0.072, 0.0846", \
+            "0.0486, 0.0612, 0.0738, 0.0864, 0.099", \
+            "0.063, 0.0756, 0.0882, 0.1008, 0.1134" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00405, 0.0135, 0.02295, 0.0324, 0.04185", \
+            "0.01485, 0.0243, 0.03375, 0.0432, 0.05265", \
+            "0.02565, 0.0351, 0.027, 0.054, 0.06345", \
+            "0.03645, 0.0459, 0.05535, 0.0648, 0.07425", \
+            "0.04725, 0.0567, 0.06615, 0.0756, 0.08505" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A&CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0027, 0.009, 0.0153, 0.0216, 0.0279", \
+            "0.0099, 0.0162, 0.0225, 0.0288, 0.0351", \
+            "0.0171, 0.0234, 0.018, 0.036, 0.0423", \
+            "0.0243, 0.0306, 0.0369, 0.0432, 0.0495", \
+            "0.0315, 0.0378, 0.0441, 0.0504, 0.0567" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00135, 0.0045, 0.00765, 0.0108, 0.01395", \
+            "0.00495, 0.0081, 0.01125, 0.0144, 0.01755", \
+            "0.00855, 0.0117, 0.009, 0.018, 0.02115", \
+            "0.01215, 0.0153, 0.01845, 0.0216, 0.02475", \
+            "0.01575, 0.0189, 0.02205, 0.0252, 0.02835" \
+          );
+        }
+      }
+    }
+  }
+  cell (oxa_fa9b_1) {
+    area : 30;
+    pin (A) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (CI) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (S_N) {
+      direction : output;
+      function : "!(A^B^CI)";
+      timing () {
+        related_pin : "A";
+        when : "!B&!CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1125, 0.375, 0.6375, 0.9, 1.1625", \
+            "0.4125, 0.675, 0.9375, 1.2, 1.4625", \
+            "0.7125, 0.975, 0.75, 1.5, 1.7625", \
+            "1.0125, 1.275, 1.5375, 1.8, 2.0625", \
+            "1.3125, 1.575, 1.8375, 2.1, 2.3625" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.135, 0.45, 0.765, 1.08, 1.395", \
+            "0.495, 0.81, 1.125, 1.44, 1.755", \
+            "0.855, 1.17, 0.9, 1.8, 2.115", \
+            "1.215, 1.53, 1.845, 2.16, 2.475", \
+            "1.575, 1.89, 2.205, 2.52, 2.835" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        when : "A&CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1575, 0.525, 0.8925, 1.26, 1.6275", \
+            "0.5775, 0.945, 1.3125, 1.68, 2.0475", \
+            "0.9975, 1.365, 1.05, 2.1, 2.4675", \
+            "1.4175, 1.785, 2.1525, 2.52, 2.8875", \
+            "1.8375, 2.205, 2.5725, 2.94, 3.3075" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.225, 0.75, 1.275, 1.8, 2.325", \
+            "0.825, 1.35, 1.875, 2.4, 2.925", \
+            "1.425, 1.95, 1.5, 3, 3.525", \
+            "2.025, 2.55, 3.075, 3.6, 4.125", \
+            "2.625, 3.15, 3.675, 4.2, 4.725" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00486, 0.0162, 0.02754, 0.03888, 0.05022", \
+            "0.01782, 0.02916, 0.0405, 0.05184, 0.06318", \
+            "0.03078, 0.04212, 0.0324, 0.0648, 0.07614", \
+            "0.04374, 0.05508, 0.06642, 0.07776, 0.0891", \
+            "0.0567, 0.06804, 0.07938, 0.09072, 0.10206" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.003645, 0.01215, 0.020655, 0.02916, 0.037665", \
+            "0.013365, 0.02187, 0.030375, 0.03888, 0.047385", \
+            "0.023085, 0.03159, 0.0243, 0.0486, 0.057105", \
+            "0.032805, 0.04131, 0.049815, 0.05832, 0.066825", \
+            "0.042525, 0.05103, 0.059535, 0.06804, 0.076545" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A&CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00243, 0.0081, 0.01377, 0.01944, 0.02511", \
+            "0.00891, 0.01458, 0.02025, 0.02592, 0.03159", \
+            "0.01539, 0.02106, 0.0162, 0.0324, 0.03807", \
+            "0.02187, 0.02754, 0.03321, 0.03888, 0.04455", \
+            "0.02835, 0.03402, 0.03969, 0.04536, 0.05103" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.001215, 0.00405, 0.006885, 0.00972, 0.012555", \
+            "0.004455, 0.00729, 0.010125, 0.01296, 0.015795", \
+            "0.007695, 0.01053, 0.0081, 0.0162, 0.019035", \
+            "0.010935, 0.01377, 0.016605, 0.01944, 0.022275", \
+            "0.014175, 0.01701, 0.019845, 0.02268, 0.025515" \
+          );
+        }
+      }
+    }
+  }
+  cell (oxa_fa13a_1) {
+    area : 40;
+    pin (A) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (CI) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (S_N) {
+      direction : output;
+      function : "!(A^B^CI)";
+      timing () {
+        related_pin : "A";
+        when : "!B&!CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.28125, 0.9375, 1.59375, 2.25, 2.90625", \
+            "1.03125, 1.6875, 2.34375, 3, 3.65625", \
+            "1.78125, 2.4375, 1.875, 3.75, 4.40625", \
+            "2.53125, 3.1875, 3.84375, 4.5, 5.15625", \
+            "3.28125, 3.9375, 4.59375, 5.25, 5.90625" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.140625, 0.46875, 0.796875, 1.125, 1.45312", \
+            "0.515625, 0.84375, 1.17188, 1.5, 1.82812", \
+            "0.890625, 1.21875, 0.9375, 1.875, 2.20312", \
+            "1.26562, 1.59375, 1.92187, 2.25, 2.57812", \
+            "1.64062, 1.96875, 2.29688, 2.625, 2.95312" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        when : "A&CI";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.16875, 0.5625, 0.95625, 1.35, 1.74375", \
+            "0.61875, 1.0125, 1.40625, 1.8, 2.19375", \
+            "1.06875, 1.4625, 1.125, 2.25, 2.64375", \
+            "1.51875, 1.9125, 2.30625, 2.7, 3.09375", \
+            "1.96875, 2.3625, 2.75625, 3.15, 3.54375" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.196875, 0.65625, 1.11562, 1.575, 2.03437", \
+            "0.721875, 1.18125, 1.64062, 2.1, 2.55937", \
+            "1.24688, 1.70625, 1.3125, 2.625, 3.08438", \
+            "1.77188, 2.23125, 2.69062, 3.15, 3.60938", \
+            "2.29688, 2.75625, 3.21563, 3.675, 4.13437" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00594, 0.0198, 0.03366, 0.04752, 0.06138", \
+            "0.02178, 0.03564, 0.0495, 0.06336, 0.07722", \
+            "0.03762, 0.05148, 0.0396, 0.0792, 0.09306", \
+            "0.05346, 0.06732, 0.08118, 0.09504, 0.1089", \
+            "0.0693, 0.08316, 0.09702, 0.11088, 0.12474" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.004455, 0.01485, 0.025245, 0.03564, 0.046035", \
+            "0.016335, 0.02673, 0.037125, 0.04752, 0.057915", \
+            "0.028215, 0.03861, 0.0297, 0.0594, 0.069795", \
+            "0.040095, 0.05049, 0.060885, 0.07128, 0.081675", \
+            "0.051975, 0.06237, 0.072765, 0.08316, 0.093555" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A&CI";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00297, 0.0099, 0.01683, 0.02376, 0.03069", \
+            "0.01089, 0.01782, 0.02475, 0.03168, 0.03861", \
+            "0.01881, 0.02574, 0.0198, 0.0396, 0.04653", \
+            "0.02673, 0.03366, 0.04059, 0.04752, 0.05445", \
+            "0.03465, 0.04158, 0.04851, 0.05544, 0.06237" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.001485, 0.00495, 0.008415, 0.01188, 0.015345", \
+            "0.005445, 0.00891, 0.012375, 0.01584, 0.019305", \
+            "0.009405, 0.01287, 0.0099, 0.0198, 0.023265", \
+            "0.013365, 0.01683, 0.020295, 0.02376, 0.027225", \
+            "0.017325, 0.02079, 0.024255, 0.02772, 0.031185" \
+          );
+        }
+      }
+    }
+  }
+  cell (oxa_xor2_1) {
+    area : 9.072;
+    leakage_power () {
+      when : "!A&!B";
+      value : 500;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 20000;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 700;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 80000;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.008;
+      rise_capacitance : 0.008;
+      fall_capacitance : 0.006;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.012;
+      rise_capacitance : 0.012;
+      fall_capacitance : 0.01;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A^B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        when : "!B";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1133, 0.2029, 0.3685, 0.8293, 1.3093", \
+            "0.191, 0.2806, 0.4462, 0.907, 1.387", \
+            "0.4244, 0.514, 0.6796, 1.1404, 1.6204", \
+            "0.7355, 0.8251, 0.9907, 1.4515, 1.9315", \
+            "1.3577, 1.4473, 1.6129, 2.0737, 2.5537" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0933, 0.1829, 0.3485, 0.8093, 1.2893", \
+            "0.171, 0.2606, 0.4262, 0.887, 1.367", \
+            "0.4044, 0.494, 0.6596, 1.1204, 1.6004", \
+            "0.7155, 0.8051, 0.9707, 1.4315, 1.9115", \
+            "1.3377, 1.4273, 1.5929, 2.0537, 2.5337" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        when : "B";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1333, 0.2229, 0.3885, 0.8493, 1.3293", \
+            "0.211, 0.3006, 0.4662, 0.927, 1.407", \
+            "0.4444, 0.534, 0.6996, 1.1604, 1.6404", \
+            "0.7555, 0.8451, 1.0107, 1.4715, 1.9515", \
+            "1.3777, 1.4673, 1.6329, 2.0937, 2.5737" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1033, 0.1929, 0.3585, 0.8193, 1.2993", \
+            "0.181, 0.2706, 0.4362, 0.897, 1.377", \
+            "0.4144, 0.504, 0.6696, 1.1304, 1.6104", \
+            "0.7255, 0.8151, 0.9807, 1.4415, 1.9215", \
+            "1.3477, 1.4373, 1.6029, 2.0637, 2.5437" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        when : "!A";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1533, 0.2429, 0.4085, 0.8693, 1.3493", \
+            "0.231, 0.3206, 0.4862, 0.947, 1.427", \
+            "0.4644, 0.554, 0.7196, 1.1804, 1.6604", \
+            "0.7755, 0.8651, 1.0307, 1.4915, 1.9715", \
+            "1.3977, 1.4873, 1.6529, 2.1137, 2.5937" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1233, 0.2129, 0.3785, 0.8393, 1.3193", \
+            "0.201, 0.2906, 0.4562, 0.917, 1.397", \
+            "0.4344, 0.524, 0.6896, 1.1504, 1.6304", \
+            "0.7455, 0.8351, 1.0007, 1.4615, 1.9415", \
+            "1.3677, 1.4573, 1.6229, 2.0837, 2.5637" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        when : "A";
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1733, 0.2629, 0.4285, 0.8893, 1.3693", \
+            "0.251, 0.3406, 0.5062, 0.967, 1.447", \
+            "0.4844, 0.574, 0.7396, 1.2004, 1.6804", \
+            "0.7955, 0.8851, 1.0507, 1.5115, 1.9915", \
+            "1.4177, 1.5073, 1.6729, 2.1337, 2.6137" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1433, 0.2329, 0.3985, 0.8593, 1.3393", \
+            "0.221, 0.3106, 0.4762, 0.937, 1.417", \
+            "0.4544, 0.544, 0.7096, 1.1704, 1.6504", \
+            "0.7655, 0.8551, 1.0207, 1.4815, 1.9615", \
+            "1.3877, 1.4773, 1.6429, 2.1037, 2.5837" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.03058, 0.14258, 0.34958, 0.92558, 1.52558", \
+            "0.0772, 0.1892, 0.3962, 0.9722, 1.5722", \
+            "0.21724, 0.32924, 0.53624, 1.11224, 1.71224", \
+            "0.4039, 0.5159, 0.7229, 1.2989, 1.8989", \
+            "0.77722, 0.88922, 1.09622, 1.67222, 2.27222" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.004, 0.004, 0.004, 0.004, 0.004", \
+            "0.004, 0.004, 0.004, 0.004, 0.004", \
+            "0.004, 0.004, 0.004, 0.004, 0.004", \
+            "0.004, 0.004, 0.004, 0.004, 0.004", \
+            "0.004, 0.004, 0.004, 0.004, 0.004" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.003, 0.003, 0.003, 0.003, 0.003", \
+            "0.003, 0.003, 0.003, 0.003, 0.003", \
+            "0.003, 0.003, 0.003, 0.003, 0.003", \
+            "0.003, 0.003, 0.003, 0.003, 0.003", \
+            "0.003, 0.003, 0.003, 0.003, 0.003" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.005, 0.005, 0.005, 0.005, 0.005", \
+            "0.005, 0.005, 0.005, 0.005, 0.005", \
+            "0.005, 0.005, 0.005, 0.005, 0.005", \
+            "0.005, 0.005, 0.005, 0.005, 0.005", \
+            "0.005, 0.005, 0.005, 0.005, 0.005" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.006, 0.006, 0.006, 0.006, 0.006", \
+            "0.006, 0.006, 0.006, 0.006, 0.006", \
+            "0.006, 0.006, 0.006, 0.006, 0.006", \
+            "0.006, 0.006, 0.006, 0.006, 0.006", \
+            "0.006, 0.006, 0.006, 0.006, 0.006" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.007, 0.007, 0.007, 0.007, 0.007", \
+            "0.007, 0.007, 0.007, 0.007, 0.007", \
+            "0.007, 0.007, 0.007, 0.007, 0.007", \
+            "0.007, 0.007, 0.007, 0.007, 0.007", \
+            "0.007, 0.007, 0.007, 0.007, 0.007" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.002, 0.002, 0.002, 0.002, 0.002", \
+            "0.002, 0.002, 0.002, 0.002, 0.002", \
+            "0.002, 0.002, 0.002, 0.002, 0.002", \
+            "0.002, 0.002, 0.002, 0.002, 0.002", \
+            "0.002, 0.002, 0.002, 0.002, 0.002" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.001, 0.001, 0.001, 0.001, 0.001", \
+            "0.001, 0.001, 0.001, 0.001, 0.001", \
+            "0.001, 0.001, 0.001, 0.001, 0.001", \
+            "0.001, 0.001, 0.001, 0.001, 0.001", \
+            "0.001, 0.001, 0.001, 0.001, 0.001" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.008, 0.008, 0.008, 0.008, 0.008", \
+            "0.008, 0.008, 0.008, 0.008, 0.008", \
+            "0.008, 0.008, 0.008, 0.008, 0.008", \
+            "0.008, 0.008, 0.008, 0.008, 0.008", \
+            "0.008, 0.008, 0.008, 0.008, 0.008" \
+          );
+        }
+      }
+    }
+  }
+}
