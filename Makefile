@@ -28,8 +28,8 @@ BUDGET_WHOLE_RUN    := $(shell echo $$(( $(BUDGET_INSTALL) + $(BUDGET_GENERATE) 
                          + $(BUDGET_SIGNOFF) )))
 GUARD_WHOLE_RUN     := 58
 
-.PHONY: library check stages install cells extract characterise char-step views block results test \
-        signoff template pending clean
+.PHONY: library check stages install cells extract characterise char-step views block results drive \
+        test signoff template pending clean
 
 # Targets are built one at a time in the order listed, because every stage uses both cores.
 .NOTPARALLEL:
@@ -121,6 +121,11 @@ block:
 results: install
 	@test -n "$(RUN)" || { echo "results: name the run that made build/, as RUN=\"...\"" >&2; exit 1; }
 	$(PY) -m oxadderdeck.study.results --run "$(RUN)"
+
+# XOR2 behind a kit inverter at the typical corner, one ngspice run for each cell (Results,
+# section 5); oxa_xor2_1 needs make library
+drive: install
+	$(PY) -m oxadderdeck.study.drive
 
 # two workers, one a core, because most tests wait on an OpenROAD or ngspice process
 # Each worker is given one test at a time, and tests/conftest.py hands out the long ones first,

@@ -10,6 +10,7 @@ import pytest
 
 from oxadderdeck.study.composition import StudyError
 from oxadderdeck.study.results import check_thresholds, main, render
+from oxadderdeck.study.xor2 import kit_sites
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "results" / "run"
@@ -418,3 +419,248 @@ def test_energy_that_is_not_positive_fails(tmp_path):
     with pytest.raises(StudyError, match="cell oxa_fa28_1: internal energy at the grid point is -24 fJ, "
                                          "not positive"):
         render("a run", build)
+
+
+# ----------------------------------------------------------------------
+# oxa_xor2_1 against sg13g2_xor2_1
+# ----------------------------------------------------------------------
+# The case's oxa_xor2_1 has linear tables (tests/cases/results/make_cases.py), so each figure at
+# the grid point (0.6408 ns, 0.0648 pF) is its formula's: the worst delay is B->X with A = 1,
+# 0.16 + 0.5 * 0.6408 + 4 * 0.0648 = 0.7396 ns at typ and twice that at slow, and the worst slew
+# 0.02 + 0.3 * 0.6408 + 5 * 0.0648 = 0.53624 ns. The report gives its inputs B first.
+
+XOR = ROOT / "tests" / "cases" / "results" / "xor"
+
+
+def xor_part(text):
+    return text[text.index("5. oxa_xor2_1 against sg13g2_xor2_1"):]
+
+
+def test_xor_rows_of_both_cells():
+    text = xor_part(render("the case run", XOR))
+    assert rows_of(text, "oxa_xor2_1") == ["9.07", "5", "0.740 (B->X A rise)", "1.479 (B->X A rise)",
+                                           "0.536", "1.072"]
+    # kit: 3.84 by 3.78 um, 8 sites of 0.48 um; A->X when B at its own grid entries
+    assert rows_of(text, "sg13g2_xor2_1") == ["14.52", "8", "0.658 (A->X B rise)", "0.931 (A->X B rise)",
+                                              "0.600", "0.878"]
+
+
+def test_xor_capacitance_energy_and_leakage():
+    text = xor_part(render("the case run", XOR))
+    assert "   * - A\n     - oxa_xor2_1\n     - 8.00 / 6.00\n     - 8.00 / 6.00" in text
+    assert "   * - B\n     - sg13g2_xor2_1\n     - 5.22 / 5.05\n     - 4.93 / 4.75" in text
+    # 4 + 3 fJ and 1 + 8 fJ at typ, twice at slow; kit A with B = 0 from its "!B" group
+    assert rows_of(text, "A with B = 0") == ["7.00", "16.68", "14.00", "12.61"]
+    assert rows_of(text, "B with A = 1") == ["9.00", "8.15", "18.00", "6.59"]
+    assert rows_of(text, "Sum") == ["36.00", "50.41", "72.00", "38.67"]
+    # state 01 is A = 0 and B = 1: 20000 pW transient and 60 pW DC, three times each at slow
+    assert rows_of(text, "01") == ["20.000 / 0.060", "0.175", "60.000 / 0.180", "0.692"]
+    assert rows_of(text, "10") == ["0.700 / 0.070", "0.175", "2.100 / 0.210", "0.837"]
+
+
+def test_xor_bench_beside_liberty():
+    text = xor_part(render("the case run", XOR))
+    # A with B = 0, X rise: 0.0843251 ns of the inverter and 0.1739813 ns of the cell
+    assert rows_of(text, "A with B = 0, X rise") == ["0.223", "0.218", "-2.4%", "0.250", "0.258", "+3.3%"]
+    assert rows_of(text, "B with A = 1, X rise")[3:] == ["0.240", "0.324", "+34.9%"]
+    assert ("Liberty's sum is not within 10% of the bench for oxa_xor2_1 B with A = 1, X rise "
+            "(0.240 ns against 0.324 ns).") in " ".join(text.split())
+
+
+def edit_bench(build, cell, old, new):
+    path = build / "drive" / cell / "typ_1p20V_25C" / "xor2_drive.log"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_xor_bench_agreeing_everywhere(tmp_path):
+    build = copy_of(tmp_path, XOR)
+    edit_bench(build, "oxa_xor2_1", "delay_b_a1_x_rise_ns = 0.24", "delay_b_a1_x_rise_ns = 0.3")
+    text = xor_part(render("a run", build))
+    assert "Liberty's sum agrees with the bench within 10% on every arc of both cells." in text
+    assert "not within 10%" not in text
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_xor2_1", "oxa_xor2_1"])
+def test_xor_bench_missing_or_garbled_fails(tmp_path, cell):
+    build = copy_of(tmp_path, XOR)
+    edit_bench(build, cell, "delay_a_b1_x_fall_ns = ", "delay_a_b1_x_fall_ns = x")
+    with pytest.raises(StudyError, match=f"{cell}/typ_1p20V_25C/xor2_drive.log: delay_a_b1_x_fall_ns"):
+        render("a run", build)
+    (build / "drive" / cell / "typ_1p20V_25C" / "xor2_drive.log").unlink()
+    with pytest.raises(StudyError, match=f"no bench log .*{cell}"):
+        render("a run", build)
+
+
+def test_xor_goals():
+    text = xor_part(render("the case run", XOR))
+    assert rows_of(text, "Area") == ["9.07 um2", "14.52 um2", "0.625", "0.60", "not met",
+                                     "goal, gates nothing"]
+    assert rows_of(text, "Worst delay at typ_1p20V_25C")[2:5] == ["1.124", "1.20", "met"]
+    assert rows_of(text, "Worst delay at slow_1p08V_125C")[2:5] == ["1.588", "1.20", "not met"]
+    # worst arcs: 0.320 ns (oxa_xor2_1 B with A = 1, X fall) and 0.2234 ns (kit A with B = 0, X rise)
+    assert rows_of(text, "Delay from a kit inverter's input (worst arc) at typ_1p20V_25C")[:5] == [
+        "0.320 ns", "0.223 ns", "1.432", "1.20", "not met"]
+    assert "Three goals are missed: area (9.07 um2 against 14.52 um2, a ratio of 0.625 where the goal " \
+           "is 0.60)" in " ".join(text.split())
+
+
+@pytest.mark.parametrize("area, result", [(8.709, "met"), (8.7092, "not met")])
+def test_xor_area_goal_at_its_limit(tmp_path, area, result):
+    # 0.60 of 14.5152 um2 is 8.70912 um2
+    build = copy_of(tmp_path, XOR)
+    for corner in (TYP, SLOW):
+        edit_report(build, corner, lambda cells: cells["oxa_xor2_1"].__setitem__("area_um2", area))
+    assert rows_of(xor_part(render("a run", build)), "Area")[4] == result
+
+
+@pytest.mark.parametrize("old, new, worst", [
+    # the worst arc of the bench moves to the other row when the two change places
+    ("delay_b_a1_x_fall_ns = 0.32", "delay_b_a1_x_fall_ns = 0.29", "0.300 ns"),
+    ("delay_b_a0_x_rise_ns = 0.3", "delay_b_a0_x_rise_ns = 0.33", "0.330 ns"),
+])
+def test_xor_worst_bench_arc_in_both_orders(tmp_path, old, new, worst):
+    build = copy_of(tmp_path, XOR)
+    edit_bench(build, "oxa_xor2_1", old, new)
+    row = rows_of(xor_part(render("a run", build)),
+                  "Delay from a kit inverter's input (worst arc) at typ_1p20V_25C")
+    assert row[0] == worst
+
+
+def test_xor_worst_liberty_arc_in_both_orders(tmp_path):
+    # B->X with A = 1 rises slowest (base 0.16 ns); made 0.05 ns faster, B->X with A = 0 (base
+    # 0.14 ns) is the worst
+    build = copy_of(tmp_path, XOR)
+    path = liberty(build, TYP)
+    text = path.read_text()
+    lines = text.splitlines()
+    start = lines.index("  cell (oxa_xor2_1) {")
+    groups = [k for k in range(start, len(lines)) if lines[k].strip() == 'when : "A";']
+    table = groups[0] + 1
+    assert lines[table].strip().startswith("cell_rise")
+    for k in range(table + 4, table + 9):
+        values = [float(v) - 0.05 for v in lines[k].split('"')[1].split(", ")]
+        lines[k] = lines[k].split('"')[0] + '"' + ", ".join(f"{v:.6g}" for v in values) + '"' + \
+            lines[k].split('"')[2]
+    path.write_text("\n".join(lines) + "\n")
+    edit_report(build, TYP, lambda cells: cells["oxa_xor2_1"]["middle"].__setitem__("worst_delay_ns", 0.7196))
+    assert rows_of(xor_part(render("a run", build)), "oxa_xor2_1")[2] == "0.720 (B->X !A rise)"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda cells: cells["oxa_xor2_1"]["middle"].__setitem__("worst_delay_ns", 0.7397),
+     "worst delay at the grid point is 0.7396 ns, where the report gives 0.7397 ns"),
+    (lambda cells: cells["oxa_xor2_1"]["middle"].__setitem__("worst_slew_ns", 0.5),
+     "worst slew at the grid point is 0.53624 ns"),
+    (lambda cells: cells["oxa_xor2_1"]["leakage"]["10"].__setitem__("power_pw", 700.1),
+     "leakage of state 01 is 20000 pW, where the report gives 700.1 pW"),
+])
+def test_xor_liberty_of_another_run_fails(tmp_path, change, words):
+    build = copy_of(tmp_path, XOR)
+    edit_report(build, TYP, change)
+    with pytest.raises(StudyError, match=words):
+        render("a run", build)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda cells: cells["oxa_xor2_1"].__setitem__("inputs", ["A", "CI"]), "inputs \\['A', 'CI'\\], not A, B"),
+    (lambda cells: cells["oxa_xor2_1"]["leakage"].pop("11"), "no leakage.11"),
+    (lambda cells: cells["oxa_xor2_1"]["leakage"]["01"].__setitem__("dc_power_pw", "60"),
+     "leakage.01.dc_power_pw '60' is not a number"),
+    (lambda cells: cells["oxa_xor2_1"]["middle"].__setitem__("load_pf", 0.18), "not the grid point"),
+])
+def test_xor_garbled_report_fails(tmp_path, change, words):
+    build = copy_of(tmp_path, XOR)
+    edit_report(build, SLOW, change)
+    with pytest.raises(StudyError, match=words):
+        render("a run", build)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("cell (oxa_xor2_1)", "cell (oxa_xor2_2)", "cell oxa_xor2_1 is not in Liberty"),
+    ('when : "A&!B";', 'when : "A";', "when 'A' holds in 2 states, not one"),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";', "leakage_power_unit '1nW', expected 1pW"),
+    ('function : "(A^B)";', 'function : "!(A^B)";', "function '!\\(A\\^B\\)' is not A\\^B"),
+    ("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 40;",
+     "output_threshold_pct_fall is 50 in .* but 40 in"),
+])
+def test_xor_garbled_liberty_fails(tmp_path, old, new, words):
+    build = copy_of(tmp_path, XOR)
+    path = liberty(build, SLOW)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(StudyError, match=words):
+        render("a run", build)
+
+
+def test_xor_missing_energy_group_fails(tmp_path):
+    build = copy_of(tmp_path, XOR)
+    path = liberty(build, TYP)
+    lines = path.read_text().splitlines()
+    power = [k for k in range(len(lines)) if lines[k].strip() == "internal_power () {"]
+    at = power[-1] + 2
+    assert lines[at].strip() == 'when : "A";' and lines[at - 1].strip() == 'related_pin : "B";'
+    lines[at] = '        when : "!A";'
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(StudyError, match="a second group of B when !A"):
+        render("a run", build)
+    del lines[at]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(StudyError, match=r"no conditional internal_power group for B with side state \(1,\)"):
+        render("a run", build)
+
+
+def test_xor_absent_or_not_characterised(tmp_path):
+    build = copy_of(tmp_path, XOR)
+    for corner in (TYP, SLOW):
+        edit_report(build, corner, lambda cells: cells.pop("oxa_xor2_1"))
+    text = xor_part(render("a run", build))
+    assert "oxa_xor2_1 is built but not characterised in this run, so it is not set against" in text
+    (build / "generator" / "oxa_xor2_1.json").unlink()
+    text = xor_part(render("a run", build))
+    assert "oxa_xor2_1 is not built yet, so it is not set against sg13g2_xor2_1 here." in text
+
+
+def test_xor_without_its_build_report_fails(tmp_path):
+    build = copy_of(tmp_path, XOR)
+    (build / "generator" / "oxa_xor2_1.json").unlink()
+    with pytest.raises(StudyError, match="no build report .*oxa_xor2_1.json"):
+        render("a run", build)
+
+
+def test_cell_without_a_section_is_named(tmp_path):
+    build = copy_of(tmp_path, XOR)
+    for corner in (TYP, SLOW):
+        edit_report(build, corner, lambda cells: cells.__setitem__("oxa_cmux_1", {}))
+    assert "oxa_cmux_1 is characterised in this run but not covered by these results." in \
+        " ".join(render("a run", build).split())
+
+
+SITE_LEF = """SITE  CoreSite
+    CLASS       CORE ;
+    SIZE        0.48 BY 3.78 ;
+END  CoreSite
+
+MACRO case_cell
+  CLASS CORE ;
+  SIZE {width} BY {height} ;
+END case_cell
+"""
+
+
+@pytest.mark.parametrize("width, height, words", [
+    ("3.85", "3.78", "case_cell is 3.85 by 3.78 um, which is not a whole number of CoreSite sites"),
+    ("3.84", "7.56", "case_cell is 3.84 by 7.56 um, which is not a whole number"),
+])
+def test_kit_sites_of_a_cell_off_the_site_fail(tmp_path, width, height, words):
+    path = tmp_path / "kit.lef"
+    path.write_text(SITE_LEF.format(width="3.84", height="3.78"))
+    assert kit_sites("case_cell", path) == (14.5152, 8)
+    path.write_text(SITE_LEF.format(width=width, height=height))
+    with pytest.raises(StudyError, match=words):
+        kit_sites("case_cell", path)
+    path.write_text(SITE_LEF.format(width="3.84", height="3.78").replace("CoreSite", "CoreSiteX"))
+    with pytest.raises(StudyError, match="no SITE CoreSite with a SIZE"):
+        kit_sites("case_cell", path)

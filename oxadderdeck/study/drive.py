@@ -51,13 +51,16 @@ def arc_label(pin, other, level, edge):
 # bench output
 # ----------------------------------------------------------------------
 
-LINE = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$", re.M)
+LINE   = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$", re.M)
+FAILED = re.compile(r"\bfailed!|\bwarning from checkvalid\b", re.I)
 
 
 def bench_figures(text, where):
     """Figures of one bench log by arc name, each given exactly once as a positive number."""
+    # A measurement that fails leaves the previous value in place, which the echo after it
+    # prints under the new name, so its message fails the log.
     for line in text.splitlines():
-        if ERRORS.search(line):
+        if ERRORS.search(line) or FAILED.search(line):
             raise StudyError(f"{where}: ngspice: {line.strip()}")
     if not re.search(r"^bench complete$", text, re.M):
         raise StudyError(f"{where}: the bench did not finish")
@@ -195,10 +198,10 @@ def agrees(bench, liberty, tolerance=TOLERANCE):
     return abs(deviation(bench, liberty)) <= tolerance
 
 
-def comparison(figures, found, tolerance=TOLERANCE):
+def comparison(figures, found, tolerance=TOLERANCE, arcs=ARCS):
     """Each arc's bench delay beside Liberty's sum, and whether the two agree."""
     rows = []
-    for arc in ARCS:
+    for arc in arcs:
         if arc not in figures or arc not in found:
             raise StudyError(f"no {'bench' if arc not in figures else 'Liberty'} figure for "
                              f"{arc_label(*arc)}")
