@@ -9,7 +9,7 @@ import pytest
 
 from oxadderdeck.study import StudyError
 from oxadderdeck.study.composition import kit_liberty, read_liberty
-from oxadderdeck.study.drive import (ARCS, DRIVER, KIT_CELL, OWN_CELL, Estimate, bench_figures,
+from oxadderdeck.study.drive import (ARCS, DECK, DRIVER, KIT_CELL, OWN_CELL, Estimate, bench_figures,
                                      comparison, dut_text, estimates, liberty_delay, read_bench,
                                      run_bench)
 
@@ -186,3 +186,15 @@ def test_kit_bench_agrees_with_liberty(tmp_path):
     assert [row["arc"] for row in rows if not row["agrees"]] == []
     # an inverter and an XOR2 into 10 fF take some 0.1 to 0.4 ns, not twice or half that
     assert all(0.1 < row["bench"] < 0.4 for row in rows)
+
+
+def test_deck_with_a_swapped_edge_of_x_fails(tmp_path):
+    # Each measurement waits for X to cross in the direction its name gives, so a name with the
+    # wrong edge finds no crossing and its failure stops the log.
+    text = DECK.read_text()
+    old = "let after = 1 - ($held eq $start)"
+    assert old in text
+    deck = tmp_path / "xor2_drive.sp"
+    deck.write_text(text.replace(old, "let after = ($held eq $start)"))
+    with pytest.raises(StudyError, match="ngspice: .*(failed|out of interval)"):
+        run_bench(KIT_CELL, tmp_path, deck=deck)

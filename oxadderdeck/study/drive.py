@@ -266,7 +266,7 @@ def _corner(name):
     return corners[name]
 
 
-def run_bench(cell, build, corner_name=CORNER):
+def run_bench(cell, build, corner_name=CORNER, deck=DECK):
     """One ngspice run of the bench on one cell; the log is kept in the run folder."""
     corner = _corner(corner_name)
     netlist, include = cell_netlist(cell, build)
@@ -285,7 +285,7 @@ def run_bench(cell, build, corner_name=CORNER):
     (folder / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
     (folder / "corner.inc").write_text(corner_text(corner))
     (folder / "dut.inc").write_text(dut_text(cell, netlist, include))
-    shutil.copy(DECK, folder / DECK.name)
+    shutil.copy(deck, folder / DECK.name)
 
     log = bench_log(build, cell, corner_name)
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
