@@ -463,8 +463,11 @@ def test_xor_bench_beside_liberty():
     # A with B = 0, X rise: 0.0843251 ns of the inverter and 0.1739813 ns of the cell
     assert rows_of(text, "A with B = 0, X rise") == ["0.223", "0.218", "-2.4%", "0.250", "0.258", "+3.3%"]
     assert rows_of(text, "B with A = 1, X rise")[3:] == ["0.240", "0.324", "+34.9%"]
+    # with A = 1, X rises as B falls into its 10 fF: the inverter's cell_fall at 0.174 ns is
+    # 0.0504068 + 9/22.4 (0.151895 - 0.0504068) = 0.0911832 ns
     assert ("Liberty's sum is not within 10% of the bench for oxa_xor2_1 B with A = 1, X rise "
-            "(0.240 ns against 0.324 ns).") in " ".join(text.split())
+            "(0.240 ns against 0.324 ns, of which the inverter takes 0.078 ns on the bench and 0.091 ns "
+            "in Liberty).") in " ".join(text.split())
 
 
 def edit_bench(build, cell, old, new):

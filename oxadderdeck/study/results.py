@@ -340,8 +340,8 @@ def xor_figures_of_run(build, reports, slew, load):
     benches = {}
     for cell in (KIT_CELL, OWN_CELL):
         figures_of = read_bench(bench_log(build, cell))
-        benches[cell] = {"figures": figures_of,
-                         "rows": comparison(figures_of, estimates(cell, build, BENCH_CORNER))}
+        found = estimates(cell, build, BENCH_CORNER)
+        benches[cell] = {"figures": figures_of, "liberty": found, "rows": comparison(figures_of, found)}
     return own, kit, benches
 
 
@@ -452,7 +452,9 @@ def xor_section(position, build, reports, slew, load):
     lines += table(f"The delay of each arc at {BENCH_CORNER} is given in the following table, in ns.",
                    ["Arc"] + [f"{cell}, {kind}" for cell in (KIT_CELL, OWN_CELL)
                               for kind in ("bench", "Liberty", "deviation")], rows)
-    misses = [f"{cell} {arc_label(*row['arc'])} ({row['bench']:.3f} ns against {row['liberty']:.3f} ns)"
+    misses = [f"{cell} {arc_label(*row['arc'])} ({row['bench']:.3f} ns against {row['liberty']:.3f} ns, "
+              f"of which the inverter takes {benches[cell]['figures'][row['arc']]['driver']:.3f} ns on the "
+              f"bench and {benches[cell]['liberty'][row['arc']].driver:.3f} ns in Liberty)"
               for cell in (KIT_CELL, OWN_CELL) for row in benches[cell]["rows"] if not row["agrees"]]
     if misses:
         lines += paragraph(f"Liberty's sum is not within {TOLERANCE * 100:g}% of the bench for "
