@@ -198,3 +198,15 @@ def test_deck_with_a_swapped_edge_of_x_fails(tmp_path):
     deck.write_text(text.replace(old, "let after = ($held eq $start)"))
     with pytest.raises(StudyError, match="ngspice: .*(failed|out of interval)"):
         run_bench(KIT_CELL, tmp_path, deck=deck)
+
+
+def test_own_bench_agrees_with_liberty(tmp_path):
+    # the extracted netlist and Liberty of make library, copied so that the run stays in tmp_path
+    for part in (Path("extracted") / f"{OWN_CELL}.spice", Path("lib") / f"oxa_{TYP}.lib"):
+        source = ROOT / "build" / part
+        if not source.is_file():
+            raise AssertionError(f"no {source}; make library builds it")
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, tmp_path / part)
+    rows = comparison(run_bench(OWN_CELL, tmp_path), estimates(OWN_CELL, tmp_path))
+    assert [(row["arc"], round(row["deviation"], 4)) for row in rows if not row["agrees"]] == []
