@@ -2,6 +2,7 @@
 # test_sizing.py  measurements of the sizing probe on made-up waveforms
 # ----------------------------------------------------------------------
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -39,20 +40,22 @@ def pattern_columns(cell, slow=None, energy_slope=1e-3):
     energy_slope pC/s, so each cycle's energy is known.
     """
     slow = slow or {}
-    stop = max(len(sizing.vectors(text)) for text in sizing.PATTERNS) * sizing.CYCLES * sizing.PERIOD
+    bits = cell.bits
+    stop = max(len(sizing.vectors(text, bits)) for text in cell.patterns) * sizing.CYCLES * sizing.PERIOD
     time = numpy.arange(0, stop + STEP / 2, STEP)
     columns = {"time": time}
-    for k, text in enumerate(sizing.PATTERNS, 1):
-        codes = sizing.vectors(text) * sizing.CYCLES
-        for pin in sizing.INPUTS:
-            levels = [VDD * sizing.bit(code, pin) for code in codes]
+    for k, text in enumerate(cell.patterns, 1):
+        codes = sizing.vectors(text, bits) * sizing.CYCLES
+        for pin in cell.inputs:
+            levels = [VDD * sizing.bit(code, pin, cell.inputs) for code in codes]
             columns[f"v({pin.lower()}{k})"] = ramps(time, levels, sizing.PERIOD, 0.0)
         for out in cell.outputs:
-            points = [(0.0, VDD * sizing.logic(out, codes[0]))]
+            points = [(0.0, VDD * sizing.logic(out, codes[0], cell.function))]
             for j in range(1, len(codes)):
-                before, after = sizing.logic(out, codes[j - 1]), sizing.logic(out, codes[j])
+                before = sizing.logic(out, codes[j - 1], cell.function)
+                after = sizing.logic(out, codes[j], cell.function)
                 if before != after:
-                    key = (out, sizing.name_of(codes[j - 1]), sizing.name_of(codes[j]))
+                    key = (out, sizing.name_of(codes[j - 1], bits), sizing.name_of(codes[j], bits))
                     delay = slow.get(key, 100e-12)
                     start = j * sizing.PERIOD + delay
                     points += [(start, VDD * before), (start + 50e-12, VDD * after)]
@@ -67,7 +70,7 @@ def pattern_columns(cell, slow=None, energy_slope=1e-3):
 def level_columns(cell, change=None):
     """A levels table at the logic levels, with change {(net, k): volts} applied to hold k."""
     change = change or {}
-    codes = sizing.vectors(sizing.SEQUENCE)
+    codes = sizing.vectors(cell.sequence, cell.bits)
     time = []
     for k in range(len(codes)):
         time += [k * sizing.HOLD + 1e-12, (k + 1) * sizing.HOLD]
@@ -81,7 +84,7 @@ def level_columns(cell, change=None):
         key = f"v({net.lower()}1)" if net in cell.outputs else f"v(x1.{net.lower()})"
         columns[key] = numpy.array(values)
     columns["i(vcell1)"] = -1e-7 * numpy.ones(len(time))
-    for pin in sizing.INPUTS:
+    for pin in cell.inputs:
         columns[f"i(vpin_{pin.lower()}1)"] = numpy.zeros(len(time))
     return columns
 
@@ -518,3 +521,288 @@ def test_tables_keep_a_step_of_a_few_femtoseconds_apart():
 def test_value_outside_the_run_is_refused():
     with pytest.raises(ProbeError, match="outside"):
         sizing.value_at(numpy.array([0.0, 1e-9]), numpy.array([0.0, 1.0]), 2e-9)
+
+
+# ----------------------------------------------------------------------
+# XOR2
+# ----------------------------------------------------------------------
+
+XOR2_CASE = "0.15/0.15,0.96/1.24,0.46/0.77"
+
+
+def test_xor2_patterns_and_sequence_cover_every_transition():
+    pairs = sizing.pattern_transitions(sizing.XOR2_PATTERNS, 2)
+    assert len(pairs) == 12
+    sizing.check_cover(pairs, "patterns", 2)
+    sizing.check_cover(sizing.sequence_transitions(sizing.XOR2_SEQUENCE, 2), "sequence", 2)
+
+
+def test_xor2_pattern_without_a_vector_is_refused():
+    with pytest.raises(ProbeError, match="all four"):
+        sizing.pattern_transitions(("00 01 10", sizing.XOR2_PATTERNS[1]), 2)
+
+
+def test_xor2_repeated_transition_is_refused():
+    patterns = (sizing.XOR2_PATTERNS[0], sizing.XOR2_PATTERNS[0])
+    with pytest.raises(ProbeError, match="of 12 missing"):
+        sizing.check_cover(sizing.pattern_transitions(patterns, 2), "patterns", 2)
+
+
+@pytest.mark.parametrize("text", ["00 010", "00 0", "00 0a"])
+def test_garbled_xor2_vector_is_refused(text):
+    with pytest.raises(ProbeError, match="two bits"):
+        sizing.vectors(text, 2)
+
+
+def test_xor2_logic():
+    assert [sizing.logic("X", code, "xor2") for code in range(4)] == [0, 1, 1, 0]
+    assert [sizing.logic("XN", code, "xor2") for code in range(4)] == [1, 0, 0, 1]
+    assert [sizing.logic("D", code, "xor2") for code in range(4)] == [1, 0, 1, 0]
+    assert sizing.bit(0b10, "A", sizing.XOR2_INPUTS) == 1 and sizing.bit(0b10, "B", sizing.XOR2_INPUTS) == 0
+
+
+@pytest.mark.parametrize("kind, width", [("n", 0.15), ("n", 0.96), ("p", 0.15), ("p", 1.24)])
+def test_xor2_width_at_limit_is_taken(kind, width):
+    assert sizing.check_width(kind, width, sizing.XOR2.limits) == width
+
+
+@pytest.mark.parametrize("kind, width", [("n", 0.145), ("n", 0.965), ("p", 0.145), ("p", 1.245)])
+def test_xor2_width_one_grid_step_past_limit_is_refused(kind, width):
+    with pytest.raises(ProbeError, match="outside"):
+        sizing.check_width(kind, width, sizing.XOR2.limits)
+
+
+@pytest.mark.parametrize("limits, width", [
+    (sizing.XOR2.limits, 0.152), (sizing.XOR2.limits, 0.4625), (sizing.XOR2.limits, 0.771),
+    (sizing.WIDTH_LIMITS, 0.552), (sizing.WIDTH_LIMITS, 1.118),
+])
+def test_width_off_the_grid_is_refused(limits, width):
+    with pytest.raises(ProbeError, match="grid"):
+        sizing.check_width("n", width, limits)
+
+
+def test_xor2_case_names_three_pairs():
+    case = sizing.parse_case(f"xor2:{XOR2_CASE}")
+    assert case.cell is sizing.XOR2
+    assert case.widths == ((0.15, 0.15), (0.96, 1.24), (0.46, 0.77))
+    assert case.label == "xor2_150-150_960-1240_460-770"
+    assert sizing.parse_case("xor2:0.3/0.42").widths == ((0.3, 0.42),) * 3
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+@pytest.mark.parametrize("pair", ["0.145/0.15", "0.965/0.74", "0.46/0.145", "0.46/1.245"])
+def test_xor2_width_past_limit_is_refused(position, pair):
+    pairs = XOR2_CASE.split(",")
+    pairs[position] = pair
+    with pytest.raises(ProbeError, match="outside"):
+        sizing.parse_case(f"xor2:{','.join(pairs)}")
+
+
+def test_xor2_and_adder_limits_are_their_own():
+    sizing.parse_case("xor2:0.15/0.15")
+    with pytest.raises(ProbeError, match="outside"):
+        sizing.parse_case("fa13a:0.15/0.74")
+    sizing.parse_case("fa13a:1.12/1.5")
+    with pytest.raises(ProbeError, match="outside"):
+        sizing.parse_case("xor2:1.12/1.5")
+
+
+@pytest.mark.parametrize("text", [
+    "xor2:0.15/0.15,0.96/1.24",
+    "xor2:0.15/0.15,0.96/1.24,0.46/0.77,0.46/0.77",
+    "xor2:0.15-0.15,0.96/1.24,0.46/0.77",
+    "xor2:0.15/0.15/0.2,0.96/1.24,0.46/0.77",
+    "xor2:",
+    "xor2",
+    "XOR2:0.46/0.77",
+    "xor2:0.46/0.77,,0.46/0.77",
+    "sg13g2_xor2_1:0.46/0.77",
+    "sg13g2_xor2_2",
+])
+def test_garbled_xor2_case_is_refused(text):
+    with pytest.raises(ProbeError):
+        sizing.parse_case(text)
+
+
+def test_sweepxor2_cases_are_within_the_limits_and_distinct():
+    cases = [sizing.parse_case(text) for text in sizing.SWEEPS["sweepxor2"]]
+    assert len({case.label for case in cases}) == len(cases)
+    assert cases[-1].cell is sizing.KIT_XOR2
+    for case in cases[:-1]:
+        for wn, wp in case.widths:
+            assert 0.15 <= wn <= 0.96 and 0.15 <= wp <= 1.24
+
+
+def test_xor2_widths_are_written_into_the_schematic():
+    text, ports = sizing.netlist(sizing.parse_case("xor2:0.15/0.2,0.96/1.24,0.46/0.77"))
+    assert ports == ("A", "B", "X", "VDD", "VSS")
+    widths = inverter_widths(text)
+    assert (widths["XN1"], widths["XP1"]) == ("w=0.150u", "w=0.200u")
+    assert (widths["XN2"], widths["XP2"]) == ("w=0.960u", "w=1.240u")
+    assert (widths["XN3"], widths["XP3"]) == ("w=0.460u", "w=0.770u")
+
+
+def test_xor2_schematic_is_the_inv_xnor_module():
+    text, _ = sizing.netlist(sizing.parse_case(f"xor2:{XOR2_CASE}"))
+    devices = {line.split()[0]: line.split()[1:6] for line in text.splitlines() if line.startswith("X")}
+    assert devices["XN1"] == ["D", "B", "VSS", "VSS", "sg13_lv_nmos"]
+    assert devices["XP1"] == ["D", "B", "VDD", "VDD", "sg13_lv_pmos"]
+    assert devices["XN2"] == ["XN", "A", "B", "VSS", "sg13_lv_nmos"]
+    assert devices["XP2"] == ["XN", "A", "D", "VDD", "sg13_lv_pmos"]
+    assert devices["XN3"] == ["X", "XN", "VSS", "VSS", "sg13_lv_nmos"]
+    assert devices["XP3"] == ["X", "XN", "VDD", "VDD", "sg13_lv_pmos"]
+    assert all("l=0.13u" in line and "ng=1" in line for line in text.splitlines() if line.startswith("X"))
+
+
+@pytest.mark.parametrize("device", ["XN2", "XP3"])
+def test_xor2_schematic_without_a_device_is_refused(tmp_path, device, monkeypatch):
+    source = sizing.ROOT / sizing.XOR2.schematic
+    lines = source.read_text().splitlines()
+    (tmp_path / "oxa_xor2_1.spice").write_text("\n".join(l for l in lines if not l.startswith(device)))
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    cell = dataclasses.replace(sizing.XOR2, schematic="oxa_xor2_1.spice")
+    with pytest.raises(ProbeError, match="wanted"):
+        sizing.netlist(sizing.Case(cell, ((0.15, 0.15), (0.96, 1.24), (0.46, 0.77))))
+
+
+def test_kit_xor2_is_read_from_the_kit_netlist():
+    case = sizing.parse_case("sg13g2_xor2_1")
+    text, ports = sizing.netlist(case)
+    assert ports == ("X", "A", "B", "VDD", "VSS")
+    assert not any(line.lower().startswith(".subckt") for line in text.splitlines())
+    assert case.cell.gated and case.cell.benches == ("patterns", "levels")
+
+
+def test_kit_cell_with_other_ports_is_refused():
+    cell = dataclasses.replace(sizing.KIT_XOR2, ports=("A", "B", "X", "VDD", "VSS"))
+    with pytest.raises(ProbeError, match="ports are"):
+        sizing.netlist(sizing.Case(cell))
+
+
+def test_kit_cell_missing_from_the_kit_is_refused():
+    cell = dataclasses.replace(sizing.KIT_XOR2, name="sg13g2_xor2_9")
+    with pytest.raises(ProbeError, match="no subcircuit"):
+        sizing.netlist(sizing.Case(cell))
+
+
+def test_benches_connect_the_ports_in_the_order_of_each_subcircuit():
+    corner = sizing.CORNERS["tt"]
+    ours = sizing.bench(sizing.XOR2, 1, [0, 1], corner, sizing.HOLD, sense=True)
+    kit = sizing.bench(sizing.KIT_XOR2, 1, [0, 1], corner, sizing.HOLD, sense=True)
+    assert "X1 a1 b1 x1 vdd1 0 oxa_xor2_1" in ours
+    assert "X1 x1 a1 b1 vdd1 0 sg13g2_xor2_1" in kit
+    assert not any(line.startswith("xd_ci") for line in ours)
+
+
+def test_xor2_driver_inputs_are_the_complement_of_the_pins():
+    codes = sizing.vectors("00 01 11 10", 2)
+    a = sizing.driver_pwl(codes, "A", 1.2, 1e-9, sizing.XOR2_INPUTS)
+    b = sizing.driver_pwl(codes, "B", 1.2, 1e-9, sizing.XOR2_INPUTS)
+    assert a.split()[:2] == ["0", "1.2"] and a.split()[2:6] == ["2e-09", "1.2", "2.05e-09", "0"]
+    assert b.split()[2:6] == ["1e-09", "1.2", "1.05e-09", "0"]
+
+
+def test_xor2_delays_and_energy_of_made_up_patterns():
+    result = sizing.measure_patterns(pattern_columns(sizing.XOR2), sizing.XOR2, VDD)
+    assert result["edges"] == 8 and not result["misses"] and not result["glitches"]
+    assert result["worst"]["delay"] == pytest.approx(100e-12, abs=1e-13)
+    cycles = sum(len(sizing.vectors(text, 2)) for text in sizing.XOR2_PATTERNS) * sizing.PERIOD
+    assert result["energy_cell"] == pytest.approx(VDD * 1e-15 * cycles)
+    assert result["energy_drive"] == pytest.approx(2 * VDD * 1e-15 * cycles)
+
+
+@pytest.mark.parametrize("first, second", [(450e-12, 440e-12), (440e-12, 450e-12)])
+def test_xor2_worst_delay_is_the_larger_in_either_order(first, second):
+    slow = {("X", "00", "01"): first, ("X", "10", "11"): second}
+    result = sizing.measure_patterns(pattern_columns(sizing.XOR2, slow), sizing.XOR2, VDD)
+    worst = result["worst"]
+    expected = ("rise", "00", "01") if first > second else ("fall", "10", "11")
+    assert (worst["edge"], worst["from"], worst["to"]) == expected
+    assert worst["delay"] == pytest.approx(max(first, second), abs=1e-13)
+
+
+def test_xor2_output_that_settles_after_the_vector_is_a_miss():
+    slow = {("X", "00", "01"): 3.99e-9}
+    result = sizing.measure_patterns(pattern_columns(sizing.XOR2, slow), sizing.XOR2, VDD)
+    assert [(m["output"], m["from"], m["to"]) for m in result["misses"]] == [("X", "00", "01")]
+
+
+def test_xor2_glitch_when_both_inputs_switch_is_counted():
+    columns = pattern_columns(sizing.XOR2)
+    time = columns["time"]
+    codes = sizing.vectors(sizing.XOR2_PATTERNS[0], 2)
+    j = next(j for j in range(len(codes)) if (codes[j - 1], codes[j]) == (0b00, 0b11))
+    start = len(codes) * sizing.PERIOD + j * sizing.PERIOD
+    pulse = (time > start + 0.2e-9) & (time < start + 0.4e-9)
+    columns["v(x1)"] = numpy.where(pulse, VDD, columns["v(x1)"])
+    result = sizing.measure_patterns(columns, sizing.XOR2, VDD)
+    assert [(g["output"], g["from"], g["to"]) for g in result["glitches"]] == [("X", "00", "11")]
+    assert not result["misses"]
+
+
+def test_xor2_input_that_never_switches_is_refused():
+    columns = pattern_columns(sizing.XOR2)
+    columns["v(b2)"] = numpy.zeros(len(columns["time"]))
+    with pytest.raises(ProbeError, match="input B does not switch"):
+        sizing.measure_patterns(columns, sizing.XOR2, VDD)
+
+
+def test_xor2_patterns_table_without_a_supply_charge_is_refused(tmp_path):
+    saved = sizing.patterns_vectors(sizing.XOR2)
+    assert "v(qc_vdrive2)" in saved and "v(b2)" in saved and not any("ci" in name for name in saved)
+    names = [name for name in saved if name != "v(qc_vdrive2)"]
+    text = "time " + " ".join(names) + "\n" + "".join(
+        f"{t:.3e} " + " ".join("0" for _ in names) + "\n" for t in (0.0, 1e-9, 2e-9))
+    with pytest.raises(ProbeError, match=r"no vector v\(qc_vdrive2\)"):
+        sizing.read_table(write(tmp_path / "t.txt", text), saved, 2e-9)
+
+
+def test_xor2_levels_at_the_rails_pass():
+    result = sizing.measure_levels(level_columns(sizing.XOR2), sizing.XOR2, VDD)
+    assert result["transitions"] == 12 and not result["failures"]
+    assert set(result["worst_high"]) == {"X", "XN", "D"}
+
+
+@pytest.mark.parametrize("level, fails", [(0.951 * VDD, False), (0.949 * VDD, True)])
+def test_xor2_high_output_level_at_the_limit(level, fails):
+    codes = sizing.vectors(sizing.XOR2_SEQUENCE, 2)
+    k = next(k for k in range(1, len(codes)) if sizing.logic("X", codes[k], "xor2"))
+    result = sizing.measure_levels(level_columns(sizing.XOR2, {("X", k): level}), sizing.XOR2, VDD)
+    assert bool(result["failures"]) == fails
+
+
+@pytest.mark.parametrize("level, fails", [(0.049 * VDD, False), (0.051 * VDD, True)])
+def test_xor2_low_output_level_at_the_limit(level, fails):
+    codes = sizing.vectors(sizing.XOR2_SEQUENCE, 2)
+    k = next(k for k in range(1, len(codes)) if not sizing.logic("X", codes[k], "xor2"))
+    result = sizing.measure_levels(level_columns(sizing.XOR2, {("X", k): level}), sizing.XOR2, VDD)
+    assert bool(result["failures"]) == fails
+
+
+@pytest.mark.parametrize("first, second", [(0.34, 0.30), (0.30, 0.34)])
+def test_xor2_weak_zero_of_xn_is_the_higher_in_either_order(first, second):
+    codes = sizing.vectors(sizing.XOR2_SEQUENCE, 2)
+    ks = [k for k in range(1, len(codes)) if not sizing.logic("XN", codes[k], "xor2")][:2]
+    change = {("XN", ks[0]): first, ("XN", ks[1]): second}
+    result = sizing.measure_levels(level_columns(sizing.XOR2, change), sizing.XOR2, VDD)
+    expected = ks[0] if first > second else ks[1]
+    assert not result["failures"]
+    assert result["worst_low"]["XN"]["level"] == pytest.approx(max(first, second))
+    assert result["worst_low"]["XN"]["from"] == sizing.name_of(codes[expected - 1], 2)
+    assert result["worst_low"]["XN"]["to"] == sizing.name_of(codes[expected], 2)
+
+
+def test_levels_table_of_the_kit_xor2_has_no_inner_nets():
+    assert sizing.levels_vectors(sizing.KIT_XOR2) == [
+        "v(a1)", "v(b1)", "v(x1)", "i(vcell1)", "i(vdrive1)", "i(vpin_a1)", "i(vpin_b1)"]
+
+
+# ----------------------------------------------------------------------
+# Figure of merit
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("slow_delay, typical_delay", [(2e-9, 1e-9), (1e-9, 2e-9)])
+def test_edp_takes_the_slow_delay_and_the_typical_energy(slow_delay, typical_delay):
+    slow = {"worst": {"delay": slow_delay}, "energy": 300e-15}
+    typical = {"worst": {"delay": typical_delay}, "energy": 100e-15}
+    assert sizing.edp(slow, typical) == pytest.approx(slow_delay * 1e9 * 100)

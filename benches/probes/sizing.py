@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# sizing.py  adder sizing probes, patterns and levels benches
+# sizing.py  adder and XOR2 sizing probes, patterns and levels benches
 # ----------------------------------------------------------------------
 
 import argparse
@@ -32,7 +32,9 @@ STEP         = 10e-12        # maximum step, patterns bench
 HOLD         = 20e-9         # levels bench, each vector
 LEVEL_STEP   = 50e-12        # maximum step, levels bench
 LEVEL_MARGIN = 0.05          # of the supply, outputs after each hold
-WIDTH_LIMITS = {"n": (0.42, 1.12), "p": (0.74, 1.50)}   # um, one finger
+WIDTH_LIMITS = {"n": (0.42, 1.12), "p": (0.74, 1.50)}   # um, one finger, adders
+XOR2_LIMITS  = {"n": (0.15, 0.96), "p": (0.15, 1.24)}   # um, single height
+GRID         = 0.005         # um, device widths
 TIME_LIMIT   = 3600          # s of one ngspice run
 DIGITS       = 15            # of each value in the waveform tables
 
@@ -80,52 +82,72 @@ SEQUENCE = ("000 001 000 010 000 011 000 100 000 101 000 110 000 111 001 010 "
             "100 111 101 110 101 111 110 111 000")
 
 
+# Vectors are A B. The two patterns make each of the 12 transitions of a
+# two-input cell exactly once, and the sequence enters every vector from each
+# of the other three.
+XOR2_PATTERNS = (
+    "00 01 11 10 00 11",
+    "00 10 01 10 11 01",
+)
+XOR2_SEQUENCE = "00 01 00 10 00 11 01 10 01 11 10 11 00"
+
+WORDS = {2: "two", 3: "three", 4: "four", 8: "eight"}
+
+
 class ProbeError(Exception):
     pass
 
 
-def vectors(text):
+def vectors(text, bits=3):
     found = text.split()
     for vector in found:
-        if not re.fullmatch(r"[01]{3}", vector):
-            raise ProbeError(f"input vector {vector!r} is not three bits")
+        if not re.fullmatch(rf"[01]{{{bits}}}", vector):
+            raise ProbeError(f"input vector {vector!r} is not {WORDS[bits]} bits")
     return [int(vector, 2) for vector in found]
 
 
-def pattern_transitions(patterns):
+def pattern_transitions(patterns, bits=3):
     """The (from, to) pairs of the closed patterns, refused if any pair is missing or repeated."""
     pairs = []
     for text in patterns:
-        codes = vectors(text)
-        if sorted(set(codes)) != list(range(8)):
-            raise ProbeError(f"pattern {text!r} does not hold all eight vectors")
+        codes = vectors(text, bits)
+        if sorted(set(codes)) != list(range(2 ** bits)):
+            raise ProbeError(f"pattern {text!r} does not hold all {WORDS[2 ** bits]} vectors")
         pairs += [(codes[i - 1], codes[i]) for i in range(len(codes))]
     return pairs
 
 
-def sequence_transitions(text):
-    codes = vectors(text)
+def sequence_transitions(text, bits=3):
+    codes = vectors(text, bits)
     return [(codes[i - 1], codes[i]) for i in range(1, len(codes))]
 
 
-def check_cover(pairs, what):
-    every = {(u, v) for u in range(8) for v in range(8) if u != v}
+def check_cover(pairs, what, bits=3):
+    count = 2 ** bits
+    every = {(u, v) for u in range(count) for v in range(count) if u != v}
     if len(pairs) != len(every) or set(pairs) != every:
         missing = sorted(every - set(pairs))
-        raise ProbeError(f"{what}: {len(pairs)} transitions, {len(missing)} of 56 missing "
-                         f"or some repeated or standing")
+        raise ProbeError(f"{what}: {len(pairs)} transitions, {len(missing)} of {len(every)} "
+                         f"missing or some repeated or standing")
 
 
 # ----------------------------------------------------------------------
 # Cells and logic
 # ----------------------------------------------------------------------
 
-def bit(code, pin):
-    return (code >> {"A": 2, "B": 1, "CI": 0}[pin]) & 1
+INPUTS      = ("A", "B", "CI")
+XOR2_INPUTS = ("A", "B")
+
+
+def bit(code, pin, inputs=INPUTS):
+    return (code >> (len(inputs) - 1 - inputs.index(pin))) & 1
 
 
 def logic(net, code, function="adder"):
     """Expected level of an output or inner net of a cell with the given function."""
+    if function == "xor2":
+        a, b = bit(code, "A", XOR2_INPUTS), bit(code, "B", XOR2_INPUTS)
+        return {"X": a ^ b, "XN": 1 - (a ^ b), "D": 1 - b}[net]
     a, b, c = bit(code, "A"), bit(code, "B"), bit(code, "CI")
     s = a ^ b ^ c
     co = int(a + b + c >= 2) if function == "adder" else a & c
@@ -144,19 +166,31 @@ class Cell:
     inverters: tuple = ()       # (role, NMOS, PMOS) of each sized inverter
     held: tuple = ()            # (wn, wp) of the inverters past the third, unless given
     schematic: str = ""         # repo-relative netlist, else cells/NAME/NAME.spice
-    function: str = "adder"     # adder, or swapped (CO = A & CI)
+    function: str = "adder"     # adder, swapped (CO = A & CI) or xor2
     watch: tuple = ()           # (net, vector) whose level is reported at each entry
+    inputs: tuple = INPUTS
+    patterns: tuple = PATTERNS
+    sequence: str = SEQUENCE
+    limits: tuple = tuple(WIDTH_LIMITS.items())
+    kit: bool = False           # subcircuit of the kit's cell netlist
+    ports: tuple = ()           # subcircuit ports, else inputs, outputs, VDD and VSS
 
     @property
     def gated(self):
-        return self.function == "adder"
+        return self.function in ("adder", "xor2")
 
     @property
     def benches(self):
         return ("patterns", "levels") if self.gated else ("levels",)
 
+    @property
+    def bits(self):
+        return len(self.inputs)
 
-INPUTS = ("A", "B", "CI")
+    @property
+    def port_order(self):
+        return self.ports or (*self.inputs, *self.outputs, "VDD", "VSS")
+
 
 # MID, Sum and Cout inverters of the SERF adder, NMOS then PMOS
 INVERTERS = (("mid", "XN3", "XP3"), ("sum", "XN7", "XP7"), ("cout", "XN8", "XP8"))
@@ -168,6 +202,10 @@ INVERTERS_9B  = (("mid", "XN3", "XP3"), ("sum", "XN7", "XP7"), ("cout", "XN8", "
                  ("gxnor", "XN4", "XP4"))
 INVERTERS_13A = (("mid", "XN3", "XP3"), ("sum", "XN6", "XP6"), ("cout", "XN7", "XP7"))
 
+# Inner inverter on B, pass devices gated by A and restoring inverter of the
+# XOR2. The pass pair is not an inverter, but it is sized as one NMOS and one PMOS.
+PAIRS_XOR2 = (("inner", "XN1", "XP1"), ("pass", "XN2", "XP2"), ("restore", "XN3", "XP3"))
+
 SERF    = Cell("oxa_fa18a_1", "fa18a",      ("S_N", "CO_N"), ("MID", "SUM", "CARRY"), INVERTERS)
 MIRROR  = Cell("oxa_fa28_1",  "oxa_fa28_1", ("S", "CO"),     ("S_N", "CO_N"))
 FA9B    = Cell("oxa_fa9b_1",  "fa9b",       ("S_N", "CO_N"), ("MID", "SUM", "CARRY", "D"),
@@ -177,15 +215,25 @@ FA13A   = Cell("oxa_fa13a_1", "fa13a",      ("S_N", "CO_N"), ("MID", "SUM", "CAR
 SWAPPED = Cell("oxa_fa13a_1", "fa13a-swapped", ("S_N", "CO_N"), ("MID", "SUM", "CARRY"),
                schematic="tests/faults/oxa_fa13a_1_swapped.spice", function="swapped",
                watch=(("SUM", 0b111),))
+XOR2    = Cell("oxa_xor2_1",  "xor2",       ("X",),          ("XN", "D"), PAIRS_XOR2,
+               schematic="benches/probes/oxa_xor2_1.spice", function="xor2",
+               inputs=XOR2_INPUTS, patterns=XOR2_PATTERNS, sequence=XOR2_SEQUENCE,
+               limits=tuple(XOR2_LIMITS.items()))
+KIT_XOR2 = Cell("sg13g2_xor2_1", "sg13g2_xor2_1", ("X",),    (), function="xor2",
+                inputs=XOR2_INPUTS, patterns=XOR2_PATTERNS, sequence=XOR2_SEQUENCE, kit=True,
+                ports=("X", "A", "B", "VDD", "VSS"))
 
-SIZED = {cell.tag: cell for cell in (SERF, FA9B, FA13A)}
-FIXED = {"fa28": MIRROR, "fa13a-swapped": SWAPPED}
+SIZED = {cell.tag: cell for cell in (SERF, FA9B, FA13A, XOR2)}
+FIXED = {"fa28": MIRROR, "fa13a-swapped": SWAPPED, "sg13g2_xor2_1": KIT_XOR2}
 
 
-def check_width(kind, width):
-    low, high = WIDTH_LIMITS[kind]
+def check_width(kind, width, limits=WIDTH_LIMITS):
+    """A width within the limits of its device kind and on the 5 nm grid."""
+    low, high = dict(limits)[kind]
     if not low - 1e-9 <= width <= high + 1e-9:
         raise ProbeError(f"{kind.upper()}MOS width {width} um outside {low} to {high} um")
+    if abs(width / GRID - round(width / GRID)) > 1e-6:
+        raise ProbeError(f"{kind.upper()}MOS width {width} um off the {GRID * 1000:.0f} nm grid")
     return width
 
 
@@ -203,8 +251,10 @@ class Case:
 
 
 def parse_case(text):
-    """fa28, fa13a-swapped, or CELL:WN/WP for the MID, Sum and Cout inverters alike, or
-    CELL:WN/WP,WN/WP,WN/WP for each (fa9b takes a fourth pair, its G-XNOR inverter)."""
+    """fa28, fa13a-swapped, sg13g2_xor2_1, or CELL:WN/WP for three pairs alike, or
+    CELL:WN/WP,WN/WP,WN/WP for each (fa9b takes a fourth pair, its G-XNOR inverter).
+    The pairs are the MID, Sum and Cout inverters of an adder, and the inner
+    inverter, pass devices and restoring inverter of xor2."""
     if text in FIXED:
         return Case(FIXED[text])
     match = re.fullmatch(r"([a-z0-9]+):(.+)", text)
@@ -224,7 +274,7 @@ def parse_case(text):
             wn, wp = (float(value) for value in pair.split("/"))
         except ValueError:
             raise ProbeError(f"case {text!r}: {pair!r} is not WN/WP in um") from None
-        widths.append((check_width("n", wn), check_width("p", wp)))
+        widths.append((check_width("n", wn, cell.limits), check_width("p", wp, cell.limits)))
     widths += cell.held[len(widths) - 3:]
     return Case(cell, tuple(widths))
 
@@ -236,9 +286,25 @@ def subckt_ports(text, name):
     return tuple(port.upper() for port in match.group(1).split())
 
 
+def kit_netlist():
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise ProbeError("PDK_ROOT must point at the PDK installation")
+    cells = Path(kit) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not cells.is_file():
+        raise ProbeError(f"no kit cell netlist {cells}")
+    return cells
+
+
 def netlist(case, cells=None):
-    """The cell's schematic, with the inverter widths of the case written in."""
-    if case.cell.schematic:
+    """The cell's schematic, with the inverter widths of the case written in.
+
+    A kit cell is read from the kit's netlist, which every bench includes, so
+    only a comment is returned for it.
+    """
+    if case.cell.kit:
+        path = kit_netlist()
+    elif case.cell.schematic:
         path = ROOT / case.cell.schematic
     else:
         path = Path(cells or CELLS) / case.cell.name / f"{case.cell.name}.spice"
@@ -246,8 +312,10 @@ def netlist(case, cells=None):
         raise ProbeError(f"no schematic {path}")
     text = path.read_text()
     ports = subckt_ports(text, case.cell.name)
-    if ports != (*INPUTS, *case.cell.outputs, "VDD", "VSS"):
+    if ports != case.cell.port_order:
         raise ProbeError(f"{case.cell.name} ports are {' '.join(ports)}")
+    if case.cell.kit:
+        return f"* {case.cell.name} is read from the kit's cell netlist\n", ports
     if not case.widths:
         return text, ports
     if len(case.widths) != len(case.cell.inverters):
@@ -279,9 +347,9 @@ def number(value):
     return f"{value:.9g}"
 
 
-def driver_pwl(codes, pin, vdd, period):
+def driver_pwl(codes, pin, vdd, period, inputs=INPUTS):
     """Waveform at a driver's input, the complement of the pin, from one vector a period."""
-    level = [vdd * (1 - bit(code, pin)) for code in codes]
+    level = [vdd * (1 - bit(code, pin, inputs)) for code in codes]
     points = [(0.0, level[0])]
     for k in range(1, len(codes)):
         if level[k] != level[k - 1]:
@@ -291,12 +359,7 @@ def driver_pwl(codes, pin, vdd, period):
 
 
 def header(title, corner, dut):
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise ProbeError("PDK_ROOT must point at the PDK installation")
-    cells = Path(kit) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not cells.is_file():
-        raise ProbeError(f"no kit cell netlist {cells}")
+    cells = kit_netlist()
     return [
         title,
         "",
@@ -324,18 +387,20 @@ def bench(cell, k, codes, corner, period, sense):
     def name(net):
         return f"{net.lower()}{k}"
 
-    ports = [name(pin) for pin in (*INPUTS, *cell.outputs)] + [f"vdd{k}", "0"]
-    lines = ["", f"X{k} {' '.join(ports)} {cell.name}"]
+    nets = {pin: name(pin) for pin in (*cell.inputs, *cell.outputs)}
+    nets.update(VDD=f"vdd{k}", VSS="0")
+    lines = ["", f"X{k} {' '.join(nets[port] for port in cell.port_order)} {cell.name}"]
     lines += [f"cl_{name(out)} {name(out)} 0 {number(LOAD)}" for out in cell.outputs]
     lines += [f"vcell{k} vdd{k} 0 {number(corner.vdd)}",
               f"vdrive{k} vdrv{k} 0 {number(corner.vdd)}"]
-    for pin in INPUTS:
+    for pin in cell.inputs:
         net = name(pin)
         pad = f"{net}_d" if sense else net
+        wave = driver_pwl(codes, pin, corner.vdd, period, cell.inputs)
         lines.append(f"xd_{net} {pad} in_{net} vdrv{k} 0 {DRIVER}")
         if sense:
             lines.append(f"vpin_{net} {pad} {net} 0")
-        lines.append(f"vin_{net} in_{net} 0 pwl({driver_pwl(codes, pin, corner.vdd, period)})")
+        lines.append(f"vin_{net} in_{net} 0 pwl({wave})")
     for source in (f"vcell{k}", f"vdrive{k}"):
         lines += [f"hq_{source} q_{source} 0 {source} 1", f"aq_{source} q_{source} qc_{source} charge"]
     return lines
@@ -351,29 +416,39 @@ def control(saved, stop, step, data):
             "echo \"run complete\"", ".endc", "", ".end", ""]
 
 
+def patterns_vectors(cell):
+    saved = []
+    for k in range(1, len(cell.patterns) + 1):
+        saved += [f"v({pin.lower()}{k})" for pin in (*cell.inputs, *cell.outputs)]
+        saved += [f"v(qc_vcell{k})", f"v(qc_vdrive{k})"]
+    return saved
+
+
 def patterns_deck(case, corner):
     cell = case.cell
     lines = header(f"sizing patterns: {case.label} at {corner.name}", corner, dut_path(case))
-    saved, stop = [], 0.0
-    for k, text in enumerate(PATTERNS, 1):
-        codes = vectors(text) * CYCLES
+    stop = 0.0
+    for k, text in enumerate(cell.patterns, 1):
+        codes = vectors(text, cell.bits) * CYCLES
         lines += ["", f"* pattern {k}: {text}"]
         lines += bench(cell, k, codes, corner, PERIOD, sense=False)
-        saved += [f"v({pin.lower()}{k})" for pin in (*INPUTS, *cell.outputs)]
-        saved += [f"v(qc_vcell{k})", f"v(qc_vdrive{k})"]
         stop = max(stop, len(codes) * PERIOD)
-    return "\n".join(lines + control(saved, stop, STEP, "patterns.txt")), stop
+    return "\n".join(lines + control(patterns_vectors(cell), stop, STEP, "patterns.txt")), stop
+
+
+def levels_vectors(cell):
+    saved = [f"v({pin.lower()}1)" for pin in (*cell.inputs, *cell.outputs)]
+    saved += [f"v(x1.{net.lower()})" for net in cell.inner]
+    return saved + ["i(vcell1)", "i(vdrive1)"] + [f"i(vpin_{pin.lower()}1)" for pin in cell.inputs]
 
 
 def levels_deck(case, corner):
     cell = case.cell
-    codes = vectors(SEQUENCE)
+    codes = vectors(cell.sequence, cell.bits)
     lines = header(f"sizing levels: {case.label} at {corner.name}", corner, dut_path(case))
-    lines += ["", f"* sequence: {SEQUENCE}"]
+    lines += ["", f"* sequence: {cell.sequence}"]
     lines += bench(cell, 1, codes, corner, HOLD, sense=True)
-    saved = [f"v({pin.lower()}1)" for pin in (*INPUTS, *cell.outputs)]
-    saved += [f"v(x1.{net.lower()})" for net in cell.inner]
-    saved += ["i(vcell1)", "i(vdrive1)"] + [f"i(vpin_{pin.lower()}1)" for pin in INPUTS]
+    saved = levels_vectors(cell)
     stop = len(codes) * HOLD
     return "\n".join(lines + control(saved, stop, LEVEL_STEP, "levels.txt")), stop
 
@@ -438,11 +513,11 @@ def crossings(time, values, level, rising, start, stop):
 # Measurements
 # ----------------------------------------------------------------------
 
-def name_of(code):
-    return format(code, "03b")
+def name_of(code, bits=3):
+    return format(code, f"0{bits}b")
 
 
-def transition_delays(time, pins, outputs, codes, start, period, vdd, cell_outputs):
+def transition_delays(time, pins, outputs, codes, start, period, vdd, cell):
     """Delay of every output edge of one cycle, and the outputs that missed their level.
 
     pins and outputs map a pin or output name to its waveform. codes is the
@@ -455,23 +530,23 @@ def transition_delays(time, pins, outputs, codes, start, period, vdd, cell_outpu
         t0 = start + j * period
         t1 = t0 + period
         entries = []
-        for pin in INPUTS:
-            if bit(code, pin) == bit(previous, pin):
+        before, after = name_of(previous, cell.bits), name_of(code, cell.bits)
+        for pin in cell.inputs:
+            if bit(code, pin, cell.inputs) == bit(previous, pin, cell.inputs):
                 continue
-            found = crossings(time, pins[pin], half, bit(code, pin) == 1, t0, t1)
+            found = crossings(time, pins[pin], half, bit(code, pin, cell.inputs) == 1, t0, t1)
             if not found:
-                raise ProbeError(f"input {pin} does not switch on {name_of(previous)} to "
-                                 f"{name_of(code)} at {t0:.4e} s")
+                raise ProbeError(f"input {pin} does not switch on {before} to {after} "
+                                 f"at {t0:.4e} s")
             entries.append(found[-1])
         if not entries:
-            raise ProbeError(f"no input switches on {name_of(previous)} to {name_of(code)}")
+            raise ProbeError(f"no input switches on {before} to {after}")
         last_input = max(entries)
-        for out in cell_outputs:
-            high = logic(out, code)
-            arc = {"output": out, "edge": "rise" if high else "fall",
-                   "from": name_of(previous), "to": name_of(code)}
+        for out in cell.outputs:
+            high = logic(out, code, cell.function)
+            arc = {"output": out, "edge": "rise" if high else "fall", "from": before, "to": after}
             final = value_at(time, outputs[out], t1)
-            if logic(out, previous) == high:
+            if logic(out, previous, cell.function) == high:
                 against = crossings(time, outputs[out], half, not high, t0, t1)
                 if against:
                     glitches.append(arc)
@@ -499,13 +574,13 @@ def measure_patterns(columns, cell, vdd):
     time = columns["time"]
     delays, misses, glitches = [], [], []
     energy_cell = energy_drive = 0.0
-    for k, text in enumerate(PATTERNS, 1):
-        codes = vectors(text)
+    for k, text in enumerate(cell.patterns, 1):
+        codes = vectors(text, cell.bits)
         cycle = len(codes) * PERIOD
-        pins = {pin: columns[f"v({pin.lower()}{k})"] for pin in INPUTS}
+        pins = {pin: columns[f"v({pin.lower()}{k})"] for pin in cell.inputs}
         outs = {out: columns[f"v({out.lower()}{k})"] for out in cell.outputs}
         found, missed, glitched = transition_delays(time, pins, outs, codes, cycle, PERIOD, vdd,
-                                                    cell.outputs)
+                                                    cell)
         for item in found + missed + glitched:
             item["pattern"] = k
         delays += found
@@ -538,10 +613,11 @@ def measure_patterns(columns, cell, vdd):
     }
 
 
-def measure_levels(columns, cell, vdd, sequence=SEQUENCE):
-    """Levels and currents at the end of each hold of the sequence."""
+def measure_levels(columns, cell, vdd, sequence=None):
+    """Levels and currents at the end of each hold of the sequence, the cell's own unless given."""
     time = columns["time"]
-    codes = vectors(sequence)
+    bits = cell.bits
+    codes = vectors(sequence or cell.sequence, bits)
     nets = {out: columns[f"v({out.lower()}1)"] for out in cell.outputs}
     nets.update({net: columns[f"v(x1.{net.lower()})"] for net in cell.inner})
     low_limit, high_limit = LEVEL_MARGIN * vdd, (1 - LEVEL_MARGIN) * vdd
@@ -553,8 +629,8 @@ def measure_levels(columns, cell, vdd, sequence=SEQUENCE):
         for net, values in nets.items():
             level = value_at(time, values, t)
             high = logic(net, code, cell.function)
-            entry = {"level": level, "to": name_of(code),
-                     "from": name_of(codes[k - 1]) if k else "op"}
+            entry = {"level": level, "to": name_of(code, bits),
+                     "from": name_of(codes[k - 1], bits) if k else "op"}
             if net in cell.outputs:
                 bad = level < high_limit if high else level > low_limit
                 if bad:
@@ -566,9 +642,9 @@ def measure_levels(columns, cell, vdd, sequence=SEQUENCE):
             if not high and (worst_low[net] is None or level > worst_low[net]["level"]):
                 worst_low[net] = entry
         if k:
-            pins = sum(value_at(time, columns[f"i(vpin_{pin.lower()}1)"], t) for pin in INPUTS)
+            pins = sum(value_at(time, columns[f"i(vpin_{pin.lower()}1)"], t) for pin in cell.inputs)
             currents.append({"vdd": -value_at(time, columns["i(vcell1)"], t), "pins": pins,
-                             "to": name_of(code), "from": name_of(codes[k - 1])})
+                             "to": name_of(code, bits), "from": name_of(codes[k - 1], bits)})
     high_vdd = worst(currents, "vdd")
     low_vdd = worst([{**c, "minus": -c["vdd"]} for c in currents], "minus")
     high_pins = worst([{**c, "size": abs(c["pins"])} for c in currents], "size")
@@ -581,22 +657,22 @@ def measure_levels(columns, cell, vdd, sequence=SEQUENCE):
         "vdd_current_max": high_vdd,
         "vdd_current_min": low_vdd,
         "pin_current_max": high_pins,
-        "watch": [watch_levels(columns, net, vector, codes) for net, vector in cell.watch],
+        "watch": [watch_levels(columns, net, vector, codes, bits) for net, vector in cell.watch],
     }
 
 
-def watch_levels(columns, net, vector, codes):
+def watch_levels(columns, net, vector, codes, bits=3):
     """Lowest and highest level of an inner net at every entry into one vector."""
     time = columns["time"]
     key = f"v(x1.{net.lower()})"
     if key not in columns:
         raise ProbeError(f"no vector {key} in the levels table")
     entries = [{"level": value_at(time, columns[key], (k + 1) * HOLD),
-                "from": name_of(codes[k - 1]), "to": name_of(code)}
+                "from": name_of(codes[k - 1], bits), "to": name_of(code, bits)}
                for k, code in enumerate(codes) if k and code == vector]
     if not entries:
-        raise ProbeError(f"the sequence never enters {name_of(vector)}")
-    return {"net": net, "vector": name_of(vector), "entries": entries,
+        raise ProbeError(f"the sequence never enters {name_of(vector, bits)}")
+    return {"net": net, "vector": name_of(vector, bits), "entries": entries,
             "lowest": worst([{**e, "minus": -e["level"]} for e in entries], "minus"),
             "highest": worst(entries, "level")}
 
@@ -643,15 +719,11 @@ def run_job(case, corner_key, kind):
     folder = BUILD / case.label / corner_key / kind
     if kind == "patterns":
         deck, stop = patterns_deck(case, corner)
-        expect = [f"v(qc_vcell{k})" for k in range(1, len(PATTERNS) + 1)]
-        columns = simulate(folder, deck, "patterns.txt", stop, expect)
+        columns = simulate(folder, deck, "patterns.txt", stop, patterns_vectors(case.cell))
         result = measure_patterns(columns, case.cell, corner.vdd)
     else:
         deck, stop = levels_deck(case, corner)
-        expect = [f"v({net.lower()}1)" for net in (*INPUTS, *case.cell.outputs)]
-        expect += [f"v(x1.{net.lower()})" for net in case.cell.inner]
-        expect += ["i(vcell1)", "i(vdrive1)"] + [f"i(vpin_{pin.lower()}1)" for pin in INPUTS]
-        columns = simulate(folder, deck, "levels.txt", stop, expect)
+        columns = simulate(folder, deck, "levels.txt", stop, levels_vectors(case.cell))
         result = measure_levels(columns, case.cell, corner.vdd)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
@@ -896,7 +968,78 @@ SWEEP_13A = (
     "fa13a:0.55/0.74,0.55/0.74,0.42/0.96",
 )
 
-SWEEPS = {"sweep": SWEEP, "sweep9b": SWEEP_9B, "sweep13a": SWEEP_13A}
+# Inner inverter, pass devices and restoring inverter of the XOR2, WN/WP in um
+# Round 1 takes each pair at 0.30/0.42, 0.55/0.74 or 0.96/1.24. Rounds 2 to 8
+# move one device by one step of 0.15, 0.22, 0.30, 0.42, 0.55, 0.74, 0.96 um
+# (and 1.24 um for PMOS) from the case of least EDP so far, and end when a round
+# lowers no EDP. Round 9 takes half steps (0.18, 0.48, 0.64, 0.85 and 1.10 um
+# between them), of one device or of both devices of a pair. Because the worst
+# delay changes arc where the restoring inverter balances its two edges, round
+# 10 runs that inverter on a finer grid, and round 11 moves the other devices
+# from the least case of round 10. The kit's XOR2 is run beside them.
+SHAPES_XOR2 = ("0.3/0.42", "0.55/0.74", "0.96/1.24")
+SWEEP_XOR2 = (
+    # round 1, each pair at three sizes
+    *(f"xor2:{inner},{passing},{restore}"
+      for inner in SHAPES_XOR2 for passing in SHAPES_XOR2 for restore in SHAPES_XOR2),
+    # round 2, one step from 0.3/0.42,0.96/1.24,0.55/0.74
+    "xor2:0.22/0.42,0.96/1.24,0.55/0.74", "xor2:0.42/0.42,0.96/1.24,0.55/0.74",
+    "xor2:0.3/0.3,0.96/1.24,0.55/0.74",   "xor2:0.3/0.55,0.96/1.24,0.55/0.74",
+    "xor2:0.3/0.42,0.74/1.24,0.55/0.74",  "xor2:0.3/0.42,0.96/0.96,0.55/0.74",
+    "xor2:0.3/0.42,0.96/1.24,0.42/0.74",  "xor2:0.3/0.42,0.96/1.24,0.74/0.74",
+    "xor2:0.3/0.42,0.96/1.24,0.55/0.55",  "xor2:0.3/0.42,0.96/1.24,0.55/0.96",
+    # round 3, one step from 0.3/0.42,0.96/1.24,0.55/0.96
+    "xor2:0.22/0.42,0.96/1.24,0.55/0.96", "xor2:0.42/0.42,0.96/1.24,0.55/0.96",
+    "xor2:0.3/0.3,0.96/1.24,0.55/0.96",   "xor2:0.3/0.55,0.96/1.24,0.55/0.96",
+    "xor2:0.3/0.42,0.74/1.24,0.55/0.96",  "xor2:0.3/0.42,0.96/0.96,0.55/0.96",
+    "xor2:0.3/0.42,0.96/1.24,0.42/0.96",  "xor2:0.3/0.42,0.96/1.24,0.74/0.96",
+    "xor2:0.3/0.42,0.96/1.24,0.55/1.24",
+    # round 4, one step from 0.3/0.3,0.96/1.24,0.55/0.96
+    "xor2:0.22/0.3,0.96/1.24,0.55/0.96",  "xor2:0.42/0.3,0.96/1.24,0.55/0.96",
+    "xor2:0.3/0.22,0.96/1.24,0.55/0.96",  "xor2:0.3/0.3,0.74/1.24,0.55/0.96",
+    "xor2:0.3/0.3,0.96/0.96,0.55/0.96",   "xor2:0.3/0.3,0.96/1.24,0.42/0.96",
+    "xor2:0.3/0.3,0.96/1.24,0.74/0.96",   "xor2:0.3/0.3,0.96/1.24,0.55/1.24",
+    # round 5, one step from 0.22/0.3,0.96/1.24,0.55/0.96
+    "xor2:0.15/0.3,0.96/1.24,0.55/0.96",  "xor2:0.22/0.22,0.96/1.24,0.55/0.96",
+    "xor2:0.22/0.3,0.74/1.24,0.55/0.96",  "xor2:0.22/0.3,0.96/0.96,0.55/0.96",
+    "xor2:0.22/0.3,0.96/1.24,0.42/0.96",  "xor2:0.22/0.3,0.96/1.24,0.74/0.96",
+    "xor2:0.22/0.3,0.96/1.24,0.55/0.74",  "xor2:0.22/0.3,0.96/1.24,0.55/1.24",
+    # round 6, one step from 0.15/0.3,0.96/1.24,0.55/0.96
+    "xor2:0.15/0.22,0.96/1.24,0.55/0.96", "xor2:0.15/0.42,0.96/1.24,0.55/0.96",
+    "xor2:0.15/0.3,0.74/1.24,0.55/0.96",  "xor2:0.15/0.3,0.96/0.96,0.55/0.96",
+    "xor2:0.15/0.3,0.96/1.24,0.42/0.96",  "xor2:0.15/0.3,0.96/1.24,0.74/0.96",
+    "xor2:0.15/0.3,0.96/1.24,0.55/0.74",  "xor2:0.15/0.3,0.96/1.24,0.55/1.24",
+    # round 7, one step from 0.15/0.22,0.96/1.24,0.55/0.96
+    "xor2:0.15/0.15,0.96/1.24,0.55/0.96", "xor2:0.15/0.22,0.74/1.24,0.55/0.96",
+    "xor2:0.15/0.22,0.96/0.96,0.55/0.96", "xor2:0.15/0.22,0.96/1.24,0.42/0.96",
+    "xor2:0.15/0.22,0.96/1.24,0.74/0.96", "xor2:0.15/0.22,0.96/1.24,0.55/0.74",
+    "xor2:0.15/0.22,0.96/1.24,0.55/1.24",
+    # round 8, one step from 0.15/0.15,0.96/1.24,0.55/0.96
+    "xor2:0.22/0.15,0.96/1.24,0.55/0.96", "xor2:0.15/0.15,0.74/1.24,0.55/0.96",
+    "xor2:0.15/0.15,0.96/0.96,0.55/0.96", "xor2:0.15/0.15,0.96/1.24,0.42/0.96",
+    "xor2:0.15/0.15,0.96/1.24,0.74/0.96", "xor2:0.15/0.15,0.96/1.24,0.55/0.74",
+    "xor2:0.15/0.15,0.96/1.24,0.55/1.24",
+    # round 9, half steps from 0.15/0.15,0.96/1.24,0.55/0.96
+    "xor2:0.18/0.15,0.96/1.24,0.55/0.96", "xor2:0.15/0.18,0.96/1.24,0.55/0.96",
+    "xor2:0.18/0.18,0.96/1.24,0.55/0.96", "xor2:0.15/0.15,0.85/1.24,0.55/0.96",
+    "xor2:0.15/0.15,0.96/1.1,0.55/0.96",  "xor2:0.15/0.15,0.85/1.1,0.55/0.96",
+    "xor2:0.15/0.15,0.96/1.24,0.48/0.96", "xor2:0.15/0.15,0.96/1.24,0.64/0.96",
+    "xor2:0.15/0.15,0.96/1.24,0.55/0.85", "xor2:0.15/0.15,0.96/1.24,0.55/1.1",
+    "xor2:0.15/0.15,0.96/1.24,0.48/0.85", "xor2:0.15/0.15,0.96/1.24,0.48/1.1",
+    "xor2:0.15/0.15,0.96/1.24,0.64/0.85", "xor2:0.15/0.15,0.96/1.24,0.64/1.1",
+    # round 10, the restoring inverter near the balance of its two edges
+    *(f"xor2:0.15/0.15,0.96/1.24,{wn}/{wp}"
+      for wn in (0.44, 0.46, 0.48, 0.5, 0.52) for wp in (0.74, 0.77, 0.8, 0.83, 0.86, 0.89)),
+    # round 11, one step of the other devices from 0.15/0.15,0.96/1.24,0.46/0.77
+    "xor2:0.18/0.15,0.96/1.24,0.46/0.77", "xor2:0.15/0.18,0.96/1.24,0.46/0.77",
+    "xor2:0.18/0.18,0.96/1.24,0.46/0.77", "xor2:0.22/0.22,0.96/1.24,0.46/0.77",
+    "xor2:0.15/0.15,0.85/1.24,0.46/0.77", "xor2:0.15/0.15,0.96/1.1,0.46/0.77",
+    "xor2:0.15/0.15,0.85/1.1,0.46/0.77",  "xor2:0.15/0.15,0.96/0.96,0.46/0.77",
+    # reference
+    "sg13g2_xor2_1",
+)
+
+SWEEPS = {"sweep": SWEEP, "sweep9b": SWEEP_9B, "sweep13a": SWEEP_13A, "sweepxor2": SWEEP_XOR2}
 
 
 def expand(texts):
@@ -905,18 +1048,22 @@ def expand(texts):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sizing probes of the adder schematics")
+    parser = argparse.ArgumentParser(description="sizing probes of the adder and XOR2 schematics")
     parser.add_argument("cases", nargs="+",
-                        help="fa28, fa13a-swapped, CELL:WN/WP or CELL:WN/WP,WN/WP,WN/WP (MID, Sum, "
-                             "Cout) with CELL fa18a, fa9b or fa13a, fa9b:...,WN/WP (G-XNOR inverter), "
-                             "or " + ", ".join(SWEEPS))
+                        help="fa28, fa13a-swapped, sg13g2_xor2_1, CELL:WN/WP or CELL:WN/WP,WN/WP,WN/WP "
+                             "(MID, Sum, Cout) with CELL fa18a, fa9b or fa13a, fa9b:...,WN/WP (G-XNOR "
+                             "inverter), xor2:WN/WP,WN/WP,WN/WP (inner inverter, pass devices, "
+                             "restoring inverter), or " + ", ".join(SWEEPS))
     parser.add_argument("--corners", default="tt,ss", help="tt, ss or tt,ss")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
     try:
-        check_cover(pattern_transitions(PATTERNS), "patterns")
-        check_cover(sequence_transitions(SEQUENCE), "sequence")
+        for cell in (*SIZED.values(), *FIXED.values()):
+            check_cover(pattern_transitions(cell.patterns, cell.bits), f"{cell.tag} patterns",
+                        cell.bits)
+            check_cover(sequence_transitions(cell.sequence, cell.bits), f"{cell.tag} sequence",
+                        cell.bits)
         cases = []
         for text in expand(args.cases):
             case = parse_case(text)
