@@ -7,8 +7,10 @@ hand-written schematic with the kit's models at both corners of the library. For
 gives the worst delay and the energy of six input patterns, and the output levels and supply
 current after every input transition. The SERF, 9B and 13A adders keep their topology and the
 widths of their pass devices, and only their inverters are swept: the MID inverter, the Sum and
-Cout restoring inverters and, in 9B, the inner inverter of the G-XNOR. The figures come from
-the schematic without wiring, so they are starting points for the layout and not results of the
+Cout restoring inverters and, in 9B, the inner inverter of the G-XNOR. The single-height
+XOR2 oxa_xor2_1 is sized by the same probe, and at its chosen widths it is 3.5 to 4.2 times
+slower than the kit's sg13g2_xor2_1 for 20% less energy (section 7). The figures come from the
+schematic without wiring, so they are starting points for the layout and not results of the
 library.
 
 The chosen SERF widths are NMOS 0.55 um and PMOS 0.74 um in the MID inverter, 1.12 and 0.74 um
@@ -32,9 +34,10 @@ Section 6 gives the levels of the swapped 13A netlist of the lvs fault, whose SU
 
 Each case is run in two benches at each corner. The corners are those of Characterisation, section 1.1,
 typ_1p20V_25C (tt models, 1.2 V, 25 C) and slow_1p08V_125C (ss models, 1.08 V, 125 C). Both
-benches drive A, B and CI through the kit's sg13g2_inv_1, whose supply is separate from the
-cell's VDD and set to the same voltage, and each driver's input is an ideal ramp of 50 ps. The
-settings of the two benches are given in the following table.
+benches drive every input (A, B and CI of an adder, A and B of the XOR2) through the kit's
+sg13g2_inv_1, whose supply is separate from the cell's VDD and set to the same voltage, and each
+driver's input is an ideal ramp of 50 ps. The settings of the two benches are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +46,8 @@ settings of the two benches are given in the following table.
      - Patterns bench
      - Levels bench
    * - Input sequence
-     - the six patterns of section 1.2, each played four times
-     - 57 vectors that enter every vector from each of the other seven
+     - the patterns of section 1.2 (six for an adder, two for the XOR2), each played four times
+     - 57 vectors (13 for the XOR2) that enter every vector from each of the others
    * - Time per vector
      - 4 ns (250 MHz)
      - 20 ns
@@ -58,10 +61,11 @@ settings of the two benches are given in the following table.
      - Gear
      - Gear
    * - Copies of the cell
-     - six, one for each pattern, each with its own VDD and driver supply
+     - one for each pattern, each with its own VDD and driver supply
      - one, with a 0 V source in each input to read the pin current
 
-The 57-vector sequence is the one of the levels probe benches/probes/fa18a_levels.sp.
+The 57-vector sequence is the one of the levels probe benches/probes/fa18a_levels.sp. The
+13-vector sequence of the XOR2 is 00 01 00 10 00 11 01 10 01 11 10 11 00 (A B).
 
 1.2 Patterns
 ~~~~~~~~~~~~
@@ -100,6 +104,23 @@ given in the following table.
 
 One cycle of the six patterns is 56 vectors, or 224 ns.
 
+The XOR2 has four input vectors (A B) and 12 transitions. Its two patterns are built in the same
+way and make each transition exactly once in every cycle of 12 vectors, or 48 ns. They are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Vectors (A B)
+     - Length
+   * - 1
+     - 00 01 11 10 00 11
+     - 6
+   * - 2
+     - 00 10 01 10 11 01
+     - 6
+
 1.3 Delay and energy
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -107,11 +128,11 @@ Delays are taken in the second cycle of each pattern. The reference of a transit
 point of the last input pin that switches, read at the cell's pin after its driver. Each output
 whose logic value changes is timed to its last crossing of 50% in the direction of the change
 within the vector. An output that does not cross, or that ends the vector on the wrong side of
-50%, is a miss and fails the case. The worst delay is the largest over both outputs and the six
+50%, is a miss and fails the case. The worst delay is the largest over the outputs and the
 patterns. An output that crosses 50% on a transition that leaves its value unchanged is counted
 as a glitch and reported, but it does not fail the case.
 
-The cycle energy is the energy of one cycle of all six patterns. For each pattern the energy
+The cycle energy is the energy of one cycle of all the patterns. For each pattern the energy
 drawn from the cell's VDD and from the drivers' supply between the start of the second and the
 end of the fourth cycle is divided by three, and the six results are added. The charge of each
 source is integrated by the simulator with an XSPICE integrator on its current, as in the
@@ -122,13 +143,15 @@ characteriser.
 
 The levels bench reads every output and the inner nets 20 ns after each vector is entered,
 just before the next input edge. The inner nets are MID, SUM and CARRY of the SERF, 9B and 13A
-adders, D of the 9B adder (the output of its G-XNOR's inner inverter) and the stage outputs S_N
-and CO_N of the mirror adder. For each net the probe gives the lowest level of
-a one and the highest level of a zero over the 56 transitions, each with its transition. Every
+adders, D of the 9B adder (the output of its G-XNOR's inner inverter), the stage outputs S_N
+and CO_N of the mirror adder, and XN and D of the XOR2. For each net the probe gives the lowest
+level of a one and the highest level of a zero over the 56 transitions (12 for the XOR2), each
+with its transition. Every
 output must lie within 5% of its rail on every transition at both corners, at least 0.95 VDD for
 a one and at most 0.05 VDD for a zero. The inner nets are reported and not gated, because MID,
-SUM and CARRY of the pass-transistor adders are weak by design. The VDD current and the sum of the currents
-that the drivers deliver into the three input pins are read at the same point. A negative VDD
+SUM and CARRY of the pass-transistor adders and XN of the XOR2 are weak by design. The VDD
+current and the sum of the currents that the drivers deliver into the input pins are read at
+the same point. A negative VDD
 current flows back into the supply.
 
 1.5 Figure of merit
@@ -137,7 +160,8 @@ current flows back into the supply.
 Cases are compared by their energy-delay product (EDP), the worst delay at the slow corner times
 the cycle energy at the typical corner, with the energy of the cell and of the drivers together.
 It is given in fJ ns. A case can be chosen only if it has no miss and no level failure at either
-corner.
+corner. The cycle of the XOR2 holds 12 transitions against 56 for an adder, so its EDP is
+compared only with that of other two-input cells.
 
 1.6 Integration and time step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -177,9 +201,16 @@ case forms are given in the following table, with widths in um.
    * - ``fa13a-swapped``
      - the swapped 13A netlist of the lvs fault
      - the netlist as it is, levels bench only (section 6)
-   * - ``sweep``, ``sweep9b``, ``sweep13a``
-     - oxa_fa18a_1, oxa_fa9b_1, oxa_fa13a_1
-     - the cases of sections 2.2, 4.2 and 5.2
+   * - ``xor2:WN/WP,WN/WP,WN/WP``
+     - oxa_xor2_1
+     - the inner inverter, the pass devices and the restoring inverter in that order (one pair
+       sizes all three alike)
+   * - ``sg13g2_xor2_1``
+     - the kit's sg13g2_xor2_1
+     - the kit's netlist as it is
+   * - ``sweep``, ``sweep9b``, ``sweep13a``, ``sweepxor2``
+     - oxa_fa18a_1, oxa_fa9b_1, oxa_fa13a_1, oxa_xor2_1
+     - the cases of sections 2.2, 4.2, 5.2 and 7.2 (``sweepxor2`` with ``sg13g2_xor2_1``)
 
 A 9B case with one or three pairs leaves the G-XNOR's inner inverter at NMOS 0.74 um and PMOS
 1.12 um, whatever the schematic holds, so that every case names all of its widths. The devices
@@ -210,9 +241,16 @@ them is missing or has no single width.
      - XN7, XP7
      - 
 
-Widths must lie between 0.42 and 1.12 um for NMOS and between 0.74 and 1.50 um for PMOS. This
-range reaches past the widths that the template draws (0.96 um NMOS and 1.24 um PMOS, Cell
-generator, section 1.2), so that the probe can show what a wider template would gain. Every
+The six devices of the XOR2 are sized as three pairs, the inner inverter (XN1, XP1), the pass
+devices (XN2, XP2) and the restoring inverter (XN3, XP3), so every XOR2 case names all six
+widths. Its schematic is the probe's own, benches/probes/oxa_xor2_1.spice (section 7.1), and
+the kit's cell is read from the kit's cell netlist with its own port order.
+
+Adder widths must lie between 0.42 and 1.12 um for NMOS and between 0.74 and 1.50 um for PMOS.
+This range reaches past the widths that the template draws (0.96 um NMOS and 1.24 um PMOS, Cell
+generator, section 1.2), so that the probe can show what a wider template would gain. XOR2
+widths must lie between 0.15 and 0.96 um for NMOS and between 0.15 and 1.24 um for PMOS, the
+widths that the generator draws in single height. Every width must lie on the 5 nm grid. Every
 device has one finger, and the other devices keep the widths of the schematic.
 
 Each run has its own folder, build/probes/sizing/CASE/CORNER/BENCH, with the kit's .spiceinit and
@@ -222,7 +260,8 @@ It exits with 1 when a case has a miss or a level failure and with 2 on a wrong 
 The levels of ``fa13a-swapped`` do not count towards the exit code. An ngspice error line, a run
 that does not finish, a missing or garbled waveform file and an input that does not switch stop
 it with an error. tests/test_sizing.py tests the measurements on made-up waveforms (limits, worst
-picks in both orders, broken tables) and the case forms and inverter maps of every cell.
+picks in both orders, broken tables) and the case forms and inverter maps of every cell,
+including the XOR2's patterns, width limits, grid, ports and figure of merit.
 
 2. SERF adder
 -------------
@@ -1324,7 +1363,369 @@ SUM reaches 1.07 V. Entered from 010 or 100, SUM keeps the one that XP4 gave it.
 still reads as a one. These two S_N levels are the only output levels off their rails, and
 CO_N follows the swapped function within 5% of its rails on every transition.
 
-7. Open points
+7. XOR2 cell
+------------
+
+7.1 Schematic
+~~~~~~~~~~~~~
+
+oxa_xor2_1 is a single-height cell (3.78 um, the kit's CoreSite) that gives X = A ^ B from six
+devices with one finger each and L 0.13 um. An INV XNOR module with IN1 = A and IN2 = B gives
+XN = A xnor B. Its inner inverter (XN1, XP1) gives D from B, XN2 passes B to XN while A is 1, and
+XP2 passes D to XN while A is 0. A restoring inverter (XN3, XP3) gives X from XN. The library
+has no cells/oxa_xor2_1 yet, so the probe reads its own schematic, benches/probes/oxa_xor2_1.spice,
+with the ports A, B, X, VDD and VSS. Its widths are the chosen ones of section 7.3 and are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - NMOS W (um)
+     - PMOS W (um)
+   * - INV XNOR inner inverter, D
+     - XN1, XP1
+     - 0.15
+     - 0.15
+   * - INV XNOR pass devices, XN
+     - XN2, XP2
+     - 0.96
+     - 1.24
+   * - Restoring inverter, X
+     - XN3, XP3
+     - 0.46
+     - 0.77
+
+XN is weak in two of the four vectors. In 11 XN2 passes the one of B, and XN stops a threshold
+below VDD (0.87 V at the typical corner). In 01 XP2 passes the zero of D, and XN stops a
+threshold above VSS (0.34 V). A drives only the gates of the pass devices. B drives the gates of
+the inner inverter and the source of XN2, so while A is 1 its driver also charges XN and the
+gates of the restoring inverter.
+
+7.2 Sweep
+~~~~~~~~~
+
+Round 1 took each of the three pairs at NMOS and PMOS widths of 0.30/0.42, 0.55/0.74 or
+0.96/1.24 um, 27 cases. Rounds 2 to 8 moved one device by one step of 0.15, 0.22, 0.30, 0.42,
+0.55, 0.74 and 0.96 um (and 1.24 um for PMOS), starting from the case of least EDP so far, and
+the search on these steps ended at round 8. Round 9 took half steps (0.18, 0.48, 0.64, 0.85 and
+1.10 um) of one device or of both devices of a pair, and lowered no EDP. The worst delay changes
+from one arc to another where the restoring inverter balances them, and a step of one device
+leaves that balance. Round 10 therefore ran the restoring inverter on a grid of NMOS 0.44 to
+0.52 um in steps of 0.02 um and PMOS 0.74 to 0.89 um in steps of 0.03 um, and round 11 moved
+the other four devices from the least case of round 10. No width past the limits of section 1.7
+was probed.
+
+The rounds were run one at a time by a scratch script that called the probe, and every case was
+then run again with both benches by the command below. Sixteen further restoring inverters,
+tried by hand during the search and not in the sweep, gave 158.7 fJ ns or more.
+
+The table is from ``taskset -c 2-5 benches/probes/sizing.py sweepxor2 --jobs 4``, run on
+2026-12-20 from 14:40 UTC over commit 0952d3f with a clean working tree (6 minutes on four cores
+of a machine shared with other jobs). The kit's cell of section 7.3 comes from the same run. The
+results are given in the following table, where Inner, Pass and Restore give WN/WP in um,
+delays are in ps, energies in fJ and the EDP in fJ ns. The worst arcs name the edge of X and the
+transition (A B) of the worst delay at each corner, and the last column counts misses and level
+failures at both corners.
+
+=====  =========  =========  =========  =========  ==========  ==========  ===========  =====  ================================  =====
+Round  Inner      Pass       Restore    Delay typ  Delay slow  Energy typ  Energy slow  EDP    Worst arcs, typ and slow          Fails
+=====  =========  =========  =========  =========  ==========  ==========  ===========  =====  ================================  =====
+1      0.30/0.42  0.30/0.42  0.30/0.42  852        1678        141.3       107.1        237.0  X rise 00 to 01, X fall 10 to 11  0
+1      0.30/0.42  0.30/0.42  0.55/0.74  745        1471        187.8       136.8        276.1  X rise 00 to 01, X fall 10 to 11  0
+1      0.30/0.42  0.30/0.42  0.96/1.24  822        1629        291.1       198.6        474.3  X rise 00 to 01, X rise 00 to 01  0
+1      0.30/0.42  0.55/0.74  0.30/0.42  718        1354        144.7       112.6        195.9  X rise 00 to 01, X rise 00 to 01  0
+1      0.30/0.42  0.55/0.74  0.55/0.74  582        1108        179.0       134.9        198.3  X rise 00 to 01, X rise 00 to 01  0
+1      0.30/0.42  0.55/0.74  0.96/1.24  576        1114        253.1       182.7        282.0  X rise 00 to 01, X rise 00 to 01  0
+1      0.30/0.42  0.96/1.24  0.30/0.42  651        1219        156.7       124.0        191.1  X rise 00 to 01, X rise 00 to 01  0
+1      0.30/0.42  0.96/1.24  0.55/0.74  503        950         183.9       141.6        174.6  X rise 00 to 01, X rise 00 to 01  0
+1      0.30/0.42  0.96/1.24  0.96/1.24  463        886         239.9       178.3        212.5  X rise 00 to 01, X rise 00 to 01  0
+1      0.55/0.74  0.30/0.42  0.30/0.42  851        1678        151.9       115.5        254.9  X rise 00 to 01, X fall 10 to 11  0
+1      0.55/0.74  0.30/0.42  0.55/0.74  744        1471        198.4       145.2        291.8  X rise 00 to 01, X fall 10 to 11  0
+1      0.55/0.74  0.30/0.42  0.96/1.24  820        1625        301.7       207.0        490.3  X rise 00 to 01, X rise 00 to 01  0
+1      0.55/0.74  0.55/0.74  0.30/0.42  715        1348        155.2       121.1        209.2  X rise 00 to 01, X rise 00 to 01  0
+1      0.55/0.74  0.55/0.74  0.55/0.74  579        1101        189.6       143.3        208.8  X rise 00 to 01, X rise 00 to 01  0
+1      0.55/0.74  0.55/0.74  0.96/1.24  572        1106        263.7       191.2        291.6  X rise 00 to 01, X rise 00 to 01  0
+1      0.55/0.74  0.96/1.24  0.30/0.42  644        1207        167.2       132.5        201.8  X rise 00 to 01, X rise 00 to 01  0
+1      0.55/0.74  0.96/1.24  0.55/0.74  496        936         194.4       150.1        182.0  X rise 00 to 01, X rise 00 to 01  0
+1      0.55/0.74  0.96/1.24  0.96/1.24  454        870         250.5       186.7        217.9  X rise 00 to 01, X rise 00 to 01  0
+1      0.96/1.24  0.30/0.42  0.30/0.42  851        1679        170.1       129.0        285.7  X rise 00 to 01, X fall 10 to 11  0
+1      0.96/1.24  0.30/0.42  0.55/0.74  744        1471        215.0       158.5        316.2  X rise 00 to 01, X fall 10 to 11  0
+1      0.96/1.24  0.30/0.42  0.96/1.24  819        1624        318.2       220.3        516.8  X rise 00 to 01, X rise 00 to 01  0
+1      0.96/1.24  0.55/0.74  0.30/0.42  714        1346        172.5       134.5        232.2  X rise 00 to 01, X rise 00 to 01  0
+1      0.96/1.24  0.55/0.74  0.55/0.74  577        1099        206.2       156.7        226.7  X rise 00 to 01, X rise 00 to 01  0
+1      0.96/1.24  0.55/0.74  0.96/1.24  570        1103        280.3       204.5        309.1  X rise 00 to 01, X rise 00 to 01  0
+1      0.96/1.24  0.96/1.24  0.30/0.42  641        1202        184.0       145.8        221.3  X rise 00 to 01, X rise 00 to 01  0
+1      0.96/1.24  0.96/1.24  0.55/0.74  492        931         211.1       163.4        196.6  X rise 00 to 01, X rise 00 to 01  0
+1      0.96/1.24  0.96/1.24  0.96/1.24  450        864         267.1       200.0        230.8  X rise 00 to 01, X rise 00 to 01  0
+2      0.22/0.42  0.96/1.24  0.55/0.74  510        961         182.2       140.3        175.0  X rise 00 to 01, X rise 00 to 01  0
+2      0.42/0.42  0.96/1.24  0.55/0.74  497        938         186.4       143.6        174.9  X rise 00 to 01, X rise 00 to 01  0
+2      0.30/0.30  0.96/1.24  0.55/0.74  501        947         181.8       139.9        172.2  X rise 00 to 01, X rise 00 to 01  0
+2      0.30/0.55  0.96/1.24  0.55/0.74  505        952         186.1       143.4        177.3  X rise 00 to 01, X rise 00 to 01  0
+2      0.30/0.42  0.74/1.24  0.55/0.74  498        938         182.3       139.7        171.0  X rise 00 to 01, X rise 00 to 01  0
+2      0.30/0.42  0.96/0.96  0.55/0.74  543        1031        181.5       139.1        187.0  X rise 00 to 01, X rise 00 to 01  0
+2      0.30/0.42  0.96/1.24  0.42/0.74  474        948         176.2       136.6        167.0  X rise 00 to 01, X fall 10 to 11  0
+2      0.30/0.42  0.96/1.24  0.74/0.74  551        1040        196.3       149.5        204.1  X rise 00 to 01, X rise 00 to 01  0
+2      0.30/0.42  0.96/1.24  0.55/0.55  608        1140        175.2       135.8        199.7  X rise 00 to 01, X rise 00 to 01  0
+2      0.30/0.42  0.96/1.24  0.55/0.96  436        850         194.2       148.4        165.1  X rise 00 to 01, X fall 10 to 11  0
+3      0.22/0.42  0.96/1.24  0.55/0.96  442        850         192.6       147.1        163.6  X rise 00 to 01, X fall 10 to 11  0
+3      0.42/0.42  0.96/1.24  0.55/0.96  432        850         196.8       150.4        167.3  X fall 10 to 11, X fall 10 to 11  0
+3      0.30/0.30  0.96/1.24  0.55/0.96  434        849         192.2       146.7        163.2  X rise 00 to 01, X fall 10 to 11  0
+3      0.30/0.55  0.96/1.24  0.55/0.96  437        850         196.6       150.2        167.1  X rise 00 to 01, X fall 10 to 11  0
+3      0.30/0.42  0.74/1.24  0.55/0.96  493        979         194.0       147.2        190.0  X fall 10 to 11, X fall 10 to 11  0
+3      0.30/0.42  0.96/0.96  0.55/0.96  472        901         191.9       146.0        172.9  X rise 00 to 01, X rise 00 to 01  0
+3      0.30/0.42  0.96/1.24  0.42/0.96  517        1034        186.1       142.8        192.4  X fall 10 to 11, X fall 10 to 11  0
+3      0.30/0.42  0.96/1.24  0.74/0.96  475        902         207.4       157.0        187.1  X rise 00 to 01, X rise 00 to 01  0
+3      0.30/0.42  0.96/1.24  0.55/1.24  479        942         208.0       157.1        196.0  X fall 10 to 11, X fall 10 to 11  0
+4      0.22/0.30  0.96/1.24  0.55/0.96  440        849         190.5       145.4        161.8  X rise 00 to 01, X fall 10 to 11  0
+4      0.42/0.30  0.96/1.24  0.55/0.96  432        850         194.7       148.7        165.4  X fall 10 to 11, X fall 10 to 11  0
+4      0.30/0.22  0.96/1.24  0.55/0.96  433        849         190.8       145.6        162.0  X rise 00 to 01, X fall 10 to 11  0
+4      0.30/0.30  0.74/1.24  0.55/0.96  493        979         191.9       145.5        187.9  X fall 10 to 11, X fall 10 to 11  0
+4      0.30/0.30  0.96/0.96  0.55/0.96  470        898         189.8       144.3        170.5  X rise 00 to 01, X rise 00 to 01  0
+4      0.30/0.30  0.96/1.24  0.42/0.96  516        1034        184.1       141.2        190.3  X fall 10 to 11, X fall 10 to 11  0
+4      0.30/0.30  0.96/1.24  0.74/0.96  473        899         205.3       155.3        184.7  X rise 00 to 01, X rise 00 to 01  0
+4      0.30/0.30  0.96/1.24  0.55/1.24  480        942         206.0       155.5        194.0  X fall 10 to 11, X fall 10 to 11  0
+5      0.15/0.30  0.96/1.24  0.55/0.96  441        849         188.9       144.1        160.4  X rise 00 to 01, X fall 10 to 11  0
+5      0.22/0.22  0.96/1.24  0.55/0.96  439        849         189.0       144.2        160.5  X rise 00 to 01, X fall 10 to 11  0
+5      0.22/0.30  0.74/1.24  0.55/0.96  493        979         190.1       144.1        186.2  X fall 10 to 11, X fall 10 to 11  0
+5      0.22/0.30  0.96/0.96  0.55/0.96  475        907         188.2       143.0        170.7  X rise 00 to 01, X rise 00 to 01  0
+5      0.22/0.30  0.96/1.24  0.42/0.96  516        1034        182.3       139.8        188.5  X fall 10 to 11, X fall 10 to 11  0
+5      0.22/0.30  0.96/1.24  0.74/0.96  480        911         203.6       154.0        185.5  X rise 00 to 01, X rise 00 to 01  0
+5      0.22/0.30  0.96/1.24  0.55/0.74  507        957         180.1       138.6        172.4  X rise 00 to 01, X rise 00 to 01  0
+5      0.22/0.30  0.96/1.24  0.55/1.24  479        942         204.2       154.1        192.4  X fall 10 to 11, X fall 10 to 11  0
+6      0.15/0.22  0.96/1.24  0.55/0.96  440        849         187.5       143.0        159.1  X rise 00 to 01, X fall 10 to 11  0
+6      0.15/0.42  0.96/1.24  0.55/0.96  444        849         191.1       145.8        162.3  X rise 00 to 01, X fall 10 to 11  0
+6      0.15/0.30  0.74/1.24  0.55/0.96  493        979         188.6       142.9        184.6  X fall 10 to 11, X fall 10 to 11  0
+6      0.15/0.30  0.96/0.96  0.55/0.96  476        907         186.6       141.8        169.2  X rise 00 to 01, X rise 00 to 01  0
+6      0.15/0.30  0.96/1.24  0.42/0.96  516        1033        180.7       138.6        186.7  X fall 10 to 11, X fall 10 to 11  0
+6      0.15/0.30  0.96/1.24  0.74/0.96  481        912         202.0       152.7        184.2  X rise 00 to 01, X rise 00 to 01  0
+6      0.15/0.30  0.96/1.24  0.55/0.74  509        958         178.5       137.4        171.0  X rise 00 to 01, X rise 00 to 01  0
+6      0.15/0.30  0.96/1.24  0.55/1.24  479        941         202.6       152.9        190.8  X fall 10 to 11, X fall 10 to 11  0
+7      0.15/0.15  0.96/1.24  0.55/0.96  439        848         186.2       142.0        158.0  X rise 00 to 01, X fall 10 to 11  0
+7      0.15/0.22  0.74/1.24  0.55/0.96  493        979         187.2       141.7        183.2  X fall 10 to 11, X fall 10 to 11  0
+7      0.15/0.22  0.96/0.96  0.55/0.96  474        905         185.2       140.6        167.5  X rise 00 to 01, X rise 00 to 01  0
+7      0.15/0.22  0.96/1.24  0.42/0.96  516        1033        179.3       137.4        185.2  X fall 10 to 11, X fall 10 to 11  0
+7      0.15/0.22  0.96/1.24  0.74/0.96  480        909         200.6       151.6        182.4  X rise 00 to 01, X rise 00 to 01  0
+7      0.15/0.22  0.96/1.24  0.55/0.74  507        955         177.1       136.2        169.2  X rise 00 to 01, X rise 00 to 01  0
+7      0.15/0.22  0.96/1.24  0.55/1.24  479        941         201.2       151.7        189.4  X fall 10 to 11, X fall 10 to 11  0
+8      0.22/0.15  0.96/1.24  0.55/0.96  437        849         187.8       143.2        159.4  X rise 00 to 01, X fall 10 to 11  0
+8      0.15/0.15  0.74/1.24  0.55/0.96  493        978         185.8       140.7        181.8  X fall 10 to 11, X fall 10 to 11  0
+8      0.15/0.15  0.96/0.96  0.55/0.96  473        902         183.9       139.6        165.9  X rise 00 to 01, X rise 00 to 01  0
+8      0.15/0.15  0.96/1.24  0.42/0.96  516        1033        178.0       136.4        183.8  X fall 10 to 11, X fall 10 to 11  0
+8      0.15/0.15  0.96/1.24  0.74/0.96  478        907         199.3       150.6        180.8  X rise 00 to 01, X rise 00 to 01  0
+8      0.15/0.15  0.96/1.24  0.55/0.74  506        953         175.8       135.2        167.6  X rise 00 to 01, X rise 00 to 01  0
+8      0.15/0.15  0.96/1.24  0.55/1.24  479        941         199.9       150.7        188.1  X fall 10 to 11, X fall 10 to 11  0
+9      0.18/0.15  0.96/1.24  0.55/0.96  440        849         186.9       142.5        158.6  X rise 00 to 01, X fall 10 to 11  0
+9      0.15/0.18  0.96/1.24  0.55/0.96  439        849         186.7       142.4        158.5  X rise 00 to 01, X fall 10 to 11  0
+9      0.18/0.18  0.96/1.24  0.55/0.96  440        849         187.5       143.0        159.2  X rise 00 to 01, X fall 10 to 11  0
+9      0.15/0.15  0.85/1.24  0.55/0.96  458        905         185.8       141.2        168.2  X fall 10 to 11, X fall 10 to 11  0
+9      0.15/0.15  0.96/1.10  0.55/0.96  453        862         184.9       140.7        159.4  X rise 00 to 01, X rise 00 to 01  0
+9      0.15/0.15  0.85/1.10  0.55/0.96  456        899         184.5       140.0        165.9  X fall 10 to 11, X fall 10 to 11  0
+9      0.15/0.15  0.96/1.24  0.48/0.96  472        937         181.7       139.0        170.2  X fall 10 to 11, X fall 10 to 11  0
+9      0.15/0.15  0.96/1.24  0.64/0.96  457        866         192.2       146.0        166.5  X rise 00 to 01, X rise 00 to 01  0
+9      0.15/0.15  0.96/1.24  0.55/0.85  468        884         180.9       138.6        160.0  X rise 00 to 01, X rise 00 to 01  0
+9      0.15/0.15  0.96/1.24  0.55/1.10  455        894         193.0       146.3        172.5  X fall 10 to 11, X fall 10 to 11  0
+9      0.15/0.15  0.96/1.24  0.48/0.85  453        898         176.6       135.7        158.6  X rise 00 to 01, X fall 10 to 11  0
+9      0.15/0.15  0.96/1.24  0.48/1.10  498        988         188.3       143.1        186.1  X fall 10 to 11, X fall 10 to 11  0
+9      0.15/0.15  0.96/1.24  0.64/0.85  487        922         186.8       142.4        172.2  X rise 00 to 01, X rise 00 to 01  0
+9      0.15/0.15  0.96/1.24  0.64/1.10  427        812         199.2       150.6        161.9  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.44/0.74  481        915         169.3       130.9        154.9  X rise 00 to 01, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.44/0.77  470        926         170.6       131.8        158.0  X rise 00 to 01, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.44/0.80  469        937         171.9       132.7        161.2  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.44/0.83  475        949         173.3       133.5        164.4  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.44/0.86  481        960         174.7       134.4        167.7  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.44/0.89  487        971         176.0       135.2        171.0  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.46/0.74  485        915         170.4       131.7        155.9  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.46/0.77  474        897         171.8       132.6        154.1  X rise 00 to 01, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.46/0.80  464        908         173.1       133.4        157.2  X rise 00 to 01, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.46/0.83  462        919         174.5       134.3        160.3  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.46/0.86  467        930         175.8       135.2        163.5  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.46/0.89  472        940         177.2       136.1        166.7  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.48/0.74  490        923         171.6       132.5        158.4  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.48/0.77  479        903         172.9       133.4        156.2  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.48/0.80  468        884         174.3       134.2        154.2  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.48/0.83  459        891         175.7       135.1        156.5  X rise 00 to 01, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.48/0.86  454        901         177.0       136.0        159.6  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.48/0.89  459        912         178.4       136.9        162.7  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.50/0.74  494        932         172.8       133.3        160.9  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.50/0.77  483        911         174.1       134.1        158.7  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.50/0.80  473        892         175.5       135.0        156.6  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.50/0.83  463        875         176.9       135.9        154.8  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.50/0.86  454        875         178.3       136.8        156.0  X rise 00 to 01, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.50/0.89  447        885         179.7       137.7        159.1  X fall 10 to 11, X fall 10 to 11  0
+10     0.15/0.15  0.96/1.24  0.52/0.74  499        940         174.0       134.0        163.6  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.52/0.77  487        920         175.4       134.9        161.2  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.52/0.80  477        901         176.7       135.8        159.2  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.52/0.83  467        883         178.1       136.7        157.3  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.52/0.86  458        867         179.5       137.7        155.6  X rise 00 to 01, X rise 00 to 01  0
+10     0.15/0.15  0.96/1.24  0.52/0.89  450        861         180.9       138.6        155.7  X rise 00 to 01, X fall 10 to 11  0
+11     0.18/0.15  0.96/1.24  0.46/0.77  475        898         172.5       133.1        154.9  X rise 00 to 01, X rise 00 to 01  0
+11     0.15/0.18  0.96/1.24  0.46/0.77  475        897         172.3       133.0        154.7  X rise 00 to 01, X fall 10 to 11  0
+11     0.18/0.18  0.96/1.24  0.46/0.77  476        899         173.0       133.6        155.6  X rise 00 to 01, X rise 00 to 01  0
+11     0.22/0.22  0.96/1.24  0.46/0.77  474        898         174.6       134.8        156.8  X rise 00 to 01, X fall 10 to 11  0
+11     0.15/0.15  0.85/1.24  0.46/0.77  476        952         170.8       131.5        162.6  X fall 10 to 11, X fall 10 to 11  0
+11     0.15/0.15  0.96/1.10  0.46/0.77  488        925         170.2       131.1        157.4  X rise 00 to 01, X rise 00 to 01  0
+11     0.15/0.15  0.85/1.10  0.46/0.77  485        945         169.2       130.0        160.0  X rise 00 to 01, X fall 10 to 11  0
+11     0.15/0.15  0.96/0.96  0.46/0.77  507        964         168.8       129.8        162.7  X rise 00 to 01, X rise 00 to 01  0
+=====  =========  =========  =========  =========  ==========  ==========  ===========  =====  ================================  =====
+
+Every case holds every output level at both corners, no case misses an edge and no case has a
+glitch. The worst delay is always X rising on 00 to 01 or X falling on 10 to 11, and both arcs
+end on a weak level of XN. On 00 to 01 D falls and XP2 pulls XN down towards its weak zero. XP2
+conducts less and less as XN nears its threshold, so X rises late unless the switching point of
+the restoring inverter is high. On 10 to 11 XN2 passes the rising B to XN towards its weak one,
+and X falls late unless the switching point is low. The restoring inverter balances the two
+arcs, which differ by 2.4 ps at the slow corner in the chosen case (894.9 against 897.3 ps).
+Along the balance, from 0.44/0.74 to 0.52/0.86, the EDP lies within 1% of the least.
+
+The pass devices go to the widest widths that single height allows, because both worst arcs pass
+through them. Narrowing XN2 to 0.85 um slows X falling on 10 to 11 from 897 to 952 ps at the slow
+corner (round 11). The inner inverter goes to the least width of both devices. D reaches XN only
+through XP2, whose weak end sets the arc, so the narrower inverter costs 3 ps at the typical
+corner and gains 2 ps at the slow one (0.30/0.42 against 0.15/0.15 with the other pairs at
+0.96/1.24 and 0.55/0.96), while it loads B less and lowers the typical energy from 194.2 to
+186.2 fJ.
+
+7.3 Chosen widths
+~~~~~~~~~~~~~~~~~
+
+The case with the least EDP is inner inverter 0.15/0.15, pass devices 0.96/1.24 and restoring
+inverter 0.46/0.77, with 154.1 fJ ns against 208.8 fJ ns for all three pairs at 0.55/0.74. The
+restoring inverter at 0.48/0.80 follows with 154.2 fJ ns. The difference of 0.06% is less than
+the 0.2% by which the integration method alone moved the worst delay in section 1.6. The chosen case holds every level at both corners, and its widths lie within the
+limits that the generator draws in single height. Four of them sit on a limit, the inner
+inverter at the least width and the pass devices at the widest. These are the widths of the
+schematic in section 7.1.
+
+The figures of the chosen case and of the kit's sg13g2_xor2_1 at both corners, from the run of
+section 7.2, are given in the following table with the transition (A B) of each worst value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - oxa_xor2_1 typ
+     - oxa_xor2_1 slow
+     - sg13g2_xor2_1 typ
+     - sg13g2_xor2_1 slow
+   * - Worst delay of X rising
+     - 474.2 ps (00 to 01)
+     - 894.9 ps (00 to 01)
+     - 136.2 ps (00 to 01)
+     - 215.4 ps (00 to 01)
+   * - Worst delay of X falling
+     - 450.6 ps (10 to 11)
+     - 897.3 ps (10 to 11)
+     - 120.7 ps (10 to 00)
+     - 191.3 ps (10 to 00)
+   * - Cycle energy, cell
+     - 113.5 fJ
+     - 84.9 fJ
+     - 124.1 fJ
+     - 100.9 fJ
+   * - Cycle energy, drivers
+     - 58.3 fJ
+     - 47.7 fJ
+     - 89.3 fJ
+     - 71.0 fJ
+   * - Cycle energy, total
+     - 171.8 fJ
+     - 132.6 fJ
+     - 213.5 fJ
+     - 171.8 fJ
+   * - EDP
+     - 154.1 fJ ns
+     - 
+     - 46.0 fJ ns
+     - 
+   * - Glitches
+     - 0
+     - 0
+     - 0
+     - 0
+   * - X, lowest one
+     - 1.200 V (00 to 01)
+     - 1.080 V (00 to 01)
+     - 1.200 V (00 to 01)
+     - 1.080 V (00 to 01)
+   * - X, highest zero
+     - 0.5 mV (10 to 11)
+     - 0.6 mV (01 to 11)
+     - 0.0 mV (01 to 11)
+     - 0.0 mV (01 to 11)
+   * - XN, lowest one
+     - 0.869 V (10 to 11)
+     - 0.786 V (01 to 11)
+     - 
+     - 
+   * - XN, highest zero
+     - 0.342 V (00 to 01)
+     - 0.297 V (00 to 01)
+     - 
+     - 
+   * - D, lowest one
+     - 1.200 V (01 to 00)
+     - 1.080 V (11 to 10)
+     - 
+     - 
+   * - D, highest zero
+     - 0.0 mV (00 to 01)
+     - 0.0 mV (00 to 01)
+     - 
+     - 
+   * - I(VDD), largest
+     - 0.161 uA (10 to 11)
+     - 0.107 uA (01 to 11)
+     - 0.002 uA (00 to 11)
+     - 0.004 uA (00 to 11)
+   * - I(VDD), least
+     - -0.001 uA (10 to 01)
+     - -0.001 uA (10 to 01)
+     - 0.000 uA (01 to 00)
+     - 0.001 uA (01 to 00)
+   * - Input pin current, largest
+     - 0.004 uA (10 to 11)
+     - 0.005 uA (01 to 11)
+     - 0.003 uA (00 to 11)
+     - 0.003 uA (00 to 11)
+
+The kit's cell is 3.5 times faster at the typical corner and 4.2 times at the slow corner, and
+its EDP is 30% of that of oxa_xor2_1. oxa_xor2_1 draws 20% less energy at the typical corner,
+9% less in the cell and 35% less in the drivers. The kit's cell has ten devices and loads A with
+5.7 fF and B with 5.1 fF (its Liberty), while A of oxa_xor2_1 drives two gates and B drives a
+minimum inverter and the source of XN2. In 11 the restoring inverter takes the weak one of XN,
+its PMOS conducts, and the cell draws 0.161 uA from VDD at the typical corner, against at most
+0.002 uA for the kit's cell.
+
+7.4 Check against the kit's Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's figures of sg13g2_xor2_1 were compared with the kit's Liberty at the same load. The
+input slews (20 to 80%) in the patterns tables of the run of section 7.2 are about 30 ps for a
+rising pin and 21 ps for a falling one at the typical corner, and 42 and 31 ps at the slow
+corner. The worst arc, X rising on 00 to 01, is B rising with A low (pin X, related_pin B, when
+!A, cell_rise). Interpolated by hand between the table points at 0.0186 and 0.0966 ns and at
+0.001 and 0.0234 pF, it gives 131.2 ps at 30 ps and 10 fF at the typical corner and 206.4 ps at
+42 ps and 10 fF at the slow corner. The bench gives 136.2 and 215.4 ps, 3.8% and 4.4% more. A
+scratch script with the project's Liberty reader, run on 2026-12-20 and not kept, did the same
+for all eight arcs at both corners. Every arc of the bench lies 1.4% to 6.9% above the Liberty
+on the same edge.
+
+The cycle energy of the cell was compared in the same way by that script. The eight transitions
+on which X changes take 48.8 fJ of internal energy (rise_power and fall_power of the same groups
+at the same slews and 10 fF), and the four rising edges of X draw 57.6 fJ for the load, 106.4 fJ
+in all against 124.1 fJ in the bench. The bench is 17% higher because the Liberty has no entry
+for the four transitions on which both inputs switch and X holds. At the slow corner the sum is
+86.0 fJ against 100.9 fJ.
+
+The kit's netlist gives the diffusion areas and perimeters of each device. For a device without
+them, as in every schematic of this project, the kit's device model takes its own defaults
+(W times 0.34 um for each area), which are the same values. A scratch run of the chosen case with
+those diffusion terms written into the schematic, on 2026-12-20 and not kept, gave the same
+delays and energies to the precision of the table in section 7.3.
+
+8. Open points
 --------------
 
 - The chosen Sum inverter NMOS of the SERF adder (1.12 um) lies past the 0.96 um NMOS that the
@@ -1335,7 +1736,16 @@ CO_N follows the swapped function within 5% of its rails on every transition.
   template draws down to 0.15 um, and narrower inverters have not been probed.
 - The pass devices of 9B and 13A keep NMOS 0.74 um and PMOS 1.12 um and have not been probed.
 - The figures are schematic figures. Diffusion areas are not given in the schematics, so the
-  junction capacitance of the drawn cell is missing. All four adders have a layout, but the
-  probe has not been run on their extracted netlists. At the middle point of the characterisation
+  kit's device model takes its defaults (section 7.4) and not the shared diffusions and wiring of
+  the drawn cell. All four adders have a layout, but the probe has not been run on their
+  extracted netlists. At the middle point of the characterisation
   grid (64.8 fF) the drawn 9B and 13A are about 1.14 times slower than the drawn SERF at the
   typical corner and 1.28 times at the slow one (Results).
+- Four of the six chosen XOR2 widths sit on the single-height limits, the inner inverter at
+  0.15 um and the pass devices at 0.96 and 1.24 um (section 7.3), and widths past them have not
+  been probed.
+- oxa_xor2_1 is 3.5 to 4.2 times slower than sg13g2_xor2_1 and draws 0.161 uA from VDD in 11,
+  because both of its worst arcs end on a weak level of XN. No width within the limits removes
+  this (section 7.2).
+- The probe reads its own XOR2 schematic. When cells/oxa_xor2_1 is added, the probe must read
+  that schematic instead, and its ports and device names must match those of section 7.1.
