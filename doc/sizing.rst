@@ -1592,8 +1592,10 @@ corner and gains 2 ps at the slow one (0.30/0.42 against 0.15/0.15 with the othe
 
 The case with the least EDP is inner inverter 0.15/0.15, pass devices 0.96/1.24 and restoring
 inverter 0.46/0.77, with 154.1 fJ ns against 208.8 fJ ns for all three pairs at 0.55/0.74. The
-restoring inverter at 0.48/0.80 follows with 154.2 fJ ns. The difference of 0.06% is less than
-the 0.2% by which the integration method alone moved the worst delay in section 1.6. The chosen case holds every level at both corners, and its widths lie within the
+restoring inverter at 0.48/0.80 follows with 154.2 fJ ns. The bench does not resolve this
+difference. With a maximum step of 1 ps in place of 10 ps (scratch run on 2026-12-20, not kept)
+the order is reversed, 153.9 fJ ns for 0.48/0.80 against 154.5 fJ ns for the chosen case, whose
+worst delays become 475.5 ps (typical) and 901.8 ps (slow). The chosen case holds every level at both corners, and its widths lie within the
 limits that the generator draws in single height. Four of them sit on a limit, the inner
 inverter at the least width and the pass devices at the widest. These are the widths of the
 schematic in section 7.1.
@@ -1718,6 +1720,19 @@ at the same slews and 10 fF), and the four rising edges of X draw 57.6 fJ for th
 in all against 124.1 fJ in the bench. The bench is 17% higher because the Liberty has no entry
 for the four transitions on which both inputs switch and X holds. At the slow corner the sum is
 86.0 fJ against 100.9 fJ.
+
+A second bench, benches/probes/xor2_check.sp, runs sg13g2_xor2_1 alone over one loop of the 12
+transitions with a maximum step of 1 ps and measures with the simulator's own meas statements.
+It was run as ``taskset -c 2-5 benches/probes/run.sh benches/probes/xor2_check.sp tt`` and with
+``ss`` on 2026-12-20 at about 14:57 and 14:58 UTC over commit 122ebb1. Its loop energy is
+213.1 fJ at the typical corner and 171.4 fJ at the slow corner, against 213.5 and 171.8 fJ in
+the probe. Six of its eight delays lie within 1.3 ps of the probe's at the typical corner and
+within 0.6 ps at the slow corner. X rising on 00 to 01 and on 00 to 10 is 1.7 to 4.0 ps shorter,
+because the loop enters 00 from other vectors than the patterns of section 1.2 do. The probe
+with a maximum step of 1 ps (the scratch run above) gives the six other delays of the second
+bench to 0.1 ps at both corners, while X rising from 00 stays 1.3 to 3.8 ps longer. The probe's
+step of 10 ps therefore accounts for the small differences, and the vector before 00 for the
+larger ones.
 
 The kit's netlist gives the diffusion areas and perimeters of each device. For a device without
 them, as in every schematic of this project, the kit's device model takes its own defaults
