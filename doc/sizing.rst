@@ -1762,5 +1762,8 @@ delays and energies to the precision of the table in section 7.3.
 - oxa_xor2_1 is 3.5 to 4.2 times slower than sg13g2_xor2_1 and draws 0.161 uA from VDD in 11,
   because both of its worst arcs end on a weak level of XN. No width within the limits removes
   this (section 7.2).
+- Each transition of the XOR2 is timed after one preceding vector only. On the kit's cell another
+  preceding vector shortened X rising from 00 by up to 4.0 ps (section 7.4), and the effect on
+  the weak XN of oxa_xor2_1 has not been measured.
 - The probe reads its own XOR2 schematic. When cells/oxa_xor2_1 is added, the probe must read
   that schematic instead, and its ports and device names must match those of section 7.1.
