@@ -1721,18 +1721,70 @@ in all against 124.1 fJ in the bench. The bench is 17% higher because the Libert
 for the four transitions on which both inputs switch and X holds. At the slow corner the sum is
 86.0 fJ against 100.9 fJ.
 
-A second bench, benches/probes/xor2_check.sp, runs sg13g2_xor2_1 alone over one loop of the 12
-transitions with a maximum step of 1 ps and measures with the simulator's own meas statements.
-It was run as ``taskset -c 2-5 benches/probes/run.sh benches/probes/xor2_check.sp tt`` and with
-``ss`` on 2026-12-20 at about 14:57 and 14:58 UTC over commit 122ebb1. Its loop energy is
-213.1 fJ at the typical corner and 171.4 fJ at the slow corner, against 213.5 and 171.8 fJ in
-the probe. Six of its eight delays lie within 1.3 ps of the probe's at the typical corner and
-within 0.6 ps at the slow corner. X rising on 00 to 01 and on 00 to 10 is 1.7 to 4.0 ps shorter,
-because the loop enters 00 from other vectors than the patterns of section 1.2 do. The probe
-with a maximum step of 1 ps (the scratch run above) gives the six other delays of the second
-bench to 0.1 ps at both corners, while X rising from 00 stays 1.3 to 3.8 ps longer. The probe's
-step of 10 ps therefore accounts for the small differences, and the vector before 00 for the
-larger ones.
+A second bench, benches/probes/xor2_check.sp, runs sg13g2_xor2_1 and the schematic of section
+7.1 side by side, each with its own supplies and drivers, over one loop of the 12 transitions
+(00 01 11 10 00 11 00 10 01 10 11 01, A B) with a maximum step of 1 ps, and measures with the
+simulator's own meas statements. The loop enters 00 from 01 before 00 to 01 and from 11 before
+00 to 10, the other way round from the patterns of section 1.2. The figures below are from
+``taskset -c 2-5 benches/probes/run.sh benches/probes/xor2_check.sp tt`` and with ``ss``, run
+on 2026-12-20 from 15:03 UTC over commit 55eb4ed (1 minute). An earlier version of the bench
+with the kit's cell alone, run at about 14:57 UTC over commit 122ebb1, gave the same figures of
+that cell. They are given in the following table beside those of the probe (section 7.3) and of
+the probe with a maximum step of 1 ps (scratch run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second bench typ
+     - Probe typ (1 ps)
+     - Probe typ
+     - Second bench slow
+     - Probe slow (1 ps)
+     - Probe slow
+   * - oxa_xor2_1, X rising on 00 to 01
+     - 475.5 ps
+     - 475.5 ps
+     - 474.2 ps
+     - 895.9 ps
+     - 895.9 ps
+     - 894.9 ps
+   * - oxa_xor2_1, X falling on 10 to 11
+     - 457.2 ps
+     - 457.2 ps
+     - 450.6 ps
+     - 901.8 ps
+     - 901.8 ps
+     - 897.3 ps
+   * - oxa_xor2_1, cycle energy
+     - 171.3 fJ
+     - 171.3 fJ
+     - 171.8 fJ
+     - 132.2 fJ
+     - 132.3 fJ
+     - 132.6 fJ
+   * - sg13g2_xor2_1, X rising on 00 to 01
+     - 133.6 ps
+     - 135.6 ps
+     - 136.2 ps
+     - 211.4 ps
+     - 215.2 ps
+     - 215.4 ps
+   * - sg13g2_xor2_1, cycle energy
+     - 213.1 fJ
+     - 213.6 fJ
+     - 213.5 fJ
+     - 171.4 fJ
+     - 171.8 fJ
+     - 171.8 fJ
+
+For oxa_xor2_1 the second bench gives all eight delays of the probe with a step of 1 ps to
+0.1 ps and its cycle energy to 0.03% at both corners, although it enters 00 from another vector.
+For the kit's cell six of its eight delays lie within 0.1 ps of the probe with a step of 1 ps,
+and X rising on 00 to 01 and on 00 to 10 is 1.3 to 3.8 ps shorter, because the vector before 00
+sets the internal nodes of the kit's cell. The probe's step of 10 ps accounts for the other
+differences, up to 6.6 ps (1.5%) on X falling on 10 to 11 of oxa_xor2_1, and for the 0.3% higher
+energy of oxa_xor2_1.
 
 The kit's netlist gives the diffusion areas and perimeters of each device. For a device without
 them, as in every schematic of this project, the kit's device model takes its own defaults
@@ -1762,8 +1814,9 @@ delays and energies to the precision of the table in section 7.3.
 - oxa_xor2_1 is 3.5 to 4.2 times slower than sg13g2_xor2_1 and draws 0.161 uA from VDD in 11,
   because both of its worst arcs end on a weak level of XN. No width within the limits removes
   this (section 7.2).
-- Each transition of the XOR2 is timed after one preceding vector only. On the kit's cell another
-  preceding vector shortened X rising from 00 by up to 4.0 ps (section 7.4), and the effect on
-  the weak XN of oxa_xor2_1 has not been measured.
+- Each transition of the XOR2 is timed after one preceding vector in the probe, and the second
+  bench of section 7.4 times X rising from 00 after one other. The vector before 00 moves that
+  arc by up to 3.8 ps in the kit's cell and by less than 0.1 ps in oxa_xor2_1. Other preceding
+  vectors have not been run.
 - The probe reads its own XOR2 schematic. When cells/oxa_xor2_1 is added, the probe must read
   that schematic instead, and its ports and device names must match those of section 7.1.
