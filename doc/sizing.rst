@@ -134,9 +134,9 @@ as a glitch and reported, but it does not fail the case.
 
 The cycle energy is the energy of one cycle of all the patterns. For each pattern the energy
 drawn from the cell's VDD and from the drivers' supply between the start of the second and the
-end of the fourth cycle is divided by three, and the results of all the patterns are added. The charge of each
-source is integrated by the simulator with an XSPICE integrator on its current, as in the
-characteriser.
+end of the fourth cycle is divided by three, and the results of all the patterns are added. The
+charge of each source is integrated by the simulator with an XSPICE integrator on its current,
+as in the characteriser.
 
 1.4 Levels and static current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
