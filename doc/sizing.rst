@@ -243,7 +243,7 @@ them is missing or has no single width.
 
 The six devices of the XOR2 are sized as three pairs, the inner inverter (XN1, XP1), the pass
 devices (XN2, XP2) and the restoring inverter (XN3, XP3), so every XOR2 case names all six
-widths. Its schematic is the probe's own, benches/probes/oxa_xor2_1.spice (section 7.1), and
+widths. Its schematic is the cell's, cells/oxa_xor2_1/oxa_xor2_1.spice (section 7.1), and
 the kit's cell is read from the kit's cell netlist with its own port order.
 
 Adder widths must lie between 0.42 and 1.12 um for NMOS and between 0.74 and 1.50 um for PMOS.
@@ -1372,10 +1372,11 @@ CO_N follows the swapped function within 5% of its rails on every transition.
 oxa_xor2_1 is a single-height cell (3.78 um, the kit's CoreSite) that gives X = A ^ B from six
 devices with one finger each and L 0.13 um. An INV XNOR module with IN1 = A and IN2 = B gives
 XN = A xnor B. Its inner inverter (XN1, XP1) gives D from B, XN2 passes B to XN while A is 1, and
-XP2 passes D to XN while A is 0. A restoring inverter (XN3, XP3) gives X from XN. The library
-has no cells/oxa_xor2_1 yet, so the probe reads its own schematic, benches/probes/oxa_xor2_1.spice,
-with the ports A, B, X, VDD and VSS. Its widths are the chosen ones of section 7.3 and are given
-in the following table.
+XP2 passes D to XN while A is 0. A restoring inverter (XN3, XP3) gives X from XN. The sweep of
+section 7.2 ran on a copy of this schematic in the probe's folder, made before the cell was added
+to the library; the cell's schematic, cells/oxa_xor2_1/oxa_xor2_1.spice, has the same devices,
+nets and ports (A, B, X, VDD and VSS), and the probe now reads it. Its widths are the chosen ones
+of section 7.3 and are given in the following table.
 
 .. list-table::
    :header-rows: 1

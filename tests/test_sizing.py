@@ -656,7 +656,7 @@ def test_xor2_schematic_is_the_inv_xnor_module():
 
 @pytest.mark.parametrize("device", ["XN2", "XP3"])
 def test_xor2_schematic_without_a_device_is_refused(tmp_path, device, monkeypatch):
-    source = sizing.ROOT / sizing.XOR2.schematic
+    source = sizing.CELLS / "oxa_xor2_1" / "oxa_xor2_1.spice"
     lines = source.read_text().splitlines()
     (tmp_path / "oxa_xor2_1.spice").write_text("\n".join(l for l in lines if not l.startswith(device)))
     monkeypatch.setattr(sizing, "ROOT", tmp_path)

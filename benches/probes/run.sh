@@ -32,7 +32,7 @@ mkdir -p "$run"
 cp "$spiceinit" "$run/.spiceinit"
 {
     echo 'set num_threads=1'
-    echo "setcs sourcepath = ( \$sourcepath $repo/cells/oxa_fa18a_1 $probes )"
+    echo "setcs sourcepath = ( \$sourcepath $repo/cells/oxa_fa18a_1 $repo/cells/oxa_xor2_1 $probes )"
 } >> "$run/.spiceinit"
 cat > "$run/corner.inc" <<EOF
 * corner $corner

@@ -216,7 +216,7 @@ SWAPPED = Cell("oxa_fa13a_1", "fa13a-swapped", ("S_N", "CO_N"), ("MID", "SUM", "
                schematic="tests/faults/oxa_fa13a_1_swapped.spice", function="swapped",
                watch=(("SUM", 0b111),))
 XOR2    = Cell("oxa_xor2_1",  "xor2",       ("X",),          ("XN", "D"), PAIRS_XOR2,
-               schematic="benches/probes/oxa_xor2_1.spice", function="xor2",
+               function="xor2",
                inputs=XOR2_INPUTS, patterns=XOR2_PATTERNS, sequence=XOR2_SEQUENCE,
                limits=tuple(XOR2_LIMITS.items()))
 KIT_XOR2 = Cell("sg13g2_xor2_1", "sg13g2_xor2_1", ("X",),    (), function="xor2",
