@@ -139,10 +139,10 @@ module oxa_xor2_1 (A, B, X);
     assign X = (A ^ B);
 
     specify
-        if (B == 1'b0) (A => X) = (0.351, 0.363);
-        if (B == 1'b1) (A => X) = (1.706, 1.699);
-        if (A == 1'b0) (B => X) = (1.461, 0.381);
-        if (A == 1'b1) (B => X) = (0.503, 1.323);
+        if (B == 1'b0) (A => X) = (0.393, 0.578);
+        if (B == 1'b1) (A => X) = (2.016, 2.054);
+        if (A == 1'b0) (B => X) = (1.846, 0.705);
+        if (A == 1'b1) (B => X) = (0.578, 1.692);
     endspecify
 endmodule
 `endcelldefine
