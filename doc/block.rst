@@ -354,12 +354,12 @@ of these paths is not found.
 4. Results
 ----------
 
-The figures below come from ``tools/stage block 6 make block`` of commit 36456d3 in a worktree of
-its own, held to two cores (``taskset -c 6,7``) while other work shared the machine, on
-2026-12-20, followed by ``signoff run signoff/oxadderdeck.toml --only routed``. The cells' views
-were those of ``make library`` over d6ef416. The figures are taken from build/block/report.txt,
-the flow's final report, the stage's output and signoff's report of that run. Two runs of
-7859886 before it, whose flow inputs were the same, gave the same report.txt. The slacks at the
+The figures below come from ``make block`` of commit dd5ba2e (oxa_xor2_1 at the widths of
+Sizing, section 7) in a worktree of its own, held to two cores (``taskset -c 0,1``) while other
+work shared the machine, on 2026-12-20, followed by ``signoff run signoff/oxadderdeck.toml --only
+routed``. The cells' GDS were those of ``make cells`` over the same commit, whose LEF equals
+lef/oxa_cells.lef. The figures are taken from build/block/report.txt, the flow's final report,
+the target's output and signoff's report of that run. The slacks at the
 6.0 ns clock are given in the following table.
 
 .. list-table::
@@ -389,19 +389,20 @@ the flow's final report, the stage's output and signoff's report of that run. Tw
      - 4.905 ns
    * - oxa_xor2_1 parity tree, u_xor2_d_reg5 through u_xor2_level0_2, u_xor2_level1_1 and
        u_xor2_level2_0 to u_xor2_parity_reg, arrival
-     - 1.941 ns
-     - 3.600 ns
+     - 2.023 ns
+     - 3.751 ns
 
 The worst setup path at the slow corner runs from u_fa13a_b_reg0 through the CO_N of bits 0 to 2
 and the S_N of bit 3, and arrives at 5.413 ns. At the typical corner the four adders of the
 oxa_fa13a_1 carry chain take 0.613, 0.759, 0.354 and 0.391 ns, those of the oxa_fa28_1 chain
-0.179, 0.176, 0.175 and 0.140 ns, and the three XOR2 of the parity tree 0.363, 0.696 and 0.413 ns.
+0.179, 0.176, 0.175 and 0.140 ns, and the three XOR2 of the parity tree 0.424, 0.736 and 0.402 ns.
 As a second calculation, two stages were interpolated between the four neighbouring points of
 the typical Liberty's cell_rise tables of the same run. The CI to CO_N rise of u_fa13a_bit2
 (input slew 0.777 ns, load 0.009 pF) gives 0.3508 ns with A high and B low and 0.3399 ns with A
 low and B high, against the 0.354 ns that the timer reports, 0.9% from the larger. The A to X
-rise of u_xor2_level1_1 with B high (input slew 0.377 ns, load 0.013 pF) gives 0.698 ns against
-the timer's 0.696 ns. The other figures of the run are given in the following table.
+fall of u_xor2_level1_1 with B high (input slew 0.377 ns, load 0.012 pF) gives 0.747 ns against
+the timer's 0.736 ns, 1.5% apart; the table rises by 26 ns a pF at this point, so the rounding of
+the printed load to 0.001 pF alone allows 0.013 ns. The other figures of the run are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +425,7 @@ the timer's 0.696 ns. The other figures of the run are given in the following ta
    * - antenna net violations after routing
      - 0
    * - block stage
-     - 174.8 s, 0.49 of its 6-minute budget (172.5 s in the run of 7859886)
+     - 188.7 s, 0.52 of its 6-minute budget (wall time of ``make block`` in the run above)
    * - signoff routed
      - pass, DRC with no violation and LVS with 8,798 devices matched
 
