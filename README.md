@@ -1,7 +1,8 @@
 # oxadderdeck
 
-KLayout Python QA decks for IHP SG13G2 cells, and the library of double-height
-pass-transistor full adders that proves them (1.2 V, sg13_lv_nmos and sg13_lv_pmos). The kit's
+KLayout Python QA decks for IHP SG13G2 cells, and the library of pass-transistor cells that
+proves them, double-height full adders and a single-height XOR2 (1.2 V, sg13_lv_nmos and
+sg13_lv_pmos). The kit's
 DRC and LVS pass a cell whenever its layout matches its schematic; the decks of this project
 also catch a Sum a threshold below VDD, an XOR powered by its input, and a middle rail on the
 wrong net.
@@ -46,8 +47,9 @@ signoff/pending, which `make check` prints first.
 | verilog/ | oxa_cells.v, committed and copied from build/verilog by `make views` |
 | signoff/ | the sign-off configuration and signoff/pending |
 | block/ | the block: its netlist top.v and generator make_top.py, the flow configuration config.mk, constraints and the floorplan, grid and stack scripts |
-| oxadderdeck/block/ | the block's checks: supply stacks clear of cell metal, double-height placement, kept cells |
+| oxadderdeck/block/ | the block's checks: supply stacks clear of cell metal, double- and single-height cells on matching rails, offset cells, kept cells |
 | benches/probes/ | probes of the schematic and of the extracted netlist, run with `benches/probes/run.sh DECK [tt\|ss]` |
+| benches/drive/ | the XOR2 driver bench of `make drive` |
 | doc/ | the generator, characterisation and the design review |
 | tests/ | pytest tests; cases/ holds the inputs the project writes |
 
