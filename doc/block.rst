@@ -359,7 +359,8 @@ Sizing, section 7) in a worktree of its own, held to two cores (``taskset -c 0,1
 work shared the machine, on 2026-12-20, followed by ``signoff run signoff/oxadderdeck.toml --only
 routed``. The cells' GDS were those of ``make cells`` over the same commit, whose LEF equals
 lef/oxa_cells.lef. The figures are taken from build/block/report.txt, the flow's final report,
-the target's output and signoff's report of that run. The slacks at the
+the target's output and signoff's report of that run. The block stage of the CI run of commit
+f15da18 gave the same summary lines of report.txt, in 173.1 s. The slacks at the
 6.0 ns clock are given in the following table.
 
 .. list-table::

@@ -268,11 +268,12 @@ over Activ on the net and as the Activ outside GatPoly that a contact of the net
 5. Results
 ----------
 
-The table gives the figures of the four adders from the build reports of ``bash .ci/run`` on a
-clean clone of commit 61ba722, held to two cores with an empty HOME, on 2026-12-20, with no other
-run on the machine; the areas are also signoff's CELL.area_um2 of the same run. The CI run of
-commit 5e9a131 gave the same layouts. oxa_fa9b_1 is placed with seed 2 and two router attempts (its settings say why),
-and its first wiring is held in part.
+The table gives the figures of the five cells from the build reports of ``bash .ci/run`` on a
+clean clone of commit f15da18, held to two cores with an empty HOME, on 2026-12-20, while two
+other builds ran on other cores of the machine; the areas are also signoff's CELL.area_um2 of
+the same run. The layout figures of the four adders equal those of the CI run of commit 61ba722,
+which had the machine to itself. oxa_fa9b_1 is placed with seed 2 and two router attempts (its
+settings say why), and its first wiring is held in part.
 
 .. list-table::
    :header-rows: 1
@@ -282,57 +283,67 @@ and its first wiring is held in part.
      - oxa_fa28_1
      - oxa_fa9b_1
      - oxa_fa13a_1
+     - oxa_xor2_1
    * - Width
      - 4.80 um, 10 sites
      - 6.24 um, 13 sites
      - 4.80 um, 10 sites
      - 4.32 um, 9 sites
+     - 3.36 um, 7 sites
    * - Area
      - 36.288 um2
      - 47.174 um2
      - 36.288 um2
      - 32.659 um2
+     - 12.701 um2
    * - Placement conflicts
      - 36,073
      - 59,773
      - 17,893
      - 11,873
+     - 13
    * - Router attempts, rounds
      - 1, 45
      - 2, 293
      - 2, 414
      - 8, 1149
+     - 2, 211
    * - Router conflicts left, held shapes let go
      - 0, 0
      - 0, 0
      - 3, 5
+     - 0, 0
      - 0, 0
    * - Wiring steps, of them the first wiring
      - 15,930,641, 8,536,384
      - 19,396,300, 13,735,813
      - 14,440,754, 11,770,124
      - 7,868,424, 7,035,257
+     - 1,680,100, 1,470,378
    * - Wiring cost, first and shortened
      - 1,052, 738
      - 1,533, 1,290
      - 1,238, 1,021
      - 1,049, 849
+     - 368, 327
    * - Metal2 bars, vias
      - 27, 12
      - 51, 17
      - 40, 15
      - 30, 19
+     - 13, 4
    * - CPU time, of it placement and wiring
-     - 23.9 s, 3.0 s and 20.8 s
-     - 60.4 s, 9.8 s and 50.5 s
-     - 38.3 s, 1.9 s and 36.4 s
-     - 60.8 s, 1.1 s and 59.7 s
+     - 30.3 s, 3.2 s and 27.0 s
+     - 66.8 s, 12.1 s and 54.6 s
+     - 42.2 s, 1.7 s and 40.5 s
+     - 66.2 s, 1.3 s and 64.8 s
+     - 4.3 s, 0.0 s and 4.2 s
 
-oxa_fa18a_1 is built within the 30 s of one core a cell that the generate stage's 3 minutes on
-two cores allow for ten cells, and the other three take longer (pending row
-plan:speed:generate); oxa_fa18a_1 took 18.6 s in the CI run of commit 9963896. The generate
-stage took 103.1 s, 0.57 of its budget. The widths
-of oxa_fa9b_1 and oxa_fa13a_1 are those that the sizing probe chose (Sizing).
+oxa_xor2_1 is built in 4.3 s, within the 30 s of one core a cell that the generate stage's 3
+minutes on two cores allow for ten cells. oxa_fa18a_1 took 30.3 s here and 23.9 s in the CI run
+of commit 61ba722, which had the machine to itself, and the other three adders take longer
+(pending row plan:speed:generate). The generate stage took 112.5 s, 0.62 of its budget. The
+widths of oxa_fa9b_1, oxa_fa13a_1 and oxa_xor2_1 are those that the sizing probe chose (Sizing).
 
 The SERF cell is larger than its devices need: the 0.34 um column pitch and eight single-device
 columns come from the order of the placement terms, and three nets cross the middle rail. The
