@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# diode_inner.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# diode_pin.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

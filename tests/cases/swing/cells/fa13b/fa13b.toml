@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# fa13b.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["S_N", "CO_N"]

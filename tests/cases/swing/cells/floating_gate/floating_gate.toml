@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# floating_gate.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# gate_doubly_weak.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

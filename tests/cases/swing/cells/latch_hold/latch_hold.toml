@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# latch_hold.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["QN"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# loop_no_hold.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["QN"]

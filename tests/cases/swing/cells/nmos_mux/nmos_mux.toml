@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# nmos_mux.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# one_driver.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# paper_fa18a.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["SUM", "COUT"]

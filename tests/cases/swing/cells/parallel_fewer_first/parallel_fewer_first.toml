@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# parallel_fewer_first.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

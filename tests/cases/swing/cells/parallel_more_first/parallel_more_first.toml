@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# parallel_more_first.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

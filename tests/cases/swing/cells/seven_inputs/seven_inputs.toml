@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# seven_inputs.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# six_inputs.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

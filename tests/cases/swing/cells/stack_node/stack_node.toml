@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# stack_node.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# tgate_mux.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# three_state.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# two_drivers.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# weak_inner.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

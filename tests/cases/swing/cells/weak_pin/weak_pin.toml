@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# weak_pin.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,12 @@
+* ----------------------------------------------------------------------
+* diode_pin.spice  diode-connected NMOS onto the output pin
+* ----------------------------------------------------------------------
+
+.subckt diode_pin A Y VDD VSS
+* N1 = !A
+X0 N1 A VDD VDD sg13_lv_pmos w=0.74u l=0.13u
+X1 N1 A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+* Y = weak 1 through the diode from N1 while A = 0, pulled to 0 while A = 1
+X2 N1 N1 Y VSS sg13_lv_nmos w=0.55u l=0.13u
+X3 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+.ends diode_pin

@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------
+* tgate_mux.spice  transmission-gate mux straight onto the output pin
+* ----------------------------------------------------------------------
+
+.subckt tgate_mux A B S Y VDD VSS
+* SN = !S
+X0 SN S VDD VDD sg13_lv_pmos w=0.74u l=0.13u
+X1 SN S VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+* Y = S ? A : B
+X2 Y S A VSS sg13_lv_nmos w=0.55u l=0.13u
+X3 Y SN A VDD sg13_lv_pmos w=0.74u l=0.13u
+X4 Y SN B VSS sg13_lv_nmos w=0.55u l=0.13u
+X5 Y S B VDD sg13_lv_pmos w=0.74u l=0.13u
+Cw0 A Y 1.5e-16
+Cw1 B Y 1.5e-16
+.ends tgate_mux
