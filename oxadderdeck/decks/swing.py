@@ -453,12 +453,14 @@ def judge_case(cell, switches, bits, case):
 
 def message(rule, net, value, bits, cell, switches, stored):
     vector = f"vector {bits or '(none)'} of {' '.join(cell.inputs) or 'no inputs'}"
+    if rule == "SW.hold":
+        others = " ".join(f"{n}={v}" for n, v in stored.items() if n != net)
+        kept = f", with {others} stored" if others else ""
+        return (f"SW.hold: {net} at {vector}{kept} does not hold a stored {stored[net]}; it ends "
+                f"{spoken(value)}")
     kept = f", with {' '.join(f'{n}={v}' for n, v in stored.items())} stored" if stored else ""
     if rule == "SW.pin":
         return f"SW.pin: output {net} at {vector}{kept} is {spoken(value)}; limit 0 drops"
-    if rule == "SW.hold":
-        return (f"SW.hold: {net} at {vector} does not hold a stored {stored[net]}{kept}; it ends "
-                f"{spoken(value)}")
     return (f"{rule}: {net} ({role(net, switches)}) at {vector}{kept} is {spoken(value)}; limit a "
             f"determined level of 1 drop")
 

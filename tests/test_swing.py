@@ -1,0 +1,339 @@
+# ----------------------------------------------------------------------
+# test_swing.py  swing deck on its cases and two library netlists
+# ----------------------------------------------------------------------
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.rdb as rdb
+import pytest
+
+from oxadderdeck.decks.swing import ERROR, FAIL, PASS, RULES, main
+
+ROOT     = Path(__file__).resolve().parent.parent
+CASES    = ROOT / "tests/cases/swing"
+FIXTURES = ROOT / "tests/fixtures/swing"
+
+
+def run(out, *cells, extracted=CASES / "extracted", settings=CASES / "cells", liberty=None):
+    argv = [*cells, "--extracted", str(extracted), "--cells", str(settings), "--out", str(out)]
+    if liberty:
+        argv += ["--liberty", str(liberty)]
+    return main(argv)
+
+
+def report(out, cell):
+    return json.loads((out / f"{cell}.json").read_text())
+
+
+def found(out, cell):
+    return {(item["rule"], item["net"], item["vector"]) for item in report(out, cell)["findings"]}
+
+
+def weak(out, cell):
+    return {(item["net"], item["level"], item["drops"]): item["vectors"] for item in report(out, cell)["weak"]}
+
+
+def leaking(out, cell):
+    return {(item["device"], item["gate"]): item["vectors"] for item in report(out, cell)["leaking"]}
+
+
+def copy_case(tmp_path, cell, text=None, settings=None):
+    """One case in folders of its own, its netlist or settings replaced where given."""
+    extracted, cells = tmp_path / "extracted", tmp_path / "cells"
+    extracted.mkdir(exist_ok=True)
+    (cells / cell).mkdir(parents=True, exist_ok=True)
+    source = (CASES / "extracted" / f"{cell}.spice").read_text()
+    (extracted / f"{cell}.spice").write_text(source if text is None else text(source))
+    toml = (CASES / "cells" / cell / f"{cell}.toml").read_text()
+    (cells / cell / f"{cell}.toml").write_text(toml if settings is None else settings)
+    return extracted, cells
+
+
+# ----------------------------------------------------------------------
+# pairs of cases, passing and just failing
+# ----------------------------------------------------------------------
+
+PAIRS = {
+    # weak node one inverter before the pin, and on the pin
+    "weak_inner":           set(),
+    "weak_pin":             {("SW.pin", "Y", "1")},
+    # one drop and two drops at an inverter's gate
+    "gate_weak":            set(),
+    "gate_doubly_weak":     {("SW.gate", "M", "11"), ("SW.gate", "Y", "11")},
+    # transmission gates, and NMOS alone, onto the pin
+    "tgate_mux":            set(),
+    "nmos_mux":             {("SW.pin", "Y", vector) for vector in ("010", "101", "110", "111")},
+    # float on a series node and on a gate
+    "stack_node":           set(),
+    "floating_gate":        {("SW.float", "N", "00"), ("SW.float", "N", "01"),
+                             ("SW.gate", "Y", "00"), ("SW.gate", "Y", "01")},
+    # one driver, and two drivers of opposite levels
+    "one_driver":           set(),
+    "two_drivers":          {("SW.both", "N", "011"), ("SW.both", "N", "101"),
+                             ("SW.gate", "Y", "011"), ("SW.gate", "Y", "101")},
+    # diode-connected NMOS before the pin, and on the pin
+    "diode_inner":          set(),
+    "diode_pin":            {("SW.pin", "Y", "0")},
+    # latch in hold, and a loop that holds neither value
+    "latch_hold":           set(),
+    "loop_no_hold":         {(rule, net, vector) for vector in ("00", "10")
+                             for rule, net in (("SW.hold", "M"), ("SW.gate", "M"), ("SW.gate", "QN"))},
+    # the fixed 13A, and 13A with module 2's inputs swapped (13B)
+    "fa13a":                set(),
+    "fa13b":                {("SW.gate", "SUM", "111"), ("SW.gate", "S_N", "111")},
+}
+
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_case_findings(tmp_path, cell):
+    code = run(tmp_path, cell)
+    assert found(tmp_path, cell) == PAIRS[cell]
+    assert code == (FAIL if PAIRS[cell] else PASS)
+    assert report(tmp_path, cell)["verdict"] == ("fail" if PAIRS[cell] else "pass")
+
+
+def test_weak_node_is_listed_with_its_leaking_device(tmp_path):
+    assert run(tmp_path, "weak_inner") == PASS
+    assert weak(tmp_path, "weak_inner") == {("N", "1", 1): ["1"]}
+    assert leaking(tmp_path, "weak_inner") == {("X4", "N"): ["1"]}
+    assert report(tmp_path, "weak_inner")["vectors"]["1"]["Y"] == {"level": "0", "drops": 0}
+
+
+def test_one_drop_and_two_drops_at_a_gate(tmp_path):
+    assert run(tmp_path, "gate_weak", "gate_doubly_weak") == FAIL
+    assert report(tmp_path, "gate_weak")["vectors"]["11"]["M"] == {"level": "1", "drops": 1}
+    assert report(tmp_path, "gate_doubly_weak")["vectors"]["11"]["M"] == {"level": "1", "drops": 2}
+    assert report(tmp_path, "gate_doubly_weak")["vectors"]["11"]["Y"] == {"level": "X", "drops": None}
+
+    # N's weak 1 turns the PMOS that it gates off, and it leaks; M's weak 0 at 00 does the same to
+    # the inverter's NMOS, while its doubly weak 1 at 11 leaves the inverter undetermined
+    assert leaking(tmp_path, "gate_doubly_weak") == {("X5", "N"): ["10", "11"], ("X7", "M"): ["00"]}
+
+
+def test_transmission_gate_passes_both_levels_strongly(tmp_path):
+    assert run(tmp_path, "tgate_mux") == PASS
+    levels = {vector: nets["Y"] for vector, nets in report(tmp_path, "tgate_mux")["vectors"].items()}
+    assert len(levels) == 8
+    assert all(level["drops"] == 0 for level in levels.values())
+    assert levels["101"]["level"] == "1" and levels["010"]["level"] == "1" and levels["100"]["level"] == "0"
+
+
+def test_parallel_paths_fewest_drops_in_both_orders(tmp_path):
+    # M has a one-drop pull-up (gate A) and a two-drop one (gate N, a weak 1) in parallel
+    assert run(tmp_path, "parallel_fewer_first", "parallel_more_first") == PASS
+    for cell in ("parallel_fewer_first", "parallel_more_first"):
+        assert report(tmp_path, cell)["vectors"]["1"]["M"] == {"level": "1", "drops": 1}, cell
+        assert weak(tmp_path, cell) == {("N", "1", 1): ["1"], ("M", "1", 1): ["1"]}, cell
+
+
+def test_series_node_is_not_judged(tmp_path):
+    assert run(tmp_path, "stack_node") == PASS
+    result = report(tmp_path, "stack_node")
+    assert result["judged"] == ["Y"]
+    assert result["vectors"]["00"]["N"] == {"level": "Z", "drops": None}
+
+
+def test_diode_gives_a_weak_level(tmp_path):
+    assert run(tmp_path, "diode_inner") == PASS
+    assert weak(tmp_path, "diode_inner") == {("N2", "1", 1): ["0"]}
+    assert report(tmp_path, "diode_inner")["vectors"]["1"]["N2"] == {"level": "0", "drops": 0}
+
+
+def test_latch_in_hold_holds_each_stored_value(tmp_path):
+    assert run(tmp_path, "latch_hold") == PASS
+    result = report(tmp_path, "latch_hold")
+    assert sorted(result["stored"]) == ["00", "10"]
+    for vector in ("00", "10"):
+        cases = result["stored"][vector]
+        assert [case["values"] for case in cases] == [{"M": "0"}, {"M": "1"}]
+        assert all(case["holds"] and case["settled"] for case in cases)
+        assert [case["levels"]["QN"]["level"] for case in cases] == ["1", "0"]
+    assert result["vectors"]["01"]["QN"] == {"level": "1", "drops": 0}
+    assert result["vectors"]["11"]["QN"] == {"level": "0", "drops": 0}
+
+
+def test_loop_that_holds_nothing_does_not_settle_and_fails(tmp_path):
+    assert run(tmp_path, "loop_no_hold") == FAIL
+    result = report(tmp_path, "loop_no_hold")
+    assert result["unsettled"] == ["00", "10"]
+    assert all(not case["holds"] for vector in ("00", "10") for case in result["stored"][vector])
+
+
+def test_six_inputs_give_64_vectors(tmp_path):
+    assert run(tmp_path, "six_inputs") == PASS
+    result = report(tmp_path, "six_inputs")
+    assert result["inputs"] == ["A", "B", "C", "D", "E", "F"]
+    assert len(result["vectors"]) == 64
+    assert result["vectors"]["111111"]["Y"] == {"level": "0", "drops": 0}
+    assert result["vectors"]["111110"]["Y"] == {"level": "1", "drops": 0}
+
+
+def test_three_state_output_is_not_judged_while_disabled(tmp_path):
+    assert run(tmp_path, "three_state") == FAIL
+    assert found(tmp_path, "three_state") == {("SW.float", "Y", "00"), ("SW.float", "Y", "10")}
+    assert run(tmp_path, "three_state", liberty=CASES / "three_state.lib") == PASS
+    assert report(tmp_path, "three_state")["three_state"] == {"Y": "!EN"}
+
+
+# ----------------------------------------------------------------------
+# adders
+# ----------------------------------------------------------------------
+
+def test_paper_serf_adder_fails(tmp_path):
+    # MID is a weak 1 at A = B = 1, so the mux passes A with two drops
+    assert run(tmp_path, "paper_fa18a") == FAIL
+    assert found(tmp_path, "paper_fa18a") == {
+        ("SW.pin", "COUT", "010"), ("SW.pin", "COUT", "100"), ("SW.pin", "COUT", "110"),
+        ("SW.pin", "COUT", "111"), ("SW.pin", "SUM", "001"), ("SW.pin", "SUM", "111"),
+        ("SW.gate", "COUT", "110"), ("SW.gate", "COUT", "111")}
+    assert report(tmp_path, "paper_fa18a")["vectors"]["110"]["COUT"] == {"level": "1", "drops": 2}
+
+
+def test_library_adder_with_the_paper_carry_mux_fails(tmp_path):
+    assert run(tmp_path, "fa18a_mid_mux") == FAIL
+    assert found(tmp_path, "fa18a_mid_mux") == {("SW.gate", "CARRY", "110"), ("SW.gate", "CARRY", "111"),
+                                                ("SW.gate", "CO_N", "110"), ("SW.gate", "CO_N", "111")}
+    assert report(tmp_path, "fa18a_mid_mux")["vectors"]["111"]["CARRY"] == {"level": "1", "drops": 2}
+
+
+def test_swapped_13a_fails_on_sum_at_111(tmp_path):
+    assert run(tmp_path, "fa13a", "fa13b") == FAIL
+    assert report(tmp_path, "fa13b")["vectors"]["111"]["SUM"] == {"level": "1", "drops": 2}
+    assert report(tmp_path, "fa13a")["vectors"]["111"]["SUM"] == {"level": "1", "drops": 1}
+
+
+def test_library_xor2(tmp_path):
+    assert run(tmp_path, "oxa_xor2_1", extracted=FIXTURES, settings=ROOT / "cells") == PASS
+    result = report(tmp_path, "oxa_xor2_1")
+    assert result["inputs"] == ["A", "B"] and result["outputs"] == ["X"]
+    assert result["judged"] == ["X", "XN"]
+    assert weak(tmp_path, "oxa_xor2_1") == {("XN", "0", 1): ["01"], ("XN", "1", 1): ["11"]}
+
+    # X0 is the restoring inverter's PMOS, X1 its NMOS
+    assert leaking(tmp_path, "oxa_xor2_1") == {("X0", "XN"): ["11"], ("X1", "XN"): ["01"]}
+
+
+def test_library_9b(tmp_path):
+    assert run(tmp_path, "oxa_fa9b_1", extracted=FIXTURES, settings=ROOT / "cells") == PASS
+    result = report(tmp_path, "oxa_fa9b_1")
+    assert result["judged"] == ["CARRY", "CO_N", "MID", "MID_N", "SUM", "S_N"]
+
+    # D is doubly weak at 111 but reaches only the PMOS source of module 2, which CI = 1 holds off
+    assert weak(tmp_path, "oxa_fa9b_1")[("D", "1", 2)] == ["111"]
+    assert weak(tmp_path, "oxa_fa9b_1")[("MID", "1", 1)] == ["110", "111"]
+    assert leaking(tmp_path, "oxa_fa9b_1")[("X2", "MID")] == ["110", "111"]
+    assert all(result["vectors"][vector][pin]["drops"] == 0 for vector in result["vectors"]
+               for pin in ("S_N", "CO_N"))
+
+
+# ----------------------------------------------------------------------
+# inputs that can't be read
+# ----------------------------------------------------------------------
+
+GARBLED = {
+    "unparsed line":   lambda text: text.replace(".ends", "this line is no spice\n.ends"),
+    "unknown control": lambda text: text.replace(".ends", ".probe v(N)\n.ends"),
+    "resistor":        lambda text: text.replace(".ends", "R1 N Y 1k\n.ends"),
+    "other model":     lambda text: text.replace(".ends", "X9 N A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends"),
+    "three terminals": lambda text: text.replace(".ends", "X9 N A VSS sg13_lv_nmos w=1u l=1u\n.ends"),
+    "no VDD port":     lambda text: text.replace("A Y VDD VSS", "A Y VSS"),
+    "other name":      lambda text: text.replace("weak_inner", "nokit_cell"),
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_garbled_netlist_is_an_error(tmp_path, kind):
+    extracted, cells = copy_case(tmp_path, "weak_inner", text=GARBLED[kind])
+    assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR
+    assert not (tmp_path / "out" / "weak_inner.json").exists()
+
+
+@pytest.mark.parametrize("settings", [
+    "height = \"single\"\n",
+    "outputs = \"Y\"\n",
+    "outputs = [\"Q\"]\n",
+    "outputs = [\"Y\"\n",
+])
+def test_bad_settings_are_an_error(tmp_path, settings):
+    extracted, cells = copy_case(tmp_path, "weak_inner", settings=settings)
+    assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR
+
+
+def test_missing_files_and_seven_inputs_are_errors(tmp_path, capsys):
+    extracted, cells = copy_case(tmp_path, "weak_inner")
+    (cells / "weak_inner" / "weak_inner.toml").unlink()
+    assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR
+    assert run(tmp_path / "out", "weak_inner", extracted=tmp_path / "none") == ERROR
+    assert run(tmp_path / "out", "seven_inputs") == ERROR
+    assert "7 inputs" in capsys.readouterr().out
+
+
+def test_stale_report_of_an_unreadable_cell_is_removed(tmp_path):
+    (tmp_path / "seven_inputs.json").write_text("{}")
+    (tmp_path / "seven_inputs.lyrdb").write_text("")
+    assert run(tmp_path, "seven_inputs") == ERROR
+    assert not (tmp_path / "seven_inputs.json").exists() and not (tmp_path / "seven_inputs.lyrdb").exists()
+
+
+def test_worst_exit_wins_and_every_cell_is_reported(tmp_path, capsys):
+    assert run(tmp_path, "weak_inner", "seven_inputs", "weak_pin") == ERROR
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[1] for line in lines] == ["weak_inner", "seven_inputs", "weak_pin"]
+    assert [line.split()[2] for line in lines] == ["PASS", "ERROR", "FAIL"]
+    assert run(tmp_path, "weak_pin", "weak_inner") == FAIL
+
+
+# ----------------------------------------------------------------------
+# reports and entry points
+# ----------------------------------------------------------------------
+
+def test_marker_database_has_one_category_a_clause(tmp_path):
+    assert run(tmp_path, "gate_doubly_weak") == FAIL
+    database = rdb.ReportDatabase("")
+    database.load(str(tmp_path / "gate_doubly_weak.lyrdb"))
+    names = {category.name() for category in database.each_category()}
+    assert names == set(RULES) | {"SW.weak", "SW.leak"}
+    texts = {}
+    for item in database.each_item():
+        rule = database.category_by_id(item.category_id()).name()
+        texts.setdefault(rule, []).extend(value.string() for value in item.each_value())
+    assert len(texts["SW.gate"]) == 2
+    message = next(text for text in texts["SW.gate"] if text.startswith("SW.gate: M "))
+    assert "vector 11" in message and "2 drops" in message
+    assert len(texts["SW.leak"]) == 2 and len(texts["SW.weak"]) == 3
+
+
+def test_json_keys(tmp_path):
+    run(tmp_path, "weak_pin")
+    result = report(tmp_path, "weak_pin")
+    assert list(result)[:10] == ["cell", "netlist", "inputs", "outputs", "verdict", "judged", "vectors",
+                                 "weak", "leaking", "findings"]
+    assert result["netlist"] == "tests/cases/swing/extracted/weak_pin.spice"
+    assert result["vectors"]["0"] == {"A": {"level": "0", "drops": 0}, "Y": {"level": "0", "drops": 0},
+                                      "AN": {"level": "1", "drops": 0}}
+    finding = result["findings"][0]
+    assert {key: finding[key] for key in ("rule", "net", "vector", "drops")} == \
+        {"rule": "SW.pin", "net": "Y", "vector": "1", "drops": 1}
+    assert finding["message"].startswith("SW.pin: output Y at vector 1 of A is a weak 1 (1 drop)")
+
+
+def test_module_command(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "oxadderdeck.decks.swing", "oxa_xor2_1",
+                             "--extracted", str(FIXTURES), "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == PASS, result.stdout + result.stderr
+    assert result.stdout.startswith("swing: oxa_xor2_1 PASS 4 vectors, 0 findings")
+
+
+def test_klayout_command(tmp_path):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not installed"
+    result = subprocess.run([klayout, "-b", "-r", "oxadderdeck/decks/swing.py", "-rd", "cell=weak_pin",
+                             "-rd", f"extracted={CASES / 'extracted'}", "-rd", f"cells={CASES / 'cells'}",
+                             "-rd", f"out={tmp_path}"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == FAIL, result.stdout + result.stderr
+    assert report(tmp_path, "weak_pin")["findings"][0]["rule"] == "SW.pin"
