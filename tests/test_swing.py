@@ -82,7 +82,8 @@ PAIRS = {
     "latch_hold":           set(),
     "loop_no_hold":         {(rule, net, vector) for vector in ("00", "10")
                              for rule, net in (("SW.hold", "M"), ("SW.gate", "M"), ("SW.gate", "QN"))},
-    # the fixed 13A, and 13A with module 2's inputs swapped (13B)
+    # the fixed 18A and 13A, and 13A with module 2's inputs swapped (13B)
+    "fa18a":                set(),
     "fa13a":                set(),
     "fa13b":                {("SW.gate", "SUM", "111"), ("SW.gate", "S_N", "111")},
 }
@@ -198,6 +199,17 @@ def test_library_adder_with_the_paper_carry_mux_fails(tmp_path):
     assert found(tmp_path, "fa18a_mid_mux") == {("SW.gate", "CARRY", "110"), ("SW.gate", "CARRY", "111"),
                                                 ("SW.gate", "CO_N", "110"), ("SW.gate", "CO_N", "111")}
     assert report(tmp_path, "fa18a_mid_mux")["vectors"]["111"]["CARRY"] == {"level": "1", "drops": 2}
+
+
+def test_loop_net_that_an_input_drives_keeps_the_value_that_holds(tmp_path):
+    # MID gates XN5, which joins CI through SUM and XN4 back to MID. At 011 XN1 drives MID to 0,
+    # and a 1 at MID would turn XN5 on against it, so only 0 holds and nothing is stored.
+    assert run(tmp_path, "fa18a") == PASS
+    result = report(tmp_path, "fa18a")
+    assert result["stored"] == {} and result["unsettled"] == []
+    assert result["vectors"]["011"]["MID"] == {"level": "0", "drops": 0}
+    assert result["vectors"]["011"]["SUM"] == {"level": "0", "drops": 0}
+    assert result["vectors"]["111"]["SUM"] == {"level": "1", "drops": 1}
 
 
 def test_swapped_13a_fails_on_sum_at_111(tmp_path):

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# fa18a.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["S_N", "CO_N"]
