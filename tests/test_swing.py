@@ -202,7 +202,7 @@ def test_library_adder_with_the_paper_carry_mux_fails(tmp_path):
 
 
 def test_loop_net_that_an_input_drives_keeps_the_value_that_holds(tmp_path):
-    # MID gates XN5, which joins CI through SUM and XN4 back to MID. At 011 XN1 drives MID to 0,
+    # MID gates XN5, which joins CI through SUM and XN4 back to MID. At 011 XN2 drives MID to 0,
     # and a 1 at MID would turn XN5 on against it, so only 0 holds and nothing is stored.
     assert run(tmp_path, "fa18a") == PASS
     result = report(tmp_path, "fa18a")

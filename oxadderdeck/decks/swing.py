@@ -373,8 +373,8 @@ class Switches:
     def cases(self, levels, settled, pinned, stored):
         # A loop net left at X is given each value in turn on the gates it drives, the rest
         # settles, and then the value is let go. A net that no input reaches must hold both
-        # values. A net that an input reaches keeps the values that hold, because its X came
-        # only from its own gate's doubt.
+        # values. For a net that an input reaches, a value that does not hold can't occur, so
+        # where exactly one value holds it alone is kept.
         open_loops = [net for net in self.loops if net not in pinned and levels[net].level == "X"]
         if not settled or not open_loops or len(pinned) == MOST_STORED:
             if not pinned:
@@ -383,16 +383,22 @@ class Switches:
             lost = [net for net, value in pinned.items() if released[net].level != value.level]
             return [Case({net: pinned[net].level for net in stored}, released, done, lost)]
 
-        net     = open_loops[0]
-        reached = net in self.driven(levels, pinned)
-        found   = []
-        for value in "01":
-            held = {**pinned, net: Level(value, 0)}
-            levels_held, done = self.settle(levels, held)
-            found.extend(self.cases(levels_held, done, held, stored if reached else stored + [net]))
-        if reached:
-            return [case for case in found if net not in case.lost] or found
-        return found
+        net = open_loops[0]
+
+        def branches(kept):
+            found = {}
+            for value in "01":
+                held = {**pinned, net: Level(value, 0)}
+                found[value] = self.cases(*self.settle(levels, held), held, kept)
+            return found
+
+        if net in self.driven(levels, pinned):
+            found   = branches(stored)
+            holding = [value for value in "01" if all(net not in case.lost for case in found[value])]
+            if len(holding) == 1:
+                return found[holding[0]]
+        found = branches(stored + [net])
+        return found["0"] + found["1"]
 
 
 # ----------------------------------------------------------------------
