@@ -47,10 +47,11 @@ signoff/pending, which `make check` prints first.
 | verilog/ | oxa_cells.v, committed and copied from build/verilog by `make views` |
 | signoff/ | the sign-off configuration and signoff/pending |
 | block/ | the block: its netlist top.v and generator make_top.py, the flow configuration config.mk, constraints and the floorplan, grid and stack scripts |
+| oxadderdeck/decks/ | the decks on klayout.db, so far the swing rule, run as `build/venv/bin/python -m oxadderdeck.decks.swing CELL...` (Decks document) |
 | oxadderdeck/block/ | the block's checks: supply stacks clear of cell metal, double- and single-height cells on their rails, kept cells, offset cells |
 | benches/probes/ | probes of the schematic and of the extracted netlist, run with `benches/probes/run.sh DECK [tt\|ss]` |
 | benches/drive/ | the XOR2 driver bench of `make drive` |
-| doc/ | the generator, characterisation and the design review |
+| doc/ | the generator, characterisation, the decks and the design review |
 | tests/ | pytest tests; cases/ holds the inputs the project writes |
 
 Generated files (GDS, extraction, characterisation runs, reports) stay in build/ and are never
