@@ -34,7 +34,8 @@ def found(out, cell):
 
 
 def weak(out, cell):
-    return {(item["net"], item["level"], item["drops"]): item["vectors"] for item in report(out, cell)["weak"]}
+    return {(item["net"], item["level"], item["drops"]): item["vectors"]
+            for item in report(out, cell)["weak"]}
 
 
 def leaking(out, cell):

@@ -335,7 +335,7 @@ class Switches:
 
     def step(self, levels, pinned):
         states = self.states(levels, pinned)
-        one,  zero       = (self.reach(level, levels, states, False) for level in "10")
+        one, zero             = (self.reach(level, levels, states, False) for level in "10")
         maybe_one, maybe_zero = (self.reach(level, levels, states, True) for level in "10")
         new = {net: value for net, value in levels.items() if net in self.fixed}
         for net in self.nets:
@@ -522,10 +522,10 @@ def judge(cell):
         "verdict":     "fail" if findings else "pass",
         "judged":      switches.judged,
         "vectors":     vectors,
-        "weak":        [{"net": net, "level": level, "drops": drops, "vectors": found}
-                        for (net, level, drops), found in sorted(weak.items(), key=lambda i: (natural(i[0][0]), i[0][1:]))],
-        "leaking":     [{"device": device, "gate": gate, "vectors": found}
-                        for (device, gate), found in sorted(leaking.items(), key=lambda i: natural(i[0][0]))],
+        "weak":        [{"net": net, "level": level, "drops": drops, "vectors": weak[(net, level, drops)]}
+                        for net, level, drops in sorted(weak, key=lambda key: (natural(key[0]), key[1:]))],
+        "leaking":     [{"device": device, "gate": gate, "vectors": leaking[(device, gate)]}
+                        for device, gate in sorted(leaking, key=lambda key: natural(key[0]))],
         "findings":    sorted(findings.values(),
                               key=lambda f: (order.index(f["rule"]), natural(f["net"]), f["vector"])),
         "stored":      stored,
@@ -580,12 +580,16 @@ def write_markers(path, report):
     database.save(str(path))
 
 
+def plural(count, word):
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
 def summary(report):
-    plural = lambda count, word: f"{count} {word}{'' if count == 1 else 's'}"
-    weak = sorted({entry["net"] for entry in report["weak"]}, key=natural)
-    return (f"swing: {report['cell']} {report['verdict'].upper()} {plural(len(report['vectors']), 'vector')}, "
-            f"{plural(len(report['findings']), 'finding')}, weak nets {' '.join(weak) or 'none'}, "
-            f"leaking {' '.join(entry['device'] for entry in report['leaking']) or 'none'}")
+    weak    = sorted({entry["net"] for entry in report["weak"]}, key=natural)
+    leaking = [entry["device"] for entry in report["leaking"]]
+    return (f"swing: {report['cell']} {report['verdict'].upper()} "
+            f"{plural(len(report['vectors']), 'vector')}, {plural(len(report['findings']), 'finding')}, "
+            f"weak nets {' '.join(weak) or 'none'}, leaking {' '.join(leaking) or 'none'}")
 
 
 def run_cell(name, arguments):
