@@ -315,7 +315,7 @@ listed as a miss.
 2. Findings on the library
 --------------------------
 
-The findings below come from one run on the development machine over commit 431fa24 of branch
+The findings below come from one run on the development machine over commit 56d3892 of branch
 swing-deck, whose cells and generator equal those of a1de3c8. The netlists were made in that
 worktree by ``taskset -c 0,1 make install cells extract``, and the deck was run as
 ``taskset -c 0,1 build/venv/bin/python -m oxadderdeck.decks.swing oxa_fa28_1 oxa_fa18a_1
