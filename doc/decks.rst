@@ -232,9 +232,10 @@ level of 1 drop`` (13B).
 1.6 Tests
 ~~~~~~~~~
 
-tests/test_swing.py runs the deck on the cases of tests/cases/swing and on copies of the
-extracted oxa_xor2_1 and oxa_fa9b_1 in tests/fixtures/swing, whose first line names the command
-that made them. The cases and their findings are given in the following table. Each case that
+tests/test_swing.py runs the deck on the cases of tests/cases/swing and on the schematics of
+oxa_xor2_1 and oxa_fa9b_1 in cells/, whose levels and weak nets are those of their extracted
+netlists and whose devices keep their schematic names. The extracted netlists of every library
+cell are judged by the decks stage of CI. The cases and their findings are given in the following table. Each case that
 fails is just past the passing case above it.
 
 .. list-table::

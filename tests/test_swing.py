@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_swing.py  swing deck on its cases and two library netlists
+# test_swing.py  swing deck on its cases and two library schematics
 # ----------------------------------------------------------------------
 
 import json
@@ -15,7 +15,7 @@ from oxadderdeck.decks.swing import ERROR, FAIL, PASS, RULES, main
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests/cases/swing"
-FIXTURES = ROOT / "tests/fixtures/swing"
+LIBRARY  = ROOT / "cells"
 
 
 def run(out, *cells, extracted=CASES / "extracted", settings=CASES / "cells", liberty=None):
@@ -220,25 +220,25 @@ def test_swapped_13a_fails_on_sum_at_111(tmp_path):
 
 
 def test_library_xor2(tmp_path):
-    assert run(tmp_path, "oxa_xor2_1", extracted=FIXTURES, settings=ROOT / "cells") == PASS
+    assert run(tmp_path, "oxa_xor2_1", extracted=LIBRARY / "oxa_xor2_1", settings=LIBRARY) == PASS
     result = report(tmp_path, "oxa_xor2_1")
     assert result["inputs"] == ["A", "B"] and result["outputs"] == ["X"]
     assert result["judged"] == ["X", "XN"]
     assert weak(tmp_path, "oxa_xor2_1") == {("XN", "0", 1): ["01"], ("XN", "1", 1): ["11"]}
 
-    # X0 is the restoring inverter's PMOS, X1 its NMOS
-    assert leaking(tmp_path, "oxa_xor2_1") == {("X0", "XN"): ["11"], ("X1", "XN"): ["01"]}
+    # XP3 and XN3 form the restoring inverter
+    assert leaking(tmp_path, "oxa_xor2_1") == {("XP3", "XN"): ["11"], ("XN3", "XN"): ["01"]}
 
 
 def test_library_9b(tmp_path):
-    assert run(tmp_path, "oxa_fa9b_1", extracted=FIXTURES, settings=ROOT / "cells") == PASS
+    assert run(tmp_path, "oxa_fa9b_1", extracted=LIBRARY / "oxa_fa9b_1", settings=LIBRARY) == PASS
     result = report(tmp_path, "oxa_fa9b_1")
     assert result["judged"] == ["CARRY", "CO_N", "MID", "MID_N", "SUM", "S_N"]
 
     # D is doubly weak at 111 but reaches only the PMOS source of module 2, which CI = 1 holds off
     assert weak(tmp_path, "oxa_fa9b_1")[("D", "1", 2)] == ["111"]
     assert weak(tmp_path, "oxa_fa9b_1")[("MID", "1", 1)] == ["110", "111"]
-    assert leaking(tmp_path, "oxa_fa9b_1")[("X2", "MID")] == ["110", "111"]
+    assert leaking(tmp_path, "oxa_fa9b_1")[("XP4", "MID")] == ["110", "111"]
     assert all(result["vectors"][vector][pin]["drops"] == 0 for vector in result["vectors"]
                for pin in ("S_N", "CO_N"))
 
@@ -336,7 +336,7 @@ def test_json_keys(tmp_path):
 
 def test_module_command(tmp_path):
     result = subprocess.run([sys.executable, "-m", "oxadderdeck.decks.swing", "oxa_xor2_1",
-                             "--extracted", str(FIXTURES), "--out", str(tmp_path)],
+                             "--extracted", str(LIBRARY / "oxa_xor2_1"), "--out", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == PASS, result.stdout + result.stderr
     assert result.stdout.startswith("swing: oxa_xor2_1 PASS 4 vectors, 0 findings")
