@@ -15,11 +15,9 @@ BUDGET_GENERATE     := 3
 BUDGET_EXTRACT      := 1
 BUDGET_CHARACTERISE := 12
 BUDGET_BLOCK        := 6
+BUDGET_DECKS        := 2
 BUDGET_PYTEST       := 2
 BUDGET_SIGNOFF      := 12
-
-# reserved for stages not built yet
-BUDGET_DECKS        := 2
 
 # whole run
 # Its budget is the sum of the stage budgets, and its guard ends inside the hour of the CI job.
@@ -28,7 +26,7 @@ BUDGET_WHOLE_RUN    := $(shell echo $$(( $(BUDGET_INSTALL) + $(BUDGET_GENERATE) 
                          + $(BUDGET_SIGNOFF) )))
 GUARD_WHOLE_RUN     := 58
 
-.PHONY: library check stages install cells extract characterise char-step views block results drive \
+.PHONY: library check stages install cells extract characterise char-step views block decks results drive \
         test signoff template pending clean
 
 # Targets are built one at a time in the order listed, because every stage uses both cores.
@@ -47,6 +45,7 @@ stages:
 	$(STAGE) extract      $(BUDGET_EXTRACT)      $(MAKE) --no-print-directory extract
 	$(STAGE) characterise $(BUDGET_CHARACTERISE) $(MAKE) --no-print-directory characterise
 	$(STAGE) block        $(BUDGET_BLOCK)        $(MAKE) --no-print-directory block
+	$(STAGE) decks        $(BUDGET_DECKS)        $(MAKE) --no-print-directory decks
 	$(STAGE) pytest       $(BUDGET_PYTEST)       $(MAKE) --no-print-directory test
 	$(STAGE) signoff      $(BUDGET_SIGNOFF)      $(MAKE) --no-print-directory signoff
 
@@ -116,6 +115,16 @@ block:
 	$(PY) -m oxadderdeck.block.gate --report build/block/report.txt \
 	  --route-log $(BLOCK_LOGS)/5_2_route.log --final-log $(BLOCK_LOGS)/6_report.log
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+LIBRARY_CELLS := $(sort $(notdir $(patsubst %/,%,$(wildcard cells/*/))))
+
+# swing rule on every cell's extracted netlist (make extract first)
+decks: install
+	$(PY) -m oxadderdeck.decks.swing $(LIBRARY_CELLS)
 
 # doc/results.rst from the views and reports in build/, naming the run that made them
 results: install

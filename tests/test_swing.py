@@ -294,7 +294,7 @@ def test_stale_report_of_an_unreadable_cell_is_removed(tmp_path):
 
 def test_worst_exit_wins_and_every_cell_is_reported(tmp_path, capsys):
     assert run(tmp_path, "weak_inner", "seven_inputs", "weak_pin") == ERROR
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("swing:")]
     assert [line.split()[1] for line in lines] == ["weak_inner", "seven_inputs", "weak_pin"]
     assert [line.split()[2] for line in lines] == ["PASS", "ERROR", "FAIL"]
     assert run(tmp_path, "weak_pin", "weak_inner") == FAIL
@@ -340,6 +340,17 @@ def test_module_command(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == PASS, result.stdout + result.stderr
     assert result.stdout.startswith("swing: oxa_xor2_1 PASS 4 vectors, 0 findings")
+
+
+def test_module_command_prints_each_finding(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "oxadderdeck.decks.swing", "weak_pin",
+                             "--extracted", str(CASES / "extracted"), "--cells", str(CASES / "cells"),
+                             "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == FAIL, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("swing: weak_pin FAIL")
+    assert lines[1].startswith("    SW.pin: output Y at vector 1 of A is a weak 1")
 
 
 def test_klayout_command(tmp_path):

@@ -611,6 +611,8 @@ def run_cell(name, arguments):
         print(f"swing: {name} ERROR the deck stopped on an internal error", flush=True)
         return ERROR
     print(summary(report), flush=True)
+    for finding in report["findings"]:
+        print(f"    {finding['message']}", flush=True)
     return FAIL if report["findings"] else PASS
 
 
