@@ -43,6 +43,8 @@ class Run:
     save: tuple = ()        # vectors written for every transient
     key: tuple = ()         # (pin, side state) of an arc run
     cpu: float = 0.0        # user and system seconds of its ngspice
+    watch: tuple = ()       # vectors printed at every operating point
+    initial: dict = field(default_factory=dict)     # node: V, as .ic
 
 
 def _number(value):
@@ -87,6 +89,8 @@ def deck(run):
     lines += [f"vvdd vdd 0 {_number(corner.vdd)}", "vvss vss 0 0"]
     lines += [f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += ["vmarker marker 0 pwl(0 0 1 0)"]
+    if run.initial:
+        lines += [".ic " + " ".join(f"v({node})={_number(value)}" for node, value in run.initial.items())]
 
     # The simulator integrates each source's current, because a sum over the written time
     # points missed 0.2% of a supply's charge at a 1 ns step, several percent of an internal
@@ -123,6 +127,11 @@ def deck(run):
                 lines.append(f"let op_{i} = i({source})")
             lines.append(f"echo \"op {point.label} " +
                          " ".join(f"$&op_{i}" for i in range(len(currents))) + "\"")
+            for i, vector in enumerate(run.watch):
+                lines.append(f"let dc_{i} = {vector}")
+            if run.watch:
+                lines.append(f"echo \"dc {point.label} " +
+                             " ".join(f"$&dc_{i}" for i in range(len(run.watch))) + "\"")
         lines.append(f"echo \"point {point.label} done\"")
         lines.append("destroy all")
     lines += ["echo \"run complete\"", ".endc", ".end", ""]
@@ -169,6 +178,25 @@ def operating_points(run, text):
             raise CharacteriseError(f"{where}: no operating point {point.label} in the log")
     return found
 
+
+def operating_levels(run, text):
+    """Watched vectors at each operating point, by point label and vector."""
+    where = f"{run.cell.name} {run.corner.name} {run.name}"
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "dc":
+            try:
+                values = [float(word) for word in words[2:]]
+            except ValueError:
+                raise CharacteriseError(f"{where}: operating point garbled: {line.strip()}") from None
+            if words[1] in found or len(values) != len(run.watch):
+                raise CharacteriseError(f"{where}: operating point garbled: {line.strip()}")
+            found[words[1]] = dict(zip(run.watch, values))
+    for point in run.points:
+        if not point.stop and point.label not in found:
+            raise CharacteriseError(f"{where}: no levels of operating point {point.label} in the log")
+    return found
 
 def execute(run):
     if shutil.which("ngspice") is None:
