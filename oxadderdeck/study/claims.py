@@ -88,15 +88,30 @@ def vector_runs(label, claims, spec, corner, options, settings, folder, keys=Non
     return runs
 
 
-def settled_levels(label, run, nets, settings):
-    """Level of each net at the end of one vector run."""
+def run_waves(label, run, settings):
     point = run.points[0]
     where = f"{label} claims {run.name}"
     waves = read_wrdata(run.folder / "settle.txt", where, run.save, until=point.stop)
     if len(waves.time) > settings["max_points"]:
         raise StudyError(f"{where}: {len(waves.time)} time points, over the limit of "
                          f"{settings['max_points']:.0f}")
-    return {net: waves.value_at(f"v({node_of(net, run.cell.ports)})", point.stop) for net in nets}
+    return waves
+
+
+def settled_levels(label, run, nets, settings):
+    """Level of each net at the end of one vector run."""
+    waves = run_waves(label, run, settings)
+    return {net: waves.value_at(f"v({node_of(net, run.cell.ports)})", run.points[0].stop)
+            for net in nets}
+
+
+def excursion(waves, vector):
+    """Least and greatest value of a vector over the run, each with its time in ns."""
+    values = waves[vector]
+    low = min(range(len(values)), key=values.__getitem__)
+    high = max(range(len(values)), key=values.__getitem__)
+    return {"least": values[low], "least_ns": waves.time[low] / NS,
+            "greatest": values[high], "greatest_ns": waves.time[high] / NS}
 
 
 def compare(label, claims, runs, settings):
@@ -104,16 +119,19 @@ def compare(label, claims, runs, settings):
     rows = []
     for run in runs:
         key = run.points[0].meta["vector"]
-        levels = settled_levels(label, run, claims.compared(), settings)
+        waves = run_waves(label, run, settings)
         for net in claims.compared():
             claim = claims.vectors[key][net]
-            value = levels[net]
+            vector = f"v({node_of(net, run.cell.ports)})"
+            value = waves.value_at(vector, run.points[0].stop)
             limit = limit_of(claim, run.corner.vdd, settings["weak_margin_v"], settings["strong_pct"])
             rows.append({"net": net, "vector": key, "level": claim.level, "drops": claim.drops,
                          "claim": strength(claim), "reading": value,
                          "limit": None if limit is None else list(limit),
                          "agrees": agrees(claim, value, run.corner.vdd, settings["weak_margin_v"],
                                           settings["strong_pct"])})
+            if rows[-1]["agrees"] is False:
+                rows[-1]["excursion"] = excursion(waves, vector)
     return rows
 
 
