@@ -29,7 +29,7 @@ BUDGET_WHOLE_RUN    := $(shell echo $$(( $(BUDGET_INSTALL) + $(BUDGET_GENERATE) 
 GUARD_WHOLE_RUN     := 58
 
 .PHONY: library check stages install cells extract characterise char-step views block results drive \
-        test signoff template pending clean
+        levels test signoff template pending clean
 
 # Targets are built one at a time in the order listed, because every stage uses both cores.
 .NOTPARALLEL:
@@ -126,6 +126,19 @@ results: install
 # section 5); oxa_xor2_1 needs make library
 drive: install
 	$(PY) -m oxadderdeck.study.drive
+
+# Static levels and the swing rule's claims, doc/levels.rst (needs make cells and make extract,
+# and the swing reports in CLAIMS with the fault copy's report and netlist); run on request.
+CLAIMS       ?= build/decks/swing
+FAULT_CLAIMS ?= $(CLAIMS)/fa9b_no_restorer.json
+
+levels: install
+	$(PY) -m oxadderdeck.study.levels --claims $(CLAIMS)
+	$(PY) -m oxadderdeck.study.claims --claims $(CLAIMS) --fault $(FAULT_CLAIMS)
+	benches/probes/run.sh benches/probes/fa18a_sequence.sp tt
+	benches/probes/run.sh benches/probes/fa9b_claims.sp tt
+	$(PY) -m oxadderdeck.study.levels_doc \
+	  --command "make levels CLAIMS=$(CLAIMS) FAULT_CLAIMS=$(FAULT_CLAIMS)"
 
 # two workers, one a core, because most tests wait on an OpenROAD or ngspice process
 # Each worker is given one test at a time, and tests/conftest.py hands out the long ones first,

@@ -24,6 +24,7 @@ following table. The first two do all the set-up on a fresh machine.
 | `make views` | the copy step alone: build/lef/oxa_cells.lef into lef/, both Liberty files of build/lib into lib/ and build/verilog/oxa_cells.v into verilog/, with nothing rebuilt, so a missing file stops it |
 | `make results RUN="..."` | doc/results.rst from the reports and Liberty files in build/ (area, worst delay and slew, leakage and internal energy of every adder, the ratios against oxa_fa28_1 and the kit's own cells, the ten-transistor adder paper's claims as stretch rows, and oxa_xor2_1 against sg13g2_xor2_1 once it is characterised, which needs the logs of `make drive`), naming the run given |
 | `make drive` | the XOR2 driver bench, benches/drive/xor2_drive.sp, on sg13g2_xor2_1 and oxa_xor2_1 at the typical corner into build/drive, each beside the sum of the Liberty delays of the kit's inverter and the cell (Results, section 5); it fails where the two differ by more than 10% |
+| `make levels CLAIMS=...` | the level bench (every output and flagged inner net through the 57-vector sequence at both corners) and the claims bench (the swing rule's claims held static at the typical corner) on the extracted netlists and the swing reports in CLAIMS, with the two probes that check them, written to doc/levels.rst; run by hand, not part of `make check` |
 | `make char-step` | the time-step comparison of the characteriser (Characterisation, section 1.3), run by hand because it takes minutes and is not part of `make check` |
 
 The stage budgets are set in the Makefile. A stage that runs past its guard is stopped with its
@@ -50,6 +51,7 @@ signoff/pending, which `make check` prints first.
 | oxadderdeck/block/ | the block's checks: supply stacks clear of cell metal, double- and single-height cells on their rails, kept cells, offset cells |
 | benches/probes/ | probes of the schematic and of the extracted netlist, run with `benches/probes/run.sh DECK [tt\|ss]` |
 | benches/drive/ | the XOR2 driver bench of `make drive` |
+| benches/levels/ | the settings of the level and claims benches of `make levels` |
 | doc/ | the generator, characterisation and the design review |
 | tests/ | pytest tests; cases/ holds the inputs the project writes |
 
