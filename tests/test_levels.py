@@ -428,9 +428,13 @@ def test_bench_and_probe_just_inside_and_past_the_tolerance(bench, probe, fails)
 
 
 def test_benches_of_two_commits_fail():
-    levels = {"run": {"commit": "aaaaaaa", "date": "2026-12-20", "changed": False}}
+    levels = {"run": {"commit": "aaaaaaa", "date": "2026-12-20", "changed": False}, "cores": 2}
     claims = copy.deepcopy(levels)
-    assert "over commit aaaaaaa on 2026-12-20" in levels_doc.stamp_text(levels, claims, "make levels")
+    assert "over commit aaaaaaa on 2026-12-20, held to 2 cores" in \
+        levels_doc.stamp_text(levels, claims, "make levels")
+    claims["cores"] = 3
+    with pytest.raises(StudyError, match="cores"):
+        levels_doc.stamp_text(levels, claims, "make levels")
     claims["run"]["commit"] = "bbbbbbb"
     with pytest.raises(StudyError, match="commit"):
         levels_doc.stamp_text(levels, claims, "make levels")

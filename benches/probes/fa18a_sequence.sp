@@ -100,6 +100,12 @@ let high_from  = vector(5) * 0 - 1
 let worst_low  = vector(5) * 0 - supply
 let low_code   = vector(5) * 0 - 1
 let low_from   = vector(5) * 0 - 1
+let top_high   = vector(5) * 0 - supply
+let top_code   = vector(5) * 0 - 1
+let top_from   = vector(5) * 0 - 1
+let bottom_low = vector(5) * 0 + 2 * supply
+let bottom_code = vector(5) * 0 - 1
+let bottom_from = vector(5) * 0 - 1
 
 let seen        = vector(64) * 0
 let transitions = 0
@@ -136,7 +142,7 @@ while k < vectors
     end
     let seen[pair] = seen[pair] + 1
 
-    * weakest levels
+    * weakest levels, and the greatest 1 and least 0
     let n = 0
     while n < 5
       if expect[n]
@@ -145,11 +151,21 @@ while k < vectors
           let high_code[n]  = code
           let high_from[n]  = previous
         end
+        if level[n] gt top_high[n]
+          let top_high[n] = level[n]
+          let top_code[n] = code
+          let top_from[n] = previous
+        end
       else
         if level[n] gt worst_low[n]
           let worst_low[n] = level[n]
           let low_code[n]  = code
           let low_from[n]  = previous
+        end
+        if level[n] lt bottom_low[n]
+          let bottom_low[n]  = level[n]
+          let bottom_code[n] = code
+          let bottom_from[n] = previous
         end
       end
       let n = n + 1
@@ -191,8 +207,50 @@ foreach node s_n co_n sum carry mid
   echo "{$node}_worst_low = $&value"
   echo "{$node}_worst_low_vector = $&to_a$&to_b$&to_c"
   echo "{$node}_worst_low_from = $&fr_a$&fr_b$&fr_c"
+
+  let value = top_high[n]
+  let to    = top_code[n]
+  let from  = top_from[n]
+  let to_a  = floor(to / 4)
+  let to_b  = floor(to / 2) - 2 * to_a
+  let to_c  = to - 2 * floor(to / 2)
+  let fr_a  = floor(from / 4)
+  let fr_b  = floor(from / 2) - 2 * fr_a
+  let fr_c  = from - 2 * floor(from / 2)
+  echo "{$node}_greatest_high = $&value"
+  echo "{$node}_greatest_high_vector = $&to_a$&to_b$&to_c"
+  echo "{$node}_greatest_high_from = $&fr_a$&fr_b$&fr_c"
+
+  let value = bottom_low[n]
+  let to    = bottom_code[n]
+  let from  = bottom_from[n]
+  let to_a  = floor(to / 4)
+  let to_b  = floor(to / 2) - 2 * to_a
+  let to_c  = to - 2 * floor(to / 2)
+  let fr_a  = floor(from / 4)
+  let fr_b  = floor(from / 2) - 2 * fr_a
+  let fr_c  = from - 2 * floor(from / 2)
+  echo "{$node}_least_low = $&value"
+  echo "{$node}_least_low_vector = $&to_a$&to_b$&to_c"
+  echo "{$node}_least_low_from = $&fr_a$&fr_b$&fr_c"
   let n = n + 1
 end
+
+* operating point with every input at 1
+alter @va[pwl]  = [ 0 $&supply 1 $&supply ]
+alter @vb[pwl]  = [ 0 $&supply 1 $&supply ]
+alter @vci[pwl] = [ 0 $&supply 1 $&supply ]
+op
+let s_n_dc_111   = v(s_n)
+let co_n_dc_111  = v(co_n)
+let sum_dc_111   = v(x1.sum)
+let carry_dc_111 = v(x1.carry)
+let mid_dc_111   = v(x1.mid)
+echo "s_n_dc_111 = $&s_n_dc_111"
+echo "co_n_dc_111 = $&co_n_dc_111"
+echo "sum_dc_111 = $&sum_dc_111"
+echo "carry_dc_111 = $&carry_dc_111"
+echo "mid_dc_111 = $&mid_dc_111"
 .endc
 
 .end

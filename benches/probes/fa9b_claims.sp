@@ -10,10 +10,13 @@ fa9b_claims: extracted oxa_fa9b_1, claimed nets in 111 after 20 ns from the oppo
 * netlist of make extract.
 .include ../../../extracted/oxa_fa9b_1.spice
 
-* device under test
-X1   a   b   ci  s_n  co_n  vdd  vss  oxa_fa9b_1
+* devices under test, X2 started with its strong nets at their own rails
+X1   a   b   ci  s_n   co_n   vdd  vss  oxa_fa9b_1
 C1   s_n   vss  5f
 C2   co_n  vss  5f
+X2   a   b   ci  s_n2  co_n2  vdd  vss  oxa_fa9b_1
+C3   s_n2  vss  5f
+C4   co_n2 vss  5f
 
 * supplies
 Vdd  vdd  0  {vdd}
@@ -26,9 +29,12 @@ Vci  ci  vss  {vdd}
 
 * Each net that the swing rule claims in 111 starts at the rail opposite
 * to its claim: S_N and CO_N strong 0, MID_N strong 0, CARRY strong 1,
-* MID and SUM weak 1, D doubly weak 1. N1 floats and is left free.
+* MID and SUM weak 1, D doubly weak 1. N1 floats and is left free. In X2
+* only MID, SUM and D start at the opposite rail.
 .ic v(s_n)={vdd} v(co_n)={vdd} v(x1.mid_n)={vdd}
 .ic v(x1.carry)=0 v(x1.mid)=0 v(x1.sum)=0 v(x1.d)=0
+.ic v(s_n2)=0 v(co_n2)=0 v(x2.mid_n)=0 v(x2.carry)={vdd}
+.ic v(x2.mid)=0 v(x2.sum)=0 v(x2.d)=0
 
 .control
 tran 10p 20n 0 10p
@@ -50,6 +56,14 @@ echo "mid_20ns = $&mid_20ns"
 echo "mid_n_20ns = $&mid_n_20ns"
 echo "sum_20ns = $&sum_20ns"
 echo "d_20ns = $&d_20ns"
+
+* D over the run, and with the strong nets started at their own rails
+let d_least    = vecmin(v(x1.d))
+let d_greatest = vecmax(v(x1.d))
+let d_own_20ns = v(x2.d)[end]
+echo "d_least = $&d_least"
+echo "d_greatest = $&d_greatest"
+echo "d_own_20ns = $&d_own_20ns"
 let finish = time[end]
 echo "finish = $&finish"
 .endc

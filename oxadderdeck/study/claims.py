@@ -208,7 +208,8 @@ def claims_bench(names, faults, claims_folder, build, worker_count, log=print):
     runs += again
     cpu = sum(run.cpu for run in runs)
     log(f"claims: simulated in {wall:.1f} s, {cpu:.1f} s of one core")
-    return {"generator": GENERATOR, "run": run_stamp(), "corner": corner.name, "vdd": corner.vdd,
+    return {"generator": GENERATOR, "run": run_stamp(), "cores": workers(), "corner": corner.name,
+            "vdd": corner.vdd,
             "settings": settings, "cells": cells, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1)}
 
 

@@ -254,7 +254,7 @@ def level_bench(names, corners, claims_folder, build, worker_count, log=print):
                                                   "claims": shown(claims.source)}
     cpu = sum(run.cpu for run in runs)
     log(f"levels: simulated in {wall:.1f} s, {cpu:.1f} s of one core")
-    return {"generator": GENERATOR, "run": run_stamp(), "settings": settings,
+    return {"generator": GENERATOR, "run": run_stamp(), "cores": workers(), "settings": settings,
             "corners": {corner.name: {"vdd": corner.vdd, "cells": results[corner.name]}
                         for corner in corners},
             "wall_s": round(wall, 1), "cpu_s": round(cpu, 1)}

@@ -102,7 +102,8 @@ def probe_number(figures, name, where):
 # ----------------------------------------------------------------------
 
 def sequence_comparison(levels, figures, where):
-    """The level bench's worst levels of oxa_fa18a_1 at typical against the 10 ps probe."""
+    """The level bench's figures of oxa_fa18a_1 at typical against the 10 ps probe: worst and
+    farthest levels, and the DC levels of vector 111, which the probe also gives."""
     if probe_number(figures, "transitions", where) != 56:
         raise StudyError(f"{where}: the probe did not take all 56 transitions")
     nets = levels["corners"][TYPICAL]["cells"][SERF]["nets"]
@@ -110,26 +111,44 @@ def sequence_comparison(levels, figures, where):
     for net, name in SEQUENCE_PROBE[2].items():
         if net not in nets:
             raise StudyError(f"level report: {SERF} has no net {net}")
-        for side in ("high", "low"):
+        for side, probe_side, label in (("high", "worst_high", "worst 1"), ("low", "worst_low", "worst 0"),
+                                        ("highest", "greatest_high", "greatest 1"),
+                                        ("lowest", "least_low", "least 0")):
             bench = nets[net][side]
-            probe = probe_number(figures, f"{name}_worst_{side}", where)
-            entered = (figures.get(f"{name}_worst_{side}_vector"), figures.get(f"{name}_worst_{side}_from"))
-            rows.append({"net": net, "side": side, "bench": bench["level"],
-                         "bench_entered": (bench["vector"], bench["from"]), "probe": probe,
-                         "probe_entered": entered})
+            if bench is None:
+                raise StudyError(f"level report: {SERF} {net} has no {side} level")
+            entered = (figures.get(f"{name}_{probe_side}_vector"), figures.get(f"{name}_{probe_side}_from"))
+            rows.append({"net": net, "figure": label, "bench": bench["level"],
+                         "bench_entered": f"{bench['vector']} from {bench['from']}",
+                         "probe": probe_number(figures, f"{name}_{probe_side}", where),
+                         "probe_entered": " from ".join(str(part) for part in entered)})
+            if bench["vector"] == "111" and side in ("high", "low"):
+                rows.append({"net": net, "figure": "DC in 111", "bench": bench["dc"],
+                             "bench_entered": "", "probe": probe_number(figures, f"{name}_dc_111", where),
+                             "probe_entered": ""})
     return rows
 
 
 def claims_comparison(claims, figures, where):
-    """The claims bench's readings of oxa_fa9b_1 in 111 against the hand-written probe."""
+    """The claims bench's readings of oxa_fa9b_1 in 111 against the hand-written probe, with
+    the range and the second start of each miss."""
     rows = {(row["net"], row["vector"]): row for row in claims["cells"][FA9B]["rows"]}
     found = []
     for net, name in CLAIMS_PROBE[2].items():
         if (net, CLAIMS_VECTOR) not in rows:
             raise StudyError(f"claims report: {FA9B} has no reading of {net} in {CLAIMS_VECTOR}")
         row = rows[(net, CLAIMS_VECTOR)]
-        found.append({"net": net, "claim": row["claim"], "bench": row["reading"],
+        found.append({"net": net, "figure": f"{row['claim']}, after 20 ns", "bench": row["reading"],
                       "probe": probe_number(figures, f"{name}_20ns", where)})
+        if row["agrees"] is False:
+            found += [{"net": net, "figure": "least over the run", "bench": row["excursion"]["least"],
+                       "probe": probe_number(figures, f"{name}_least", where)},
+                      {"net": net, "figure": "greatest over the run",
+                       "bench": row["excursion"]["greatest"],
+                       "probe": probe_number(figures, f"{name}_greatest", where)},
+                      {"net": net, "figure": "strong nets at own rails, after 20 ns",
+                       "bench": row["own_rail_start"],
+                       "probe": probe_number(figures, f"{name}_own_20ns", where)}]
     return found
 
 
@@ -184,8 +203,10 @@ def stamp_text(levels, claims, command):
             raise StudyError(f"the two bench reports differ in their run's {key}")
     run = levels["run"]
     state = " with uncommitted changes" if run["changed"] else ""
+    if levels.get("cores") != claims.get("cores"):
+        raise StudyError("the two bench reports were run on different numbers of cores")
     return (f"The figures of this document come from one run of ``{command}`` over commit "
-            f"{run['commit']}{state} on {run['date']}, held to two cores.")
+            f"{run['commit']}{state} on {run['date']}, held to {levels['cores']} cores.")
 
 
 def bench_text(levels, claims, settings):
@@ -239,7 +260,8 @@ def bench_text(levels, claims, settings):
     lines += paragraph(
         "Each vector with a miss is run once more with its strongly claimed nets started at their "
         "own rails and only its weakly claimed nets at the opposite ones. That reading is printed "
-        "beside the miss and judges nothing.")
+        "beside the miss, with the least and greatest level of the net over the first run, and "
+        "judges nothing.")
     lines += subsection("1.3", "Claims")
     sources = sorted({entry["claims"] for corner in levels["corners"].values()
                       for entry in corner["cells"].values()} |
@@ -300,18 +322,17 @@ def sequence_check_text(rows, position):
         f"The level bench is compared with a hand-written probe, {SEQUENCE_PROBE[0]}, run with "
         f"``benches/probes/run.sh {SEQUENCE_PROBE[0]} tt`` on the same extracted netlist of "
         f"{SERF}. The probe writes its own input waveforms, integrates with ngspice's default "
-        f"method at a 10 ps step and reads each level 10 ps before the next input edge. The two "
-        f"must agree within {TOLERANCE * 1000:.0f} mV, and the document is not written otherwise.")
-    table_rows = []
-    for row in rows:
-        probe_entered = " from ".join(str(part) for part in row["probe_entered"])
-        table_rows.append([row["net"], "worst 1" if row["side"] == "high" else "worst 0",
-                           f"{volts(row['bench'])} ({' from '.join(row['bench_entered'])})",
-                           f"{volts(row['probe'])} ({probe_entered})",
-                           millivolts(row["bench"] - row["probe"], 1)])
-    lines += table(f"The worst levels of {SERF} at {TYPICAL} from both are given in the following "
+        f"method at a 10 ps step, reads each level 10 ps before the next input edge and ends with "
+        f"the operating point of vector 111. The two must agree within {TOLERANCE * 1000:.0f} mV, "
+        f"and the document is not written otherwise. Where several predecessors give nearly the "
+        f"same level, the two can name different ones.")
+    table_rows = [[row["net"], row["figure"],
+                   volts(row["bench"]) + (f" ({row['bench_entered']})" if row["bench_entered"] else ""),
+                   volts(row["probe"]) + (f" ({row['probe_entered']})" if row["probe_entered"] else ""),
+                   millivolts(row["bench"] - row["probe"], 1)] for row in rows]
+    lines += table(f"The figures of {SERF} at {TYPICAL} from both are given in the following "
                    f"table, in volts.",
-                   ["Net", "Level", "Level bench", "Probe", "Difference (mV)"], table_rows)
+                   ["Net", "Figure", "Level bench", "Probe", "Difference (mV)"], table_rows)
     return lines
 
 
@@ -334,8 +355,7 @@ def claims_text(claims, probe_rows):
             swing = row["excursion"]
             rows.append([label, row["net"], row["vector"], row["claim"], volts(row["reading"]),
                          f"{relation} {volts(bound)}",
-                         f"{volts(swing['least'])} at {swing['least_ns']:.2f} ns, "
-                         f"{volts(swing['greatest'])} at {swing['greatest_ns']:.2f} ns",
+                         f"{volts(swing['least'])} to {volts(swing['greatest'])}",
                          volts(row["own_rail_start"])])
         lines += table(
             "Each miss of the rule is listed in the following table, with the least and greatest "
@@ -360,9 +380,10 @@ def claims_text(claims, probe_rows):
         f"for vector {CLAIMS_VECTOR} of {FA9B} and integrates with ngspice's default method at a "
         f"10 ps step. The two must agree within {TOLERANCE * 1000:.0f} mV.")
     lines += table(
-        f"The readings of both after 20 ns are given in the following table, in volts.",
-        ["Net", "Claim", "Claims bench", "Probe", "Difference (mV)"],
-        [[row["net"], row["claim"], volts(row["bench"]), volts(row["probe"]),
+        "The figures of both are given in the following table, in volts. The probe places a "
+        "second copy of the cell whose strongly claimed nets start at their own rails.",
+        ["Net", "Figure", "Claims bench", "Probe", "Difference (mV)"],
+        [[row["net"], row["figure"], volts(row["bench"]), volts(row["probe"]),
           millivolts(row["bench"] - row["probe"], 2)] for row in probe_rows])
     return lines
 
