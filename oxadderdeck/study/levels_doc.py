@@ -365,11 +365,11 @@ def claims_text(claims, probe_rows):
              "Strong nets at own rails (V)"], rows)
         lines += paragraph(
             "A miss whose net agrees once the strong nets start at their own rails comes from the "
-            "bench's start. A gate net that starts at its opposite rail turns on, for the first "
-            "tens of picoseconds, a device that the claim counts off, which pulls the node to a "
-            "rail, and the gate's own swing then couples the node past that rail, where no device "
-            "restores it within 20 ns. A miss that stays when the strong nets start at their own "
-            "rails is one of the claim itself.")
+            "bench's start. A gate net that starts at its opposite rail turns on, until it has "
+            "switched, a device that the claim counts off, which pulls the node to a rail, and the "
+            "gate's own swing then couples the node past that rail, where no device restores it "
+            "within 20 ns. A miss that stays when the strong nets start at their own rails is one "
+            "of the claim itself.")
     else:
         lines += paragraph("No reading misses its claim.")
 
