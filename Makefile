@@ -27,7 +27,7 @@ BUDGET_WHOLE_RUN    := $(shell echo $$(( $(BUDGET_INSTALL) + $(BUDGET_GENERATE) 
 GUARD_WHOLE_RUN     := 58
 
 .PHONY: library check stages install cells extract characterise char-step views block decks results drive \
-        levels test signoff template pending clean
+        fault-copy levels test signoff template pending clean
 
 # Targets are built one at a time in the order listed, because every stage uses both cores.
 .NOTPARALLEL:
@@ -136,8 +136,26 @@ results: install
 drive: install
 	$(PY) -m oxadderdeck.study.drive
 
-# Static levels and the swing rule's claims, doc/levels.rst (needs make cells and make extract,
-# and the swing reports in CLAIMS with the fault copy's report and netlist); run on request.
+# The 9B fault copy for the claims bench, planted as signoff's fault fa9b_no_restorer is: the
+# committed tree with the fault's patch, that cell drawn again and every cell extracted. The
+# swing rule must fail it (exit 1); its report is kept under the fault's name.
+FAULT_COPY   := build/faults/fa9b_no_restorer
+
+fault-copy: install
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)/build build/decks/swing
+	git archive HEAD | tar -x -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 --quiet < tests/faults/fa9b_no_restorer.patch
+	cp -r build/gds $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && $(CURDIR)/$(PY) -m oxadderdeck.generator oxa_fa9b_1
+	cd $(FAULT_COPY) && signoff extract $(CONFIG)
+	$(PY) -m oxadderdeck.decks.swing oxa_fa9b_1 --extracted $(FAULT_COPY)/build/extracted \
+	  --cells $(FAULT_COPY)/cells --out $(FAULT_COPY)/decks; test $$? -eq 1
+	cp $(FAULT_COPY)/decks/oxa_fa9b_1.json build/decks/swing/fa9b_no_restorer.json
+
+# Static levels and the swing rule's claims, doc/levels.rst (needs make cells, make extract, make
+# decks and make fault-copy, or swing reports in CLAIMS with the fault copy's report); run on
+# request.
 CLAIMS       ?= build/decks/swing
 FAULT_CLAIMS ?= $(CLAIMS)/fa9b_no_restorer.json
 
