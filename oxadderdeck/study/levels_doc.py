@@ -22,10 +22,10 @@ TYPICAL   = "typ_1p20V_25C"
 
 # probe, its log under build/probes, the probe's name of each net
 SEQUENCE_PROBE = ("benches/probes/fa18a_sequence.sp", "fa18a_sequence",
-                  {"S_N": "s_n", "CO_N": "co_n", "sum": "sum", "carry": "carry", "mid": "mid"})
+                  {"S_N": "s_n", "CO_N": "co_n", "SUM": "sum", "CARRY": "carry", "MID": "mid"})
 CLAIMS_PROBE   = ("benches/probes/fa9b_claims.sp", "fa9b_claims",
-                  {"S_N": "s_n", "CO_N": "co_n", "carry": "carry", "mid": "mid", "mid_n": "mid_n",
-                   "sum": "sum", "d": "d"})
+                  {"S_N": "s_n", "CO_N": "co_n", "CARRY": "carry", "MID": "mid", "MID_N": "mid_n",
+                   "SUM": "sum", "D": "d"})
 CLAIMS_VECTOR  = "111"
 
 STAND_IN  = "tests/cases/levels/claims"
