@@ -36,7 +36,10 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
      - high
      - A third strength (doubly weak) is added, and a doubly weak or undetermined level at a gate or
        a pin fails the cell.
-     - not built yet; pending row plan:deck:swing.
+     - tests/test_swing.py: 13A with module 2's inputs swapped fails on SUM, a doubly weak 1 at
+       111, the paper's 18A and 18A with the MID-gated carry mux fail, the fixed adders pass, and
+       parallel paths are picked in both orders (Decks, section 1.6). ``make decks`` passes every
+       library cell in CI.
    * - R3
      - The float clause failed every series stack (SER XNOR, NAND2, the 28T stacks) and every latch
        in hold, and kit cells have up to six inputs.
@@ -44,14 +47,19 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
      - Float is judged only on nets that reach a gate or a pin, and a storage loop once per stored
        value. A diode-connected device is a weak source. The deck takes up to 64 vectors and exits 1
        on a finding, 2 on an unreadable input.
-     - not built yet; pending row plan:deck:swing.
+     - tests/test_swing.py: a stack node passes, a floating gate fails, a latch in hold passes and a
+       loop that holds neither value fails, a diode-connected device gives a weak level, six inputs
+       are taken and seven refused, garbled and missing inputs exit 2. The deck has not been run
+       over the kit's cells; pending row plan:deck:kit_findings.
    * - R4
      - Static levels depend on the predecessor, so binary order and the DC point both hide R1.
      - medium
      - One 57-vector sequence enters every vector from each of the other seven. The worst level is
        reported with its predecessor, and a flagged net is entered from the opposite rail.
-     - The R1 probe uses the sequence with 5 ns a vector. The level bench of the study (20 ns a
-       vector) is not built yet; pending row plan:study:levels.
+     - The R1 probe uses the sequence with 5 ns a vector. The level bench of ``make levels`` runs it
+       at 20 ns a vector on every extracted cell at both corners and gives each worst level with
+       its predecessor (Static levels, section 2); tests/test_levels.py picks the worst over
+       unequal values in both orders.
    * - R5
      - The faults could not fail as written. A layout-only swap had no file to act on, a logic fault
        without a rebuild simulated the old GDS, the swing and template decks were not signoff
@@ -62,8 +70,10 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
        the rail fault patches the drawing code.
      - fa13a_swap_lvs and fa13a_swap_logic in the sign-off configuration (section 8, V3). Both
        builds fix the halves of the swapped cell's devices (tests/faults/fa13a_swap_halves.toml),
-       because the swapped cell has no wiring on the placement of the cell's own settings. The
-       other two faults are not built yet; pending rows plan:fault:fa9b_no_restorer and
+       because the swapped cell has no wiring on the placement of the cell's own settings.
+       fa9b_no_restorer patches the schematic, draws oxa_fa9b_1 again with placement seed 1 (seed 2
+       has no wiring of the fourteen devices) and extracts it, and the swing rule must fail it on
+       S_N (``command`` and ``says``). The rail fault is not built yet; pending row
        plan:fault:rail_vdd_outer.
    * - R6
      - The diffusion-input capacitance of 9B's CI read 7.4, 11.3 or 17.5 fF over 1, 5 or 20 ns,
@@ -664,8 +674,7 @@ in the following table; the fixes are in commit ee2c9ec and later.
 
 One reviewer who had no part in the plan read it with the project as built and ran one probe of
 the 57-vector sequence. The findings that bear on the two new adders, their faults and the block
-are restated below; V2 concerns the swing rule, which is not built yet (pending row
-plan:deck:swing).
+are restated below.
 
 .. list-table::
    :header-rows: 1
@@ -691,6 +700,23 @@ plan:deck:swing).
      - offsets.py on every run of ``make block``, with DEF cases of a missing, a duplicate and an
        extra clear offset and a single-height master (tests/test_offsets.py); signoff's routed
        check; the block stage time of the closing run (Block, section 4).
+   * - V2
+     - The 57-vector sequence disagrees with the swing rule on the library's own cells by its
+       nature. On the extracted SERF at typical, SUM read 1.087 V in 111 entered from 000 (a weak
+       1, whose limit is 0.95 V), and CARRY 1.339 V in 101 from 000 and -0.178 V in 000 from 011,
+       because input edges couple into undriven nodes. Every pass adder would carry misses, and
+       the second simulation could never back the deck.
+     - high
+     - The sequence's levels are figures of the study. The rule is held against a bench of its own
+       claims with no input edge: the inputs are static in each vector, each judged net starts at
+       the rail opposite to its claim (.ic), and its level is read after 20 ns. The limits stay
+       VDD less 0.25 V and 5% of the rail.
+     - The claims bench of ``make levels`` on every library cell and on the 9B fault copy of
+       ``make fault-copy`` (Static levels, section 3; run over 676d4cd). It judged 332 readings
+       and lists 12 misses. Ten of them (CARRY in 000 and 101, and D of 9B in 001) agree when the
+       strong nets start at their own rails, so the bench's start causes them. D of 9B in 111,
+       which the PMOS that the rule counts off at MID's weak gate pulls to 1.20 V, is a miss of
+       the rule itself. All are pending row plan:study:claims.
    * - V3
      - In 13A with module 2's inputs swapped the carry mux is gated by CI_N, so CO = A & CI, and a
        fault build that characterised the cell again would stop on an arc that B never switches.

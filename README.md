@@ -19,12 +19,14 @@ following table. The first two do all the set-up on a fresh machine.
 | command | what it does |
 |---|---|
 | `make library` | the main job: a Python environment in build/venv, every cell under cells/ generated into build/gds and build/lef, the extracted netlists in build/extracted, the characterisation runs in build/char with their Liberty in build/lib and Verilog in build/verilog, and then the views copied as `make views` does |
-| `make check` | the tests: each stage (install, generate, extract, characterise, block, pytest, signoff) under a time guard of 1.5 times its budget and the whole run under a guard of 58 minutes, ending with `signoff run signoff/oxadderdeck.toml` |
+| `make check` | the tests: each stage (install, generate, extract, characterise, block, decks, pytest, signoff) under a time guard of 1.5 times its budget and the whole run under a guard of 58 minutes, ending with `signoff run signoff/oxadderdeck.toml` |
 | `make block` | the routed block of block/ through OpenROAD-flow-scripts into build/block/orfs, with 6_final.odb and 6_final.gds copied to build/block for signoff's routed check (needs `make cells`, and lef/ equal to the built LEF, as `make views` leaves it) |
+| `make decks` | the swing rule on the extracted netlist of every cell under cells/, with a JSON report and a KLayout marker database for each cell in build/decks/swing (needs `make extract`); every cell must pass |
+| `make fault-copy` | the 9B fault copy of the claims bench in build/faults/fa9b_no_restorer: the committed tree with tests/faults/fa9b_no_restorer.patch applied, oxa_fa9b_1 drawn again and every cell extracted, and the swing rule's report on it, which must fail (needs `make cells`) |
 | `make views` | the copy step alone: build/lef/oxa_cells.lef into lef/, both Liberty files of build/lib into lib/ and build/verilog/oxa_cells.v into verilog/, with nothing rebuilt, so a missing file stops it |
 | `make results RUN="..."` | doc/results.rst from the reports and Liberty files in build/ (area, worst delay and slew, leakage and internal energy of every adder, the ratios against oxa_fa28_1 and the kit's own cells, the ten-transistor adder paper's claims as stretch rows, and oxa_xor2_1 against sg13g2_xor2_1 once it is characterised, which needs the logs of `make drive`), naming the run given |
 | `make drive` | the XOR2 driver bench, benches/drive/xor2_drive.sp, on sg13g2_xor2_1 and oxa_xor2_1 at the typical corner into build/drive, each beside the sum of the Liberty delays of the kit's inverter and the cell (Results, section 5); it fails where the two differ by more than 10% |
-| `make levels CLAIMS=...` | the level bench (every output and flagged inner net through the 57-vector sequence at both corners) and the claims bench (the swing rule's claims held static at the typical corner) on the extracted netlists and the swing reports in CLAIMS, with the two probes that check them, written to doc/levels.rst; run by hand, not part of `make check` |
+| `make levels` | the level bench (every output and flagged inner net through the 57-vector sequence at both corners) and the claims bench (the swing rule's claims held static at the typical corner) on the extracted netlists and the swing reports of `make decks` and `make fault-copy` (or those in CLAIMS=...), with the two probes that check them, written to doc/levels.rst; run by hand, not part of `make check` |
 | `make char-step` | the time-step comparison of the characteriser (Characterisation, section 1.3), run by hand because it takes minutes and is not part of `make check` |
 
 The stage budgets are set in the Makefile. A stage that runs past its guard is stopped with its
