@@ -177,7 +177,11 @@ in the following table.
 
 No report is written for a cell that can't be read, and an earlier report of that cell is
 removed. Each cell prints one line on stdout, for example
-``swing: oxa_xor2_1 PASS 4 vectors, 0 findings, weak nets XN, leaking X0 X1``.
+``swing: oxa_xor2_1 PASS 4 vectors, 0 findings, weak nets XN, leaking X0 X1``, and the message
+of each finding on an indented line below it.
+
+``make decks`` runs the deck on every cell folder under cells/ and is a stage of ``make check``
+with a budget of 2 minutes. Every cell must pass.
 
 1.5 Reports
 ~~~~~~~~~~~
@@ -504,3 +508,15 @@ the gate's drop added, so D is a weak 1 of 2 drops at 111. D touches only source
 and its one path onward, XP5 into SUM, is off while CI = 1, so the doubly weak D reaches no gate
 or pin and the cell passes. At 110 XN4 passes CI = 0 to D while XP4 is held off by the weak MID,
 which is the static current through CI that the diffusion-input rule is to measure.
+
+2.1 The 9B fault
+~~~~~~~~~~~~~~~~
+
+signoff's fault fa9b_no_restorer applies tests/faults/fa9b_no_restorer.patch to a copy of the
+project, which removes the Sum restoring inverter of oxa_fa9b_1 so that S_N is the pass
+network's Sum node, draws the cell again and extracts it. ``make fault-copy`` builds the same
+copy in build/faults/fa9b_no_restorer. Its run over e2c4083 (2026-12-20) gave four findings, all
+SW.pin on S_N: a weak 0 (1 drop) at 000 and 110 and a weak 1 (1 drop) at 001 and 111. signoff's
+faults check, run with ``--only faults`` over af276ea of branch swing-deck, passed on all three
+faults, this one included.
+
