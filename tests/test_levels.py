@@ -5,12 +5,12 @@
 import copy
 import itertools
 import json
-import sys
 from pathlib import Path
 
 import pytest
 
 from oxadderdeck.characterise import CharacteriseError
+from oxadderdeck.decks import swing
 from oxadderdeck.characterise.bench import Run, deck, execute_all, operating_levels
 from oxadderdeck.characterise.config import CellSpec, Corner, read_settings
 from oxadderdeck.characterise.logic import parse_function
@@ -29,10 +29,6 @@ CASE     = CASES / "case_pass.json"
 TYPICAL  = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 SETTINGS = read_bench_settings()
 OPTIONS  = read_settings()["timing"]["options"]
-
-sys.path.insert(0, str(CASES))
-import make_claims  # noqa: E402
-
 
 def case_spec(netlist=CASES / "case_pass.spice"):
     return CellSpec("case_pass", Path(netlist), ("A", "B", "X", "VDD", "VSS"), ("A", "B"), ("X",),
@@ -387,15 +383,20 @@ def test_operating_levels_missing_or_garbled_fail(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# stand-in claims
+# hand-made claims against the swing deck
 # ----------------------------------------------------------------------
 
-def test_stand_in_claims_of_the_case_are_the_hand_made_ones():
-    netlist = "tests/cases/levels/case_pass.spice"
-    report = make_claims.claims("case_pass", ROOT / netlist, ("X",), ("A", "B"), netlist)
+def test_hand_made_claims_of_the_case_are_the_swing_decks(tmp_path):
+    assert swing.main(["case_pass", "--extracted", str(CASES), "--cells", str(CASES / "cells"),
+                       "--out", str(tmp_path)]) == swing.PASS
+    report = json.loads((tmp_path / "case_pass.json").read_text())
     hand = json.loads(CASE.read_text())
-    for key in ("judged", "vectors", "weak", "leaking", "verdict"):
+    for key in ("inputs", "outputs", "judged", "weak", "leaking", "verdict", "findings"):
         assert report[key] == hand[key], key
+
+    # the deck also gives the inputs' own levels, which the hand-made file leaves out
+    for bits, nets in hand["vectors"].items():
+        assert {net: report["vectors"][bits][net] for net in nets} == nets, bits
 
 
 # ----------------------------------------------------------------------

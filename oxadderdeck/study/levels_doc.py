@@ -28,7 +28,6 @@ CLAIMS_PROBE   = ("benches/probes/fa9b_claims.sp", "fa9b_claims",
                    "SUM": "sum", "D": "d"})
 CLAIMS_VECTOR  = "111"
 
-STAND_IN  = "tests/cases/levels/claims"
 
 # fault copies that the document can describe
 FAULTS = {
@@ -266,16 +265,7 @@ def bench_text(levels, claims, settings):
     sources = sorted({entry["claims"] for corner in levels["corners"].values()
                       for entry in corner["cells"].values()} |
                      {entry["claims"] for entry in claims["cells"].values()})
-    if all(source.startswith(STAND_IN + "/") for source in sources):
-        lines += paragraph(
-            f"The swing deck is not built yet. The claims of this run are the stand-in reports in "
-            f"{STAND_IN}, which tests/cases/levels/make_claims.py writes in the deck's report "
-            f"format from the drop table of the swing rule (Architecture, section 7.1), applied at "
-            f"switch level to each extracted netlist. A net is judged when it reaches a gate or a "
-            f"pin, and a device whose gate sits at a weak level of its off sense counts as off. "
-            f"The benches must be run again on the deck's own reports.")
-    else:
-        lines += paragraph("The claims of this run are the swing reports " + ", ".join(sources) + ".")
+    lines += paragraph("The claims of this run are the swing reports " + ", ".join(sources) + ".")
     faults = [label for label, entry in claims["cells"].items() if label != entry["cell"]]
     for label in faults:
         if label not in FAULTS:
