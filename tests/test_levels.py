@@ -121,6 +121,16 @@ def test_worst_low_is_the_greatest_in_both_orders(values, worst):
     assert worst_levels(rows_of(values, 0), ["n"])["n"]["low"]["vector"] == worst
 
 
+@pytest.mark.parametrize("values, farthest", [([1.2, 1.3], "v1"), ([1.3, 1.2], "v0")])
+def test_greatest_one_is_picked_in_both_orders(values, farthest):
+    assert worst_levels(rows_of(values), ["n"])["n"]["highest"]["vector"] == farthest
+
+
+@pytest.mark.parametrize("values, farthest", [([0.0, -0.1], "v1"), ([-0.1, 0.0], "v0")])
+def test_least_zero_is_picked_in_both_orders(values, farthest):
+    assert worst_levels(rows_of(values, 0), ["n"])["n"]["lowest"]["vector"] == farthest
+
+
 def test_equal_levels_keep_the_first_entry():
     assert pick(rows_of([0.8, 0.8]), lowest=True)["from"] == "p0"
     assert pick(rows_of([0.8, 0.8]), lowest=False)["from"] == "p0"
@@ -206,6 +216,10 @@ MARGIN, STRONG = SETTINGS["claims"]["weak_margin_v"], SETTINGS["claims"]["strong
     ("0", 1, 0.251, 0.25),
     ("1", 2, 0.949, 0.95),
     ("0", 2, 0.251, 0.25),
+    ("1", 1, 0.601, 0.6),
+    ("0", 1, 0.599, 0.6),
+    ("1", 2, 0.601, 0.6),
+    ("0", 2, 0.599, 0.6),
 ])
 def test_reading_just_inside_agrees_and_just_past_misses(level, drops, inside, past):
     claim = Claim(level, drops)

@@ -25,21 +25,25 @@ GENERATOR = "oxadderdeck.study.claims"
 # ----------------------------------------------------------------------
 
 def limit_of(claim, vdd, margin, strong_pct):
-    """The limit that a reading of the claim must meet: (relation, V)."""
+    """The limits that a reading of the claim must meet, each as (relation, V)."""
     if claim.level == "1":
-        return (">=", vdd * (1 - strong_pct / 100)) if claim.drops == 0 else ("<", vdd - margin)
+        if claim.drops == 0:
+            return [(">=", vdd * (1 - strong_pct / 100))]
+        return [(">", vdd / 2), ("<", vdd - margin)]
     if claim.level == "0":
-        return ("<=", vdd * strong_pct / 100) if claim.drops == 0 else (">", margin)
+        if claim.drops == 0:
+            return [("<=", vdd * strong_pct / 100)]
+        return [(">", margin), ("<", vdd / 2)]
     return None
 
 
 def agrees(claim, value, vdd, margin, strong_pct):
     """Whether a reading bears the claim out; None where the claim is not judged (X, Z, both)."""
-    limit = limit_of(claim, vdd, margin, strong_pct)
-    if limit is None:
+    limits = limit_of(claim, vdd, margin, strong_pct)
+    if limits is None:
         return None
-    relation, bound = limit
-    return {">=": value >= bound, "<=": value <= bound, "<": value < bound, ">": value > bound}[relation]
+    tests = {">=": value.__ge__, "<=": value.__le__, "<": value.__lt__, ">": value.__gt__}
+    return all(tests[relation](bound) for relation, bound in limits)
 
 
 def strength(claim):
@@ -127,7 +131,7 @@ def compare(label, claims, runs, settings):
             limit = limit_of(claim, run.corner.vdd, settings["weak_margin_v"], settings["strong_pct"])
             rows.append({"net": net, "vector": key, "level": claim.level, "drops": claim.drops,
                          "claim": strength(claim), "reading": value,
-                         "limit": None if limit is None else list(limit),
+                         "limit": None if limit is None else [list(part) for part in limit],
                          "agrees": agrees(claim, value, run.corner.vdd, settings["weak_margin_v"],
                                           settings["strong_pct"])})
             if rows[-1]["agrees"] is False:

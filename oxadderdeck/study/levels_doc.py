@@ -32,12 +32,11 @@ CLAIMS_VECTOR  = "111"
 # fault copies that the document can describe
 FAULTS = {
     "fa9b_no_restorer":
-        "oxa_fa9b_1 without its Sum restoring inverter: XP7 and XN7 are removed from the schematic "
-        "and SUM is renamed S_N, so the S_N pin is the pass network's Sum node. Its layout was "
-        "drawn by the generator and extracted by signoff in a copy of the worktree, with placement "
-        "seed 1 and eight router attempts, because the cell's own settings (seed 2, two attempts) "
-        "found no first wiring within the step limit. signoff's lvs check passed on that layout "
-        "against the patched schematic in the same copy. The patch is not part of the project.",
+        "oxa_fa9b_1 without its Sum restoring inverter, planted by ``make fault-copy`` with the patch "
+        "of signoff's fault fa9b_no_restorer: XP7 and XN7 are removed from the schematic and SUM is "
+        "renamed S_N, so the S_N pin is the pass network's Sum node. The copy's layout is drawn by the "
+        "generator with placement seed 1, which the patch sets because seed 2 finds no first wiring "
+        "of the fourteen devices within the step limit, and extracted by signoff.",
 }
 
 HEADER = """\
@@ -250,12 +249,16 @@ def bench_text(levels, claims, settings):
     margin, strong = rules["weak_margin_v"], rules["strong_pct"]
     lines += table(
         f"A reading agrees with its claim when it meets the limit of the following table (VDD is "
-        f"{vdd:g} V). A reading that does not is a miss of the rule.",
+        f"{vdd:g} V). A reading that does not is a miss of the rule. The half-VDD bound of a weak "
+        f"claim is the project's own, so that a weak net read at the other rail is not taken for "
+        f"agreement.",
         ["Claim", "Agrees when the level is", f"At {vdd:g} V"],
         [["strong 1 (no drop)", f"at least {100 - strong:g}% of VDD", f">= {vdd * (1 - strong / 100):.3f} V"],
          ["strong 0 (no drop)", f"at most {strong:g}% of VDD", f"<= {vdd * strong / 100:.3f} V"],
-         ["weak 1 (one drop or more)", f"below VDD less {margin:g} V", f"< {vdd - margin:.3f} V"],
-         ["weak 0 (one drop or more)", f"above {margin:g} V", f"> {margin:.3f} V"]])
+         ["weak 1 (one drop or more)", f"above half of VDD and below VDD less {margin:g} V",
+          f"> {vdd / 2:.3f} V and < {vdd - margin:.3f} V"],
+         ["weak 0 (one drop or more)", f"above {margin:g} V and below half of VDD",
+          f"> {margin:.3f} V and < {vdd / 2:.3f} V"]])
     lines += paragraph(
         "Each vector with a miss is run once more with its strongly claimed nets started at their "
         "own rails and only its weakly claimed nets at the opposite ones. That reading is printed "
@@ -341,10 +344,9 @@ def claims_text(claims, probe_rows):
     if misses:
         rows = []
         for label, row in misses:
-            relation, bound = row["limit"]
             swing = row["excursion"]
             rows.append([label, row["net"], row["vector"], row["claim"], volts(row["reading"]),
-                         f"{relation} {volts(bound)}",
+                         " and ".join(f"{relation} {volts(bound)}" for relation, bound in row["limit"]),
                          f"{volts(swing['least'])} to {volts(swing['greatest'])}",
                          volts(row["own_rail_start"])])
         lines += table(

@@ -3,9 +3,10 @@
 KLayout Python QA decks for IHP SG13G2 cells, and the library of pass-transistor cells that
 proves them, double-height full adders and a single-height XOR2 (1.2 V, sg13_lv_nmos and
 sg13_lv_pmos). The kit's
-DRC and LVS pass a cell whenever its layout matches its schematic; the decks of this project
-also catch a Sum a threshold below VDD, an XOR powered by its input, and a middle rail on the
-wrong net.
+DRC and LVS pass a cell whenever its layout matches its schematic. The swing rule of this
+project also catches a Sum a threshold below VDD; the decks that are to catch an XOR powered by
+its input and a middle rail on the wrong net (the diffusion-input rule and the template deck)
+are not built yet.
 
 ## 1. Getting started
 
