@@ -38,8 +38,8 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
        a pin fails the cell.
      - tests/test_swing.py: 13A with module 2's inputs swapped fails on SUM, a doubly weak 1 at
        111, the paper's 18A and 18A with the MID-gated carry mux fail, the fixed adders pass, and
-       parallel paths are picked in both orders (Decks, section 1.6). ``make decks`` passes every
-       library cell in CI.
+       parallel paths are picked in both orders (Decks, section 1.6). The decks stage passed every
+       library cell in the CI run of commit 45a182c (2026-12-20).
    * - R3
      - The float clause failed every series stack (SER XNOR, NAND2, the 28T stacks) and every latch
        in hold, and kit cells have up to six inputs.
