@@ -247,22 +247,45 @@ def test_library_9b(tmp_path):
 # inputs that can't be read
 # ----------------------------------------------------------------------
 
+INVERTER = ".subckt nokit_inv A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n" \
+           "X1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends nokit_inv\n"
+
+# each garbled netlist, and the start of the deck's message about it
 GARBLED = {
-    "unparsed line":   lambda text: text.replace(".ends", "this line is no spice\n.ends"),
-    "unknown control": lambda text: text.replace(".ends", ".probe v(N)\n.ends"),
-    "resistor":        lambda text: text.replace(".ends", "R1 N Y 1k\n.ends"),
-    "other model":     lambda text: text.replace(".ends", "X9 N A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends"),
-    "three terminals": lambda text: text.replace(".ends", "X9 N A VSS sg13_lv_nmos w=1u l=1u\n.ends"),
-    "no VDD port":     lambda text: text.replace("A Y VDD VSS", "A Y VSS"),
-    "other name":      lambda text: text.replace("weak_inner", "nokit_cell"),
+    "unparsed line":   (lambda text: text.replace(".ends", "this line is no spice\n.ends"), ""),
+    "unknown control": (lambda text: text.replace(".ends", ".probe v(N)\n.ends"),
+                        "statement not understood: .probe"),
+    "param":           (lambda text: text.replace(".ends", ".param width=1u\n.ends"),
+                        "statement not understood: .param"),
+    "global":          (lambda text: text.replace(".ends", ".global NG\n.ends"),
+                        "statement not understood: .global"),
+    "include":         (lambda text: text.replace(".ends", ".include nokit.spice\n.ends"),
+                        "statement not understood: .include"),
+    "lib":             (lambda text: text.replace(".ends", ".lib nokit.lib tt\n.ends"),
+                        "statement not understood: .lib"),
+    "model":           (lambda text: text.replace(".ends", ".model nokit_nmos nmos\n.ends"),
+                        "statement not understood: .model"),
+    "resistor":        (lambda text: text.replace(".ends", "R1 N Y 1k\n.ends"),
+                        "R1 is no sg13_lv_nmos or sg13_lv_pmos"),
+    "other model":     (lambda text: text.replace(".ends", "X9 N A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends"),
+                        "X9 calls subcircuit SG13_HV_NMOS"),
+    "subcircuit call": (lambda text: INVERTER + text.replace(".ends", "X9 N Y VDD VSS nokit_inv\n.ends"),
+                        "X9 calls subcircuit NOKIT_INV, which is no sg13_lv_nmos or sg13_lv_pmos"),
+    "three terminals": (lambda text: text.replace(".ends", "X9 N A VSS sg13_lv_nmos w=1u l=1u\n.ends"),
+                        "X9: 3 nets"),
+    "no VDD port":     (lambda text: text.replace("A Y VDD VSS", "A Y VSS"), "has no port VDD"),
+    "other name":      (lambda text: text.replace("weak_inner", "nokit_cell"), "no subcircuit weak_inner"),
 }
 
 
 @pytest.mark.parametrize("kind", GARBLED)
-def test_garbled_netlist_is_an_error(tmp_path, kind):
-    extracted, cells = copy_case(tmp_path, "weak_inner", text=GARBLED[kind])
+def test_garbled_netlist_is_an_error(tmp_path, capsys, kind):
+    change, said = GARBLED[kind]
+    extracted, cells = copy_case(tmp_path, "weak_inner", text=change)
     assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR
     assert not (tmp_path / "out" / "weak_inner.json").exists()
+    line = capsys.readouterr().out
+    assert line.startswith("swing: weak_inner ERROR ") and said in line, line
 
 
 @pytest.mark.parametrize("settings", [

@@ -25,6 +25,7 @@ SUPPLIES    = {"VDD": "1", "VSS": "0"}
 MOST_INPUTS = 6
 MOST_STORED = 6
 NAME        = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+STATEMENTS  = (".subckt", ".ends", ".end")
 
 PASS  = 0
 FAIL  = 1
@@ -76,7 +77,8 @@ class Reader(db.NetlistSpiceReaderDelegate):
             return True
         label = f"{element}{name}"
         if element not in ("X", "M") or model.upper() not in MODELS:
-            self.refuse(f"{label}: element {element} {model} is no sg13_lv_nmos or sg13_lv_pmos")
+            kind = f" ({model})" if model and element in ("X", "M") else ""
+            self.refuse(f"{label}{kind} is no sg13_lv_nmos or sg13_lv_pmos")
         if len(nets) != 4:
             self.refuse(f"{label}: {len(nets)} nets, where a MOS has four (drain, gate, source, bulk)")
         netlist = circuit.netlist()
@@ -95,11 +97,22 @@ class Reader(db.NetlistSpiceReaderDelegate):
         raise ValueError(message)
 
 
+def statements(path):
+    """Dot statements other than .subckt, .ends and .end refused, with their line."""
+    # The file is scanned before KLayout reads it, because KLayout acts on .global, .lib,
+    # .include, .param, .options and .model without asking the delegate (.global adds a port).
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if words and words[0].startswith(".") and words[0].lower() not in STATEMENTS:
+            raise SwingError(f"{path}, line {number}: statement not understood: {line.strip()}")
+
+
 def read_netlist(path, name):
     """Ports and transistors of one subcircuit, names in upper case as KLayout reads them."""
     path = Path(path)
     if not path.is_file():
         raise SwingError(f"extracted netlist not found: {path}")
+    statements(path)
     reader  = Reader()
     netlist = db.Netlist()
     try:
@@ -113,8 +126,8 @@ def read_netlist(path, name):
     if circuit is None:
         raise SwingError(f"{path}: no subcircuit {name}")
     for call in circuit.each_subcircuit():
-        raise SwingError(f"{path}: {call.name}: subcircuit {call.circuit_ref().name} is no "
-                         f"sg13_lv_nmos or sg13_lv_pmos")
+        raise SwingError(f"{path}: X{call.name} calls subcircuit {call.circuit_ref().name}, which is "
+                         f"no sg13_lv_nmos or sg13_lv_pmos")
 
     ports = [pin.name() for pin in circuit.each_pin()]
     transistors = []
