@@ -293,10 +293,32 @@ def test_garbled_netlist_is_an_error(tmp_path, capsys, kind):
     "outputs = \"Y\"\n",
     "outputs = [\"Q\"]\n",
     "outputs = [\"Y\"\n",
+    "outputs = [\"Y\"]\nfunction = \"!A\"\n",
 ])
 def test_bad_settings_are_an_error(tmp_path, settings):
     extracted, cells = copy_case(tmp_path, "weak_inner", settings=settings)
     assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR
+
+
+def test_outputs_must_be_the_function_tables_pins(tmp_path, capsys):
+    # two outputs with the function table, and each left out of outputs or of the table in turn
+    def settings(outputs, pins):
+        table = "".join(f'{pin} = "A"\n' for pin in pins)
+        return f"outputs = [{', '.join(repr(pin) for pin in outputs)}]\n\n[function]\n{table}"
+
+    change = lambda text: text.replace(".ends", "X6 Z N VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                                                "X7 Z N VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends") \
+                              .replace("A Y VDD VSS", "A Y Z VDD VSS")
+    extracted, cells = copy_case(tmp_path, "weak_inner", text=change, settings=settings("YZ", "zy"))
+    assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == PASS
+    assert report(tmp_path / "out", "weak_inner")["inputs"] == ["A"]
+
+    for outputs, pins in (("Y", "YZ"), ("Z", "YZ"), ("YZ", "Y"), ("YZ", "Z"), ("YZ", "")):
+        copy_case(tmp_path, "weak_inner", text=change, settings=settings(outputs, pins))
+        capsys.readouterr()
+        assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR, \
+            (outputs, pins)
+        assert "differ from the pins of the function table" in capsys.readouterr().out
 
 
 def test_missing_files_and_seven_inputs_are_errors(tmp_path, capsys):

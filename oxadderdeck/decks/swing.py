@@ -160,6 +160,17 @@ def read_outputs(path, ports):
                              f"({', '.join(ports)})")
     if len(set(outputs)) != len(outputs):
         raise SwingError(f"{path}: an output is named twice")
+
+    # An output left out of outputs would be driven as an input, so the function table's outputs
+    # must be the same pins.
+    function = settings.get("function")
+    if function is not None:
+        if not isinstance(function, dict):
+            raise SwingError(f"{path}: function must be a table of output pins")
+        named = sorted(pin.upper() for pin in function)
+        if named != sorted(outputs):
+            raise SwingError(f"{path}: outputs {', '.join(outputs)} differ from the pins of the "
+                             f"function table ({', '.join(named) or 'none'})")
     return outputs
 
 
