@@ -68,6 +68,9 @@ PAIRS = {
     # transmission gates, and NMOS alone, onto the pin
     "tgate_mux":            set(),
     "nmos_mux":             {("SW.pin", "Y", vector) for vector in ("010", "101", "110", "111")},
+    # series node driven to one level, and to both at 01
+    "no_crowbar":           set(),
+    "crowbar":              {("SW.both", "N", "01")},
     # float on a series node and on a gate
     "stack_node":           set(),
     "floating_gate":        {("SW.float", "N", "00"), ("SW.float", "N", "01"),
@@ -132,11 +135,19 @@ def test_parallel_paths_fewest_drops_in_both_orders(tmp_path):
         assert weak(tmp_path, cell) == {("N", "1", 1): ["1"], ("M", "1", 1): ["1"]}, cell
 
 
-def test_series_node_is_not_judged(tmp_path):
+def test_series_node_may_float_but_not_be_driven_to_both_levels(tmp_path):
     assert run(tmp_path, "stack_node") == PASS
     result = report(tmp_path, "stack_node")
     assert result["judged"] == ["Y"]
     assert result["vectors"]["00"]["N"] == {"level": "Z", "drops": None}
+
+    # judged still names the nets that reach a gate or a pin
+    assert run(tmp_path, "crowbar") == FAIL
+    result = report(tmp_path, "crowbar")
+    assert result["judged"] == ["Y"]
+    assert result["vectors"]["01"]["N"] == {"level": "both", "drops": None}
+    assert result["findings"][0]["message"].startswith(
+        "SW.both: N (sources and drains only) at vector 01 of A B is driven to both levels")
 
 
 def test_diode_gives_a_weak_level(tmp_path):

@@ -34,7 +34,7 @@ ERROR = 2
 RULES = {
     "SW.pin":   "An output pin must be strong (0 drops) in every vector.",
     "SW.gate":  "A net that reaches a gate or a pin must have a determined level of at most 1 drop.",
-    "SW.both":  "A net that reaches a gate or a pin must not be driven to both levels.",
+    "SW.both":  "A net other than the supplies and inputs must not be driven to both levels.",
     "SW.float": "A net that reaches a gate or a pin must not float.",
     "SW.hold":  "A loop that no input reaches must hold each stored value.",
 }
@@ -447,7 +447,7 @@ def natural(text):
 def role(net, switches):
     places = [word for word, member in (("gate", net in switches.gates),
                                         ("pin", net in switches.cell.outputs)) if member]
-    return " and ".join(places)
+    return " and ".join(places) or "sources and drains only"
 
 
 def enabled(cell, pin, bits):
@@ -463,17 +463,18 @@ def enabled(cell, pin, bits):
 def judge_case(cell, switches, bits, case):
     """Findings of one case of one vector, as (rule, net, level) triples."""
     found = []
-    for net in switches.judged:
+    for net in switches.nets:
         if net in cell.outputs and not enabled(cell, net, bits):
             continue
-        value = case.levels[net]
+        value  = case.levels[net]
+        judged = net in switches.judged
         if net in cell.outputs and value.level in ("1", "0") and value.drops >= 1:
             found.append(("SW.pin", net, value))
-        if value.level == "X" or (value.level in ("1", "0") and value.drops >= 2):
+        if judged and (value.level == "X" or (value.level in ("1", "0") and value.drops >= 2)):
             found.append(("SW.gate", net, value))
         elif value.level == "both":
             found.append(("SW.both", net, value))
-        elif value.level == "Z":
+        elif judged and value.level == "Z":
             found.append(("SW.float", net, value))
     for net in case.lost:
         if net in case.stored:

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# crowbar.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# no_crowbar.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]
