@@ -176,6 +176,24 @@ def test_loop_that_holds_nothing_does_not_settle_and_fails(tmp_path):
     assert all(not case["holds"] for vector in ("00", "10") for case in result["stored"][vector])
 
 
+def swapped(net):
+    return {"P": "Q", "Q": "P"}.get(net, net)
+
+
+def test_loop_nets_give_one_verdict_in_either_name_order(tmp_path):
+    # Q is the restored net of restore_QP and P that of restore_PQ; each is an input's net and is
+    # given its values before the other loop net in both
+    assert run(tmp_path, "restore_QP") == run(tmp_path, "restore_PQ") == PASS
+    first, second = report(tmp_path, "restore_QP"), report(tmp_path, "restore_PQ")
+    assert {(rule, swapped(net), bits) for rule, net, bits in found(tmp_path, "restore_QP")} == \
+        found(tmp_path, "restore_PQ")
+    for bits in first["vectors"]:
+        assert {swapped(net): level for net, level in first["vectors"][bits].items()} == \
+            second["vectors"][bits], bits
+    assert first["stored"] == second["stored"] == {}
+    assert first["vectors"]["1"]["Q"] == {"level": "0", "drops": 0}
+
+
 def test_six_inputs_give_64_vectors(tmp_path):
     assert run(tmp_path, "six_inputs") == PASS
     result = report(tmp_path, "six_inputs")

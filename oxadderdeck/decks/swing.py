@@ -398,7 +398,9 @@ class Switches:
         # A loop net left at X is given each value in turn on the gates it drives, the rest
         # settles, and then the value is let go. A net that no input reaches must hold both
         # values. For a net that an input reaches, a value that does not hold can't occur, so
-        # where exactly one value holds it alone is kept.
+        # where exactly one value holds it alone is kept. The nets that an input reaches are
+        # taken first, because a stored value given to a net beyond them would be fought by the
+        # driven level instead of following it.
         open_loops = [net for net in self.loops if net not in pinned and levels[net].level == "X"]
         if not settled or not open_loops or len(pinned) == MOST_STORED:
             if not pinned:
@@ -407,7 +409,8 @@ class Switches:
             lost = [net for net, value in pinned.items() if released[net].level != value.level]
             return [Case({net: pinned[net].level for net in stored}, released, done, lost)]
 
-        net = open_loops[0]
+        driven = self.driven(levels, pinned)
+        net    = next((net for net in open_loops if net in driven), open_loops[0])
 
         def branches(kept):
             found = {}
@@ -416,7 +419,7 @@ class Switches:
                 found[value] = self.cases(*self.settle(levels, held), held, kept)
             return found
 
-        if net in self.driven(levels, pinned):
+        if net in driven:
             found   = branches(stored)
             holding = [value for value in "01" if all(net not in case.lost for case in found[value])]
             if len(holding) == 1:
