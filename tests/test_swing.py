@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.rdb as rdb
 import pytest
 
-from oxadderdeck.decks.swing import ERROR, FAIL, PASS, RULES, main
+from oxadderdeck.decks.swing import ERROR, FAIL, LISTINGS, PASS, RULES, main
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests/cases/swing"
@@ -40,6 +40,12 @@ def weak(out, cell):
 
 def leaking(out, cell):
     return {(item["device"], item["gate"]): item["vectors"] for item in report(out, cell)["leaking"]}
+
+
+def fights(out, cell):
+    return {(item["net"], item["vector"]): (item["winner"]["level"], item["winner"]["drops"],
+                                            item["loser"]["level"], item["loser"]["drops"], item["devices"])
+            for item in report(out, cell)["fights"]}
 
 
 def copy_case(tmp_path, cell, text=None, settings=None):
@@ -82,6 +88,12 @@ PAIRS = {
     # diode-connected NMOS before the pin, and on the pin
     "diode_inner":          set(),
     "diode_pin":            {("SW.pin", "Y", "0")},
+    # writes against a keeper whose level has one drop more than the written one, as many drops
+    # (a 1 through NMOS at 11), and fewer
+    "write_tgate_weak_keeper": set(),
+    "write_nmos_weak_keeper":  {("SW.both", "Q", "11"), ("SW.gate", "QN", "11"), ("SW.gate", "F", "11")},
+    "jam":                     {(rule, net, vector) for vector in ("01", "11")
+                                for rule, net in (("SW.both", "Q"), ("SW.gate", "QN"))},
     # latch in hold, and a loop that holds neither value
     "latch_hold":           set(),
     "loop_no_hold":         {(rule, net, vector) for vector in ("00", "10")
@@ -180,18 +192,57 @@ def swapped(net):
     return {"P": "Q", "Q": "P"}.get(net, net)
 
 
-def test_loop_nets_give_one_verdict_in_either_name_order(tmp_path):
-    # Q is the restored net of restore_QP and P that of restore_PQ; each is an input's net and is
-    # given its values before the other loop net in both
-    assert run(tmp_path, "restore_QP") == run(tmp_path, "restore_PQ") == PASS
-    first, second = report(tmp_path, "restore_QP"), report(tmp_path, "restore_PQ")
-    assert {(rule, swapped(net), bits) for rule, net, bits in found(tmp_path, "restore_QP")} == \
-        found(tmp_path, "restore_PQ")
-    for bits in first["vectors"]:
-        assert {swapped(net): level for net, level in first["vectors"][bits].items()} == \
-            second["vectors"][bits], bits
-    assert first["stored"] == second["stored"] == {}
-    assert first["vectors"]["1"]["Q"] == {"level": "0", "drops": 0}
+@pytest.mark.parametrize("pair, code", [(("restore_QP", "restore_PQ"), FAIL),
+                                         (("restore_weak_QP", "restore_weak_PQ"), PASS)])
+def test_loop_nets_give_one_verdict_in_either_name_order(tmp_path, pair, code):
+    # Q is the restored net of the first case and P that of the second. Each is an input's net and
+    # is given its values before the other loop net, so the two reports differ only in the names.
+    first, second = pair
+    assert run(tmp_path, first) == run(tmp_path, second) == code
+    assert {(rule, swapped(net), bits) for rule, net, bits in found(tmp_path, first)} == \
+        found(tmp_path, second)
+    assert {(swapped(net), bits): fight for (net, bits), fight in fights(tmp_path, first).items()} == \
+        fights(tmp_path, second)
+    one, other = report(tmp_path, first), report(tmp_path, second)
+    for bits in one["vectors"]:
+        assert {swapped(net): level for net, level in one["vectors"][bits].items()} == \
+            other["vectors"][bits], bits
+    assert one["stored"] == other["stored"] == {}
+
+
+def test_restorer_as_strong_as_the_driver_is_driven_to_both_levels(tmp_path):
+    # The PMOS restorer passes a strong 1 against the strong 0 of Q's own inverter, and the weak
+    # one passes a 1 of 1 drop, which loses.
+    assert run(tmp_path, "restore_QP", "restore_weak_QP") == FAIL
+    assert found(tmp_path, "restore_QP") == {("SW.both", "Q", "1"), ("SW.gate", "P", "1"),
+                                             ("SW.gate", "Y", "1")}
+    assert report(tmp_path, "restore_QP")["fights"] == []
+    assert report(tmp_path, "restore_QP")["vectors"]["1"]["Q"] == {"level": "both", "drops": None}
+    assert fights(tmp_path, "restore_weak_QP") == {("Q", "1"): ("0", 0, "1", 1, ["X4"])}
+    assert report(tmp_path, "restore_weak_QP")["vectors"]["1"]["Y"] == {"level": "0", "drops": 0}
+
+
+def test_write_wins_only_over_a_weaker_keeper(tmp_path):
+    assert run(tmp_path, "write_tgate_weak_keeper", "write_nmos_weak_keeper", "jam") == FAIL
+
+    # the written 0 and the written 1 each win over the keeper's level of 1 drop
+    assert fights(tmp_path, "write_tgate_weak_keeper") == {("Q", "01"): ("0", 0, "1", 1, ["X8"]),
+                                                          ("Q", "11"): ("1", 0, "0", 1, ["X9"])}
+    levels = report(tmp_path, "write_tgate_weak_keeper")["vectors"]
+    assert levels["01"]["QN"] == {"level": "1", "drops": 0} and levels["11"]["QN"] == {"level": "0", "drops": 0}
+
+    # the 1 passed by the NMOS has as many drops as the keeper's 0, so only the written 0 wins
+    assert fights(tmp_path, "write_nmos_weak_keeper") == {("Q", "01"): ("0", 0, "1", 1, ["X8"])}
+    assert report(tmp_path, "write_nmos_weak_keeper")["vectors"]["11"]["Q"] == {"level": "both", "drops": None}
+    message = next(finding["message"] for finding in report(tmp_path, "write_nmos_weak_keeper")["findings"]
+                   if finding["rule"] == "SW.both")
+    assert message == ("SW.both: Q (gate) at vector 11 of D WE is driven to both levels, the driven weak 1 "
+                       "(1 drop) against the loop's weak 0 (1 drop) through X9; limit a loop level of more "
+                       "drops than the driven level")
+
+    # full inverters keep a strong level, which no write through X0 beats
+    assert report(tmp_path, "jam")["fights"] == []
+    assert report(tmp_path, "jam")["stored"]["00"][0]["holds"]
 
 
 def test_six_inputs_give_64_vectors(tmp_path):
@@ -232,11 +283,13 @@ def test_library_adder_with_the_paper_carry_mux_fails(tmp_path):
 
 
 def test_loop_net_that_an_input_drives_keeps_the_value_that_holds(tmp_path):
-    # MID gates XN5, which joins CI through SUM and XN4 back to MID. At 011 XN2 drives MID to 0,
-    # and a 1 at MID would turn XN5 on against it, so only 0 holds and nothing is stored.
+    # MID gates XN5, which joins CI through SUM and XN4 back to MID. At 011 XN2 drives MID to a
+    # strong 0, and a 1 at MID would turn XN5 on against it with 1 drop, so only 0 holds and
+    # nothing is stored.
     assert run(tmp_path, "fa18a") == PASS
     result = report(tmp_path, "fa18a")
     assert result["stored"] == {} and result["unsettled"] == []
+    assert fights(tmp_path, "fa18a") == {("MID", bits): ("0", 0, "1", 1, ["XN4", "XN5"]) for bits in ("011", "101")}
     assert result["vectors"]["011"]["MID"] == {"level": "0", "drops": 0}
     assert result["vectors"]["011"]["SUM"] == {"level": "0", "drops": 0}
     assert result["vectors"]["111"]["SUM"] == {"level": "1", "drops": 1}
@@ -383,7 +436,7 @@ def test_marker_database_has_one_category_a_clause(tmp_path):
     database = rdb.ReportDatabase("")
     database.load(str(tmp_path / "gate_doubly_weak.lyrdb"))
     names = {category.name() for category in database.each_category()}
-    assert names == set(RULES) | {"SW.weak", "SW.leak"}
+    assert names == set(RULES) | set(LISTINGS) == set(RULES) | {"SW.weak", "SW.leak", "SW.fight"}
     texts = {}
     for item in database.each_item():
         rule = database.category_by_id(item.category_id()).name()
@@ -394,11 +447,23 @@ def test_marker_database_has_one_category_a_clause(tmp_path):
     assert len(texts["SW.leak"]) == 2 and len(texts["SW.weak"]) == 3
 
 
+def test_marker_database_lists_each_fight(tmp_path):
+    assert run(tmp_path, "write_tgate_weak_keeper") == PASS
+    database = rdb.ReportDatabase("")
+    database.load(str(tmp_path / "write_tgate_weak_keeper.lyrdb"))
+    texts = [value.string() for item in database.each_item()
+             if database.category_by_id(item.category_id()).name() == "SW.fight" for value in item.each_value()]
+    assert texts == ["SW.fight: Q at vector 01 of D WE is resolved to the driven strong 0 (0 drops) over the "
+                     "loop's weak 1 (1 drop) through X8",
+                     "SW.fight: Q at vector 11 of D WE is resolved to the driven strong 1 (0 drops) over the "
+                     "loop's weak 0 (1 drop) through X9"]
+
+
 def test_json_keys(tmp_path):
     run(tmp_path, "weak_pin")
     result = report(tmp_path, "weak_pin")
-    assert list(result)[:10] == ["cell", "netlist", "inputs", "outputs", "verdict", "judged", "vectors",
-                                 "weak", "leaking", "findings"]
+    assert list(result)[:11] == ["cell", "netlist", "inputs", "outputs", "verdict", "judged", "vectors",
+                                 "weak", "leaking", "fights", "findings"]
     assert result["netlist"] == "tests/cases/swing/extracted/weak_pin.spice"
     assert result["vectors"]["0"] == {"A": {"level": "0", "drops": 0}, "Y": {"level": "0", "drops": 0},
                                       "AN": {"level": "1", "drops": 0}}

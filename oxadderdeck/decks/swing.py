@@ -39,14 +39,16 @@ RULES = {
     "SW.hold":  "A loop that no input reaches must hold each stored value.",
 }
 LISTINGS = {
-    "SW.weak": "Nets at a weak level (1 drop or more), by level, drops and vector.",
-    "SW.leak": "Devices off through a weak gate level of their off sense, by vector.",
+    "SW.weak":  "Nets at a weak level (1 drop or more), by level, drops and vector.",
+    "SW.leak":  "Devices off through a weak gate level of their off sense, by vector.",
+    "SW.fight": "Loop nets resolved to the driven level over a loop level of more drops, by vector.",
 }
 
 Level      = namedtuple("Level", "level drops")
 Transistor = namedtuple("Transistor", "name kind drain gate source")
 Cell       = namedtuple("Cell", "name netlist ports inputs outputs transistors three_state")
-Case       = namedtuple("Case", "stored levels settled lost")
+Case       = namedtuple("Case", "stored levels settled lost fights")
+Fight      = namedtuple("Fight", "net winner loser devices resolved stored")
 
 UNKNOWN = Level("X", None)
 FLOAT   = Level("Z", None)
@@ -307,7 +309,7 @@ class Switches:
     # paths
 
     def edges(self, level, states, maybe):
-        """Directed steps (from, to, least drops, drops added) that pass the level."""
+        """Directed steps (from, to, least drops, drops added, device) that pass the level."""
         found = []
         for t in self.cell.transistors:
             if t.drain == t.source:
@@ -320,7 +322,7 @@ class Switches:
                 inner = t.gate
                 outer = t.source if t.gate == t.drain else t.drain
                 start, end = (inner, outer) if lossy else (outer, inner)
-                found.append((start, end, 0, 1))
+                found.append((start, end, 0, 1, t.name))
                 continue
 
             state = states[t.name]
@@ -330,8 +332,8 @@ class Switches:
                 least = 0
             else:
                 continue
-            found.append((t.drain, t.source, least, 0))
-            found.append((t.source, t.drain, least, 0))
+            found.append((t.drain, t.source, least, 0, t.name))
+            found.append((t.source, t.drain, least, 0, t.name))
         return found
 
     def reach(self, level, levels, states, maybe):
@@ -341,7 +343,7 @@ class Switches:
         steps = self.edges(level, states, maybe)
         for _ in range(len(self.nets) + 1):
             changed = False
-            for start, end, least, added in steps:
+            for start, end, least, added, _ in steps:
                 if start in best and end not in self.fixed:
                     drops = max(best[start] + added, least)
                     if drops < best.get(end, drops + 1):
@@ -350,6 +352,36 @@ class Switches:
             if not changed:
                 return best
         raise SwingError(f"{self.cell.name}: path search did not end within {len(self.nets) + 1} passes")
+
+    def carriers(self, level, levels, states, net):
+        """Devices on the paths of fewest drops, then fewest devices, that bring the level to the net."""
+        best  = {start: (value.drops, 0) for start, value in levels.items()
+                 if start in self.fixed and value.level == level}
+        steps = self.edges(level, states, False)
+
+        def label(start, least, added):
+            return max(best[start][0] + added, least), best[start][1] + 1
+
+        for _ in range(len(self.nets) + 1):
+            changed = False
+            for start, end, least, added, _ in steps:
+                if start in best and end not in self.fixed and label(start, least, added) < best.get(end, (1e9,)):
+                    best[end] = label(start, least, added)
+                    changed = True
+            if not changed:
+                break
+        else:
+            raise SwingError(f"{self.cell.name}: path search did not end within {len(self.nets) + 1} passes")
+
+        devices, todo = set(), [net] if net in best else []
+        while todo:
+            end = todo.pop()
+            for start, step_end, least, added, name in steps:
+                if step_end == end and start in best and label(start, least, added) == best[end]:
+                    devices.add(name)
+                    if start not in self.fixed:
+                        todo.append(start)
+        return sorted(devices, key=natural)
 
     # rounds
 
@@ -394,38 +426,69 @@ class Switches:
         levels, settled = self.settle(start, {})
         return self.cases(levels, settled, {}, [])
 
-    def cases(self, levels, settled, pinned, stored):
+    def cases(self, levels, settled, pinned, stored, fights=()):
         # A loop net left at X is given each value in turn on the gates it drives, the rest
         # settles, and then the value is let go. A net that no input reaches must hold both
         # values. For a net that an input reaches, a value that does not hold can't occur, so
-        # where exactly one value holds it alone is kept. The nets that an input reaches are
-        # taken first, because a stored value given to a net beyond them would be fought by the
-        # driven level instead of following it.
+        # where exactly one value holds it alone is kept, unless the loop holds the other value
+        # against the driven level with no more drops than that level. The nets that an input
+        # reaches are taken first, because a stored value given to a net beyond them would be
+        # fought by the driven level instead of following it.
         open_loops = [net for net in self.loops if net not in pinned and levels[net].level == "X"]
         if not settled or not open_loops or len(pinned) == MOST_STORED:
-            if not pinned:
-                return [Case({}, levels, settled, [])]
-            released, done = self.settle(levels, {})
-            lost = [net for net, value in pinned.items() if released[net].level != value.level]
-            return [Case({net: pinned[net].level for net in stored}, released, done, lost)]
+            return [self.release(levels, settled, pinned, stored, fights)]
 
         driven = self.driven(levels, pinned)
         net    = next((net for net in open_loops if net in driven), open_loops[0])
 
         def branches(kept):
-            found = {}
+            trials, found = {}, {}
             for value in "01":
                 held = {**pinned, net: Level(value, 0)}
-                found[value] = self.cases(*self.settle(levels, held), held, kept)
-            return found
+                trials[value] = self.settle(levels, held)
+                found[value]  = self.cases(*trials[value], held, kept, fights)
+            return trials, found
 
         if net in driven:
-            found   = branches(stored)
+            trials, found = branches(stored)
             holding = [value for value in "01" if all(net not in case.lost for case in found[value])]
             if len(holding) == 1:
-                return found[holding[0]]
-        found = branches(stored + [net])
+                won, lost = holding[0], "1" if holding[0] == "0" else "0"
+                context = {name: pinned[name].level for name in stored}
+                fight   = self.fight(net, lost, trials[lost][0], {**pinned, net: Level(lost, 0)}, context)
+                if fight is None:
+                    return found[won]
+                if fight.resolved:
+                    return [case._replace(fights=case.fights + (fight,)) for case in found[won]]
+                # The nets that the fought net gates are left at X rather than given stored values.
+                forced = {**pinned, net: BOTH}
+                return [self.release(*self.settle(levels, forced), forced, stored, fights + (fight,))]
+        _, found = branches(stored + [net])
         return found["0"] + found["1"]
+
+    def release(self, levels, settled, pinned, stored, fights):
+        """The case at the end of one branch, its stored values let go."""
+        if not pinned:
+            return Case({}, levels, settled, [], fights)
+
+        # A net whose loop did not lose its fight stays driven to both levels.
+        forced = {net: value for net, value in pinned.items() if value == BOTH}
+        released, done = self.settle(levels, forced)
+        released.update(forced)
+        lost = [net for net, value in pinned.items() if value != BOTH and released[net].level != value.level]
+        return Case({net: pinned[net].level for net in stored}, released, done, lost, fights)
+
+    def fight(self, net, lost, levels, pinned, stored):
+        """Both levels at a net while its losing value is held on its gates, or None."""
+        states  = self.states(levels, pinned)
+        reached = {level: self.reach(level, levels, states, False).get(net) for level in "01"}
+        if None in reached.values():
+            return None
+        won     = "1" if lost == "0" else "0"
+        winner  = Level(won, reached[won])
+        loser   = Level(lost, reached[lost])
+        devices = self.carriers(lost, levels, states, net)
+        return Fight(net, winner, loser, devices, loser.drops > winner.drops, stored)
 
 
 # ----------------------------------------------------------------------
@@ -485,16 +548,29 @@ def judge_case(cell, switches, bits, case):
     return found
 
 
-def message(rule, net, value, bits, cell, switches, stored):
-    vector = f"vector {bits or '(none)'} of {' '.join(cell.inputs) or 'no inputs'}"
+def vector_of(bits, cell):
+    return f"vector {bits or '(none)'} of {' '.join(cell.inputs) or 'no inputs'}"
+
+
+def stored_text(stored):
+    return f", with {' '.join(f'{n}={v}' for n, v in stored.items())} stored" if stored else ""
+
+
+def message(rule, net, value, bits, cell, switches, stored, fight=None):
+    vector = vector_of(bits, cell)
     if rule == "SW.hold":
         others = " ".join(f"{n}={v}" for n, v in stored.items() if n != net)
         kept = f", with {others} stored" if others else ""
         return (f"SW.hold: {net} at {vector}{kept} does not hold a stored {stored[net]}; it ends "
                 f"{spoken(value)}")
-    kept = f", with {' '.join(f'{n}={v}' for n, v in stored.items())} stored" if stored else ""
+    kept = stored_text(stored)
     if rule == "SW.pin":
         return f"SW.pin: output {net} at {vector}{kept} is {spoken(value)}; limit 0 drops"
+    if fight:
+        return (f"SW.both: {net} ({role(net, switches)}) at {vector}{kept} is driven to both levels, "
+                f"the driven {spoken(fight.winner)[2:]} against the loop's {spoken(fight.loser)[2:]} "
+                f"through {' '.join(fight.devices)}; limit a loop level of more drops than the "
+                f"driven level")
     return (f"{rule}: {net} ({role(net, switches)}) at {vector}{kept} is {spoken(value)}; limit a "
             f"determined level of 1 drop")
 
@@ -507,6 +583,7 @@ def judge(cell):
 
     vectors, stored, unsettled = {}, {}, []
     weak, leaking, findings    = defaultdict(list), defaultdict(list), {}
+    fights                     = {}
     for index in range(2 ** count):
         bits  = format(index, f"0{count}b") if count else ""
         cases = switches.vector(bits)
@@ -530,13 +607,19 @@ def judge(cell):
                     entry = leaking[(t.name, t.gate)]
                     if bits not in entry:
                         entry.append(bits)
+            for fight in case.fights:
+                key = (fight.net, bits, tuple(sorted(fight.stored.items())))
+                if fight.resolved and key not in fights:
+                    fights[key] = fight_json(fight, bits)
             for rule, net, value in judge_case(cell, switches, bits, case):
                 key = (rule, net, bits, tuple(sorted(case.stored.items())))
                 if key in findings:
                     continue
+                fight = next((fight for fight in case.fights if fight.net == net and not fight.resolved
+                              and rule == "SW.both"), None)
                 finding = {"rule": rule, "net": net, "vector": bits, "drops": value.drops,
                            "level": value.level,
-                           "message": message(rule, net, value, bits, cell, switches, case.stored)}
+                           "message": message(rule, net, value, bits, cell, switches, case.stored, fight)}
                 if case.stored:
                     finding["stored"] = case.stored
                 findings[key] = finding
@@ -554,6 +637,7 @@ def judge(cell):
                         for net, level, drops in sorted(weak, key=lambda key: (natural(key[0]), key[1:]))],
         "leaking":     [{"device": device, "gate": gate, "vectors": leaking[(device, gate)]}
                         for device, gate in sorted(leaking, key=lambda key: natural(key[0]))],
+        "fights":      [fights[key] for key in sorted(fights, key=lambda key: (natural(key[0]), key[1:]))],
         "findings":    sorted(findings.values(),
                               key=lambda f: (order.index(f["rule"]), natural(f["net"]), f["vector"])),
         "stored":      stored,
@@ -565,6 +649,14 @@ def judge(cell):
 
 def level_json(value):
     return {"level": value.level, "drops": value.drops}
+
+
+def fight_json(fight, bits):
+    entry = {"net": fight.net, "vector": bits, "winner": level_json(fight.winner),
+             "loser": level_json(fight.loser), "devices": fight.devices}
+    if fight.stored:
+        entry["stored"] = fight.stored
+    return entry
 
 
 def shown(path):
@@ -602,6 +694,12 @@ def write_markers(path, report):
         lines.append(("SW.leak", f"SW.leak: {entry['device']} is off through a weak level on its "
                                  f"gate {entry['gate']} (1 drop) at vector {' '.join(entry['vectors'])} "
                                  f"of {' '.join(report['inputs'])}"))
+    for entry in report["fights"]:
+        winner, loser = (Level(entry[side]["level"], entry[side]["drops"]) for side in ("winner", "loser"))
+        lines.append(("SW.fight", f"SW.fight: {entry['net']} at vector {entry['vector']} of "
+                                  f"{' '.join(report['inputs'])}{stored_text(entry.get('stored'))} is "
+                                  f"resolved to the driven {spoken(winner)[2:]} over the loop's "
+                                  f"{spoken(loser)[2:]} through {' '.join(entry['devices'])}"))
     for rule, text in lines:
         item = database.create_item(top.rdb_id(), categories[rule].rdb_id())
         item.add_value(text)
@@ -615,9 +713,11 @@ def plural(count, word):
 def summary(report):
     weak    = sorted({entry["net"] for entry in report["weak"]}, key=natural)
     leaking = [entry["device"] for entry in report["leaking"]]
+    fights  = sorted({entry["net"] for entry in report["fights"]}, key=natural)
     return (f"swing: {report['cell']} {report['verdict'].upper()} "
             f"{plural(len(report['vectors']), 'vector')}, {plural(len(report['findings']), 'finding')}, "
-            f"weak nets {' '.join(weak) or 'none'}, leaking {' '.join(leaking) or 'none'}")
+            f"weak nets {' '.join(weak) or 'none'}, leaking {' '.join(leaking) or 'none'}, "
+            f"fights {' '.join(fights) or 'none'}")
 
 
 def run_cell(name, arguments):

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# jam.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["QN"]

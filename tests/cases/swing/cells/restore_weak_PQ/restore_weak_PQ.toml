@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# restore_weak_PQ.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# restore_weak_QP.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]
