@@ -98,6 +98,9 @@ PAIRS = {
     "latch_hold":           set(),
     "loop_no_hold":         {(rule, net, vector) for vector in ("00", "10")
                              for rule, net in (("SW.hold", "M"), ("SW.gate", "M"), ("SW.gate", "QN"))},
+    # six loops that need stored values, and seven
+    "six_latches":          set(),
+    "seven_latches":        {("SW.loops", "Q7", "0"), ("SW.loops", "Q7", "1")},
     # the fixed 18A and 13A, and 13A with module 2's inputs swapped (13B)
     "fa18a":                set(),
     "fa13a":                set(),
@@ -243,6 +246,19 @@ def test_write_wins_only_over_a_weaker_keeper(tmp_path):
     # full inverters keep a strong level, which no write through X0 beats
     assert report(tmp_path, "jam")["fights"] == []
     assert report(tmp_path, "jam")["stored"]["00"][0]["holds"]
+
+
+def test_seven_loop_nets_are_not_evaluated(tmp_path):
+    assert run(tmp_path, "six_latches", "seven_latches") == FAIL
+    cases = report(tmp_path, "six_latches")["stored"]["1"]
+    assert len(cases) == 64 and all(case["holds"] for case in cases)
+    assert cases[-1]["values"] == {f"Q{k}": "1" for k in range(1, 7)}
+
+    result = report(tmp_path, "seven_latches")
+    assert result["stored"] == {} and len(result["findings"]) == 2
+    assert result["findings"][0]["message"] == ("SW.loops: vector 0 of A has more than 6 loop nets to give "
+                                                "values (Q1 Q2 Q3 Q4 Q5 Q6 Q7); not evaluated")
+    assert result["vectors"]["0"]["Q7"] == {"level": "X", "drops": None}
 
 
 def test_six_inputs_give_64_vectors(tmp_path):

@@ -37,6 +37,7 @@ RULES = {
     "SW.both":  "A net other than the supplies and inputs must not be driven to both levels.",
     "SW.float": "A net that reaches a gate or a pin must not float.",
     "SW.hold":  "A loop that no input reaches must hold each stored value.",
+    "SW.loops": f"A vector must need values for at most {MOST_STORED} loop nets to be evaluated.",
 }
 LISTINGS = {
     "SW.weak":  "Nets at a weak level (1 drop or more), by level, drops and vector.",
@@ -47,7 +48,7 @@ LISTINGS = {
 Level      = namedtuple("Level", "level drops")
 Transistor = namedtuple("Transistor", "name kind drain gate source")
 Cell       = namedtuple("Cell", "name netlist ports inputs outputs transistors three_state")
-Case       = namedtuple("Case", "stored levels settled lost fights")
+Case       = namedtuple("Case", "stored levels settled lost fights beyond")
 Fight      = namedtuple("Fight", "net winner loser devices resolved stored")
 
 UNKNOWN = Level("X", None)
@@ -57,6 +58,14 @@ BOTH    = Level("both", None)
 
 class SwingError(Exception):
     pass
+
+
+class LoopLimit(Exception):
+    """More loop nets of one vector than MOST_STORED need values; the nets in the order given."""
+
+    def __init__(self, nets):
+        super().__init__(" ".join(nets))
+        self.nets = nets
 
 
 # ----------------------------------------------------------------------
@@ -424,7 +433,10 @@ class Switches:
         start.update((pin, Level(bit, 0)) for pin, bit in zip(self.cell.inputs, bits))
         start.update((net, UNKNOWN) for net in self.nets)
         levels, settled = self.settle(start, {})
-        return self.cases(levels, settled, {}, [])
+        try:
+            return self.cases(levels, settled, {}, [])
+        except LoopLimit as limit:
+            return [Case({}, levels, settled, [], (), limit.nets)]
 
     def cases(self, levels, settled, pinned, stored, fights=()):
         # A loop net left at X is given each value in turn on the gates it drives, the rest
@@ -435,11 +447,13 @@ class Switches:
         # reaches are taken first, because a stored value given to a net beyond them would be
         # fought by the driven level instead of following it.
         open_loops = [net for net in self.loops if net not in pinned and levels[net].level == "X"]
-        if not settled or not open_loops or len(pinned) == MOST_STORED:
+        if not settled or not open_loops:
             return [self.release(levels, settled, pinned, stored, fights)]
 
         driven = self.driven(levels, pinned)
         net    = next((net for net in open_loops if net in driven), open_loops[0])
+        if len(pinned) == MOST_STORED:
+            raise LoopLimit([*pinned, net])
 
         def branches(kept):
             trials, found = {}, {}
@@ -469,14 +483,14 @@ class Switches:
     def release(self, levels, settled, pinned, stored, fights):
         """The case at the end of one branch, its stored values let go."""
         if not pinned:
-            return Case({}, levels, settled, [], fights)
+            return Case({}, levels, settled, [], fights, ())
 
         # A net whose loop did not lose its fight stays driven to both levels.
         forced = {net: value for net, value in pinned.items() if value == BOTH}
         released, done = self.settle(levels, forced)
         released.update(forced)
         lost = [net for net, value in pinned.items() if value != BOTH and released[net].level != value.level]
-        return Case({net: pinned[net].level for net in stored}, released, done, lost, fights)
+        return Case({net: pinned[net].level for net in stored}, released, done, lost, fights, ())
 
     def fight(self, net, lost, levels, pinned, stored):
         """Both levels at a net while its losing value is held on its gates, or None."""
@@ -528,6 +542,8 @@ def enabled(cell, pin, bits):
 
 def judge_case(cell, switches, bits, case):
     """Findings of one case of one vector, as (rule, net, level) triples."""
+    if case.beyond:
+        return [("SW.loops", case.beyond[-1], UNKNOWN)]
     found = []
     for net in switches.nets:
         if net in cell.outputs and not enabled(cell, net, bits):
@@ -556,8 +572,13 @@ def stored_text(stored):
     return f", with {' '.join(f'{n}={v}' for n, v in stored.items())} stored" if stored else ""
 
 
-def message(rule, net, value, bits, cell, switches, stored, fight=None):
+def message(rule, net, value, bits, cell, switches, case):
     vector = vector_of(bits, cell)
+    stored = case.stored
+    fight  = next((fight for fight in case.fights if fight.net == net and not fight.resolved), None)
+    if rule == "SW.loops":
+        return (f"SW.loops: {vector} has more than {MOST_STORED} loop nets to give values "
+                f"({' '.join(case.beyond)}); not evaluated")
     if rule == "SW.hold":
         others = " ".join(f"{n}={v}" for n, v in stored.items() if n != net)
         kept = f", with {others} stored" if others else ""
@@ -566,7 +587,7 @@ def message(rule, net, value, bits, cell, switches, stored, fight=None):
     kept = stored_text(stored)
     if rule == "SW.pin":
         return f"SW.pin: output {net} at {vector}{kept} is {spoken(value)}; limit 0 drops"
-    if fight:
+    if rule == "SW.both" and fight:
         return (f"SW.both: {net} ({role(net, switches)}) at {vector}{kept} is driven to both levels, "
                 f"the driven {spoken(fight.winner)[2:]} against the loop's {spoken(fight.loser)[2:]} "
                 f"through {' '.join(fight.devices)}; limit a loop level of more drops than the "
@@ -615,11 +636,9 @@ def judge(cell):
                 key = (rule, net, bits, tuple(sorted(case.stored.items())))
                 if key in findings:
                     continue
-                fight = next((fight for fight in case.fights if fight.net == net and not fight.resolved
-                              and rule == "SW.both"), None)
                 finding = {"rule": rule, "net": net, "vector": bits, "drops": value.drops,
                            "level": value.level,
-                           "message": message(rule, net, value, bits, cell, switches, case.stored, fight)}
+                           "message": message(rule, net, value, bits, cell, switches, case)}
                 if case.stored:
                     finding["stored"] = case.stored
                 findings[key] = finding

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# seven_latches.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

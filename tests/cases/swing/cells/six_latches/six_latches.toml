@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# six_latches.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]
