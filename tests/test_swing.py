@@ -475,6 +475,19 @@ def test_marker_database_lists_each_fight(tmp_path):
                      "loop's weak 0 (1 drop) through X9"]
 
 
+def test_each_clause_gives_its_own_limit(tmp_path):
+    assert run(tmp_path, "floating_gate", "two_drivers", "crowbar") == FAIL
+    messages = {(finding["rule"], finding["net"], finding["vector"]): finding["message"]
+                for cell in ("floating_gate", "two_drivers", "crowbar") for finding in report(tmp_path, cell)["findings"]}
+    assert messages[("SW.float", "N", "00")] == ("SW.float: N (gate) at vector 00 of A B is floating (Z, no drop "
+                                                "count); limit a level from a supply or an input")
+    assert messages[("SW.gate", "Y", "00")] == ("SW.gate: Y (pin) at vector 00 of A B is undetermined (X, no drop "
+                                               "count); limit a determined level of 1 drop")
+    assert messages[("SW.both", "N", "011")] == ("SW.both: N (gate) at vector 011 of A B S is driven to both "
+                                                "levels (no drop count); limit one level")
+    assert messages[("SW.both", "N", "01")].endswith("; limit one level")
+
+
 def test_json_keys(tmp_path):
     run(tmp_path, "weak_pin")
     result = report(tmp_path, "weak_pin")

@@ -39,6 +39,11 @@ RULES = {
     "SW.hold":  "A loop that no input reaches must hold each stored value.",
     "SW.loops": f"A vector must need values for at most {MOST_STORED} loop nets to be evaluated.",
 }
+LIMITS = {
+    "SW.gate":  "a determined level of 1 drop",
+    "SW.both":  "one level",
+    "SW.float": "a level from a supply or an input",
+}
 LISTINGS = {
     "SW.weak":  "Nets at a weak level (1 drop or more), by level, drops and vector.",
     "SW.leak":  "Devices off through a weak gate level of their off sense, by vector.",
@@ -592,8 +597,7 @@ def message(rule, net, value, bits, cell, switches, case):
                 f"the driven {spoken(fight.winner)[2:]} against the loop's {spoken(fight.loser)[2:]} "
                 f"through {' '.join(fight.devices)}; limit a loop level of more drops than the "
                 f"driven level")
-    return (f"{rule}: {net} ({role(net, switches)}) at {vector}{kept} is {spoken(value)}; limit a "
-            f"determined level of 1 drop")
+    return f"{rule}: {net} ({role(net, switches)}) at {vector}{kept} is {spoken(value)}; limit {LIMITS[rule]}"
 
 
 def judge(cell):
