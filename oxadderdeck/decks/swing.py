@@ -379,8 +379,11 @@ class Switches:
         for _ in range(len(self.nets) + 1):
             changed = False
             for start, end, least, added, _ in steps:
-                if start in best and end not in self.fixed and label(start, least, added) < best.get(end, (1e9,)):
-                    best[end] = label(start, least, added)
+                if start not in best or end in self.fixed:
+                    continue
+                found = label(start, least, added)
+                if end not in best or found < best[end]:
+                    best[end] = found
                     changed = True
             if not changed:
                 break
@@ -446,11 +449,9 @@ class Switches:
     def cases(self, levels, settled, pinned, stored, fights=()):
         # A loop net left at X is given each value in turn on the gates it drives, the rest
         # settles, and then the value is let go. A net that no input reaches must hold both
-        # values. For a net that an input reaches, a value that does not hold can't occur, so
-        # where exactly one value holds it alone is kept, unless the loop holds the other value
-        # against the driven level with no more drops than that level. The nets that an input
-        # reaches are taken first, because a stored value given to a net beyond them would be
-        # fought by the driven level instead of following it.
+        # values. Of a net that an input reaches, only a value that holds can occur, and the other
+        # value must reach it with more drops than the driven level. Such nets are taken first,
+        # so that no stored value is given to a net beyond them.
         open_loops = [net for net in self.loops if net not in pinned and levels[net].level == "X"]
         if not settled or not open_loops:
             return [self.release(levels, settled, pinned, stored, fights)]
