@@ -225,6 +225,13 @@ def test_restorer_as_strong_as_the_driver_is_driven_to_both_levels(tmp_path):
     assert report(tmp_path, "restore_weak_QP")["vectors"]["1"]["Y"] == {"level": "0", "drops": 0}
 
 
+@pytest.mark.xfail(strict=True, reason="the rule counts drops and not widths, so the strong 1 of the 0.3 um "
+                                       "restorer ties the strong 0 of the 1 um NMOS and Q is driven to both "
+                                       "levels, although the restorer is sized to lose")
+def test_narrow_restorer_loses_to_the_inverter(tmp_path):
+    assert run(tmp_path, "restore_QP") == PASS
+
+
 def test_write_wins_only_over_a_weaker_keeper(tmp_path):
     assert run(tmp_path, "write_tgate_weak_keeper", "write_nmos_weak_keeper", "jam") == FAIL
 
