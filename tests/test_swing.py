@@ -239,11 +239,13 @@ def test_write_wins_only_over_a_weaker_keeper(tmp_path):
     assert fights(tmp_path, "write_tgate_weak_keeper") == {("Q", "01"): ("0", 0, "1", 1, ["X8"]),
                                                           ("Q", "11"): ("1", 0, "0", 1, ["X9"])}
     levels = report(tmp_path, "write_tgate_weak_keeper")["vectors"]
-    assert levels["01"]["QN"] == {"level": "1", "drops": 0} and levels["11"]["QN"] == {"level": "0", "drops": 0}
+    assert levels["01"]["QN"] == {"level": "1", "drops": 0}
+    assert levels["11"]["QN"] == {"level": "0", "drops": 0}
 
     # the 1 passed by the NMOS has as many drops as the keeper's 0, so only the written 0 wins
     assert fights(tmp_path, "write_nmos_weak_keeper") == {("Q", "01"): ("0", 0, "1", 1, ["X8"])}
-    assert report(tmp_path, "write_nmos_weak_keeper")["vectors"]["11"]["Q"] == {"level": "both", "drops": None}
+    levels = report(tmp_path, "write_nmos_weak_keeper")["vectors"]
+    assert levels["11"]["Q"] == {"level": "both", "drops": None}
     message = next(finding["message"] for finding in report(tmp_path, "write_nmos_weak_keeper")["findings"]
                    if finding["rule"] == "SW.both")
     assert message == ("SW.both: Q (gate) at vector 11 of D WE is driven to both levels, the driven weak 1 "
@@ -312,7 +314,8 @@ def test_loop_net_that_an_input_drives_keeps_the_value_that_holds(tmp_path):
     assert run(tmp_path, "fa18a") == PASS
     result = report(tmp_path, "fa18a")
     assert result["stored"] == {} and result["unsettled"] == []
-    assert fights(tmp_path, "fa18a") == {("MID", bits): ("0", 0, "1", 1, ["XN4", "XN5"]) for bits in ("011", "101")}
+    assert fights(tmp_path, "fa18a") == {("MID", bits): ("0", 0, "1", 1, ["XN4", "XN5"])
+                                         for bits in ("011", "101")}
     assert result["vectors"]["011"]["MID"] == {"level": "0", "drops": 0}
     assert result["vectors"]["011"]["SUM"] == {"level": "0", "drops": 0}
     assert result["vectors"]["111"]["SUM"] == {"level": "1", "drops": 1}
@@ -475,7 +478,8 @@ def test_marker_database_lists_each_fight(tmp_path):
     database = rdb.ReportDatabase("")
     database.load(str(tmp_path / "write_tgate_weak_keeper.lyrdb"))
     texts = [value.string() for item in database.each_item()
-             if database.category_by_id(item.category_id()).name() == "SW.fight" for value in item.each_value()]
+             if database.category_by_id(item.category_id()).name() == "SW.fight"
+             for value in item.each_value()]
     assert texts == ["SW.fight: Q at vector 01 of D WE is resolved to the driven strong 0 (0 drops) over the "
                      "loop's weak 1 (1 drop) through X8",
                      "SW.fight: Q at vector 11 of D WE is resolved to the driven strong 1 (0 drops) over the "
@@ -485,11 +489,12 @@ def test_marker_database_lists_each_fight(tmp_path):
 def test_each_clause_gives_its_own_limit(tmp_path):
     assert run(tmp_path, "floating_gate", "two_drivers", "crowbar") == FAIL
     messages = {(finding["rule"], finding["net"], finding["vector"]): finding["message"]
-                for cell in ("floating_gate", "two_drivers", "crowbar") for finding in report(tmp_path, cell)["findings"]}
-    assert messages[("SW.float", "N", "00")] == ("SW.float: N (gate) at vector 00 of A B is floating (Z, no drop "
-                                                "count); limit a level from a supply or an input")
-    assert messages[("SW.gate", "Y", "00")] == ("SW.gate: Y (pin) at vector 00 of A B is undetermined (X, no drop "
-                                               "count); limit a determined level of 1 drop")
+                for cell in ("floating_gate", "two_drivers", "crowbar")
+                for finding in report(tmp_path, cell)["findings"]}
+    assert messages[("SW.float", "N", "00")] == ("SW.float: N (gate) at vector 00 of A B is floating (Z, no "
+                                                "drop count); limit a level from a supply or an input")
+    assert messages[("SW.gate", "Y", "00")] == ("SW.gate: Y (pin) at vector 00 of A B is undetermined (X, no "
+                                               "drop count); limit a determined level of 1 drop")
     assert messages[("SW.both", "N", "011")] == ("SW.both: N (gate) at vector 011 of A B S is driven to both "
                                                 "levels (no drop count); limit one level")
     assert messages[("SW.both", "N", "01")].endswith("; limit one level")

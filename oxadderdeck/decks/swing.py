@@ -522,8 +522,13 @@ def spoken(value):
         return "floating (Z, no drop count)"
     if value.level == "both":
         return "driven to both levels (no drop count)"
-    strength = {0: "strong", 1: "weak"}.get(value.drops, "doubly weak")
-    return f"a {strength} {value.level} ({value.drops} drop{'' if value.drops == 1 else 's'})"
+    return f"a {strength(value)}"
+
+
+def strength(value):
+    """A binary level in words, as "weak 1 (1 drop)"."""
+    word = {0: "strong", 1: "weak"}.get(value.drops, "doubly weak")
+    return f"{word} {value.level} ({value.drops} drop{'' if value.drops == 1 else 's'})"
 
 
 def natural(text):
@@ -595,7 +600,7 @@ def message(rule, net, value, bits, cell, switches, case):
         return f"SW.pin: output {net} at {vector}{kept} is {spoken(value)}; limit 0 drops"
     if rule == "SW.both" and fight:
         return (f"SW.both: {net} ({role(net, switches)}) at {vector}{kept} is driven to both levels, "
-                f"the driven {spoken(fight.winner)[2:]} against the loop's {spoken(fight.loser)[2:]} "
+                f"the driven {strength(fight.winner)} against the loop's {strength(fight.loser)} "
                 f"through {' '.join(fight.devices)}; limit a loop level of more drops than the "
                 f"driven level")
     return f"{rule}: {net} ({role(net, switches)}) at {vector}{kept} is {spoken(value)}; limit {LIMITS[rule]}"
@@ -710,8 +715,8 @@ def write_markers(path, report):
     lines = [(finding["rule"], finding["message"]) for finding in report["findings"]]
     for entry in report["weak"]:
         drops = entry["drops"]
-        strength = "weak" if drops == 1 else "doubly weak"
-        lines.append(("SW.weak", f"SW.weak: {entry['net']} is a {strength} {entry['level']} "
+        word = "weak" if drops == 1 else "doubly weak"
+        lines.append(("SW.weak", f"SW.weak: {entry['net']} is a {word} {entry['level']} "
                                  f"({drops} drop{'' if drops == 1 else 's'}) at vector "
                                  f"{' '.join(entry['vectors'])} of {' '.join(report['inputs'])}"))
     for entry in report["leaking"]:
@@ -722,8 +727,8 @@ def write_markers(path, report):
         winner, loser = (Level(entry[side]["level"], entry[side]["drops"]) for side in ("winner", "loser"))
         lines.append(("SW.fight", f"SW.fight: {entry['net']} at vector {entry['vector']} of "
                                   f"{' '.join(report['inputs'])}{stored_text(entry.get('stored'))} is "
-                                  f"resolved to the driven {spoken(winner)[2:]} over the loop's "
-                                  f"{spoken(loser)[2:]} through {' '.join(entry['devices'])}"))
+                                  f"resolved to the driven {strength(winner)} over the loop's "
+                                  f"{strength(loser)} through {' '.join(entry['devices'])}"))
     for rule, text in lines:
         item = database.create_item(top.rdb_id(), categories[rule].rdb_id())
         item.add_value(text)
