@@ -94,6 +94,8 @@ PAIRS = {
     "write_nmos_weak_keeper":  {("SW.both", "Q", "11"), ("SW.gate", "QN", "11"), ("SW.gate", "F", "11")},
     "jam":                     {(rule, net, vector) for vector in ("01", "11")
                                 for rule, net in (("SW.both", "Q"), ("SW.gate", "QN"))},
+    # a driven loop net whose feedback no value turns on
+    "idle_feedback":           set(),
     # latch in hold, and a loop that holds neither value
     "latch_hold":           set(),
     "loop_no_hold":         {(rule, net, vector) for vector in ("00", "10")
@@ -196,21 +198,29 @@ def swapped(net):
 
 
 @pytest.mark.parametrize("pair, code", [(("restore_QP", "restore_PQ"), FAIL),
-                                         (("restore_weak_QP", "restore_weak_PQ"), PASS)])
+                                         (("restore_weak_QP", "restore_weak_PQ"), PASS),
+                                         (("write_differential_PQ", "write_differential_QP"), FAIL)])
 def test_loop_nets_give_one_verdict_in_either_name_order(tmp_path, pair, code):
-    # Q is the restored net of the first case and P that of the second. Each is an input's net and
-    # is given its values before the other loop net, so the two reports differ only in the names.
+    # Q of the first case is P of the second. Nets that an input reaches are given values before
+    # the other loop nets, the more strongly driven first, so the two reports differ only in the
+    # names.
     first, second = pair
     assert run(tmp_path, first) == run(tmp_path, second) == code
     assert {(rule, swapped(net), bits) for rule, net, bits in found(tmp_path, first)} == \
         found(tmp_path, second)
     assert {(swapped(net), bits): fight for (net, bits), fight in fights(tmp_path, first).items()} == \
         fights(tmp_path, second)
+
+    # A latch in hold stores its values on the first net by name, so the cases of a vector are
+    # compared as a whole.
+    def outcomes(result, bits, names):
+        cases = [case["levels"] for case in result["stored"].get(bits, [])] or [result["vectors"][bits]]
+        return sorted(json.dumps({names(net): level for net, level in levels.items()}, sort_keys=True)
+                      for levels in cases)
+
     one, other = report(tmp_path, first), report(tmp_path, second)
     for bits in one["vectors"]:
-        assert {swapped(net): level for net, level in one["vectors"][bits].items()} == \
-            other["vectors"][bits], bits
-    assert one["stored"] == other["stored"] == {}
+        assert outcomes(one, bits, swapped) == outcomes(other, bits, str), bits
 
 
 def test_restorer_as_strong_as_the_driver_is_driven_to_both_levels(tmp_path):
@@ -230,6 +240,35 @@ def test_restorer_as_strong_as_the_driver_is_driven_to_both_levels(tmp_path):
                                        "levels, although the restorer is sized to lose")
 def test_narrow_restorer_loses_to_the_inverter(tmp_path):
     assert run(tmp_path, "restore_QP") == PASS
+
+
+def test_fight_through_undetermined_devices_is_not_resolved(tmp_path):
+    # At 01 P is written a strong 0 and Q a weak 1. With a 1 held on P, Q is driven to both
+    # levels, so the 1 that X6 passes back to P has no drop count.
+    assert run(tmp_path, "write_differential_PQ") == FAIL
+    assert found(tmp_path, "write_differential_PQ") == {
+        ("SW.both", "P", "01"), ("SW.gate", "Q", "01"), ("SW.gate", "Y", "01"),
+        ("SW.both", "Q", "11"), ("SW.gate", "P", "11"), ("SW.gate", "Y", "11")}
+    message = next(finding["message"] for finding in report(tmp_path, "write_differential_PQ")["findings"]
+                   if finding["rule"] == "SW.both" and finding["vector"] == "01")
+    assert message == ("SW.both: P (gate) at vector 01 of D WE is driven to both levels, the driven strong 0 "
+                       "(0 drops) against the loop's 1 of undetermined drops through X6; limit a loop level "
+                       "of more drops than the driven level")
+
+
+@pytest.mark.xfail(strict=True, reason="the rule counts drops and not widths, and it leaves a fight "
+                                       "unresolved where the loop's level passes an undetermined device, "
+                                       "although the two sides of the write flip the latch together")
+def test_differential_write_flips_the_latch(tmp_path):
+    assert run(tmp_path, "write_differential_PQ") == PASS
+
+
+def test_feedback_that_no_value_turns_on_is_no_fight(tmp_path):
+    # G is a 1 whenever N is determined, so X8 can't pass the 1 that N does not hold
+    assert run(tmp_path, "idle_feedback") == PASS
+    result = report(tmp_path, "idle_feedback")
+    assert result["fights"] == [] and result["stored"] == {}
+    assert result["vectors"]["1"]["N"] == {"level": "0", "drops": 0}
 
 
 def test_write_wins_only_over_a_weaker_keeper(tmp_path):

@@ -367,11 +367,11 @@ class Switches:
                 return best
         raise SwingError(f"{self.cell.name}: path search did not end within {len(self.nets) + 1} passes")
 
-    def carriers(self, level, levels, states, net):
+    def carriers(self, level, levels, states, net, maybe=False):
         """Devices on the paths of fewest drops, then fewest devices, that bring the level to the net."""
         best  = {start: (value.drops, 0) for start, value in levels.items()
                  if start in self.fixed and value.level == level}
-        steps = self.edges(level, states, False)
+        steps = self.edges(level, states, maybe)
 
         def label(start, least, added):
             return max(best[start][0] + added, least), best[start][1] + 1
@@ -431,9 +431,13 @@ class Switches:
         return levels, False
 
     def driven(self, levels, pinned):
-        """Nets that a path of on devices joins to a supply or an input."""
+        """Nets that a path of on devices joins to a supply or an input, with the fewest drops."""
         states = self.states(levels, pinned)
-        return {net for level in "10" for net in self.reach(level, levels, states, False)}
+        found  = {}
+        for level in "10":
+            for net, drops in self.reach(level, levels, states, False).items():
+                found[net] = min(drops, found.get(net, drops))
+        return found
 
     def vector(self, bits):
         """Every case of one vector: one, or one for each combination of stored values."""
@@ -451,13 +455,13 @@ class Switches:
         # settles, and then the value is let go. A net that no input reaches must hold both
         # values. Of a net that an input reaches, only a value that holds can occur, and the other
         # value must reach it with more drops than the driven level. Such nets are taken first,
-        # so that no stored value is given to a net beyond them.
+        # the most strongly driven first, so that no stored value is given to a net beyond them.
         open_loops = [net for net in self.loops if net not in pinned and levels[net].level == "X"]
         if not settled or not open_loops:
             return [self.release(levels, settled, pinned, stored, fights)]
 
         driven = self.driven(levels, pinned)
-        net    = next((net for net in open_loops if net in driven), open_loops[0])
+        net    = min(open_loops, key=lambda net: (net not in driven, driven.get(net, 0)))
         if len(pinned) == MOST_STORED:
             raise LoopLimit([*pinned, net])
 
@@ -499,16 +503,20 @@ class Switches:
         return Case({net: pinned[net].level for net in stored}, released, done, lost, fights, ())
 
     def fight(self, net, lost, levels, pinned, stored):
-        """Both levels at a net while its losing value is held on its gates, or None."""
-        states  = self.states(levels, pinned)
-        reached = {level: self.reach(level, levels, states, False).get(net) for level in "01"}
-        if None in reached.values():
+        """The two levels at a net while its losing value is held on its gates, or None where
+        the losing value can't reach the net."""
+        # A level that reaches the net only through undetermined devices has no drop count, and
+        # such a fight is never resolved.
+        states = self.states(levels, pinned)
+        if net not in self.reach(lost, levels, states, True):
             return None
         won     = "1" if lost == "0" else "0"
+        reached = {level: self.reach(level, levels, states, False).get(net) for level in "01"}
         winner  = Level(won, reached[won])
         loser   = Level(lost, reached[lost])
-        devices = self.carriers(lost, levels, states, net)
-        return Fight(net, winner, loser, devices, loser.drops > winner.drops, stored)
+        devices = self.carriers(lost, levels, states, net, loser.drops is None)
+        resolved = None not in reached.values() and loser.drops > winner.drops
+        return Fight(net, winner, loser, devices, resolved, stored)
 
 
 # ----------------------------------------------------------------------
@@ -527,6 +535,8 @@ def spoken(value):
 
 def strength(value):
     """A binary level in words, as "weak 1 (1 drop)"."""
+    if value.drops is None:
+        return f"{value.level} of undetermined drops"
     word = {0: "strong", 1: "weak"}.get(value.drops, "doubly weak")
     return f"{word} {value.level} ({value.drops} drop{'' if value.drops == 1 else 's'})"
 

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# idle_feedback.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

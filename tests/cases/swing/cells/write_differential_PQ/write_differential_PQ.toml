@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# write_differential_PQ.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]

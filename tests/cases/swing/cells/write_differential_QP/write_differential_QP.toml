@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# write_differential_QP.toml  swing case settings
+# ----------------------------------------------------------------------
+
+outputs = ["Y"]
