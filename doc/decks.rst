@@ -16,10 +16,16 @@ or when an input can't be read. The swing rule is the first deck built
 The rule reads the netlist that ``make extract`` writes to build/extracted/CELL.spice with
 KLayout's SPICE reader, which gives every net and device name in upper case. Each sg13_lv_nmos
 and sg13_lv_pmos line becomes a four-terminal MOS device, and the wiring capacitors of the
-extraction are ignored. The output pins are those of ``outputs`` in the cell's settings
-(cells/CELL/CELL.toml). Every other port except VDD and VSS is an input, and the inputs are
-taken in port order. The rule evaluates every vector of the inputs at switch level, so a cell
-with six inputs has 64 vectors.
+extraction are ignored. The only statements accepted are .subckt, .ends and .end. The file is
+scanned for any other statement before KLayout reads it, because KLayout acts on .global,
+.include, .lib, .param, .options and .model by itself (.global adds a port, which would become
+an input, and .lib skips the lines up to its .endl). The extraction writes none of them.
+
+The output pins are those of ``outputs`` in the cell's settings (cells/CELL/CELL.toml). Where
+the settings also hold a ``function`` table, its pins must be exactly the outputs, because an
+output left out of ``outputs`` would be driven as an input. Every other port except VDD and VSS
+is an input, and the inputs are taken in port order. The rule evaluates every vector of the
+inputs at switch level, so a cell with six inputs has 64 vectors.
 
 Each level carries a count of threshold drops. A level with 0 drops is strong, one with 1 drop
 is weak and one with 2 or more is doubly weak. VDD, VSS and the inputs are strong. A device that
@@ -75,19 +81,51 @@ changed within its last 2N + 4 rounds is undetermined, and the vector is listed 
 A gate net lies on a loop when the devices that it gates lead back to it through their channels
 and further gates. A loop net that is still undetermined once the vector has settled is given
 each value in turn, 0 first. The value is held on the gates that the net drives until the rest of
-the cell settles, and then it is let go and the cell settles again. Where no path of devices that
-are on joins the net to a supply or an input (a latch in hold), each value is a stored value. The
-net must then hold both values, and both cases are reported. Where such a path exists and
-exactly one value holds, the other can't occur, and the value that holds gives the vector's
-levels. Otherwise the net is treated as storing both values. This is the case of MID in 18A at 011 and 101 (A B CI), where XN2 or XN1 drives MID to 0
-while MID also gates XN5, whose channel leads back to MID through SUM and XN4. Up to six loop
-nets of one vector are given values in this way.
+the cell settles, and then it is let go and the cell settles again. A loop net that a path of
+devices that are on joins to a supply or an input is driven. The driven loop nets are given values
+before the others, the one with the fewest drops first, so that no stored value is given to a net
+that a driven net decides. Nets of equal drops, and the nets that are not driven, are taken in
+name order.
+
+Where a loop net is not driven (a latch in hold), each value is a stored value. The net must then
+hold both values, and both cases are reported.
+
+Where a loop net is driven and exactly one value holds, the value that does not hold can occur
+only if the loop holds it against the driven level. The levels that reach the net while that
+value is held on its gates decide the outcome, as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Losing value at the net
+     - Outcome
+   * - does not reach it
+     - the value that holds gives the vector's levels
+   * - reaches it with more drops than the driven level
+     - the value that holds gives the vector's levels, and the net is listed under SW.fight
+   * - reaches it with as many drops or fewer, or either level reaches it only through
+       undetermined devices
+     - the net is driven to both levels, the devices that it gates are undetermined, and no
+       further loop net of the vector is given values
+
+MID in 18A at 011 and 101 (A B CI) takes the second row. XN2 or XN1 drives MID to a strong 0,
+while MID also gates XN5, whose channel leads back to MID through SUM and XN4. A 1 held on MID's
+gates turns XN5 on, which passes the 1 of CI through SUM and XN4 back to MID as a weak 1, and the
+weak 1 loses to the strong 0. The comparison counts drops and not widths, so a keeper or restorer
+that passes its level with as few drops as the driver fails the cell even where it is sized to
+lose.
+
+Where a loop net is driven and both values hold or neither does, the net is treated as storing
+both values. Up to six loop nets of one vector are given values in this way. A vector that needs
+values for a seventh is not evaluated and fails the cell under SW.loops.
 
 1.3 Clauses
 ~~~~~~~~~~~
 
-A net that reaches a gate or an output pin is judged in every vector. A net that touches only
-sources and drains (the node inside a series stack) is not judged. A three-state output is not
+A net that reaches a gate or an output pin is judged under every rule in every vector. A net that
+touches only sources and drains (the node inside a series stack) may float and may be doubly
+weak or undetermined, because no gate reads it, but it is judged under SW.both, because a net
+driven to both levels carries static current wherever it lies. A three-state output is not
 judged in the vectors where its Liberty ``three_state`` attribute disables it. The attribute is
 read only from a Liberty given to the deck, and the library's Liberty files declare no
 three-state pin. The rules are given in the following table. Each fails the cell.
@@ -102,18 +140,23 @@ three-state pin. The rules are given in the following table. Each fails the cell
    * - SW.gate
      - a judged net is doubly weak (2 drops or more) or undetermined in some vector
    * - SW.both
-     - a judged net is driven to both levels in some vector
+     - a net other than the supplies and inputs is driven to both levels in some vector
    * - SW.float
      - a judged net floats in some vector
    * - SW.hold
      - a loop net that no input reaches does not hold a stored value
+   * - SW.loops
+     - a vector needs values for more than six loop nets, so it is not evaluated
 
-A doubly weak output pin is reported under both SW.pin and SW.gate. Two listings are reported
+A doubly weak output pin is reported under both SW.pin and SW.gate. Three listings are reported
 beside the rules and never fail the cell. SW.weak lists every net other than the supplies and
 inputs that is at a weak or doubly weak level, with the level, the drops and the vectors. A net
 whose 1 is weak is pulled up only through NMOS, and a net whose 0 is weak is pulled down only
 through PMOS. SW.leak lists every device that a weak level of its off sense holds off, with its
-gate net and the vectors.
+gate net and the vectors. SW.fight lists every driven loop net that was given its driven level
+over a loop level of more drops (section 1.2), with the vector, the two levels and their drops,
+and the devices on the losing level's paths of fewest drops, and of those the paths of fewest
+devices.
 
 1.4 Running the deck
 ~~~~~~~~~~~~~~~~~~~~
@@ -170,15 +213,17 @@ in the following table.
    * - 1
      - a cell fails a rule
    * - 2
-     - an input can't be read: a missing netlist or settings file, an unparsed line or statement,
-       a device other than sg13_lv_nmos or sg13_lv_pmos, a MOS line without four nets, a missing
-       VDD or VSS port, more than six inputs, a missing or wrong ``outputs`` setting, or a Liberty
-       that can't be read. An internal error also gives 2.
+     - an input can't be read: a missing netlist or settings file, an unparsed line, a statement
+       other than .subckt, .ends and .end, a device other than sg13_lv_nmos or sg13_lv_pmos
+       (a subcircuit call included), a MOS line without four nets, a missing VDD or VSS port,
+       more than six inputs, a missing or wrong ``outputs`` setting, outputs that differ from the
+       pins of the settings' ``function`` table, or a Liberty that can't be read. An internal
+       error also gives 2.
 
 No report is written for a cell that can't be read, and an earlier report of that cell is
 removed. Each cell prints one line on stdout, for example
-``swing: oxa_xor2_1 PASS 4 vectors, 0 findings, weak nets XN, leaking X0 X1``, and the message
-of each finding on an indented line below it.
+``swing: oxa_xor2_1 PASS 4 vectors, 0 findings, weak nets XN, leaking X0 X1, fights none``, and
+the message of each finding on an indented line below it.
 
 ``make decks`` runs the deck on every cell folder under cells/ and is a stage of ``make check``
 with a budget of 2 minutes. Every cell must pass.
@@ -206,7 +251,8 @@ and both). Vectors are strings of the input bits, the first input leftmost.
    * - verdict
      - "pass" or "fail"
    * - judged
-     - the nets that reach a gate or a pin
+     - the nets that reach a gate or a pin, which every rule judges (SW.both also judges the
+       nets that touch only sources and drains)
    * - vectors
      - for each vector, the level of every net except the supplies (the case of stored value 0
        where the vector has stored values)
@@ -214,9 +260,14 @@ and both). Vectors are strings of the input bits, the first input leftmost.
      - the SW.weak listing, as ``net``, ``level``, ``drops`` and ``vectors``
    * - leaking
      - the SW.leak listing, as ``device``, ``gate`` and ``vectors``
+   * - fights
+     - the SW.fight listing, one entry a net and vector, as ``net``, ``vector``, ``winner`` and
+       ``loser`` (each a level), ``devices`` (those of the losing level), and ``stored`` for a
+       fight with stored values
    * - findings
      - each finding, as ``rule``, ``net``, ``vector``, ``drops``, ``level`` and ``message``, and
-       ``stored`` for a case of stored values
+       ``stored`` for a case of stored values (under SW.loops, ``net`` is the loop net that found
+       no value, at level X)
    * - stored
      - for each vector with stored values, every case with its ``values``, ``holds``, ``settled``
        and ``levels``
@@ -228,10 +279,30 @@ and both). Vectors are strings of the input bits, the first input leftmost.
      - the limit of rounds
 
 build/decks/swing/CELL.lyrdb is a KLayout marker database with one category for each rule and
-for each listing, and one item for each finding, each weak level of a net and each leaking
-device. Every message gives the rule, the net, the vector and the drops, for example
+for each listing, and one item for each finding, each weak level of a net, each leaking device
+and each fight. Every message gives the rule, the net, the vector and the drops, for example
 ``SW.gate: SUM (gate) at vector 111 of A B CI is a doubly weak 1 (2 drops); limit a determined
-level of 1 drop`` (13B).
+level of 1 drop`` (13B). The limit that each rule's message gives is listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Limit in the message
+   * - SW.pin
+     - 0 drops
+   * - SW.gate
+     - a determined level of 1 drop
+   * - SW.both
+     - one level, or for a driven loop net a loop level of more drops than the driven level,
+       with both levels and the losing level's devices
+   * - SW.float
+     - a level from a supply or an input
+   * - SW.hold
+     - the stored value, with the level that the net ends at
+   * - SW.loops
+     - the loop nets given values and the one beyond them, and "not evaluated"
 
 1.6 Tests
 ~~~~~~~~~
@@ -239,8 +310,8 @@ level of 1 drop`` (13B).
 tests/test_swing.py runs the deck on the cases of tests/cases/swing and on the schematics of
 oxa_xor2_1 and oxa_fa9b_1 in cells/, whose levels and weak nets are those of their extracted
 netlists and whose devices keep their schematic names. The extracted netlists of every library
-cell are judged by the decks stage of CI. The cases and their findings are given in the following table. Each case that
-fails is just past the passing case above it.
+cell are judged by the decks stage of CI. The cases and their findings are given in the following
+table. Each case that fails is just past the passing case above it.
 
 .. list-table::
    :header-rows: 1
@@ -275,6 +346,12 @@ fails is just past the passing case above it.
    * - floating_gate
      - pass device onto an inverter's gate, open while A = 0
      - SW.float, SW.gate on the pin
+   * - no_crowbar
+     - series node N pulled up while A = 0 and down while A = 1, joined to the pin while B = 0
+     - none
+   * - crowbar
+     - the same node pulled down while B = 1 instead, a static path from VDD to VSS at 01
+     - SW.both on N at 01
    * - one_driver
      - NMOS mux onto an inverter's gate
      - none
@@ -287,6 +364,28 @@ fails is just past the passing case above it.
    * - diode_pin
      - the same weak 1 on the pin
      - SW.pin
+   * - restore_weak_QP, restore_weak_PQ
+     - inverter onto Q with an NMOS restorer gated by Q's second inverter, and the same with P and
+       Q swapped
+     - none, a fight on the restored net at 1
+   * - restore_QP, restore_PQ
+     - inverter onto Q with a PMOS restorer gated by P = !Q, in both name orders
+     - SW.both on the restored net, SW.gate on the other loop net and the pin at 1
+   * - write_tgate_weak_keeper
+     - latch written through a transmission gate, its keeper an NMOS from VDD and a PMOS from VSS
+     - none, fights on Q at 01 and 11
+   * - write_nmos_weak_keeper
+     - the same written through an NMOS alone
+     - SW.both on Q and SW.gate on QN and F at 11 (a weak 1 against a weak 0), a fight at 01
+   * - jam
+     - latch of two inverters written through one NMOS
+     - SW.both on Q and SW.gate on QN at 01 and 11
+   * - write_differential_PQ, write_differential_QP
+     - latch of two inverters written on both sides through NMOS, in both name orders
+     - SW.both on the net written a strong 0 and SW.gate on the other and the pin at 01 and 11
+   * - idle_feedback
+     - inverter onto N with a feedback PMOS whose gate is a 1 whenever N is determined
+     - none, no fight
    * - latch_hold
      - transmission-gate latch in hold, feedback through two inverters
      - none
@@ -296,6 +395,9 @@ fails is just past the passing case above it.
    * - six_inputs, seven_inputs
      - NAND6 and NAND7
      - none (64 vectors), and exit 2
+   * - six_latches, seven_latches
+     - six and seven latches that no input reaches, beside an inverter
+     - none (64 cases of stored values a vector), and SW.loops at both vectors
    * - paper_fa18a
      - the SERF adder of the ten-transistor adder paper, its carry mux gated by MID
      - SW.pin on SUM and COUT, SW.gate on COUT at 110 and 111
@@ -312,10 +414,16 @@ fails is just past the passing case above it.
      - inverter with an enable, with and without its Liberty
      - none with it, SW.float on Y while EN = 0 without it
 
-The tests also give the deck garbled netlists (an unparsed line, an unknown statement, a
-resistor, another model, a MOS with three nets, no VDD port, another subcircuit name), garbled
-settings, a missing netlist and a missing settings file, each of which must exit 2. No case is
-listed as a miss.
+The tests also give the deck garbled netlists (an unparsed line, an unknown statement, each of
+.param, .global, .include, .lib and .model, a resistor, another model, a subcircuit call, a MOS
+with three nets, no VDD port, another subcircuit name), garbled settings (among them outputs that
+differ from the pins of the function table, each way round), a missing netlist and a missing
+settings file, each of which must exit 2.
+
+Two cases are listed as misses (pytest xfail, strict), because the rule counts drops and not
+widths. The 0.3 um restorer of restore_QP is meant to lose against the 1 um NMOS of Q's inverter,
+and the two write devices of write_differential_PQ are meant to flip the latch together, yet the
+rule drives the written net to both levels in each.
 
 2. Findings on the library
 --------------------------
