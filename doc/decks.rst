@@ -428,13 +428,14 @@ rule drives the written net to both levels in each.
 2. Findings on the library
 --------------------------
 
-The findings below come from one run on the development machine over commit 56d3892 of branch
-swing-deck, whose cells and generator equal those of a1de3c8. The netlists were made in that
-worktree by ``taskset -c 0,1 make install cells extract``, and the deck was run as
-``taskset -c 0,1 build/venv/bin/python -m oxadderdeck.decks.swing oxa_fa28_1 oxa_fa18a_1
-oxa_fa9b_1 oxa_fa13a_1 oxa_xor2_1``, which exited 0. The same five cells given to
+The findings below come from one run on the development machine over commit acb26f3 of branch
+swing-fix. The netlists were copied from build/extracted of the main worktree, where main stood
+at b0dedaf, and were not made again. The deck was run as ``taskset -c 0,1 make decks``, which
+exited 0. The same five cells given to
 ``klayout -b -r oxadderdeck/decks/swing.py`` with ``-rd cell=`` also exited 0 and wrote JSON
-reports equal byte for byte. The verdicts are given in the following table.
+reports equal byte for byte. The deck of b0dedaf, run on the same netlists, gave the same
+verdicts, vectors, weak levels and leaking devices, and the run differs from it only in the
+fights listed below. The verdicts are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +471,10 @@ reports equal byte for byte. The verdicts are given in the following table.
      - 0
      - X, XN
 
-No vector of the library has stored values, and every vector settled. The weak levels of the
+No vector of the library has stored values, every vector settled, and no net is driven to both
+levels, the stack nodes included. The one listed fight is that of oxa_fa18a_1 at 011 and 101,
+where MID is given its driven strong 0 over the loop's weak 1 (1 drop) through X10 and X14 (XN5
+and XN4 of the schematic), as section 1.2 describes. The weak levels of the
 run are given in the following table (vectors as A B CI, or A B for oxa_xor2_1). All of them
 have 1 drop except where stated.
 
@@ -624,7 +628,8 @@ signoff's fault fa9b_no_restorer applies tests/faults/fa9b_no_restorer.patch to 
 project, which removes the Sum restoring inverter of oxa_fa9b_1 so that S_N is the pass
 network's Sum node, draws the cell again and extracts it. ``make fault-copy`` builds the same
 copy in build/faults/fa9b_no_restorer. Its run over e2c4083 (2026-12-20) gave four findings, all
-SW.pin on S_N: a weak 0 (1 drop) at 000 and 110 and a weak 1 (1 drop) at 001 and 111. signoff's
-faults check, run with ``--only faults`` over af276ea of branch swing-deck, passed on all three
-faults, this one included.
+SW.pin on S_N: a weak 0 (1 drop) at 000 and 110 and a weak 1 (1 drop) at 001 and 111. Its run
+over 647b766 of branch swing-fix, whose deck equals that of acb26f3, gave the same four findings
+and no fight. signoff's faults check, run with ``--only faults`` over af276ea of branch
+swing-deck, passed on all three faults, this one included. It has not been run over swing-fix.
 
