@@ -433,9 +433,9 @@ swing-fix. The netlists were copied from build/extracted of the main worktree, w
 at b0dedaf, and were not made again. The deck was run as ``taskset -c 0,1 make decks``, which
 exited 0. The same five cells given to
 ``klayout -b -r oxadderdeck/decks/swing.py`` with ``-rd cell=`` also exited 0 and wrote JSON
-reports equal byte for byte. The deck of b0dedaf, run on the same netlists, gave the same
-verdicts, vectors, weak levels and leaking devices, and the run differs from it only in the
-fights listed below. The verdicts are given in the following table.
+reports equal byte for byte. The deck of main at 6113bf8, whose swing.py equals that of b0dedaf,
+run on the same netlists gave the same verdicts, vectors, weak levels and leaking devices, and
+the run differs from it only in the fights listed below. The verdicts are given in the following table.
 
 .. list-table::
    :header-rows: 1
