@@ -122,13 +122,12 @@ values for a seventh is not evaluated and fails the cell under SW.loops.
 1.3 Clauses
 ~~~~~~~~~~~
 
-A net that reaches a gate or an output pin is judged under every rule in every vector. A net that
-touches only sources and drains (the node inside a series stack) may float and may be doubly
-weak or undetermined, because no gate reads it, but it is judged under SW.both, because a net
-driven to both levels carries static current wherever it lies. A three-state output is not
-judged in the vectors where its Liberty ``three_state`` attribute disables it. The attribute is
-read only from a Liberty given to the deck, and the library's Liberty files declare no
-three-state pin. The rules are given in the following table. Each fails the cell.
+A net that reaches a gate or an output pin is judged in every vector. A net that touches only
+sources and drains (the node inside a series stack) may float and may be doubly weak or
+undetermined, because no gate reads it, but it is judged under SW.both, because a net driven to
+both levels carries static current wherever it lies. A three-state output is not judged in the
+vectors where its Liberty ``three_state`` attribute disables it. The attribute is read only from
+a Liberty given to the deck, and the library's Liberty files declare no three-state pin. The rules are given in the following table. Each fails the cell.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +250,8 @@ and both). Vectors are strings of the input bits, the first input leftmost.
    * - verdict
      - "pass" or "fail"
    * - judged
-     - the nets that reach a gate or a pin, which every rule judges (SW.both also judges the
-       nets that touch only sources and drains)
+     - the nets that reach a gate or a pin, which SW.gate and SW.float judge (SW.both judges
+       every net other than the supplies and inputs)
    * - vectors
      - for each vector, the level of every net except the supplies (the case of stored value 0
        where the vector has stored values)
