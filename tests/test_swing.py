@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.rdb as rdb
 import pytest
 
-from oxadderdeck.decks.swing import ERROR, FAIL, PASS, RULES, main
+from oxadderdeck.decks.swing import ERROR, FAIL, LISTINGS, PASS, RULES, main
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests/cases/swing"
@@ -42,6 +42,12 @@ def leaking(out, cell):
     return {(item["device"], item["gate"]): item["vectors"] for item in report(out, cell)["leaking"]}
 
 
+def fights(out, cell):
+    return {(item["net"], item["vector"]): (item["winner"]["level"], item["winner"]["drops"],
+                                            item["loser"]["level"], item["loser"]["drops"], item["devices"])
+            for item in report(out, cell)["fights"]}
+
+
 def copy_case(tmp_path, cell, text=None, settings=None):
     """One case in folders of its own, its netlist or settings replaced where given."""
     extracted, cells = tmp_path / "extracted", tmp_path / "cells"
@@ -68,6 +74,9 @@ PAIRS = {
     # transmission gates, and NMOS alone, onto the pin
     "tgate_mux":            set(),
     "nmos_mux":             {("SW.pin", "Y", vector) for vector in ("010", "101", "110", "111")},
+    # series node driven to one level, and to both at 01
+    "no_crowbar":           set(),
+    "crowbar":              {("SW.both", "N", "01")},
     # float on a series node and on a gate
     "stack_node":           set(),
     "floating_gate":        {("SW.float", "N", "00"), ("SW.float", "N", "01"),
@@ -79,10 +88,21 @@ PAIRS = {
     # diode-connected NMOS before the pin, and on the pin
     "diode_inner":          set(),
     "diode_pin":            {("SW.pin", "Y", "0")},
+    # writes against a keeper whose level has one drop more than the written one, as many drops
+    # (a 1 through NMOS at 11), and fewer
+    "write_tgate_weak_keeper": set(),
+    "write_nmos_weak_keeper":  {("SW.both", "Q", "11"), ("SW.gate", "QN", "11"), ("SW.gate", "F", "11")},
+    "jam":                     {(rule, net, vector) for vector in ("01", "11")
+                                for rule, net in (("SW.both", "Q"), ("SW.gate", "QN"))},
+    # a driven loop net whose feedback no value turns on
+    "idle_feedback":           set(),
     # latch in hold, and a loop that holds neither value
     "latch_hold":           set(),
     "loop_no_hold":         {(rule, net, vector) for vector in ("00", "10")
                              for rule, net in (("SW.hold", "M"), ("SW.gate", "M"), ("SW.gate", "QN"))},
+    # six loops that need stored values, and seven
+    "six_latches":          set(),
+    "seven_latches":        {("SW.loops", "Q7", "0"), ("SW.loops", "Q7", "1")},
     # the fixed 18A and 13A, and 13A with module 2's inputs swapped (13B)
     "fa18a":                set(),
     "fa13a":                set(),
@@ -132,11 +152,19 @@ def test_parallel_paths_fewest_drops_in_both_orders(tmp_path):
         assert weak(tmp_path, cell) == {("N", "1", 1): ["1"], ("M", "1", 1): ["1"]}, cell
 
 
-def test_series_node_is_not_judged(tmp_path):
+def test_series_node_may_float_but_not_be_driven_to_both_levels(tmp_path):
     assert run(tmp_path, "stack_node") == PASS
     result = report(tmp_path, "stack_node")
     assert result["judged"] == ["Y"]
     assert result["vectors"]["00"]["N"] == {"level": "Z", "drops": None}
+
+    # judged still names the nets that reach a gate or a pin
+    assert run(tmp_path, "crowbar") == FAIL
+    result = report(tmp_path, "crowbar")
+    assert result["judged"] == ["Y"]
+    assert result["vectors"]["01"]["N"] == {"level": "both", "drops": None}
+    assert result["findings"][0]["message"].startswith(
+        "SW.both: N (sources and drains only) at vector 01 of A B is driven to both levels")
 
 
 def test_diode_gives_a_weak_level(tmp_path):
@@ -163,6 +191,122 @@ def test_loop_that_holds_nothing_does_not_settle_and_fails(tmp_path):
     result = report(tmp_path, "loop_no_hold")
     assert result["unsettled"] == ["00", "10"]
     assert all(not case["holds"] for vector in ("00", "10") for case in result["stored"][vector])
+
+
+def swapped(net):
+    return {"P": "Q", "Q": "P"}.get(net, net)
+
+
+@pytest.mark.parametrize("pair, code", [(("restore_QP", "restore_PQ"), FAIL),
+                                         (("restore_weak_QP", "restore_weak_PQ"), PASS),
+                                         (("write_differential_PQ", "write_differential_QP"), FAIL)])
+def test_loop_nets_give_one_verdict_in_either_name_order(tmp_path, pair, code):
+    # Q of the first case is P of the second. Nets that an input reaches are given values before
+    # the other loop nets, the more strongly driven first, so the two reports differ only in the
+    # names.
+    first, second = pair
+    assert run(tmp_path, first) == run(tmp_path, second) == code
+    assert {(rule, swapped(net), bits) for rule, net, bits in found(tmp_path, first)} == \
+        found(tmp_path, second)
+    assert {(swapped(net), bits): fight for (net, bits), fight in fights(tmp_path, first).items()} == \
+        fights(tmp_path, second)
+
+    # A latch in hold stores its values on the first net by name, so the cases of a vector are
+    # compared as a whole.
+    def outcomes(result, bits, names):
+        cases = [case["levels"] for case in result["stored"].get(bits, [])] or [result["vectors"][bits]]
+        return sorted(json.dumps({names(net): level for net, level in levels.items()}, sort_keys=True)
+                      for levels in cases)
+
+    one, other = report(tmp_path, first), report(tmp_path, second)
+    for bits in one["vectors"]:
+        assert outcomes(one, bits, swapped) == outcomes(other, bits, str), bits
+
+
+def test_restorer_as_strong_as_the_driver_is_driven_to_both_levels(tmp_path):
+    # The PMOS restorer passes a strong 1 against the strong 0 of Q's own inverter, and the weak
+    # one passes a 1 of 1 drop, which loses.
+    assert run(tmp_path, "restore_QP", "restore_weak_QP") == FAIL
+    assert found(tmp_path, "restore_QP") == {("SW.both", "Q", "1"), ("SW.gate", "P", "1"),
+                                             ("SW.gate", "Y", "1")}
+    assert report(tmp_path, "restore_QP")["fights"] == []
+    assert report(tmp_path, "restore_QP")["vectors"]["1"]["Q"] == {"level": "both", "drops": None}
+    assert fights(tmp_path, "restore_weak_QP") == {("Q", "1"): ("0", 0, "1", 1, ["X4"])}
+    assert report(tmp_path, "restore_weak_QP")["vectors"]["1"]["Y"] == {"level": "0", "drops": 0}
+
+
+@pytest.mark.xfail(strict=True, reason="the rule counts drops and not widths, so the strong 1 of the 0.3 um "
+                                       "restorer ties the strong 0 of the 1 um NMOS and Q is driven to both "
+                                       "levels, although the restorer is sized to lose")
+def test_narrow_restorer_loses_to_the_inverter(tmp_path):
+    assert run(tmp_path, "restore_QP") == PASS
+
+
+def test_fight_through_undetermined_devices_is_not_resolved(tmp_path):
+    # At 01 P is written a strong 0 and Q a weak 1. With a 1 held on P, Q is driven to both
+    # levels, so the 1 that X6 passes back to P has no drop count.
+    assert run(tmp_path, "write_differential_PQ") == FAIL
+    assert found(tmp_path, "write_differential_PQ") == {
+        ("SW.both", "P", "01"), ("SW.gate", "Q", "01"), ("SW.gate", "Y", "01"),
+        ("SW.both", "Q", "11"), ("SW.gate", "P", "11"), ("SW.gate", "Y", "11")}
+    message = next(finding["message"] for finding in report(tmp_path, "write_differential_PQ")["findings"]
+                   if finding["rule"] == "SW.both" and finding["vector"] == "01")
+    assert message == ("SW.both: P (gate) at vector 01 of D WE is driven to both levels, the driven strong 0 "
+                       "(0 drops) against the loop's 1 of undetermined drops through X6; limit a loop level "
+                       "of more drops than the driven level")
+
+
+@pytest.mark.xfail(strict=True, reason="the rule counts drops and not widths, and it leaves a fight "
+                                       "unresolved where the loop's level passes an undetermined device, "
+                                       "although the two sides of the write flip the latch together")
+def test_differential_write_flips_the_latch(tmp_path):
+    assert run(tmp_path, "write_differential_PQ") == PASS
+
+
+def test_feedback_that_no_value_turns_on_is_no_fight(tmp_path):
+    # G is a 1 whenever N is determined, so X8 can't pass the 1 that N does not hold
+    assert run(tmp_path, "idle_feedback") == PASS
+    result = report(tmp_path, "idle_feedback")
+    assert result["fights"] == [] and result["stored"] == {}
+    assert result["vectors"]["1"]["N"] == {"level": "0", "drops": 0}
+
+
+def test_write_wins_only_over_a_weaker_keeper(tmp_path):
+    assert run(tmp_path, "write_tgate_weak_keeper", "write_nmos_weak_keeper", "jam") == FAIL
+
+    # the written 0 and the written 1 each win over the keeper's level of 1 drop
+    assert fights(tmp_path, "write_tgate_weak_keeper") == {("Q", "01"): ("0", 0, "1", 1, ["X8"]),
+                                                          ("Q", "11"): ("1", 0, "0", 1, ["X9"])}
+    levels = report(tmp_path, "write_tgate_weak_keeper")["vectors"]
+    assert levels["01"]["QN"] == {"level": "1", "drops": 0}
+    assert levels["11"]["QN"] == {"level": "0", "drops": 0}
+
+    # the 1 passed by the NMOS has as many drops as the keeper's 0, so only the written 0 wins
+    assert fights(tmp_path, "write_nmos_weak_keeper") == {("Q", "01"): ("0", 0, "1", 1, ["X8"])}
+    levels = report(tmp_path, "write_nmos_weak_keeper")["vectors"]
+    assert levels["11"]["Q"] == {"level": "both", "drops": None}
+    message = next(finding["message"] for finding in report(tmp_path, "write_nmos_weak_keeper")["findings"]
+                   if finding["rule"] == "SW.both")
+    assert message == ("SW.both: Q (gate) at vector 11 of D WE is driven to both levels, the driven weak 1 "
+                       "(1 drop) against the loop's weak 0 (1 drop) through X9; limit a loop level of more "
+                       "drops than the driven level")
+
+    # full inverters keep a strong level, which no write through X0 beats
+    assert report(tmp_path, "jam")["fights"] == []
+    assert report(tmp_path, "jam")["stored"]["00"][0]["holds"]
+
+
+def test_seven_loop_nets_are_not_evaluated(tmp_path):
+    assert run(tmp_path, "six_latches", "seven_latches") == FAIL
+    cases = report(tmp_path, "six_latches")["stored"]["1"]
+    assert len(cases) == 64 and all(case["holds"] for case in cases)
+    assert cases[-1]["values"] == {f"Q{k}": "1" for k in range(1, 7)}
+
+    result = report(tmp_path, "seven_latches")
+    assert result["stored"] == {} and len(result["findings"]) == 2
+    assert result["findings"][0]["message"] == ("SW.loops: vector 0 of A has more than 6 loop nets to give "
+                                                "values (Q1 Q2 Q3 Q4 Q5 Q6 Q7); not evaluated")
+    assert result["vectors"]["0"]["Q7"] == {"level": "X", "drops": None}
 
 
 def test_six_inputs_give_64_vectors(tmp_path):
@@ -203,11 +347,14 @@ def test_library_adder_with_the_paper_carry_mux_fails(tmp_path):
 
 
 def test_loop_net_that_an_input_drives_keeps_the_value_that_holds(tmp_path):
-    # MID gates XN5, which joins CI through SUM and XN4 back to MID. At 011 XN2 drives MID to 0,
-    # and a 1 at MID would turn XN5 on against it, so only 0 holds and nothing is stored.
+    # MID gates XN5, which joins CI through SUM and XN4 back to MID. At 011 XN2 drives MID to a
+    # strong 0, and a 1 at MID would turn XN5 on against it with 1 drop, so only 0 holds and
+    # nothing is stored.
     assert run(tmp_path, "fa18a") == PASS
     result = report(tmp_path, "fa18a")
     assert result["stored"] == {} and result["unsettled"] == []
+    assert fights(tmp_path, "fa18a") == {("MID", bits): ("0", 0, "1", 1, ["XN4", "XN5"])
+                                         for bits in ("011", "101")}
     assert result["vectors"]["011"]["MID"] == {"level": "0", "drops": 0}
     assert result["vectors"]["011"]["SUM"] == {"level": "0", "drops": 0}
     assert result["vectors"]["111"]["SUM"] == {"level": "1", "drops": 1}
@@ -247,22 +394,45 @@ def test_library_9b(tmp_path):
 # inputs that can't be read
 # ----------------------------------------------------------------------
 
+INVERTER = ".subckt nokit_inv A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n" \
+           "X1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends nokit_inv\n"
+
+# each garbled netlist, and the start of the deck's message about it
 GARBLED = {
-    "unparsed line":   lambda text: text.replace(".ends", "this line is no spice\n.ends"),
-    "unknown control": lambda text: text.replace(".ends", ".probe v(N)\n.ends"),
-    "resistor":        lambda text: text.replace(".ends", "R1 N Y 1k\n.ends"),
-    "other model":     lambda text: text.replace(".ends", "X9 N A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends"),
-    "three terminals": lambda text: text.replace(".ends", "X9 N A VSS sg13_lv_nmos w=1u l=1u\n.ends"),
-    "no VDD port":     lambda text: text.replace("A Y VDD VSS", "A Y VSS"),
-    "other name":      lambda text: text.replace("weak_inner", "nokit_cell"),
+    "unparsed line":   (lambda text: text.replace(".ends", "this line is no spice\n.ends"), ""),
+    "unknown control": (lambda text: text.replace(".ends", ".probe v(N)\n.ends"),
+                        "statement not understood: .probe"),
+    "param":           (lambda text: text.replace(".ends", ".param width=1u\n.ends"),
+                        "statement not understood: .param"),
+    "global":          (lambda text: text.replace(".ends", ".global NG\n.ends"),
+                        "statement not understood: .global"),
+    "include":         (lambda text: text.replace(".ends", ".include nokit.spice\n.ends"),
+                        "statement not understood: .include"),
+    "lib":             (lambda text: text.replace(".ends", ".lib nokit.lib tt\n.ends"),
+                        "statement not understood: .lib"),
+    "model":           (lambda text: text.replace(".ends", ".model nokit_nmos nmos\n.ends"),
+                        "statement not understood: .model"),
+    "resistor":        (lambda text: text.replace(".ends", "R1 N Y 1k\n.ends"),
+                        "R1 is no sg13_lv_nmos or sg13_lv_pmos"),
+    "other model":     (lambda text: text.replace(".ends", "X9 N A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends"),
+                        "X9 calls subcircuit SG13_HV_NMOS"),
+    "subcircuit call": (lambda text: INVERTER + text.replace(".ends", "X9 N Y VDD VSS nokit_inv\n.ends"),
+                        "X9 calls subcircuit NOKIT_INV, which is no sg13_lv_nmos or sg13_lv_pmos"),
+    "three terminals": (lambda text: text.replace(".ends", "X9 N A VSS sg13_lv_nmos w=1u l=1u\n.ends"),
+                        "X9: 3 nets"),
+    "no VDD port":     (lambda text: text.replace("A Y VDD VSS", "A Y VSS"), "has no port VDD"),
+    "other name":      (lambda text: text.replace("weak_inner", "nokit_cell"), "no subcircuit weak_inner"),
 }
 
 
 @pytest.mark.parametrize("kind", GARBLED)
-def test_garbled_netlist_is_an_error(tmp_path, kind):
-    extracted, cells = copy_case(tmp_path, "weak_inner", text=GARBLED[kind])
+def test_garbled_netlist_is_an_error(tmp_path, capsys, kind):
+    change, said = GARBLED[kind]
+    extracted, cells = copy_case(tmp_path, "weak_inner", text=change)
     assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR
     assert not (tmp_path / "out" / "weak_inner.json").exists()
+    line = capsys.readouterr().out
+    assert line.startswith("swing: weak_inner ERROR ") and said in line, line
 
 
 @pytest.mark.parametrize("settings", [
@@ -270,10 +440,32 @@ def test_garbled_netlist_is_an_error(tmp_path, kind):
     "outputs = \"Y\"\n",
     "outputs = [\"Q\"]\n",
     "outputs = [\"Y\"\n",
+    "outputs = [\"Y\"]\nfunction = \"!A\"\n",
 ])
 def test_bad_settings_are_an_error(tmp_path, settings):
     extracted, cells = copy_case(tmp_path, "weak_inner", settings=settings)
     assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR
+
+
+def test_outputs_must_be_the_function_tables_pins(tmp_path, capsys):
+    # two outputs with the function table, and each left out of outputs or of the table in turn
+    def settings(outputs, pins):
+        table = "".join(f'{pin} = "A"\n' for pin in pins)
+        return f"outputs = [{', '.join(repr(pin) for pin in outputs)}]\n\n[function]\n{table}"
+
+    change = lambda text: text.replace(".ends", "X6 Z N VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                                                "X7 Z N VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends") \
+                              .replace("A Y VDD VSS", "A Y Z VDD VSS")
+    extracted, cells = copy_case(tmp_path, "weak_inner", text=change, settings=settings("YZ", "zy"))
+    assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == PASS
+    assert report(tmp_path / "out", "weak_inner")["inputs"] == ["A"]
+
+    for outputs, pins in (("Y", "YZ"), ("Z", "YZ"), ("YZ", "Y"), ("YZ", "Z"), ("YZ", "")):
+        copy_case(tmp_path, "weak_inner", text=change, settings=settings(outputs, pins))
+        capsys.readouterr()
+        assert run(tmp_path / "out", "weak_inner", extracted=extracted, settings=cells) == ERROR, \
+            (outputs, pins)
+        assert "differ from the pins of the function table" in capsys.readouterr().out
 
 
 def test_missing_files_and_seven_inputs_are_errors(tmp_path, capsys):
@@ -309,7 +501,7 @@ def test_marker_database_has_one_category_a_clause(tmp_path):
     database = rdb.ReportDatabase("")
     database.load(str(tmp_path / "gate_doubly_weak.lyrdb"))
     names = {category.name() for category in database.each_category()}
-    assert names == set(RULES) | {"SW.weak", "SW.leak"}
+    assert names == set(RULES) | set(LISTINGS) == set(RULES) | {"SW.weak", "SW.leak", "SW.fight"}
     texts = {}
     for item in database.each_item():
         rule = database.category_by_id(item.category_id()).name()
@@ -320,11 +512,38 @@ def test_marker_database_has_one_category_a_clause(tmp_path):
     assert len(texts["SW.leak"]) == 2 and len(texts["SW.weak"]) == 3
 
 
+def test_marker_database_lists_each_fight(tmp_path):
+    assert run(tmp_path, "write_tgate_weak_keeper") == PASS
+    database = rdb.ReportDatabase("")
+    database.load(str(tmp_path / "write_tgate_weak_keeper.lyrdb"))
+    texts = [value.string() for item in database.each_item()
+             if database.category_by_id(item.category_id()).name() == "SW.fight"
+             for value in item.each_value()]
+    assert texts == ["SW.fight: Q at vector 01 of D WE is resolved to the driven strong 0 (0 drops) over the "
+                     "loop's weak 1 (1 drop) through X8",
+                     "SW.fight: Q at vector 11 of D WE is resolved to the driven strong 1 (0 drops) over the "
+                     "loop's weak 0 (1 drop) through X9"]
+
+
+def test_each_clause_gives_its_own_limit(tmp_path):
+    assert run(tmp_path, "floating_gate", "two_drivers", "crowbar") == FAIL
+    messages = {(finding["rule"], finding["net"], finding["vector"]): finding["message"]
+                for cell in ("floating_gate", "two_drivers", "crowbar")
+                for finding in report(tmp_path, cell)["findings"]}
+    assert messages[("SW.float", "N", "00")] == ("SW.float: N (gate) at vector 00 of A B is floating (Z, no "
+                                                "drop count); limit a level from a supply or an input")
+    assert messages[("SW.gate", "Y", "00")] == ("SW.gate: Y (pin) at vector 00 of A B is undetermined (X, no "
+                                               "drop count); limit a determined level of 1 drop")
+    assert messages[("SW.both", "N", "011")] == ("SW.both: N (gate) at vector 011 of A B S is driven to both "
+                                                "levels (no drop count); limit one level")
+    assert messages[("SW.both", "N", "01")].endswith("; limit one level")
+
+
 def test_json_keys(tmp_path):
     run(tmp_path, "weak_pin")
     result = report(tmp_path, "weak_pin")
-    assert list(result)[:10] == ["cell", "netlist", "inputs", "outputs", "verdict", "judged", "vectors",
-                                 "weak", "leaking", "findings"]
+    assert list(result)[:11] == ["cell", "netlist", "inputs", "outputs", "verdict", "judged", "vectors",
+                                 "weak", "leaking", "fights", "findings"]
     assert result["netlist"] == "tests/cases/swing/extracted/weak_pin.spice"
     assert result["vectors"]["0"] == {"A": {"level": "0", "drops": 0}, "Y": {"level": "0", "drops": 0},
                                       "AN": {"level": "1", "drops": 0}}

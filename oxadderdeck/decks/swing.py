@@ -25,6 +25,7 @@ SUPPLIES    = {"VDD": "1", "VSS": "0"}
 MOST_INPUTS = 6
 MOST_STORED = 6
 NAME        = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+STATEMENTS  = (".subckt", ".ends", ".end")
 
 PASS  = 0
 FAIL  = 1
@@ -33,19 +34,27 @@ ERROR = 2
 RULES = {
     "SW.pin":   "An output pin must be strong (0 drops) in every vector.",
     "SW.gate":  "A net that reaches a gate or a pin must have a determined level of at most 1 drop.",
-    "SW.both":  "A net that reaches a gate or a pin must not be driven to both levels.",
+    "SW.both":  "A net other than the supplies and inputs must not be driven to both levels.",
     "SW.float": "A net that reaches a gate or a pin must not float.",
     "SW.hold":  "A loop that no input reaches must hold each stored value.",
+    "SW.loops": f"A vector must need values for at most {MOST_STORED} loop nets to be evaluated.",
+}
+LIMITS = {
+    "SW.gate":  "a determined level of 1 drop",
+    "SW.both":  "one level",
+    "SW.float": "a level from a supply or an input",
 }
 LISTINGS = {
-    "SW.weak": "Nets at a weak level (1 drop or more), by level, drops and vector.",
-    "SW.leak": "Devices off through a weak gate level of their off sense, by vector.",
+    "SW.weak":  "Nets at a weak level (1 drop or more), by level, drops and vector.",
+    "SW.leak":  "Devices off through a weak gate level of their off sense, by vector.",
+    "SW.fight": "Loop nets resolved to the driven level over a loop level of more drops, by vector.",
 }
 
 Level      = namedtuple("Level", "level drops")
 Transistor = namedtuple("Transistor", "name kind drain gate source")
 Cell       = namedtuple("Cell", "name netlist ports inputs outputs transistors three_state")
-Case       = namedtuple("Case", "stored levels settled lost")
+Case       = namedtuple("Case", "stored levels settled lost fights beyond")
+Fight      = namedtuple("Fight", "net winner loser devices resolved stored")
 
 UNKNOWN = Level("X", None)
 FLOAT   = Level("Z", None)
@@ -54,6 +63,14 @@ BOTH    = Level("both", None)
 
 class SwingError(Exception):
     pass
+
+
+class LoopLimit(Exception):
+    """More loop nets of one vector than MOST_STORED need values; the nets in the order given."""
+
+    def __init__(self, nets):
+        super().__init__(" ".join(nets))
+        self.nets = nets
 
 
 # ----------------------------------------------------------------------
@@ -76,7 +93,8 @@ class Reader(db.NetlistSpiceReaderDelegate):
             return True
         label = f"{element}{name}"
         if element not in ("X", "M") or model.upper() not in MODELS:
-            self.refuse(f"{label}: element {element} {model} is no sg13_lv_nmos or sg13_lv_pmos")
+            kind = f" ({model})" if model and element in ("X", "M") else ""
+            self.refuse(f"{label}{kind} is no sg13_lv_nmos or sg13_lv_pmos")
         if len(nets) != 4:
             self.refuse(f"{label}: {len(nets)} nets, where a MOS has four (drain, gate, source, bulk)")
         netlist = circuit.netlist()
@@ -95,11 +113,22 @@ class Reader(db.NetlistSpiceReaderDelegate):
         raise ValueError(message)
 
 
+def statements(path):
+    """Dot statements other than .subckt, .ends and .end refused, with their line."""
+    # The file is scanned before KLayout reads it, because KLayout acts on .global, .lib,
+    # .include, .param, .options and .model without asking the delegate (.global adds a port).
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if words and words[0].startswith(".") and words[0].lower() not in STATEMENTS:
+            raise SwingError(f"{path}, line {number}: statement not understood: {line.strip()}")
+
+
 def read_netlist(path, name):
     """Ports and transistors of one subcircuit, names in upper case as KLayout reads them."""
     path = Path(path)
     if not path.is_file():
         raise SwingError(f"extracted netlist not found: {path}")
+    statements(path)
     reader  = Reader()
     netlist = db.Netlist()
     try:
@@ -113,8 +142,8 @@ def read_netlist(path, name):
     if circuit is None:
         raise SwingError(f"{path}: no subcircuit {name}")
     for call in circuit.each_subcircuit():
-        raise SwingError(f"{path}: {call.name}: subcircuit {call.circuit_ref().name} is no "
-                         f"sg13_lv_nmos or sg13_lv_pmos")
+        raise SwingError(f"{path}: X{call.name} calls subcircuit {call.circuit_ref().name}, which is "
+                         f"no sg13_lv_nmos or sg13_lv_pmos")
 
     ports = [pin.name() for pin in circuit.each_pin()]
     transistors = []
@@ -147,6 +176,17 @@ def read_outputs(path, ports):
                              f"({', '.join(ports)})")
     if len(set(outputs)) != len(outputs):
         raise SwingError(f"{path}: an output is named twice")
+
+    # An output left out of outputs would be driven as an input, so the function table's outputs
+    # must be the same pins.
+    function = settings.get("function")
+    if function is not None:
+        if not isinstance(function, dict):
+            raise SwingError(f"{path}: function must be a table of output pins")
+        named = sorted(pin.upper() for pin in function)
+        if named != sorted(outputs):
+            raise SwingError(f"{path}: outputs {', '.join(outputs)} differ from the pins of the "
+                             f"function table ({', '.join(named) or 'none'})")
     return outputs
 
 
@@ -283,7 +323,7 @@ class Switches:
     # paths
 
     def edges(self, level, states, maybe):
-        """Directed steps (from, to, least drops, drops added) that pass the level."""
+        """Directed steps (from, to, least drops, drops added, device) that pass the level."""
         found = []
         for t in self.cell.transistors:
             if t.drain == t.source:
@@ -296,7 +336,7 @@ class Switches:
                 inner = t.gate
                 outer = t.source if t.gate == t.drain else t.drain
                 start, end = (inner, outer) if lossy else (outer, inner)
-                found.append((start, end, 0, 1))
+                found.append((start, end, 0, 1, t.name))
                 continue
 
             state = states[t.name]
@@ -306,8 +346,8 @@ class Switches:
                 least = 0
             else:
                 continue
-            found.append((t.drain, t.source, least, 0))
-            found.append((t.source, t.drain, least, 0))
+            found.append((t.drain, t.source, least, 0, t.name))
+            found.append((t.source, t.drain, least, 0, t.name))
         return found
 
     def reach(self, level, levels, states, maybe):
@@ -317,7 +357,7 @@ class Switches:
         steps = self.edges(level, states, maybe)
         for _ in range(len(self.nets) + 1):
             changed = False
-            for start, end, least, added in steps:
+            for start, end, least, added, _ in steps:
                 if start in best and end not in self.fixed:
                     drops = max(best[start] + added, least)
                     if drops < best.get(end, drops + 1):
@@ -326,6 +366,39 @@ class Switches:
             if not changed:
                 return best
         raise SwingError(f"{self.cell.name}: path search did not end within {len(self.nets) + 1} passes")
+
+    def carriers(self, level, levels, states, net, maybe=False):
+        """Devices on the paths of fewest drops, then fewest devices, that bring the level to the net."""
+        best  = {start: (value.drops, 0) for start, value in levels.items()
+                 if start in self.fixed and value.level == level}
+        steps = self.edges(level, states, maybe)
+
+        def label(start, least, added):
+            return max(best[start][0] + added, least), best[start][1] + 1
+
+        for _ in range(len(self.nets) + 1):
+            changed = False
+            for start, end, least, added, _ in steps:
+                if start not in best or end in self.fixed:
+                    continue
+                found = label(start, least, added)
+                if end not in best or found < best[end]:
+                    best[end] = found
+                    changed = True
+            if not changed:
+                break
+        else:
+            raise SwingError(f"{self.cell.name}: path search did not end within {len(self.nets) + 1} passes")
+
+        devices, todo = set(), [net] if net in best else []
+        while todo:
+            end = todo.pop()
+            for start, step_end, least, added, name in steps:
+                if step_end == end and start in best and label(start, least, added) == best[end]:
+                    devices.add(name)
+                    if start not in self.fixed:
+                        todo.append(start)
+        return sorted(devices, key=natural)
 
     # rounds
 
@@ -358,9 +431,13 @@ class Switches:
         return levels, False
 
     def driven(self, levels, pinned):
-        """Nets that a path of on devices joins to a supply or an input."""
+        """Nets that a path of on devices joins to a supply or an input, with the fewest drops."""
         states = self.states(levels, pinned)
-        return {net for level in "10" for net in self.reach(level, levels, states, False)}
+        found  = {}
+        for level in "10":
+            for net, drops in self.reach(level, levels, states, False).items():
+                found[net] = min(drops, found.get(net, drops))
+        return found
 
     def vector(self, bits):
         """Every case of one vector: one, or one for each combination of stored values."""
@@ -368,37 +445,78 @@ class Switches:
         start.update((pin, Level(bit, 0)) for pin, bit in zip(self.cell.inputs, bits))
         start.update((net, UNKNOWN) for net in self.nets)
         levels, settled = self.settle(start, {})
-        return self.cases(levels, settled, {}, [])
+        try:
+            return self.cases(levels, settled, {}, [])
+        except LoopLimit as limit:
+            return [Case({}, levels, settled, [], (), limit.nets)]
 
-    def cases(self, levels, settled, pinned, stored):
+    def cases(self, levels, settled, pinned, stored, fights=()):
         # A loop net left at X is given each value in turn on the gates it drives, the rest
         # settles, and then the value is let go. A net that no input reaches must hold both
-        # values. For a net that an input reaches, a value that does not hold can't occur, so
-        # where exactly one value holds it alone is kept.
+        # values. Of a net that an input reaches, only a value that holds can occur, and the other
+        # value must reach it with more drops than the driven level. Such nets are taken first,
+        # the most strongly driven first, so that no stored value is given to a net beyond them.
         open_loops = [net for net in self.loops if net not in pinned and levels[net].level == "X"]
-        if not settled or not open_loops or len(pinned) == MOST_STORED:
-            if not pinned:
-                return [Case({}, levels, settled, [])]
-            released, done = self.settle(levels, {})
-            lost = [net for net, value in pinned.items() if released[net].level != value.level]
-            return [Case({net: pinned[net].level for net in stored}, released, done, lost)]
+        if not settled or not open_loops:
+            return [self.release(levels, settled, pinned, stored, fights)]
 
-        net = open_loops[0]
+        driven = self.driven(levels, pinned)
+        net    = min(open_loops, key=lambda net: (net not in driven, driven.get(net, 0)))
+        if len(pinned) == MOST_STORED:
+            raise LoopLimit([*pinned, net])
 
         def branches(kept):
-            found = {}
+            trials, found = {}, {}
             for value in "01":
                 held = {**pinned, net: Level(value, 0)}
-                found[value] = self.cases(*self.settle(levels, held), held, kept)
-            return found
+                trials[value] = self.settle(levels, held)
+                found[value]  = self.cases(*trials[value], held, kept, fights)
+            return trials, found
 
-        if net in self.driven(levels, pinned):
-            found   = branches(stored)
+        if net in driven:
+            trials, found = branches(stored)
             holding = [value for value in "01" if all(net not in case.lost for case in found[value])]
             if len(holding) == 1:
-                return found[holding[0]]
-        found = branches(stored + [net])
+                won, lost = holding[0], "1" if holding[0] == "0" else "0"
+                context = {name: pinned[name].level for name in stored}
+                fight   = self.fight(net, lost, trials[lost][0], {**pinned, net: Level(lost, 0)}, context)
+                if fight is None:
+                    return found[won]
+                if fight.resolved:
+                    return [case._replace(fights=case.fights + (fight,)) for case in found[won]]
+                # The nets that the fought net gates are left at X rather than given stored values.
+                forced = {**pinned, net: BOTH}
+                return [self.release(*self.settle(levels, forced), forced, stored, fights + (fight,))]
+        _, found = branches(stored + [net])
         return found["0"] + found["1"]
+
+    def release(self, levels, settled, pinned, stored, fights):
+        """The case at the end of one branch, its stored values let go."""
+        if not pinned:
+            return Case({}, levels, settled, [], fights, ())
+
+        # A net whose loop did not lose its fight stays driven to both levels.
+        forced = {net: value for net, value in pinned.items() if value == BOTH}
+        released, done = self.settle(levels, forced)
+        released.update(forced)
+        lost = [net for net, value in pinned.items() if value != BOTH and released[net].level != value.level]
+        return Case({net: pinned[net].level for net in stored}, released, done, lost, fights, ())
+
+    def fight(self, net, lost, levels, pinned, stored):
+        """The two levels at a net while its losing value is held on its gates, or None where
+        the losing value can't reach the net."""
+        # A level that reaches the net only through undetermined devices has no drop count, and
+        # such a fight is never resolved.
+        states = self.states(levels, pinned)
+        if net not in self.reach(lost, levels, states, True):
+            return None
+        won     = "1" if lost == "0" else "0"
+        reached = {level: self.reach(level, levels, states, False).get(net) for level in "01"}
+        winner  = Level(won, reached[won])
+        loser   = Level(lost, reached[lost])
+        devices = self.carriers(lost, levels, states, net, loser.drops is None)
+        resolved = None not in reached.values() and loser.drops > winner.drops
+        return Fight(net, winner, loser, devices, resolved, stored)
 
 
 # ----------------------------------------------------------------------
@@ -412,8 +530,15 @@ def spoken(value):
         return "floating (Z, no drop count)"
     if value.level == "both":
         return "driven to both levels (no drop count)"
-    strength = {0: "strong", 1: "weak"}.get(value.drops, "doubly weak")
-    return f"a {strength} {value.level} ({value.drops} drop{'' if value.drops == 1 else 's'})"
+    return f"a {strength(value)}"
+
+
+def strength(value):
+    """A binary level in words, as "weak 1 (1 drop)"."""
+    if value.drops is None:
+        return f"{value.level} of undetermined drops"
+    word = {0: "strong", 1: "weak"}.get(value.drops, "doubly weak")
+    return f"{word} {value.level} ({value.drops} drop{'' if value.drops == 1 else 's'})"
 
 
 def natural(text):
@@ -423,7 +548,7 @@ def natural(text):
 def role(net, switches):
     places = [word for word, member in (("gate", net in switches.gates),
                                         ("pin", net in switches.cell.outputs)) if member]
-    return " and ".join(places)
+    return " and ".join(places) or "sources and drains only"
 
 
 def enabled(cell, pin, bits):
@@ -438,18 +563,21 @@ def enabled(cell, pin, bits):
 
 def judge_case(cell, switches, bits, case):
     """Findings of one case of one vector, as (rule, net, level) triples."""
+    if case.beyond:
+        return [("SW.loops", case.beyond[-1], UNKNOWN)]
     found = []
-    for net in switches.judged:
+    for net in switches.nets:
         if net in cell.outputs and not enabled(cell, net, bits):
             continue
-        value = case.levels[net]
+        value  = case.levels[net]
+        judged = net in switches.judged
         if net in cell.outputs and value.level in ("1", "0") and value.drops >= 1:
             found.append(("SW.pin", net, value))
-        if value.level == "X" or (value.level in ("1", "0") and value.drops >= 2):
+        if judged and (value.level == "X" or (value.level in ("1", "0") and value.drops >= 2)):
             found.append(("SW.gate", net, value))
         elif value.level == "both":
             found.append(("SW.both", net, value))
-        elif value.level == "Z":
+        elif judged and value.level == "Z":
             found.append(("SW.float", net, value))
     for net in case.lost:
         if net in case.stored:
@@ -457,18 +585,35 @@ def judge_case(cell, switches, bits, case):
     return found
 
 
-def message(rule, net, value, bits, cell, switches, stored):
-    vector = f"vector {bits or '(none)'} of {' '.join(cell.inputs) or 'no inputs'}"
+def vector_of(bits, cell):
+    return f"vector {bits or '(none)'} of {' '.join(cell.inputs) or 'no inputs'}"
+
+
+def stored_text(stored):
+    return f", with {' '.join(f'{n}={v}' for n, v in stored.items())} stored" if stored else ""
+
+
+def message(rule, net, value, bits, cell, switches, case):
+    vector = vector_of(bits, cell)
+    stored = case.stored
+    fight  = next((fight for fight in case.fights if fight.net == net and not fight.resolved), None)
+    if rule == "SW.loops":
+        return (f"SW.loops: {vector} has more than {MOST_STORED} loop nets to give values "
+                f"({' '.join(case.beyond)}); not evaluated")
     if rule == "SW.hold":
         others = " ".join(f"{n}={v}" for n, v in stored.items() if n != net)
         kept = f", with {others} stored" if others else ""
         return (f"SW.hold: {net} at {vector}{kept} does not hold a stored {stored[net]}; it ends "
                 f"{spoken(value)}")
-    kept = f", with {' '.join(f'{n}={v}' for n, v in stored.items())} stored" if stored else ""
+    kept = stored_text(stored)
     if rule == "SW.pin":
         return f"SW.pin: output {net} at {vector}{kept} is {spoken(value)}; limit 0 drops"
-    return (f"{rule}: {net} ({role(net, switches)}) at {vector}{kept} is {spoken(value)}; limit a "
-            f"determined level of 1 drop")
+    if rule == "SW.both" and fight:
+        return (f"SW.both: {net} ({role(net, switches)}) at {vector}{kept} is driven to both levels, "
+                f"the driven {strength(fight.winner)} against the loop's {strength(fight.loser)} "
+                f"through {' '.join(fight.devices)}; limit a loop level of more drops than the "
+                f"driven level")
+    return f"{rule}: {net} ({role(net, switches)}) at {vector}{kept} is {spoken(value)}; limit {LIMITS[rule]}"
 
 
 def judge(cell):
@@ -479,6 +624,7 @@ def judge(cell):
 
     vectors, stored, unsettled = {}, {}, []
     weak, leaking, findings    = defaultdict(list), defaultdict(list), {}
+    fights                     = {}
     for index in range(2 ** count):
         bits  = format(index, f"0{count}b") if count else ""
         cases = switches.vector(bits)
@@ -502,13 +648,17 @@ def judge(cell):
                     entry = leaking[(t.name, t.gate)]
                     if bits not in entry:
                         entry.append(bits)
+            for fight in case.fights:
+                key = (fight.net, bits, tuple(sorted(fight.stored.items())))
+                if fight.resolved and key not in fights:
+                    fights[key] = fight_json(fight, bits)
             for rule, net, value in judge_case(cell, switches, bits, case):
                 key = (rule, net, bits, tuple(sorted(case.stored.items())))
                 if key in findings:
                     continue
                 finding = {"rule": rule, "net": net, "vector": bits, "drops": value.drops,
                            "level": value.level,
-                           "message": message(rule, net, value, bits, cell, switches, case.stored)}
+                           "message": message(rule, net, value, bits, cell, switches, case)}
                 if case.stored:
                     finding["stored"] = case.stored
                 findings[key] = finding
@@ -526,6 +676,7 @@ def judge(cell):
                         for net, level, drops in sorted(weak, key=lambda key: (natural(key[0]), key[1:]))],
         "leaking":     [{"device": device, "gate": gate, "vectors": leaking[(device, gate)]}
                         for device, gate in sorted(leaking, key=lambda key: natural(key[0]))],
+        "fights":      [fights[key] for key in sorted(fights, key=lambda key: (natural(key[0]), key[1:]))],
         "findings":    sorted(findings.values(),
                               key=lambda f: (order.index(f["rule"]), natural(f["net"]), f["vector"])),
         "stored":      stored,
@@ -537,6 +688,14 @@ def judge(cell):
 
 def level_json(value):
     return {"level": value.level, "drops": value.drops}
+
+
+def fight_json(fight, bits):
+    entry = {"net": fight.net, "vector": bits, "winner": level_json(fight.winner),
+             "loser": level_json(fight.loser), "devices": fight.devices}
+    if fight.stored:
+        entry["stored"] = fight.stored
+    return entry
 
 
 def shown(path):
@@ -566,14 +725,20 @@ def write_markers(path, report):
     lines = [(finding["rule"], finding["message"]) for finding in report["findings"]]
     for entry in report["weak"]:
         drops = entry["drops"]
-        strength = "weak" if drops == 1 else "doubly weak"
-        lines.append(("SW.weak", f"SW.weak: {entry['net']} is a {strength} {entry['level']} "
+        word = "weak" if drops == 1 else "doubly weak"
+        lines.append(("SW.weak", f"SW.weak: {entry['net']} is a {word} {entry['level']} "
                                  f"({drops} drop{'' if drops == 1 else 's'}) at vector "
                                  f"{' '.join(entry['vectors'])} of {' '.join(report['inputs'])}"))
     for entry in report["leaking"]:
         lines.append(("SW.leak", f"SW.leak: {entry['device']} is off through a weak level on its "
                                  f"gate {entry['gate']} (1 drop) at vector {' '.join(entry['vectors'])} "
                                  f"of {' '.join(report['inputs'])}"))
+    for entry in report["fights"]:
+        winner, loser = (Level(entry[side]["level"], entry[side]["drops"]) for side in ("winner", "loser"))
+        lines.append(("SW.fight", f"SW.fight: {entry['net']} at vector {entry['vector']} of "
+                                  f"{' '.join(report['inputs'])}{stored_text(entry.get('stored'))} is "
+                                  f"resolved to the driven {strength(winner)} over the loop's "
+                                  f"{strength(loser)} through {' '.join(entry['devices'])}"))
     for rule, text in lines:
         item = database.create_item(top.rdb_id(), categories[rule].rdb_id())
         item.add_value(text)
@@ -587,9 +752,11 @@ def plural(count, word):
 def summary(report):
     weak    = sorted({entry["net"] for entry in report["weak"]}, key=natural)
     leaking = [entry["device"] for entry in report["leaking"]]
+    fights  = sorted({entry["net"] for entry in report["fights"]}, key=natural)
     return (f"swing: {report['cell']} {report['verdict'].upper()} "
             f"{plural(len(report['vectors']), 'vector')}, {plural(len(report['findings']), 'finding')}, "
-            f"weak nets {' '.join(weak) or 'none'}, leaking {' '.join(leaking) or 'none'}")
+            f"weak nets {' '.join(weak) or 'none'}, leaking {' '.join(leaking) or 'none'}, "
+            f"fights {' '.join(fights) or 'none'}")
 
 
 def run_cell(name, arguments):
