@@ -19,7 +19,7 @@ from oxadderdeck.study import StudyError
 from oxadderdeck.study import levels_doc
 from oxadderdeck.study.claimed import (Claim, Claims, check_nets, netlist_nets, read_bench_settings,
                                        read_claims)
-from oxadderdeck.study.claims import agrees, compare, start_level, vector_runs
+from oxadderdeck.study.claims import agrees, compare, start_level, summary, vector_runs
 from oxadderdeck.study.levels import (measure_sequence, pick, readings, sequence_run, window_range,
                                       worst_levels)
 
@@ -225,6 +225,13 @@ def test_reading_just_inside_agrees_and_just_past_misses(level, drops, inside, p
     claim = Claim(level, drops)
     assert agrees(claim, inside, VDD, MARGIN, STRONG) is True
     assert agrees(claim, past, VDD, MARGIN, STRONG) is False
+
+
+def test_summary_prints_a_weak_miss_with_both_of_its_limits():
+    row = {"net": "N", "vector": "11", "claim": "weak 1", "reading": 1.25,
+           "limit": [[">", 0.6], ["<", 0.95]], "own_rail_start": 0.85}
+    report = {"cells": {"case": {"judged": 1, "agreements": 0, "misses": [row], "not_judged": 0}}}
+    assert "limit > 0.600 V and < 0.950 V" in summary(report)
 
 
 def test_limits_are_the_rules():

@@ -223,9 +223,9 @@ def summary(report):
         lines.append(f"{label}: {entry['judged']} judged, {entry['agreements']} agree, "
                      f"{len(entry['misses'])} misses, {entry['not_judged']} not judged")
         for row in entry["misses"]:
-            relation, bound = row["limit"]
+            limit = " and ".join(f"{relation} {bound:.3f} V" for relation, bound in row["limit"])
             lines.append(f"  miss: {row['net']} in {row['vector']}, claim {row['claim']}, reads "
-                         f"{row['reading']:.3f} V, limit {relation} {bound:.3f} V; "
+                         f"{row['reading']:.3f} V, limit {limit}; "
                          f"{row['own_rail_start']:.3f} V with strong nets started at their rails")
     return "\n".join(lines)
 
