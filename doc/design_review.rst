@@ -712,7 +712,7 @@ are restated below.
        the rail opposite to its claim (.ic), and its level is read after 20 ns. The limits stay
        VDD less 0.25 V and 5% of the rail.
      - The claims bench of ``make levels`` on every library cell and on the 9B fault copy of
-       ``make fault-copy`` (Static levels, section 3; run over 676d4cd). It judged 332 readings
+       ``make fault-copy`` (Static levels, section 3; run over e15afb1). It judged 332 readings
        and lists 12 misses. Ten of them (CARRY in 000 and 101, and D of 9B in 001) agree when the
        strong nets start at their own rails, so the bench's start causes them. D of 9B in 111,
        which the PMOS that the rule counts off at MID's weak gate pulls to 1.20 V, is a miss of
@@ -877,7 +877,119 @@ and 1.24 um), and no item of either deck on the array. It noted that the edge te
 cell and the kit's inverter alike, so its four orientations add the two sides of each cell and
 the flipped table, and the rows above and below are left to signoff's abutment check.
 
-11. Open items
+11. Review of the swing deck and the level benches
+--------------------------------------------------
+
+One reviewer who had no part in the work read the swing deck, its cases and tests, the 9B fault,
+the decks stage, the level and claims benches and their documents at commit 45a182c, ran the
+deck on netlists of its own and signoff's faults check in a copy of the project, and ran the
+tests again at b0dedaf. It skimmed the sequence probe and the per-cell tables of Static levels,
+and did not read the rest of the characteriser, the generator or .ci. Its findings and their
+fixes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - X1
+     - The verdict followed the net names. The first open loop net in name order was given values,
+       so a static inverter on Q with a restorer PMOS gated by its own inverter P failed at A = 1,
+       and the same circuit with the names exchanged passed.
+     - high
+     - Open loop nets that an input reaches are given values before any other, the one driven with
+       the fewest drops first.
+     - tests/test_swing.py, restore_QP and restore_PQ, restore_weak_QP and restore_weak_PQ, and
+       write_differential_PQ and write_differential_QP, each pair one circuit in both name orders.
+   * - X2
+     - A latch written through one NMOS against strong cross-coupled inverters (jam) passed, with
+       Q reported as a strong 1 at WE = D = 1, while ngspice left Q at 0.036 V.
+     - high
+     - A fight between the level that an input drives onto a loop net and the level that the loop
+       holds is resolved to the driven level only when the loop's level has more drops, and
+       never when either level reaches the net only through undetermined devices. Otherwise the
+       net is driven to both levels and SW.both fails the cell. Each resolved fight is listed as
+       SW.fight. oxa_fa18a_1 keeps its pass with one fight on MID at 011 and 101 (a strong 0 over
+       a weak 1).
+     - tests/test_swing.py, jam and write_nmos_weak_keeper fail, write_tgate_weak_keeper passes.
+       The rule counts drops, not widths, so two working latches fail and stay listed misses:
+       restore_QP with a 0.3 um restorer against a 1 um NMOS (Q read 0 V in ngspice), and
+       write_differential_PQ (the latch flips both ways in ngspice).
+   * - X3
+     - A net that touches only sources and drains was never judged, so a static path from VDD to
+       VSS through the node inside a stack (crowbar) passed.
+     - high
+     - SW.both is judged on every net but the supplies and inputs. Such nets keep their exemption
+       from float.
+     - tests/test_swing.py, crowbar fails and no_crowbar passes.
+   * - X4
+     - A weak claim read at the other rail agreed with the claims bench, whose weak limits had one
+       side only.
+     - medium
+     - A weak 1 must also read above half of VDD and a weak 0 below it. The limits of
+       Architecture, section 8 stay as they are, and the half-VDD bound is the project's own.
+     - tests/test_levels.py, a reading just inside and just past half VDD for weak and doubly weak
+       claims of each level; the claims bench over e15afb1 kept its 12 misses.
+   * - X5
+     - Static levels said that the fault copy was drawn with eight router attempts and that lvs
+       passed on it, naming no run.
+     - medium
+     - The text follows the patch (placement seed 1, the cell's two attempts) and no longer claims
+       the lvs run.
+     - doc/levels.rst, generated over e15afb1.
+   * - X6
+     - Decks, section 1.2 placed the 18A example in the wrong branch of the loop rule.
+     - medium
+     - The section was rewritten with the outcomes of a fight in a table.
+     - doc/decks.rst.
+   * - X7
+     - More than six loop nets gave 256 undetermined findings and no word of the limit.
+     - low
+     - One SW.loops finding a vector, which fails the cell.
+     - tests/test_swing.py, six_latches passes and seven_latches fails.
+   * - X8
+     - SW.both and SW.float gave SW.gate's limit text, and refused elements were misnamed.
+     - low
+     - Each rule has its own limit text, and elements are named in full.
+     - tests/test_swing.py.
+   * - X9
+     - An output left out of the settings was driven as an input, and the cell passed.
+     - low
+     - ``outputs`` must equal the keys of the file's function table, or the deck exits 2.
+     - tests/test_swing.py, in both directions.
+   * - X10
+     - The greatest 1 and the least 0 of the level bench were picked in one order only.
+     - low
+     - Both are tested in both orders.
+     - tests/test_levels.py.
+   * - X11
+     - The fault copy's settings kept the comment that seed 2 wires, while the patch set seed 1.
+     - low
+     - The patch rewrites that comment and the two schematic comments that name the removed
+       inverter.
+     - tests/faults/fa9b_no_restorer.patch, whose recipe writes it again byte for byte.
+   * - X12
+     - The README claimed that the decks catch an XOR powered by its input and a middle rail on
+       the wrong net, whose decks are not built.
+     - low
+     - The README names only the swing rule as built.
+     - README.md.
+   * - X13
+     - Row R2 claimed a CI pass of the decks stage without naming the run.
+     - low
+     - The row names the CI run of 45a182c.
+     - Row R2.
+   * - X14
+     - .param and .global lines were accepted silently, and .global turned a net into an input.
+     - low
+     - Every dot statement other than .subckt, .ends and .end exits 2.
+     - tests/test_swing.py.
+
+12. Open items
 --------------
 
 Each item marked not built yet is a row of signoff/pending under its key, and CI prints the list.
