@@ -20,8 +20,8 @@ from oxadderdeck.study import levels_doc
 from oxadderdeck.study.claimed import (Claim, Claims, check_nets, netlist_nets, read_bench_settings,
                                        read_claims)
 from oxadderdeck.study.claims import agrees, compare, start_level, summary, vector_runs
-from oxadderdeck.study.levels import (measure_sequence, pick, readings, sequence_run, window_range,
-                                      worst_levels)
+from oxadderdeck.study.levels import (chosen_cells, measure_sequence, pick, readings, sequence_run,
+                                      window_range, worst_levels)
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases" / "levels"
@@ -488,3 +488,9 @@ def test_claims_bench_on_the_case_cell(tmp_path):
         assert [(row["net"], row["vector"]) for row in rows if row["agrees"] is False] == misses
         weak = next(row for row in rows if (row["net"], row["vector"]) == ("N", "11"))
         assert 0.6 < weak["reading"] < 0.95
+
+
+def test_cells_outside_the_library_are_refused():
+    with pytest.raises(StudyError, match="not cells of the library"):
+        chosen_cells(["oxa_fa9b_1", "nokit_cell"])
+    assert chosen_cells([]) == chosen_cells(chosen_cells([]))

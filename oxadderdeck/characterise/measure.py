@@ -297,18 +297,25 @@ def state_of(inputs, number):
     return {name: (number >> (width - 1 - k)) & 1 for k, name in enumerate(inputs)}
 
 
+def sequence_waves(inputs, sequence, hold, edge, vdd):
+    """Piecewise-linear input waves of a vector sequence, each vector held for hold seconds and
+    entered by a straight edge; an input that never changes is a constant level."""
+    waves = {}
+    for pin in inputs:
+        level = [state_of(inputs, number)[pin] * vdd for number in sequence]
+        pairs = [(0.0, level[0])]
+        for k in range(1, len(sequence)):
+            if level[k] != level[k - 1]:
+                pairs += [(k * hold, level[k - 1]), (k * hold + edge, level[k])]
+        waves[pin] = pairs if len(pairs) > 1 else level[0]
+    return waves
+
+
 def leakage_run(spec, corner, settings, folder):
     leakage = settings["leakage"]
     hold, full = leakage["hold_ns"] * NS, ramp(leakage["slew_ns"], settings)
     sequence = entry_sequence(2 ** len(spec.inputs))
-    waves = {}
-    for pin in spec.inputs:
-        level = [state_of(spec.inputs, number)[pin] * corner.vdd for number in sequence]
-        pairs = [(0.0, level[0])]
-        for k in range(1, len(sequence)):
-            if level[k] != level[k - 1]:
-                pairs += [(k * hold, level[k - 1]), (k * hold + full, level[k])]
-        waves[pin] = pairs if len(pairs) > 1 else level[0]
+    waves = sequence_waves(spec.inputs, sequence, hold, full, corner.vdd)
     loads = {output: leakage["load_pf"] * PF for output in spec.outputs}
     points = [Point("sequence", waves, loads, stop=len(sequence) * hold,
                     step=leakage["max_step_ps"] * 1e-12, meta={"sequence": sequence, "hold": hold})]

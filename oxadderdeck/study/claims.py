@@ -9,13 +9,13 @@ from pathlib import Path
 
 from ..characterise import CharacteriseError
 from ..characterise.bench import Point, Run, execute_all
-from ..characterise.config import cell_spec, library_cells, read_settings
+from ..characterise.config import cell_spec, read_settings
 from ..characterise.waveform import read_wrdata
 from ..kit import ROOT, KitError
 from . import StudyError
 from .claimed import node_of, read_bench_settings, read_claims
-from .levels import (NS, PF, PS, SWING_JSON, cell_claims, claimed_spec, corner_named, run_stamp,
-                     shown, workers, write_json)
+from .levels import (NS, PF, PS, SWING_JSON, cell_claims, chosen_cells, claimed_spec, corner_named,
+                     run_stamp, shown, workers, write_json)
 
 GENERATOR = "oxadderdeck.study.claims"
 
@@ -240,11 +240,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=workers())
     args = parser.parse_args(argv)
     try:
-        every = library_cells()
-        names = args.cells or every
-        unknown = [name for name in names if name not in every]
-        if unknown:
-            raise StudyError(f"{unknown} are not cells of the library")
+        names = chosen_cells(args.cells)
         report = claims_bench(names, args.fault, Path(args.claims), Path(args.build), args.workers)
         path = Path(args.build) / "levels" / "claims.json"
         write_json(path, report)

@@ -17,7 +17,7 @@ from ..characterise import CharacteriseError
 from ..characterise.bench import Point, Run, execute_all, operating_levels
 from ..characterise.config import cell_spec, library_cells, read_corners, read_settings, subckt_ports
 from ..characterise.logic import bits
-from ..characterise.measure import entry_sequence, state_of
+from ..characterise.measure import entry_sequence, sequence_waves, state_of
 from ..characterise.waveform import read_wrdata
 from ..kit import ROOT, KitError
 from . import StudyError
@@ -97,6 +97,15 @@ def write_json(path, data):
 # sequence run
 # ----------------------------------------------------------------------
 
+def chosen_cells(names):
+    """The cells given, or every cell of the library; a name outside it fails."""
+    every = library_cells()
+    unknown = [name for name in names if name not in every]
+    if unknown:
+        raise StudyError(f"{unknown} are not cells of the library")
+    return list(names) or every
+
+
 def watched(spec, claims):
     """Nets of the level bench: every output, then every flagged inner net."""
     return (*spec.outputs, *claims.flagged_inner())
@@ -105,14 +114,7 @@ def watched(spec, claims):
 def sequence_run(spec, claims, corner, options, settings, folder):
     sequence = entry_sequence(2 ** len(spec.inputs))
     hold, ramp = settings["hold_ns"] * NS, settings["ramp_ns"] * NS
-    waves = {}
-    for pin in spec.inputs:
-        level = [state_of(spec.inputs, number)[pin] * corner.vdd for number in sequence]
-        pairs = [(0.0, level[0])]
-        for k in range(1, len(sequence)):
-            if level[k] != level[k - 1]:
-                pairs += [(k * hold, level[k - 1]), (k * hold + ramp, level[k])]
-        waves[pin] = pairs if len(pairs) > 1 else level[0]
+    waves = sequence_waves(spec.inputs, sequence, hold, ramp, corner.vdd)
     loads = {output: settings["load_pf"] * PF for output in spec.outputs}
     points = [Point("sequence", waves, loads, stop=len(sequence) * hold,
                     step=settings["max_step_ps"] * PS, meta={"sequence": sequence, "hold": hold})]
@@ -285,11 +287,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=workers())
     args = parser.parse_args(argv)
     try:
-        every = library_cells()
-        names = args.cells or every
-        unknown = [name for name in names if name not in every]
-        if unknown:
-            raise StudyError(f"{unknown} are not cells of the library")
+        names = chosen_cells(args.cells)
         corners = read_corners()
         if args.corner:
             corners = [corner_named(name) for name in args.corner]
