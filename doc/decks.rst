@@ -630,5 +630,6 @@ copy in build/faults/fa9b_no_restorer. Its run over e2c4083 (2026-12-20) gave fo
 SW.pin on S_N: a weak 0 (1 drop) at 000 and 110 and a weak 1 (1 drop) at 001 and 111. Its run
 over 647b766 of branch swing-fix, whose deck equals that of acb26f3, gave the same four findings
 and no fight. signoff's faults check, run with ``--only faults`` over af276ea of branch
-swing-deck, passed on all three faults, this one included. It has not been run over swing-fix.
+swing-deck, passed on all three faults, this one included, and it runs the fault in every CI run
+(3 of 3 in the CI run of 45a182c).
 
