@@ -393,6 +393,10 @@ f15da18 gave the same summary lines of report.txt, in 173.1 s. The slacks at the
      - 2.023 ns
      - 3.751 ns
 
+These slacks hold at the two corners of the library. With ss transistors at 1.08 V and 25 C the
+ripples of oxa_fa18a_1, oxa_fa9b_1 and oxa_fa13a_1 fail the 6.0 ns clock (Characterisation,
+section 1.1).
+
 The worst setup path at the slow corner runs from u_fa13a_b_reg0 through the CO_N of bits 0 to 2
 and the S_N of bit 3, and arrives at 5.413 ns. At the typical corner the four adders of the
 oxa_fa13a_1 carry chain take 0.613, 0.759, 0.354 and 0.391 ns, those of the oxa_fa28_1 chain

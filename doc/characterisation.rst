@@ -32,6 +32,12 @@ The corners are those of the sign-off configuration and are given in the followi
      - 1.08 V
      - 125 C
 
+The library is characterised at these two corners only. Its cells can be slower at lower
+temperatures than at slow_1p08V_125C, and the pass-transistor cells (every cell but
+oxa_fa28_1) much slower, because their weak inner levels drive the restoring inverters close to
+threshold and the thresholds rise as the temperature falls. slow_1p08V_125C therefore bounds the
+delays at 125 C only, and no view covers ss transistors at 1.08 V below 125 C.
+
 Thresholds are the kit's own, 50% for delay and 20% to 80% for slew. Every table has five input
 slews and five loads, taken from the 7 by 7 indices of the kit's Liberty so that each point can
 be compared with the kit's tables. The settings file cells/characterise.toml holds the indices
