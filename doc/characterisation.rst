@@ -141,6 +141,10 @@ and a 10 fF capacitor beside 1 MOhm gives 10 fF with windows of 2 and 10 ns and 
 current of 1.2 uA, where the charge alone would give 20 fF over 10 ns. The tests require 2%
 and repeat this on every run of ``make check``.
 
+A single capacitance cannot hold the current that an input of a pass-transistor cell exchanges
+through the pass devices with the drivers of the other inputs. STA on this Liberty can therefore
+be optimistic on a path through such a cell whose inputs are driven by gates.
+
 1.5 Internal energy
 ~~~~~~~~~~~~~~~~~~~
 

@@ -458,6 +458,10 @@ def test_xor_capacitance_energy_and_leakage():
     assert rows_of(text, "10") == ["0.700 / 0.070", "0.175", "2.100 / 0.210", "0.837"]
 
 
+DRIVEN = ("With the other input driven by a kit inverter as well, the arc A with B = 0, X rise of "
+          "oxa_xor2_1 is slower than Liberty's sum by more than 10%.")
+
+
 def test_xor_bench_beside_liberty():
     text = xor_part(render("the case run", XOR))
     # A with B = 0, X rise: 0.0843251 ns of the inverter and 0.1739813 ns of the cell
@@ -467,7 +471,7 @@ def test_xor_bench_beside_liberty():
     # 0.0504068 + 9/22.4 (0.151895 - 0.0504068) = 0.0911832 ns
     assert ("Liberty's sum is not within 10% of the bench for oxa_xor2_1 B with A = 1, X rise "
             "(0.240 ns against 0.324 ns, of which the inverter takes 0.078 ns on the bench and 0.091 ns "
-            "in Liberty).") in " ".join(text.split())
+            "in Liberty). " + DRIVEN) in " ".join(text.split())
 
 
 def edit_bench(build, cell, old, new):
@@ -481,7 +485,8 @@ def test_xor_bench_agreeing_everywhere(tmp_path):
     build = copy_of(tmp_path, XOR)
     edit_bench(build, "oxa_xor2_1", "delay_b_a1_x_rise_ns = 0.24", "delay_b_a1_x_rise_ns = 0.3")
     text = xor_part(render("a run", build))
-    assert "Liberty's sum agrees with the bench within 10% on every arc of both cells." in text
+    assert ("Liberty's sum agrees with the bench within 10% on every arc of both cells, with the other "
+            "input held by a source. " + DRIVEN) in " ".join(text.split())
     assert "not within 10%" not in text
 
 
