@@ -5,7 +5,8 @@ Design review
 -----------
 
 The following table restates in the project's own words the findings of the design review of
-the architecture (R1 to R11) and of the second review of the plan (S1).
+the architecture (R1 to R11) and of the second review of the plan (S1), and one later finding
+on the documents (D1).
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +134,12 @@ the architecture (R1 to R11) and of the second review of the plan (S1).
        section 2). tests/test_leakage_probe.py compares state 110 of oxa_fa18a_1 with the
        hand-written bench benches/probes/fa18a_leakage.sp within 10%. signoff's arcs check reads
        the DC point, so its leakage items are pending rows with both values.
+   * - D1
+     - The documents let slow_1p08V_125C read as a bound below 125 C, and the Liberty as accurate
+       with gate-driven inputs.
+     - medium
+     - Four sections state where the views hold.
+     - Characterisation 1.1 and 1.4, Block 4, Results 5.5.
 
 2. Review of the generator
 --------------------------
