@@ -2,6 +2,7 @@
 # test_block_checks.py  placement, kept-instance and offset checks of the block
 # ----------------------------------------------------------------------
 
+import json
 import os
 import re
 import subprocess
@@ -32,19 +33,70 @@ def openroad(script, *arguments):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
 
 
+def arguments(design, *extra, netlist=None, lefs=True):
+    found = ["--netlist", netlist] if netlist else []
+    if Path(design).suffix == ".odb":
+        found += ["--odb", design]
+    else:
+        found += ["--def", design]
+        if lefs:
+            found += [item for lef in case_lefs() for item in ("--lef", lef)]
+    return [str(item) for item in (*found, *extra)]
+
+
+# Each OpenROAD start costs about a second, so the checks of the committed cases run in one
+# process for each check (run_checks.py), and the tests read their results. A call outside that
+# set, such as one on a database that a test writes, runs the check's own script in OpenROAD.
+BATCH = {}
+
+
+def jobs(name):
+    designs = [CASES / "garbled.def", CASES / "absent.def"]
+    if name == "placement":
+        return [arguments(design) for design in sorted(CASES.glob("rails_*.def")) + designs]
+    if name == "offsets":
+        return [arguments(design) for design in sorted(CASES.glob("offsets_*.def")) + [CASES / "rails_correct.def"]
+                + designs]
+    # every readable pair, an unreadable netlist over rails_correct.def and an unreadable design under top.v
+    readable = [CASES / "rails_correct.def", CASES / "rails_two.def"] + sorted(CASES.glob("kept_*.def"))
+    pairs    = [(design, CASES / netlist) for netlist in ("top.v", "top_escaped.v", "top_two.v")
+                for design in readable]
+    pairs   += [(CASES / "rails_correct.def", CASES / netlist) for netlist in ("top_no_oxa.v", "top_garbled.v",
+                                                                                "absent.v")]
+    pairs   += [(design, CASES / "top.v") for design in designs]
+    return [arguments(design, netlist=netlist) for design, netlist in pairs]
+
+
+@pytest.fixture(scope="module", autouse=True)
+def batch(shared, worker_id):
+    # the second worker starts at the other end, so that two batches run at once
+    names = ("placement", "kept", "offsets")
+    for name in names if worker_id in ("master", "gw0") else reversed(names):
+        def make(folder, name=name):
+            listing = [{"check": name, "argv": argv} for argv in jobs(name)]
+            (folder / "jobs.json").write_text(json.dumps(listing))
+            result = openroad(CASES / "run_checks.py", folder / "jobs.json", folder / "results.json")
+            (folder / "run.log").write_text(result.stdout + result.stderr)
+            assert result.returncode == 0 and (folder / "results.json").is_file(), result.stdout + result.stderr
+
+        folder = shared(f"block_checks_{name}", make)
+        for run in json.loads((folder / "results.json").read_text()):
+            BATCH[(run["check"], *run["argv"])] = (run["status"], run["stdout"], "")
+    yield
+    BATCH.clear()
+
+
 def check(name, design, *extra, netlist=None, lefs=True):
     """Exit status and the check's own lines of output. A DEF is read over the case LEF files."""
-    arguments = ["--netlist", netlist] if netlist else []
-    if Path(design).suffix == ".odb":
-        arguments += ["--odb", design]
-    else:
-        arguments += ["--def", design]
-        if lefs:
-            arguments += [item for lef in case_lefs() for item in ("--lef", lef)]
-    result = openroad(CHECKS / f"{name}.py", *arguments, *extra)
-    lines  = [line for line in result.stdout.splitlines() if line.startswith(f"{name}: ")]
-    assert lines, result.stdout + result.stderr
-    return result.returncode, lines
+    argv = arguments(design, *extra, netlist=netlist, lefs=lefs)
+    found = BATCH.get((name, *argv))
+    if found is None:
+        result = openroad(CHECKS / f"{name}.py", *argv)
+        found  = (result.returncode, result.stdout, result.stderr)
+    status, text, errors = found
+    lines = [line for line in text.splitlines() if line.startswith(f"{name}: ")]
+    assert lines, text + errors
+    return status, lines
 
 
 @pytest.fixture(scope="module")
