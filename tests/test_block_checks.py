@@ -99,6 +99,22 @@ def check(name, design, *extra, netlist=None, lefs=True):
     return status, lines
 
 
+@pytest.mark.parametrize("name, design, netlist", [
+    ("placement", "rails_unplaced.def",  None),
+    ("kept",      "kept_two_swapped.def", "top_two.v"),
+    ("offsets",   "offsets_wide_pad.def", None),
+])
+def test_batch_gives_what_the_script_gives(name, design, netlist):
+    # cases late in their batch, so that state left by the cases before them would show
+    netlist = netlist and CASES / netlist
+    argv    = arguments(CASES / design, netlist=netlist)
+    status, text, _ = BATCH[(name, *argv)]
+    result  = openroad(CHECKS / f"{name}.py", *argv)
+    assert status in (0, 1)
+    assert (status, text.splitlines()) == (result.returncode, [line for line in result.stdout.splitlines()
+                                                               if line.startswith(f"{name}: ")])
+
+
 @pytest.fixture(scope="module")
 def correct_odb(shared):
     def make(folder):
